@@ -1,0 +1,1 @@
+"""hazewatch: regression bench for SG13G2 cell timing."""
