@@ -1,0 +1,185 @@
+"""hazewatch command line"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import checks, config as configuration, kit, liberty
+from .characterize import Stats, characterize
+from .pool import default_jobs
+
+
+def _library_name(corner: str) -> str:
+    return f"hazewatch_sg13g2_{corner}"
+
+
+def _liberty_path(config, corner: str) -> Path:
+    return config.build / "liberty" / f"{corner}.lib"
+
+
+def _report_stages(stats: Stats, path: Path) -> None:
+    """Print and keep the time and point cost of each stage."""
+    lines = [f"{'stage':36} {'points':>7} {'simulated':>10} {'wall s':>8} {'ngspice cpu s':>13}"]
+    for stage, points, ran, seconds, cpu in stats.stages:
+        lines.append(f"{stage:36} {points:7d} {ran:10d} {seconds:8.1f} {cpu:13.1f}")
+    ran = sum(stage[2] for stage in stats.stages)
+    cpu = sum(stage[4] for stage in stats.stages)
+    if ran:
+        lines.append(f"mean ngspice cpu a point: {cpu / ran:.3f} s over {ran} simulated points")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
+def run(args) -> int:
+    """Characterise every cell, drop what misses the unseen points, and write Liberty."""
+    start = time.monotonic()
+    config = configuration.load(args.config)
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    stats = Stats()
+    by_corner, rows = characterize(config, header, cells, args.jobs, stats)
+    unseen_path = config.build / "checks" / "unseen.csv"
+    checks.write_unseen(unseen_path, rows)
+
+    # Write each corner, leaving out a cell whose tables miss an unseen point
+    left_out = []
+    for corner in config.corners:
+        path = _liberty_path(config, corner.name)
+        kept = list(by_corner[corner.name])
+        liberty.write_library(path, _library_name(corner.name), corner, header, kept)
+        worst, misses, _ = checks.unseen_errors(path, rows, corner.name, config.unseen_pct, config.unseen_ps)
+        missed_cells = {miss["cell"] for miss in misses}
+        if missed_cells:
+            for name in sorted(missed_cells):
+                error = max((miss for miss in misses if miss["cell"] == name), key=lambda miss: miss["ratio"])
+                left_out.append(f"fresh:liberty:{name}/{corner.name}/present   unseen point missed: "
+                                f"{error['table']} {error['related_pin']}->{error['output']} at "
+                                f"({error['slew']} ns, {error['load']} pF) {error['error_pct']:+.1f} % "
+                                f"({error['error_ps']:+.2f} ps)")
+            kept = [cell for cell in kept if cell.name not in missed_cells]
+            liberty.write_library(path, _library_name(corner.name), corner, header, kept)
+        print(f"wrote {path} with {len(kept)} cells")
+
+    # Keep the left-out cells where the pending check finds them
+    (config.build / "checks" / "left_out").write_text("".join(line + "\n" for line in left_out))
+    for line in left_out:
+        print(f"left out: {line}")
+    _report_stages(stats, config.build / "reports" / "stages.txt")
+    print(f"run finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def check_unseen(args) -> int:
+    """Gate: every written table within its bound of direct runs at unseen points."""
+    config = configuration.load(args.config)
+    pending = {key for key, _ in checks.read_pending(args.pending)}
+    failed = False
+    try:
+        rows = checks.read_unseen(config.build / "checks" / "unseen.csv")
+    except checks.CheckError as error:
+        print(f"FAIL unseen: {error}")
+        rows, failed = [], True
+    for corner in config.corners:
+        path = _liberty_path(config, corner.name)
+        try:
+            written = sorted({key[0] for key in liberty.read_tables(path)})
+        except (OSError, ValueError) as error:
+            print(f"FAIL unseen {corner.name}: {error}")
+            failed = True
+            continue
+
+        # Require a pending row for every configured cell not written
+        for cell in config.cells:
+            if cell not in written and f"fresh:liberty:{cell}/{corner.name}/present" not in pending:
+                print(f"FAIL unseen {corner.name}: {cell} is not in {path} and not listed in {args.pending}")
+                failed = True
+
+        # Compare each written cell with the direct runs
+        for cell in written:
+            cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == cell]
+            try:
+                worst, misses, count = checks.unseen_errors(path, cell_rows, corner.name, config.unseen_pct,
+                                                            config.unseen_ps)
+            except checks.CheckError as error:
+                print(f"FAIL unseen {corner.name} {cell}: {error}")
+                failed = True
+                continue
+            print(f"unseen {corner.name} {cell}: {count} comparisons, worst {worst['table']} "
+                  f"{worst['related_pin']}->{worst['output']} at ({worst['slew']} ns, {worst['load']} pF) "
+                  f"{worst['error_pct']:+.2f} % ({worst['error_ps']:+.2f} ps), {worst['ratio']:.2f} of its bound")
+            for miss in misses:
+                print(f"FAIL unseen {corner.name} {cell} {miss['table']} {miss['related_pin']}->{miss['output']} "
+                      f"[{miss['when'] or 'default'}] at ({miss['slew']} ns, {miss['load']} pF): table "
+                      f"{miss['table_value']:.5f} ns, ngspice {miss['measured']:.5f} ns")
+            failed = failed or bool(misses)
+    print("unseen points: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+def check_paths(args) -> int:
+    """Gate: OpenSTA path delays within the bound of ngspice on the same netlists."""
+    from . import paths
+
+    config = configuration.load(args.config)
+    settings = config.paths
+    design = config.root / settings["design"]
+    failed = False
+    for corner in config.corners:
+        path = _liberty_path(config, corner.name)
+
+        # Time the path both ways
+        try:
+            sta = paths.sta_paths(path, design, settings["top"], settings["input_slew_ns"], settings["load_pf"])
+            spice = paths.spice_paths(config, corner, design, settings["top"], settings["input_slew_ns"],
+                                      settings["load_pf"])
+        except (paths.PathError, OSError) as error:
+            print(f"FAIL paths {corner.name}: {error}")
+            failed = True
+            continue
+
+        # Compare them edge by edge
+        misses = paths.check_paths(sta, spice, settings["error_pct"])
+        for miss in misses:
+            print(f"FAIL paths {corner.name}: {miss}")
+        for edge in sorted(set(sta) & set(spice)):
+            error = 100 * (sta[edge] - spice[edge]) / spice[edge]
+            print(f"paths {corner.name} input {edge}: OpenSTA {sta[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
+                  f"{error:+.2f} %")
+        failed = failed or bool(misses)
+    print("timed paths: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+def pending(args) -> int:
+    """Print the pending list; fail when an accuracy gate or a left-out cell is wrongly listed or missing."""
+    rows = checks.read_pending(args.pending)
+    print(f"signoff/pending holds {len(rows)} rows:")
+    for key, reason in rows:
+        print(f"  {key:40} {reason}")
+    accuracy = checks.accuracy_rows(rows)
+    for key in accuracy:
+        print(f"FAIL pending: {key} is an accuracy gate and may not stand on the pending list")
+    return 1 if accuracy else 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="hazewatch", description=__doc__)
+    parser.add_argument("--config", default="hazewatch.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run_parser = commands.add_parser("run", help="characterise and write Liberty")
+    run_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    check_parser = commands.add_parser("check", help="run an own check")
+    check_parser.add_argument("name", choices=["unseen", "paths"])
+    commands.add_parser("pending", help="print the pending list")
+    args = parser.parse_args(argv)
+    if args.command == "run":
+        return run(args)
+    if args.command == "check":
+        return {"unseen": check_unseen, "paths": check_paths}[args.name](args)
+    return pending(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

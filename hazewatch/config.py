@@ -1,0 +1,139 @@
+"""Bench configuration"""
+
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .library import Corner
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Config:
+    root: Path
+    kit_root: Path
+    liberty: Path
+    lef: Path
+    models: Path
+    osdi: Path
+    cells: list[str]
+    netlist: str
+    build: Path
+    corners: list[Corner]
+    settle_pct: float
+    retries: int
+    rounds: int
+    refine_pct: float
+    refine_ps: float
+    unseen_draws: int
+    unseen_seed: int
+    unseen_pct: float
+    unseen_ps: float
+    paths: dict
+
+    def netlist_path(self, cell: str) -> Path:
+        return self.root / self.netlist.format(cell=cell)
+
+    def corner(self, name: str) -> Corner:
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"no corner named {name}")
+
+
+def _expand(text: str) -> str:
+    pdk_root = os.environ.get("PDK_ROOT") or "/opt/pdk"
+    return text.replace("$PDK_ROOT", pdk_root)
+
+
+def _section(data: dict, name: str) -> dict:
+    if name not in data or not isinstance(data[name], dict):
+        raise ConfigError(f"section [{name}] is missing")
+    return data[name]
+
+
+def _key(section: dict, name: str, kind):
+    if name not in section:
+        raise ConfigError(f"key {name} is missing")
+    value = section[name]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise ConfigError(f"key {name} should be {kind.__name__}, not {value!r}")
+    return value
+
+
+def load(path: str | Path) -> Config:
+    """Read hazewatch.toml; every key is required."""
+    path = Path(path).resolve()
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ConfigError(f"{path}: {error}") from error
+    root = path.parent
+
+    # Read the kit paths
+    kit = _section(data, "kit")
+    kit_root = Path(_expand(_key(kit, "root", str)))
+    if not kit_root.is_dir():
+        raise ConfigError(f"kit folder {kit_root} does not exist")
+
+    # Read the bench, measurement and check settings
+    bench = _section(data, "bench")
+    measure = _section(data, "measure")
+    refinement = _section(data, "refinement")
+    unseen = _section(data, "unseen")
+    paths = _section(data, "paths")
+    cells = _key(bench, "cells", list)
+    if not cells or not all(isinstance(cell, str) for cell in cells):
+        raise ConfigError("bench.cells must list cell names")
+
+    # Read the corners
+    corners = []
+    for entry in data.get("corner", []):
+        corners.append(Corner(
+            name=_key(entry, "name", str),
+            process=_key(entry, "process", str),
+            vdd=_key(entry, "vdd", float),
+            temp=_key(entry, "temp", float),
+        ))
+        if "shift_mv" in entry:
+            raise ConfigError(f"corner {entry['name']}: shift_mv needs the ageing stage, which is not built yet")
+    if not corners:
+        raise ConfigError("no [[corner]] given")
+    for corner in corners:
+        if corner.vdd <= 0:
+            raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
+
+    return Config(
+        root=root,
+        kit_root=kit_root,
+        liberty=kit_root / _key(kit, "liberty", str),
+        lef=kit_root / _key(kit, "lef", str),
+        models=kit_root / _key(kit, "models", str),
+        osdi=kit_root / _key(kit, "osdi", str),
+        cells=cells,
+        netlist=_key(bench, "netlist", str),
+        build=root / _key(bench, "build", str),
+        corners=corners,
+        settle_pct=_key(measure, "settle_pct", float),
+        retries=_key(measure, "retries", int),
+        rounds=_key(refinement, "rounds", int),
+        refine_pct=_key(refinement, "error_pct", float),
+        refine_ps=_key(refinement, "error_ps", float),
+        unseen_draws=_key(unseen, "draws", int),
+        unseen_seed=_key(unseen, "seed", int),
+        unseen_pct=_key(unseen, "error_pct", float),
+        unseen_ps=_key(unseen, "error_ps", float),
+        paths={
+            "design": _key(paths, "design", str),
+            "top": _key(paths, "top", str),
+            "input_slew_ns": _key(paths, "input_slew_ns", float),
+            "load_pf": _key(paths, "load_pf", float),
+            "error_pct": _key(paths, "error_pct", float),
+        },
+    )

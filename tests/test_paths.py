@@ -1,0 +1,428 @@
+"""Timed-path gate tests"""
+
+import dataclasses
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from hazewatch import config as configuration
+from hazewatch import paths
+from hazewatch.liberty import read_tables, write_library
+from hazewatch.library import Cell, Corner, Pin, Table, TimingGroup
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+DESIGN = ROOT / "designs" / "chain.v"
+TOP = "chain"
+INPUT_SLEW = 0.1
+LOAD = 0.02
+HAND_PCT = 0.5
+CORNER = Corner(name="fresh_1p20", process="mos_tt", vdd=1.2, temp=25.0)
+
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50,
+    "input_threshold_pct_fall": 50,
+    "output_threshold_pct_rise": 50,
+    "output_threshold_pct_fall": 50,
+    "slew_lower_threshold_pct_rise": 20,
+    "slew_lower_threshold_pct_fall": 20,
+    "slew_upper_threshold_pct_rise": 80,
+    "slew_upper_threshold_pct_fall": 80,
+}
+
+# Start the inv_8 loads above a nand3_1 pin and the nand3_1 slews above an inv_8 output slew,
+# so that both cells are looked up outside their grids as well as inside
+INV_AXES = ([0.02, 0.06, 0.15, 0.4, 1.0], [0.005, 0.015, 0.05, 0.2])
+NAND_AXES = ([0.05, 0.12, 0.3, 0.8], [0.002, 0.01, 0.04, 0.1])
+
+# Give each table its own offset, slew gain and load gain in ns, ns/ns and ns/pF
+INV_TABLES = {
+    "cell_rise": (0.012, 0.25, 2.2),
+    "cell_fall": (0.008, 0.18, 1.5),
+    "rise_transition": (0.010, 0.12, 4.1),
+    "fall_transition": (0.006, 0.08, 2.7),
+}
+NAND_TABLES = {
+    "cell_rise": (0.020, 0.30, 5.0),
+    "cell_fall": (0.031, 0.36, 8.2),
+    "rise_transition": (0.022, 0.15, 9.0),
+    "fall_transition": (0.034, 0.19, 14.0),
+}
+NAND_PINS = {"A": (1.00, 0.0034, 0.0031), "B": (1.07, 0.0033, 0.0030), "C": (1.13, 0.0032, 0.0029)}
+
+
+def kit_header() -> SimpleNamespace:
+    """Stand-in for the kit's Liberty header."""
+    return SimpleNamespace(
+        time_unit="1ns",
+        voltage_unit="1V",
+        current_unit="1uA",
+        pulling_resistance_unit="1kohm",
+        leakage_power_unit="1pW",
+        capacitive_load_unit=(1.0, "pf"),
+        thresholds=dict(THRESHOLDS),
+        slew_derate_from_library=1.0,
+        template_name="TIMING_DELAY_7x7ds1",
+        template_slews=[0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
+        template_loads=[0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3],
+        default_max_transition=2.5074,
+    )
+
+
+def make_table(axes, offset: float, slew_gain: float, load_gain: float, scale: float) -> Table:
+    """A table whose values all differ, bent so that bilinear lookup differs from a plane."""
+    slews, loads = axes
+
+    def value(i: int, slew: float, j: int, load: float) -> float:
+        bend = 0.6 * slew * load + 0.004 * math.sqrt(slew) * (i + 2 * j + 1)
+        return float(f"{scale * (offset + slew_gain * slew + load_gain * load + bend):.6g}")
+
+    values = [[value(i, slew, j, load) for j, load in enumerate(loads)] for i, slew in enumerate(slews)]
+    return Table(list(slews), list(loads), values)
+
+
+def make_cells() -> list[Cell]:
+    """sg13g2_inv_8 and sg13g2_nand3_1 with made-up tables and unequal rise and fall pin capacitances."""
+    inv_tables = {name: make_table(INV_AXES, *gains, 1.0) for name, gains in INV_TABLES.items()}
+    inverter = Cell("sg13g2_inv_8", 18.144, [
+        Pin("A", "input", rise_capacitance=0.024, fall_capacitance=0.022, max_transition=2.5074),
+        Pin("Y", "output", function="!(A)", max_capacitance=2.4,
+            timing=[TimingGroup("A", "negative_unate", tables=inv_tables)]),
+    ])
+    groups = [
+        TimingGroup(pin, "negative_unate",
+                    tables={name: make_table(NAND_AXES, *gains, scale) for name, gains in NAND_TABLES.items()})
+        for pin, (scale, _, _) in NAND_PINS.items()
+    ]
+    nand = Cell("sg13g2_nand3_1", 9.072, [
+        *(Pin(pin, "input", rise_capacitance=rise, fall_capacitance=fall, max_transition=2.5074)
+          for pin, (_, rise, fall) in NAND_PINS.items()),
+        Pin("Y", "output", function="!(A*B*C)", max_capacitance=0.3, timing=groups),
+    ])
+    return [inverter, nand]
+
+
+def write(path: Path, cells: list[Cell]) -> Path:
+    write_library(path, "hazewatch_sg13g2_fresh_1p20", CORNER, kit_header(), cells)
+    return path
+
+
+def changed(cells: list[Cell], change) -> list[Cell]:
+    """A deep copy of the cells with change(cell name, tables) applied to each timing group."""
+    copied = [dataclasses.replace(cell, pins=[dataclasses.replace(pin, timing=[
+        dataclasses.replace(group, tables=dict(group.tables)) for group in pin.timing]) for pin in cell.pins])
+        for cell in cells]
+    for cell in copied:
+        for pin in cell.pins:
+            for group in pin.timing:
+                change(cell.name, group.tables)
+    return copied
+
+
+def scaled(table: Table, factor: float) -> Table:
+    return Table(table.slews, table.loads, [[factor * value for value in row] for row in table.values])
+
+
+def miss_pct(figure: dict[str, float], reference: dict[str, float]) -> dict[str, float]:
+    return {edge: 100 * abs(figure[edge] - reference[edge]) / reference[edge] for edge in reference}
+
+
+@pytest.fixture(scope="module")
+def library(tmp_path_factory) -> Path:
+    return write(tmp_path_factory.mktemp("paths") / "paths_made_up.lib", make_cells())
+
+
+@pytest.fixture(scope="module")
+def sta_figure(library) -> dict[str, float]:
+    return paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+
+
+# Hand calculation against OpenSTA
+
+def test_made_up_tables_have_distinct_values(library):
+    for key, tables in read_tables(library).items():
+        for name, table in tables.items():
+            values = [value for row in table.values for value in row]
+            assert len(set(values)) == len(values), f"{key} {name} repeats a value"
+    print(f"every table of {library.name} holds distinct values")
+
+
+def test_sta_matches_hand_calculation(library, sta_figure):
+    hand = paths.hand_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    timed = paths.sta_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    for edge in paths.EDGES:
+        print(f"input {edge}")
+        for mine, theirs in zip(hand[edge], timed[edge]):
+            print(f"  {mine.instance} {mine.edge}: hand {mine.delay:.6f} ns, slew {mine.slew:.6f} ns, "
+                  f"load {mine.load:.6f} pF; OpenSTA {theirs.delay:.6f} ns, slew {theirs.slew:.6f} ns, "
+                  f"load {theirs.load:.6f} pF")
+            assert (mine.instance, mine.edge) == (theirs.instance, theirs.edge)
+    figure = paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    for edge, error in miss_pct(figure, sta_figure).items():
+        print(f"input {edge}: hand {figure[edge]:.6f} ns, OpenSTA {sta_figure[edge]:.6f} ns, {error:.4f} %")
+        assert error <= HAND_PCT
+
+
+def test_hand_calculation_reaches_outside_the_grids(library):
+    tables = read_tables(library)
+    outside = []
+    for edge, stages in paths.hand_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD).items():
+        slew = INPUT_SLEW
+        for stage in stages:
+            table = next(group[f"cell_{stage.edge}"] for key, group in tables.items() if key[0] == stage.cell)
+            if not (table.slews[0] <= slew <= table.slews[-1] and table.loads[0] <= stage.load <= table.loads[-1]):
+                outside.append(f"{edge} {stage.instance}")
+            slew = stage.slew
+    print(f"lookups outside the grid: {outside}")
+    assert outside
+
+
+@pytest.mark.parametrize("cell", ["sg13g2_inv_8", "sg13g2_nand3_1"])
+@pytest.mark.parametrize("name", ["cell_rise", "cell_fall", "rise_transition", "fall_transition"])
+def test_doubled_table_moves_hand_figure(tmp_path, sta_figure, cell, name):
+    def double(cell_name, tables):
+        if cell_name == cell:
+            tables[name] = scaled(tables[name], 2.0)
+
+    doubled = write(tmp_path / "paths_doubled.lib", changed(make_cells(), double))
+    errors = miss_pct(paths.hand_path(doubled, DESIGN, TOP, INPUT_SLEW, LOAD), sta_figure)
+    print(f"{cell} {name} doubled: hand misses OpenSTA by {errors}")
+    assert max(errors.values()) > HAND_PCT
+
+
+def test_swapped_edges_move_hand_figure(tmp_path, library, sta_figure):
+    def swap(cell_name, tables):
+        tables["cell_rise"], tables["cell_fall"] = tables["cell_fall"], tables["cell_rise"]
+        tables["rise_transition"], tables["fall_transition"] = tables["fall_transition"], tables["rise_transition"]
+
+    swapped = write(tmp_path / "paths_swapped.lib", changed(make_cells(), swap))
+    errors = miss_pct(paths.hand_path(swapped, DESIGN, TOP, INPUT_SLEW, LOAD), sta_figure)
+    print(f"rise and fall tables swapped: hand misses OpenSTA by {errors}")
+    assert min(errors.values()) > HAND_PCT
+
+    # Compare each input edge with the other one
+    hand = paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    crossed = {"rise": hand["fall"], "fall": hand["rise"]}
+    errors = miss_pct(crossed, sta_figure)
+    print(f"input edges swapped: hand misses OpenSTA by {errors}")
+    assert min(errors.values()) > HAND_PCT
+
+
+def test_doubled_load_moves_hand_figure(sta_figure, library):
+    errors = miss_pct(paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, 2 * LOAD), sta_figure)
+    print(f"load doubled: hand misses OpenSTA by {errors}")
+    assert min(errors.values()) > HAND_PCT
+
+
+# Gate on the 10 % bound
+
+def test_check_paths_just_past_and_just_inside():
+    spice = {"rise": 0.5, "fall": 0.6}
+    inside = {"rise": 0.5 * 1.0999, "fall": 0.6 * 0.9001}
+    past = {"rise": 0.5 * 1.1001, "fall": 0.6 * 0.8999}
+    assert paths.check_paths(inside, spice, 10.0) == []
+    misses = paths.check_paths(past, spice, 10.0)
+    print("\n".join(misses))
+    assert len(misses) == 2
+
+
+@pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
+@pytest.mark.parametrize("worse", ["rise", "fall"])
+def test_check_paths_lists_the_worse_edge(order, worse):
+    better = "fall" if worse == "rise" else "rise"
+    spice = {edge: 0.5 for edge in order}
+
+    # Put one edge just past the bound and the other just inside
+    sta = {edge: 0.5 * (1.1001 if edge == worse else 1.0999) for edge in order}
+    misses = paths.check_paths(sta, spice, 10.0)
+    print(f"order {order}, {worse} past: {misses}")
+    assert len(misses) == 1 and misses[0].startswith(f"input {worse}:")
+
+    # Put both past the bound, the worse one further
+    sta = {edge: 0.5 * (1.3 if edge == worse else 0.85) for edge in order}
+    misses = paths.check_paths(sta, spice, 10.0)
+    print(f"order {order}, both past: {misses}")
+    assert [message.split(":")[0] for message in misses] == [f"input {worse}", f"input {better}"]
+
+
+def test_check_paths_refuses_differing_or_empty_edges():
+    for sta, spice in (({}, {}), ({"rise": 0.5}, {}), ({"rise": 0.5, "fall": 0.6}, {"rise": 0.5}),
+                       ({"rise": 0.5}, {"fall": 0.5})):
+        misses = paths.check_paths(sta, spice, 10.0)
+        print(f"OpenSTA {sta}, ngspice {spice}: {misses}")
+        assert misses
+
+
+def test_check_paths_refuses_a_non_positive_reference():
+    misses = paths.check_paths({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.0}, 10.0)
+    print(misses)
+    assert misses and misses[0].startswith("input fall:")
+
+
+# Missing and garbled input
+
+def test_missing_sta_raises(monkeypatch, tmp_path, library):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(paths.PathError, match="not on PATH") as error:
+        paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    print(error.value)
+
+
+def fake_sta(folder: Path, body: str) -> None:
+    """Put a Python script named sta first on PATH."""
+    script = folder / "sta"
+    script.write_text(f"#!{sys.executable}\n{body}\n")
+    script.chmod(0o755)
+
+
+def test_garbled_sta_output_raises(monkeypatch, tmp_path, library):
+    for body in ("print('Startpoint: in (input port)')",
+                 "print('hazewatch path rise')\nprint('0.57 data arrival time')\nprint('hazewatch done')",
+                 "import sys\nsys.exit(1)"):
+        fake_sta(tmp_path, body)
+        monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+        with pytest.raises(paths.PathError) as error:
+            paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+        print(f"fake sta {body.splitlines()[0]!r}: {error.value}")
+
+
+def report_mutations(text: str) -> dict[str, str]:
+    lines = text.splitlines()
+    arrival = next(index for index, line in enumerate(lines) if "data arrival time" in line)
+    stage = next(index for index, line in enumerate(lines) if "stage3/Y" in line)
+    start = next(index for index, line in enumerate(lines) if line.rstrip().endswith("^ in (in)"))
+    fall = lines.index("hazewatch path fall")
+    return {
+        "arrival line cut": "\n".join(lines[:arrival] + lines[arrival + 1:]),
+        "number garbled": "\n".join(lines[:stage] + [lines[stage].replace(".", ",", 1)] + lines[stage + 1:]),
+        "stage cut": "\n".join(lines[:stage] + lines[stage + 1:]),
+        "start edge swapped": "\n".join(lines[:start] + [lines[start].replace("^ in", "v in")] + lines[start + 1:]),
+        "fall edge cut": "\n".join(lines[:fall]) + "\nhazewatch done",
+        "end marker cut": text.replace("hazewatch done", ""),
+        "no path": "\n".join(lines[:fall + 1] + ["No paths found.", "hazewatch done"]),
+        "warning": "Warning: something odd\n" + text,
+    }
+
+
+def test_mutated_sta_report_raises(library):
+    text = paths.run_sta(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    instances = [instance.name for instance in paths.read_design(DESIGN, TOP).instances]
+    assert set(paths.parse_sta_report(text, instances)) == set(paths.EDGES)
+    for name, mutated in report_mutations(text).items():
+        with pytest.raises(paths.PathError) as error:
+            paths.parse_sta_report(mutated, instances)
+        print(f"{name}: {error.value}")
+
+
+def test_missing_liberty_raises(tmp_path):
+    missing = tmp_path / "nokit.lib"
+    for function in (paths.sta_paths, paths.hand_path):
+        with pytest.raises(paths.PathError, match="missing") as error:
+            function(missing, DESIGN, TOP, INPUT_SLEW, LOAD)
+        print(f"{function.__name__}: {error.value}")
+
+
+def test_liberty_without_a_cell_raises(tmp_path):
+    inverter_only = write(tmp_path / "paths_inv_only.lib", make_cells()[:1])
+    for function in (paths.sta_paths, paths.hand_path):
+        with pytest.raises(paths.PathError) as error:
+            function(inverter_only, DESIGN, TOP, INPUT_SLEW, LOAD)
+        print(f"{function.__name__}: {error.value}")
+
+
+def test_garbled_liberty_raises(tmp_path, library):
+    garbled = tmp_path / "paths_garbled.lib"
+    garbled.write_text(library.read_text().replace("cell (sg13g2_nand3_1) {", "cell (sg13g2_nand3_1 {", 1))
+    for function in (paths.sta_paths, paths.hand_path):
+        with pytest.raises(paths.PathError) as error:
+            function(garbled, DESIGN, TOP, INPUT_SLEW, LOAD)
+        print(f"{function.__name__}: {str(error.value)[:160]}")
+
+
+def test_missing_design_raises(tmp_path, library):
+    missing = tmp_path / "nokit.v"
+    for function in (paths.sta_paths, paths.hand_path):
+        with pytest.raises(paths.PathError) as error:
+            function(library, missing, TOP, INPUT_SLEW, LOAD)
+        print(f"{function.__name__}: {error.value}")
+    config = configuration.load(ROOT / "hazewatch.toml")
+    with pytest.raises(paths.PathError) as error:
+        paths.spice_paths(config, config.corners[0], missing, TOP, INPUT_SLEW, LOAD)
+    print(f"spice_paths: {error.value}")
+
+
+def test_missing_extracted_netlist_raises(tmp_path):
+    config = dataclasses.replace(configuration.load(ROOT / "hazewatch.toml"),
+                                 netlist=str(tmp_path / "{cell}.spice"), build=tmp_path)
+    with pytest.raises(paths.PathError, match="signoff extract") as error:
+        paths.spice_paths(config, config.corners[0], DESIGN, TOP, INPUT_SLEW, LOAD)
+    print(error.value)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("paths_positional.v", "by name"),
+    ("paths_fanout.v", "single chain"),
+    ("paths_controlling.v", "controlling"),
+])
+def test_design_the_path_cannot_take_raises(library, case, reason):
+    with pytest.raises(paths.PathError, match=reason) as error:
+        paths.hand_path(library, CASES / case, TOP, INPUT_SLEW, LOAD)
+    print(f"{case}: {error.value}")
+
+
+def test_wrong_top_raises(library):
+    with pytest.raises(paths.PathError, match="not nokit") as error:
+        paths.hand_path(library, DESIGN, "nokit", INPUT_SLEW, LOAD)
+    print(error.value)
+
+
+# ngspice on the extracted netlists
+
+@pytest.fixture(scope="module")
+def config():
+    """The bench configuration, with the extracted netlists in place."""
+    config = configuration.load(ROOT / "hazewatch.toml")
+    missing = [cell for cell in config.cells if not config.netlist_path(cell).is_file()]
+    if missing:
+        print(f"extracting {missing}")
+        if shutil.which("signoff") is None:
+            pytest.fail("signoff is not on PATH and the extracted netlists are missing")
+        result = subprocess.run(["signoff", "extract", "signoff/fresh.toml", *missing], cwd=ROOT,
+                                capture_output=True, text=True, check=False)
+        assert result.returncode == 0, result.stdout + result.stderr
+    return config
+
+
+def test_spice_deck_instances(config):
+    deck, before = paths.path_deck(config, config.corners[0], DESIGN, TOP, INPUT_SLEW, LOAD)
+    instances = [line for line in deck.text.splitlines() if line.startswith("X")]
+    print("\n".join(instances))
+    assert len(instances) == len(paths.read_design(DESIGN, TOP).instances)
+    assert not any("m=" in line.lower() for line in instances)
+    assert "Xstage2 net2 net1 VDD VDD VDD VSS sg13g2_nand3_1" in instances
+
+    # Expect the output low before the input rises, as six inverting stages follow the input
+    assert before == {"rise": 0, "fall": 1}
+
+
+def test_shifted_corner_raises(config):
+    shifted = dataclasses.replace(config.corners[0], shift_mv=30.0)
+    with pytest.raises(paths.PathError, match="fresh devices only") as error:
+        paths.spice_paths(config, shifted, DESIGN, TOP, INPUT_SLEW, LOAD)
+    print(error.value)
+
+
+def test_spice_paths_on_extracted_netlists(config, tmp_path):
+    fresh = dataclasses.replace(config, build=tmp_path)
+    for corner in fresh.corners:
+        figure = paths.spice_paths(fresh, corner, DESIGN, TOP, INPUT_SLEW, LOAD)
+        print(f"{corner.name}: ngspice rise {figure['rise']:.5f} ns, fall {figure['fall']:.5f} ns")
+        assert set(figure) == set(paths.EDGES)
+        for delay in figure.values():
+            assert 0.1 < delay < 3.0
+        assert figure["rise"] != figure["fall"]
