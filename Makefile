@@ -1,0 +1,30 @@
+# hazewatch build and test targets
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CELLS := sg13g2_inv_8 sg13g2_nand3_1
+JOBS ?= $(shell nproc)
+
+.PHONY: bench test venv extract run stamp
+
+venv: $(BIN)/hazewatch
+
+$(BIN)/hazewatch: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e ".[test]"
+	touch $@
+
+extract: venv
+	signoff extract signoff/fresh.toml $(CELLS)
+
+run: extract
+	$(BIN)/hazewatch run -j $(JOBS)
+
+# Characterise and write Liberty on the default configuration
+bench: run
+
+# Run every test, gate and sign-off, printing the time of each stage
+test: venv
+	@bash scripts/stages.sh "$(BIN)" "$(JOBS)" "$(CELLS)"

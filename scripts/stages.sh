@@ -1,0 +1,58 @@
+#!/usr/bin/env bash
+# Test stages of make test, each timed
+
+set -u
+bin="$1"
+jobs="$2"
+cells="$3"
+failed=()
+times=()
+
+# Run one named stage and keep its time
+stage() {
+    local name="$1"
+    shift
+    local start=$SECONDS
+    echo "=== stage: $name"
+    if ! "$@"; then
+        failed+=("$name")
+    fi
+    times+=("$(printf '%-28s %6d s' "$name" $((SECONDS - start)))")
+}
+
+# Require the sign-off verdict in the last line
+signoff_run() {
+    signoff run signoff/fresh.toml | tee build/reports/signoff_fresh.txt
+    local status=${PIPESTATUS[0]}
+    local last
+    last=$(tail -n 1 build/reports/signoff_fresh.txt)
+    case "$last" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return "$status" ;;
+        *) echo "sign-off did not end PASS or OPEN: $last"; return 1 ;;
+    esac
+}
+
+mkdir -p build/reports
+stage "unit tests" "$bin/python" -m pytest -q tests
+stage "signoff extract" signoff extract signoff/fresh.toml $cells
+stage "characterisation" "$bin/hazewatch" run -j "$jobs"
+stage "unseen points" "$bin/hazewatch" check unseen
+stage "timed paths" "$bin/hazewatch" check paths
+stage "sign-off fresh" signoff_run
+
+# Report the stages and the verdict
+echo "=== time of each stage"
+printf '%s\n' "${times[@]}"
+if [ -f build/reports/stages.txt ]; then
+    echo "=== characterisation by step"
+    cat build/reports/stages.txt
+fi
+
+# Print the pending list last; an accuracy gate on it fails
+echo "=== pending list"
+"$bin/hazewatch" pending || failed+=("pending list")
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "make test FAILED in: ${failed[*]}"
+    exit 1
+fi
+echo "make test passed"
