@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -140,7 +141,7 @@ def cache_key(deck_text: str, spiceinit: str, run_folder: Path) -> str:
 
 
 def parse_log(text: str, ids: list[str], keys: list[str]) -> dict[str, dict[str, float] | None]:
-    """Result lines of a deck; a point with a missing, empty or garbled value gets None."""
+    """Result lines of a deck; a point with a missing, empty, garbled or non-finite value gets None."""
     results: dict[str, dict[str, float] | None] = {point: None for point in ids}
     counts: dict[str, int] = {}
     for line in text.splitlines():
@@ -155,9 +156,11 @@ def parse_log(text: str, ids: list[str], keys: list[str]) -> dict[str, dict[str,
         for word in words[2:]:
             name, _, value = word.partition("=")
             try:
-                values[name] = float(value)
+                number = float(value)
             except ValueError:
                 continue
+            if math.isfinite(number):
+                values[name] = number
         if all(key in values for key in keys):
             results[point] = {key: values[key] for key in keys}
     for point, count in counts.items():
@@ -185,6 +188,13 @@ def _read_entry(entry: Path, deck: Deck):
         stored = json.loads((entry / "results.json").read_text())
         if set(stored) != set(deck.ids):
             raise ValueError("point names differ")
+        for values in stored.values():
+            if values is None:
+                continue
+            if not isinstance(values, dict) or set(values) != set(deck.keys):
+                raise ValueError("measure names differ")
+            if not all(isinstance(number, float) and math.isfinite(number) for number in values.values()):
+                raise ValueError("a value is not a finite number")
         return stored
     except (OSError, ValueError):
         return None

@@ -47,6 +47,8 @@ def deck_from(text: str, ids: list[str], keys: list[str], folder: Path) -> Deck:
 
 
 def cache_entries(folder: Path) -> list[Path]:
+    if not (folder / "cache").is_dir():
+        return []
     return [entry for entry in (folder / "cache").iterdir() if not entry.name.startswith(".")]
 
 
@@ -56,7 +58,7 @@ def double_pmos_length(models: Path) -> None:
     text = path.read_text()
     start = text.index(".subckt sg13_lv_pmos")
     end = text.index(".ends", start)
-    body, count = re.subn(r"^(\s*\+ l=)l$", r"\g<1>2*l", text[start:end], flags=re.M)
+    body, count = re.subn(r"^(\s*\+ l=)l$", r"\g<1>{2*l}", text[start:end], flags=re.M)
     assert count > 0, "no PMOS length line found in the copy"
     path.write_text(text[:start] + body + text[end:])
 
@@ -141,6 +143,12 @@ def test_parse_log_non_numeric(garbled):
     assert results["p1"] is not None
 
 
+@pytest.mark.parametrize("garbled", ["nan", "inf"])
+def test_parse_log_non_finite(garbled):
+    print(f"parse_log: non-finite value {garbled!r} gives no value")
+    assert parse_log(point_line("p0", delay_first=garbled), ["p0"], KEYS)["p0"] is None
+
+
 def test_parse_log_missing_key():
     print("parse_log: a point line without one measure gives no value")
     line = point_line("p0").replace(" charge_second=1e-11", "")
@@ -165,7 +173,7 @@ def test_render_missing_value():
 def test_render_fills_every_value():
     print("render: a full set of values leaves no @ name")
     text = inverter_deck(MODELS)
-    assert "@" not in text.replace("@ngspice", "")
+    assert "@" not in text
     assert f".lib '{MODELS.resolve()}/cornerMOSlv.lib' mos_tt" in text
 
 
@@ -297,8 +305,6 @@ def test_cache_reuse_and_garbled_entries(tmp_path):
     assert cached
 
 
-@pytest.mark.xfail(strict=True, reason="spice.py _read_entry checks only the point names of a cache entry, "
-                                        "so an entry whose values lack the deck's measures is reused")
 def test_cache_entry_with_garbled_values(tmp_path):
     print("run_deck: an entry whose values lack the measures is discarded and run again")
     deck = deck_from((CASES / "engine_divider.sp").read_text(), ["p0", "p1"], ["v"], tmp_path)

@@ -1,0 +1,235 @@
+"""Configuration tests"""
+
+import json
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hazewatch.config import ConfigError, load
+
+ROOT = Path(__file__).parent.parent
+SHIPPED = ROOT / "hazewatch.toml"
+CASES = Path(__file__).parent / "cases"
+SHIPPED_DATA = tomllib.loads(SHIPPED.read_text())
+
+
+def toml_value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    return repr(value)
+
+
+def dump(data: dict) -> str:
+    """Write the simple tables and [[corner]] entries of a configuration as TOML."""
+    lines = []
+    for name, section in data.items():
+        entries = section if isinstance(section, list) else [section]
+        for entry in entries:
+            lines.append(f"[[{name}]]" if isinstance(section, list) else f"[{name}]")
+            lines += [f"{key} = {toml_value(value)}" for key, value in entry.items()]
+            lines.append("")
+    return "\n".join(lines)
+
+
+def changed(**sections) -> dict:
+    """A deep copy of the shipped data with whole sections replaced."""
+    data = json.loads(json.dumps(SHIPPED_DATA))
+    data.update(sections)
+    return data
+
+
+def write(tmp_path: Path, data: dict) -> Path:
+    path = tmp_path / "hazewatch.toml"
+    path.write_text(dump(data))
+    return path
+
+
+@pytest.fixture(autouse=True)
+def kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+
+
+def key_cases():
+    cases = []
+    for section, body in SHIPPED_DATA.items():
+        if isinstance(body, list):
+            continue
+        for key in body:
+            cases.append(pytest.param(section, key, id=f"{section}.{key}"))
+    return cases
+
+
+def wrong_value(value):
+    if isinstance(value, str):
+        return 12
+    if isinstance(value, list):
+        return "sg13g2_inv_8"
+    return "twelve"
+
+
+# Shipped file
+
+def test_shipped_file_loads():
+    print("config: the shipped hazewatch.toml loads")
+    config = load(SHIPPED)
+    assert [corner.name for corner in config.corners] == ["fresh_1p20", "fresh_1p08"]
+    assert [corner.vdd for corner in config.corners] == [1.20, 1.08]
+    assert all(corner.process == "mos_tt" and corner.temp == 25.0 for corner in config.corners)
+    assert config.cells == ["sg13g2_inv_8", "sg13g2_nand3_1"]
+    assert config.kit_root == Path("/opt/pdk/ihp-sg13g2")
+    assert config.models.is_dir() and config.osdi.is_dir()
+    assert config.liberty.is_file() and config.lef.is_file()
+    assert config.settle_pct == 1.0 and config.retries == 2
+    assert (config.unseen_pct, config.unseen_ps) == (5.0, 2.0)
+    assert (config.refine_pct, config.refine_ps) == (5.0, 2.0)
+    assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
+    assert config.corner("fresh_1p08").vdd == 1.08
+
+
+def test_dump_round_trip(tmp_path):
+    print("config: the test writer gives back the shipped data")
+    assert tomllib.loads(write(tmp_path, changed()).read_text()) == SHIPPED_DATA
+    assert load(write(tmp_path, changed())).cells == ["sg13g2_inv_8", "sg13g2_nand3_1"]
+
+
+def test_unknown_corner_raises():
+    print("config: an unknown corner name raises")
+    with pytest.raises(ConfigError, match="fresh_nokit"):
+        load(SHIPPED).corner("fresh_nokit")
+
+
+# Broken files
+
+def test_missing_file_raises(tmp_path):
+    print("config: a missing file raises")
+    with pytest.raises(ConfigError):
+        load(tmp_path / "hazewatch.toml")
+
+
+def test_garbled_toml_raises():
+    print("config: a garbled TOML file raises")
+    with pytest.raises(ConfigError):
+        load(CASES / "config_garbled.toml")
+
+
+def test_truncated_toml_raises(tmp_path):
+    print("config: the shipped file cut inside a string raises")
+    text = SHIPPED.read_text()
+    path = tmp_path / "hazewatch.toml"
+    path.write_text(text[:text.index('"sg13g2_nand3_1"') + 5])
+    with pytest.raises(ConfigError):
+        load(path)
+
+
+@pytest.mark.parametrize("section", ["kit", "bench", "measure", "refinement", "unseen", "paths", "corner"])
+def test_missing_section_raises(tmp_path, section):
+    print(f"config: a missing [{section}] raises")
+    data = changed()
+    del data[section]
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("section, key", key_cases())
+def test_missing_key_raises(tmp_path, section, key):
+    print(f"config: a missing {section}.{key} raises")
+    data = changed()
+    del data[section][key]
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("section, key", key_cases())
+def test_wrong_type_raises(tmp_path, section, key):
+    data = changed()
+    data[section][key] = wrong_value(data[section][key])
+    print(f"config: {section}.{key} = {toml_value(data[section][key])} raises")
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("key", ["retries", "rounds", "draws", "seed"])
+def test_fraction_for_a_count_raises(tmp_path, key):
+    print(f"config: a fraction for the count {key} raises")
+    data = changed()
+    section = "measure" if key == "retries" else "refinement" if key == "rounds" else "unseen"
+    data[section][key] = 2.5
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+def test_boolean_for_a_number_raises(tmp_path):
+    print("config: true for settle_pct raises")
+    data = changed()
+    data["measure"]["settle_pct"] = True
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+def test_cells_must_be_names(tmp_path):
+    print("config: an empty cell list and a number among the cells raise")
+    for cells in ([], ["sg13g2_inv_8", 8]):
+        data = changed()
+        data["bench"]["cells"] = cells
+        with pytest.raises(ConfigError):
+            load(write(tmp_path, data))
+
+
+# Kit folder
+
+def test_wrong_kit_raises(tmp_path):
+    print("config: a kit folder that does not exist raises")
+    data = changed()
+    data["kit"]["root"] = "$PDK_ROOT/nokit"
+    with pytest.raises(ConfigError, match="nokit"):
+        load(write(tmp_path, data))
+
+
+def test_pdk_root_is_used(tmp_path, monkeypatch):
+    print("config: $PDK_ROOT decides the kit folder")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(ConfigError, match="nokit"):
+        load(SHIPPED)
+
+
+# Corners
+
+@pytest.mark.parametrize("key", ["name", "process", "vdd", "temp"])
+def test_corner_missing_key_raises(tmp_path, key):
+    print(f"config: a corner without {key} raises")
+    data = changed()
+    del data["corner"][1][key]
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("key", ["name", "process", "vdd", "temp"])
+def test_corner_wrong_type_raises(tmp_path, key):
+    data = changed()
+    data["corner"][1][key] = wrong_value(data["corner"][1][key])
+    print(f"config: corner {key} = {toml_value(data['corner'][1][key])} raises")
+    with pytest.raises(ConfigError):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("vdd", [0.0, -1.2])
+def test_corner_supply_must_be_positive(tmp_path, vdd):
+    print(f"config: a supply of {vdd} V raises")
+    data = changed()
+    data["corner"][0]["vdd"] = vdd
+    with pytest.raises(ConfigError, match="supply"):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("shift", [10.0, "ten"])
+def test_corner_shift_refused(tmp_path, shift):
+    print(f"config: a corner with shift_mv = {toml_value(shift)} raises until ageing is built")
+    data = changed()
+    data["corner"][0]["shift_mv"] = shift
+    with pytest.raises(ConfigError, match="shift_mv"):
+        load(write(tmp_path, data))
