@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 CELLS := sg13g2_inv_8 sg13g2_nand3_1
 JOBS ?= $(shell nproc)
 
-.PHONY: bench test venv extract run stamp
+.PHONY: bench test venv extract run sample
 
 venv: $(BIN)/hazewatch
 
@@ -21,6 +21,10 @@ extract: venv
 
 run: extract
 	$(BIN)/hazewatch run -j $(JOBS)
+
+# Cut the committed sample Liberty out of a finished run
+sample:
+	$(BIN)/hazewatch sample sg13g2_inv_8 fresh_1p20 liberty/sg13g2_inv_8_fresh_1p20.lib
 
 # Characterise and write Liberty on the default configuration
 bench: run

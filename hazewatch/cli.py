@@ -151,6 +151,19 @@ def check_paths(args) -> int:
     return 1 if failed else 0
 
 
+def sample(args) -> int:
+    """Cut one cell of one corner's written library into a small sample."""
+    config = configuration.load(args.config)
+    command = f"hazewatch sample {args.cell} {args.corner} {args.output}"
+    try:
+        liberty.sample_library(_liberty_path(config, args.corner), args.cell, Path(args.output), command)
+    except (OSError, ValueError) as error:
+        print(f"sample: {error}")
+        return 1
+    print(f"wrote {args.output}")
+    return 0
+
+
 def pending(args) -> int:
     """Print the pending list; fail when an accuracy gate or a left-out cell is wrongly listed or missing."""
     rows = checks.read_pending(args.pending)
@@ -172,12 +185,18 @@ def main(argv=None) -> int:
     run_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser = commands.add_parser("check", help="run an own check")
     check_parser.add_argument("name", choices=["unseen", "paths"])
+    sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
+    sample_parser.add_argument("cell")
+    sample_parser.add_argument("corner")
+    sample_parser.add_argument("output")
     commands.add_parser("pending", help="print the pending list")
     args = parser.parse_args(argv)
     if args.command == "run":
         return run(args)
     if args.command == "check":
         return {"unseen": check_unseen, "paths": check_paths}[args.name](args)
+    if args.command == "sample":
+        return sample(args)
     return pending(args)
 
 
