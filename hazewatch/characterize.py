@@ -217,12 +217,16 @@ def _draws(table: Table, count: int, seed: str) -> list[tuple[float, float]]:
     """Points drawn inside a grid with a fixed seed, off every grid line."""
     draw = random.Random(seed)
     points = []
-    while len(points) < count:
+    for attempt in range(100 * count):
+        if len(points) == count:
+            break
         slew = round(draw.uniform(table.slews[0], table.slews[-1]), 6)
         load = round(draw.uniform(table.loads[0], table.loads[-1]), 6)
         if slew in table.slews or load in table.loads:
             continue
         points.append((slew, load))
+    if len(points) < count:
+        raise CharacterizationError(f"only {len(points)} of {count} draws fell off the grid lines")
     return points
 
 

@@ -36,12 +36,14 @@ def read_unseen(path: Path) -> list[dict]:
         if reader.fieldnames != UNSEEN_COLUMNS:
             raise CheckError(f"{path}: columns {reader.fieldnames} are not {UNSEEN_COLUMNS}")
         for number, row in enumerate(reader, start=2):
+            if None in row:
+                raise CheckError(f"{path}:{number}: more values than columns")
             try:
                 row["slew"], row["load"], row["measured"] = (float(row["slew"]), float(row["load"]),
                                                              float(row["measured"]))
             except (TypeError, ValueError) as error:
                 raise CheckError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(row[key]) for key in ("slew", "load", "measured")) or row["measured"] <= 0:
+            if not all(math.isfinite(row[key]) and row[key] > 0 for key in ("slew", "load", "measured")):
                 raise CheckError(f"{path}:{number}: value out of range")
             rows.append(row)
     if not rows:
