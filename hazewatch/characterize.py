@@ -149,12 +149,16 @@ def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHe
         f"{first}_transition": values["slew_first"] * 1e9 / derate,
         f"cell_{second}": values["delay_second"] * 1e9,
         f"{second}_transition": values["slew_second"] * 1e9 / derate,
-        "rise_capacitance": abs(values["charge_first"]) / vdd * 1e12,
-        "fall_capacitance": abs(values["charge_second"]) / vdd * 1e12,
+        "rise_capacitance": -values["charge_first"] / vdd * 1e12,
+        "fall_capacitance": values["charge_second"] / vdd * 1e12,
     }
-    for name in TABLE_NAMES:
-        if not result[name] > 0:
-            raise CharacterizationError(f"{name} of {result[name]} ns is not a delay")
+
+    # Refuse a non-positive figure
+    # The source delivers charge on the rising input edge, so i(Vin) integrates negative there and
+    # positive on the falling edge. A sign the other way means swapped windows, not a capacitance.
+    for name, value in result.items():
+        if not value > 0:
+            raise CharacterizationError(f"{name} of {value} is not positive")
     return result
 
 

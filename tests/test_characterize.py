@@ -116,7 +116,17 @@ def test_point_tables_refuses_non_positive_delay(key, value):
     print(f"{key} of {value} s must raise")
     values = raw_point()
     values[key] = value
-    with pytest.raises(CharacterizationError, match="not a delay"):
+    with pytest.raises(CharacterizationError, match="not positive"):
+        point_tables(values, "negative_unate", VDD, kit_header(20, 80, 0.6))
+
+
+@pytest.mark.parametrize("key, value", [("charge_first", 0.0), ("charge_first", 5.4e-15),
+                                        ("charge_second", 0.0), ("charge_second", -3.24e-15)])
+def test_point_tables_refuses_zero_or_reversed_charge(key, value):
+    print(f"{key} of {value} C must raise")
+    values = raw_point()
+    values[key] = value
+    with pytest.raises(CharacterizationError, match="capacitance"):
         point_tables(values, "negative_unate", VDD, kit_header(20, 80, 0.6))
 
 
