@@ -57,18 +57,19 @@ class Stats:
         self.stages.append((stage, points, ran, seconds, cpu))
 
 
-def _ramp(slew: float, header: KitHeader) -> float:
-    swing = (header.thresholds["slew_upper_threshold_pct_rise"]
-             - header.thresholds["slew_lower_threshold_pct_rise"]) / 100
+def ramp(slew: float, header: KitHeader, edge: str = "rise") -> float:
+    """Full ramp in ns whose time between the slew thresholds of the edge is the Liberty slew."""
+    swing = (header.thresholds[f"slew_upper_threshold_pct_{edge}"]
+             - header.thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
     return slew * header.slew_derate_from_library / swing
 
 
 def _window(slew: float, load: float, cell: KitCell, header: KitHeader) -> float:
     """Time in ns after an input edge for the output to settle, scaled by the cell's drive."""
-    return 2 * _ramp(slew, header) + 0.5 + 8.0 * load / cell.max_capacitance
+    return 2 * ramp(slew, header) + 0.5 + 8.0 * load / cell.max_capacitance
 
 
-def _port_order(netlist_text: str, cell: str) -> list[str]:
+def port_order(netlist_text: str, cell: str) -> list[str]:
     for line in netlist_text.splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
@@ -86,12 +87,12 @@ def _point_block(index: int, slew: float, load: float, scale: float, table_set: 
     vdd = table_set.corner.vdd
     thresholds = header.thresholds
     first, second = _edges(table_set.state.sense)
-    ramp = _ramp(slew, header)
+    ramp_ns = ramp(slew, header)
     window = _window(slew, load, table_set.cell, header) * scale
     t1 = 0.05
-    t2 = t1 + ramp + window
-    stop = t2 + ramp + window
-    max_step = max(0.0005, min(ramp / 40, 0.005))
+    t2 = t1 + ramp_ns + window
+    stop = t2 + ramp_ns + window
+    max_step = max(0.0005, min(ramp_ns / 40, 0.005))
 
     def levels(edge: str) -> tuple[float, float]:
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
@@ -102,7 +103,7 @@ def _point_block(index: int, slew: float, load: float, scale: float, table_set: 
     start_second, end_second = levels(second)
     return spice.render(
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
-        slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp:.6g}n", t1=f"{t1}n", t2=f"{t2:.6g}n",
+        slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", t2=f"{t2:.6g}n",
         step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
         input_mid=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
         output_mid=f"{thresholds[f'output_threshold_pct_{first}'] / 100 * vdd:.6g}",
@@ -117,7 +118,7 @@ def _deck(points: list[tuple[float, float]], scale: float, table_set: TableSet, 
     netlist = config.netlist_path(table_set.cell.name)
     if not netlist.is_file():
         raise CharacterizationError(f"netlist {netlist} is missing; run signoff extract first")
-    ports = _port_order(netlist.read_text(), table_set.cell.name)
+    ports = port_order(netlist.read_text(), table_set.cell.name)
     vdd = table_set.corner.vdd
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in table_set.state.levels)
     blocks = [_point_block(index, slew, load, scale, table_set, header) for index, (slew, load) in enumerate(points)]

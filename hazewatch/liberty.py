@@ -9,21 +9,12 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 from liberty.tokenized import ParserError
 
+from hazewatch.kit import THRESHOLD_NAMES
 from hazewatch.library import TABLE_NAMES, Cell, Corner, Table
 
 GENERATOR_LINE = "/* Written by hazewatch; do not edit. */"
 
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
+THRESHOLD_KEYS = (*THRESHOLD_NAMES, "slew_derate_from_library")
 
 UNIT_KEYS = (
     "time_unit",

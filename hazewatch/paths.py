@@ -10,7 +10,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import grid, kit, liberty, logic, spice
+from . import characterize, grid, kit, liberty, logic, spice
 from .config import Config
 from .library import Corner, Table
 
@@ -541,18 +541,10 @@ def hand_path(liberty_path, design_path, top: str, input_slew_ns: float, load_pf
 # ngspice
 
 def _port_order(netlist: Path, cell: str) -> list[str]:
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise PathError(f"{netlist}: no subcircuit {cell}")
-
-
-def _ramp(slew: float, edge: str, header: kit.KitHeader) -> float:
-    """Full ramp in ns whose time between the slew thresholds is the Liberty slew."""
-    swing = (header.thresholds[f"slew_upper_threshold_pct_{edge}"]
-             - header.thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100
-    return slew * header.slew_derate_from_library / swing
+    try:
+        return characterize.port_order(netlist.read_text(), cell)
+    except characterize.CharacterizationError as error:
+        raise PathError(f"{netlist}: {error}") from error
 
 
 def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
@@ -613,8 +605,8 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     vdd = corner.vdd
     thresholds = header.thresholds
     output_mid = {edge: thresholds[f"output_threshold_pct_{output_edges[edge]}"] / 100 * vdd for edge in EDGES}
-    ramp_rise = _ramp(input_slew_ns, "rise", header)
-    ramp_fall = _ramp(input_slew_ns, "fall", header)
+    ramp_rise = characterize.ramp(input_slew_ns, header, "rise")
+    ramp_fall = characterize.ramp(input_slew_ns, header, "fall")
     first = 0.05
     second = first + 3 * ramp_rise + SETTLE_WINDOW_NS
     stop = second + 3 * ramp_fall + SETTLE_WINDOW_NS

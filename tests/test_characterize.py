@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from hazewatch.characterize import CharacterizationError, _draws, _port_order, _ramp, point_tables, settled
+from hazewatch.characterize import CharacterizationError, _draws, point_tables, port_order, ramp, settled
 from hazewatch.library import Table
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -141,9 +141,9 @@ def test_point_tables_refuses_zero_or_reversed_charge(key, value):
     ],
 )
 def test_ramp(lower, upper, derate, slew, expected):
-    ramp = _ramp(slew, kit_header(lower, upper, derate))
-    print(f"ramp of {slew} ns at {lower}..{upper} % and derate {derate}: {ramp} ns")
-    assert ramp == pytest.approx(expected)
+    full = ramp(slew, kit_header(lower, upper, derate))
+    print(f"ramp of {slew} ns at {lower}..{upper} % and derate {derate}: {full} ns")
+    assert full == pytest.approx(expected)
 
 
 def assert_off_grid(table: Table, points) -> None:
@@ -153,6 +153,15 @@ def assert_off_grid(table: Table, points) -> None:
         assert all(abs(slew - node) > 1e-9 for node in table.slews)
         assert all(abs(load - node) > 1e-9 for node in table.loads)
 
+
+
+def test_ramp_takes_the_thresholds_of_its_edge():
+    header = kit_header(20, 80, 1.0)
+    header.thresholds["slew_lower_threshold_pct_fall"] = 10
+    header.thresholds["slew_upper_threshold_pct_fall"] = 90
+    print("ramp: a falling edge with 10..90 % thresholds against a rising one with 20..80 %")
+    assert ramp(0.4, header, "rise") == pytest.approx(0.4 / 0.6)
+    assert ramp(0.4, header, "fall") == pytest.approx(0.5)
 
 def test_draws_reproducible_and_off_grid():
     table = Table(KIT_SLEWS, INV_8_LOADS, [[1.0] * len(INV_8_LOADS) for _ in KIT_SLEWS])
@@ -195,15 +204,15 @@ X0 Y C VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 """
 
 
-def test_port_order_finds_the_subcircuit():
-    ports = _port_order(NETLIST, "sg13g2_nand3_1")
+def testport_order_finds_the_subcircuit():
+    ports = port_order(NETLIST, "sg13g2_nand3_1")
     print(f"sg13g2_nand3_1 ports {ports}")
     assert ports == ["VDD", "Y", "C", "B", "A", "VSS"]
-    assert _port_order(NETLIST, "sg13g2_inv_8") == ["Y", "A", "VDD", "VSS"]
+    assert port_order(NETLIST, "sg13g2_inv_8") == ["Y", "A", "VDD", "VSS"]
 
 
 @pytest.mark.parametrize("cell", ["sg13g2_nand3_10", "sg13g2_nand3", "sg13g2_buf_1"])
-def test_port_order_without_the_subcircuit_raises(cell):
+def testport_order_without_the_subcircuit_raises(cell):
     print(f"no subcircuit {cell} in the netlist")
     with pytest.raises(CharacterizationError, match=cell):
-        _port_order(NETLIST, cell)
+        port_order(NETLIST, cell)
