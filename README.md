@@ -42,7 +42,16 @@ extras.
 | `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
 | `make test` | Runs the unit tests, the same characterisation, both own checks and `signoff run signoff/fresh.toml`, prints the time of each stage and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
-`make bench JOBS=2` limits the worker count. It defaults to the number of cores.
+`make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
+environment exists, you can run each part on its own.
+
+| Command | What it does |
+|---|---|
+| `.venv/bin/hazewatch run -j N` | Characterises and writes Liberty with N workers |
+| `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
+| `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries |
+| `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
+| `make sample` | Cuts `liberty/sg13g2_inv_8_fresh_1p20.lib` out of a finished run |
 
 ## Sign-off
 
