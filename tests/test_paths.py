@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
@@ -14,6 +13,7 @@ from hazewatch import config as configuration
 from hazewatch import paths
 from hazewatch.liberty import read_tables, write_library
 from hazewatch.library import Cell, Corner, Pin, Table, TimingGroup
+from stand_ins import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -23,17 +23,6 @@ INPUT_SLEW = 0.1
 LOAD = 0.02
 HAND_PCT = 0.5
 CORNER = Corner(name="fresh_1p20", process="mos_tt", vdd=1.2, temp=25.0)
-
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50,
-    "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50,
-    "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 20,
-    "slew_lower_threshold_pct_fall": 20,
-    "slew_upper_threshold_pct_rise": 80,
-    "slew_upper_threshold_pct_fall": 80,
-}
 
 # Start the inv_8 loads above a nand3_1 pin and the nand3_1 slews above an inv_8 output slew,
 # so that both cells are looked up outside their grids as well as inside
@@ -54,24 +43,6 @@ NAND_TABLES = {
     "fall_transition": (0.034, 0.19, 14.0),
 }
 NAND_PINS = {"A": (1.00, 0.0034, 0.0031), "B": (1.07, 0.0033, 0.0030), "C": (1.13, 0.0032, 0.0029)}
-
-
-def kit_header() -> SimpleNamespace:
-    """Stand-in for the kit's Liberty header."""
-    return SimpleNamespace(
-        time_unit="1ns",
-        voltage_unit="1V",
-        current_unit="1uA",
-        pulling_resistance_unit="1kohm",
-        leakage_power_unit="1pW",
-        capacitive_load_unit=(1.0, "pf"),
-        thresholds=dict(THRESHOLDS),
-        slew_derate_from_library=1.0,
-        template_name="TIMING_DELAY_7x7ds1",
-        template_slews=[0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074],
-        template_loads=[0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3],
-        default_max_transition=2.5074,
-    )
 
 
 def make_table(axes, offset: float, slew_gain: float, load_gain: float, scale: float) -> Table:
