@@ -1,9 +1,9 @@
 # hazewatch
 
 hazewatch is a regression bench for IHP SG13G2 standard cells. It characterises cells with ngspice on the
-kit's own layouts, writes Liberty that OpenSTA and Yosys read, and checks every written table against
-direct ngspice runs it never used to build that table. Later steps add NBTI-aged corners, LVF
-`ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline. This first slice
+kit's own layouts, writes Liberty that OpenSTA reads, and checks every written table against direct
+ngspice runs it never used to build that table. Later steps add Yosys mapping and SDF, NBTI-aged
+corners, LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline. This first slice
 builds fresh Liberty for sg13g2_inv_8 and sg13g2_nand3_1 at 1.20 V and 1.08 V.
 
 ## Design
