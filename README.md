@@ -102,11 +102,12 @@ Three gates guard every written library, and CI fails when one misses.
 | Timed paths | OpenSTA on `designs/chain.v` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
-The figures below come from one run, named run C2 here: `.ci/run` on a clean clone of commit c2acc98,
-on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. The kit median comes from that
-run's `signoff run signoff/fresh.toml`. Sign-off prints the median over all cells of the corner,
-6.15 % over 2819 entries, and names sg13g2_inv_8 as furthest at 8.32 %. The figure for
-sg13g2_nand3_1 is the median of its 1209 rows in the reference table that sign-off wrote in the same
+The figures below come from one run, named run F here: `.ci/run` on a clean clone of commit 38f510e,
+on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. An earlier run of commit c2acc98
+wrote byte-identical libraries and gave the same figures. The kit median comes from run F's
+`signoff run signoff/fresh.toml`. Sign-off prints the median over all cells of the corner, 6.15 %
+over 2819 entries, and names sg13g2_inv_8 as furthest at 8.32 %. The figure for sg13g2_nand3_1 is
+the median of its 1209 rows in the reference table that sign-off wrote in the same
 run, `build/signoff/fresh/models/reference.fresh_1p20.csv`. The kit ships no tables at 1.08 V, so
 sign-off compares nothing there. The timed path holds both cells, so both carry its worst error.
 
@@ -121,7 +122,7 @@ The unseen-point gate made between 5580 and 5883 comparisons a cell and corner. 
 sg13g2_nand3_1 at fresh_1p08 passes just inside its bound, so a small change of models or options
 may push it over.
 
-OpenSTA reads every path slower than ngspice. Run C2's paths, in ns:
+OpenSTA reads every path slower than ngspice. Run F's paths, in ns:
 
 | Corner | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
@@ -132,9 +133,10 @@ OpenSTA reads every path slower than ngspice. Run C2's paths, in ns:
 
 Most of that error comes from the input capacitance. Charge over the whole swing gives sg13g2_inv_8
 pin A 0.0238 pF at 1.20 V, where the kit's own Liberty gives 0.0225 pF. The larger load slows each
-sg13g2_nand3_1 stage that drives an inv_8 in the table lookup, but not in ngspice. Integrating the
-charge over the input ramp alone reads 0.0197 pF instead, further from the kit on the other side,
-so the bench keeps the whole swing.
+sg13g2_nand3_1 stage that drives an inv_8 in the table lookup, but not in ngspice. A one-off run of
+the product's deck at slew 0.3294 ns and the centre load, with the charge window cut to the input
+ramp alone, read 0.0197 pF, further from the kit on the other side. That deck is not kept, and the
+bench keeps the whole swing.
 
 A cell whose table misses an unseen point is left out of the written library and listed by name with
 its measured error in `build/checks/left_out`, and the unseen-point gate then fails until the cell
@@ -142,33 +144,34 @@ has a pending row.
 
 ## Performance
 
-`make test` prints the time of each stage and `build/reports/stages.txt`. Run C2 took 37 min 20 s
-in all, with 71 min of user CPU.
+`make test` prints the time of each stage and `build/reports/stages.txt`. Run F took 31 min 22 s
+in all, with 59 min 35 s of user CPU.
 
 | Stage | Time |
 |---|---|
-| Set-up of the virtual environment, the rest of the run | about 44 s |
-| Unit tests | 25 s |
-| `signoff extract` | 2 s |
-| Characterisation | 2155 s |
+| Set-up of the virtual environment, the rest of the run | about 38 s |
+| Unit tests | 28 s |
+| `signoff extract` | 1 s |
+| Characterisation | 1800 s |
 | Unseen points, own check | 1 s |
-| Timed paths | 8 s |
+| Timed paths | 9 s |
 | `signoff run signoff/fresh.toml` | 5 s |
 
 Characterisation by step, from the same run:
 
 | Step | Points simulated | Wall s | ngspice CPU s |
 |---|---|---|---|
-| Kit grid | 392 | 148.8 | 285.8 |
-| Refinement round 1 checks | 960 | 266.9 | 516.7 |
-| Refinement round 2 checks | 1648 | 349.2 | 696.0 |
-| Refinement round 3 checks | 1818 | 533.5 | 1054.5 |
-| Unseen points | 2324 | 850.2 | 1695.6 |
+| Kit grid | 392 | 107.9 | 213.8 |
+| Refinement round 1 checks | 960 | 237.3 | 459.2 |
+| Refinement round 2 checks | 1648 | 314.8 | 619.3 |
+| Refinement round 3 checks | 1818 | 422.6 | 827.2 |
+| Unseen points | 2324 | 712.1 | 1412.0 |
 
-The mean cost of a point was 0.595 s of ngspice CPU over 7142 simulated points. Each refinement round
-adds only interval centres that its checks have already simulated, so no round simulated a point of
-its own. Run again on the same build folder, `hazewatch run -j 2` read every deck from `build/cache/`
-and took 10 s on two cores.
+The mean cost of a point was 0.494 s of ngspice CPU over 7142 simulated points. The earlier run of
+commit c2acc98 took 37 min 20 s, at 0.595 s a point, while other work ran on the machine's other
+cores. Each refinement round adds only interval centres that its checks have already simulated, so
+no round simulated a point of its own. Run again on the earlier run's build folder,
+`hazewatch run -j 2` read every deck from `build/cache/` and took 10 s on two cores.
 
 ## Pending work
 
