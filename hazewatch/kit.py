@@ -97,18 +97,20 @@ def read_kit(liberty_path, lef_path, cells: list[str]) -> tuple[KitHeader, dict[
     return header, kit_cells
 
 
-def _parse_liberty_file(path: Path) -> Group:
-    # Read the text
+def parse_liberty_file(path) -> Group:
+    """Parse a Liberty file; a file that can't be read raises OSError, a garbled one ValueError."""
+    text = Path(path).read_text()
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise KitError(f"cannot read Liberty file {path}: {error}") from error
-
-    # Parse it into one library group
-    try:
-        library = parse_liberty(text)
+        return parse_liberty(text)
     except Exception as error:
-        raise KitError(f"cannot parse Liberty file {path}: {error}") from error
+        raise ValueError(f"cannot parse Liberty {path}: {error}") from error
+
+
+def _parse_liberty_file(path: Path) -> Group:
+    try:
+        library = parse_liberty_file(path)
+    except (OSError, ValueError) as error:
+        raise KitError(f"cannot read Liberty file {path}: {error}") from error
     if library.group_name != "library":
         raise KitError(f"{path}: top group is {library.group_name}, not library")
     return library

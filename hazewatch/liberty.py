@@ -6,10 +6,7 @@ import tempfile
 from decimal import Decimal
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-from liberty.tokenized import ParserError
-
-from hazewatch.kit import THRESHOLD_NAMES
+from hazewatch.kit import THRESHOLD_NAMES, parse_liberty_file
 from hazewatch.library import TABLE_NAMES, Cell, Corner, Table
 
 GENERATOR_LINE = "/* Written by hazewatch; do not edit. */"
@@ -243,12 +240,7 @@ def _read_table(group, where: str) -> Table:
 def read_tables(path) -> dict:
     """Tables of a written library keyed by (cell, pin, related pin, when or None)."""
     path = Path(path)
-
-    # Parse the file
-    try:
-        library = parse_liberty(path.read_text())
-    except ParserError as error:
-        raise ValueError(f"{path}: {error}") from error
+    library = parse_liberty_file(path)
 
     # Collect every timing group
     tables = {}

@@ -8,8 +8,6 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from . import characterize, grid, kit, liberty, logic, spice
 from .config import Config
 from .library import Corner, Table
@@ -403,11 +401,11 @@ class LibertyPins:
 def read_liberty_pins(liberty_path) -> LibertyPins:
     path = Path(liberty_path)
     try:
-        library = parse_liberty(path.read_text())
+        library = kit.parse_liberty_file(path)
     except OSError as error:
         raise PathError(f"cannot read Liberty {path}: {error}") from error
-    except Exception as error:
-        raise PathError(f"cannot parse Liberty {path}: {error}") from error
+    except ValueError as error:
+        raise PathError(str(error)) from error
 
     pins = LibertyPins({}, {}, {}, {})
     for cell in library.get_groups("cell"):
