@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 CELLS := sg13g2_inv_8 sg13g2_nand3_1
 JOBS ?= $(shell nproc)
 
-.PHONY: bench test venv extract run sample
+.PHONY: bench test venv extract run library sample
 
 venv: $(BIN)/hazewatch
 
@@ -21,6 +21,12 @@ extract: venv
 
 run: extract
 	$(BIN)/hazewatch run -j $(JOBS)
+
+# Build the release libraries, checking the resolution of every side state
+library: extract
+	$(BIN)/hazewatch run -j $(JOBS) --resolution all
+	$(BIN)/hazewatch check unseen
+	$(BIN)/hazewatch check resolution
 
 # Cut the committed sample Liberty out of a finished run
 sample:

@@ -17,6 +17,14 @@ POINT_KEYS = ["delay_first", "slew_first", "delay_second", "slew_second",
 POINTS_PER_DECK = 40
 MIDDLE_SLEW = 0.3294
 
+# An RC output needs about 1.7 full transitions past its 50 % point to come within 1 % of its
+# rail, so the window allows two on top of the delay.
+SETTLE_TRANSITIONS = 2.0
+
+# The bench's own relative tolerance; reference runs of the resolution check take a tighter one
+BENCH_RELTOL = 1e-4
+REFERENCE_STAGE = "resolution reference"
+
 
 class CharacterizationError(Exception):
     pass
@@ -30,8 +38,10 @@ class TableSet:
     corner: Corner
     arc: Arc
     state: SideState
-    axes: dict[str, tuple[list[float], list[float]]] = field(default_factory=dict)
+    slews: list[float] = field(default_factory=list)
+    loads: list[float] = field(default_factory=list)
     measured: dict[tuple[float, float], dict[str, float]] = field(default_factory=dict)
+    expected: dict[str, Table] = field(default_factory=dict)
 
     @property
     def label(self) -> str:
@@ -39,22 +49,29 @@ class TableSet:
         return f"{self.cell.name} {self.arc.related_pin}->{self.arc.output} [{side}] {self.corner.name}"
 
     def table(self, name: str) -> Table:
-        slews, loads = self.axes[name]
-        return Table(list(slews), list(loads),
-                     [[self.measured[(slew, load)][name] for load in loads] for slew in slews])
+        return Table(list(self.slews), list(self.loads),
+                     [[self.measured[(slew, load)][name] for load in self.loads] for slew in self.slews])
+
+    def tables(self) -> dict[str, Table]:
+        return {name: self.table(name) for name in TABLE_NAMES}
 
     def grid_points(self) -> set[tuple[float, float]]:
-        return {(slew, load) for slews, loads in self.axes.values() for slew in slews for load in loads}
+        return {(slew, load) for slew in self.slews for load in self.loads}
 
 
 @dataclass
 class Stats:
-    """Transients run and seconds spent, by stage."""
+    """Points, transients and seconds by stage, and the side states and corners they served.
 
-    stages: list[tuple[str, int, int, float, float]] = field(default_factory=list)
+    transients counts every try of every point, cached or not; simulated counts those that ngspice
+    ran, which the CPU seconds belong to.
+    """
 
-    def add(self, stage: str, points: int, ran: int, seconds: float, cpu: float) -> None:
-        self.stages.append((stage, points, ran, seconds, cpu))
+    stages: list[tuple[str, int, int, int, float, float]] = field(default_factory=list)
+    side_states: int = 0
+
+    def add(self, stage: str, points: int, transients: int, simulated: int, seconds: float, cpu: float) -> None:
+        self.stages.append((stage, points, transients, simulated, seconds, cpu))
 
 
 def ramp(slew: float, header: KitHeader, edge: str = "rise") -> float:
@@ -64,9 +81,50 @@ def ramp(slew: float, header: KitHeader, edge: str = "rise") -> float:
     return slew * header.slew_derate_from_library / swing
 
 
-def _window(slew: float, load: float, cell: KitCell, header: KitHeader) -> float:
-    """Time in ns after an input edge for the output to settle, scaled by the cell's drive."""
-    return 2 * ramp(slew, header) + 0.5 + 8.0 * load / cell.max_capacitance
+@dataclass
+class Timing:
+    """Largest step and the window after each edge of one point, in ns, and the deck's tolerance."""
+
+    max_step: float
+    window_first: float
+    window_second: float
+    reltol: float = BENCH_RELTOL
+
+
+def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader) -> Timing:
+    """Timing of a pilot point, before any expected figure exists.
+
+    The step follows the input ramp and the window is scaled by the cell's drive. It is far
+    longer than an output needs, which is why only the few pilot points take it.
+    """
+    ramp_ns = ramp(slew, header)
+    window = 3 * ramp_ns + 0.5 + 8.0 * load / cell.max_capacitance
+    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window)
+
+
+def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
+                 config: Config) -> Timing:
+    """Timing of a point from the expected delay and transition of its pilot run.
+
+    The largest step is a share of the shorter of the full input ramp and the expected full
+    output transition of either edge. Each window covers the later of the input ramp and the
+    expected 50 % crossing, then the output's settling, with a margin.
+    """
+    ramp_ns = ramp(slew, header)
+    windows, transitions = [], []
+    for edge in _edges(sense):
+        delay = grid.bilinear(expected[f"cell_{edge}"], *_clamp(expected[f"cell_{edge}"], slew, load))
+        slew_out = grid.bilinear(expected[f"{edge}_transition"], *_clamp(expected[f"{edge}_transition"], slew, load))
+        full = ramp(slew_out, header, edge)
+        transitions.append(full)
+        needed = max(ramp_ns, ramp_ns / 2 + delay) + SETTLE_TRANSITIONS * full
+        windows.append(config.window_margin * needed)
+    max_step = min(ramp_ns, *transitions) / config.steps_per_edge
+    return Timing(min(max_step, config.largest_step_ps / 1000), windows[0], windows[1])
+
+
+def _clamp(table: Table, slew: float, load: float) -> tuple[float, float]:
+    return (min(max(slew, table.slews[0]), table.slews[-1]), min(max(load, table.loads[0]), table.loads[-1]))
 
 
 def port_order(netlist_text: str, cell: str) -> list[str]:
@@ -82,17 +140,16 @@ def _edges(sense: str) -> tuple[str, str]:
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
-def _point_block(index: int, slew: float, load: float, scale: float, table_set: TableSet,
+def _point_block(index: int, slew: float, load: float, timing: Timing, scale: float, table_set: TableSet,
                  header: KitHeader) -> str:
     vdd = table_set.corner.vdd
     thresholds = header.thresholds
     first, second = _edges(table_set.state.sense)
     ramp_ns = ramp(slew, header)
-    window = _window(slew, load, table_set.cell, header) * scale
     t1 = 0.05
-    t2 = t1 + ramp_ns + window
-    stop = t2 + ramp_ns + window
-    max_step = max(0.0005, min(ramp_ns / 40, 0.005))
+    t2 = t1 + timing.window_first * scale
+    stop = t2 + timing.window_second * scale
+    max_step = timing.max_step
 
     def levels(edge: str) -> tuple[float, float]:
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
@@ -113,17 +170,21 @@ def _point_block(index: int, slew: float, load: float, scale: float, table_set: 
     )
 
 
-def _deck(points: list[tuple[float, float]], scale: float, table_set: TableSet, config: Config,
-          header: KitHeader) -> spice.Deck:
+def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float, table_set: TableSet,
+          config: Config, header: KitHeader) -> spice.Deck:
     netlist = config.netlist_path(table_set.cell.name)
     if not netlist.is_file():
         raise CharacterizationError(f"netlist {netlist} is missing; run signoff extract first")
     ports = port_order(netlist.read_text(), table_set.cell.name)
     vdd = table_set.corner.vdd
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in table_set.state.levels)
-    blocks = [_point_block(index, slew, load, scale, table_set, header) for index, (slew, load) in enumerate(points)]
+    blocks = [_point_block(index, slew, load, timing, scale, table_set, header)
+              for index, ((slew, load), timing) in enumerate(zip(points, timings))]
+    reltols = {timing.reltol for timing in timings}
+    if len(reltols) != 1:
+        raise CharacterizationError(f"{table_set.label}: one deck mixes relative tolerances {sorted(reltols)}")
     text = spice.render(
-        "delay.sp", cell=table_set.cell.name, pin=table_set.arc.related_pin, output=table_set.arc.output,
+        "delay.sp", reltol=f"{reltols.pop():g}", cell=table_set.cell.name, pin=table_set.arc.related_pin, output=table_set.arc.output,
         state=table_set.state.when or "none", vdd=vdd, models=config.models.resolve(),
         process=table_set.corner.process, netlist=netlist.resolve(), temp=table_set.corner.temp,
         side=side, level_before=0, level_after=vdd, ports=" ".join(ports), points="\n".join(blocks),
@@ -164,25 +225,31 @@ def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHe
 
 
 def measure(requests: dict[int, set[tuple[float, float]]], sets: list[TableSet], config: Config,
-            header: KitHeader, jobs: int, stage: str, stats: Stats) -> dict[int, dict]:
-    """Simulate points of many table sets, retrying failed or unsettled ones with a doubled window."""
+            header: KitHeader, jobs: int, stage: str, stats: Stats, timing) -> dict[int, dict]:
+    """Simulate points of many table sets, retrying failed or unsettled ones with a doubled window.
+
+    timing(table_set, point) gives each point's step and windows.
+    """
     start = time.monotonic()
     pending = {key: sorted(points) for key, points in requests.items() if points}
     found: dict[int, dict] = {key: {} for key in requests}
     total = sum(len(points) for points in pending.values())
+    transients = 0
     ran = 0
     cpu = 0.0
     for attempt in range(config.retries + 1):
         if not pending:
             break
         scale = 2.0 ** attempt
+        transients += sum(len(points) for points in pending.values())
 
         # Build decks of bounded size
         decks, owners = [], []
         for key, points in pending.items():
             for offset in range(0, len(points), POINTS_PER_DECK):
                 chunk = points[offset:offset + POINTS_PER_DECK]
-                decks.append(_deck(chunk, scale, sets[key], config, header))
+                timings = [timing(sets[key], point) for point in chunk]
+                decks.append(_deck(chunk, timings, scale, sets[key], config, header))
                 owners.append((key, chunk))
 
         # Run them and sort good from failed points
@@ -205,7 +272,7 @@ def measure(requests: dict[int, set[tuple[float, float]]], sets: list[TableSet],
     if pending:
         lines = [f"{sets[key].label} at {points}" for key, points in pending.items()]
         raise CharacterizationError("points failed after retries: " + "; ".join(lines))
-    stats.add(stage, total, ran, time.monotonic() - start, cpu)
+    stats.add(stage, total, transients, ran, time.monotonic() - start, cpu)
     return found
 
 
@@ -218,16 +285,17 @@ def _unmeasured(table_set: TableSet, points) -> set[tuple[float, float]]:
     return {point for point in points if point not in table_set.measured}
 
 
-def _draws(table: Table, count: int, seed: str) -> list[tuple[float, float]]:
-    """Points drawn inside a grid with a fixed seed, off every grid line."""
+def _draws(slews, loads, count: int, seed: str, taken=()) -> list[tuple[float, float]]:
+    """Points drawn inside a grid with a fixed seed, off every grid line and every taken point."""
     draw = random.Random(seed)
+    taken = set(taken)
     points = []
     for attempt in range(100 * count):
         if len(points) == count:
             break
-        slew = round(draw.uniform(table.slews[0], table.slews[-1]), 6)
-        load = round(draw.uniform(table.loads[0], table.loads[-1]), 6)
-        if slew in table.slews or load in table.loads:
+        slew = round(draw.uniform(slews[0], slews[-1]), 6)
+        load = round(draw.uniform(loads[0], loads[-1]), 6)
+        if slew in slews or load in loads or (slew, load) in taken or (slew, load) in points:
             continue
         points.append((slew, load))
     if len(points) < count:
@@ -235,46 +303,106 @@ def _draws(table: Table, count: int, seed: str) -> list[tuple[float, float]]:
     return points
 
 
-def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int,
-                 stats: Stats) -> tuple[dict[str, list[Cell]], list[dict]]:
-    """Measure, refine and check every table; returns cells by corner and the unseen-point rows."""
+def pilot_points(cell: KitCell) -> list[tuple[float, float]]:
+    """The summary anchors of a cell, where the pilot run measures the expected figures."""
+    summary = grid.anchors(cell.slews, cell.loads)["summary"]
+    return [(slew, load) for slew in summary["slews"] for load in summary["loads"]]
+
+
+def resolution_points(table_set: TableSet) -> list[tuple[float, float]]:
+    """The four corners and the centre anchor of a side state's kit grid."""
+    cell = table_set.cell
+    return sorted({(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1]),
+                   (cell.slews[-1], cell.loads[0]), (cell.slews[-1], cell.loads[-1]),
+                   grid.anchors(cell.slews, cell.loads)["centre"]})
+
+
+def run_pilot(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats) -> None:
+    """Measure each table set's expected figures at fixed points with the pilot timing."""
+    requests = {key: set(pilot_points(table_set.cell)) for key, table_set in enumerate(sets)}
+    found = measure(requests, sets, config, header, jobs, "pilot", stats,
+                    lambda table_set, point: pilot_timing(*point, table_set.cell, header))
+    for key, table_set in enumerate(sets):
+        summary = grid.anchors(table_set.cell.slews, table_set.cell.loads)["summary"]
+        table_set.expected = {
+            name: Table(list(summary["slews"]), list(summary["loads"]),
+                        [[found[key][(slew, load)][name] for load in summary["loads"]] for slew in summary["slews"]])
+            for name in TABLE_NAMES}
+
+
+def bench_timer(config: Config, header: KitHeader):
+    return lambda table_set, point: bench_timing(*point, table_set.expected, table_set.state.sense, header, config)
+
+
+def _reference(config: Config, header: KitHeader):
+    """Timing of a resolution reference run: the bench's windows at a finer step and tolerance."""
+    settings = config.resolution
+
+    def timing(table_set: TableSet, point) -> Timing:
+        bench = bench_timing(*point, table_set.expected, table_set.state.sense, header, config)
+        return Timing(bench.max_step / settings["step_divisor"], bench.window_first, bench.window_second,
+                      settings["reltol"])
+    return timing
+
+
+def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats) -> None:
+    """Refine every side state's grid by axis, checking only the grid cells the last round split."""
+    bench = bench_timer(config, header)
+    cells = {key: grid.grid_cells(table_set.slews, table_set.loads) for key, table_set in enumerate(sets)}
+    for round_number in range(1, config.rounds + 1):
+
+        # Measure the check points of the cells to check
+        checks = {key: _unmeasured(sets[key], grid.check_points(cells[key])) for key in cells}
+        _store(measure(checks, sets, config, header, jobs, f"refinement {round_number} checks", stats, bench), sets)
+
+        # Split the intervals that miss
+        additions: dict[int, set] = {}
+        next_cells = {}
+        for key, table_set in enumerate(sets):
+            if key not in cells:
+                continue
+            slew_splits, load_splits = grid.plan_by_axis(
+                table_set.tables(), table_set.measured, cells[key], config.refine_share, config.unseen_pct,
+                config.unseen_ps)
+            if not slew_splits and not load_splits:
+                continue
+            table_set.slews, table_set.loads, next_cells[key] = grid.split(
+                table_set.slews, table_set.loads, slew_splits, load_splits)
+            additions[key] = _unmeasured(table_set, table_set.grid_points())
+        print(f"refinement round {round_number}: {len(next_cells)} side states grew", file=sys.stderr)
+        if not next_cells:
+            break
+
+        # Measure the new grid points
+        _store(measure(additions, sets, config, header, jobs, f"refinement {round_number} points", stats, bench),
+               sets)
+        cells = next_cells
+
+
+def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int, stats: Stats,
+                 resolution_scope: str | None = None) -> tuple[dict[str, list[Cell]], list[dict], list[dict]]:
+    """Measure, refine and check every table.
+
+    Returns the cells by corner, the unseen-point rows and the resolution rows.
+    """
     sets: list[TableSet] = []
     for corner in config.corners:
         for name in config.cells:
             cell = cells[name]
             for arc in derive_arcs(cell):
                 for state in arc.states:
-                    axes = {table: (list(cell.slews), list(cell.loads)) for table in TABLE_NAMES}
-                    sets.append(TableSet(cell, corner, arc, state, axes))
+                    sets.append(TableSet(cell, corner, arc, state, list(cell.slews), list(cell.loads)))
     print(f"characterising {len(sets)} side states over {len(config.corners)} corners", file=sys.stderr)
+    stats.side_states = len(sets)
+    bench = bench_timer(config, header)
 
-    # Measure the kit grid
+    # Measure the expected figures, then the kit grid
+    run_pilot(sets, config, header, jobs, stats)
     requests = {key: table_set.grid_points() for key, table_set in enumerate(sets)}
-    _store(measure(requests, sets, config, header, jobs, "kit grid", stats), sets)
+    _store(measure(requests, sets, config, header, jobs, "kit grid", stats, bench), sets)
 
-    # Refine each table on its own axes
-    for round_number in range(1, config.rounds + 1):
-        checks = {key: _unmeasured(table_set, {point for name in TABLE_NAMES
-                                               for point in grid.check_points(table_set.table(name))})
-                  for key, table_set in enumerate(sets)}
-        _store(measure(checks, sets, config, header, jobs, f"refinement {round_number} checks", stats), sets)
-        additions: dict[int, set] = {}
-        for key, table_set in enumerate(sets):
-            for name in TABLE_NAMES:
-                table = table_set.table(name)
-                measured = {point: values[name] for point, values in table_set.measured.items()
-                            if not grid.on_grid(table, point)}
-                new_slews, new_loads = grid.plan_refinement(table, measured, config.refine_pct, config.refine_ps)
-                if new_slews or new_loads:
-                    table_set.axes[name] = (grid.merge_axis(table.slews, new_slews),
-                                            grid.merge_axis(table.loads, new_loads))
-                    additions.setdefault(key, set()).update(
-                        _unmeasured(table_set, grid.missing_points(table, new_slews, new_loads)))
-        grown = sum(1 for key in additions)
-        print(f"refinement round {round_number}: {grown} side states grew", file=sys.stderr)
-        if not additions:
-            break
-        _store(measure(additions, sets, config, header, jobs, f"refinement {round_number} points", stats), sets)
+    # Refine each side state's grid
+    _refine(sets, config, header, jobs, stats)
 
     # Share one grid among the side states of an arc
     arcs: dict[tuple, list[int]] = {}
@@ -285,36 +413,35 @@ def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], j
     for keys in arcs.values():
         if len(keys) < 2:
             continue
-        for name in TABLE_NAMES:
-            slews = sorted({slew for key in keys for slew in sets[key].axes[name][0]})
-            loads = sorted({load for key in keys for load in sets[key].axes[name][1]})
-            for key in keys:
-                sets[key].axes[name] = (slews, loads)
-                extra.setdefault(key, set()).update(_unmeasured(sets[key], {(s, l) for s in slews for l in loads}))
+        slews = sorted({slew for key in keys for slew in sets[key].slews})
+        loads = sorted({load for key in keys for load in sets[key].loads})
+        for key in keys:
+            sets[key].slews, sets[key].loads = slews, loads
+            extra[key] = _unmeasured(sets[key], sets[key].grid_points())
     if any(extra.values()):
-        _store(measure(extra, sets, config, header, jobs, "shared arc grid", stats), sets)
+        _store(measure(extra, sets, config, header, jobs, "shared arc grid", stats, bench), sets)
 
-    # Measure the unseen points of every final table
-    unseen_points: dict[tuple, set] = {}
+    # Place the unseen points off every measured point
+    unseen_points: dict[tuple, list] = {}
     for arc_key, keys in arcs.items():
-        points = set()
-        for name in TABLE_NAMES:
-            table = sets[keys[0]].table(name)
-            points.update(grid.check_points(table))
-            points.update(_draws(table, config.unseen_draws, f"{config.unseen_seed}/{'/'.join(arc_key)}/{name}"))
-        unseen_points[arc_key] = points
-    requests = {key: {point for point in unseen_points[arc_key] if point not in sets[key].measured}
-                for arc_key, keys in arcs.items() for key in keys}
-    unseen_found = measure(requests, sets, config, header, jobs, "unseen points", stats)
+        table_set = sets[keys[0]]
+        taken = {point for key in keys for point in sets[key].measured}
+        fixed = grid.unseen_points(table_set.slews, table_set.loads)
+        clashes = sorted(set(fixed) & taken)
+        if clashes:
+            raise CharacterizationError(f"{table_set.label}: unseen points {clashes} were measured before")
+        drawn = _draws(table_set.slews, table_set.loads, config.unseen_draws,
+                       f"{config.unseen_seed}/{'/'.join(arc_key)}", taken | set(fixed))
+        unseen_points[arc_key] = sorted(fixed + drawn)
+    requests = {key: set(unseen_points[arc_key]) for arc_key, keys in arcs.items() for key in keys}
+    unseen_found = measure(requests, sets, config, header, jobs, "unseen points", stats, bench)
 
     # Gather the unseen rows, the default group holding the slowest state
     rows = []
     for arc_key, keys in arcs.items():
-        for point in sorted(unseen_points[arc_key]):
-            values = [unseen_found[key].get(point) or sets[key].measured[point] for key in keys]
+        for point in unseen_points[arc_key]:
+            values = [unseen_found[key][point] for key in keys]
             for name in TABLE_NAMES:
-                if grid.on_grid(sets[keys[0]].table(name), point):
-                    continue
                 base = {"corner": arc_key[0], "cell": arc_key[1], "related_pin": arc_key[2], "output": arc_key[3],
                         "table": name, "slew": point[0], "load": point[1]}
                 rows.append({**base, "when": "", "measured": max(value[name] for value in values)})
@@ -322,7 +449,32 @@ def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], j
                     for key, value in zip(keys, values):
                         rows.append({**base, "when": sets[key].state.when, "measured": value[name]})
 
-    return _assemble(sets, arcs, config, header, cells), rows
+    resolution_rows = _resolution(sets, config, header, jobs, stats, resolution_scope
+                                  or config.resolution["side_states"])
+    return _assemble(sets, arcs, config, header, cells), rows, resolution_rows
+
+
+def _resolution(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats,
+                scope: str) -> list[dict]:
+    """Run the reference points of the resolution check beside the bench's own values."""
+    chosen = {}
+    for key, table_set in enumerate(sets):
+        owner = (table_set.corner.name, table_set.cell.name)
+        if scope == "all" or owner not in chosen.values():
+            chosen[key] = owner
+    requests = {key: set(resolution_points(sets[key])) for key in chosen}
+    found = measure(requests, sets, config, header, jobs, REFERENCE_STAGE, stats,
+                    _reference(config, header))
+    rows = []
+    for key in sorted(found):
+        table_set = sets[key]
+        for point in sorted(found[key]):
+            for name in TABLE_NAMES:
+                rows.append({"corner": table_set.corner.name, "cell": table_set.cell.name,
+                             "related_pin": table_set.arc.related_pin, "output": table_set.arc.output,
+                             "when": table_set.state.when or "", "table": name, "slew": point[0], "load": point[1],
+                             "bench": table_set.measured[point][name], "reference": found[key][point][name]})
+    return rows
 
 
 def _assemble(sets, arcs, config: Config, header: KitHeader, cells) -> dict[str, list[Cell]]:

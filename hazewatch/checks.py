@@ -8,9 +8,11 @@ from . import grid
 from .liberty import read_tables
 
 UNSEEN_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table", "slew", "load", "measured"]
+RESOLUTION_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table", "slew", "load", "bench",
+                      "reference"]
 
 # Pending keys that name an accuracy gate; none may stand on the list
-ACCURACY_KEYS = ("hazewatch:unseen", "hazewatch:paths", "hazewatch:playback", "fresh:arcs", "fresh:reference",
+ACCURACY_KEYS = ("hazewatch:unseen", "hazewatch:paths", "hazewatch:resolution", "hazewatch:playback", "fresh:arcs", "fresh:reference",
                  "aged:arcs", "aged:reference")
 
 
@@ -18,37 +20,74 @@ class CheckError(Exception):
     pass
 
 
-def write_unseen(path: Path, rows: list[dict]) -> None:
+def _write_rows(path: Path, rows: list[dict], columns: list[str]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=UNSEEN_COLUMNS)
+        writer = csv.DictWriter(handle, fieldnames=columns)
         writer.writeheader()
         writer.writerows(rows)
 
 
-def read_unseen(path: Path) -> list[dict]:
-    """Direct ngspice values at points no table holds; a garbled row raises."""
+def _read_rows(path: Path, columns: list[str], numbers: tuple[str, ...]) -> list[dict]:
+    """Rows of a check file with positive finite numbers in the named columns; a garbled row raises."""
     if not Path(path).is_file():
         raise CheckError(f"{path} is missing")
     rows = []
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != UNSEEN_COLUMNS:
-            raise CheckError(f"{path}: columns {reader.fieldnames} are not {UNSEEN_COLUMNS}")
+        if reader.fieldnames != columns:
+            raise CheckError(f"{path}: columns {reader.fieldnames} are not {columns}")
         for number, row in enumerate(reader, start=2):
-            if None in row:
-                raise CheckError(f"{path}:{number}: more values than columns")
+            if None in row or None in row.values():
+                raise CheckError(f"{path}:{number}: values and columns do not match")
             try:
-                row["slew"], row["load"], row["measured"] = (float(row["slew"]), float(row["load"]),
-                                                             float(row["measured"]))
+                for key in numbers:
+                    row[key] = float(row[key])
             except (TypeError, ValueError) as error:
                 raise CheckError(f"{path}:{number}: {error}") from error
-            if not all(math.isfinite(row[key]) and row[key] > 0 for key in ("slew", "load", "measured")):
+            if not all(math.isfinite(row[key]) and row[key] > 0 for key in numbers):
                 raise CheckError(f"{path}:{number}: value out of range")
             rows.append(row)
     if not rows:
         raise CheckError(f"{path} holds no points")
     return rows
+
+
+def write_unseen(path: Path, rows: list[dict]) -> None:
+    _write_rows(path, rows, UNSEEN_COLUMNS)
+
+
+def read_unseen(path: Path) -> list[dict]:
+    """Direct ngspice values at points no table holds; a garbled row raises."""
+    return _read_rows(path, UNSEEN_COLUMNS, ("slew", "load", "measured"))
+
+
+def write_resolution(path: Path, rows: list[dict]) -> None:
+    _write_rows(path, rows, RESOLUTION_COLUMNS)
+
+
+def read_resolution(path: Path) -> list[dict]:
+    """The bench's values beside the reference runs of the resolution check; a garbled row raises."""
+    return _read_rows(path, RESOLUTION_COLUMNS, ("slew", "load", "bench", "reference"))
+
+
+def resolution_errors(rows: list[dict], bound_pct: float, bound_ps: float, share: float):
+    """Compare the bench with its reference runs, each difference as a share of the unseen bound.
+
+    Returns (worst, misses): worst is the row with the largest share, misses the rows past the given share.
+    """
+    if not rows:
+        raise CheckError("no resolution points to compare")
+    worst, misses = None, []
+    for row in rows:
+        difference = row["bench"] - row["reference"]
+        ratio = abs(difference) / grid.error_bound(row["reference"], bound_pct, bound_ps)
+        result = {**row, "difference_ps": difference * 1000, "ratio": ratio}
+        if worst is None or ratio > worst["ratio"]:
+            worst = result
+        if ratio > share:
+            misses.append(result)
+    return worst, misses
 
 
 def unseen_errors(liberty_path: Path, rows: list[dict], corner: str, bound_pct: float, bound_ps: float):

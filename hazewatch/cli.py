@@ -6,8 +6,14 @@ import time
 from pathlib import Path
 
 from . import checks, config as configuration, kit, liberty
-from .characterize import Stats, characterize
+from .characterize import REFERENCE_STAGE, Stats, characterize
+from .config import SIDE_STATE_CHOICES
 from .pool import default_jobs
+
+
+# Targets of the plan's CI budget, printed beside the measured figures and never a gate
+POINTS_TARGET = 250
+CPU_TARGET_S = 0.1
 
 
 def _library_name(corner: str) -> str:
@@ -19,14 +25,25 @@ def _liberty_path(config, corner: str) -> Path:
 
 
 def _report_stages(stats: Stats, path: Path) -> None:
-    """Print and keep the time and point cost of each stage."""
-    lines = [f"{'stage':36} {'points':>7} {'simulated':>10} {'wall s':>8} {'ngspice cpu s':>13}"]
-    for stage, points, ran, seconds, cpu in stats.stages:
-        lines.append(f"{stage:36} {points:7d} {ran:10d} {seconds:8.1f} {cpu:13.1f}")
-    ran = sum(stage[2] for stage in stats.stages)
-    cpu = sum(stage[4] for stage in stats.stages)
-    if ran:
-        lines.append(f"mean ngspice cpu a point: {cpu / ran:.3f} s over {ran} simulated points")
+    """Print and keep the point count and cost of each stage, and of the bench without the reference runs."""
+    lines = [f"{'stage':36} {'points':>7} {'transients':>10} {'simulated':>10} {'wall s':>8} {'ngspice cpu s':>13}"]
+    for stage, points, transients, simulated, seconds, cpu in stats.stages:
+        lines.append(f"{stage:36} {points:7d} {transients:10d} {simulated:10d} {seconds:8.1f} {cpu:13.1f}")
+
+    # Sum the bench and the reference runs apart
+    for label, rows in (("bench", [row for row in stats.stages if row[0] != REFERENCE_STAGE]),
+                        ("resolution reference", [row for row in stats.stages if row[0] == REFERENCE_STAGE])):
+        transients = sum(row[2] for row in rows)
+        simulated = sum(row[3] for row in rows)
+        cpu = sum(row[5] for row in rows)
+        if label == "bench" and stats.side_states:
+            lines.append(f"points per side state and corner: {transients / stats.side_states:.0f} "
+                         f"({transients} transients over {stats.side_states} side states and corners, "
+                         f"target at most {POINTS_TARGET})")
+        if simulated:
+            target = f", target at most {CPU_TARGET_S}" if label == "bench" else ""
+            lines.append(f"{label}: ngspice CPU per point (s): {cpu / simulated:.3f} over {simulated} simulated "
+                         f"points{target}")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -38,9 +55,9 @@ def run(args) -> int:
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     stats = Stats()
-    by_corner, rows = characterize(config, header, cells, args.jobs, stats)
-    unseen_path = config.build / "checks" / "unseen.csv"
-    checks.write_unseen(unseen_path, rows)
+    by_corner, rows, resolution_rows = characterize(config, header, cells, args.jobs, stats, args.resolution)
+    checks.write_unseen(config.build / "checks" / "unseen.csv", rows)
+    checks.write_resolution(config.build / "checks" / "resolution.csv", resolution_rows)
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
     left_out = []
@@ -73,7 +90,12 @@ def run(args) -> int:
 def check_unseen(args) -> int:
     """Gate: every written table within its bound of direct runs at unseen points."""
     config = configuration.load(args.config)
-    pending = {key for key, _ in checks.read_pending(args.pending)}
+    try:
+        pending = {key for key, _ in checks.read_pending(args.pending)}
+    except (OSError, checks.CheckError) as error:
+        print(f"FAIL unseen: {error}")
+        print("unseen points: FAIL")
+        return 1
     failed = False
     try:
         rows = checks.read_unseen(config.build / "checks" / "unseen.csv")
@@ -114,6 +136,39 @@ def check_unseen(args) -> int:
                       f"{miss['table_value']:.5f} ns, ngspice {miss['measured']:.5f} ns")
             failed = failed or bool(misses)
     print("unseen points: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
+def check_resolution(args) -> int:
+    """Gate: the bench within a share of the bound of reference runs at a finer step and tolerance."""
+    config = configuration.load(args.config)
+    share = config.resolution["share"]
+    try:
+        rows = checks.read_resolution(config.build / "checks" / "resolution.csv")
+    except checks.CheckError as error:
+        print(f"FAIL resolution: {error}")
+        print("resolution: FAIL")
+        return 1
+    failed = False
+    for corner in config.corners:
+        for cell in config.cells:
+            cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == cell]
+            if not cell_rows:
+                print(f"FAIL resolution {corner.name} {cell}: no reference run")
+                failed = True
+                continue
+            worst, misses = checks.resolution_errors(cell_rows, config.unseen_pct, config.unseen_ps, share)
+            states = len({(row["related_pin"], row["when"]) for row in cell_rows})
+            print(f"resolution {corner.name} {cell}: {len(cell_rows)} comparisons over {states} side states, worst "
+                  f"{worst['table']} {worst['related_pin']}->{worst['output']} at ({worst['slew']} ns, "
+                  f"{worst['load']} pF) {worst['difference_ps']:+.3f} ps, {worst['ratio']:.3f} of the bound "
+                  f"(limit {share})")
+            for miss in misses:
+                print(f"FAIL resolution {corner.name} {cell} {miss['table']} {miss['related_pin']}->{miss['output']} "
+                      f"[{miss['when'] or 'no side pins'}] at ({miss['slew']} ns, {miss['load']} pF): bench "
+                      f"{miss['bench']:.5f} ns, reference {miss['reference']:.5f} ns, {miss['ratio']:.3f} of the bound")
+            failed = failed or bool(misses)
+    print("resolution: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 
 
@@ -183,8 +238,10 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     run_parser = commands.add_parser("run", help="characterise and write Liberty")
     run_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
+                            help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["unseen", "paths"])
+    check_parser.add_argument("name", choices=["unseen", "resolution", "paths"])
     sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
     sample_parser.add_argument("cell")
     sample_parser.add_argument("corner")
@@ -194,7 +251,7 @@ def main(argv=None) -> int:
     if args.command == "run":
         return run(args)
     if args.command == "check":
-        return {"unseen": check_unseen, "paths": check_paths}[args.name](args)
+        return {"unseen": check_unseen, "resolution": check_resolution, "paths": check_paths}[args.name](args)
     if args.command == "sample":
         return sample(args)
     return pending(args)

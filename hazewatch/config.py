@@ -8,6 +8,10 @@ from pathlib import Path
 from .library import Corner
 
 
+# Side states that the resolution check covers: the first of each cell, or every one
+SIDE_STATE_CHOICES = ("first", "all")
+
+
 class ConfigError(Exception):
     pass
 
@@ -26,13 +30,16 @@ class Config:
     corners: list[Corner]
     settle_pct: float
     retries: int
+    steps_per_edge: int
+    largest_step_ps: float
+    window_margin: float
     rounds: int
-    refine_pct: float
-    refine_ps: float
+    refine_share: float
     unseen_draws: int
     unseen_seed: int
     unseen_pct: float
     unseen_ps: float
+    resolution: dict
     paths: dict
 
     def netlist_path(self, cell: str) -> Path:
@@ -87,6 +94,7 @@ def load(path: str | Path) -> Config:
     measure = _section(data, "measure")
     refinement = _section(data, "refinement")
     unseen = _section(data, "unseen")
+    resolution = _section(data, "resolution")
     paths = _section(data, "paths")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
@@ -105,6 +113,18 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"corner {entry['name']}: shift_mv needs the ageing stage, which is not built yet")
     if not corners:
         raise ConfigError("no [[corner]] given")
+
+    # Check the shares and counts
+    share = _key(refinement, "share", float)
+    if not 0 < share <= 1:
+        raise ConfigError(f"refinement.share must lie in (0, 1], not {share}")
+    if _key(measure, "steps_per_edge", int) < 1 or _key(resolution, "step_divisor", int) < 1:
+        raise ConfigError("measure.steps_per_edge and resolution.step_divisor must be at least 1")
+    if _key(measure, "window_margin", float) < 1:
+        raise ConfigError("measure.window_margin must be at least 1")
+    side_states = _key(resolution, "side_states", str)
+    if side_states not in SIDE_STATE_CHOICES:
+        raise ConfigError(f"resolution.side_states must be one of {SIDE_STATE_CHOICES}, not {side_states!r}")
     for corner in corners:
         if corner.vdd <= 0:
             raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
@@ -122,13 +142,21 @@ def load(path: str | Path) -> Config:
         corners=corners,
         settle_pct=_key(measure, "settle_pct", float),
         retries=_key(measure, "retries", int),
+        steps_per_edge=_key(measure, "steps_per_edge", int),
+        largest_step_ps=_key(measure, "largest_step_ps", float),
+        window_margin=_key(measure, "window_margin", float),
         rounds=_key(refinement, "rounds", int),
-        refine_pct=_key(refinement, "error_pct", float),
-        refine_ps=_key(refinement, "error_ps", float),
+        refine_share=share,
         unseen_draws=_key(unseen, "draws", int),
         unseen_seed=_key(unseen, "seed", int),
         unseen_pct=_key(unseen, "error_pct", float),
         unseen_ps=_key(unseen, "error_ps", float),
+        resolution={
+            "share": _key(resolution, "share", float),
+            "step_divisor": _key(resolution, "step_divisor", int),
+            "reltol": _key(resolution, "reltol", float),
+            "side_states": side_states,
+        },
         paths={
             "design": _key(paths, "design", str),
             "top": _key(paths, "top", str),

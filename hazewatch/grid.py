@@ -73,67 +73,93 @@ def on_grid(table: Table, point: tuple[float, float]) -> bool:
     return _on_axis(point[0], table.slews) and _on_axis(point[1], table.loads)
 
 
-def interval_centres(axis) -> list[float]:
-    """Midpoint of each interval of an axis, rounded to 6 decimals."""
-    return [_midpoint(low, high) for low, high in zip(axis, axis[1:])]
-
-
-def check_points(table: Table) -> list[tuple[float, float]]:
-    """Points between grid nodes that refinement compares with direct runs."""
-    _check_table(table)
-    slew_centres = interval_centres(table.slews)
-    load_centres = interval_centres(table.loads)
-
-    # Take cell centres
-    points = [(slew, load) for slew in slew_centres for load in load_centres]
-
-    # Add slew interval centres on every load
-    points += [(slew, load) for slew in slew_centres for load in table.loads]
-
-    # Add load interval centres on every slew
-    points += [(slew, load) for slew in table.slews for load in load_centres]
-    return sorted(points)
-
-
 def error_bound(measured: float, bound_pct: float, bound_ps: float) -> float:
     """Allowed error in ns, the larger of the relative and the absolute bound."""
     return max(bound_pct / 100 * abs(measured), bound_ps / 1000)
 
 
-def miss(table_value: float, measured: float, bound_pct: float, bound_ps: float) -> bool:
-    """True when the table value lies past the bound of the measured value."""
-    return abs(table_value - measured) > error_bound(measured, bound_pct, bound_ps)
+def miss(table_value: float, measured: float, bound_pct: float, bound_ps: float, share: float = 1.0) -> bool:
+    """True when the table value lies past the given share of the bound of the measured value."""
+    return abs(table_value - measured) > share * error_bound(measured, bound_pct, bound_ps)
 
 
-def plan_refinement(
-    table: Table,
-    measured: dict[tuple[float, float], float],
-    bound_pct: float = 5,
-    bound_ps: float = 2,
-) -> tuple[list[float], list[float]]:
-    """Slews and loads to add so that each missed check point gets its own grid line."""
-    _check_table(table)
-    new_slews: set[float] = set()
-    new_loads: set[float] = set()
-    for (slew, load), value in measured.items():
+def grid_cells(slews, loads) -> list[tuple[float, float, float, float]]:
+    """Every grid cell of two axes as (slew low, slew high, load low, load high)."""
+    _check_axis(slews, "slew")
+    _check_axis(loads, "load")
+    return [(slew_low, slew_high, load_low, load_high)
+            for slew_low, slew_high in zip(slews, slews[1:])
+            for load_low, load_high in zip(loads, loads[1:])]
 
-        # Refuse a failed run
-        if not math.isfinite(value):
-            raise ValueError(f"measured value at ({slew}, {load}) is {value}")
 
-        # Compare with the table
-        if not miss(bilinear(table, slew, load), value, bound_pct, bound_ps):
-            continue
+def cell_checks(cell) -> dict[str, list[tuple[float, float]]]:
+    """Check points of one grid cell, by the axis whose interval they test.
 
-        # Split the intervals holding the point
-        if not _on_axis(slew, table.slews):
-            i = _interval(table.slews, slew, "slew")
-            new_slews.add(_midpoint(table.slews[i], table.slews[i + 1]))
-        if not _on_axis(load, table.loads):
-            j = _interval(table.loads, load, "load")
-            new_loads.add(_midpoint(table.loads[j], table.loads[j + 1]))
+    "slew" holds the slew midpoints on the cell's two load lines, "load" the load midpoints on its two
+    slew lines and "centre" its centre.
+    """
+    slew_low, slew_high, load_low, load_high = cell
+    slew_middle = _midpoint(slew_low, slew_high)
+    load_middle = _midpoint(load_low, load_high)
+    return {
+        "slew": [(slew_middle, load_low), (slew_middle, load_high)],
+        "load": [(slew_low, load_middle), (slew_high, load_middle)],
+        "centre": [(slew_middle, load_middle)],
+    }
 
-    return sorted(new_slews), sorted(new_loads)
+
+def check_points(cells) -> list[tuple[float, float]]:
+    """Sorted check points of the given grid cells, each once."""
+    return sorted({point for cell in cells for points in cell_checks(cell).values() for point in points})
+
+
+def plan_by_axis(tables: dict[str, Table], measured: dict, cells, share: float, bound_pct: float,
+                 bound_ps: float) -> tuple[set, set]:
+    """Slew and load intervals to split, each miss charged to the axis that causes it.
+
+    measured maps each check point to its direct values by table name. A point misses when any table
+    passes the share of the bound there. Returns the intervals as (low, high) pairs.
+    """
+    for table in tables.values():
+        _check_table(table)
+
+    # Refuse any unmeasured or failed check point before a miss can hide it
+    for point in check_points(cells):
+        if point not in measured:
+            raise ValueError(f"check point {point} was not measured")
+        for name in tables:
+            value = measured[point].get(name)
+            if value is None or not math.isfinite(value):
+                raise ValueError(f"measured {name} at {point} is {value}")
+
+    # Compare every table at a point
+    def missed(point) -> bool:
+        return any(miss(bilinear(table, *point), measured[point][name], bound_pct, bound_ps, share)
+                   for name, table in tables.items())
+
+    # Charge each cell's misses to its axes
+    slew_splits, load_splits = set(), set()
+    for cell in cells:
+        checks = cell_checks(cell)
+        slew_missed = any(missed(point) for point in checks["slew"])
+        load_missed = any(missed(point) for point in checks["load"])
+        centre_missed = missed(checks["centre"][0])
+        if slew_missed or (centre_missed and not load_missed):
+            slew_splits.add((cell[0], cell[1]))
+        if load_missed or (centre_missed and not slew_missed):
+            load_splits.add((cell[2], cell[3]))
+    return slew_splits, load_splits
+
+
+def split(slews, loads, slew_splits, load_splits) -> tuple[list[float], list[float], list]:
+    """Split the given intervals at their midpoints; returns the new axes and the grid cells split."""
+    new_slews = merge_axis(slews, [_midpoint(low, high) for low, high in slew_splits])
+    new_loads = merge_axis(loads, [_midpoint(low, high) for low, high in load_splits])
+    old_slew_intervals = set(zip(slews, slews[1:]))
+    old_load_intervals = set(zip(loads, loads[1:]))
+    split_cells = [cell for cell in grid_cells(new_slews, new_loads)
+                   if (cell[0], cell[1]) not in old_slew_intervals or (cell[2], cell[3]) not in old_load_intervals]
+    return new_slews, new_loads, split_cells
 
 
 def merge_axis(axis, additions) -> list[float]:
@@ -145,16 +171,10 @@ def merge_axis(axis, additions) -> list[float]:
     return sorted(merged)
 
 
-def missing_points(old_table: Table, new_slews, new_loads) -> list[tuple[float, float]]:
-    """Points of the refined grid that the old table does not hold."""
-    slews = merge_axis(old_table.slews, new_slews)
-    loads = merge_axis(old_table.loads, new_loads)
-    return [
-        (slew, load)
-        for slew in slews
-        for load in loads
-        if not (_on_axis(slew, old_table.slews) and _on_axis(load, old_table.loads))
-    ]
+def unseen_points(slews, loads) -> list[tuple[float, float]]:
+    """One point in every grid cell, a third along its slew interval and two thirds along its load interval."""
+    return [(round(slew_low + (slew_high - slew_low) / 3, 6), round(load_low + 2 * (load_high - load_low) / 3, 6))
+            for slew_low, slew_high, load_low, load_high in grid_cells(slews, loads)]
 
 
 def _kit_value(value: float, axis, name: str) -> float:

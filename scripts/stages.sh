@@ -37,6 +37,7 @@ stage "unit tests" "$bin/python" -m pytest -q tests
 stage "signoff extract" signoff extract signoff/fresh.toml $cells
 stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
+stage "resolution" "$bin/hazewatch" check resolution
 stage "timed paths" "$bin/hazewatch" check paths
 stage "sign-off fresh" signoff_run
 

@@ -58,8 +58,10 @@ def product_point(config, header, kit_cell, point) -> dict[str, float]:
     """One point of the A to Y arc through the product's deck, run and measuring code."""
     [arc] = derive_arcs(kit_cell)
     table_set = characterize.TableSet(kit_cell, config.corners[0], arc, arc.states[0])
-    found = characterize.measure({0: {point}}, [table_set], config, header, 1, "capacitance test",
-                                 characterize.Stats())
+    stats = characterize.Stats()
+    characterize.run_pilot([table_set], config, header, 1, stats)
+    found = characterize.measure({0: {point}}, [table_set], config, header, 1, "capacitance test", stats,
+                                 characterize.bench_timer(config, header))
     return found[0][point]
 
 

@@ -1,10 +1,11 @@
-"""Tests of the settling check, point conversion, ramps, draws and port order"""
+"""Tests of the settling check, point conversion, ramps, draws, step and window, and port order"""
 
 from types import SimpleNamespace
 
 import pytest
 
-from hazewatch.characterize import CharacterizationError, _draws, point_tables, port_order, ramp, settled
+from hazewatch.characterize import (CharacterizationError, _draws, bench_timing, point_tables, port_order, ramp,
+                                    settled)
 from hazewatch.library import Table
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -165,13 +166,23 @@ def test_ramp_takes_the_thresholds_of_its_edge():
 
 def test_draws_reproducible_and_off_grid():
     table = Table(KIT_SLEWS, INV_8_LOADS, [[1.0] * len(INV_8_LOADS) for _ in KIT_SLEWS])
-    seed = "4242/fresh_1p20/sg13g2_inv_8/A/Y/cell_rise"
-    points = _draws(table, 12, seed)
+    seed = "4242/fresh_1p20/sg13g2_inv_8/A/Y"
+    points = _draws(table.slews, table.loads, 12, seed)
     print(f"12 draws on the inv_8 grid, first {points[0]}")
     assert len(points) == 12
-    assert _draws(table, 12, seed) == points
-    assert _draws(table, 12, seed.replace("cell_rise", "cell_fall")) != points
+    assert _draws(table.slews, table.loads, 12, seed) == points
+    assert _draws(table.slews, table.loads, 12, seed.replace("fresh_1p20", "fresh_1p08")) != points
     assert_off_grid(table, points)
+
+
+def test_draws_skip_taken_points():
+    seed = "4242/fresh_1p20/sg13g2_inv_8/A/Y"
+    points = _draws(KIT_SLEWS, INV_8_LOADS, 12, seed)
+    taken = set(points[:5])
+    again = _draws(KIT_SLEWS, INV_8_LOADS, 12, seed, taken)
+    print(f"draws with the first five taken: {len(set(again) & taken)} of them drawn again")
+    assert len(again) == 12 and not set(again) & taken
+    assert again[:7] == points[5:]
 
 
 def test_draws_skip_grid_lines_on_a_dense_grid():
@@ -179,18 +190,98 @@ def test_draws_skip_grid_lines_on_a_dense_grid():
     slews = [0.1, 0.100002, 0.100004]
     loads = [0.01, 0.010002, 0.010004]
     table = Table(slews, loads, [[1.0] * 3 for _ in slews])
-    points = _draws(table, 40, "dense")
-    print(f"40 draws on a dense grid, {len(set(points))} distinct points")
-    assert len(points) == 40
+    points = _draws(slews, loads, 4, "dense")
+    print(f"4 draws on a dense grid, {len(set(points))} distinct points")
     assert_off_grid(table, points)
     assert set(points) == {(0.100001, 0.010001), (0.100001, 0.010003), (0.100003, 0.010001), (0.100003, 0.010003)}
 
 
 def test_draws_on_a_grid_without_room_raise():
     print("_draws: a grid with no six-decimal value between its lines raises after a bounded count")
-    table = Table([0.1, 0.100001], [0.01, 0.010001], [[1.0, 1.1], [1.2, 1.3]])
     with pytest.raises(CharacterizationError, match="0 of 5"):
-        _draws(table, 5, "full")
+        _draws([0.1, 0.100001], [0.01, 0.010001], 5, "full")
+    with pytest.raises(CharacterizationError, match="4 of 5"):
+        _draws([0.1, 0.100002, 0.100004], [0.01, 0.010002, 0.010004], 5, "dense")
+
+
+# Step and window from the pilot's expected figures
+
+def flat(value: float) -> Table:
+    return Table([0.0186, 2.5074], [0.001, 0.3], [[value, value], [value, value]])
+
+
+def expected_tables(delay_rise, rise, delay_fall, fall) -> dict[str, Table]:
+    return {"cell_rise": flat(delay_rise), "rise_transition": flat(rise),
+            "cell_fall": flat(delay_fall), "fall_transition": flat(fall)}
+
+
+def bench_settings(steps=40, largest_ps=50.0, margin=1.5) -> SimpleNamespace:
+    return SimpleNamespace(steps_per_edge=steps, largest_step_ps=largest_ps, window_margin=margin)
+
+
+def test_bench_timing_by_hand():
+    # Ramp 1.0 ns; falling output full 0.1 ns, rising 0.5 ns
+    header = kit_header(20, 80, 1.0)
+    expected = expected_tables(0.2, 0.3, 0.1, 0.06)
+    timing = bench_timing(0.6, 0.01, expected, "negative_unate", header, bench_settings())
+    print(f"timing at 0.6 ns: step {timing.max_step * 1000:.3f} ps, windows {timing.window_first:.3f} "
+          f"and {timing.window_second:.3f} ns")
+
+    # Take the falling output first, its full transition being the shortest time
+    assert timing.max_step == pytest.approx(0.1 / 40)
+    assert timing.window_first == pytest.approx(1.5 * (1.0 + 2 * 0.1))
+    assert timing.window_second == pytest.approx(1.5 * (1.0 + 2 * 0.5))
+
+    # Swap the edges for a positive arc
+    swapped = bench_timing(0.6, 0.01, expected, "positive_unate", header, bench_settings())
+    assert swapped.window_first == pytest.approx(timing.window_second)
+    assert swapped.window_second == pytest.approx(timing.window_first)
+
+
+def test_bench_timing_follows_the_input_ramp_when_it_is_shorter():
+    header = kit_header(20, 80, 1.0)
+    timing = bench_timing(0.0186, 0.3, expected_tables(0.9, 1.2, 0.8, 1.5), "negative_unate", header,
+                          bench_settings())
+    ramp_ns = 0.0186 / 0.6
+    print(f"fast input, slow output: step {timing.max_step * 1000:.4f} ps")
+    assert timing.max_step == pytest.approx(ramp_ns / 40)
+
+    # Start the window at the later 50 % crossing when the delay outlasts half the ramp
+    assert timing.window_first == pytest.approx(1.5 * (ramp_ns / 2 + 0.8 + 2 * 1.5 / 0.6))
+
+
+@pytest.mark.parametrize("largest_ps, expected_ps", [(50.0, 50.0), (60.0, 56.25)])
+def test_bench_timing_step_cap(largest_ps, expected_ps):
+    # Full transitions of 2.25 and 2.5 ns and a 3.75 ns ramp give 56.25 ps
+    header = kit_header(20, 80, 1.0)
+    timing = bench_timing(2.25, 0.3, expected_tables(0.5, 1.35, 0.5, 1.5), "negative_unate", header,
+                          bench_settings(largest_ps=largest_ps))
+    print(f"cap {largest_ps} ps: step {timing.max_step * 1000:.2f} ps")
+    assert timing.max_step * 1000 == pytest.approx(expected_ps)
+
+
+def test_bench_timing_reads_the_pilot_off_its_grid():
+    # Pilot tables whose corners all differ, read in the last interval of both axes
+    header = kit_header(20, 80, 1.0)
+    rising = Table([0.1, 0.5, 2.5], [0.001, 0.05, 0.3], [[0.02, 0.20, 1.0], [0.04, 0.24, 1.1], [0.08, 0.30, 1.3]])
+    expected = {"cell_rise": flat(0.01), "rise_transition": rising, "cell_fall": flat(0.01),
+                "fall_transition": flat(10.0)}
+    timing = bench_timing(2.0, 0.2, expected, "positive_unate", header, bench_settings(largest_ps=1e6))
+    slew_fraction, load_fraction = 0.75, 0.6
+    transition = ((1 - slew_fraction) * (1 - load_fraction) * 0.24 + slew_fraction * (1 - load_fraction) * 0.30
+                  + (1 - slew_fraction) * load_fraction * 1.1 + slew_fraction * load_fraction * 1.3)
+    print(f"pilot read at (2.0 ns, 0.2 pF): rising transition {transition:.4f} ns")
+    assert timing.max_step == pytest.approx(transition / 0.6 / 40)
+
+
+def test_bench_timing_clamps_to_the_pilot_grid():
+    header = kit_header(20, 80, 1.0)
+    expected = expected_tables(0.2, 0.3, 0.1, 0.06)
+    expected["fall_transition"] = Table([0.0186, 2.5074], [0.001, 0.3], [[0.06, 0.6], [0.12, 1.2]])
+    inside = bench_timing(2.5074, 0.3, expected, "negative_unate", header, bench_settings())
+    outside = bench_timing(2.5074, 0.31, expected, "negative_unate", header, bench_settings())
+    print(f"past the last pilot load: window {outside.window_first:.4f} ns against {inside.window_first:.4f} ns")
+    assert outside.window_first == pytest.approx(inside.window_first)
 
 
 NETLIST = """* two cells, extracted by Magic

@@ -1,16 +1,20 @@
-"""Tests of the unseen-point check and the pending list"""
+"""Tests of the unseen-point and resolution checks and the pending list"""
 
 from pathlib import Path
 
 import pytest
 
 from hazewatch.checks import (
+    RESOLUTION_COLUMNS,
     UNSEEN_COLUMNS,
     CheckError,
     accuracy_rows,
     read_pending,
+    read_resolution,
     read_unseen,
+    resolution_errors,
     unseen_errors,
+    write_resolution,
     write_unseen,
 )
 
@@ -20,6 +24,11 @@ CELL = "sg13g2_a21oi_1"
 CORNER = "fresh_1p20"
 HEADER = ",".join(UNSEEN_COLUMNS)
 GOOD_ROW = "fresh_1p20,sg13g2_a21oi_1,B1,Y,,cell_rise,0.2,0.06,0.65"
+RESOLUTION_HEADER = ",".join(RESOLUTION_COLUMNS)
+GOOD_RESOLUTION_ROW = "fresh_1p20,sg13g2_a21oi_1,B1,Y,,cell_rise,0.3294,0.0648,0.4021,0.4018"
+
+# Share of the unseen bound the bench may differ from its reference by
+RESOLUTION_SHARE = 0.1
 
 
 def unseen_row(table: str, measured: float, when: str = "", **overrides) -> dict:
@@ -187,6 +196,101 @@ def test_unseen_errors_missing_liberty(tmp_path):
     print("missing Liberty must raise")
     with pytest.raises(FileNotFoundError):
         unseen_errors(tmp_path / "fresh_1p20.lib", [unseen_row("cell_rise", 0.65)], CORNER, 5, 2)
+
+
+def resolution_row(table: str, bench: float, reference: float, **overrides) -> dict:
+    """One resolution point of B1->Y at the centre anchor (0.3294 ns, 0.0648 pF)."""
+    row = {"corner": CORNER, "cell": CELL, "related_pin": "B1", "output": "Y", "when": "", "table": table,
+           "slew": 0.3294, "load": 0.0648, "bench": bench, "reference": reference}
+    row.update(overrides)
+    return row
+
+
+def write_resolution_csv(tmp_path, text: str) -> Path:
+    path = tmp_path / "resolution.csv"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize(
+    "bench, reference, missed",
+    [
+        # Allow 0.1 of 5 % of 1 ns, 5 ps
+        (1.00499, 1.0, False),
+        (1.00501, 1.0, True),
+        (0.99501, 1.0, False),
+        (0.99499, 1.0, True),
+        # Allow 0.1 of 2 ps near 10 ps, 5 % being 0.5 ps
+        (0.01019, 0.01, False),
+        (0.01021, 0.01, True),
+        (0.00981, 0.01, False),
+        (0.00979, 0.01, True),
+    ],
+)
+def test_resolution_errors_just_inside_and_just_past(bench, reference, missed):
+    row = resolution_row("cell_rise", bench, reference)
+    worst, misses = resolution_errors([row], 5, 2, RESOLUTION_SHARE)
+    print(f"bench {bench} ns against reference {reference} ns: {worst['difference_ps']:+.2f} ps, "
+          f"ratio {worst['ratio']:.4f}")
+    assert worst["difference_ps"] == pytest.approx((bench - reference) * 1000)
+    assert (worst["ratio"] > RESOLUTION_SHARE) is missed
+    assert [miss["bench"] for miss in misses] == ([bench] if missed else [])
+
+
+@pytest.mark.parametrize("order", ["rise first", "fall first"])
+def test_resolution_errors_picks_the_worst_ratio(order):
+    # Take 3 ps over a 50 ps bound against 0.15 ps over a 2 ps bound
+    rise = resolution_row("cell_rise", 1.003, 1.0)
+    fall = resolution_row("cell_fall", 0.01015, 0.01)
+    rows = [rise, fall] if order == "rise first" else [fall, rise]
+    worst, misses = resolution_errors(rows, 5, 2, RESOLUTION_SHARE)
+    print(f"{order}: worst {worst['table']} at {worst['ratio']:.4f} of its bound")
+    assert misses == []
+    assert worst["table"] == "cell_fall"
+    assert worst["ratio"] == pytest.approx(0.075)
+    assert worst["difference_ps"] == pytest.approx(0.15)
+
+
+def test_resolution_errors_without_rows():
+    print("no resolution rows must raise")
+    with pytest.raises(CheckError, match="no resolution points"):
+        resolution_errors([], 5, 2, RESOLUTION_SHARE)
+
+
+def test_read_resolution_reads_what_write_resolution_wrote(tmp_path):
+    rows = [resolution_row("cell_rise", 0.4021, 0.4018),
+            resolution_row("fall_transition", 0.0123, 0.0124, when="A1&!A2", slew=2.5074, load=0.3)]
+    path = tmp_path / "checks" / "resolution.csv"
+    write_resolution(path, rows)
+    print(f"round trip of {len(rows)} rows through {path.name}")
+    assert read_resolution(path) == rows
+
+
+def test_read_resolution_missing_file(tmp_path):
+    print("missing resolution file must raise")
+    with pytest.raises(CheckError, match="missing"):
+        read_resolution(tmp_path / "resolution.csv")
+
+
+@pytest.mark.parametrize(
+    "text, match",
+    [
+        (f"{HEADER}\n{GOOD_ROW}\n", "columns"),
+        (RESOLUTION_HEADER.replace("bench,reference", "reference,bench") + f"\n{GOOD_RESOLUTION_ROW}\n", "columns"),
+        (f"{RESOLUTION_HEADER}\n", "no points"),
+        (f"{RESOLUTION_HEADER}\n{GOOD_RESOLUTION_ROW.replace(',0.4018', ',slow')}\n", ":2:"),
+        (f"{RESOLUTION_HEADER}\n{GOOD_RESOLUTION_ROW}\n{GOOD_RESOLUTION_ROW.rsplit(',', 1)[0]}\n", ":3:"),
+        (f"{RESOLUTION_HEADER}\n{GOOD_RESOLUTION_ROW},0.4019\n", ":2:"),
+        (f"{RESOLUTION_HEADER}\n{GOOD_RESOLUTION_ROW.replace(',0.4021,', ',nan,')}\n", "out of range"),
+        (f"{RESOLUTION_HEADER}\n{GOOD_RESOLUTION_ROW.replace(',0.4018', ',0')}\n", "out of range"),
+    ],
+    ids=["unseen columns", "columns swapped", "header only", "word for reference", "short row", "long row",
+         "nan bench", "zero reference"],
+)
+def test_read_resolution_garbled_file(tmp_path, text, match):
+    print(f"garbled resolution file must raise ({match})")
+    with pytest.raises(CheckError, match=match):
+        read_resolution(write_resolution_csv(tmp_path, text))
 
 
 def test_read_pending_skips_comments_and_blank_lines(tmp_path):

@@ -86,7 +86,9 @@ def test_shipped_file_loads():
     assert config.liberty.is_file() and config.lef.is_file()
     assert config.settle_pct == 1.0 and config.retries == 2
     assert (config.unseen_pct, config.unseen_ps) == (5.0, 2.0)
-    assert (config.refine_pct, config.refine_ps) == (5.0, 2.0)
+    assert config.rounds == 3 and config.refine_share == 0.6
+    assert (config.steps_per_edge, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.5)
+    assert config.resolution == {"share": 0.1, "step_divisor": 10, "reltol": 1e-5, "side_states": "first"}
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08
 
@@ -126,7 +128,8 @@ def test_truncated_toml_raises(tmp_path):
         load(path)
 
 
-@pytest.mark.parametrize("section", ["kit", "bench", "measure", "refinement", "unseen", "paths", "corner"])
+@pytest.mark.parametrize("section", ["kit", "bench", "measure", "refinement", "unseen", "resolution", "paths",
+                                     "corner"])
 def test_missing_section_raises(tmp_path, section):
     print(f"config: a missing [{section}] raises")
     data = changed()
@@ -153,14 +156,37 @@ def test_wrong_type_raises(tmp_path, section, key):
         load(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("key", ["retries", "rounds", "draws", "seed"])
-def test_fraction_for_a_count_raises(tmp_path, key):
-    print(f"config: a fraction for the count {key} raises")
+@pytest.mark.parametrize("section, key", [("measure", "retries"), ("measure", "steps_per_edge"),
+                                          ("refinement", "rounds"), ("unseen", "draws"), ("unseen", "seed"),
+                                          ("resolution", "step_divisor")])
+def test_fraction_for_a_count_raises(tmp_path, section, key):
+    print(f"config: a fraction for the count {section}.{key} raises")
     data = changed()
-    section = "measure" if key == "retries" else "refinement" if key == "rounds" else "unseen"
     data[section][key] = 2.5
     with pytest.raises(ConfigError):
         load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("section, key, value, passes", [
+    ("refinement", "share", 1.0, True),
+    ("refinement", "share", 1.001, False),
+    ("refinement", "share", 0.0, False),
+    ("measure", "window_margin", 1.0, True),
+    ("measure", "window_margin", 0.999, False),
+    ("measure", "steps_per_edge", 0, False),
+    ("resolution", "step_divisor", 0, False),
+    ("resolution", "side_states", "all", True),
+    ("resolution", "side_states", "every", False),
+])
+def test_setting_limits(tmp_path, section, key, value, passes):
+    print(f"config: {section}.{key} = {value!r} {'loads' if passes else 'raises'}")
+    data = changed()
+    data[section][key] = value
+    if passes:
+        load(write(tmp_path, data))
+    else:
+        with pytest.raises(ConfigError, match=key):
+            load(write(tmp_path, data))
 
 
 def test_boolean_for_a_number_raises(tmp_path):

@@ -1,23 +1,30 @@
-"""Tests of interpolation and refinement planning"""
+"""Tests of interpolation and refinement by axis"""
 
 import pytest
 
 from hazewatch.grid import (
     anchors,
     bilinear,
+    cell_checks,
     check_points,
     error_bound,
-    interval_centres,
+    grid_cells,
     merge_axis,
     miss,
-    missing_points,
-    plan_refinement,
+    plan_by_axis,
+    split,
+    unseen_points,
 )
 from hazewatch.library import Table
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 TEMPLATE_LOADS = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 INV_8_LOADS = [0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4]
+
+# Refine share and unseen bound of the configuration
+SHARE = 0.7
+BOUND_PCT = 5
+BOUND_PS = 2
 
 
 def small_table() -> Table:
@@ -33,10 +40,51 @@ def small_table() -> Table:
     )
 
 
+def smooth(slew: float, load: float) -> float:
+    """Delay in ns that bilinear interpolation reproduces exactly."""
+    return 0.02 + 0.3 * slew + 1.1 * load + 0.4 * slew * load
+
+
 def kit_table() -> Table:
     """A 7 x 7 table on the inv_8 kit grid, smooth in both axes."""
-    values = [[0.02 + 0.3 * slew + 1.1 * load + 0.4 * slew * load for load in INV_8_LOADS] for slew in KIT_SLEWS]
-    return Table(slews=list(KIT_SLEWS), loads=list(INV_8_LOADS), values=values)
+    return table_of(smooth, KIT_SLEWS, INV_8_LOADS)
+
+
+def table_of(function, slews, loads) -> Table:
+    return Table(slews=list(slews), loads=list(loads),
+                 values=[[function(slew, load) for load in loads] for slew in slews])
+
+
+def transition(function):
+    return lambda slew, load: 0.01 + 0.8 * function(slew, load)
+
+
+def kit_tables(function) -> dict[str, Table]:
+    """Delay and transition of one arc on the inv_8 kit grid, both shaped by the function."""
+    return {"cell_rise": table_of(function, KIT_SLEWS, INV_8_LOADS),
+            "rise_transition": table_of(transition(function), KIT_SLEWS, INV_8_LOADS)}
+
+
+def direct(function, cells) -> dict:
+    """Direct delay and transition of the function at the check points of the cells."""
+    return {point: {"cell_rise": function(*point), "rise_transition": transition(function)(*point)}
+            for point in check_points(cells)}
+
+
+def exact(tables: dict[str, Table], cells) -> dict:
+    """Direct values equal to every table's bilinear value at the check points of the cells."""
+    return {point: {name: bilinear(table, *point) for name, table in tables.items()} for point in check_points(cells)}
+
+
+def plan(tables: dict[str, Table], measured: dict, cells=None) -> tuple[set, set]:
+    if cells is None:
+        table = next(iter(tables.values()))
+        cells = grid_cells(table.slews, table.loads)
+    return plan_by_axis(tables, measured, cells, SHARE, BOUND_PCT, BOUND_PS)
+
+
+def kit_cell(slew_index: int, load_index: int) -> tuple:
+    return (KIT_SLEWS[slew_index], KIT_SLEWS[slew_index + 1], INV_8_LOADS[load_index], INV_8_LOADS[load_index + 1])
 
 
 def test_bilinear_off_grid_in_both_axes():
@@ -88,17 +136,12 @@ def test_bilinear_rejects_unsorted_axis():
         bilinear(table, 0.2, 0.03)
 
 
-def test_interval_centres():
-    assert interval_centres([0.1, 0.3, 0.7]) == [0.2, 0.5]
-    assert interval_centres(KIT_SLEWS)[0] == 0.0576
-
-
 def test_check_points_cover_centres_and_edges():
     table = small_table()
-    points = check_points(table)
+    points = check_points(grid_cells(table.slews, table.loads))
     print(f"{len(points)} check points on a 3 x 3 grid")
 
-    # Count 4 cell centres, 2 x 3 slew centres and 3 x 2 load centres
+    # Count 4 cell centres, 2 x 3 slew midpoints and 3 x 2 load midpoints
     assert len(points) == 16
     assert len(set(points)) == 16
     for point in [(0.2, 0.03), (0.5, 0.15), (0.2, 0.25), (0.5, 0.01), (0.1, 0.15), (0.7, 0.03)]:
@@ -110,7 +153,13 @@ def test_check_points_cover_centres_and_edges():
             assert (slew, load) not in points
 
     # Count 36 + 42 + 42 on the kit grid
-    assert len(check_points(kit_table())) == 120
+    assert len(check_points(grid_cells(KIT_SLEWS, INV_8_LOADS))) == 120
+
+
+def test_cell_checks_name_the_axis_they_test():
+    checks = cell_checks((0.1, 0.3, 0.05, 0.25))
+    print(f"checks of one cell {checks}")
+    assert checks == {"slew": [(0.2, 0.05), (0.2, 0.25)], "load": [(0.1, 0.15), (0.3, 0.15)], "centre": [(0.2, 0.15)]}
 
 
 def test_error_bound_takes_larger_bound():
@@ -139,65 +188,240 @@ def test_miss_just_past_and_just_inside(table_value, measured, expected):
     assert miss(table_value, measured, 5, 2) is expected
 
 
-def test_plan_refinement_adds_only_missed_midpoints():
+def slew_curved(slew: float, load: float) -> float:
+    return 0.02 + 0.3 * slew + 0.5 * slew ** 2 + 1.1 * load + 0.2 * slew ** 2 * load
+
+
+def load_curved(slew: float, load: float) -> float:
+    return 0.02 + 0.3 * slew + 0.2 * load + 1.5 * load ** 2 + 0.1 * slew * load ** 2
+
+
+def test_slew_curvature_splits_slew_intervals_only():
+    tables = kit_tables(slew_curved)
+    measured = direct(slew_curved, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    slew_splits, load_splits = plan(tables, measured)
+    print(f"slew curvature: split slews {sorted(slew_splits)}, loads {sorted(load_splits)}")
+    assert load_splits == set()
+    assert (1.263, 2.5074) in slew_splits
+    assert (0.0186, 0.0966) not in slew_splits
+
+
+def test_load_curvature_splits_load_intervals_only():
+    tables = kit_tables(load_curved)
+    measured = direct(load_curved, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    slew_splits, load_splits = plan(tables, measured)
+    print(f"load curvature: split slews {sorted(slew_splits)}, loads {sorted(load_splits)}")
+    assert slew_splits == set()
+    assert (1.44, 2.4) in load_splits
+
+
+def test_twist_at_one_centre_splits_both_intervals():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+
+    # Raise the delay at one centre only, every edge midpoint staying exact
+    cell = kit_cell(3, 4)
+    centre = cell_checks(cell)["centre"][0]
+    measured[centre]["cell_rise"] *= 1.2
+    slew_splits, load_splits = plan(tables, measured)
+    print(f"twist at {centre}: split slews {slew_splits}, loads {load_splits}")
+    assert slew_splits == {(0.3294, 0.6408)}
+    assert load_splits == {(0.864, 1.44)}
+
+
+def test_centre_and_slew_midpoint_miss_split_slew_only():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+
+    # Miss at the centre and at the upper slew midpoint of one cell
+    checks = cell_checks(kit_cell(3, 4))
+    measured[checks["centre"][0]]["cell_rise"] *= 1.2
+    measured[checks["slew"][1]]["rise_transition"] *= 1.1
+    slew_splits, load_splits = plan(tables, measured)
+    print(f"centre and slew midpoint miss: split slews {slew_splits}, loads {load_splits}")
+    assert slew_splits == {(0.3294, 0.6408)}
+    assert load_splits == set()
+
+
+@pytest.mark.parametrize("cells_order", ["forward", "reversed"])
+@pytest.mark.parametrize("measured_order", ["forward", "reversed"])
+def test_unequal_misses_do_not_depend_on_order(measured_order, cells_order):
+    tables = kit_tables(smooth)
+    cells = grid_cells(KIT_SLEWS, INV_8_LOADS)
+    measured = exact(tables, cells)
+
+    # Miss by 10 % at a slew midpoint, 40 % at a load midpoint and 8 % at a centre
+    measured[(0.0576, 0.312)]["cell_rise"] *= 1.1
+    measured[(1.263, 0.6912)]["rise_transition"] *= 1.4
+    measured[cell_checks(kit_cell(3, 5))["centre"][0]]["cell_rise"] *= 1.08
+
+    # Feed the points and the cells in the order under test
+    if measured_order == "reversed":
+        measured = dict(reversed(measured.items()))
+    if cells_order == "reversed":
+        cells = list(reversed(cells))
+    slew_splits, load_splits = plan(tables, measured, cells)
+    print(f"measured {measured_order}, cells {cells_order}: split slews {sorted(slew_splits)}, "
+          f"loads {sorted(load_splits)}")
+    assert slew_splits == {(0.0186, 0.0966), (0.3294, 0.6408)}
+    assert load_splits == {(0.5184, 0.864), (1.44, 2.4)}
+
+
+@pytest.mark.parametrize(
+    "scale, error, relative, missed",
+    [
+        # Take 5 % of about 1.25 ns as the bound, 70 % of it being 3.5 %
+        (1.0, 0.0351, True, True),
+        (1.0, 0.0349, True, False),
+        # Take 2 ps as the bound near 13 ps, 70 % of it being 1.4 ps
+        (0.01, 0.00141, False, True),
+        (0.01, 0.00139, False, False),
+    ],
+    ids=["3.51 %", "3.49 %", "1.41 ps", "1.39 ps"],
+)
+def test_share_just_past_and_just_inside(scale, error, relative, missed):
     table = small_table()
-    points = check_points(table)
+    table.values = [[scale * value for value in row] for row in table.values]
+    tables = {"cell_rise": small_table(), "rise_transition": table}
+    measured = exact(tables, grid_cells(table.slews, table.loads))
 
-    # Measure the bilinear value everywhere but at three points
-    measured = {point: bilinear(table, *point) for point in points}
-    measured[(0.5, 0.03)] *= 1.2
-    measured[(0.2, 0.25)] *= 0.9
-    measured[(0.7, 0.15)] += 0.5
-
-    # Miss by less than the bound at another point
-    measured[(0.2, 0.03)] *= 1.04
-
-    new_slews, new_loads = plan_refinement(table, measured)
-    print(f"add slews {new_slews}, loads {new_loads}")
-    assert new_slews == [0.2, 0.5]
-    assert new_loads == [0.03, 0.15]
-
-    # Keep every original point
-    slews = merge_axis(table.slews, new_slews)
-    loads = merge_axis(table.loads, new_loads)
-    assert slews == [0.1, 0.2, 0.3, 0.5, 0.7]
-    assert loads == [0.01, 0.03, 0.05, 0.15, 0.25]
-    assert set(table.slews) <= set(slews)
-    assert set(table.loads) <= set(loads)
+    # Move the transition's direct value at one slew midpoint
+    value = measured[(0.2, 0.01)]["rise_transition"]
+    measured[(0.2, 0.01)]["rise_transition"] = value / (1 + error) if relative else value + error
+    bound = error_bound(measured[(0.2, 0.01)]["rise_transition"], BOUND_PCT, BOUND_PS)
+    print(f"transition {value:.5f} ns off by {abs(value - measured[(0.2, 0.01)]['rise_transition']) * 1000:.3f} ps, "
+          f"limit {SHARE * bound * 1000:.3f} ps")
+    assert (bound > BOUND_PS / 1000) is relative
+    slew_splits, load_splits = plan(tables, measured)
+    assert slew_splits == ({(0.1, 0.3)} if missed else set())
+    assert load_splits == set()
 
 
-def test_plan_refinement_adds_nothing_when_every_point_holds():
-    table = small_table()
-    measured = {point: bilinear(table, *point) * 1.01 for point in check_points(table)}
-    assert plan_refinement(table, measured) == ([], [])
+def test_plan_adds_nothing_when_every_point_holds():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    for values in measured.values():
+        values["cell_rise"] *= 1.03
+    print("every check point within 3 % of the table")
+    assert plan(tables, measured) == (set(), set())
 
 
-def test_plan_refinement_rejects_failed_run():
-    table = small_table()
-    with pytest.raises(ValueError, match="nan"):
-        plan_refinement(table, {(0.2, 0.03): float("nan")})
+def test_plan_rejects_unmeasured_check_point():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    del measured[(0.0576, 0.312)]
+    print("unmeasured check point must raise")
+    with pytest.raises(ValueError, match="not measured"):
+        plan(tables, measured)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf"), None],
+                         ids=["nan", "inf", "-inf", "absent"])
+def test_plan_rejects_failed_run(value):
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    if value is None:
+        del measured[(0.0576, 0.312)]["rise_transition"]
+    else:
+        measured[(0.0576, 0.312)]["rise_transition"] = value
+    print(f"transition {value} at a check point must raise")
+    with pytest.raises(ValueError, match="rise_transition"):
+        plan(tables, measured)
+
+
+def test_plan_rejects_failed_run_behind_a_miss():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    measured[(0.0576, 0.312)]["cell_rise"] *= 1.2
+    measured[(0.0576, 0.312)]["rise_transition"] = float("nan")
+    print("failed transition run where the delay misses must raise")
+    with pytest.raises(ValueError, match="rise_transition"):
+        plan(tables, measured)
+
+
+def test_plan_rejects_unmeasured_point_behind_a_miss():
+    tables = kit_tables(smooth)
+    measured = exact(tables, grid_cells(KIT_SLEWS, INV_8_LOADS))
+    measured[(0.0576, 1.44)]["cell_rise"] *= 1.2
+    del measured[(0.0576, 2.4)]
+    print("unmeasured slew midpoint on the last load line must raise")
+    with pytest.raises(ValueError, match="not measured"):
+        plan(tables, measured)
+
+
+def test_split_keeps_points_and_returns_only_new_cells():
+    slews, loads, cells = split(KIT_SLEWS, TEMPLATE_LOADS, {(0.0186, 0.0966)}, {(0.108, 0.18)})
+    print(f"split axes {slews} and {loads}, {len(cells)} cells split")
+
+    # Keep every original point and add the midpoints
+    assert slews == [0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    assert loads == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.144, 0.18, 0.3]
+
+    # Return the 2 x 7 + 7 x 2 cells on a new interval, counting their 4 crossings once
+    old_slews = set(zip(KIT_SLEWS, KIT_SLEWS[1:]))
+    old_loads = set(zip(TEMPLATE_LOADS, TEMPLATE_LOADS[1:]))
+    assert len(cells) == 24
+    assert len(set(cells)) == 24
+    for cell in grid_cells(slews, loads):
+        new = (cell[0], cell[1]) not in old_slews or (cell[2], cell[3]) not in old_loads
+        assert (cell in cells) is new
+
+    # Split nothing when nothing missed
+    assert split(KIT_SLEWS, TEMPLATE_LOADS, set(), set()) == (KIT_SLEWS, TEMPLATE_LOADS, [])
+
+
+def test_second_round_checks_only_split_cells():
+    slews, loads, cells = split(KIT_SLEWS, INV_8_LOADS, {(0.3294, 0.6408)}, {(0.864, 1.44)})
+    points = check_points(cells)
+    every = check_points(grid_cells(slews, loads))
+    print(f"second round checks {len(points)} of {len(every)} points in {len(cells)} split cells")
+    assert len(points) < len(every)
+    for slew, load in points:
+        assert any(cell[0] <= slew <= cell[1] and cell[2] <= load <= cell[3] for cell in cells), (slew, load)
+
+    # Leave out the centre of a cell the round did not split
+    assert cell_checks(kit_cell(0, 0))["centre"][0] not in points
+
+
+def every_interval(cells) -> tuple[set, set]:
+    return {(cell[0], cell[1]) for cell in cells}, {(cell[2], cell[3]) for cell in cells}
+
+
+def middle_cell(cells) -> tuple[set, set]:
+    cell = cells[len(cells) // 2]
+    return {(cell[0], cell[1])}, {(cell[2], cell[3])}
+
+
+@pytest.mark.parametrize("pick", [every_interval, middle_cell], ids=["every interval", "middle cell"])
+@pytest.mark.parametrize("kit_loads", [TEMPLATE_LOADS, INV_8_LOADS], ids=["template", "inv_8"])
+def test_unseen_points_avoid_grid_and_check_points(kit_loads, pick):
+    # Grow the kit grid by two rounds of splits
+    grids = [(KIT_SLEWS, kit_loads)]
+    cells = grid_cells(KIT_SLEWS, kit_loads)
+    for _ in range(2):
+        slews, loads, cells = split(*grids[-1], *pick(cells))
+        grids.append((slews, loads))
+
+    # Gather the grid and check points of every round, at the 6 decimals every computed point is rounded to
+    taken = set()
+    for slews, loads in grids:
+        taken |= {(round(slew, 6), round(load, 6)) for slew in slews for load in loads}
+        taken |= {(round(slew, 6), round(load, 6)) for slew, load in check_points(grid_cells(slews, loads))}
+
+    # Place one unseen point strictly inside every cell, clear of every taken point
+    for slews, loads in grids:
+        points = unseen_points(slews, loads)
+        cells = grid_cells(slews, loads)
+        print(f"{len(slews)} x {len(loads)} grid: {len(points)} unseen points against {len(taken)} taken")
+        assert len(points) == len(cells)
+        for (slew, load), cell in zip(points, cells):
+            assert cell[0] < slew < cell[1] and cell[2] < load < cell[3]
+        assert not set(points) & taken
 
 
 def test_merge_axis_never_removes():
     assert merge_axis([0.1, 0.3, 0.7], []) == [0.1, 0.3, 0.7]
     assert merge_axis([0.1, 0.3, 0.7], [0.5, 0.3, 0.2]) == [0.1, 0.2, 0.3, 0.5, 0.7]
-
-
-def test_missing_points_are_only_added_points():
-    table = small_table()
-    points = missing_points(table, [0.2], [0.15])
-    print(f"{len(points)} points to simulate")
-
-    # Count 4 x 4 refined nodes less the 3 x 3 held ones
-    assert len(points) == 7
-    assert set(points) == {
-        (0.2, 0.01), (0.2, 0.05), (0.2, 0.15), (0.2, 0.25),
-        (0.1, 0.15), (0.3, 0.15), (0.7, 0.15),
-    }
-
-    # Accept the refined axes as well as the additions
-    assert missing_points(table, [0.1, 0.2, 0.3, 0.7], [0.01, 0.05, 0.15, 0.25]) == points
-    assert missing_points(table, [], []) == []
 
 
 def test_anchors_on_template_grid():
@@ -227,25 +451,25 @@ def test_anchors_reject_kit_axis_without_named_slew():
 def test_refining_leaves_anchor_values_unchanged():
     # DR6: refinement adds 0.0576 ns to inv_8's slew axis
     table = kit_table()
+    tables = {"cell_rise": table}
     before = anchors(table.slews, table.loads)
-    measured = {point: bilinear(table, *point) for point in check_points(table)}
-    measured[(0.0576, 0.001)] *= 1.3
-    measured[(0.3294, 0.0941)] *= 1.3
-    new_slews, new_loads = plan_refinement(table, measured)
-    print(f"add slews {new_slews}, loads {new_loads}")
-    assert new_slews == [0.0576]
-    assert new_loads == [0.0941]
+    measured = exact(tables, grid_cells(table.slews, table.loads))
+    measured[(0.0576, 0.001)]["cell_rise"] *= 1.3
+    measured[(0.3294, 0.0941)]["cell_rise"] *= 1.3
+    slew_splits, load_splits = plan(tables, measured)
+    slews, loads, _ = split(table.slews, table.loads, slew_splits, load_splits)
+    print(f"split slews {slew_splits}, loads {load_splits}")
+    assert slew_splits == {(0.0186, 0.0966)}
+    assert load_splits == {(0.001, 0.1872)}
 
     # Simulate only the added points and keep every held value
-    slews = merge_axis(table.slews, new_slews)
-    loads = merge_axis(table.loads, new_loads)
-    added = set(missing_points(table, new_slews, new_loads))
     held = {
         (slew, load): table.values[i][j]
         for i, slew in enumerate(table.slews)
         for j, load in enumerate(table.loads)
     }
-    assert not added & held.keys()
+    added = {(slew, load) for slew in slews for load in loads} - held.keys()
+    assert len(added) == 8 * 8 - 7 * 7
     simulated = {point: 7.0 for point in added}
     values = [[{**held, **simulated}[(slew, load)] for load in loads] for slew in slews]
     refined = Table(slews=slews, loads=loads, values=values)

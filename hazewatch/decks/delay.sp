@@ -4,7 +4,7 @@
 .lib '@models/cornerMOSlv.lib' @process
 .include '@netlist'
 .temp @temp
-.options method=gear reltol=1e-4
+.options method=gear reltol=@reltol
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
