@@ -87,7 +87,7 @@ def test_shipped_file_loads():
     assert config.settle_pct == 1.0 and config.retries == 2
     assert (config.unseen_pct, config.unseen_ps) == (5.0, 2.0)
     assert config.rounds == 3 and config.refine_share == 0.6
-    assert (config.steps_per_edge, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.5)
+    assert (config.steps_per_edge, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.25)
     assert config.resolution == {"share": 0.1, "step_divisor": 10, "reltol": 1e-5, "side_states": "first"}
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08
