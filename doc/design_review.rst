@@ -1,9 +1,10 @@
 Design review of hazewatch
 ==========================
 
-This table keeps the findings of the plan's design review (DR1 to DR10) and the cases of its second
-review, with what covers each in this project today. A finding whose part is not built yet names the
-step of the plan that will cover it and stands as a row in ``signoff/pending``.
+This page keeps the findings of the plan's design review (DR1 to DR16), the cases of its second
+review and the review of this project's own change to the table cost, with what covers each in this
+project today. A finding whose part is not built yet names the step of the plan that will cover it and
+stands as a row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -64,8 +65,10 @@ Findings of the first review
      - Refinement into the library's one template grew every table and cost 5 to 20 minutes a round.
      - medium
      - Each table refines its own axes, only added points are simulated, and at most three rounds run.
-     - ``tests/test_grid.py`` checks on a table with distinct corners that only added points are
-       simulated, and ``make test`` prints the time of each refinement round.
+     - Refinement no longer grows a library template. The four tables of a side state now share one
+       grid, since one transient measures all four (see the review of the table-cost change below).
+       ``tests/test_grid.py`` checks that a split keeps every point and adds only the new grid cells,
+       and ``make test`` prints the points and time of each refinement round.
    * - DR9
      - A CI profile that dropped cells broke the baseline, the sign-off cell list and the pending rows.
      - high
@@ -76,6 +79,66 @@ Findings of the first review
      - medium
      - Playback is an accuracy gate at 5 % or 2 ps.
      - Not built yet (plan step 5, pending row ``hazewatch:surrogate``).
+
+Findings of the second round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - OpenSTA's ``write_sdf`` keeps one value for each IOPATH and output edge, so on a non-unate
+       default group the other input edge reads back a different delay from a correct library.
+     - high
+     - Each IOPATH and output edge is judged against the arc that the writer kept, the other edge's
+       difference is reported as the format's limit, and ``when`` groups read back exactly.
+     - Not built yet (plan step 2, pending rows ``hazewatch:sdf`` and ``hazewatch:case:sdf-conditions``).
+   * - DR12
+     - The budget had no row for the resolution check and undercounted susceptibility.
+     - high
+     - Budget rows for every stage at 250 points a side state and corner and 0.1 s a point, and the
+       resolution check on one side state of each cell in CI.
+     - ``make test`` prints the points a side state and corner, the ngspice CPU a point and the time of
+       each stage. ``hazewatch check resolution`` runs in CI on the first side state of each cell at
+       each corner, and ``make library`` runs it on every side state. Both targets are missed today and
+       stand as pending rows ``hazewatch:target:points`` and ``hazewatch:target:cpu`` with their figures.
+   * - DR13
+     - Cells and edges draw independently under ``mos_tt_mismatch``, so a correct build misses the
+       20 % sigma band somewhere more often than the plan said.
+     - medium
+     - The chance is printed per cell and edge, and the sigma check is an accuracy gate.
+     - Not built yet (plan step 4, pending row ``hazewatch:montecarlo-lvf``).
+   * - DR14
+     - The unseen gate re-simulated grid-cell centres that refinement had already measured and kept,
+       so it could not fail there.
+     - medium
+     - One fixed unseen point a third along the slew interval and two thirds along the load interval of
+       every final grid cell, plus the fixed-seed draw, none of them a measured point.
+     - ``tests/test_grid.py`` checks on kit grids and on grids after one and two splits that no unseen
+       point is a grid point or a check point of any round. ``hazewatch run`` stops when one is, and
+       draws skip every measured point.
+   * - DR15
+     - Refinement added a point only past the gate's own bound, which left the worst unseen point at 1.00
+       of it.
+     - medium
+     - Refinement adds a point past a set share of the bound, a setting with its written reason.
+     - ``[refinement] share`` is 0.6 in ``hazewatch.toml``. ``tests/test_grid.py`` checks points just past
+       and just inside the share in both the 5 % and the 2 ps regime. The README gives the CI run's worst
+       unseen share for each cell and corner.
+   * - DR16
+     - Sizing a point's step and window from neighbours measured first makes its deck depend on the job
+       count.
+     - medium
+     - Expected figures come from a fixed pilot run of each table.
+     - ``tests/test_determinism.py`` characterises sg13g2_inv_8 on a cut grid with ``-j 1`` and ``-j 3``
+       in separate build folders and finds the written Liberty byte-identical, and checks that a point's
+       step and windows ignore every measured point.
 
 Cases of the second review
 --------------------------

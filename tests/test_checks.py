@@ -324,8 +324,9 @@ def test_accuracy_rows_find_gates_and_not_near_misses():
     rows = [(key, "reason") for key in (
         "hazewatch:unseen", "fresh:reference:sg13g2_inv_8", "aged:arcs", "hazewatch:paths:chain",
         "hazewatch:unseenx", "hazewatch:unsee", "fresh:liberty:sg13g2_inv_8", "fresh:referencex:sg13g2_inv_8",
-        "aged:reference_old", "hazewatch:sdf",
+        "aged:reference_old", "hazewatch:sdf", "hazewatch:resolution", "hazewatch:target:cpu",
     )]
     found = accuracy_rows(rows)
     print(f"accuracy rows {found}")
-    assert found == ["hazewatch:unseen", "fresh:reference:sg13g2_inv_8", "aged:arcs", "hazewatch:paths:chain"]
+    assert found == ["hazewatch:unseen", "fresh:reference:sg13g2_inv_8", "aged:arcs", "hazewatch:paths:chain",
+                     "hazewatch:resolution"]

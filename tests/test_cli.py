@@ -1,0 +1,66 @@
+"""Tests of the resolution gate as the command line runs it"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hazewatch import cli
+from hazewatch.checks import write_resolution
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1")
+CORNERS = ("fresh_1p20", "fresh_1p08")
+
+
+def project(tmp_path: Path) -> Path:
+    """A copy of the shipped configuration whose build folder lies under tmp_path."""
+    config = tmp_path / "hazewatch.toml"
+    shutil.copy(ROOT / "hazewatch.toml", config)
+    return config
+
+
+def rows(difference_ps: float = 0.5, skip: tuple = ()) -> list[dict]:
+    """One resolution row a cell and corner at 1 ns, where the bound is 50 ps."""
+    return [{"corner": corner, "cell": cell, "related_pin": "A", "output": "Y", "when": "", "table": "cell_rise",
+             "slew": 0.3294, "load": 0.0648, "bench": 1.0 + difference_ps / 1000, "reference": 1.0}
+            for corner in CORNERS for cell in CELLS if (cell, corner) not in skip]
+
+
+def gate(config: Path, capsys) -> tuple[int, str]:
+    status = cli.main(["--config", str(config), "check", "resolution"])
+    return status, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("difference_ps, expected", [(4.99, 0), (5.01, 1), (-5.01, 1)])
+def test_resolution_gate_just_inside_and_just_past(tmp_path, capsys, difference_ps, expected):
+    print(f"check resolution: {difference_ps} ps on 1 ns against a limit of 0.1 of 50 ps")
+    config = project(tmp_path)
+    write_resolution(tmp_path / "build" / "checks" / "resolution.csv", rows(difference_ps))
+    status, out = gate(config, capsys)
+    print(out)
+    assert status == expected
+    assert out.strip().endswith("PASS" if expected == 0 else "FAIL")
+
+
+def test_resolution_gate_without_its_file_fails(tmp_path, capsys):
+    print("check resolution: no resolution.csv fails")
+    status, out = gate(project(tmp_path), capsys)
+    assert status == 1 and "is missing" in out
+
+
+def test_resolution_gate_without_a_cell_fails(tmp_path, capsys):
+    print("check resolution: a configured cell with no reference run fails")
+    config = project(tmp_path)
+    write_resolution(tmp_path / "build" / "checks" / "resolution.csv", rows(skip=(("sg13g2_nand3_1", "fresh_1p08"),)))
+    status, out = gate(config, capsys)
+    assert status == 1
+    assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: no reference run" in out
+
+
+def test_unseen_gate_without_the_pending_list_fails(tmp_path, capsys):
+    print("check unseen: a missing pending list fails instead of crashing")
+    config = project(tmp_path)
+    status = cli.main(["--config", str(config), "--pending", str(tmp_path / "pending"), "check", "unseen"])
+    out = capsys.readouterr().out
+    assert status == 1 and "FAIL unseen" in out

@@ -13,13 +13,47 @@ builds fresh Liberty for sg13g2_inv_8 and sg13g2_nand3_1 at 1.20 V and 1.08 V.
 | Kit reader | Takes thresholds, units, `slew_derate_from_library`, each cell's own `index_1`, `index_2` and `max_capacitance`, its pins and `function` from the kit's Liberty, and the area from the kit's LEF. No table value is read. | `hazewatch/kit.py` |
 | Arcs | Derives every input to output arc, each sensitising side state with its `when` and `sdf_cond`, the timing sense and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
-| Characterisation | Measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each table on its own axes for at most three rounds, and measures input capacitance as charge over swing. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
+| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as charge over swing. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate. | `hazewatch/liberty.py` |
-| Own checks | Unseen points, timed paths and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl` |
+| Own checks | Unseen points, the measurement's resolution, timed paths and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl` |
 
-A side state's output must settle within 1 % of its rail before each edge. A point that fails to
-measure or settle is run again with twice the window, at most twice, and then the run fails. No value
-is ever given without a simulation.
+### Measurement
+
+One transient measures both output edges of a point. The input ramp's 20 to 80 % time equals the
+table's slew, and the load is an ideal capacitor. A side state's output must settle within 1 % of
+its rail before each edge. A point that fails to measure or settle is run again with twice the
+window, at most twice, and then the run fails. No value is ever given without a simulation.
+
+Each point's time step and windows come from the figures that the output is expected to show there.
+These are read off a pilot run of each side state at the nine summary anchors (slews 0.0186, 0.3294
+and 2.5074 ns, the first, fourth and last kit load), which uses a long window and a step that follows
+the input ramp. The expected figures therefore depend only on the point and its side state, never
+on the job count or on what was measured first.
+
+| Quantity | How it is set |
+|---|---|
+| Largest step | A fortieth of the shorter of the full input ramp and the expected full output transition of either edge, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. |
+| Window after each edge | 1.25 times the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions |
+| Relative tolerance | `reltol=1e-4` with gear integration |
+
+### Refinement by axis
+
+Tables start on the cell's kit grid. The four tables of a side state share one grid, since every
+transient measures all four, and the side states of one arc share the union of their grids. Each
+round simulates check points between the grid lines and compares them with the bilinear value that
+OpenSTA would read. A check point misses when any table there is off by more than 0.6 of the
+unseen gate's bound.
+
+| Check point | A miss splits |
+|---|---|
+| Slew midpoint on a load line | its slew interval |
+| Load midpoint on a slew line | its load interval |
+| Centre of a grid cell | the interval of the axis whose midpoints in that cell miss, or both when none does |
+
+The first round checks every grid cell and later rounds only the cells that the last round split.
+A new grid line runs through check points that are already simulated, so a split costs no
+simulation of its own. Refinement stops after three rounds and never removes a point. Cells that the
+third round splits are not checked again, and the unseen points are their only test.
 
 ## Running the bench
 
@@ -40,7 +74,7 @@ extras.
 | Command | What it does |
 |---|---|
 | `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
-| `make test` | Runs the unit tests, the same characterisation, both own checks and `signoff run signoff/fresh.toml`, prints the time of each stage and the mean ngspice cost of a point, and prints `signoff/pending` last |
+| `make test` | Runs the unit tests, the same characterisation, the three own checks and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
 `make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
 environment exists, you can run each part on its own.
@@ -48,7 +82,10 @@ environment exists, you can run each part on its own.
 | Command | What it does |
 |---|---|
 | `.venv/bin/hazewatch run -j N` | Characterises and writes Liberty with N workers |
+| `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
+| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
+| `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries |
 | `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `make sample` | Cuts `liberty/sg13g2_inv_8_fresh_1p20.lib` out of a finished run |
@@ -67,8 +104,9 @@ from the shared lock and never edited here.
 |---|---|
 | `build/liberty/<corner>.lib` | The written library of one corner |
 | `build/checks/unseen.csv` | Direct ngspice values at the unseen points of every table |
+| `build/checks/resolution.csv` | The bench's values beside the reference runs of the resolution check |
 | `build/checks/left_out` | Cells left out of a library because a table missed an unseen point, with the measured error |
-| `build/reports/stages.txt` | Points, simulated points, wall time and ngspice CPU of each characterisation stage |
+| `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `make sample` from a finished `make bench` |
 
@@ -85,51 +123,59 @@ wrong type stops the run.
 | `[bench]` | `netlist` | `build/extracted/{cell}.spice` | Netlist of each cell, as `signoff extract` writes it |
 | `[measure]` | `settle_pct` | 1.0 | Settling bound before each edge, in % of the swing |
 | `[measure]` | `retries` | 2 | Runs of a failed point with a doubled window |
-| `[refinement]` | `rounds`, `error_pct`, `error_ps` | 3, 5.0, 2.0 | Refinement rounds and the error that adds a grid point |
-| `[unseen]` | `draws`, `seed` | 12, 4242 | Fixed-seed points drawn inside each table, on top of the interval centres |
+| `[measure]` | `steps_per_edge`, `largest_step_ps` | 40, 50.0 | The largest step as a fraction of the faster edge, and its ceiling |
+| `[measure]` | `window_margin` | 1.25 | Each window over the time the output is expected to need |
+| `[refinement]` | `rounds` | 3 | Refinement rounds at most |
+| `[refinement]` | `share` | 0.6 | Share of the unseen gate's bound past which a check point adds a grid line |
+| `[unseen]` | `draws`, `seed` | 12, 4242 | Fixed-seed points drawn inside each arc's final grid, on top of one point in every grid cell |
 | `[unseen]` | `error_pct`, `error_ps` | 5.0, 2.0 | Bound of the unseen-point gate, the larger of the two |
+| `[resolution]` | `step_divisor`, `reltol` | 10, 1e-5 | The reference run's step, as a fraction of the bench's, and its tolerance |
+| `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
+| `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
 | `[paths]` | `design`, `top` | `designs/chain.v`, `chain` | Structural netlist of the timed path |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, output load and bound |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20 and fresh_1p08 | Corners to characterise |
 
 ## Accuracy
 
-Three gates guard every written library, and CI fails when one misses.
+Four gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
-| Unseen points | The written table's bilinear value at every interval centre and at 12 fixed-seed draws of each table, against a direct ngspice run. None of these points builds a table. | 5 % or 2 ps, the larger |
+| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
+| Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
 | Timed paths | OpenSTA on `designs/chain.v` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
-The figures below come from one run, named run F here: `.ci/run` on a clean clone of commit 38f510e,
-on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. An earlier run of commit c2acc98
-wrote byte-identical libraries and gave the same figures. The kit median comes from run F's
-`signoff run signoff/fresh.toml`. Sign-off prints the median over all cells of the corner, 6.15 %
-over 2819 entries, and names sg13g2_inv_8 as furthest at 8.32 %. The figure for sg13g2_nand3_1 is
-the median of its 1209 rows in the reference table that sign-off wrote in the same
-run, `build/signoff/fresh/models/reference.fresh_1p20.csv`. The kit ships no tables at 1.08 V, so
-sign-off compares nothing there. The timed path holds both cells, so both carry its worst error.
+The figures below come from one run, named run I here: `.ci/run` on a clean clone of commit 3b80584,
+on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. The kit median comes from run I's
+`signoff run signoff/fresh.toml`, which gives 4.66 % over 2004 entries at fresh_1p20 and names
+sg13g2_inv_8 as furthest at 7.51 %. The figure for sg13g2_nand3_1 is the median of its 1520 rows in
+the reference table that sign-off wrote in the same run,
+`build/signoff/fresh/models/reference.fresh_1p20.csv`. The kit ships no tables at 1.08 V, so sign-off
+compares nothing there. The timed path holds both cells, so both carry its worst error. The
+resolution check covered the first side state of each cell, A to Y for both.
 
-| Cell | Corner | Kit median error | Worst unseen point (share of bound) | Worst timed path |
-|---|---|---|---|---|
-| sg13g2_inv_8 | fresh_1p20 | 8.32 % | −4.15 %, −4.78 ps, `cell_rise` at (2.429625 ns, 0.012638 pF) (0.83) | +8.05 %, rising input |
-| sg13g2_nand3_1 | fresh_1p20 | 4.34 % | −4.76 %, −7.66 ps, `cell_fall` at (0.40725 ns, 0.0038 pF) (0.95) | +8.05 %, rising input |
-| sg13g2_inv_8 | fresh_1p08 | not compared | −4.32 %, −6.91 ps, `cell_rise` at (2.5074 ns, 0.012638 pF) (0.86) | +8.37 %, rising input |
-| sg13g2_nand3_1 | fresh_1p08 | not compared | −4.98 %, −13.40 ps, `cell_fall` at (0.79635 ns, 0.0038 pF) (1.00) | +8.37 %, rising input |
+| Cell | Corner | Kit median error | Worst unseen point (share of bound) | Worst resolution difference (share of bound) | Worst timed path |
+|---|---|---|---|---|---|
+| sg13g2_inv_8 | fresh_1p20 | 7.51 % | −4.05 %, −2.54 ps, `cell_rise` at (0.2258 ns, 0.016517 pF) (0.81) | +0.285 ps, `fall_transition` at (0.3294 ns, 0.5184 pF) (0.027) | +7.80 %, rising input |
+| sg13g2_nand3_1 | fresh_1p20 | 4.02 % | −2.90 %, −4.89 ps, `cell_rise` A to Y at (1.6778 ns, 0.002867 pF) (0.58) | +0.327 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.023) | +7.80 %, rising input |
+| sg13g2_inv_8 | fresh_1p08 | not compared | −4.47 %, −4.63 ps, `cell_rise` at (0.4332 ns, 0.016517 pF) (0.89) | +1.380 ps, `fall_transition` at (2.5074 ns, 2.4 pF) (0.021) | +8.05 %, rising input |
+| sg13g2_nand3_1 | fresh_1p08 | not compared | +1.96 %, +2.60 ps, `rise_transition` C to Y at (0.2258 ns, 0.019667 pF) (0.39) | +0.361 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.022) | +8.05 %, rising input |
 
-The unseen-point gate made between 5580 and 5883 comparisons a cell and corner. The worst point of
-sg13g2_nand3_1 at fresh_1p08 passes just inside its bound, so a small change of models or options
-may push it over.
+The unseen-point gate made between 408 and 1440 comparisons a cell and corner. Every worst unseen
+point of sg13g2_inv_8 lies in its first load interval, 0.001 to 0.024275 pF, which the third round
+split and no round checked. Its delay bends sharply with load there, so each halving of that
+interval removes less of the error than it does where the table is smooth.
 
-OpenSTA reads every path slower than ngspice. Run F's paths, in ns:
+OpenSTA reads every path slower than ngspice. Run I's paths, in ns:
 
 | Corner | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| fresh_1p20 | rise | 0.44731 | 0.41398 | +8.05 % |
-| fresh_1p20 | fall | 0.48180 | 0.45671 | +5.49 % |
-| fresh_1p08 | rise | 0.57612 | 0.53162 | +8.37 % |
-| fresh_1p08 | fall | 0.62349 | 0.58923 | +5.81 % |
+| fresh_1p20 | rise | 0.44627 | 0.41398 | +7.80 % |
+| fresh_1p20 | fall | 0.48055 | 0.45671 | +5.22 % |
+| fresh_1p08 | rise | 0.57439 | 0.53162 | +8.05 % |
+| fresh_1p08 | fall | 0.62124 | 0.58923 | +5.43 % |
 
 Most of that error comes from the input capacitance. Charge over the whole swing gives sg13g2_inv_8
 pin A 0.0238 pF at 1.20 V, where the kit's own Liberty gives 0.0225 pF. The larger load slows each
@@ -140,46 +186,60 @@ bench keeps the whole swing.
 
 A cell whose table misses an unseen point is left out of the written library and listed by name with
 its measured error in `build/checks/left_out`, and the unseen-point gate then fails until the cell
-has a pending row.
+has a pending row. A resolution miss fails CI whatever the pending list holds.
 
 ## Performance
 
-`make test` prints the time of each stage and `build/reports/stages.txt`. Run F took 31 min 22 s
-in all, with 59 min 35 s of user CPU.
+`make test` prints the time of each stage and `build/reports/stages.txt`. Run I took 6 min 55 s in
+all on two cores. Run F, `.ci/run` on commit 38f510e before this method, took 31 min 22 s on two
+cores.
 
 | Stage | Time |
 |---|---|
-| Set-up of the virtual environment, the rest of the run | about 38 s |
-| Unit tests | 28 s |
-| `signoff extract` | 1 s |
-| Characterisation | 1800 s |
-| Unseen points, own check | 1 s |
-| Timed paths | 9 s |
-| `signoff run signoff/fresh.toml` | 5 s |
+| Set-up of the virtual environment, the rest of the run | about 17 s |
+| Unit tests | 33 s |
+| `signoff extract` | 0 s |
+| Characterisation | 356 s |
+| Unseen points, own check | 0 s |
+| Resolution, own check | 1 s |
+| Timed paths | 4 s |
+| `signoff run signoff/fresh.toml` | 4 s |
 
-Characterisation by step, from the same run:
+Characterisation by step, from run I, over 8 side states and corners:
 
 | Step | Points simulated | Wall s | ngspice CPU s |
 |---|---|---|---|
-| Kit grid | 392 | 107.9 | 213.8 |
-| Refinement round 1 checks | 960 | 237.3 | 459.2 |
-| Refinement round 2 checks | 1648 | 314.8 | 619.3 |
-| Refinement round 3 checks | 1818 | 422.6 | 827.2 |
-| Unseen points | 2324 | 712.1 | 1412.0 |
+| Pilot | 72 | 21.1 | 40.0 |
+| Kit grid | 392 | 36.3 | 71.5 |
+| Refinement round 1 checks | 960 | 88.5 | 175.8 |
+| Refinement round 2 checks | 448 | 51.3 | 100.1 |
+| Refinement round 3 checks | 660 | 52.4 | 102.8 |
+| Unseen points | 925 | 59.2 | 115.8 |
+| Resolution reference runs | 20 | 44.9 | 89.3 |
 
-The mean cost of a point was 0.494 s of ngspice CPU over 7142 simulated points. The earlier run of
-commit c2acc98 took 37 min 20 s, at 0.595 s a point, while other work ran on the machine's other
-cores. Each refinement round adds only interval centres that its checks have already simulated, so
-no round simulated a point of its own. Run again on the earlier run's build folder,
-`hazewatch run -j 2` read every deck from `build/cache/` and took 10 s on two cores.
+No point needed a second try, and no refinement round simulated a grid point of its own. The two
+cost figures count every bench transient above, the pilot, refinement checks and unseen points
+included, and leave out the reference runs, which cost 4.46 s a point.
+
+| Figure | Run I | Run F | Target |
+|---|---|---|---|
+| points per side state and corner | 432 | 893 | at most 250 |
+| ngspice CPU per point (s) | 0.175 | 0.494 | at most 0.1 |
+
+Both runs used two cores. Another machine of the same kind ran run F's commit at 0.323 s a point.
+Neither target is met, and both stand in `signoff/pending`. The kit grid, the first round's checks,
+one unseen point in each of the 36 kit grid cells, 12 draws and the pilot come to 226 points before
+any split. The costliest points are fast inputs into heavy loads. There the step follows the 31 ps
+ramp of a 0.0186 ns slew, a fortieth of it being 0.78 ps, across a window that the heavy load makes
+several nanoseconds long.
 
 ## Pending work
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the five cells of the first
 release not built yet at both fresh corners, the parts of the plan not built yet (ageing, Monte Carlo
-and LVF, the surrogate, the baseline and diff, Yosys mapping and SDF), the three planted faults, and
-the cases of the plan's second review. `doc/design_review.rst` keeps the findings of the design review
+and LVF, the surrogate, the baseline and diff, Yosys mapping and SDF), the three planted faults, the
+cases of the plan's second review, and the two cost targets that are not met. `doc/design_review.rst` keeps the findings of the design review
 and what covers each.
 
 ## Packages
