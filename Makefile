@@ -26,7 +26,7 @@ run: extract
 library: extract
 	$(BIN)/hazewatch run -j $(JOBS) --resolution all
 	$(BIN)/hazewatch check unseen
-	$(BIN)/hazewatch check resolution
+	$(BIN)/hazewatch check resolution --scope all
 
 # Cut the committed sample Liberty out of a finished run
 sample:

@@ -42,6 +42,7 @@ class TableSet:
     loads: list[float] = field(default_factory=list)
     measured: dict[tuple[float, float], dict[str, float]] = field(default_factory=dict)
     expected: dict[str, Table] = field(default_factory=dict)
+    checked: set = field(default_factory=set)
 
     @property
     def label(self) -> str:
@@ -309,12 +310,17 @@ def pilot_points(cell: KitCell) -> list[tuple[float, float]]:
     return [(slew, load) for slew in summary["slews"] for load in summary["loads"]]
 
 
-def resolution_points(table_set: TableSet) -> list[tuple[float, float]]:
-    """The four corners and the centre anchor of a side state's kit grid."""
-    cell = table_set.cell
+def resolution_points(cell: KitCell) -> list[tuple[float, float]]:
+    """The four corners and the centre anchor of a cell's kit grid."""
     return sorted({(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1]),
                    (cell.slews[-1], cell.loads[0]), (cell.slews[-1], cell.loads[-1]),
                    grid.anchors(cell.slews, cell.loads)["centre"]})
+
+
+def resolution_states(cell: KitCell, scope: str) -> list[tuple[Arc, SideState]]:
+    """Side states that the resolution check covers: the first of the cell, or every one."""
+    states = [(arc, state) for arc in derive_arcs(cell) for state in arc.states]
+    return states if scope == "all" else states[:1]
 
 
 def run_pilot(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats) -> None:
@@ -354,6 +360,8 @@ def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, 
         # Measure the check points of the cells to check
         checks = {key: _unmeasured(sets[key], grid.check_points(cells[key])) for key in cells}
         _store(measure(checks, sets, config, header, jobs, f"refinement {round_number} checks", stats, bench), sets)
+        for key in cells:
+            sets[key].checked.update(cells[key])
 
         # Split the intervals that miss
         additions: dict[int, set] = {}
@@ -366,6 +374,10 @@ def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, 
                 config.unseen_ps)
             if not slew_splits and not load_splits:
                 continue
+
+            # Halve before a round that checks again; cut by the miss in the last round, which nothing checks
+            if round_number < config.rounds:
+                slew_splits, load_splits = set(slew_splits), set(load_splits)
             table_set.slews, table_set.loads, next_cells[key] = grid.split(
                 table_set.slews, table_set.loads, slew_splits, load_splits)
             additions[key] = _unmeasured(table_set, table_set.grid_points())
@@ -426,7 +438,9 @@ def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], j
     for arc_key, keys in arcs.items():
         table_set = sets[keys[0]]
         taken = {point for key in keys for point in sets[key].measured}
-        fixed = grid.unseen_points(table_set.slews, table_set.loads)
+        final = grid.grid_cells(table_set.slews, table_set.loads)
+        unchecked = [cell for cell in final if any(cell not in sets[key].checked for key in keys)]
+        fixed = grid.unseen_points(table_set.slews, table_set.loads, unchecked)
         clashes = sorted(set(fixed) & taken)
         if clashes:
             raise CharacterizationError(f"{table_set.label}: unseen points {clashes} were measured before")
@@ -457,12 +471,12 @@ def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], j
 def _resolution(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats,
                 scope: str) -> list[dict]:
     """Run the reference points of the resolution check beside the bench's own values."""
-    chosen = {}
+    chosen = []
     for key, table_set in enumerate(sets):
-        owner = (table_set.corner.name, table_set.cell.name)
-        if scope == "all" or owner not in chosen.values():
-            chosen[key] = owner
-    requests = {key: set(resolution_points(sets[key])) for key in chosen}
+        covered = [(arc.related_pin, arc.output, state.when) for arc, state in resolution_states(table_set.cell, scope)]
+        if (table_set.arc.related_pin, table_set.arc.output, table_set.state.when) in covered:
+            chosen.append(key)
+    requests = {key: set(resolution_points(sets[key].cell)) for key in chosen}
     found = measure(requests, sets, config, header, jobs, REFERENCE_STAGE, stats,
                     _reference(config, header))
     rows = []

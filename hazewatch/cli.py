@@ -6,8 +6,9 @@ import time
 from pathlib import Path
 
 from . import checks, config as configuration, kit, liberty
-from .characterize import REFERENCE_STAGE, Stats, characterize
+from .characterize import REFERENCE_STAGE, Stats, characterize, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES
+from .library import TABLE_NAMES
 from .pool import default_jobs
 
 
@@ -143,28 +144,41 @@ def check_resolution(args) -> int:
     """Gate: the bench within a share of the bound of reference runs at a finer step and tolerance."""
     config = configuration.load(args.config)
     share = config.resolution["share"]
+    scope = args.scope or config.resolution["side_states"]
     try:
         rows = checks.read_resolution(config.build / "checks" / "resolution.csv")
-    except checks.CheckError as error:
+        _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    except (checks.CheckError, kit.KitError) as error:
         print(f"FAIL resolution: {error}")
         print("resolution: FAIL")
         return 1
     failed = False
     for corner in config.corners:
-        for cell in config.cells:
-            cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == cell]
-            if not cell_rows:
-                print(f"FAIL resolution {corner.name} {cell}: no reference run")
+        for name in config.cells:
+            cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == name]
+
+            # Require every row that the scope asks for
+            held = {(row["related_pin"], row["output"], row["when"], row["table"], row["slew"], row["load"])
+                    for row in cell_rows}
+            missing = [(arc.related_pin, arc.output, state.when or "", table, *point)
+                       for arc, state in resolution_states(cells[name], scope)
+                       for point in resolution_points(cells[name]) for table in TABLE_NAMES
+                       if (arc.related_pin, arc.output, state.when or "", table, *point) not in held]
+            if missing:
+                print(f"FAIL resolution {corner.name} {name}: {len(missing)} reference values missing for the "
+                      f"scope {scope}, first {missing[0]}")
                 failed = True
                 continue
+
+            # Compare the bench with the reference
             worst, misses = checks.resolution_errors(cell_rows, config.unseen_pct, config.unseen_ps, share)
             states = len({(row["related_pin"], row["when"]) for row in cell_rows})
-            print(f"resolution {corner.name} {cell}: {len(cell_rows)} comparisons over {states} side states, worst "
+            print(f"resolution {corner.name} {name}: {len(cell_rows)} comparisons over {states} side states, worst "
                   f"{worst['table']} {worst['related_pin']}->{worst['output']} at ({worst['slew']} ns, "
                   f"{worst['load']} pF) {worst['difference_ps']:+.3f} ps, {worst['ratio']:.3f} of the bound "
                   f"(limit {share})")
             for miss in misses:
-                print(f"FAIL resolution {corner.name} {cell} {miss['table']} {miss['related_pin']}->{miss['output']} "
+                print(f"FAIL resolution {corner.name} {name} {miss['table']} {miss['related_pin']}->{miss['output']} "
                       f"[{miss['when'] or 'no side pins'}] at ({miss['slew']} ns, {miss['load']} pF): bench "
                       f"{miss['bench']:.5f} ns, reference {miss['reference']:.5f} ns, {miss['ratio']:.3f} of the bound")
             failed = failed or bool(misses)
@@ -242,6 +256,8 @@ def main(argv=None) -> int:
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
     check_parser.add_argument("name", choices=["unseen", "resolution", "paths"])
+    check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
+                              help="side states the resolution check must cover (default: the configuration's)")
     sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
     sample_parser.add_argument("cell")
     sample_parser.add_argument("corner")

@@ -11,6 +11,9 @@ SWEEP_SLEWS = (0.0186, 0.3294, 1.263, 2.5074)
 # Values closer than this in ns or pF are the same grid point
 SAME_POINT = 1e-9
 
+# One round cuts an interval into at most this many equal parts
+MOST_PARTS = 8
+
 
 def _check_axis(axis, name: str) -> None:
     if len(axis) < 2:
@@ -113,12 +116,26 @@ def check_points(cells) -> list[tuple[float, float]]:
     return sorted({point for cell in cells for points in cell_checks(cell).values() for point in points})
 
 
+def parts_for(ratio: float, share: float) -> int:
+    """Equal parts to cut an interval into when its worst check point misses by ratio of the bound.
+
+    The count assumes that the error falls only in proportion to the interval's width, as it does
+    where delay bends sharply at light loads, and is even so that the measured midpoint stays a grid
+    line.
+    """
+    if not ratio > share:
+        raise ValueError(f"a miss of {ratio} of the bound does not pass the share {share}")
+    parts = max(2, math.ceil(ratio / share))
+    return min(parts + parts % 2, MOST_PARTS)
+
+
 def plan_by_axis(tables: dict[str, Table], measured: dict, cells, share: float, bound_pct: float,
-                 bound_ps: float) -> tuple[set, set]:
+                 bound_ps: float) -> tuple[dict, dict]:
     """Slew and load intervals to split, each miss charged to the axis that causes it.
 
     measured maps each check point to its direct values by table name. A point misses when any table
-    passes the share of the bound there. Returns the intervals as (low, high) pairs.
+    passes the share of the bound there. Returns each axis's intervals, as (low, high) pairs, with
+    the number of equal parts to cut them into.
     """
     for table in tables.values():
         _check_table(table)
@@ -132,29 +149,51 @@ def plan_by_axis(tables: dict[str, Table], measured: dict, cells, share: float, 
             if value is None or not math.isfinite(value):
                 raise ValueError(f"measured {name} at {point} is {value}")
 
-    # Compare every table at a point
-    def missed(point) -> bool:
-        return any(miss(bilinear(table, *point), measured[point][name], bound_pct, bound_ps, share)
-                   for name, table in tables.items())
+    # Compare every table at a point, as a share of its bound
+    def ratio(point) -> float:
+        return max(abs(bilinear(table, *point) - measured[point][name])
+                   / error_bound(measured[point][name], bound_pct, bound_ps) for name, table in tables.items())
 
     # Charge each cell's misses to its axes
-    slew_splits, load_splits = set(), set()
+    slew_splits: dict = {}
+    load_splits: dict = {}
     for cell in cells:
         checks = cell_checks(cell)
-        slew_missed = any(missed(point) for point in checks["slew"])
-        load_missed = any(missed(point) for point in checks["load"])
-        centre_missed = missed(checks["centre"][0])
+        slew_ratio = max(ratio(point) for point in checks["slew"])
+        load_ratio = max(ratio(point) for point in checks["load"])
+        centre_ratio = ratio(checks["centre"][0])
+        slew_missed, load_missed, centre_missed = (value > share for value in (slew_ratio, load_ratio, centre_ratio))
         if slew_missed or (centre_missed and not load_missed):
-            slew_splits.add((cell[0], cell[1]))
+            worst = max(slew_ratio, centre_ratio) if centre_missed else slew_ratio
+            interval = (cell[0], cell[1])
+            slew_splits[interval] = max(slew_splits.get(interval, 2), parts_for(worst, share))
         if load_missed or (centre_missed and not slew_missed):
-            load_splits.add((cell[2], cell[3]))
+            worst = max(load_ratio, centre_ratio) if centre_missed else load_ratio
+            interval = (cell[2], cell[3])
+            load_splits[interval] = max(load_splits.get(interval, 2), parts_for(worst, share))
     return slew_splits, load_splits
 
 
+def _cuts(splits) -> list[float]:
+    """Inner points of each split interval, its measured midpoint kept exact."""
+    if not isinstance(splits, dict):
+        splits = {interval: 2 for interval in splits}
+    cuts = []
+    for (low, high), parts in splits.items():
+        if parts < 2 or parts % 2:
+            raise ValueError(f"interval ({low}, {high}) cut into {parts} parts, not an even count")
+        cuts += [_midpoint(low, high) if 2 * step == parts else round(low + step * (high - low) / parts, 6)
+                 for step in range(1, parts)]
+    return cuts
+
+
 def split(slews, loads, slew_splits, load_splits) -> tuple[list[float], list[float], list]:
-    """Split the given intervals at their midpoints; returns the new axes and the grid cells split."""
-    new_slews = merge_axis(slews, [_midpoint(low, high) for low, high in slew_splits])
-    new_loads = merge_axis(loads, [_midpoint(low, high) for low, high in load_splits])
+    """Cut the given intervals into equal parts; returns the new axes and the grid cells split.
+
+    Each split is a mapping of interval to its even count of parts, or a set of intervals to halve.
+    """
+    new_slews = merge_axis(slews, _cuts(slew_splits))
+    new_loads = merge_axis(loads, _cuts(load_splits))
     old_slew_intervals = set(zip(slews, slews[1:]))
     old_load_intervals = set(zip(loads, loads[1:]))
     split_cells = [cell for cell in grid_cells(new_slews, new_loads)
@@ -171,10 +210,24 @@ def merge_axis(axis, additions) -> list[float]:
     return sorted(merged)
 
 
-def unseen_points(slews, loads) -> list[tuple[float, float]]:
-    """One point in every grid cell, a third along its slew interval and two thirds along its load interval."""
-    return [(round(slew_low + (slew_high - slew_low) / 3, 6), round(load_low + 2 * (load_high - load_low) / 3, 6))
-            for slew_low, slew_high, load_low, load_high in grid_cells(slews, loads)]
+def _at(low: float, high: float, fraction: float) -> float:
+    return round(low + fraction * (high - low), 6)
+
+
+def unseen_points(slews, loads, unchecked=()) -> list[tuple[float, float]]:
+    """One point in every grid cell, a third along its slew interval and two thirds along its load interval.
+
+    A cell in unchecked, which no refinement round checked, gets a second point two thirds along its
+    slew interval and a third along its load interval.
+    """
+    unchecked = set(unchecked)
+    points = []
+    for cell in grid_cells(slews, loads):
+        slew_low, slew_high, load_low, load_high = cell
+        points.append((_at(slew_low, slew_high, 1 / 3), _at(load_low, load_high, 2 / 3)))
+        if cell in unchecked:
+            points.append((_at(slew_low, slew_high, 2 / 3), _at(load_low, load_high, 1 / 3)))
+    return points
 
 
 def _kit_value(value: float, axis, name: str) -> float:

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import cli
+from hazewatch import cli, config as configuration
+from hazewatch.characterize import resolution_points, resolution_states
 from hazewatch.checks import write_resolution
+from hazewatch.kit import read_kit
+from hazewatch.library import TABLE_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1")
@@ -20,11 +23,27 @@ def project(tmp_path: Path) -> Path:
     return config
 
 
-def rows(difference_ps: float = 0.5, skip: tuple = ()) -> list[dict]:
-    """One resolution row a cell and corner at 1 ns, where the bound is 50 ps."""
-    return [{"corner": corner, "cell": cell, "related_pin": "A", "output": "Y", "when": "", "table": "cell_rise",
-             "slew": 0.3294, "load": 0.0648, "bench": 1.0 + difference_ps / 1000, "reference": 1.0}
-            for corner in CORNERS for cell in CELLS if (cell, corner) not in skip]
+def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first") -> list[dict]:
+    """Every resolution row the scope asks for, the bench at 1 ns plus the difference and the reference at 1 ns.
+
+    At 1 ns the bound is 50 ps, so the limit of 0.1 of it is 5 ps. The first row takes the difference and
+    the rest 0.5 ps.
+    """
+    shipped = configuration.load(ROOT / "hazewatch.toml")
+    _, cells = read_kit(shipped.liberty, shipped.lef, list(CELLS))
+    result = []
+    for corner in CORNERS:
+        for cell in CELLS:
+            if (cell, corner) in skip:
+                continue
+            for arc, state in resolution_states(cells[cell], scope):
+                for slew, load in resolution_points(cells[cell]):
+                    for table in TABLE_NAMES:
+                        result.append({"corner": corner, "cell": cell, "related_pin": arc.related_pin,
+                                       "output": arc.output, "when": state.when or "", "table": table,
+                                       "slew": slew, "load": load, "bench": 1.0005, "reference": 1.0})
+    result[0]["bench"] = 1.0 + difference_ps / 1000
+    return result
 
 
 def gate(config: Path, capsys) -> tuple[int, str]:
@@ -55,7 +74,27 @@ def test_resolution_gate_without_a_cell_fails(tmp_path, capsys):
     write_resolution(tmp_path / "build" / "checks" / "resolution.csv", rows(skip=(("sg13g2_nand3_1", "fresh_1p08"),)))
     status, out = gate(config, capsys)
     assert status == 1
-    assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: no reference run" in out
+    assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: 20 reference values missing" in out
+
+
+def test_resolution_gate_without_one_row_fails(tmp_path, capsys):
+    print("check resolution: one reference value dropped fails")
+    config = project(tmp_path)
+    write_resolution(tmp_path / "build" / "checks" / "resolution.csv", rows()[:-1])
+    status, out = gate(config, capsys)
+    assert status == 1 and "1 reference values missing" in out
+
+
+def test_resolution_gate_for_every_side_state_needs_them_all(tmp_path, capsys):
+    print("check resolution --scope all: the first side state of each cell alone fails, every one passes")
+    config = project(tmp_path)
+    path = tmp_path / "build" / "checks" / "resolution.csv"
+    write_resolution(path, rows())
+    status = cli.main(["--config", str(config), "check", "resolution", "--scope", "all"])
+    out = capsys.readouterr().out
+    assert status == 1 and "FAIL resolution fresh_1p20 sg13g2_nand3_1" in out
+    write_resolution(path, rows(scope="all"))
+    assert cli.main(["--config", str(config), "check", "resolution", "--scope", "all"]) == 0
 
 
 def test_unseen_gate_without_the_pending_list_fails(tmp_path, capsys):

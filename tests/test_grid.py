@@ -11,6 +11,7 @@ from hazewatch.grid import (
     grid_cells,
     merge_axis,
     miss,
+    parts_for,
     plan_by_axis,
     split,
     unseen_points,
@@ -76,11 +77,17 @@ def exact(tables: dict[str, Table], cells) -> dict:
     return {point: {name: bilinear(table, *point) for name, table in tables.items()} for point in check_points(cells)}
 
 
-def plan(tables: dict[str, Table], measured: dict, cells=None) -> tuple[set, set]:
+def plan_parts(tables: dict[str, Table], measured: dict, cells=None) -> tuple[dict, dict]:
     if cells is None:
         table = next(iter(tables.values()))
         cells = grid_cells(table.slews, table.loads)
     return plan_by_axis(tables, measured, cells, SHARE, BOUND_PCT, BOUND_PS)
+
+
+def plan(tables: dict[str, Table], measured: dict, cells=None) -> tuple[set, set]:
+    """The intervals to split, without their counts of parts."""
+    slew_splits, load_splits = plan_parts(tables, measured, cells)
+    return set(slew_splits), set(load_splits)
 
 
 def kit_cell(slew_index: int, load_index: int) -> tuple:
@@ -347,6 +354,70 @@ def test_plan_rejects_unmeasured_point_behind_a_miss():
     print("unmeasured slew midpoint on the last load line must raise")
     with pytest.raises(ValueError, match="not measured"):
         plan(tables, measured)
+
+
+@pytest.mark.parametrize("ratio, share, parts", [
+    (0.61, 0.6, 2),
+    (1.2, 0.6, 2),
+    (1.21, 0.6, 4),
+    (2.4, 0.6, 4),
+    (2.41, 0.6, 6),
+    (40.0, 0.6, 8),
+])
+def test_parts_for_a_miss(ratio, share, parts):
+    print(f"a miss of {ratio} of the bound at share {share} cuts its interval into {parts} parts")
+    assert parts_for(ratio, share) == parts
+
+
+@pytest.mark.parametrize("ratio", [0.6, 0.3])
+def test_parts_for_a_point_inside_the_share_raises(ratio):
+    with pytest.raises(ValueError, match="does not pass"):
+        parts_for(ratio, 0.6)
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_shared_interval_takes_the_larger_count(order):
+    # Two cells on one slew interval miss by 1.0 and 3.0 of the bound at their slew midpoints
+    # Each direct value m above the table value v misses by 5 % of m, so m = v / (1 - 0.05 r)
+    tables = kit_tables(smooth)
+    cells = grid_cells(KIT_SLEWS, INV_8_LOADS)
+    measured = exact(tables, cells)
+    for point, share_of_bound in (((0.0576, 0.312), 1.0), ((0.0576, 1.44), 3.0)):
+        measured[point]["cell_rise"] /= 1 - BOUND_PCT / 100 * share_of_bound
+    if order == "reversed":
+        measured = dict(reversed(list(measured.items())))
+        cells = list(reversed(cells))
+    slew_splits, load_splits = plan_parts(tables, measured, cells)
+    print(f"{order}: slew splits {slew_splits}, load splits {load_splits}")
+    assert slew_splits == {(0.0186, 0.0966): parts_for(3.0, SHARE)} and load_splits == {}
+    assert parts_for(3.0, SHARE) == 6 and parts_for(1.0, SHARE) == 2
+
+
+def test_split_into_parts_keeps_the_measured_midpoint():
+    slews, loads, cells = split(KIT_SLEWS, TEMPLATE_LOADS, {(0.0186, 0.0966): 4}, {(0.001, 0.0234): 6})
+    print(f"slews {slews[:5]}, loads {loads[:7]}")
+    assert slews[:5] == [0.0186, 0.0381, 0.0576, 0.0771, 0.0966]
+    assert loads[:7] == [0.001, 0.004733, 0.008467, 0.0122, 0.015933, 0.019667, 0.0234]
+    assert 0.0576 == round(0.5 * (0.0186 + 0.0966), 6) and 0.0122 == round(0.5 * (0.001 + 0.0234), 6)
+    # Count every cell of the 9 x 11 intervals less the 5 x 5 that neither cut touches
+    assert len(cells) == 9 * 11 - 5 * 5
+
+
+@pytest.mark.parametrize("parts", [1, 3])
+def test_split_into_an_odd_count_raises(parts):
+    with pytest.raises(ValueError, match="even count"):
+        split(KIT_SLEWS, TEMPLATE_LOADS, {(0.0186, 0.0966): parts}, {})
+
+
+def test_unchecked_cells_get_a_second_unseen_point():
+    cells = grid_cells(KIT_SLEWS, INV_8_LOADS)
+    unchecked = [cells[0], cells[-1]]
+    points = unseen_points(KIT_SLEWS, INV_8_LOADS, unchecked)
+    print(f"{len(points)} unseen points for {len(cells)} cells, two of them unchecked")
+    assert len(points) == len(cells) + 2
+    assert (0.0446, 0.125133) in points and (0.0706, 0.063067) in points
+    grid_points = {(slew, load) for slew in KIT_SLEWS for load in INV_8_LOADS}
+    assert not set(points) & grid_points and not set(points) & set(check_points(cells))
 
 
 def test_split_keeps_points_and_returns_only_new_cells():
