@@ -186,3 +186,59 @@ description until the part is built, and each case stands as a pending row.
      - The writer part is built (``hazewatch/liberty.py`` writes ``sdf_cond`` beside each ``when``,
        tested in ``tests/test_liberty.py``). The SDF read-back check is not built yet, pending row
        ``hazewatch:case:sdf-conditions``.
+
+Review of the table-cost change
+-------------------------------
+
+The change that built refinement by axis, the pilot timing and the resolution check also gave the
+four tables of a side state one shared grid, where DR8 had each table refine its own axes. One
+reviewer saw only the issue, the plan's sections Measurement and Grid and interpolation, and a
+description of the change, and ran short ngspice cases of sg13g2_inv_8 and sg13g2_nand3_1 on two
+cores. The reviewer raised no failing case against the shared grid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - Cells that the third round split were never checked. On sg13g2_inv_8 at 1.08 V the reviewer's
+       direct runs in the first load interval, 0.001 to 0.024275 pF, missed the written table by up
+       to 1.13 of the bound (``cell_rise`` at 0.4851 ns and 0.008758 pF), while the unseen gate's one
+       point in each cell read at most 0.89.
+     - high
+     - The last round cuts each missed interval into an even number of equal parts, enough to bring
+       the miss under the share if the error falls only in proportion to the width, at most eight.
+       Every cell that no round checked gets a second unseen point, two thirds along its slew
+       interval and a third along its load interval.
+     - ``tests/test_grid.py`` checks the count of parts just past each step, the larger count on a
+       shared interval in both orders, the exact midpoint of a cut and the second unseen point. The
+       CI run's worst unseen shares are in the README.
+   * - CR2
+     - ``hazewatch check resolution`` passed with one of its twenty rows a corner.
+     - medium
+     - The gate requires every row of its scope, five points and four tables for each covered side
+       state, and ``make library`` passes ``--scope all``.
+     - ``tests/test_cli.py`` drops one row, and checks the first side state alone against the scope
+       ``all``. Both fail.
+   * - CR3
+     - The target of 250 points a side state and corner cannot be met by the plan's lattice. The kit
+       grid, the first round's 120 checks, one unseen point in each kit grid cell, 12 draws and the
+       pilot come to 226 before any split.
+     - medium
+     - The floor is stated with the target's pending row.
+     - Pending row ``hazewatch:target:points``.
+   * - CR4
+     - The step follows the fast input ramp across the whole window where a fast input drives a heavy
+       load. In the reviewer's run sg13g2_inv_8 at 0.0186 ns and 2.4 pF took 2.49 s. A ramp of 40
+       PWL corners with the largest step taken from the output transition alone took 0.27 s within
+       0.007 of the bound of the reference, and brought four kit grids from 0.257 to 0.135 s a point.
+     - medium
+     - Not taken. The issue sets the largest step at a fortieth of the shorter of the ramp and the
+       output transition, and a different rule needs a change of the plan.
+     - Pending row ``hazewatch:target:cpu`` names the proposal.
+

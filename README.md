@@ -51,9 +51,11 @@ unseen gate's bound.
 | Centre of a grid cell | the interval of the axis whose midpoints in that cell miss, or both when none does |
 
 The first round checks every grid cell and later rounds only the cells that the last round split.
-A new grid line runs through check points that are already simulated, so a split costs no
-simulation of its own. Refinement stops after three rounds and never removes a point. Cells that the
-third round splits are not checked again, and the unseen points are their only test.
+The first two rounds halve a missed interval at its midpoint, a check point already simulated, so
+such a split costs no simulation of its own. The third round is the last, and nothing checks the
+cells it makes, so it cuts a missed interval into an even number of equal parts instead, enough to
+bring the miss under the share if the error falls only in proportion to the width, and at most
+eight. Refinement never removes a point.
 
 ## Running the bench
 
@@ -142,7 +144,7 @@ Four gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
-| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
+| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at a second point two thirds along slew and a third along load in every cell that no refinement round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
 | Timed paths | OpenSTA on `designs/chain.v` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
