@@ -107,7 +107,7 @@ def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: st
                  config: Config) -> Timing:
     """Timing of a point from the expected delay and transition of its pilot run.
 
-    The largest step is a share of the shorter of the full input ramp and the expected full
+    The largest step is a fraction of the shorter of the full input ramp and the expected full
     output transition of either edge. Each window covers the later of the input ramp and the
     expected 50 % crossing, then the output's settling, with a margin.
     """
@@ -378,6 +378,8 @@ def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, 
             # Halve before a round that checks again; cut by the miss in the last round, which nothing checks
             if round_number < config.rounds:
                 slew_splits, load_splits = set(slew_splits), set(load_splits)
+            else:
+                _report_cuts(table_set, slew_splits, load_splits)
             table_set.slews, table_set.loads, next_cells[key] = grid.split(
                 table_set.slews, table_set.loads, slew_splits, load_splits)
             additions[key] = _unmeasured(table_set, table_set.grid_points())
@@ -389,6 +391,40 @@ def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, 
         _store(measure(additions, sets, config, header, jobs, f"refinement {round_number} points", stats, bench),
                sets)
         cells = next_cells
+
+
+def arc_unseen_points(state_sets: list[TableSet], draws: int, seed: str) -> list[tuple[float, float]]:
+    """Unseen points of an arc whose side states share one final grid.
+
+    Each grid cell gets a point a third along its slew interval and two thirds along its load
+    interval. A cell that some side state never checked also gets the check points a round would
+    have simulated there, and the fixed-seed draw adds points anywhere inside. No point is one that
+    any side state measured.
+    """
+    table_set = state_sets[0]
+    taken = {point for state_set in state_sets for point in state_set.measured}
+    fixed = grid.unseen_points(table_set.slews, table_set.loads)
+    clashes = sorted(set(fixed) & taken)
+    if clashes:
+        raise CharacterizationError(f"{table_set.label}: unseen points {clashes} were measured before")
+
+    # Check every cell that no round checked as a round would have, at points not yet measured
+    final = grid.grid_cells(table_set.slews, table_set.loads)
+    unchecked = [cell for cell in final if any(cell not in state_set.checked for state_set in state_sets)]
+    pattern = sorted(set(grid.check_points(unchecked)) - taken - set(fixed))
+    drawn = _draws(table_set.slews, table_set.loads, draws, seed, taken | set(fixed) | set(pattern))
+    return sorted(fixed + pattern + drawn)
+
+
+def _report_cuts(table_set: TableSet, slew_splits: dict, load_splits: dict) -> None:
+    """Print each interval that the last round cuts into more than two parts."""
+    for axis, splits in (("slew", slew_splits), ("load", load_splits)):
+        for (low, high), parts in sorted(splits.items()):
+            if parts == 2:
+                continue
+            note = ", the most a round allows; the unseen points are its test" if parts == grid.MOST_PARTS else ""
+            print(f"refinement: {table_set.label} {axis} interval ({low}, {high}) cut into {parts} parts{note}",
+                  file=sys.stderr)
 
 
 def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int, stats: Stats,
@@ -434,19 +470,9 @@ def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], j
         _store(measure(extra, sets, config, header, jobs, "shared arc grid", stats, bench), sets)
 
     # Place the unseen points off every measured point
-    unseen_points: dict[tuple, list] = {}
-    for arc_key, keys in arcs.items():
-        table_set = sets[keys[0]]
-        taken = {point for key in keys for point in sets[key].measured}
-        final = grid.grid_cells(table_set.slews, table_set.loads)
-        unchecked = [cell for cell in final if any(cell not in sets[key].checked for key in keys)]
-        fixed = grid.unseen_points(table_set.slews, table_set.loads, unchecked)
-        clashes = sorted(set(fixed) & taken)
-        if clashes:
-            raise CharacterizationError(f"{table_set.label}: unseen points {clashes} were measured before")
-        drawn = _draws(table_set.slews, table_set.loads, config.unseen_draws,
-                       f"{config.unseen_seed}/{'/'.join(arc_key)}", taken | set(fixed))
-        unseen_points[arc_key] = sorted(fixed + drawn)
+    unseen_points = {arc_key: arc_unseen_points([sets[key] for key in keys], config.unseen_draws,
+                                                f"{config.unseen_seed}/{'/'.join(arc_key)}")
+                     for arc_key, keys in arcs.items()}
     requests = {key: set(unseen_points[arc_key]) for arc_key, keys in arcs.items() for key in keys}
     unseen_found = measure(requests, sets, config, header, jobs, "unseen points", stats, bench)
 

@@ -214,20 +214,10 @@ def _at(low: float, high: float, fraction: float) -> float:
     return round(low + fraction * (high - low), 6)
 
 
-def unseen_points(slews, loads, unchecked=()) -> list[tuple[float, float]]:
-    """One point in every grid cell, a third along its slew interval and two thirds along its load interval.
-
-    A cell in unchecked, which no refinement round checked, gets a second point two thirds along its
-    slew interval and a third along its load interval.
-    """
-    unchecked = set(unchecked)
-    points = []
-    for cell in grid_cells(slews, loads):
-        slew_low, slew_high, load_low, load_high = cell
-        points.append((_at(slew_low, slew_high, 1 / 3), _at(load_low, load_high, 2 / 3)))
-        if cell in unchecked:
-            points.append((_at(slew_low, slew_high, 2 / 3), _at(load_low, load_high, 1 / 3)))
-    return points
+def unseen_points(slews, loads) -> list[tuple[float, float]]:
+    """One point in every grid cell, a third along its slew interval and two thirds along its load interval."""
+    return [(_at(slew_low, slew_high, 1 / 3), _at(load_low, load_high, 2 / 3))
+            for slew_low, slew_high, load_low, load_high in grid_cells(slews, loads)]
 
 
 def _kit_value(value: float, axis, name: str) -> float:

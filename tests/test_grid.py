@@ -409,17 +409,6 @@ def test_split_into_an_odd_count_raises(parts):
         split(KIT_SLEWS, TEMPLATE_LOADS, {(0.0186, 0.0966): parts}, {})
 
 
-def test_unchecked_cells_get_a_second_unseen_point():
-    cells = grid_cells(KIT_SLEWS, INV_8_LOADS)
-    unchecked = [cells[0], cells[-1]]
-    points = unseen_points(KIT_SLEWS, INV_8_LOADS, unchecked)
-    print(f"{len(points)} unseen points for {len(cells)} cells, two of them unchecked")
-    assert len(points) == len(cells) + 2
-    assert (0.0446, 0.125133) in points and (0.0706, 0.063067) in points
-    grid_points = {(slew, load) for slew in KIT_SLEWS for load in INV_8_LOADS}
-    assert not set(points) & grid_points and not set(points) & set(check_points(cells))
-
-
 def test_split_keeps_points_and_returns_only_new_cells():
     slews, loads, cells = split(KIT_SLEWS, TEMPLATE_LOADS, {(0.0186, 0.0966)}, {(0.108, 0.18)})
     print(f"split axes {slews} and {loads}, {len(cells)} cells split")

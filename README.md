@@ -33,7 +33,7 @@ on the job count or on what was measured first.
 | Quantity | How it is set |
 |---|---|
 | Largest step | A fortieth of the shorter of the full input ramp and the expected full output transition of either edge, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. |
-| Window after each edge | 1.25 times the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions |
+| Window after each edge | The time to the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions, all taken 1.25 times |
 | Relative tolerance | `reltol=1e-4` with gear integration |
 
 ### Refinement by axis
