@@ -213,11 +213,12 @@ cores. The reviewer raised no failing case against the shared grid.
      - high
      - The last round cuts each missed interval into an even number of equal parts, enough to bring
        the miss under the share if the error falls only in proportion to the width, at most eight.
-       Every cell that no round checked gets a second unseen point, two thirds along its slew
-       interval and a third along its load interval.
+       The unseen gate simulates the five check points of every cell that no round checked (see
+       CS1).
      - ``tests/test_grid.py`` checks the count of parts just past each step, the larger count on a
-       shared interval in both orders, the exact midpoint of a cut and the second unseen point. The
-       CI run's worst unseen shares are in the README.
+       shared interval in both orders and the exact midpoint of a cut. ``tests/test_refine.py`` runs
+       the product's rounds on an analytic surface and checks that the first rounds halve and the
+       last cuts by the miss. The CI run's worst unseen shares are in the README.
    * - CR2
      - ``hazewatch check resolution`` passed with one of its twenty rows a corner.
      - medium
@@ -241,4 +242,52 @@ cores. The reviewer raised no failing case against the shared grid.
      - Not taken. The issue sets the largest step at a fortieth of the shorter of the ramp and the
        output transition, and a different rule needs a change of the plan.
      - Pending row ``hazewatch:target:cpu`` names the proposal.
+
+A second reviewer saw the issue, the same sections of the plan and a description of the fix for
+CR1 and CR2, read the code, and ran sg13g2_inv_8 at 1.08 V through all three rounds on two cores,
+with a probe of ten cells that no round checked. Nothing read past the bound in that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS1
+     - A second unseen point in each unchecked cell, two thirds along slew and a third along load,
+       read 0.59 of the worst error of a surface curved in slew on the lightest load line, whose peak
+       lies on a load line.
+     - medium
+     - The unseen gate simulates in every unchecked cell the check points that a round would have
+       simulated, the slew midpoints on both load lines, the load midpoints on both slew lines and
+       the centre, in place of the second point.
+     - ``tests/test_refine.py`` runs the rounds on a surface curved in slew that fades with load and
+       requires the unseen points to read at least 0.95 of a 25 by 25 probe of every unchecked cell.
+   * - CS2
+     - The points a side state and corner rose to 546 in the reviewer's run, and no count stops them
+       short of three rounds of at most eight parts.
+     - medium
+     - The figure stands with its pending row. A cap that fails the run would make the point target a
+       gate, which the issue does not ask for.
+     - Pending row ``hazewatch:target:points`` with the CI run's figure.
+   * - CS3
+     - A miss past 4.8 times the share still exceeds the share after the most parts a round allows, and
+       nothing but the unseen gate checks it.
+     - low
+     - The run prints every interval cut into more than two parts and names those cut into eight.
+     - The CI log. The unseen gate stays the test of such an interval.
+   * - CS4
+     - The wiring of the rounds in ``hazewatch/characterize.py`` had no test.
+     - low
+     - A test runs the product's rounds with the measurement replaced by an analytic surface.
+     - ``tests/test_refine.py``.
+   * - CS5
+     - Cuts of more than two parts had not run on simulated netlists, and only sg13g2_inv_8 had been
+       probed.
+     - low
+     - Probe both cells at both supplies and report the cuts.
+     - The README gives the CI run's cuts and a probe of the light-load cells of both cells.
 

@@ -55,7 +55,8 @@ The first two rounds halve a missed interval at its midpoint, a check point alre
 such a split costs no simulation of its own. The third round is the last, and nothing checks the
 cells it makes, so it cuts a missed interval into an even number of equal parts instead, enough to
 bring the miss under the share if the error falls only in proportion to the width, and at most
-eight. Refinement never removes a point.
+eight. The run prints each interval that it cuts into more than two parts. Refinement never removes
+a point.
 
 ## Running the bench
 
@@ -110,7 +111,7 @@ from the shared lock and never edited here.
 | `build/checks/left_out` | Cells left out of a library because a table missed an unseen point, with the measured error |
 | `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
-| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `make sample` from a finished `make bench` |
+| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run K's library (`make sample` does the same on your own run) |
 
 ## Settings
 
@@ -144,15 +145,15 @@ Four gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
-| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at a second point two thirds along slew and a third along load in every cell that no refinement round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
+| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
 | Timed paths | OpenSTA on `designs/chain.v` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
-The figures below come from one run, named run I here: `.ci/run` on a clean clone of commit 3b80584,
-on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. The kit median comes from run I's
-`signoff run signoff/fresh.toml`, which gives 4.66 % over 2004 entries at fresh_1p20 and names
-sg13g2_inv_8 as furthest at 7.51 %. The figure for sg13g2_nand3_1 is the median of its 1520 rows in
+The figures below come from one run, named run K here: `.ci/run` on a clean clone of commit 3f68e45,
+on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. The kit median comes from run K's
+`signoff run signoff/fresh.toml`, which gives 4.95 % over 2092 entries at fresh_1p20 and names
+sg13g2_inv_8 as furthest at 8.72 %. The figure for sg13g2_nand3_1 is the median of its 1520 rows in
 the reference table that sign-off wrote in the same run,
 `build/signoff/fresh/models/reference.fresh_1p20.csv`. The kit ships no tables at 1.08 V, so sign-off
 compares nothing there. The timed path holds both cells, so both carry its worst error. The
@@ -160,24 +161,28 @@ resolution check covered the first side state of each cell, A to Y for both.
 
 | Cell | Corner | Kit median error | Worst unseen point (share of bound) | Worst resolution difference (share of bound) | Worst timed path |
 |---|---|---|---|---|---|
-| sg13g2_inv_8 | fresh_1p20 | 7.51 % | −4.05 %, −2.54 ps, `cell_rise` at (0.2258 ns, 0.016517 pF) (0.81) | +0.285 ps, `fall_transition` at (0.3294 ns, 0.5184 pF) (0.027) | +7.80 %, rising input |
-| sg13g2_nand3_1 | fresh_1p20 | 4.02 % | −2.90 %, −4.89 ps, `cell_rise` A to Y at (1.6778 ns, 0.002867 pF) (0.58) | +0.327 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.023) | +7.80 %, rising input |
-| sg13g2_inv_8 | fresh_1p08 | not compared | −4.47 %, −4.63 ps, `cell_rise` at (0.4332 ns, 0.016517 pF) (0.89) | +1.380 ps, `fall_transition` at (2.5074 ns, 2.4 pF) (0.021) | +8.05 %, rising input |
-| sg13g2_nand3_1 | fresh_1p08 | not compared | +1.96 %, +2.60 ps, `rise_transition` C to Y at (0.2258 ns, 0.019667 pF) (0.39) | +0.361 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.022) | +8.05 %, rising input |
+| sg13g2_inv_8 | fresh_1p20 | 8.72 % | −5.07 %, −1.24 ps, `cell_rise` at (0.0381 ns, 0.006818 pF) (0.62) | +0.285 ps, `fall_transition` at (0.3294 ns, 0.5184 pF) (0.027) | +8.13 %, rising input |
+| sg13g2_nand3_1 | fresh_1p20 | 4.02 % | −3.25 %, −5.26 ps, `cell_rise` A to Y at (1.8852 ns, 0.0024 pF) (0.65) | +0.327 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.023) | +8.13 %, rising input |
+| sg13g2_inv_8 | fresh_1p08 | not compared | +6.61 %, +1.32 ps, `rise_transition` at (0.0381 ns, 0.018456 pF) (0.66) | +1.380 ps, `fall_transition` at (2.5074 ns, 2.4 pF) (0.021) | +8.40 %, rising input |
+| sg13g2_nand3_1 | fresh_1p08 | not compared | +2.98 %, +0.95 ps, `rise_transition` B to Y at (0.0381 ns, 0.0024 pF) (0.48) | +0.361 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.022) | +8.40 %, rising input |
 
-The unseen-point gate made between 408 and 1440 comparisons a cell and corner. Every worst unseen
-point of sg13g2_inv_8 lies in its first load interval, 0.001 to 0.024275 pF, which the third round
-split and no round checked. Its delay bends sharply with load there, so each halving of that
-interval removes less of the error than it does where the table is smooth.
+The unseen-point gate made between 856 and 3808 comparisons a cell and corner. The last round cut
+one interval into more than two parts in run K, the load interval 0.001 to 0.04755 pF of
+sg13g2_inv_8, into four at each supply. The written tables hold 10 to 15 slews by 10 to 13 loads.
 
-OpenSTA reads every path slower than ngspice. Run I's paths, in ns:
+The kit median of sg13g2_inv_8 reads 8.72 % in run K against 7.51 % in run I, the run of the same
+method before the last round cut by the miss. Sign-off compared 572 entries of its tables against 484
+in run I, and the added ones lie at light loads, where the kit's own table has no point between
+0.001 and 0.1872 pF.
+
+OpenSTA reads every path slower than ngspice. Run K's paths, in ns:
 
 | Corner | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| fresh_1p20 | rise | 0.44627 | 0.41398 | +7.80 % |
-| fresh_1p20 | fall | 0.48055 | 0.45671 | +5.22 % |
-| fresh_1p08 | rise | 0.57439 | 0.53162 | +8.05 % |
-| fresh_1p08 | fall | 0.62124 | 0.58923 | +5.43 % |
+| fresh_1p20 | rise | 0.44765 | 0.41398 | +8.13 % |
+| fresh_1p20 | fall | 0.48188 | 0.45671 | +5.51 % |
+| fresh_1p08 | rise | 0.57626 | 0.53162 | +8.40 % |
+| fresh_1p08 | fall | 0.62302 | 0.58923 | +5.74 % |
 
 Most of that error comes from the input capacitance. Charge over the whole swing gives sg13g2_inv_8
 pin A 0.0238 pF at 1.20 V, where the kit's own Liberty gives 0.0225 pF. The larger load slows each
@@ -192,48 +197,53 @@ has a pending row. A resolution miss fails CI whatever the pending list holds.
 
 ## Performance
 
-`make test` prints the time of each stage and `build/reports/stages.txt`. Run I took 6 min 55 s in
+`make test` prints the time of each stage and `build/reports/stages.txt`. Run K took 8 min 49 s in
 all on two cores. Run F, `.ci/run` on commit 38f510e before this method, took 31 min 22 s on two
-cores.
+cores, and the same commit took 20 min 10 s on two cores of the machine that ran run K (run L,
+while other runs shared the machine's other cores).
 
 | Stage | Time |
 |---|---|
-| Set-up of the virtual environment, the rest of the run | about 17 s |
-| Unit tests | 33 s |
-| `signoff extract` | 0 s |
-| Characterisation | 356 s |
+| Set-up of the virtual environment, the rest of the run | about 19 s |
+| Unit tests | 92 s |
+| `signoff extract` | 1 s |
+| Characterisation | 407 s |
 | Unseen points, own check | 0 s |
-| Resolution, own check | 1 s |
-| Timed paths | 4 s |
-| `signoff run signoff/fresh.toml` | 4 s |
+| Resolution, own check | 2 s |
+| Timed paths | 5 s |
+| `signoff run signoff/fresh.toml` | 3 s |
 
-Characterisation by step, from run I, over 8 side states and corners:
+Characterisation by step, from run K, over 8 side states and corners:
 
 | Step | Points simulated | Wall s | ngspice CPU s |
 |---|---|---|---|
-| Pilot | 72 | 21.1 | 40.0 |
-| Kit grid | 392 | 36.3 | 71.5 |
-| Refinement round 1 checks | 960 | 88.5 | 175.8 |
-| Refinement round 2 checks | 448 | 51.3 | 100.1 |
-| Refinement round 3 checks | 660 | 52.4 | 102.8 |
-| Unseen points | 925 | 59.2 | 115.8 |
-| Resolution reference runs | 20 | 44.9 | 89.3 |
+| Pilot | 72 | 22.9 | 43.7 |
+| Kit grid | 392 | 37.5 | 73.4 |
+| Refinement round 1 checks | 960 | 65.5 | 127.9 |
+| Refinement round 2 checks | 448 | 38.9 | 77.4 |
+| Refinement round 3 checks | 660 | 55.4 | 107.9 |
+| Refinement round 3 added points | 42 | 6.5 | 10.5 |
+| Unseen points | 2273 | 126.5 | 250.8 |
+| Resolution reference runs | 20 | 51.8 | 101.9 |
 
-No point needed a second try, and no refinement round simulated a grid point of its own. The two
-cost figures count every bench transient above, the pilot, refinement checks and unseen points
-included, and leave out the reference runs, which cost 4.46 s a point.
+No point needed a second try. The first two rounds simulated no grid point of their own, since
+their new grid lines run through check points. The two cost figures count every bench transient
+above, the pilot, refinement checks and unseen points included, and leave out the reference runs,
+which cost 5.09 s a point.
 
-| Figure | Run I | Run F | Target |
+| Figure | Run K | Run F | Target |
 |---|---|---|---|
-| points per side state and corner | 432 | 893 | at most 250 |
-| ngspice CPU per point (s) | 0.175 | 0.494 | at most 0.1 |
+| points per side state and corner | 606 | 893 | at most 250 |
+| ngspice CPU per point (s) | 0.143 | 0.494 | at most 0.1 |
 
-Both runs used two cores. Another machine of the same kind ran run F's commit at 0.323 s a point.
-Neither target is met, and both stand in `signoff/pending`. The kit grid, the first round's checks,
-one unseen point in each of the 36 kit grid cells, 12 draws and the pilot come to 226 points before
-any split. The costliest points are fast inputs into heavy loads. There the step follows the 31 ps
-ramp of a 0.0186 ns slew, a fortieth of it being 0.78 ps, across a window that the heavy load makes
-several nanoseconds long.
+Both runs used two cores. Run L measured run F's commit at 0.321 s a point on the machine that ran
+run K, and another machine of the same kind measured it at 0.323 s. Neither target is met, and both
+stand in `signoff/pending`. The kit grid, the first round's checks, one unseen point in each of the
+36 kit grid cells, 12 draws and the pilot come to 226 points before any split. In run K the unseen
+gate took 284 points a side state and corner, 108 in the final grid cells, 12 draws and 164 check
+points of the cells that no round checked. The costliest
+points are fast inputs into heavy loads. There the step follows the 31 ps ramp of a 0.0186 ns slew,
+a fortieth of it being 0.78 ps, across a window that the heavy load makes several nanoseconds long.
 
 ## Pending work
 
