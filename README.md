@@ -170,6 +170,15 @@ The unseen-point gate made between 856 and 3808 comparisons a cell and corner. T
 one interval into more than two parts in run K, the load interval 0.001 to 0.04755 pF of
 sg13g2_inv_8, into four at each supply. The written tables hold 10 to 15 slews by 10 to 13 loads.
 
+A one-off probe after run K read its libraries against direct runs in every grid cell below each
+cell's second kit load, at a third, a half and two thirds of the slew interval and at a quarter, a
+third, five twelfths, a half and two thirds of the load interval. Of 6255 points by four tables,
+none lay past the bound, and the worst was 0.66 of it (sg13g2_inv_8 `rise_transition` at 1.08 V,
+0.0381 ns, 0.018456 pF). The same probe on the tables of run I's method, whose last round only
+halved, found 31 values past the bound at 1.08 V, the worst 1.13 of it (sg13g2_inv_8 `cell_rise` at
+0.4851 ns, 0.008758 pF), where run I's unseen gate had read 0.89 at most. The probe is not part of
+the bench.
+
 The kit median of sg13g2_inv_8 reads 8.72 % in run K against 7.51 % in run I, the run of the same
 method before the last round cut by the miss. Sign-off compared 572 entries of its tables against 484
 in run I, and the added ones lie at light loads, where the kit's own table has no point between
