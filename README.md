@@ -174,8 +174,8 @@ A one-off probe after run K read its libraries against direct runs in every grid
 cell's second kit load, at a third, a half and two thirds of the slew interval and at a quarter, a
 third, five twelfths, a half and two thirds of the load interval. Of 6255 points by four tables,
 none lay past the bound, and the worst was 0.66 of it (sg13g2_inv_8 `rise_transition` at 1.08 V,
-0.0381 ns, 0.018456 pF). The same probe on the tables of run I's method, whose last round only
-halved, found 31 values past the bound at 1.08 V, the worst 1.13 of it (sg13g2_inv_8 `cell_rise` at
+0.0381 ns, 0.018456 pF). The same probe on tables from a development run of run I's code, whose last
+round only halved and whose unseen figures matched run I's, found 31 values past the bound at 1.08 V, the worst 1.13 of it (sg13g2_inv_8 `cell_rise` at
 0.4851 ns, 0.008758 pF), where run I's unseen gate had read 0.89 at most. The probe is not part of
 the bench.
 
