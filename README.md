@@ -50,13 +50,13 @@ unseen gate's bound.
 | Load midpoint on a slew line | its load interval |
 | Centre of a grid cell | the interval of the axis whose midpoints in that cell miss, or both when none does |
 
-The first round checks every grid cell and later rounds only the cells that the last round split.
+The first round checks every grid cell and later rounds only the cells that the round before split.
 The first two rounds halve a missed interval at its midpoint, a check point already simulated, so
-such a split costs no simulation of its own. The third round is the last, and nothing checks the
+such a split costs no simulation of its own. The third round is the last, and no round checks the
 cells it makes, so it cuts a missed interval into an even number of equal parts instead, enough to
 bring the miss under the share if the error falls only in proportion to the width, and at most
-eight. The run prints each interval that it cuts into more than two parts. Refinement never removes
-a point.
+eight. The run prints each interval that it cuts into more than two parts, and the unseen gate
+simulates the check points of the cells that no round checked. Refinement never removes a point.
 
 ## Running the bench
 
