@@ -185,7 +185,8 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
     if len(reltols) != 1:
         raise CharacterizationError(f"{table_set.label}: one deck mixes relative tolerances {sorted(reltols)}")
     text = spice.render(
-        "delay.sp", reltol=f"{reltols.pop():g}", cell=table_set.cell.name, pin=table_set.arc.related_pin, output=table_set.arc.output,
+        "delay.sp", reltol=f"{reltols.pop():g}", cell=table_set.cell.name, pin=table_set.arc.related_pin,
+        output=table_set.arc.output,
         state=table_set.state.when or "none", vdd=vdd, models=config.models.resolve(),
         process=table_set.corner.process, netlist=netlist.resolve(), temp=table_set.corner.temp,
         side=side, level_before=0, level_after=vdd, ports=" ".join(ports), points="\n".join(blocks),

@@ -12,8 +12,8 @@ RESOLUTION_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table"
                       "reference"]
 
 # Pending keys that name an accuracy gate; none may stand on the list
-ACCURACY_KEYS = ("hazewatch:unseen", "hazewatch:paths", "hazewatch:resolution", "hazewatch:playback", "fresh:arcs", "fresh:reference",
-                 "aged:arcs", "aged:reference")
+ACCURACY_KEYS = ("hazewatch:unseen", "hazewatch:paths", "hazewatch:resolution", "hazewatch:playback",
+                 "fresh:arcs", "fresh:reference", "aged:arcs", "aged:reference")
 
 
 class CheckError(Exception):

@@ -81,9 +81,9 @@ def error_bound(measured: float, bound_pct: float, bound_ps: float) -> float:
     return max(bound_pct / 100 * abs(measured), bound_ps / 1000)
 
 
-def miss(table_value: float, measured: float, bound_pct: float, bound_ps: float, share: float = 1.0) -> bool:
-    """True when the table value lies past the given share of the bound of the measured value."""
-    return abs(table_value - measured) > share * error_bound(measured, bound_pct, bound_ps)
+def miss(table_value: float, measured: float, bound_pct: float, bound_ps: float) -> bool:
+    """True when the table value lies past the bound of the measured value."""
+    return abs(table_value - measured) > error_bound(measured, bound_pct, bound_ps)
 
 
 def grid_cells(slews, loads) -> list[tuple[float, float, float, float]]:
