@@ -3,7 +3,7 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
-CELLS := sg13g2_inv_8 sg13g2_nand3_1
+CELLS := sg13g2_inv_8 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor2_2 sg13g2_buf_1
 JOBS ?= $(shell nproc)
 
 .PHONY: bench test venv extract run library sample

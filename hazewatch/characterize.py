@@ -128,12 +128,49 @@ def _clamp(table: Table, slew: float, load: float) -> tuple[float, float]:
     return (min(max(slew, table.slews[0]), table.slews[-1]), min(max(load, table.loads[0]), table.loads[-1]))
 
 
-def port_order(netlist_text: str, cell: str) -> list[str]:
+def subcircuit(netlist_text: str, cell: str) -> tuple[list[str], list[list[str]]]:
+    """Ports and body statements of one subcircuit, each statement split into words.
+
+    Continuation lines that start with '+' are joined to the statement above them.
+    """
+    statements: list[list[str]] = []
     for line in netlist_text.splitlines():
         words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].startswith("+") and statements:
+            statements[-1].extend(" ".join(words)[1:].split())
+        else:
+            statements.append(words)
+
+    # Find the cell's header and the statements up to its end
+    for index, words in enumerate(statements):
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
+            body = []
+            for statement in statements[index + 1:]:
+                if statement[0].lower() == ".ends":
+                    return words[2:], body
+                body.append(statement)
+            raise CharacterizationError(f"subcircuit {cell} has no .ends")
     raise CharacterizationError(f"no subcircuit {cell} in the netlist")
+
+
+def port_order(netlist_text: str, cell: str) -> list[str]:
+    return subcircuit(netlist_text, cell)[0]
+
+
+def inner_nodes(netlist_text: str, cell: str) -> list[str]:
+    """Nets inside a cell that drive a transistor gate, such as the first stage of a buffer.
+
+    A transistor is an X instance of four nodes and a model, or an M device, with the gate second.
+    Nodes inside series stacks drive no gate, so they may rest between the rails and are left out.
+    """
+    ports, body = subcircuit(netlist_text, cell)
+    gates = set()
+    for words in body:
+        if words[0][0].lower() in "xm" and len(words) >= 6:
+            gates.add(words[2])
+    return sorted(gate for gate in gates if gate not in ports and gate != "0")
 
 
 def _edges(sense: str) -> tuple[str, str]:
@@ -141,8 +178,12 @@ def _edges(sense: str) -> tuple[str, str]:
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
+def inner_keys(nodes: list[str]) -> list[str]:
+    return [f"inner_{edge}_{number}" for number in range(len(nodes)) for edge in ("first", "second")]
+
+
 def _point_block(index: int, slew: float, load: float, timing: Timing, scale: float, table_set: TableSet,
-                 header: KitHeader) -> str:
+                 header: KitHeader, nodes: list[str]) -> str:
     vdd = table_set.corner.vdd
     thresholds = header.thresholds
     first, second = _edges(table_set.state.sense)
@@ -157,6 +198,14 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
         upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
         return (lower, upper) if edge == "rise" else (upper, lower)
 
+    # Read each inner node before both edges
+    measures, echo = [], []
+    for number, node in enumerate(nodes):
+        for edge, time in (("first", f"{t1}n"), ("second", f"{t2:.6g}n")):
+            key = f"inner_{edge}_{number}"
+            measures.append(f"meas tran {key} find v(xdut.{node}) at={time}")
+            echo.append(f" {key}=$&{key}")
+
     start_first, end_first = levels(first)
     start_second, end_second = levels(second)
     return spice.render(
@@ -168,6 +217,7 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
         input_first="rise", input_second="fall", output_first=first, output_second=second,
         output_start_first=f"{start_first:.6g}", output_end_first=f"{end_first:.6g}",
         output_start_second=f"{start_second:.6g}", output_end_second=f"{end_second:.6g}",
+        inner_measures="\n".join(measures), inner_echo="".join(echo),
     )
 
 
@@ -176,10 +226,12 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
     netlist = config.netlist_path(table_set.cell.name)
     if not netlist.is_file():
         raise CharacterizationError(f"netlist {netlist} is missing; run signoff extract first")
-    ports = port_order(netlist.read_text(), table_set.cell.name)
+    netlist_text = netlist.read_text()
+    ports = port_order(netlist_text, table_set.cell.name)
+    nodes = inner_nodes(netlist_text, table_set.cell.name)
     vdd = table_set.corner.vdd
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in table_set.state.levels)
-    blocks = [_point_block(index, slew, load, timing, scale, table_set, header)
+    blocks = [_point_block(index, slew, load, timing, scale, table_set, header, nodes)
               for index, ((slew, load), timing) in enumerate(zip(points, timings))]
     reltols = {timing.reltol for timing in timings}
     if len(reltols) != 1:
@@ -191,17 +243,24 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
         process=table_set.corner.process, netlist=netlist.resolve(), temp=table_set.corner.temp,
         side=side, level_before=0, level_after=vdd, ports=" ".join(ports), points="\n".join(blocks),
     )
-    return spice.Deck(text=text, ids=[f"p{index}" for index in range(len(points))], keys=POINT_KEYS,
+    return spice.Deck(text=text, ids=[f"p{index}" for index in range(len(points))], keys=POINT_KEYS + inner_keys(nodes),
                       osdi_folder=config.osdi, cache_folder=config.build / "cache",
                       runs_folder=config.build / "runs", label=table_set.label)
 
 
 def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float) -> bool:
-    """True when the output sat within settle_pct of the swing from its rail before both edges."""
+    """True when the output sat within settle_pct of the swing from its rail before both edges.
+
+    Each inner node, given as inner_first_N and inner_second_N, must also sit that close to one of
+    the rails before each edge, since a first stage still moving would hasten the next edge.
+    """
     before = 0.0 if first == "rise" else vdd
     after = vdd if first == "rise" else 0.0
     bound = settle_pct / 100 * vdd
-    return abs(values["level_first"] - before) <= bound and abs(values["level_second"] - after) <= bound
+    if abs(values["level_first"] - before) > bound or abs(values["level_second"] - after) > bound:
+        return False
+    inner = [value for key, value in values.items() if key.startswith("inner_")]
+    return all(min(abs(value), abs(value - vdd)) <= bound for value in inner)
 
 
 def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHeader) -> dict[str, float]:
