@@ -577,6 +577,23 @@ def _resolution(sets: list[TableSet], config: Config, header: KitHeader, jobs: i
     return rows
 
 
+def default_group(state_sets: list[TableSet]) -> TimingGroup:
+    """The timing group without when of an arc, holding the slowest side state point by point.
+
+    Each table takes its own maximum, so cell_rise and cell_fall may come from different states.
+    """
+    arc = state_sets[0].arc
+    tables = {}
+    for name in TABLE_NAMES:
+        state_tables = [table_set.table(name) for table_set in state_sets]
+        for table in state_tables[1:]:
+            if (table.slews, table.loads) != (state_tables[0].slews, state_tables[0].loads):
+                raise CharacterizationError(f"{state_sets[0].label}: side states of one arc have different grids")
+        tables[name] = Table(state_tables[0].slews, state_tables[0].loads,
+                             slowest([table.values for table in state_tables]))
+    return TimingGroup(arc.related_pin, arc.timing_sense, None, None, tables)
+
+
 def _assemble(sets, arcs, config: Config, header: KitHeader, cells) -> dict[str, list[Cell]]:
     """Build the cell records of each corner from the measured tables."""
     result: dict[str, list[Cell]] = {}
@@ -608,12 +625,7 @@ def _assemble(sets, arcs, config: Config, header: KitHeader, cells) -> dict[str,
                             groups.append(TimingGroup(related, table_set.state.sense, table_set.state.when,
                                                       table_set.state.sdf_cond,
                                                       {n: table_set.table(n) for n in TABLE_NAMES}))
-                    default = {}
-                    for table_name in TABLE_NAMES:
-                        tables = [table_set.table(table_name) for table_set in state_sets]
-                        default[table_name] = Table(tables[0].slews, tables[0].loads,
-                                                    slowest([table.values for table in tables]))
-                    groups.append(TimingGroup(related, state_sets[0].arc.timing_sense, None, None, default))
+                    groups.append(default_group(state_sets))
                 pins.append(Pin(pin_name, "output", function=kit_pin.function,
                                 max_capacitance=kit_cell.max_capacitance, timing=groups))
             result[corner.name].append(Cell(name, kit_cell.area, pins))
