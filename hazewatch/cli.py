@@ -187,35 +187,58 @@ def check_resolution(args) -> int:
 
 
 def check_paths(args) -> int:
-    """Gate: OpenSTA path delays within the bound of ngspice on the same netlists."""
+    """Gate: OpenSTA path delays within the bound of ngspice on the same netlists.
+
+    Each stage's delay from OpenSTA is printed beside its 50 % to 50 % delay in the ngspice run,
+    so that a path's error can be traced to a cell.
+    """
     from . import paths
 
     config = configuration.load(args.config)
     settings = config.paths
     design = config.root / settings["design"]
     failed = False
+    lines = []
     for corner in config.corners:
         path = _liberty_path(config, corner.name)
 
         # Time the path both ways
         try:
-            sta = paths.sta_paths(path, design, settings["top"], settings["input_slew_ns"], settings["load_pf"])
-            spice = paths.spice_paths(config, corner, design, settings["top"], settings["input_slew_ns"],
-                                      settings["load_pf"])
+            sta = paths.sta_stages(path, design, settings["top"], settings["input_slew_ns"], settings["load_pf"])
+            spice, spice_stages = paths.spice_stages(config, corner, design, settings["top"],
+                                                     settings["input_slew_ns"], settings["load_pf"])
         except (paths.PathError, OSError) as error:
             print(f"FAIL paths {corner.name}: {error}")
             failed = True
             continue
+        totals = {edge: sum(stage.delay for stage in stages) for edge, stages in sta.items()}
 
         # Compare them edge by edge
-        misses = paths.check_paths(sta, spice, settings["error_pct"])
+        misses = paths.check_paths(totals, spice, settings["error_pct"])
         for miss in misses:
             print(f"FAIL paths {corner.name}: {miss}")
-        for edge in sorted(set(sta) & set(spice)):
-            error = 100 * (sta[edge] - spice[edge]) / spice[edge]
-            print(f"paths {corner.name} input {edge}: OpenSTA {sta[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
-                  f"{error:+.2f} %")
         failed = failed or bool(misses)
+        for edge in sorted(set(totals) & set(spice)):
+            error = 100 * (totals[edge] - spice[edge]) / spice[edge]
+            lines.append(f"paths {corner.name} input {edge}: OpenSTA {totals[edge]:.5f} ns, "
+                         f"ngspice {spice[edge]:.5f} ns, {error:+.2f} %")
+
+            # Set each stage beside its ngspice delay
+            if len(sta[edge]) != len(spice_stages[edge]):
+                print(f"FAIL paths {corner.name} input {edge}: OpenSTA has {len(sta[edge])} stages, "
+                      f"ngspice {len(spice_stages[edge])}")
+                failed = True
+                continue
+            for stage, measured in zip(sta[edge], spice_stages[edge]):
+                lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
+                             f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  OpenSTA {stage.delay * 1000:7.2f} ps  "
+                             f"ngspice {measured * 1000:7.2f} ps  {(stage.delay - measured) * 1000:+6.2f} ps")
+    print("\n".join(lines))
+
+    # Keep the breakdown beside the other reports
+    report = config.build / "reports" / "paths.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
     print("timed paths: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

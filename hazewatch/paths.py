@@ -23,8 +23,8 @@ STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
 STA_TIMEOUT = 120
 SPICE_KEYS = ["delay_rise", "delay_fall", "level_rise", "level_fall"]
 
-# Leave the output this long after each input ramp ends, plus twice the ramp
-SETTLE_WINDOW_NS = 3.0
+# Leave the output this long a stage after each input ramp ends, plus twice the ramp
+SETTLE_NS_PER_STAGE = 0.5
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
 _NUMBER = r"-?\d+\.\d+"
@@ -471,6 +471,29 @@ def lookup(table: Table, slew: float, load: float) -> float:
             + x * y * values[i + 1][j + 1] + (1 - x) * y * values[i][j + 1])
 
 
+def timing_key(tables: dict, step: Step, where: str) -> tuple:
+    """Key of the timing group that a timer takes for a stage with its side pins tied.
+
+    OpenSTA evaluates each when against the tied levels and takes the group that holds, as the
+    group without when would give the slowest state instead. Without when groups it is the default.
+    """
+    instance = step.instance
+    side = {pin: TIES[net] for pin, net in instance.pins.items()
+            if pin not in (step.input_pin, step.output_pin) and net in TIES}
+    holding = []
+    for key in tables:
+        if key[:3] != (instance.cell, step.output_pin, step.input_pin) or key[3] is None:
+            continue
+        try:
+            if logic.evaluate(key[3], side):
+                holding.append(key)
+        except logic.LogicError as error:
+            raise PathError(f"{where} when {key[3]!r} on {instance.name}: {error}") from error
+    if len(holding) > 1:
+        raise PathError(f"{where}: when groups {[key[3] for key in holding]} all hold on {instance.name}")
+    return holding[0] if holding else (instance.cell, step.output_pin, step.input_pin, None)
+
+
 def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> dict[str, list[Stage]]:
     """Walk the chain through the written tables, carrying the slew from stage to stage."""
     path = Path(liberty_path)
@@ -501,7 +524,7 @@ def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_
             cell = step.instance.cell
             edge_in = edges[step.input_net][input_edge]
             edge_out = edges[step.output_net][input_edge]
-            key = (cell, step.output_pin, step.input_pin, None)
+            key = timing_key(tables, step, f"{path}: {cell}")
 
             # Check the arc against its timing sense
             sense = pins.senses.get(key)
@@ -606,9 +629,23 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     ramp_rise = characterize.ramp(input_slew_ns, header, "rise")
     ramp_fall = characterize.ramp(input_slew_ns, header, "fall")
     first = 0.05
-    second = first + 3 * ramp_rise + SETTLE_WINDOW_NS
-    stop = second + 3 * ramp_fall + SETTLE_WINDOW_NS
+    settle = SETTLE_NS_PER_STAGE * len(steps)
+    second = first + 3 * ramp_rise + settle
+    stop = second + 3 * ramp_fall + settle
     max_step = max(0.0005, min(ramp_rise / 40, ramp_fall / 40, 0.005))
+    # Time every stage from its input's crossing to its output's, after each input edge
+    measures, echo, keys = [], [], list(SPICE_KEYS)
+    for input_edge, start in (("rise", first), ("fall", second)):
+        for number, step in enumerate(steps, 1):
+            edge_in, edge_out = edges[step.input_net][input_edge], edges[step.output_net][input_edge]
+            key = f"stage{number}_{input_edge}"
+            input_mid = thresholds[f"input_threshold_pct_{edge_in}"] / 100 * vdd
+            stage_mid = thresholds[f"output_threshold_pct_{edge_out}"] / 100 * vdd
+            measures.append(f"meas tran {key} trig v({step.input_net}) val={input_mid:.6g} td={start:.6g}n "
+                            f"{edge_in}=1 targ v({step.output_net}) val={stage_mid:.6g} td={start:.6g}n {edge_out}=1")
+            echo.append(f" {key}=$&{key}")
+            keys.append(key)
+
     text = spice.render(
         "path.sp", top=top, corner=corner.name, input=INPUT_PORT, output=OUTPUT_PORT, vdd=f"{vdd:.6g}",
         models=config.models.resolve(), process=corner.process, temp=corner.temp,
@@ -621,8 +658,9 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
         input_mid_fall=f"{thresholds['input_threshold_pct_fall'] / 100 * vdd:.6g}",
         output_mid_rise=f"{output_mid['rise']:.6g}", output_mid_fall=f"{output_mid['fall']:.6g}",
         output_edge_rise=output_edges["rise"], output_edge_fall=output_edges["fall"],
+        stage_measures="\n".join(measures), stage_echo="".join(echo),
     )
-    deck = spice.Deck(text=text, ids=["p0"], keys=SPICE_KEYS, osdi_folder=config.osdi,
+    deck = spice.Deck(text=text, ids=["p0"], keys=keys, osdi_folder=config.osdi,
                       cache_folder=config.build / "cache", runs_folder=config.build / "runs",
                       label=f"path {top} {corner.name}")
     return deck, before
@@ -631,6 +669,12 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
 def spice_paths(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
                 load_pf: float) -> dict[str, float]:
     """ngspice path delay in ns from in to out for each input edge, in one transient."""
+    return spice_stages(config, corner, design_path, top, input_slew_ns, load_pf)[0]
+
+
+def spice_stages(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
+                 load_pf: float) -> tuple[dict[str, float], dict[str, list[float]]]:
+    """ngspice path delay and each stage's 50 % to 50 % delay in ns for each input edge."""
     deck, before = path_deck(config, corner, design_path, top, input_slew_ns, load_pf)
     try:
         results, _, _ = spice.run_deck(deck)
@@ -654,7 +698,14 @@ def spice_paths(config: Config, corner: Corner, design_path, top: str, input_sle
     for edge, delay in delays.items():
         if not (math.isfinite(delay) and delay > 0):
             raise PathError(f"{deck.label}: input {edge} delay of {delay} ns")
-    return delays
+
+    # Gather the stages in path order
+    count = sum(1 for key in values if key.startswith("stage") and key.endswith("_rise"))
+    stages = {edge: [values[f"stage{number}_{edge}"] * 1e9 for number in range(1, count + 1)] for edge in EDGES}
+    for edge, path in stages.items():
+        if not all(math.isfinite(delay) for delay in path):
+            raise PathError(f"{deck.label}: input {edge} stage delays {path} ns")
+    return delays, stages
 
 
 # Gate

@@ -12,7 +12,6 @@ from hazewatch.kit import read_kit
 from hazewatch.library import TABLE_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sg13g2_inv_8", "sg13g2_nand3_1")
 CORNERS = ("fresh_1p20", "fresh_1p08")
 
 
@@ -30,10 +29,10 @@ def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first") -> 
     the rest 0.5 ps.
     """
     shipped = configuration.load(ROOT / "hazewatch.toml")
-    _, cells = read_kit(shipped.liberty, shipped.lef, list(CELLS))
+    _, cells = read_kit(shipped.liberty, shipped.lef, shipped.cells)
     result = []
     for corner in CORNERS:
-        for cell in CELLS:
+        for cell in shipped.cells:
             if (cell, corner) in skip:
                 continue
             for arc, state in resolution_states(cells[cell], scope):

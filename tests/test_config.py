@@ -80,7 +80,8 @@ def test_shipped_file_loads():
     assert [corner.name for corner in config.corners] == ["fresh_1p20", "fresh_1p08"]
     assert [corner.vdd for corner in config.corners] == [1.20, 1.08]
     assert all(corner.process == "mos_tt" and corner.temp == 25.0 for corner in config.corners)
-    assert config.cells == ["sg13g2_inv_8", "sg13g2_nand3_1"]
+    assert config.cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1",
+                            "sg13g2_nor2_2", "sg13g2_buf_1"]
     assert config.kit_root == Path("/opt/pdk/ihp-sg13g2")
     assert config.models.is_dir() and config.osdi.is_dir()
     assert config.liberty.is_file() and config.lef.is_file()
@@ -96,7 +97,7 @@ def test_shipped_file_loads():
 def test_dump_round_trip(tmp_path):
     print("config: the test writer gives back the shipped data")
     assert tomllib.loads(write(tmp_path, changed()).read_text()) == SHIPPED_DATA
-    assert load(write(tmp_path, changed())).cells == ["sg13g2_inv_8", "sg13g2_nand3_1"]
+    assert load(write(tmp_path, changed())).cells == SHIPPED_DATA["bench"]["cells"]
 
 
 def test_unknown_corner_raises():

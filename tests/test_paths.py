@@ -17,7 +17,7 @@ from stand_ins import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-DESIGN = ROOT / "designs" / "chain.v"
+DESIGN = CASES / "paths_chain.v"
 TOP = "chain"
 INPUT_SLEW = 0.1
 LOAD = 0.02

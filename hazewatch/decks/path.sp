@@ -17,6 +17,7 @@ meas tran delay_rise trig v(@input) val=@input_mid_rise rise=1 targ v(@output) v
 meas tran delay_fall trig v(@input) val=@input_mid_fall fall=1 targ v(@output) val=@output_mid_fall td=@second @output_edge_fall=1
 meas tran level_rise find v(@output) at=@first
 meas tran level_fall find v(@output) at=@second
-echo "hazewatch p0 delay_rise=$&delay_rise delay_fall=$&delay_fall level_rise=$&level_rise level_fall=$&level_fall"
+@stage_measures
+echo "hazewatch p0 delay_rise=$&delay_rise delay_fall=$&delay_fall level_rise=$&level_rise level_fall=$&level_fall@stage_echo"
 .endc
 .end
