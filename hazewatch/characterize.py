@@ -212,6 +212,7 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
         slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", t2=f"{t2:.6g}n",
         step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
+        ramp_end_first=f"{t1 + ramp_ns:.6g}n", ramp_end_second=f"{t2 + ramp_ns:.6g}n",
         input_mid=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
         output_mid=f"{thresholds[f'output_threshold_pct_{first}'] / 100 * vdd:.6g}",
         input_first="rise", input_second="fall", output_first=first, output_second=second,
@@ -264,7 +265,12 @@ def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float)
 
 
 def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHeader) -> dict[str, float]:
-    """Turn one point's raw measures into table values in ns and charges into pF."""
+    """Turn one point's raw measures into table values in ns and charges into pF.
+
+    Each capacitance is the charge that the input source gives during its own ramp, over the swing.
+    Charge that flows after the ramp, as the output's swing pulls on the gate through the Miller
+    overlap, reaches a driving cell only once its own transition is over, so it is left out.
+    """
     first, second = _edges(sense)
     derate = header.slew_derate_from_library
     result = {

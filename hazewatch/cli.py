@@ -196,43 +196,47 @@ def check_paths(args) -> int:
 
     config = configuration.load(args.config)
     settings = config.paths
-    design = config.root / settings["design"]
     failed = False
     lines = []
-    for corner in config.corners:
-        path = _liberty_path(config, corner.name)
+    for design_name in settings["designs"]:
+        design = config.root / design_name
+        top = Path(design_name).stem
+        for corner in config.corners:
+            path = _liberty_path(config, corner.name)
+            where = f"paths {top} {corner.name}"
 
-        # Time the path both ways
-        try:
-            sta = paths.sta_stages(path, design, settings["top"], settings["input_slew_ns"], settings["load_pf"])
-            spice, spice_stages = paths.spice_stages(config, corner, design, settings["top"],
-                                                     settings["input_slew_ns"], settings["load_pf"])
-        except (paths.PathError, OSError) as error:
-            print(f"FAIL paths {corner.name}: {error}")
-            failed = True
-            continue
-        totals = {edge: sum(stage.delay for stage in stages) for edge, stages in sta.items()}
-
-        # Compare them edge by edge
-        misses = paths.check_paths(totals, spice, settings["error_pct"])
-        for miss in misses:
-            print(f"FAIL paths {corner.name}: {miss}")
-        failed = failed or bool(misses)
-        for edge in sorted(set(totals) & set(spice)):
-            error = 100 * (totals[edge] - spice[edge]) / spice[edge]
-            lines.append(f"paths {corner.name} input {edge}: OpenSTA {totals[edge]:.5f} ns, "
-                         f"ngspice {spice[edge]:.5f} ns, {error:+.2f} %")
-
-            # Set each stage beside its ngspice delay
-            if len(sta[edge]) != len(spice_stages[edge]):
-                print(f"FAIL paths {corner.name} input {edge}: OpenSTA has {len(sta[edge])} stages, "
-                      f"ngspice {len(spice_stages[edge])}")
+            # Time the path both ways
+            try:
+                sta = paths.sta_stages(path, design, top, settings["input_slew_ns"], settings["load_pf"])
+                spice, spice_stages = paths.spice_stages(config, corner, design, top, settings["input_slew_ns"],
+                                                         settings["load_pf"])
+            except (paths.PathError, OSError) as error:
+                print(f"FAIL {where}: {error}")
                 failed = True
                 continue
-            for stage, measured in zip(sta[edge], spice_stages[edge]):
-                lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
-                             f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  OpenSTA {stage.delay * 1000:7.2f} ps  "
-                             f"ngspice {measured * 1000:7.2f} ps  {(stage.delay - measured) * 1000:+6.2f} ps")
+            totals = {edge: sum(stage.delay for stage in stages) for edge, stages in sta.items()}
+
+            # Compare them edge by edge
+            misses = paths.check_paths(totals, spice, settings["error_pct"])
+            for miss in misses:
+                print(f"FAIL {where}: {miss}")
+            failed = failed or bool(misses)
+            for edge in sorted(set(totals) & set(spice)):
+                error = 100 * (totals[edge] - spice[edge]) / spice[edge]
+                lines.append(f"{where} input {edge}: OpenSTA {totals[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
+                             f"{error:+.2f} %")
+
+                # Set each stage beside its ngspice delay
+                if len(sta[edge]) != len(spice_stages[edge]):
+                    print(f"FAIL {where} input {edge}: OpenSTA has {len(sta[edge])} stages, "
+                          f"ngspice {len(spice_stages[edge])}")
+                    failed = True
+                    continue
+                for stage, measured in zip(sta[edge], spice_stages[edge]):
+                    lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
+                                 f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
+                                 f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
+                                 f"{(stage.delay - measured) * 1000:+6.2f} ps")
     print("\n".join(lines))
 
     # Keep the breakdown beside the other reports

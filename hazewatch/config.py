@@ -99,6 +99,9 @@ def load(path: str | Path) -> Config:
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
+    designs = _key(paths, "designs", list)
+    if not designs or not all(isinstance(design, str) for design in designs) or len(set(designs)) != len(designs):
+        raise ConfigError("paths.designs must list distinct design files")
 
     # Read the corners
     corners = []
@@ -158,8 +161,7 @@ def load(path: str | Path) -> Config:
             "side_states": side_states,
         },
         paths={
-            "design": _key(paths, "design", str),
-            "top": _key(paths, "top", str),
+            "designs": designs,
             "input_slew_ns": _key(paths, "input_slew_ns", float),
             "load_pf": _key(paths, "load_pf", float),
             "error_pct": _key(paths, "error_pct", float),

@@ -190,6 +190,16 @@ def test_setting_limits(tmp_path, section, key, value, passes):
             load(write(tmp_path, data))
 
 
+@pytest.mark.parametrize("designs", [[], ["designs/seven_cells.v", 3], ["designs/seven_cells.v"] * 2],
+                         ids=["empty", "not-a-name", "twice"])
+def test_path_designs_must_list_distinct_files(tmp_path, designs):
+    print(f"config: paths.designs = {designs!r} raises")
+    data = changed()
+    data["paths"]["designs"] = designs
+    with pytest.raises(ConfigError, match="designs"):
+        load(write(tmp_path, data))
+
+
 def test_boolean_for_a_number_raises(tmp_path):
     print("config: true for settle_pct raises")
     data = changed()

@@ -139,6 +139,70 @@ def test_sta_matches_hand_calculation(library, sta_figure):
         assert error <= HAND_PCT
 
 
+# When groups with tied side pins
+
+A21OI_AXES = ([0.02, 0.08, 0.3, 1.0], [0.002, 0.01, 0.04, 0.12])
+A21OI_STATES = {"!A1&!A2": 1.00, "!A1&A2": 1.21, "A1&!A2": 0.87}
+A21OI_DESIGN = """module when_chain (in, out);
+  input in;
+  output out;
+  wire net1, net2;
+
+  sg13g2_inv_8 stage1 (.A(in), .Y(net1));
+  sg13g2_a21oi_1 stage2 (.A1(1'b1), .A2(1'b0), .B1(net1), .Y(net2));
+  sg13g2_inv_8 stage3 (.A(net2), .Y(out));
+endmodule
+"""
+
+
+def a21oi_cell() -> Cell:
+    """sg13g2_a21oi_1 with one when group a side state of B1, each scaled apart, and its default group."""
+    def tables(scale: float) -> dict[str, Table]:
+        return {name: make_table(A21OI_AXES, *gains, scale) for name, gains in NAND_TABLES.items()}
+
+    groups = [TimingGroup("B1", "negative_unate", when, when.replace("&", " && "), tables(scale))
+              for when, scale in A21OI_STATES.items()]
+    groups.append(TimingGroup("B1", "negative_unate", tables=tables(max(A21OI_STATES.values()))))
+    groups += [TimingGroup(pin, "negative_unate", tables=tables(0.9)) for pin in ("A1", "A2")]
+    return Cell("sg13g2_a21oi_1", 7.2576, [
+        *(Pin(pin, "input", rise_capacitance=0.0031, fall_capacitance=0.0029, max_transition=2.5074)
+          for pin in ("A1", "A2", "B1")),
+        Pin("Y", "output", function="!((A1&A2)|B1)", max_capacitance=0.3, timing=groups),
+    ])
+
+
+def test_sta_and_hand_take_the_when_group_that_holds(tmp_path):
+    print("a21oi_1 B1 with A1 tied high and A2 low: hand and OpenSTA take the A1&!A2 group")
+    library = write(tmp_path / "paths_when.lib", [make_cells()[0], a21oi_cell()])
+    design = tmp_path / "when_chain.v"
+    design.write_text(A21OI_DESIGN)
+    hand = paths.hand_stages(library, design, "when_chain", INPUT_SLEW, LOAD)
+    timed = paths.sta_stages(library, design, "when_chain", INPUT_SLEW, LOAD)
+    tables = read_tables(library)
+    for edge in paths.EDGES:
+        mine, theirs = hand[edge][1], timed[edge][1]
+        slew = hand[edge][0].slew
+        by_group = {when: paths.lookup(tables[("sg13g2_a21oi_1", "Y", "B1", when)][f"cell_{mine.edge}"], slew,
+                                       mine.load)
+                    for when in [*A21OI_STATES, None]}
+        print(f"  input {edge}: hand {mine.delay:.6f} ns, OpenSTA {theirs.delay:.6f} ns, by group {by_group}")
+        assert mine.delay == pytest.approx(by_group["A1&!A2"], rel=1e-9)
+        assert abs(theirs.delay - mine.delay) <= HAND_PCT / 100 * mine.delay
+        assert abs(by_group[None] - mine.delay) > 10 * HAND_PCT / 100 * mine.delay
+
+
+def test_two_when_groups_that_hold_raise(tmp_path):
+    print("two when groups that both hold for the tied pins raise")
+    cell = a21oi_cell()
+    output = cell.pins[-1]
+    output.timing[0] = dataclasses.replace(output.timing[0], when="A1")
+    library = write(tmp_path / "paths_when_twice.lib", [make_cells()[0], cell])
+    design = tmp_path / "when_chain.v"
+    design.write_text(A21OI_DESIGN)
+    with pytest.raises(paths.PathError, match="all hold"):
+        paths.hand_stages(library, design, "when_chain", INPUT_SLEW, LOAD)
+
+
 def test_hand_calculation_reaches_outside_the_grids(library):
     tables = read_tables(library)
     outside = []
@@ -386,6 +450,23 @@ def test_shifted_corner_raises(config):
     with pytest.raises(paths.PathError, match="fresh devices only") as error:
         paths.spice_paths(config, shifted, DESIGN, TOP, INPUT_SLEW, LOAD)
     print(error.value)
+
+
+def test_spice_stages_add_up_to_the_path(config, tmp_path):
+    print("ngspice stages of the seven-cell design: each 50 % to 50 % delay, adding up to the path delay")
+    fresh = dataclasses.replace(config, build=tmp_path)
+    design = ROOT / "designs" / "seven_cells.v"
+    corner = fresh.corners[0]
+    totals, stages = paths.spice_stages(fresh, corner, design, "seven_cells", INPUT_SLEW, LOAD)
+    count = len(paths.read_design(design, "seven_cells").instances)
+    for edge in paths.EDGES:
+        print(f"  input {edge}: path {totals[edge]:.5f} ns, stages {[round(delay, 5) for delay in stages[edge]]}")
+        assert len(stages[edge]) == count
+        assert all(delay > 0 for delay in stages[edge])
+
+        # Each stage starts where the one before it ended, so the stages add up to the path to the
+        # rounding of six printed digits a stage
+        assert sum(stages[edge]) == pytest.approx(totals[edge], abs=1e-6 * count)
 
 
 def test_spice_paths_on_extracted_netlists(config, tmp_path):

@@ -1,6 +1,6 @@
 // Timed path through all seven cells, side inputs tied to sensitise each stage
 
-module chain (in, out);
+module seven_cells (in, out);
   input in;
   output out;
   wire net1, net2, net3, net4, net5, net6, net7, net8, net9, net10, net11, net12;
