@@ -583,6 +583,18 @@ def _resolution(sets: list[TableSet], config: Config, header: KitHeader, jobs: i
     return rows
 
 
+def pin_capacitances(pin_sets: list[TableSet], point: tuple[float, float]) -> tuple[float, float]:
+    """Rise and fall capacitance of an input pin, each the largest over the side states it drives.
+
+    A pin draws more charge in some side states than in others (sg13g2_mux2_1 S by about a sixth), and
+    Liberty holds one figure an edge, so each edge takes the side state that loads a driver most.
+    """
+    if not pin_sets:
+        raise CharacterizationError("an input pin drives no arc, so it has no capacitance")
+    values = [table_set.measured[point] for table_set in pin_sets]
+    return max(value["rise_capacitance"] for value in values), max(value["fall_capacitance"] for value in values)
+
+
 def default_group(state_sets: list[TableSet]) -> TimingGroup:
     """The timing group without when of an arc, holding the slowest side state point by point.
 
@@ -611,13 +623,13 @@ def _assemble(sets, arcs, config: Config, header: KitHeader, cells) -> dict[str,
             for pin_name, kit_pin in kit_cell.pins.items():
                 if kit_pin.direction != "input":
                     continue
-                key = next(key for key, table_set in enumerate(sets)
-                           if table_set.corner.name == corner.name and table_set.cell.name == name
-                           and table_set.arc.related_pin == pin_name)
+                pin_sets = [table_set for table_set in sets
+                            if table_set.corner.name == corner.name and table_set.cell.name == name
+                            and table_set.arc.related_pin == pin_name]
                 centre = grid.anchors(kit_cell.slews, kit_cell.loads)["centre"]
-                point = sets[key].measured[(MIDDLE_SLEW, centre[1])]
-                pins.append(Pin(pin_name, "input", rise_capacitance=point["rise_capacitance"],
-                                fall_capacitance=point["fall_capacitance"], max_transition=kit_cell.max_transition))
+                rise, fall = pin_capacitances(pin_sets, (MIDDLE_SLEW, centre[1]))
+                pins.append(Pin(pin_name, "input", rise_capacitance=rise, fall_capacitance=fall,
+                                max_transition=kit_cell.max_transition))
             for pin_name, kit_pin in kit_cell.pins.items():
                 if kit_pin.direction != "output":
                     continue

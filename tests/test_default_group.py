@@ -4,7 +4,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from hazewatch.characterize import CharacterizationError, TableSet, default_group
+from hazewatch.characterize import CharacterizationError, TableSet, default_group, pin_capacitances
 from hazewatch.library import TABLE_NAMES
 from hazewatch.logic import Arc, SideState
 
@@ -81,3 +81,31 @@ def test_default_group_refuses_a_missing_point():
     del sets[0].measured[(SLEWS[1], LOADS[2])]
     with pytest.raises(KeyError):
         default_group(sets)
+
+
+# Pin capacitance over side states
+
+CENTRE = (0.3294, 0.0648)
+
+
+@pytest.mark.parametrize("order", [(B_LOW, B_HIGH), (B_HIGH, B_LOW)], ids=["low-first", "high-first"])
+def test_pin_capacitance_takes_the_largest_state_by_edge(order):
+    print(f"pin A capacitance over {[state.when for state in order]}: rise from !B, fall from B")
+    sets = [state_set(state) for state in order]
+    figures = {B_LOW.when: (0.0051, 0.0044), B_HIGH.when: (0.0046, 0.0049)}
+    for table_set in sets:
+        rise, fall = figures[table_set.state.when]
+        table_set.measured[CENTRE] = {"rise_capacitance": rise, "fall_capacitance": fall}
+    assert pin_capacitances(sets, CENTRE) == (0.0051, 0.0049)
+
+
+def test_pin_capacitance_without_states_raises():
+    print("a pin with no side state raises")
+    with pytest.raises(CharacterizationError, match="no capacitance"):
+        pin_capacitances([], CENTRE)
+
+
+def test_pin_capacitance_without_the_point_raises():
+    print("a side state that never measured the point raises")
+    with pytest.raises(KeyError):
+        pin_capacitances([state_set(B_LOW)], (0.5, 0.05))
