@@ -162,14 +162,16 @@ def port_order(netlist_text: str, cell: str) -> list[str]:
 def inner_nodes(netlist_text: str, cell: str) -> list[str]:
     """Nets inside a cell that drive a transistor gate, such as the first stage of a buffer.
 
-    A transistor is an X instance of four nodes and a model, or an M device, with the gate second.
-    Nodes inside series stacks drive no gate, so they may rest between the rails and are left out.
+    A transistor is an X or M line of four nodes and a model whose name ends in nmos or pmos, with
+    the gate second, so antenna diodes and other subcircuits are passed over. Nodes inside series
+    stacks drive no gate, so they may rest between the rails and are left out.
     """
     ports, body = subcircuit(netlist_text, cell)
     gates = set()
     for words in body:
-        if words[0][0].lower() in "xm" and len(words) >= 6:
-            gates.add(words[2])
+        names = [word for word in words if "=" not in word]
+        if words[0][0].lower() in "xm" and len(names) == 6 and names[-1].lower().endswith(("nmos", "pmos")):
+            gates.add(names[2])
     return sorted(gate for gate in gates if gate not in ports and gate != "0")
 
 
@@ -212,7 +214,6 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
         slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", t2=f"{t2:.6g}n",
         step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
-        ramp_end_first=f"{t1 + ramp_ns:.6g}n", ramp_end_second=f"{t2 + ramp_ns:.6g}n",
         input_mid=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
         output_mid=f"{thresholds[f'output_threshold_pct_{first}'] / 100 * vdd:.6g}",
         input_first="rise", input_second="fall", output_first=first, output_second=second,
@@ -267,9 +268,9 @@ def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float)
 def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHeader) -> dict[str, float]:
     """Turn one point's raw measures into table values in ns and charges into pF.
 
-    Each capacitance is the charge that the input source gives during its own ramp, over the swing.
-    Charge that flows after the ramp, as the output's swing pulls on the gate through the Miller
-    overlap, reaches a driving cell only once its own transition is over, so it is left out.
+    Each capacitance is the charge that the input source gives from its edge to the next, Miller
+    charge included, over the swing. A window cut to the input ramp alone was tried and dropped, as
+    its figure follows the point's slew and load more than the pin (see the README).
     """
     first, second = _edges(sense)
     derate = header.slew_derate_from_library

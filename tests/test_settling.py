@@ -71,6 +71,17 @@ X1 middle B VSS VSS sg13_lv_nmos w=1u l=0.13u
     assert inner_nodes(text, "stack") == []
 
 
+def test_inner_nodes_pass_over_diodes_and_other_subcircuits():
+    print("an antenna diode and a nested subcircuit drive no gate")
+    text = """.subckt guarded Y A VDD VSS
+XD1 VSS inner dantenna l=0.78u w=0.78u m=1
+XI1 inner A VDD VSS sg13g2_inv_1
+X0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+    assert inner_nodes(text, "guarded") == []
+
+
 def test_subcircuit_without_end_raises():
     print("a subcircuit without .ends raises")
     with pytest.raises(CharacterizationError, match="no .ends"):

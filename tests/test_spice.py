@@ -33,7 +33,7 @@ def inverter_deck(models: Path) -> str:
         t1="0.05n", t2="0.9n", step="0.0004n", stop="1.6n", max_step="0.004n", input_mid="0.6",
         output_mid="0.6", input_first="rise", input_second="fall", output_first="fall", output_second="rise",
         output_start_first="0.96", output_end_first="0.24", output_start_second="0.24", output_end_second="0.96",
-        ramp_end_first="0.216667n", ramp_end_second="1.06667n", inner_measures="", inner_echo="",
+        inner_measures="", inner_echo="",
     )
     return render(
         "delay.sp", cell="engine_inverter", pin="A", output="Y", state="none", vdd=1.2, models=models.resolve(),

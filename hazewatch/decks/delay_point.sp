@@ -14,6 +14,6 @@ meas tran slew_second trig v(@output) val=@output_start_second td=@t2 @output_se
 meas tran level_first find v(@output) at=@t1
 meas tran level_second find v(@output) at=@t2
 @inner_measures
-meas tran charge_first integ i(Vin) from=@t1 to=@ramp_end_first
-meas tran charge_second integ i(Vin) from=@t2 to=@ramp_end_second
+meas tran charge_first integ i(Vin) from=@t1 to=@t2
+meas tran charge_second integ i(Vin) from=@t2 to=@stop
 echo "hazewatch @id delay_first=$&delay_first slew_first=$&slew_first delay_second=$&delay_second slew_second=$&slew_second level_first=$&level_first level_second=$&level_second charge_first=$&charge_first charge_second=$&charge_second@inner_echo"

@@ -3,19 +3,20 @@
 hazewatch is a regression bench for IHP SG13G2 standard cells. It characterises cells with ngspice on the
 kit's own layouts, writes Liberty that OpenSTA reads, and checks every written table against direct
 ngspice runs it never used to build that table. Later steps add Yosys mapping and SDF, NBTI-aged
-corners, LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline. This first slice
-builds fresh Liberty for sg13g2_inv_8 and sg13g2_nand3_1 at 1.20 V and 1.08 V.
+corners, LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline. Today it
+builds fresh Liberty at 1.20 V and 1.08 V for the seven cells of the first release: sg13g2_inv_8,
+sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and sg13g2_buf_1.
 
 ## Design
 
 | Step | What it does | Where |
 |---|---|---|
 | Kit reader | Takes thresholds, units, `slew_derate_from_library`, each cell's own `index_1`, `index_2` and `max_capacitance`, its pins and `function` from the kit's Liberty, and the area from the kit's LEF. No table value is read. | `hazewatch/kit.py` |
-| Arcs | Derives every input to output arc, each sensitising side state with its `when` and `sdf_cond`, the timing sense and both edges. | `hazewatch/logic.py` |
+| Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
-| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as charge over swing. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
+| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance over each input ramp. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate. | `hazewatch/liberty.py` |
-| Own checks | Unseen points, the measurement's resolution, timed paths and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl` |
+| Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
 
 ### Measurement
 
@@ -35,6 +36,37 @@ on the job count or on what was measured first.
 | Largest step | A fortieth of the shorter of the full input ramp and the expected full output transition of either edge, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. |
 | Window after each edge | The time to the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions, all taken 1.25 times |
 | Relative tolerance | `reltol=1e-4` with gear integration |
+
+A cell with two stages, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, has inner nodes that
+drive the gates of its second stage. The deck reads each of them before both edges too, and a point
+counts as settled only when every inner node also sits within 1 % of a rail. An inner node is a net
+of the cell, not a port, that drives a transistor gate. Nodes inside series stacks drive no gate and
+may rest between the rails, so they are left out.
+
+### Timing groups
+
+Each side state of an arc is measured on its own. Where an arc has one side state, the library holds
+one timing group without `when`. Where it has more, each state gets a group with its `when`,
+`sdf_cond` and the `timing_sense` of that state, and a default group without `when` holds, point by
+point and table by table, the slowest of the states. The default group's `cell_rise` and `cell_fall`
+may therefore come from different states at the same point. A non-unate arc, such as sg13g2_xor2_1 A
+to X, is positive in one state and negative in the other, and its default group is `non_unate`.
+
+| Cell | Arc | Side states |
+|---|---|---|
+| sg13g2_a21oi_1 | B1 to Y | `!A1&!A2`, `!A1&A2`, `A1&!A2` |
+| sg13g2_mux2_1 | A0 to X, A1 to X | the other data input low and high |
+| sg13g2_mux2_1 | S to X | `A0&!A1` negative, `!A0&A1` positive |
+| sg13g2_xor2_1 | A to X, B to X | the other input low (positive) and high (negative) |
+
+### Input capacitance
+
+`rise_capacitance` is the charge that the input source gives while its ramp rises, over the supply,
+and `fall_capacitance` the same while it falls, both at the middle slew 0.3294 ns and the cell's
+fourth kit load. `capacitance` is their mean. Charge that flows after the ramp, as the output's swing
+pulls on the gate through the Miller overlap, reaches a driving cell only once its own transition is
+over, so it is left out. A pin that drives several side states takes, for each edge, the largest
+figure over them.
 
 ### Refinement by axis
 
@@ -122,7 +154,7 @@ wrong type stops the run.
 |---|---|---|---|
 | `[kit]` | `root` | `$PDK_ROOT/ihp-sg13g2` | Kit folder, `/opt/pdk` when `PDK_ROOT` is not set |
 | `[kit]` | `liberty`, `lef`, `models`, `osdi` | kit paths | Typical Liberty, LEF, ngspice models and OSDI files |
-| `[bench]` | `cells` | inv_8, nand3_1 | Cells to characterise |
+| `[bench]` | `cells` | the seven cells | Cells to characterise |
 | `[bench]` | `netlist` | `build/extracted/{cell}.spice` | Netlist of each cell, as `signoff extract` writes it |
 | `[measure]` | `settle_pct` | 1.0 | Settling bound before each edge, in % of the swing |
 | `[measure]` | `retries` | 2 | Runs of a failed point with a doubled window |
@@ -135,7 +167,7 @@ wrong type stops the run.
 | `[resolution]` | `step_divisor`, `reltol` | 10, 1e-5 | The reference run's step, as a fraction of the bench's, and its tolerance |
 | `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
-| `[paths]` | `design`, `top` | `designs/chain.v`, `chain` | Structural netlist of the timed path |
+| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, output load and bound |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20 and fresh_1p08 | Corners to characterise |
 
