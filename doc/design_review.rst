@@ -291,3 +291,78 @@ with a probe of ten cells that no round checked. Nothing read past the bound in 
      - Probe both cells at both supplies and report the cuts.
      - The README gives the CI run's cuts and a probe of the light-load cells of both cells.
 
+
+Review of the remaining cells
+-----------------------------
+
+The change that added sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and sg13g2_buf_1
+also measured pin capacitance over the input ramp alone, where the plan takes the charge over the
+whole swing. One reviewer saw only the issue, the plan's sections Cells and arcs, Measurement,
+Grid and interpolation and Verification, the code change and the figures of two development runs,
+read the code and ran the product's deck, ngspice and OpenSTA on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CA1
+     - The charge over the input ramp follows the point more than the pin. On sg13g2_inv_8 at 1.20 V
+       it read 16.8 to 23.8 fF over slew and load, 19.7 fF at the measuring point of 0.3294 ns and
+       0.5184 pF, and 23.7 to 23.8 fF at the slews and loads inv_8 sees in the timed paths, the same
+       as the whole swing. The path gain came from measuring at 26 times the largest load inv_8
+       drives there.
+     - high
+     - Taken. The bench keeps the charge over the whole swing, from each input edge to the next.
+     - ``hazewatch/decks/delay_point.sp``. The README gives both windows' path errors and pin figures.
+   * - CA2
+     - With the ramp window every path read fast, −1.2 to −7.5 %, and the stage breakdown moved the
+       error from the stage that drives inv_8 into the inv_8 stage after it. One lumped capacitance
+       cannot give both a driver's 50 % delay (17.0 to 17.9 fF for inv_8 A behind sg13g2_nand3_1) and
+       the slew it passes on (28.2 to 30.0 fF).
+     - high
+     - The whole swing reads slow on every path, +1.0 to +8.4 %. The aim of 5 % is missed on
+       ``designs/inverter_loads.v`` and stands as a pending row with its cause. An asymmetric gate
+       was not added, since the 10 % bound is the specification's.
+     - Pending row ``hazewatch:target:paths``.
+   * - CA3
+     - No check tests the capacitance definition itself. The series resistor test agrees at the
+       heavy-load point, where neither method sees much Miller charge, and the hand integral of the
+       waveform checks arithmetic only.
+     - medium
+     - Not taken as a gate. The series resistor test is back on the whole swing, where it adds the
+       hand overlap charge of both devices, and the README gives the delay and slew equivalents.
+     - ``tests/test_capacitance.py``. Named in the README as the limit of a lumped pin capacitance.
+   * - CA4
+     - The writer took the first side state's capacitance. sg13g2_mux2_1 S reads 5.19 fF in
+       ``!A0&A1`` and 4.47 fF in ``A0&!A1``, and sg13g2_xor2_1 B 5.12 against 4.05 fF.
+     - low
+     - Each edge takes the largest figure over the side states that the pin drives.
+     - ``tests/test_default_group.py`` picks the largest by edge with unequal states in both orders.
+   * - CA5
+     - ``inner_nodes`` took any X line of six words as a transistor, so an antenna diode's second
+       node counted as a gate. A node that rests away from both rails, such as the diode-connected
+       PMOS of sg13g2_tielo, would fail every point of its cell.
+     - low
+     - A transistor is now an X or M line of four nodes and a model whose name ends in nmos or pmos.
+       A resting node away from the rails still fails loudly, which no cell of the release has.
+     - ``tests/test_settling.py`` passes over a diode and a nested subcircuit.
+   * - CA6
+     - A stage measure takes the first crossing after its edge, so a glitch would be read as the stage
+       and still add up to the path.
+     - low
+     - Not taken. The sensitised structures of both designs have a single path and no hazard, and
+       the stages add up to the path delay in every run.
+     - ``tests/test_paths.py`` checks the sum on the seven-cell design.
+   * - CA7
+     - Every side input of the path designs is tied, so OpenSTA takes the ``when`` group that holds
+       and never times a default group of a multi-state arc. The paths also hold one state of each
+       non-unate arc.
+     - low
+     - Not taken here. The unseen points test every default group, and the mapped designs of the
+       Yosys step time untied side inputs.
+     - ``tests/test_paths.py`` checks that OpenSTA and the hand walk take the group that holds.
