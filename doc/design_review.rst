@@ -2,8 +2,8 @@ Design review of hazewatch
 ==========================
 
 This page keeps the findings of the plan's design review (DR1 to DR16), the cases of its second
-review and the review of this project's own change to the table cost, with what covers each in this
-project today. A finding whose part is not built yet names the step of the plan that will cover it and
+review and the reviews of this project's own changes to the table cost and for the remaining cells,
+with what covers each in this project today. A finding whose part is not built yet names the step of the plan that will cover it and
 stands as a row in ``signoff/pending``.
 
 Findings of the first review
@@ -363,6 +363,6 @@ read the code and ran the product's deck, ngspice and OpenSTA on two cores.
        and never times a default group of a multi-state arc. The paths also hold one state of each
        non-unate arc.
      - low
-     - Not taken here. The unseen points test every default group, and the mapped designs of the
-       Yosys step time untied side inputs.
+     - Not taken here. The unseen points test every default group. Mapped designs with untied side
+       inputs belong to the Yosys step, pending row ``hazewatch:mapping``.
      - ``tests/test_paths.py`` checks that OpenSTA and the hand walk take the group that holds.

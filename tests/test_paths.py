@@ -17,7 +17,8 @@ from stand_ins import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-DESIGN = CASES / "paths_chain.v"
+DESIGN = ROOT / "designs" / "inverter_loads.v"
+DESIGN_TOP = "inverter_loads"
 TOP = "chain"
 INPUT_SLEW = 0.1
 LOAD = 0.02
@@ -110,7 +111,7 @@ def library(tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="module")
 def sta_figure(library) -> dict[str, float]:
-    return paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    return paths.sta_paths(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
 
 
 # Hand calculation against OpenSTA
@@ -124,8 +125,8 @@ def test_made_up_tables_have_distinct_values(library):
 
 
 def test_sta_matches_hand_calculation(library, sta_figure):
-    hand = paths.hand_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD)
-    timed = paths.sta_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    hand = paths.hand_stages(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
+    timed = paths.sta_stages(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     for edge in paths.EDGES:
         print(f"input {edge}")
         for mine, theirs in zip(hand[edge], timed[edge]):
@@ -133,7 +134,7 @@ def test_sta_matches_hand_calculation(library, sta_figure):
                   f"load {mine.load:.6f} pF; OpenSTA {theirs.delay:.6f} ns, slew {theirs.slew:.6f} ns, "
                   f"load {theirs.load:.6f} pF")
             assert (mine.instance, mine.edge) == (theirs.instance, theirs.edge)
-    figure = paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    figure = paths.hand_path(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     for edge, error in miss_pct(figure, sta_figure).items():
         print(f"input {edge}: hand {figure[edge]:.6f} ns, OpenSTA {sta_figure[edge]:.6f} ns, {error:.4f} %")
         assert error <= HAND_PCT
@@ -206,7 +207,7 @@ def test_two_when_groups_that_hold_raise(tmp_path):
 def test_hand_calculation_reaches_outside_the_grids(library):
     tables = read_tables(library)
     outside = []
-    for edge, stages in paths.hand_stages(library, DESIGN, TOP, INPUT_SLEW, LOAD).items():
+    for edge, stages in paths.hand_stages(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD).items():
         slew = INPUT_SLEW
         for stage in stages:
             table = next(group[f"cell_{stage.edge}"] for key, group in tables.items() if key[0] == stage.cell)
@@ -225,7 +226,7 @@ def test_doubled_table_moves_hand_figure(tmp_path, sta_figure, cell, name):
             tables[name] = scaled(tables[name], 2.0)
 
     doubled = write(tmp_path / "paths_doubled.lib", changed(make_cells(), double))
-    errors = miss_pct(paths.hand_path(doubled, DESIGN, TOP, INPUT_SLEW, LOAD), sta_figure)
+    errors = miss_pct(paths.hand_path(doubled, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD), sta_figure)
     print(f"{cell} {name} doubled: hand misses OpenSTA by {errors}")
     assert max(errors.values()) > HAND_PCT
 
@@ -236,12 +237,12 @@ def test_swapped_edges_move_hand_figure(tmp_path, library, sta_figure):
         tables["rise_transition"], tables["fall_transition"] = tables["fall_transition"], tables["rise_transition"]
 
     swapped = write(tmp_path / "paths_swapped.lib", changed(make_cells(), swap))
-    errors = miss_pct(paths.hand_path(swapped, DESIGN, TOP, INPUT_SLEW, LOAD), sta_figure)
+    errors = miss_pct(paths.hand_path(swapped, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD), sta_figure)
     print(f"rise and fall tables swapped: hand misses OpenSTA by {errors}")
     assert min(errors.values()) > HAND_PCT
 
     # Compare each input edge with the other one
-    hand = paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+    hand = paths.hand_path(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     crossed = {"rise": hand["fall"], "fall": hand["rise"]}
     errors = miss_pct(crossed, sta_figure)
     print(f"input edges swapped: hand misses OpenSTA by {errors}")
@@ -249,7 +250,7 @@ def test_swapped_edges_move_hand_figure(tmp_path, library, sta_figure):
 
 
 def test_doubled_load_moves_hand_figure(sta_figure, library):
-    errors = miss_pct(paths.hand_path(library, DESIGN, TOP, INPUT_SLEW, 2 * LOAD), sta_figure)
+    errors = miss_pct(paths.hand_path(library, DESIGN, DESIGN_TOP, INPUT_SLEW, 2 * LOAD), sta_figure)
     print(f"load doubled: hand misses OpenSTA by {errors}")
     assert min(errors.values()) > HAND_PCT
 
@@ -304,7 +305,7 @@ def test_check_paths_refuses_a_non_positive_reference():
 def test_missing_sta_raises(monkeypatch, tmp_path, library):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(paths.PathError, match="not on PATH") as error:
-        paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+        paths.sta_paths(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
 
@@ -322,7 +323,7 @@ def test_garbled_sta_output_raises(monkeypatch, tmp_path, library):
         fake_sta(tmp_path, body)
         monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
         with pytest.raises(paths.PathError) as error:
-            paths.sta_paths(library, DESIGN, TOP, INPUT_SLEW, LOAD)
+            paths.sta_paths(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"fake sta {body.splitlines()[0]!r}: {error.value}")
 
 
@@ -345,8 +346,8 @@ def report_mutations(text: str) -> dict[str, str]:
 
 
 def test_mutated_sta_report_raises(library):
-    text = paths.run_sta(library, DESIGN, TOP, INPUT_SLEW, LOAD)
-    instances = [instance.name for instance in paths.read_design(DESIGN, TOP).instances]
+    text = paths.run_sta(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
+    instances = [instance.name for instance in paths.read_design(DESIGN, DESIGN_TOP).instances]
     assert set(paths.parse_sta_report(text, instances)) == set(paths.EDGES)
     for name, mutated in report_mutations(text).items():
         with pytest.raises(paths.PathError) as error:
@@ -358,7 +359,7 @@ def test_missing_liberty_raises(tmp_path):
     missing = tmp_path / "nokit.lib"
     for function in (paths.sta_paths, paths.hand_path):
         with pytest.raises(paths.PathError, match="missing") as error:
-            function(missing, DESIGN, TOP, INPUT_SLEW, LOAD)
+            function(missing, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {error.value}")
 
 
@@ -366,7 +367,7 @@ def test_liberty_without_a_cell_raises(tmp_path):
     inverter_only = write(tmp_path / "paths_inv_only.lib", make_cells()[:1])
     for function in (paths.sta_paths, paths.hand_path):
         with pytest.raises(paths.PathError) as error:
-            function(inverter_only, DESIGN, TOP, INPUT_SLEW, LOAD)
+            function(inverter_only, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {error.value}")
 
 
@@ -375,7 +376,7 @@ def test_garbled_liberty_raises(tmp_path, library):
     garbled.write_text(library.read_text().replace("cell (sg13g2_nand3_1) {", "cell (sg13g2_nand3_1 {", 1))
     for function in (paths.sta_paths, paths.hand_path):
         with pytest.raises(paths.PathError) as error:
-            function(garbled, DESIGN, TOP, INPUT_SLEW, LOAD)
+            function(garbled, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {str(error.value)[:160]}")
 
 
@@ -395,7 +396,7 @@ def test_missing_extracted_netlist_raises(tmp_path):
     config = dataclasses.replace(configuration.load(ROOT / "hazewatch.toml"),
                                  netlist=str(tmp_path / "{cell}.spice"), build=tmp_path)
     with pytest.raises(paths.PathError, match="signoff extract") as error:
-        paths.spice_paths(config, config.corners[0], DESIGN, TOP, INPUT_SLEW, LOAD)
+        paths.spice_paths(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
 
@@ -434,10 +435,10 @@ def config():
 
 
 def test_spice_deck_instances(config):
-    deck, before = paths.path_deck(config, config.corners[0], DESIGN, TOP, INPUT_SLEW, LOAD)
+    deck, before = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     instances = [line for line in deck.text.splitlines() if line.startswith("X")]
     print("\n".join(instances))
-    assert len(instances) == len(paths.read_design(DESIGN, TOP).instances)
+    assert len(instances) == len(paths.read_design(DESIGN, DESIGN_TOP).instances)
     assert not any("m=" in line.lower() for line in instances)
     assert "Xstage2 net2 net1 VDD VDD VDD VSS sg13g2_nand3_1" in instances
 
@@ -448,7 +449,7 @@ def test_spice_deck_instances(config):
 def test_shifted_corner_raises(config):
     shifted = dataclasses.replace(config.corners[0], shift_mv=30.0)
     with pytest.raises(paths.PathError, match="fresh devices only") as error:
-        paths.spice_paths(config, shifted, DESIGN, TOP, INPUT_SLEW, LOAD)
+        paths.spice_paths(config, shifted, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
 
@@ -472,7 +473,7 @@ def test_spice_stages_add_up_to_the_path(config, tmp_path):
 def test_spice_paths_on_extracted_netlists(config, tmp_path):
     fresh = dataclasses.replace(config, build=tmp_path)
     for corner in fresh.corners:
-        figure = paths.spice_paths(fresh, corner, DESIGN, TOP, INPUT_SLEW, LOAD)
+        figure = paths.spice_paths(fresh, corner, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{corner.name}: ngspice rise {figure['rise']:.5f} ns, fall {figure['fall']:.5f} ns")
         assert set(figure) == set(paths.EDGES)
         for delay in figure.values():

@@ -61,12 +61,13 @@ to X, is positive in one state and negative in the other, and its default group 
 
 ### Input capacitance
 
-`rise_capacitance` is the charge that the input source gives while its ramp rises, over the supply,
-and `fall_capacitance` the same while it falls, both at the middle slew 0.3294 ns and the cell's
-fourth kit load. `capacitance` is their mean. Charge that flows after the ramp, as the output's swing
-pulls on the gate through the Miller overlap, reaches a driving cell only once its own transition is
-over, so it is left out. A pin that drives several side states takes, for each edge, the largest
-figure over them.
+`rise_capacitance` is the charge that the input source gives from its rising edge to its falling
+edge, over the supply, and `fall_capacitance` the same from the falling edge to the end of the run,
+both at the middle slew 0.3294 ns and the cell's fourth kit load. `capacitance` is their mean. Each
+window takes in the Miller charge that flows while the output swings. Both windows start and end in
+the same two static states, so the two edges agree closely. A pin that drives several side states
+takes, for each edge, the largest figure over them, since sg13g2_mux2_1 S, for one, draws a sixth
+more charge in one state than in the other.
 
 ### Refinement by axis
 
