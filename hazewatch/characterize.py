@@ -245,9 +245,9 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
         process=table_set.corner.process, netlist=netlist.resolve(), temp=table_set.corner.temp,
         side=side, level_before=0, level_after=vdd, ports=" ".join(ports), points="\n".join(blocks),
     )
-    return spice.Deck(text=text, ids=[f"p{index}" for index in range(len(points))], keys=POINT_KEYS + inner_keys(nodes),
-                      osdi_folder=config.osdi, cache_folder=config.build / "cache",
-                      runs_folder=config.build / "runs", label=table_set.label)
+    return spice.Deck(text=text, ids=[f"p{index}" for index in range(len(points))],
+                      keys=POINT_KEYS + inner_keys(nodes), osdi_folder=config.osdi,
+                      cache_folder=config.build / "cache", runs_folder=config.build / "runs", label=table_set.label)
 
 
 def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float) -> bool:
@@ -270,7 +270,8 @@ def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHe
 
     Each capacitance is the charge that the input source gives from its edge to the next, Miller
     charge included, over the swing. A window cut to the input ramp alone was tried and dropped, as
-    its figure follows the point's slew and load more than the pin (see the README).
+    its figure follows the point's slew and load more than the pin (hazewatch user guide, section
+    Input capacitance).
     """
     first, second = _edges(sense)
     derate = header.slew_derate_from_library

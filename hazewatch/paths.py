@@ -474,8 +474,8 @@ def lookup(table: Table, slew: float, load: float) -> float:
 def timing_key(tables: dict, step: Step, where: str) -> tuple:
     """Key of the timing group that a timer takes for a stage with its side pins tied.
 
-    OpenSTA evaluates each when against the tied levels and takes the group that holds, as the
-    group without when would give the slowest state instead. Without when groups it is the default.
+    OpenSTA evaluates each when against the tied levels and takes the group that holds in place of
+    the group without when, which holds the slowest state. A cell without when groups has only that one.
     """
     instance = step.instance
     side = {pin: TIES[net] for pin, net in instance.pins.items()
@@ -633,6 +633,7 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     second = first + 3 * ramp_rise + settle
     stop = second + 3 * ramp_fall + settle
     max_step = max(0.0005, min(ramp_rise / 40, ramp_fall / 40, 0.005))
+
     # Time every stage from its input's crossing to its output's, after each input edge
     measures, echo, keys = [], [], list(SPICE_KEYS)
     for input_edge, start in (("rise", first), ("fall", second)):
