@@ -124,14 +124,15 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries |
 | `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
-| `make sample` | Cuts `liberty/sg13g2_inv_8_fresh_1p20.lib` out of a finished run |
+| `make sample` | Cuts the two committed samples under `liberty/` out of a finished run |
 
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which the bench needs on PATH. `make test` runs
 `signoff run signoff/fresh.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is
-signed off. Today the run ends SIGNOFF OPEN, because five cells of the first release are not built
-yet and stand in `signoff/pending`. The locked specification is `signoff/fresh.limits.toml`, copied
+signed off. In run M it ends SIGNOFF PASS for the seven cells at both fresh corners, with the lock,
+specification, rebuilt, goals and faults checks not applicable to this configuration. The aged
+corners and their `signoff run signoff/aged.toml` are not built yet. The locked specification is `signoff/fresh.limits.toml`, copied
 from the shared lock and never edited here.
 
 ## Results
@@ -143,8 +144,10 @@ from the shared lock and never edited here.
 | `build/checks/resolution.csv` | The bench's values beside the reference runs of the resolution check |
 | `build/checks/left_out` | Cells left out of a library because a table missed an unseen point, with the measured error |
 | `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
+| `build/reports/paths.txt` | Each timed path's error and each stage's OpenSTA delay beside its ngspice delay |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
-| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run K's library (`make sample` does the same on your own run) |
+| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run K's library, the same as run M's apart from its header line |
+| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run M's library |
 
 ## Settings
 
@@ -178,123 +181,197 @@ Four gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
-| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. | 5 % or 2 ps, the larger |
+| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on `designs/chain.v` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
-The figures below come from one run, named run K here: `.ci/run` on a clean clone of commit 3f68e45,
-on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-22. The kit median comes from run K's
-`signoff run signoff/fresh.toml`, which gives 4.95 % over 2092 entries at fresh_1p20 and names
-sg13g2_inv_8 as furthest at 8.72 %. The figure for sg13g2_nand3_1 is the median of its 1520 rows in
-the reference table that sign-off wrote in the same run,
-`build/signoff/fresh/models/reference.fresh_1p20.csv`. The kit ships no tables at 1.08 V, so sign-off
-compares nothing there. The timed path holds both cells, so both carry its worst error. The
-resolution check covered the first side state of each cell, A to Y for both.
+The figures below come from one run, named run M here: `.ci/run` on a clean clone of commit 36fa047,
+on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-23. Sign-off gave a kit median of
+3.13 % over 12028 entries at fresh_1p20 and named sg13g2_inv_8 as furthest at 8.72 %. The figure of
+each cell below is the median of its own rows in the reference table that sign-off wrote in the same
+run, `build/signoff/fresh/models/reference.fresh_1p20.csv`, which reproduces both of sign-off's
+figures. The kit ships no tables at 1.08 V, so sign-off compares nothing there. The resolution check
+covered the first side state of each cell.
 
-| Cell | Corner | Kit median error | Worst unseen point (share of bound) | Worst resolution difference (share of bound) | Worst timed path |
-|---|---|---|---|---|---|
-| sg13g2_inv_8 | fresh_1p20 | 8.72 % | −5.07 %, −1.24 ps, `cell_rise` at (0.0381 ns, 0.006818 pF) (0.62) | +0.285 ps, `fall_transition` at (0.3294 ns, 0.5184 pF) (0.027) | +8.13 %, rising input |
-| sg13g2_nand3_1 | fresh_1p20 | 4.02 % | −3.25 %, −5.26 ps, `cell_rise` A to Y at (1.8852 ns, 0.0024 pF) (0.65) | +0.327 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.023) | +8.13 %, rising input |
-| sg13g2_inv_8 | fresh_1p08 | not compared | +6.61 %, +1.32 ps, `rise_transition` at (0.0381 ns, 0.018456 pF) (0.66) | +1.380 ps, `fall_transition` at (2.5074 ns, 2.4 pF) (0.021) | +8.40 %, rising input |
-| sg13g2_nand3_1 | fresh_1p08 | not compared | +2.98 %, +0.95 ps, `rise_transition` B to Y at (0.0381 ns, 0.0024 pF) (0.48) | +0.361 ps, `rise_transition` at (0.3294 ns, 0.0648 pF) (0.022) | +8.40 %, rising input |
-
-The unseen-point gate made between 856 and 3808 comparisons a cell and corner. The last round cut
-one interval into more than two parts in run K, the load interval 0.001 to 0.04755 pF of
-sg13g2_inv_8, into four at each supply. The written tables hold 10 to 15 slews by 10 to 13 loads.
-
-A one-off probe after run K read its libraries against direct runs in every grid cell below each
-cell's second kit load, at a third, a half and two thirds of the slew interval and at a quarter, a
-third, five twelfths, a half and two thirds of the load interval. Of 6255 points by four tables,
-none lay past the bound, and the worst was 0.66 of it (sg13g2_inv_8 `rise_transition` at 1.08 V,
-0.0381 ns, 0.018456 pF). The same probe on tables from a development run of run I's code, whose last
-round only halved and whose unseen figures matched run I's, found 31 values past the bound at 1.08 V, the worst 1.13 of it (sg13g2_inv_8 `cell_rise` at
-0.4851 ns, 0.008758 pF), where run I's unseen gate had read 0.89 at most. The probe is not part of
-the bench.
-
-The kit median of sg13g2_inv_8 reads 8.72 % in run K against 7.51 % in run I, the run of the same
-method before the last round cut by the miss. Sign-off compared 572 entries of its tables against 484
-in run I, and the added ones lie at light loads, where the kit's own table has no point between
-0.001 and 0.1872 pF.
-
-OpenSTA reads every path slower than ngspice. Run K's paths, in ns:
-
-| Corner | Input edge | OpenSTA | ngspice | Error |
+| Cell | Kit median at fresh_1p20 | Worst unseen point, fresh_1p20 (share of bound) | Worst unseen point, fresh_1p08 (share of bound) | Worst resolution difference, both corners (share of bound) |
 |---|---|---|---|---|
-| fresh_1p20 | rise | 0.44765 | 0.41398 | +8.13 % |
-| fresh_1p20 | fall | 0.48188 | 0.45671 | +5.51 % |
-| fresh_1p08 | rise | 0.57626 | 0.53162 | +8.40 % |
-| fresh_1p08 | fall | 0.62302 | 0.58923 | +5.74 % |
+| sg13g2_inv_8 | 8.72 % | −5.07 %, −1.24 ps, `cell_rise` at (0.0381 ns, 0.006818 pF) (0.62) | +6.61 %, +1.32 ps, `rise_transition` at (0.0381 ns, 0.018456 pF) (0.66) | 0.027 |
+| sg13g2_nand3_1 | 4.02 % | −3.25 %, −5.26 ps, `cell_rise` A to Y at (1.8852 ns, 0.0024 pF) (0.65) | +2.98 %, +0.95 ps, `rise_transition` B to Y at (0.0381 ns, 0.0024 pF) (0.48) | 0.023 |
+| sg13g2_a21oi_1 | 4.52 % | −3.22 %, −5.41 ps, `cell_fall` B1 to Y at (1.8852 ns, 0.0024 pF) (0.64) | −2.96 %, −6.98 ps, `cell_rise` B1 to Y at (1.8852 ns, 0.0024 pF) (0.59) | 0.029 |
+| sg13g2_mux2_1 | 1.67 % | −2.40 %, −1.80 ps, `rise_transition` A0 to X at (1.6778 ns, 0.004733 pF) (0.48) | −2.09 %, −1.64 ps, `fall_transition` S to X at (1.6778 ns, 0.004733 pF) (0.42) | 0.023 |
+| sg13g2_xor2_1 | 2.56 % | +3.60 %, +2.55 ps, `rise_transition` B to X at (0.1353 ns, 0.0052 pF) (0.72) | +4.81 %, +2.76 ps, `rise_transition` B to X at (0.1353 ns, 0.0024 pF) (0.96) | 0.023 |
+| sg13g2_nor2_2 | 5.21 % | −2.22 %, −9.78 ps, `cell_fall` A to Y at (0.8482 ns, 0.0936 pF) (0.44) | +2.13 %, +2.68 ps, `fall_transition` A to Y at (0.2258 ns, 0.0562 pF) (0.43) | 0.033 |
+| sg13g2_buf_1 | 1.35 % | −2.02 %, −3.22 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | −2.01 %, −4.03 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | 0.024 |
 
-Most of that error comes from the input capacitance. Charge over the whole swing gives sg13g2_inv_8
-pin A 0.0238 pF at 1.20 V, where the kit's own Liberty gives 0.0225 pF. The larger load slows each
-sg13g2_nand3_1 stage that drives an inv_8 in the table lookup, but not in ngspice. A one-off run of
-the product's deck at slew 0.3294 ns and the centre load, with the charge window cut to the input
-ramp alone, read 0.0197 pF, further from the kit on the other side. That deck is not kept, and the
-bench keeps the whole swing.
+The unseen-point gate made between 304 and 5400 comparisons a cell and corner. The worst share, 0.96
+of the bound, is sg13g2_xor2_1 B to X at 1.08 V in the first load interval. The last round cut one
+interval into more than two parts, the load interval 0.001 to 0.04755 pF of sg13g2_inv_8, into four
+at each supply. No point of run M needed a second try, the inner-node check included.
+
+The kit median of sg13g2_inv_8 is the same 8.72 % as in run K. The inv_8 sample cut from run M
+differs from run K's only in its header line, and the inverter_loads path, which uses inv_8 and
+sg13g2_nand3_1 alone, reads the same as in run K to the last printed digit.
+
+### Timed paths
+
+Two designs under `designs/` hold the timed paths. `seven_cells.v` passes through all seven cells,
+13 stages with each side input tied to sensitise its stage, and holds both states of the non-unate
+sg13g2_xor2_1 and one of sg13g2_mux2_1 S. `inverter_loads.v` is the six-stage path of the first
+slice, where sg13g2_nand3_1 drives the large pin of sg13g2_inv_8 twice. With its side pins tied,
+OpenSTA takes the `when` group whose condition holds, not the default group. The check prints each
+stage's OpenSTA delay beside its 50 % to 50 % delay in the ngspice run, and writes the breakdown to
+`build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
+
+OpenSTA reads every path slower than ngspice. Run M's paths, in ns:
+
+| Design | Corner | Input edge | OpenSTA | ngspice | Error |
+|---|---|---|---|---|---|
+| seven_cells | fresh_1p20 | rise | 0.86655 | 0.84288 | +2.81 % |
+| seven_cells | fresh_1p20 | fall | 0.89265 | 0.88022 | +1.41 % |
+| seven_cells | fresh_1p08 | rise | 1.09579 | 1.07080 | +2.33 % |
+| seven_cells | fresh_1p08 | fall | 1.13699 | 1.12429 | +1.13 % |
+| inverter_loads | fresh_1p20 | rise | 0.44765 | 0.41398 | +8.13 % |
+| inverter_loads | fresh_1p20 | fall | 0.48188 | 0.45671 | +5.51 % |
+| inverter_loads | fresh_1p08 | rise | 0.57626 | 0.53162 | +8.40 % |
+| inverter_loads | fresh_1p08 | fall | 0.62302 | 0.58923 | +5.74 % |
+
+The stage breakdown puts the error in the stages that drive the 0.024 pF pin of sg13g2_inv_8. In
+inverter_loads each of them reads slow by 11 to 46 ps, and the inv_8 stage after it reads fast by 5
+to 14 ps. In seven_cells with a rising input, the sg13g2_nor2_2 stage that drives inv_8 reads
++17.5 ps of the path's +23.7 ps at 1.20 V and +22.4 of +25.0 ps at 1.08 V. Every other stage of
+seven_cells lies within 10 ps.
+
+| Stage of inverter_loads, fresh_1p20, input rise | Load (pF) | OpenSTA (ps) | ngspice (ps) | Difference (ps) |
+|---|---|---|---|---|
+| stage1 sg13g2_inv_8, Y falls | 0.00328 | 32.29 | 31.55 | +0.75 |
+| stage2 sg13g2_nand3_1, Y rises into inv_8 A | 0.02380 | 90.04 | 71.69 | +18.34 |
+| stage3 sg13g2_inv_8, Y falls | 0.00314 | 33.23 | 38.43 | −5.19 |
+| stage4 sg13g2_nand3_1, Y rises | 0.00301 | 35.12 | 38.97 | −3.84 |
+| stage5 sg13g2_nand3_1, Y falls into inv_8 A | 0.02379 | 192.56 | 159.11 | +33.45 |
+| stage6 sg13g2_inv_8, Y rises | 0.02000 | 64.40 | 74.23 | −9.83 |
+
+The driver's delay and the slew it passes on see different capacitances, and the library holds one.
+A one-off probe on the extracted netlists drove the real inv_8 pin from sg13g2_nand3_1 at 1.20 V,
+with a 0.1 ns input and 5 fF on the inv_8 output, and found the ideal capacitor that gives the same
+driver figure. The driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its
+rising one, and its 20 to 80 % slew at 28.2 and 30.0 fF. The bench's figure, the charge over the whole swing, is 23.8 fF, and the kit's own Liberty
+gives 22.85 and 22.05 fF. A lumped capacitance that gives the driver's delay makes the slew it passes
+on too fast, and the reverse, so the aim of every path within 5 % is not met on inverter_loads and
+stands in `signoff/pending`.
+
+A development build tried the charge over the input ramp alone, each edge on its own, measured at
+0.3294 ns and the fourth kit load. It read inv_8 A at 19.7 and 19.2 fF. The table below gives its
+effect on every path, from the tables of a development run with the same delay values as run M and
+the ramp figures written in from a probe deck. The driving stages lost most of their error, but the
+inv_8 stages after them read faster still, and every path turned optimistic. The review of that
+change also found that the ramp figure follows the measuring point more than the pin. On inv_8 at
+1.20 V it ran from 16.8 to 23.8 fF over slew and load, and at the slews and loads inv_8 sees in these
+paths it equals the whole swing. The bench therefore keeps the whole swing (see the design review,
+finding CA1).
+
+| Design | Corner | Input edge | Whole swing (run M) | Input ramp alone |
+|---|---|---|---|---|
+| seven_cells | fresh_1p20 | rise | +2.81 % | −1.22 % |
+| seven_cells | fresh_1p20 | fall | +1.41 % | −1.26 % |
+| seven_cells | fresh_1p08 | rise | +2.33 % | −2.55 % |
+| seven_cells | fresh_1p08 | fall | +1.13 % | −2.05 % |
+| inverter_loads | fresh_1p20 | rise | +8.13 % | −3.58 % |
+| inverter_loads | fresh_1p20 | fall | +5.51 % | −5.79 % |
+| inverter_loads | fresh_1p08 | rise | +8.40 % | −5.37 % |
+| inverter_loads | fresh_1p08 | fall | +5.74 % | −7.47 % |
+
+The seven_cells figures in the last column came from a build that took each pin's first side state,
+where run M takes the largest, so they are not exactly comparable with the run M column.
+
+### Input pin capacitance
+
+Run M's pin capacitances at fresh_1p20, in fF, beside the kit's. Rise and fall agree within 2.5 %,
+as both windows run between the same two input levels. Nodes inside series stacks float, so the two
+are not exactly equal.
+
+| Cell | Pin | rise | fall | capacitance | Kit rise / fall |
+|---|---|---|---|---|---|
+| sg13g2_inv_8 | A | 23.805 | 23.786 | 23.796 | 22.852 / 22.049 |
+| sg13g2_nand3_1 | A | 3.284 | 3.279 | 3.282 | 2.916 / 2.844 |
+| sg13g2_nand3_1 | B | 3.206 | 3.143 | 3.175 | 3.115 / 2.904 |
+| sg13g2_nand3_1 | C | 3.006 | 2.935 | 2.971 | 3.100 / 2.858 |
+| sg13g2_a21oi_1 | A1 | 3.099 | 3.099 | 3.099 | 2.986 / 3.042 |
+| sg13g2_a21oi_1 | A2 | 3.002 | 2.943 | 2.972 | 3.096 / 3.003 |
+| sg13g2_a21oi_1 | B1 | 3.247 | 3.244 | 3.245 | 2.949 / 2.808 |
+| sg13g2_mux2_1 | A0 | 3.116 | 3.114 | 3.115 | 2.823 / 2.738 |
+| sg13g2_mux2_1 | A1 | 4.149 | 4.142 | 4.146 | 2.927 / 2.842 |
+| sg13g2_mux2_1 | S | 5.228 | 5.169 | 5.198 | 5.097 / 5.004 |
+| sg13g2_xor2_1 | A | 4.941 | 4.890 | 4.916 | 5.814 / 5.677 |
+| sg13g2_xor2_1 | B | 4.654 | 4.645 | 4.649 | 5.217 / 5.054 |
+| sg13g2_nor2_2 | A | 5.662 | 5.662 | 5.662 | 5.758 / 5.849 |
+| sg13g2_nor2_2 | B | 5.997 | 5.995 | 5.996 | 5.751 / 5.458 |
+| sg13g2_buf_1 | A | 2.639 | 2.636 | 2.638 | 2.293 / 2.234 |
+
+Two tests check the figure a second way. The product reads 20 fF and 24 / 16 fF on ideal cells of
+known capacitance, and on sg13g2_nor2_2 pin B it agrees with the input current integrated by hand
+from the same run's waveform. Sign-off compares capacitance only roughly, and no gate bounds it
+against the kit.
 
 A cell whose table misses an unseen point is left out of the written library and listed by name with
 its measured error in `build/checks/left_out`, and the unseen-point gate then fails until the cell
-has a pending row. A resolution miss fails CI whatever the pending list holds.
+has a pending row. No cell is left out in run M. A resolution miss fails CI whatever the pending list
+holds.
 
 ## Performance
 
-`make test` prints the time of each stage and `build/reports/stages.txt`. Run K took 8 min 49 s in
-all on two cores. Run F, `.ci/run` on commit 38f510e before this method, took 31 min 22 s on two
-cores, and the same commit took 20 min 10 s on two cores of the machine that ran run K (run L,
-while other runs shared the machine's other cores).
+`make test` prints the time of each stage and `build/reports/stages.txt`. Run M took 36 min 25 s in
+all on two cores.
 
 | Stage | Time |
 |---|---|
-| Set-up of the virtual environment, the rest of the run | about 19 s |
-| Unit tests | 92 s |
-| `signoff extract` | 1 s |
-| Characterisation | 407 s |
-| Unseen points, own check | 0 s |
+| Set-up of the virtual environment, the rest of the run | about 20 s |
+| Unit tests | 110 s |
+| `signoff extract` | 2 s |
+| Characterisation | 2023 s |
+| Unseen points, own check | 2 s |
 | Resolution, own check | 2 s |
-| Timed paths | 5 s |
-| `signoff run signoff/fresh.toml` | 3 s |
+| Timed paths | 16 s |
+| `signoff run signoff/fresh.toml` | 11 s |
 
-Characterisation by step, from run K, over 8 side states and corners:
+Characterisation by step, from run M, over 44 side states and corners:
 
 | Step | Points simulated | Wall s | ngspice CPU s |
 |---|---|---|---|
-| Pilot | 72 | 22.9 | 43.7 |
-| Kit grid | 392 | 37.5 | 73.4 |
-| Refinement round 1 checks | 960 | 65.5 | 127.9 |
-| Refinement round 2 checks | 448 | 38.9 | 77.4 |
-| Refinement round 3 checks | 660 | 55.4 | 107.9 |
-| Refinement round 3 added points | 42 | 6.5 | 10.5 |
-| Unseen points | 2273 | 126.5 | 250.8 |
-| Resolution reference runs | 20 | 51.8 | 101.9 |
+| Pilot | 396 | 121.7 | 241.0 |
+| Kit grid | 2156 | 226.9 | 451.9 |
+| Refinement round 1 checks | 5280 | 463.8 | 922.2 |
+| Refinement round 2 checks | 2142 | 205.5 | 407.7 |
+| Refinement round 3 checks | 2978 | 249.5 | 496.1 |
+| Refinement round 3 added points | 42 | 5.3 | 9.2 |
+| Shared arc grid | 19 | 3.6 | 6.6 |
+| Unseen points | 8600 | 573.9 | 1141.3 |
+| Resolution reference runs | 70 | 170.9 | 340.1 |
 
-No point needed a second try. The first two rounds simulated no grid point of their own, since
-their new grid lines run through check points. The two cost figures count every bench transient
-above, the pilot, refinement checks and unseen points included, and leave out the reference runs,
-which cost 5.09 s a point.
+The first two rounds simulated no grid point of their own, since their new grid lines run through
+check points. The side states of an arc then share the union of their grids, which cost 19 points.
+The two cost figures count every bench transient above and leave out the reference runs, which cost
+4.86 s a point.
 
-| Figure | Run K | Run F | Target |
+| Figure | Run M | Run K | Target |
 |---|---|---|---|
-| points per side state and corner | 606 | 893 | at most 250 |
-| ngspice CPU per point (s) | 0.143 | 0.494 | at most 0.1 |
+| points per side state and corner | 491 | 606 | at most 250 |
+| ngspice CPU per point (s) | 0.170 | 0.143 | at most 0.1 |
 
-Both runs used two cores. Run L measured run F's commit at 0.321 s a point on the machine that ran
-run K, and another machine of the same kind measured it at 0.323 s. Neither target is met, and both
-stand in `signoff/pending`. The kit grid, the first round's checks, one unseen point in each of the
-36 kit grid cells, 12 draws and the pilot come to 226 points before any split. In run K the unseen
-gate took 284 points a side state and corner, 108 in the final grid cells, 12 draws and 164 check
-points of the cells that no round checked. The costliest
-points are fast inputs into heavy loads. There the step follows the 31 ps ramp of a 0.0186 ns slew,
-a fortieth of it being 0.78 ps, across a window that the heavy load makes several nanoseconds long.
+Neither target is met, and both stand in `signoff/pending`. Run K held only sg13g2_inv_8 and
+sg13g2_nand3_1, so the two runs average over different side states. The kit grid, the first round's
+checks, one unseen point in each of the 36 kit grid cells, 12 draws and the pilot come to 226 points
+before any split. The plan's budget assumed 0.1 s a point and 250 points, so 1,100 s of CPU for the
+fresh tables. Run M spent 3,676 s on them.
 
 ## Pending work
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
-prints it last and fails if an accuracy gate stands on it. It holds the five cells of the first
-release not built yet at both fresh corners, the parts of the plan not built yet (ageing, Monte Carlo
-and LVF, the surrogate, the baseline and diff, Yosys mapping and SDF), the three planted faults, the
-cases of the plan's second review, and the two cost targets that are not met. `doc/design_review.rst` keeps the findings of the design review
-and what covers each.
+prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
+yet (ageing, Monte Carlo and LVF, the surrogate, the baseline and diff, Yosys mapping and SDF), the
+three planted faults, the cases of the plan's second review, the two cost targets that are not met,
+and the aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
+findings of each review and what covers each.
 
 ## Packages
 
