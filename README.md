@@ -14,7 +14,7 @@ sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and 
 | Kit reader | Takes thresholds, units, `slew_derate_from_library`, each cell's own `index_1`, `index_2` and `max_capacitance`, its pins and `function` from the kit's Liberty, and the area from the kit's LEF. No table value is read. | `hazewatch/kit.py` |
 | Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
-| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance over each input ramp. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
+| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as the charge from each input edge to the next. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
 
@@ -64,8 +64,8 @@ to X, is positive in one state and negative in the other, and its default group 
 `rise_capacitance` is the charge that the input source gives from its rising edge to its falling
 edge, over the supply, and `fall_capacitance` the same from the falling edge to the end of the run,
 both at the middle slew 0.3294 ns and the cell's fourth kit load. `capacitance` is their mean. Each
-window takes in the Miller charge that flows while the output swings. Both windows start and end in
-the same two static states, so the two edges agree closely. A pin that drives several side states
+window takes in the Miller charge that flows while the output swings. Both windows run between the
+same two input levels, so the two edges agree closely. A pin that drives several side states
 takes, for each edge, the largest figure over them, since sg13g2_mux2_1 S, for one, draws a sixth
 more charge in one state than in the other.
 
