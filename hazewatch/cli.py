@@ -186,6 +186,22 @@ def check_resolution(args) -> int:
     return 1 if failed else 0
 
 
+def _mapped_netlist(config, design_name: str, corner: str) -> Path:
+    return config.build / "mapped" / corner / f"{Path(design_name).stem}.v"
+
+
+def _time_path(config, corner, liberty_path: Path, design: Path, top: str, mapped: bool):
+    """OpenSTA and ngspice stages of one design's path: the chain, or a mapped design's longest path."""
+    from . import paths
+
+    settings = config.paths
+    slew, load = settings["input_slew_ns"], settings["load_pf"]
+    path = paths.longest_path(liberty_path, design, top, slew, load) if mapped else None
+    timed = paths.sta_report(liberty_path, design, top, slew, load, path)
+    spice, spice_stages = paths.spice_stages(config, corner, design, top, slew, load, path)
+    return path, timed, spice, spice_stages
+
+
 def check_paths(args) -> int:
     """Gate: OpenSTA path delays within the bound of ngspice on the same netlists.
 
@@ -198,23 +214,27 @@ def check_paths(args) -> int:
     settings = config.paths
     failed = False
     lines = []
-    for design_name in settings["designs"]:
-        design = config.root / design_name
+    designs = [(name, False) for name in settings["designs"]] + [(name, True) for name in settings["mapped"]]
+    for design_name, mapped in designs:
         top = Path(design_name).stem
         for corner in config.corners:
-            path = _liberty_path(config, corner.name)
-            where = f"paths {top} {corner.name}"
+            liberty_path = _liberty_path(config, corner.name)
+            design = _mapped_netlist(config, design_name, corner.name) if mapped else config.root / design_name
+            where = f"paths {top}{' mapped' if mapped else ''} {corner.name}"
+            print(f"timing {where}")
 
             # Time the path both ways
             try:
-                sta = paths.sta_stages(path, design, top, settings["input_slew_ns"], settings["load_pf"])
-                spice, spice_stages = paths.spice_stages(config, corner, design, top, settings["input_slew_ns"],
-                                                         settings["load_pf"])
+                path, timed, spice, spice_stages = _time_path(config, corner, liberty_path, design, top, mapped)
             except (paths.PathError, OSError) as error:
                 print(f"FAIL {where}: {error}")
                 failed = True
                 continue
-            totals = {edge: sum(stage.delay for stage in stages) for edge, stages in sta.items()}
+            totals = {edge: sum(stage.delay for stage in timed[edge]) for edge in paths.EDGES}
+            if path is not None:
+                held = " ".join(f"{port}={level}" for port, level in path.case.items()) or "none"
+                lines.append(f"{where}: longest path {path.start} to {path.end} through "
+                             f"{len(path.steps)} stages, other inputs held at {held}")
 
             # Compare them edge by edge
             misses = paths.check_paths(totals, spice, settings["error_pct"])
@@ -226,13 +246,20 @@ def check_paths(args) -> int:
                 lines.append(f"{where} input {edge}: OpenSTA {totals[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
                              f"{error:+.2f} %")
 
+                # Give the figure before the other inputs are held, which the gate does not judge
+                if f"open {edge}" in timed:
+                    open_total = sum(stage.delay for stage in timed[f"open {edge}"])
+                    lines.append(f"  before the other inputs are held (slowest group): OpenSTA {open_total:.5f} ns, "
+                                 f"{100 * (open_total - spice[edge]) / spice[edge]:+.2f} % against the same "
+                                 "ngspice run")
+
                 # Set each stage beside its ngspice delay
-                if len(sta[edge]) != len(spice_stages[edge]):
-                    print(f"FAIL {where} input {edge}: OpenSTA has {len(sta[edge])} stages, "
+                if len(timed[edge]) != len(spice_stages[edge]):
+                    print(f"FAIL {where} input {edge}: OpenSTA has {len(timed[edge])} stages, "
                           f"ngspice {len(spice_stages[edge])}")
                     failed = True
                     continue
-                for stage, measured in zip(sta[edge], spice_stages[edge]):
+                for stage, measured in zip(timed[edge], spice_stages[edge]):
                     lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
                                  f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
                                  f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
@@ -245,6 +272,34 @@ def check_paths(args) -> int:
     report.write_text("\n".join(lines) + "\n")
     print("timed paths: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
+
+
+def check_mapping(args) -> int:
+    """Gate: Yosys maps every mapping design with every written library, and each mapping proves equal."""
+    from . import yosys
+
+    config = configuration.load(args.config)
+    libraries = {corner.name: _liberty_path(config, corner.name) for corner in config.corners}
+    designs = [config.root / name for name in config.mapping["designs"]]
+    passed = yosys.check_mapping(designs, libraries, config.build / "mapped",
+                                 config.build / "reports" / "mapping.txt")
+    print("mapping: " + ("PASS" if passed else "FAIL"))
+    return 0 if passed else 1
+
+
+def check_sdf(args) -> int:
+    """Gate: SDF that OpenSTA writes from each written library reads back to the same delays."""
+    from . import sdf
+
+    config = configuration.load(args.config)
+    libraries = {corner.name: _liberty_path(config, corner.name) for corner in config.corners}
+    netlists = [(corner.name, Path(name).stem, _mapped_netlist(config, name, corner.name))
+                for name in config.mapping["designs"] for corner in config.corners]
+    settings = config.sdf
+    passed = sdf.check_sdf(netlists, libraries, config.build / "sdf", config.build / "reports" / "sdf.txt",
+                           settings["input_slew_rise_ns"], settings["input_slew_fall_ns"], settings["load_pf"])
+    print("SDF: " + ("PASS" if passed else "FAIL"))
+    return 0 if passed else 1
 
 
 def sample(args) -> int:
@@ -282,7 +337,7 @@ def main(argv=None) -> int:
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["unseen", "resolution", "paths"])
+    check_parser.add_argument("name", choices=["unseen", "resolution", "paths", "mapping", "sdf"])
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
     sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
@@ -294,7 +349,9 @@ def main(argv=None) -> int:
     if args.command == "run":
         return run(args)
     if args.command == "check":
-        return {"unseen": check_unseen, "resolution": check_resolution, "paths": check_paths}[args.name](args)
+        checks_by_name = {"unseen": check_unseen, "resolution": check_resolution, "paths": check_paths,
+                          "mapping": check_mapping, "sdf": check_sdf}
+        return checks_by_name[args.name](args)
     if args.command == "sample":
         return sample(args)
     return pending(args)

@@ -41,6 +41,8 @@ class Config:
     unseen_ps: float
     resolution: dict
     paths: dict
+    mapping: dict
+    sdf: dict
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
@@ -96,12 +98,27 @@ def load(path: str | Path) -> Config:
     unseen = _section(data, "unseen")
     resolution = _section(data, "resolution")
     paths = _section(data, "paths")
+    mapping = _section(data, "mapping")
+    sdf = _section(data, "sdf")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
     designs = _key(paths, "designs", list)
     if not designs or not all(isinstance(design, str) for design in designs) or len(set(designs)) != len(designs):
         raise ConfigError("paths.designs must list distinct design files")
+    mapped_designs = _key(mapping, "designs", list)
+    if (not mapped_designs or not all(isinstance(design, str) for design in mapped_designs)
+            or len(set(mapped_designs)) != len(mapped_designs)):
+        raise ConfigError("mapping.designs must list distinct design files")
+    timed_mapped = _key(paths, "mapped", list)
+    if not all(isinstance(design, str) for design in timed_mapped) or not set(timed_mapped) <= set(mapped_designs):
+        raise ConfigError(f"paths.mapped must list designs of mapping.designs, not {timed_mapped!r}")
+    sdf_figures = {key: _key(sdf, key, float) for key in ("input_slew_rise_ns", "input_slew_fall_ns", "load_pf")}
+    if sdf_figures["input_slew_rise_ns"] == sdf_figures["input_slew_fall_ns"]:
+        raise ConfigError("sdf.input_slew_rise_ns and sdf.input_slew_fall_ns must differ, so that the SDF check "
+                          "tells the two input edges apart")
+    if min(sdf_figures.values()) <= 0:
+        raise ConfigError(f"sdf slews and load must be positive, not {sdf_figures}")
 
     # Read the corners
     corners = []
@@ -162,8 +179,11 @@ def load(path: str | Path) -> Config:
         },
         paths={
             "designs": designs,
+            "mapped": timed_mapped,
             "input_slew_ns": _key(paths, "input_slew_ns", float),
             "load_pf": _key(paths, "load_pf", float),
             "error_pct": _key(paths, "error_pct", float),
         },
+        mapping={"designs": mapped_designs},
+        sdf=sdf_figures,
     )

@@ -82,7 +82,24 @@ def _indented(lines: list[str]) -> list[str]:
     return [INDENT + line for line in lines]
 
 
-def _header_lines(name: str, corner: Corner, header) -> list[str]:
+def template_name(table: Table) -> str:
+    """Name of the template of a table's shape, which ABC requires to match the table's own index sizes."""
+    return f"hazewatch_delay_{len(table.slews)}x{len(table.loads)}"
+
+
+def _templates(cells: list[Cell]) -> dict[str, Table]:
+    """The first table of each shape, in the order the cells give them."""
+    templates = {}
+    for cell in cells:
+        for pin in cell.pins:
+            for group in pin.timing:
+                for name in TABLE_NAMES:
+                    if name in group.tables:
+                        templates.setdefault(template_name(group.tables[name]), group.tables[name])
+    return templates
+
+
+def _header_lines(name: str, corner: Corner, header, templates: dict[str, Table]) -> list[str]:
     lines = [f"library ({name}) {{", "delay_model : table_lookup;"]
 
     # Repeat the kit's units
@@ -114,19 +131,20 @@ def _header_lines(name: str, corner: Corner, header) -> list[str]:
         f"default_operating_conditions : {corner.name};",
     ]
 
-    # Give the template
-    lines += [
-        f"lu_table_template ({header.template_name}) {{",
-        f"{INDENT}variable_1 : input_net_transition;",
-        f"{INDENT}variable_2 : total_output_net_capacitance;",
-        f"{INDENT}index_1 ({_number_list(header.template_slews)});",
-        f"{INDENT}index_2 ({_number_list(header.template_loads)});",
-        "}",
-    ]
+    # Give one template a table shape
+    for template, table in templates.items():
+        lines += [
+            f"lu_table_template ({template}) {{",
+            f"{INDENT}variable_1 : input_net_transition;",
+            f"{INDENT}variable_2 : total_output_net_capacitance;",
+            f"{INDENT}index_1 ({_number_list(table.slews)});",
+            f"{INDENT}index_2 ({_number_list(table.loads)});",
+            "}",
+        ]
     return [lines[0]] + _indented(lines[1:])
 
 
-def _cell_lines(cell: Cell, template: str) -> list[str]:
+def _cell_lines(cell: Cell) -> list[str]:
     body = [f"area : {number(cell.area)};"]
     for pin in cell.pins:
         pin_body = [f"direction : {pin.direction};"]
@@ -162,7 +180,8 @@ def _cell_lines(cell: Cell, template: str) -> list[str]:
                 group_body.append(f'sdf_cond : "{group.sdf_cond}";')
             for name in TABLE_NAMES:
                 if name in group.tables:
-                    group_body += _table_lines(name, template, group.tables[name], f"{where} {name}")
+                    table = group.tables[name]
+                    group_body += _table_lines(name, template_name(table), table, f"{where} {name}")
             pin_body += ["timing () {", *_indented(group_body), "}"]
 
         body += [f"pin ({pin.name}) {{", *_indented(pin_body), "}"]
@@ -174,9 +193,9 @@ def write_library(path, name: str, corner: Corner, header, cells: list[Cell]) ->
     path = Path(path)
 
     # Build the whole text first so a bad record leaves no file
-    lines = [GENERATOR_LINE, *_header_lines(name, corner, header)]
+    lines = [GENERATOR_LINE, *_header_lines(name, corner, header, _templates(cells))]
     for cell in cells:
-        lines += _indented(_cell_lines(cell, header.template_name))
+        lines += _indented(_cell_lines(cell))
     lines.append("}")
     text = "\n".join(lines) + "\n"
 

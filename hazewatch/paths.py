@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize, grid, kit, liberty, logic, spice
+from . import characterize, grid, kit, liberty, logic, spice, sta
 from .config import Config
 from .library import Corner, Table
+from .sta import Stage
 
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
@@ -19,16 +18,15 @@ TIES = {"1'b1": 1, "1'b0": 0}
 SUPPLY_NODES = {1: "VDD", 0: "VSS"}
 SUPPLY_PORTS = ("VDD", "VSS")
 RESERVED_NODES = {"0", "gnd", "vdd", "vss"}
-STA_SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "paths.tcl"
-STA_TIMEOUT = 120
 SPICE_KEYS = ["delay_rise", "delay_fall", "level_rise", "level_fall"]
+
+# Try at most this many other input ports when looking for the levels that open a path
+MAX_SIDE_PORTS = 16
 
 # Leave the output this long a stage after each input ramp ends, plus twice the ramp
 SETTLE_NS_PER_STAGE = 0.5
 
 _NAME = r"[A-Za-z_][A-Za-z0-9_]*"
-_NUMBER = r"-?\d+\.\d+"
-_EDGE_MARKS = {"^": "rise", "v": "fall"}
 
 
 class PathError(Exception):
@@ -63,16 +61,13 @@ class Step:
 
 
 @dataclass
-class Stage:
-    """One timed stage: the output edge, its load in pF, and delay and output slew in ns."""
+class TimedPath:
+    """A path from one input port to one output port, with the level of every other input port."""
 
-    instance: str
-    cell: str
-    output_pin: str
-    edge: str
-    load: float
-    slew: float
-    delay: float
+    start: str
+    end: str
+    steps: list[Step]
+    case: dict[str, int]
 
 
 # Structural Verilog
@@ -117,6 +112,10 @@ def read_design(design_path, top: str) -> Design:
             continue
         instances.append(_read_instance(statement, path))
 
+    # Drop a wire that repeats a port, as Yosys writes them
+    ports_declared = set(declared["input"] + declared["output"])
+    declared["wire"] = [net for net in declared["wire"] if net not in ports_declared]
+
     # Check names and connections
     nets = declared["input"] + declared["output"] + declared["wire"]
     if len(set(nets)) != len(nets):
@@ -134,8 +133,6 @@ def read_design(design_path, top: str) -> Design:
         for pin, net in instance.pins.items():
             if net not in TIES and net not in nets:
                 raise PathError(f"{path}: {instance.name}.{pin} connects undeclared net {net}")
-    if INPUT_PORT not in declared["input"] or OUTPUT_PORT not in declared["output"]:
-        raise PathError(f"{path}: the path needs input {INPUT_PORT} and output {OUTPUT_PORT}")
     return Design(top, declared["input"], declared["output"], declared["wire"], instances)
 
 
@@ -155,8 +152,8 @@ def _read_instance(statement: str, path: Path) -> Instance:
     return Instance(cell, name, pins)
 
 
-def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
-    """Follow the chain from the input port to the output port through every instance once."""
+def _connections(design: Design, directions: dict[str, dict[str, str]]):
+    """Sink and driver pins of every net; an unknown cell or pin, or a net with two drivers, raises."""
     for instance in design.instances:
         if instance.cell not in directions:
             raise PathError(f"{instance.name}: no cell {instance.cell}")
@@ -180,6 +177,17 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
         if net in TIES or net in design.inputs or len(driving) > 1:
             names = ", ".join(f"{instance.name}.{pin}" for instance, pin in driving)
             raise PathError(f"net {net} is driven by {names} and may have only one driver")
+    return sinks, drivers
+
+
+def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
+    """Follow the chain from the input port to the output port through every instance once."""
+    if INPUT_PORT not in design.inputs or OUTPUT_PORT not in design.outputs:
+        raise PathError(f"{design.top}: the chain needs input {INPUT_PORT} and output {OUTPUT_PORT}")
+    others = [port for port in design.inputs if port != INPUT_PORT]
+    if others:
+        raise PathError(f"{design.top}: a chain has one input, not also {others}; tie side inputs to 1'b1 or 1'b0")
+    sinks, _ = _connections(design, directions)
 
     # Step from net to net
     steps: list[Step] = []
@@ -207,36 +215,141 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
     return steps
 
 
-def path_levels(steps: list[Step], functions: dict[str, dict[str, str]], input_level: int) -> dict[str, int]:
-    """Logic level of every path net with the input port at input_level and the side pins tied."""
-    levels = {INPUT_PORT: input_level}
-    for step in steps:
-        pins: dict[str, int] = {}
-        for pin, net in step.instance.pins.items():
-            if pin == step.output_pin:
-                continue
-            if pin == step.input_pin:
-                pins[pin] = levels[step.input_net]
-            elif net in TIES:
-                pins[pin] = TIES[net]
-            else:
-                raise PathError(f"{step.instance.name}.{pin} is a side input on net {net}; tie it to 1'b1 or 1'b0")
-        function = functions[step.instance.cell].get(step.output_pin)
-        if function is None:
-            raise PathError(f"{step.instance.cell} pin {step.output_pin} has no function")
+def chain_path(design: Design, directions: dict[str, dict[str, str]]) -> TimedPath:
+    """The one path of a chain design, whose side inputs are all tied."""
+    return TimedPath(INPUT_PORT, OUTPUT_PORT, walk(design, directions), {})
+
+
+def steps_from_stages(design: Design, directions: dict[str, dict[str, str]], start: str, end: str,
+                      stages: list[Stage]) -> list[Step]:
+    """Steps of a path that a timer reported as output pins, each entered from the net before it."""
+    if start not in design.inputs or end not in design.outputs:
+        raise PathError(f"{design.top}: the path from {start} to {end} does not run from an input to an output")
+    _connections(design, directions)
+    by_name = {instance.name: instance for instance in design.instances}
+    steps: list[Step] = []
+    net = start
+    for stage in stages:
+        instance = by_name.get(stage.instance)
+        if instance is None or instance.cell != stage.cell or stage.output_pin not in instance.pins:
+            raise PathError(f"{design.top}: the path passes {stage.instance}/{stage.output_pin} ({stage.cell}), "
+                            "which the design does not hold")
+        entered = [pin for pin, pin_net in instance.pins.items()
+                   if pin_net == net and directions[instance.cell][pin] == "input"]
+        if len(entered) != 1:
+            raise PathError(f"{instance.name} takes net {net} on {len(entered)} input pins; expected one")
+        steps.append(Step(instance, entered[0], stage.output_pin, net, instance.pins[stage.output_pin]))
+        net = steps[-1].output_net
+    if net != end:
+        raise PathError(f"{design.top}: the path ends on net {net}, not on output {end}")
+    return steps
+
+
+def _evaluate(function: str, pins: dict[str, int | None], where: str) -> int | None:
+    """A cell output for known and unknown inputs; unknown when the unknown ones change it."""
+    unknown = [pin for pin, level in pins.items() if level is None]
+    results = set()
+    for number in range(2 ** len(unknown)):
+        trial = dict(pins)
+        for index, pin in enumerate(unknown):
+            trial[pin] = (number >> index) & 1
         try:
-            levels[step.output_net] = logic.evaluate(function, pins)
+            results.add(logic.evaluate(function, trial))
         except logic.LogicError as error:
-            raise PathError(f"{step.instance.name}: {error}") from error
+            raise PathError(f"{where}: {error}") from error
+    return results.pop() if len(results) == 1 else None
+
+
+def simulate(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
+             inputs: dict[str, int | None]) -> dict[str, int | None]:
+    """Level of every net for the given input ports, None where it is unknown; a loop raises.
+
+    An input port that inputs does not give is unknown.
+    """
+    unknown = set(inputs) - set(design.inputs)
+    if unknown:
+        raise PathError(f"{design.top} has no input {', '.join(sorted(unknown))}")
+    levels: dict[str, int | None] = {**TIES, **{port: None for port in design.inputs}, **inputs}
+    waiting = list(design.instances)
+    while waiting:
+        ready = [instance for instance in waiting
+                 if all(net in levels for pin, net in instance.pins.items()
+                        if directions[instance.cell][pin] == "input")]
+        if not ready:
+            raise PathError(f"{design.top}: instances {[instance.name for instance in waiting]} form a loop "
+                            "or take an undriven net")
+        for instance in ready:
+            pins = {pin: levels[net] for pin, net in instance.pins.items()
+                    if directions[instance.cell][pin] == "input"}
+            for pin, net in instance.pins.items():
+                if directions[instance.cell][pin] != "output":
+                    continue
+                function = functions.get(instance.cell, {}).get(pin)
+                if function is None:
+                    raise PathError(f"{instance.cell} pin {pin} has no function")
+                levels[net] = _evaluate(function, pins, instance.name)
+            waiting.remove(instance)
     return levels
 
 
-def net_edges(steps: list[Step], functions: dict[str, dict[str, str]]) -> dict[str, dict[str, str]]:
-    """Edge of every path net for each input edge; a stage that does not switch raises."""
-    low = path_levels(steps, functions, 0)
-    high = path_levels(steps, functions, 1)
+def _side_pins_held(steps: list[Step], directions: dict[str, dict[str, str]], levels: dict) -> list[str]:
+    """Side pins of the path that the levels leave unknown."""
+    loose = []
+    for step in steps:
+        for pin, net in step.instance.pins.items():
+            if pin in (step.input_pin, step.output_pin) or directions[step.instance.cell][pin] != "input":
+                continue
+            if levels.get(net) is None:
+                loose.append(f"{step.instance.name}.{pin} on net {net}")
+    return loose
+
+
+def _path_nets(path: TimedPath) -> list[str]:
+    return [path.start] + [step.output_net for step in path.steps]
+
+
+def sensitize(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
+              start: str, steps: list[Step]) -> dict[str, int]:
+    """The first levels of the other input ports, counted up from all low, that open the path.
+
+    The path is open when every side pin holds a level whatever the start port does, and every net of
+    the path switches with it.
+    """
+    others = [port for port in design.inputs if port != start]
+    if len(others) > MAX_SIDE_PORTS:
+        raise PathError(f"{design.top}: {len(others)} other input ports, more than the {MAX_SIDE_PORTS} "
+                        "the search for side levels tries")
+    nets = [start] + [step.output_net for step in steps]
+    for number in range(2 ** len(others)):
+        case = {port: (number >> index) & 1 for index, port in enumerate(others)}
+        held = simulate(design, directions, functions, {**case, start: None})
+        if _side_pins_held(steps, directions, held):
+            continue
+        low = simulate(design, directions, functions, {**case, start: 0})
+        high = simulate(design, directions, functions, {**case, start: 1})
+        if all(low[net] is not None and high[net] is not None and low[net] != high[net] for net in nets):
+            return case
+    raise PathError(f"{design.top}: no levels of {others} open the path from {start} through "
+                    f"{[step.instance.name for step in steps]}")
+
+
+def path_levels(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
+                path: TimedPath, start_level: int) -> dict[str, int | None]:
+    """Level of every net with the start port at start_level and the other ports at the path's case."""
+    return simulate(design, directions, functions, {**path.case, path.start: start_level})
+
+
+def net_edges(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
+              path: TimedPath) -> dict[str, dict[str, str]]:
+    """Edge of every path net for each input edge; a side pin left loose or a stage that does not switch raises."""
+    held = simulate(design, directions, functions, {**path.case, path.start: None})
+    loose = _side_pins_held(path.steps, directions, held)
+    if loose:
+        raise PathError(f"side inputs {loose} are not held; tie them to 1'b1 or 1'b0 or give their ports a level")
+    low = path_levels(design, directions, functions, path, 0)
+    high = path_levels(design, directions, functions, path, 1)
     edges: dict[str, dict[str, str]] = {}
-    for net in low:
+    for net in _path_nets(path):
         if low[net] == high[net]:
             raise PathError(f"net {net} holds {low[net]} for either input level; a side input is controlling")
         rising = high[net] > low[net]
@@ -246,137 +359,110 @@ def net_edges(steps: list[Step], functions: dict[str, dict[str, str]]) -> dict[s
 
 # OpenSTA
 
-def run_sta(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> str:
-    """Run OpenSTA in batch on sta/paths.tcl and return what it printed."""
-    liberty_path, design_path = Path(liberty_path), Path(design_path)
-    for path, what in ((liberty_path, "Liberty"), (design_path, "design"), (STA_SCRIPT, "OpenSTA script")):
-        if not path.is_file():
-            raise PathError(f"{what} {path} is missing")
+def _sta_files(liberty_path, design_path) -> dict[str, Path]:
+    return {"liberty": Path(liberty_path), "design": Path(design_path)}
+
+
+def _sta_parameters(top: str, input_slew_ns: float, load_pf: float, mode: str) -> dict[str, str]:
     _check_figures(input_slew_ns, load_pf)
+    return {"top": top, "input_slew": repr(float(input_slew_ns)), "load": repr(float(load_pf)), "mode": mode}
 
-    # Run sta with the parameters in its environment
-    program = shutil.which("sta")
-    if program is None:
-        raise PathError("OpenSTA (sta) is not on PATH")
-    environment = dict(os.environ)
-    environment.update(
-        HAZEWATCH_LIBERTY=str(liberty_path.resolve()),
-        HAZEWATCH_DESIGN=str(design_path.resolve()),
-        HAZEWATCH_TOP=top,
-        HAZEWATCH_INPUT_SLEW=repr(float(input_slew_ns)),
-        HAZEWATCH_LOAD=repr(float(load_pf)),
-    )
+
+def _run_sta(liberty_path, design_path, parameters: dict[str, str], names: list[str]) -> dict[str, list[str]]:
     try:
-        result = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)],
-                                capture_output=True, text=True, env=environment, timeout=STA_TIMEOUT, check=False)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise PathError(f"OpenSTA did not run: {error}") from error
-    if result.returncode != 0:
-        raise PathError(f"OpenSTA exited with {result.returncode}: {(result.stderr or result.stdout).strip()[-2000:]}")
-    return result.stdout + result.stderr
+        text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
+        return sta.sections(text, names)
+    except sta.StaError as error:
+        raise PathError(str(error)) from error
 
 
-def sta_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> dict[str, list[Stage]]:
-    """Stages of the OpenSTA path for each input edge."""
+def longest_path(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> TimedPath:
+    """The longest path of a design as OpenSTA finds it, with the side levels that open it."""
     design = read_design(design_path, top)
-    text = run_sta(liberty_path, design_path, top, input_slew_ns, load_pf)
-    return parse_sta_report(text, [instance.name for instance in design.instances])
+    pins = read_liberty_pins(liberty_path)
+    report = _run_sta(liberty_path, design_path, _sta_parameters(top, input_slew_ns, load_pf, "longest"),
+                      ["longest"])
+    try:
+        longest = sta.parse_path(report["longest"], f"OpenSTA longest path of {top}")
+    except sta.StaError as error:
+        raise PathError(str(error)) from error
+    steps = steps_from_stages(design, pins.directions, longest.start, longest.end, longest.stages)
+    case = sensitize(design, pins.directions, pins.functions, longest.start, steps)
+    return TimedPath(longest.start, longest.end, steps, case)
 
 
-def sta_paths(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> dict[str, float]:
-    """OpenSTA path delay in ns from in to out for each input edge."""
-    stages = sta_stages(liberty_path, design_path, top, input_slew_ns, load_pf)
-    return {edge: sum(stage.delay for stage in path) for edge, path in stages.items()}
+def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: TimedPath) -> dict[str, str]:
+    parameters = _sta_parameters(top, input_slew_ns, load_pf, "path")
+    parameters.update(
+        **{"from": path.start}, to=path.end,
+        through=" ".join(f"{step.instance.name}/{step.output_pin}" for step in path.steps),
+        case=" ".join(f"{port}={level}" for port, level in path.case.items()),
+    )
+    return parameters
 
 
-def parse_sta_report(text: str, instances: list[str]) -> dict[str, list[Stage]]:
-    """Read the two path reports of sta/paths.tcl; a line out of place or a missing one raises."""
-    sections: dict[str, list[str]] = {}
-    current: list[str] | None = None
-    done = False
-    for line in text.splitlines():
-        if re.match(r"\s*(Warning|Error)\b", line):
-            raise PathError(f"OpenSTA: {line.strip()}")
-        marker = re.fullmatch(r"hazewatch path (\w+)", line.strip())
-        if marker:
-            edge = marker.group(1)
-            if edge not in EDGES or edge in sections or done:
-                raise PathError(f"OpenSTA report: unexpected marker {line.strip()!r}")
-            current = sections[edge] = []
-        elif line.strip() == "hazewatch done":
-            if done:
-                raise PathError("OpenSTA report: two end markers")
-            done, current = True, None
-        elif current is not None:
-            current.append(line)
-        elif line.strip():
-            raise PathError(f"OpenSTA report: unexpected line {line.strip()!r}")
-    if not done:
-        raise PathError("OpenSTA report ends before its end marker")
-    if sorted(sections) != sorted(EDGES):
-        raise PathError(f"OpenSTA report holds edges {sorted(sections)}, not {sorted(EDGES)}")
-    return {edge: _parse_path(edge, sections[edge], instances) for edge in EDGES}
+def _report_names(path: TimedPath) -> list[str]:
+    return [*EDGES, *(f"open {edge}" for edge in EDGES)] if path.case else list(EDGES)
 
 
-def _parse_path(edge: str, lines: list[str], instances: list[str]) -> list[Stage]:
-    where = f"OpenSTA report, input {edge}"
-    fixed = {
-        f"Startpoint: {INPUT_PORT} (input port)",
-        f"Endpoint: {OUTPUT_PORT} (output port)",
-        "Path Group: unconstrained",
-        "Path Type: max",
-        "Cap Slew Delay Time Description",
-        "(Path is unconstrained)",
-    }
-    seen: set[str] = set()
-    stages: list[Stage] = []
-    start = end = arrival = None
-    for line in lines:
-        text = " ".join(line.split())
-        if not text or re.fullmatch(r"-+", text):
-            continue
-        if text in fixed:
-            seen.add(text)
-            continue
-        if re.fullmatch(rf"{_NUMBER} {_NUMBER} [v^] input external delay", text):
-            continue
-        four = rf"({_NUMBER}) ({_NUMBER}) ({_NUMBER}) ({_NUMBER}) ([v^])"
-        port = re.fullmatch(rf"{four} {INPUT_PORT} \({INPUT_PORT}\)", text)
-        stage = re.fullmatch(rf"{four} (\S+)/(\S+) \((\S+)\)", text)
-        finish = re.fullmatch(rf"({_NUMBER}) ({_NUMBER}) ({_NUMBER}) ([v^]) {OUTPUT_PORT} \({OUTPUT_PORT}\)", text)
-        total = re.fullmatch(rf"({_NUMBER}) data arrival time", text)
-        if port and start is None:
-            start = port
-        elif stage:
-            load, slew, delay, _ = (float(value) for value in stage.groups()[:4])
-            stages.append(Stage(stage.group(6), stage.group(8), stage.group(7), _EDGE_MARKS[stage.group(5)],
-                                load, slew, delay))
-        elif finish and end is None:
-            end = finish
-        elif total and arrival is None:
-            arrival = float(total.group(1))
-        else:
-            raise PathError(f"{where}: unexpected line {line.strip()!r}")
+def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
+               path: TimedPath | None = None) -> dict[str, list[Stage]]:
+    """OpenSTA stages of the path for each input edge, and of the same path before the case is set.
 
-    # Require every part of the report
-    missing = sorted(fixed - seen)
-    if missing or start is None or end is None or arrival is None:
-        parts = missing + [name for name, value in (("input line", start), ("output line", end),
-                                                   ("data arrival time", arrival)) if value is None]
-        raise PathError(f"{where}: missing {', '.join(parts)}")
-    if _EDGE_MARKS[start.group(5)] != edge:
-        raise PathError(f"{where}: the path starts on a {_EDGE_MARKS[start.group(5)]} edge")
-    if sorted(stage.instance for stage in stages) != sorted(instances):
-        passed = [stage.instance for stage in stages]
-        raise PathError(f"{where}: the path passes {passed}, not every instance of {instances}")
+    Without a path the design is a chain from in to out. With one, the keys 'open rise' and 'open fall'
+    hold the path timed before the other input ports are held, where OpenSTA takes the slowest timing
+    group of each arc. In a written library that is the default group, since it holds the slowest
+    state at every point of the grid the states share.
+    """
+    if not Path(liberty_path).is_file():
+        raise PathError(f"Liberty {liberty_path} is missing")
+    design = read_design(design_path, top)
+    if path is None:
+        path = chain_path(design, read_liberty_pins(liberty_path).directions)
+    parameters = _path_parameters(top, input_slew_ns, load_pf, path)
+    try:
+        text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
+    except sta.StaError as error:
+        raise PathError(str(error)) from error
+    return read_report(text, path)
 
-    # Check the sums the report gives
-    summed = sum(stage.delay for stage in stages)
-    if abs(float(end.group(3)) - arrival) > 2e-6 or abs(summed - arrival) > 2e-6 * len(stages):
-        raise PathError(f"{where}: the stage delays do not add up to the arrival time {arrival}")
-    if not arrival > 0:
-        raise PathError(f"{where}: arrival time {arrival} ns")
-    return stages
+
+def read_report(text: str, path: TimedPath) -> dict[str, list[Stage]]:
+    """Read each path of sta/paths.tcl and require the path's instances in order."""
+    names = _report_names(path)
+    try:
+        report = sta.sections(text, names)
+    except sta.StaError as error:
+        raise PathError(str(error)) from error
+    result = {}
+    expected = [step.instance.name for step in path.steps]
+    for name in names:
+        where = f"OpenSTA report, {name} input"
+        try:
+            reported = sta.parse_path(report[name], where, path.start, path.end)
+        except sta.StaError as error:
+            raise PathError(str(error)) from error
+        passed = [stage.instance for stage in reported.stages]
+        if passed != expected:
+            raise PathError(f"{where}: the path passes {passed}, not {expected}")
+        if not name.startswith("open") and reported.start_edge != name:
+            raise PathError(f"{where}: the path starts on a {reported.start_edge} edge")
+        result[name] = reported.stages
+    return result
+
+
+def sta_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
+               path: TimedPath | None = None) -> dict[str, list[Stage]]:
+    """Stages of the OpenSTA path for each input edge."""
+    report = sta_report(liberty_path, design_path, top, input_slew_ns, load_pf, path)
+    return {edge: report[edge] for edge in EDGES}
+
+
+def sta_paths(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
+              path: TimedPath | None = None) -> dict[str, float]:
+    """OpenSTA path delay in ns for each input edge."""
+    stages = sta_stages(liberty_path, design_path, top, input_slew_ns, load_pf, path)
+    return {edge: sum(stage.delay for stage in path_stages) for edge, path_stages in stages.items()}
 
 
 def _check_figures(input_slew_ns: float, load_pf: float) -> None:
@@ -471,15 +557,15 @@ def lookup(table: Table, slew: float, load: float) -> float:
             + x * y * values[i + 1][j + 1] + (1 - x) * y * values[i][j + 1])
 
 
-def timing_key(tables: dict, step: Step, where: str) -> tuple:
-    """Key of the timing group that a timer takes for a stage with its side pins tied.
+def timing_key(tables: dict, step: Step, levels: dict[str, int | None], where: str) -> tuple:
+    """Key of the timing group that a timer takes for a stage whose side pins hold the given levels.
 
-    OpenSTA evaluates each when against the tied levels and takes the group that holds in place of
+    OpenSTA evaluates each when against the held levels and takes the group that holds in place of
     the group without when, which holds the slowest state. A cell without when groups has only that one.
     """
     instance = step.instance
-    side = {pin: TIES[net] for pin, net in instance.pins.items()
-            if pin not in (step.input_pin, step.output_pin) and net in TIES}
+    side = {pin: levels[net] for pin, net in instance.pins.items()
+            if pin not in (step.input_pin, step.output_pin) and levels.get(net) is not None}
     holding = []
     for key in tables:
         if key[:3] != (instance.cell, step.output_pin, step.input_pin) or key[3] is None:
@@ -494,58 +580,65 @@ def timing_key(tables: dict, step: Step, where: str) -> tuple:
     return holding[0] if holding else (instance.cell, step.output_pin, step.input_pin, None)
 
 
-def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> dict[str, list[Stage]]:
-    """Walk the chain through the written tables, carrying the slew from stage to stage."""
-    path = Path(liberty_path)
-    if not path.is_file():
-        raise PathError(f"Liberty {path} is missing")
-    _check_figures(input_slew_ns, load_pf)
-    design = read_design(design_path, top)
-    pins = read_liberty_pins(path)
-    try:
-        tables = liberty.read_tables(path)
-    except ValueError as error:
-        raise PathError(str(error)) from error
-    steps = walk(design, pins.directions)
-    edges = net_edges(steps, pins.functions)
-
-    # Gather the sink pins of every net
+def _sinks(design: Design, directions: dict[str, dict[str, str]]) -> dict[str, list[tuple[Instance, str]]]:
     sinks: dict[str, list[tuple[Instance, str]]] = {}
     for instance in design.instances:
         for pin, net in instance.pins.items():
-            if pins.directions[instance.cell][pin] == "input":
+            if directions[instance.cell][pin] == "input":
                 sinks.setdefault(net, []).append((instance, pin))
+    return sinks
+
+
+def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
+                path: TimedPath | None = None) -> dict[str, list[Stage]]:
+    """Walk the path through the written tables, carrying the slew from stage to stage."""
+    liberty_file = Path(liberty_path)
+    if not liberty_file.is_file():
+        raise PathError(f"Liberty {liberty_file} is missing")
+    _check_figures(input_slew_ns, load_pf)
+    design = read_design(design_path, top)
+    pins = read_liberty_pins(liberty_file)
+    try:
+        tables = liberty.read_tables(liberty_file)
+    except ValueError as error:
+        raise PathError(str(error)) from error
+    if path is None:
+        path = chain_path(design, pins.directions)
+    edges = net_edges(design, pins.directions, pins.functions, path)
+    held = simulate(design, pins.directions, pins.functions, {**path.case, path.start: None})
+    sinks = _sinks(design, pins.directions)
 
     result = {}
     for input_edge in EDGES:
         slew = input_slew_ns
         stages = []
-        for step in steps:
+        for step in path.steps:
             cell = step.instance.cell
             edge_in = edges[step.input_net][input_edge]
             edge_out = edges[step.output_net][input_edge]
-            key = timing_key(tables, step, f"{path}: {cell}")
+            key = timing_key(tables, step, held, f"{liberty_file}: {cell}")
 
             # Check the arc against its timing sense
             sense = pins.senses.get(key)
             if key not in tables or sense is None:
-                raise PathError(f"{path}: no default timing group {step.input_pin}->{step.output_pin} in {cell}")
+                raise PathError(f"{liberty_file}: no default timing group {step.input_pin}->{step.output_pin} "
+                                f"in {cell}")
             expected = {"positive_unate": edge_in, "negative_unate": "fall" if edge_in == "rise" else "rise"}
             if expected.get(sense) != edge_out:
-                raise PathError(f"{path}: {cell} {step.input_pin}->{step.output_pin} is {sense}, "
+                raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} is {sense}, "
                                 f"but the logic turns {edge_in} into {edge_out}")
 
             # Sum the load on the output net
-            load = load_pf if step.output_net == OUTPUT_PORT else 0.0
+            load = load_pf if step.output_net in design.outputs else 0.0
             for sink, sink_pin in sinks.get(step.output_net, []):
                 load += pin_load(pins.capacitances[sink.cell][sink_pin], edge_out,
-                                 f"{path}: {sink.cell} pin {sink_pin}")
+                                 f"{liberty_file}: {sink.cell} pin {sink_pin}")
 
             # Look up delay and output slew
             group = tables[key]
             for name in (f"cell_{edge_out}", f"{edge_out}_transition"):
                 if name not in group:
-                    raise PathError(f"{path}: {cell} {step.input_pin}->{step.output_pin} has no {name}")
+                    raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} has no {name}")
             delay = lookup(group[f"cell_{edge_out}"], slew, load)
             slew = lookup(group[f"{edge_out}_transition"], slew, load)
             stages.append(Stage(step.instance.name, cell, step.output_pin, edge_out, load, slew, delay))
@@ -553,10 +646,11 @@ def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_
     return result
 
 
-def hand_path(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> dict[str, float]:
+def hand_path(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
+              path: TimedPath | None = None) -> dict[str, float]:
     """Path delay in ns for each input edge by hand from the written tables."""
-    stages = hand_stages(liberty_path, design_path, top, input_slew_ns, load_pf)
-    return {edge: sum(stage.delay for stage in path) for edge, path in stages.items()}
+    stages = hand_stages(liberty_path, design_path, top, input_slew_ns, load_pf, path)
+    return {edge: sum(stage.delay for stage in path_stages) for edge, path_stages in stages.items()}
 
 
 # ngspice
@@ -569,7 +663,7 @@ def _port_order(netlist: Path, cell: str) -> list[str]:
 
 
 def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
-              load_pf: float) -> tuple[spice.Deck, dict[str, int]]:
+              load_pf: float, path: TimedPath | None = None) -> tuple[spice.Deck, dict[str, int]]:
     """ngspice deck of the design on the extracted netlists, and the output level before each input edge."""
     _check_figures(input_slew_ns, load_pf)
 
@@ -589,11 +683,12 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
                   for name, cell in kit_cells.items()}
     functions = {name: {pin: record.function for pin, record in cell.pins.items() if record.function}
                  for name, cell in kit_cells.items()}
-    steps = walk(design, directions)
-    edges = net_edges(steps, functions)
-    output_edges = edges[OUTPUT_PORT]
-    before = {"rise": path_levels(steps, functions, 0)[OUTPUT_PORT],
-              "fall": path_levels(steps, functions, 1)[OUTPUT_PORT]}
+    if path is None:
+        path = chain_path(design, directions)
+    edges = net_edges(design, directions, functions, path)
+    output_edges = edges[path.end]
+    before = {"rise": path_levels(design, directions, functions, path, 0)[path.end],
+              "fall": path_levels(design, directions, functions, path, 1)[path.end]}
 
     # Find each extracted netlist and its port order
     netlists = {}
@@ -622,6 +717,10 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
                 raise PathError(f"{instance.name}: port {port} of {instance.cell} is not connected")
         lines.append(f"X{instance.name} {' '.join(nodes)} {instance.cell}")
 
+    # Hold the other inputs at their rails and load every output
+    sources = [f"Vside_{port} {port} 0 {'{vdd}' if level else '0'}" for port, level in path.case.items()]
+    loads = [f"Cload_{port} {port} 0 {load_pf!r}p" for port in design.outputs]
+
     # Place the two input edges with room for the output to settle
     vdd = corner.vdd
     thresholds = header.thresholds
@@ -629,7 +728,7 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     ramp_rise = characterize.ramp(input_slew_ns, header, "rise")
     ramp_fall = characterize.ramp(input_slew_ns, header, "fall")
     first = 0.05
-    settle = SETTLE_NS_PER_STAGE * len(steps)
+    settle = SETTLE_NS_PER_STAGE * len(path.steps)
     second = first + 3 * ramp_rise + settle
     stop = second + 3 * ramp_fall + settle
     max_step = max(0.0005, min(ramp_rise / 40, ramp_fall / 40, 0.005))
@@ -637,7 +736,7 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     # Time every stage from its input's crossing to its output's, after each input edge
     measures, echo, keys = [], [], list(SPICE_KEYS)
     for input_edge, start in (("rise", first), ("fall", second)):
-        for number, step in enumerate(steps, 1):
+        for number, step in enumerate(path.steps, 1):
             edge_in, edge_out = edges[step.input_net][input_edge], edges[step.output_net][input_edge]
             key = f"stage{number}_{input_edge}"
             input_mid = thresholds[f"input_threshold_pct_{edge_in}"] / 100 * vdd
@@ -648,10 +747,10 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
             keys.append(key)
 
     text = spice.render(
-        "path.sp", top=top, corner=corner.name, input=INPUT_PORT, output=OUTPUT_PORT, vdd=f"{vdd:.6g}",
+        "path.sp", top=top, corner=corner.name, input=path.start, output=path.end, vdd=f"{vdd:.6g}",
         models=config.models.resolve(), process=corner.process, temp=corner.temp,
         includes="\n".join(f".include '{netlist}'" for netlist, _ in netlists.values()),
-        instances="\n".join(lines), load=f"{load_pf!r}p",
+        instances="\n".join(lines), sources="\n".join(sources), loads="\n".join(loads),
         first=f"{first:.6g}n", first_end=f"{first + ramp_rise:.6g}n",
         second=f"{second:.6g}n", second_end=f"{second + ramp_fall:.6g}n",
         step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
@@ -668,15 +767,15 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
 
 
 def spice_paths(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
-                load_pf: float) -> dict[str, float]:
-    """ngspice path delay in ns from in to out for each input edge, in one transient."""
-    return spice_stages(config, corner, design_path, top, input_slew_ns, load_pf)[0]
+                load_pf: float, path: TimedPath | None = None) -> dict[str, float]:
+    """ngspice path delay in ns for each input edge, in one transient."""
+    return spice_stages(config, corner, design_path, top, input_slew_ns, load_pf, path)[0]
 
 
 def spice_stages(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
-                 load_pf: float) -> tuple[dict[str, float], dict[str, list[float]]]:
+                 load_pf: float, path: TimedPath | None = None) -> tuple[dict[str, float], dict[str, list[float]]]:
     """ngspice path delay and each stage's 50 % to 50 % delay in ns for each input edge."""
-    deck, before = path_deck(config, corner, design_path, top, input_slew_ns, load_pf)
+    deck, before = path_deck(config, corner, design_path, top, input_slew_ns, load_pf, path)
     try:
         results, _, _ = spice.run_deck(deck)
     except spice.SpiceError as error:

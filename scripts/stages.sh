@@ -33,12 +33,15 @@ signoff_run() {
 }
 
 mkdir -p build/reports
-stage "unit tests" "$bin/python" -m pytest -q tests
+stage "unit tests" "$bin/python" -m pytest -q tests --ignore=tests/written
 stage "signoff extract" signoff extract signoff/fresh.toml $cells
 stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
 stage "resolution" "$bin/hazewatch" check resolution
+stage "mapping" "$bin/hazewatch" check mapping
 stage "timed paths" "$bin/hazewatch" check paths
+stage "SDF" "$bin/hazewatch" check sdf
+stage "written library tests" "$bin/python" -m pytest -q tests/written
 stage "sign-off fresh" signoff_run
 
 # Report the stages and the verdict

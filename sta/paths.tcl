@@ -1,7 +1,7 @@
 # Timed path of a small structural design
 
 # Read the parameters hazewatch passes in the environment
-foreach name {HAZEWATCH_LIBERTY HAZEWATCH_DESIGN HAZEWATCH_TOP HAZEWATCH_INPUT_SLEW HAZEWATCH_LOAD} {
+foreach name {HAZEWATCH_LIBERTY HAZEWATCH_DESIGN HAZEWATCH_TOP HAZEWATCH_INPUT_SLEW HAZEWATCH_LOAD HAZEWATCH_MODE} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "$name is not set"
   }
@@ -11,6 +11,7 @@ set design $::env(HAZEWATCH_DESIGN)
 set top $::env(HAZEWATCH_TOP)
 set input_slew $::env(HAZEWATCH_INPUT_SLEW)
 set load $::env(HAZEWATCH_LOAD)
+set mode $::env(HAZEWATCH_MODE)
 
 # Read and link the design
 read_liberty $liberty
@@ -29,13 +30,50 @@ foreach instance [get_cells *] {
 
 # Take the parameters in ns and pF whatever the library units
 set_cmd_units -time ns -capacitance pF
-set_input_transition $input_slew [get_ports in]
-set_load $load [get_ports out]
+set_input_transition $input_slew [all_inputs]
+set_load $load [all_outputs]
 
-# Report each input edge between markers
-foreach edge {rise fall} {
-  puts "hazewatch path $edge"
-  report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] \
-    -fields {cap slew} -digits 6 -format full
+# Report one path of each input edge between markers
+proc report_path {marker edge from through to} {
+  set arguments [list -unconstrained -${edge}_from [get_ports $from]]
+  foreach pin $through {
+    lappend arguments -through [get_pins $pin]
+  }
+  lappend arguments -to [get_ports $to]
+  puts "hazewatch $marker"
+  report_checks {*}$arguments -fields {cap slew} -digits 6 -format full
+}
+
+if {$mode eq "longest"} {
+
+  # Find the longest path of the whole design
+  puts "hazewatch longest"
+  report_checks -unconstrained -group_path_count 1 -fields {cap slew} -digits 6 -format full
+} elseif {$mode eq "path"} {
+  foreach name {HAZEWATCH_FROM HAZEWATCH_TO} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+      error "$name is not set"
+    }
+  }
+  set from $::env(HAZEWATCH_FROM)
+  set to $::env(HAZEWATCH_TO)
+  set through [expr {[info exists ::env(HAZEWATCH_THROUGH)] ? $::env(HAZEWATCH_THROUGH) : ""}]
+  set case [expr {[info exists ::env(HAZEWATCH_CASE)] ? $::env(HAZEWATCH_CASE) : ""}]
+
+  # Time the path on the default groups first, then with the other inputs held
+  if {$case ne ""} {
+    foreach edge {rise fall} {
+      report_path "open $edge" $edge $from $through $to
+    }
+    foreach item $case {
+      lassign [split $item =] port level
+      set_case_analysis $level [get_ports $port]
+    }
+  }
+  foreach edge {rise fall} {
+    report_path $edge $edge $from $through $to
+  }
+} else {
+  error "unknown mode $mode"
 }
 puts "hazewatch done"

@@ -101,6 +101,30 @@ def test_round_trip(tmp_path):
             assert read[name] == group.tables[name]
 
 
+def test_template_for_each_table_shape(tmp_path):
+    path = tmp_path / "fresh_1p20.lib"
+    write(path)
+    library = parse_liberty(path.read_text())
+
+    # Index every template by name
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        templates[group.args[0]] = (len(group["index_1"][0].value.split(",")), len(group["index_2"][0].value.split(",")))
+    print(f"templates: {templates}")
+    assert templates == {"hazewatch_delay_8x8": (8, 8), "hazewatch_delay_7x7": (7, 7)}
+
+    # Require each table's own index sizes to match its template, which ABC asserts
+    cell = library.get_group("cell", CELL_NAME)
+    checked = 0
+    for timing in cell.get_group("pin", "Y").get_groups("timing"):
+        for name in TABLE_NAMES:
+            table = timing.get_group(name)
+            sizes = (len(table["index_1"][0].value.split(",")), len(table["index_2"][0].value.split(",")))
+            assert templates[table.args[0]] == sizes
+            checked += 1
+    assert checked == 2 * len(TABLE_NAMES)
+
+
 def test_header_and_cell_attributes(tmp_path):
     path = tmp_path / "fresh_1p20.lib"
     write(path)
@@ -121,7 +145,7 @@ def test_header_and_cell_attributes(tmp_path):
     assert library["default_operating_conditions"] == "fresh_1p20"
     conditions = library.get_group("operating_conditions", "fresh_1p20")
     assert (conditions["process"], conditions["voltage"], conditions["temperature"]) == (1, 1.2, 25)
-    template = library.get_group("lu_table_template", "TIMING_DELAY_7x7ds1")
+    template = library.get_group("lu_table_template", "hazewatch_delay_7x7")
     assert template["variable_1"] == "input_net_transition"
     assert template["variable_2"] == "total_output_net_capacitance"
 
@@ -188,8 +212,9 @@ def test_garbled_file_raises(tmp_path):
     with pytest.raises(ValueError):
         read_tables(path)
 
-    # Spoil one number
-    path.write_text(text.replace('"0.0186, 0.0576,', '"0.0186, 0.05x6,', 1))
+    # Spoil one number of a table's own index, past the templates
+    start = text.index("cell (")
+    path.write_text(text[:start] + text[start:].replace('"0.0186, 0.0576,', '"0.0186, 0.05x6,', 1))
     with pytest.raises(ValueError, match="bad number"):
         read_tables(path)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from hazewatch import config as configuration
-from hazewatch import paths
+from hazewatch import paths, sta
 from hazewatch.liberty import read_tables, write_library
 from hazewatch.library import Cell, Corner, Pin, Table, TimingGroup
 from stand_ins import kit_header
@@ -204,6 +204,188 @@ def test_two_when_groups_that_hold_raise(tmp_path):
         paths.hand_stages(library, design, "when_chain", INPUT_SLEW, LOAD)
 
 
+# Paths of a design with several ports
+
+SIDE_PORTS_DESIGN = """module side_ports (a1, a2, b1, y, z);
+  input a1, a2, b1;
+  output y, z;
+  wire n1, n2;
+
+  sg13g2_inv_8 s1 (.A(b1), .Y(n1));
+  sg13g2_a21oi_1 s2 (.A1(a1), .A2(a2), .B1(n1), .Y(n2));
+  sg13g2_inv_8 s3 (.A(n2), .Y(y));
+  sg13g2_nand3_1 s4 (.A(n1), .B(a1), .C(a2), .Y(z));
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def side_ports(tmp_path_factory):
+    """The made-up library with an a21oi_1 and a design of three inputs and two outputs."""
+    folder = tmp_path_factory.mktemp("side_ports")
+    library = write(folder / "paths_side_ports.lib", [*make_cells(), a21oi_cell()])
+    design = folder / "side_ports.v"
+    design.write_text(SIDE_PORTS_DESIGN)
+    return library, design
+
+
+def test_longest_path_holds_the_other_ports(side_ports):
+    library, design = side_ports
+    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
+    print(f"longest path {path.start} to {path.end} through {[step.instance.name for step in path.steps]}, "
+          f"held {path.case}")
+    assert (path.start, path.end) == ("b1", "y")
+    assert [step.instance.name for step in path.steps] == ["s1", "s2", "s3"]
+    assert path.case == {"a1": 0, "a2": 0}
+
+
+def test_held_ports_choose_the_when_group_in_sta_and_by_hand(side_ports):
+    print("b1 to y with a1 and a2 low: OpenSTA and the hand walk take the !A1&!A2 group of a21oi_1 B1")
+    library, design = side_ports
+    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
+    timed = paths.sta_report(library, design, "side_ports", INPUT_SLEW, LOAD, path)
+    hand = paths.hand_stages(library, design, "side_ports", INPUT_SLEW, LOAD, path)
+    tables = read_tables(library)
+    for edge in paths.EDGES:
+        mine, theirs, opened = hand[edge][1], timed[edge][1], timed[f"open {edge}"][1]
+        slew = hand[edge][0].slew
+        by_group = {when: paths.lookup(tables[("sg13g2_a21oi_1", "Y", "B1", when)][f"cell_{mine.edge}"], slew,
+                                       mine.load)
+                    for when in [*A21OI_STATES, None]}
+        print(f"  input {edge}: hand {mine.delay:.6f} ns, OpenSTA held {theirs.delay:.6f} ns, "
+              f"OpenSTA before holding {opened.delay:.6f} ns, by group {by_group}")
+        assert mine.delay == pytest.approx(by_group["!A1&!A2"], rel=1e-9)
+        assert abs(theirs.delay - mine.delay) <= HAND_PCT / 100 * mine.delay
+        assert abs(opened.delay - by_group[None]) <= HAND_PCT / 100 * by_group[None]
+
+        # Count the off-path nand3_1 pin and the port load on their nets
+        first, last = hand[edge][0], hand[edge][2]
+        assert first.load == pytest.approx(theirs_load := timed[edge][0].load, rel=1e-6), theirs_load
+        assert last.load == pytest.approx(LOAD + 0.0, rel=1e-9)
+
+
+def test_open_path_takes_the_slowest_group_over_all(tmp_path):
+    print("b1 to y before a1 and a2 are held, with a default group below every state: "
+          "OpenSTA takes the slowest when group, so the default group counts only as the slowest")
+    cell = a21oi_cell()
+    output = cell.pins[-1]
+    low = {name: make_table(A21OI_AXES, *gains, 0.5) for name, gains in NAND_TABLES.items()}
+    output.timing[3] = TimingGroup("B1", "negative_unate", tables=low)
+    library = write(tmp_path / "paths_low_default.lib", [*make_cells(), cell])
+    design = tmp_path / "side_ports.v"
+    design.write_text(SIDE_PORTS_DESIGN)
+    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
+    timed = paths.sta_report(library, design, "side_ports", INPUT_SLEW, LOAD, path)
+    tables = read_tables(library)
+    for edge in paths.EDGES:
+        opened = timed[f"open {edge}"][1]
+        slew = timed[f"open {edge}"][0].slew
+        slowest = paths.lookup(tables[("sg13g2_a21oi_1", "Y", "B1", "!A1&A2")][f"cell_{opened.edge}"], slew,
+                               opened.load)
+        print(f"  input {edge}: OpenSTA before holding {opened.delay:.6f} ns, !A1&A2 group {slowest:.6f} ns")
+        assert abs(opened.delay - slowest) <= HAND_PCT / 100 * slowest
+
+
+@pytest.mark.parametrize("order", ["b before c", "c before b"])
+def test_sensitize_takes_the_first_levels_that_open_the_path(tmp_path, library, order):
+    ports = "b, c" if order == "b before c" else "c, b"
+    design_path = tmp_path / "held.v"
+    design_path.write_text(f"""module held (in, {ports}, d, out);
+  input in, {ports}, d;
+  output out;
+  sg13g2_nand3_1 s1 (.A(in), .B(b), .C(c), .Y(out));
+endmodule
+""")
+    design = paths.read_design(design_path, "held")
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
+                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
+    case = paths.sensitize(design, pins.directions, pins.functions, "in", steps)
+    print(f"{order}: {case}")
+    assert case == {"b": 1, "c": 1, "d": 0}
+
+
+def test_sensitize_without_opening_levels_raises(tmp_path, library):
+    design_path = tmp_path / "blocked.v"
+    design_path.write_text("""module blocked (in, b, out);
+  input in, b;
+  output out;
+  sg13g2_nand3_1 s1 (.A(in), .B(b), .C(1'b0), .Y(out));
+endmodule
+""")
+    design = paths.read_design(design_path, "blocked")
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
+                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
+    with pytest.raises(paths.PathError, match="no levels") as error:
+        paths.sensitize(design, pins.directions, pins.functions, "in", steps)
+    print(error.value)
+
+
+def test_sensitize_past_the_port_count_raises(tmp_path, library):
+    others = [f"p{index}" for index in range(paths.MAX_SIDE_PORTS + 1)]
+    design_path = tmp_path / "wide.v"
+    design_path.write_text(f"""module wide (in, {', '.join(others)}, out);
+  input in, {', '.join(others)};
+  output out;
+  sg13g2_inv_8 s1 (.A(in), .Y(out));
+endmodule
+""")
+    design = paths.read_design(design_path, "wide")
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
+                                    [paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0.0, 0.0, 0.0)])
+    with pytest.raises(paths.PathError, match="more than") as error:
+        paths.sensitize(design, pins.directions, pins.functions, "in", steps)
+    print(error.value)
+
+
+def test_simulate_keeps_unknown_levels(side_ports):
+    library, design_path = side_ports
+    design = paths.read_design(design_path, "side_ports")
+    pins = paths.read_liberty_pins(library)
+    held = paths.simulate(design, pins.directions, pins.functions, {"a1": 0, "a2": 1, "b1": None})
+    print(f"a1=0 a2=1 b1 unknown: {held}")
+    assert held["n1"] is None and held["n2"] is None and held["z"] == 1
+    both = paths.simulate(design, pins.directions, pins.functions, {"a1": 1, "a2": 1, "b1": None})
+    print(f"a1=1 a2=1 b1 unknown: {both}")
+    assert both["n2"] == 0 and both["y"] == 1 and both["z"] is None
+
+
+def test_steps_the_design_does_not_hold_raise(side_ports):
+    library, design_path = side_ports
+    design = paths.read_design(design_path, "side_ports")
+    directions = paths.read_liberty_pins(library).directions
+    stage = paths.Stage
+    cases = {
+        "unknown instance": ("b1", "y", [stage("s9", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
+        "wrong cell": ("b1", "y", [stage("s1", "sg13g2_nand3_1", "Y", "fall", 0, 0, 0)]),
+        "broken chain": ("b1", "y", [stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
+                                     stage("s3", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
+        "wrong end": ("b1", "z", [stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
+        "start not an input": ("n1", "y", [stage("s2", "sg13g2_a21oi_1", "Y", "fall", 0, 0, 0)]),
+    }
+    for name, (start, end, stages) in cases.items():
+        with pytest.raises(paths.PathError) as error:
+            paths.steps_from_stages(design, directions, start, end, stages)
+        print(f"{name}: {error.value}")
+
+
+def test_loose_side_input_raises(side_ports):
+    library, design_path = side_ports
+    design = paths.read_design(design_path, "side_ports")
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "b1", "y", [
+        paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
+        paths.Stage("s2", "sg13g2_a21oi_1", "Y", "fall", 0, 0, 0),
+        paths.Stage("s3", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
+    ])
+    loose = paths.TimedPath("b1", "y", steps, {"a1": 0})
+    with pytest.raises(paths.PathError, match="not held") as error:
+        paths.net_edges(design, pins.directions, pins.functions, loose)
+    print(error.value)
+
+
 def test_hand_calculation_reaches_outside_the_grids(library):
     tables = read_tables(library)
     outside = []
@@ -318,7 +500,7 @@ def fake_sta(folder: Path, body: str) -> None:
 
 def test_garbled_sta_output_raises(monkeypatch, tmp_path, library):
     for body in ("print('Startpoint: in (input port)')",
-                 "print('hazewatch path rise')\nprint('0.57 data arrival time')\nprint('hazewatch done')",
+                 "print('hazewatch rise')\nprint('0.57 data arrival time')\nprint('hazewatch done')",
                  "import sys\nsys.exit(1)"):
         fake_sta(tmp_path, body)
         monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
@@ -332,7 +514,7 @@ def report_mutations(text: str) -> dict[str, str]:
     arrival = next(index for index, line in enumerate(lines) if "data arrival time" in line)
     stage = next(index for index, line in enumerate(lines) if "stage3/Y" in line)
     start = next(index for index, line in enumerate(lines) if line.rstrip().endswith("^ in (in)"))
-    fall = lines.index("hazewatch path fall")
+    fall = lines.index("hazewatch fall")
     return {
         "arrival line cut": "\n".join(lines[:arrival] + lines[arrival + 1:]),
         "number garbled": "\n".join(lines[:stage] + [lines[stage].replace(".", ",", 1)] + lines[stage + 1:]),
@@ -346,12 +528,14 @@ def report_mutations(text: str) -> dict[str, str]:
 
 
 def test_mutated_sta_report_raises(library):
-    text = paths.run_sta(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
-    instances = [instance.name for instance in paths.read_design(DESIGN, DESIGN_TOP).instances]
-    assert set(paths.parse_sta_report(text, instances)) == set(paths.EDGES)
+    design = paths.read_design(DESIGN, DESIGN_TOP)
+    chain = paths.chain_path(design, paths.read_liberty_pins(library).directions)
+    parameters = paths._path_parameters(DESIGN_TOP, INPUT_SLEW, LOAD, chain)
+    text = sta.run("paths.tcl", parameters, {"liberty": library, "design": DESIGN})
+    assert set(paths.read_report(text, chain)) == set(paths.EDGES)
     for name, mutated in report_mutations(text).items():
         with pytest.raises(paths.PathError) as error:
-            paths.parse_sta_report(mutated, instances)
+            paths.read_report(mutated, chain)
         print(f"{name}: {error.value}")
 
 

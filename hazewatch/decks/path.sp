@@ -8,7 +8,8 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vin @input 0 PWL(0 0 @first 0 @first_end {vdd} @second {vdd} @second_end 0)
-Cload @output 0 @load
+@sources
+@loads
 @instances
 
 .control
