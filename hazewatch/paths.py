@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -393,26 +394,41 @@ def longest_path(liberty_path, design_path, top: str, input_slew_ns: float, load
 
 def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: TimedPath) -> dict[str, str]:
     parameters = _sta_parameters(top, input_slew_ns, load_pf, "path")
-    parameters.update(
-        **{"from": path.start}, to=path.end,
-        through=" ".join(f"{step.instance.name}/{step.output_pin}" for step in path.steps),
-        case=" ".join(f"{port}={level}" for port, level in path.case.items()),
-    )
+    parameters.update(**{"from": path.start}, to=path.end,
+                      through=" ".join(f"{step.instance.name}/{step.output_pin}" for step in path.steps))
     return parameters
 
 
-def _report_names(path: TimedPath) -> list[str]:
-    return [*EDGES, *(f"open {edge}" for edge in EDGES)] if path.case else list(EDGES)
+def write_design(design: Design, case: dict[str, int]) -> str:
+    """Verilog of the design with each held input port's pins tied to its level.
+
+    The port stays declared and drives nothing. OpenSTA gives a tied pin no slew, as the rail it stands
+    for has none, while a port held by set_case_analysis still passes its arcs' slews on to the outputs.
+    """
+    unknown = set(case) - set(design.inputs)
+    if unknown:
+        raise PathError(f"{design.top} has no input {', '.join(sorted(unknown))} to tie")
+    ports = design.inputs + design.outputs
+    lines = [f"module {design.top} ({', '.join(ports)});"]
+    for kind, names in (("input", design.inputs), ("output", design.outputs), ("wire", design.wires)):
+        if names:
+            lines.append(f"  {kind} {', '.join(names)};")
+    for instance in design.instances:
+        pins = ", ".join(f".{pin}({f'1{chr(39)}b{case[net]}' if net in case else net})"
+                         for pin, net in instance.pins.items())
+        lines.append(f"  {instance.cell} {instance.name} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
 
 
 def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
                path: TimedPath | None = None) -> dict[str, list[Stage]]:
-    """OpenSTA stages of the path for each input edge, and of the same path before the case is set.
+    """OpenSTA stages of the path for each input edge, with the other input ports tied to their levels.
 
-    Without a path the design is a chain from in to out. With one, the keys 'open rise' and 'open fall'
-    hold the path timed before the other input ports are held, where OpenSTA takes the slowest timing
-    group of each arc. In a written library that is the default group, since it holds the slowest
-    state at every point of the grid the states share.
+    Without a path the design is a chain from in to out. With one that holds other ports, the keys
+    'open rise' and 'open fall' give the same path before the ports are tied, where OpenSTA takes the
+    slowest timing group of each arc. In a written library that is the default group, since it holds
+    the slowest state at every point of the grid that the states share.
     """
     if not Path(liberty_path).is_file():
         raise PathError(f"Liberty {liberty_path} is missing")
@@ -421,33 +437,40 @@ def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_p
         path = chain_path(design, read_liberty_pins(liberty_path).directions)
     parameters = _path_parameters(top, input_slew_ns, load_pf, path)
     try:
-        text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
+        if not path.case:
+            return read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path)), path)
+
+        # Time the open path, then a copy with the held ports tied
+        opened = read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path)), path)
+        with tempfile.TemporaryDirectory(prefix="hazewatch-tied-") as folder:
+            tied = Path(folder) / f"{top}.v"
+            tied.write_text(write_design(design, path.case))
+            result = read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, tied)), path)
     except sta.StaError as error:
         raise PathError(str(error)) from error
-    return read_report(text, path)
+    return {**result, **{f"open {edge}": opened[edge] for edge in EDGES}}
 
 
 def read_report(text: str, path: TimedPath) -> dict[str, list[Stage]]:
-    """Read each path of sta/paths.tcl and require the path's instances in order."""
-    names = _report_names(path)
+    """Read both paths of sta/paths.tcl and require the path's instances in order."""
     try:
-        report = sta.sections(text, names)
+        report = sta.sections(text, list(EDGES))
     except sta.StaError as error:
         raise PathError(str(error)) from error
     result = {}
     expected = [step.instance.name for step in path.steps]
-    for name in names:
-        where = f"OpenSTA report, {name} input"
+    for edge in EDGES:
+        where = f"OpenSTA report, {edge} input"
         try:
-            reported = sta.parse_path(report[name], where, path.start, path.end)
+            reported = sta.parse_path(report[edge], where, path.start, path.end)
         except sta.StaError as error:
             raise PathError(str(error)) from error
         passed = [stage.instance for stage in reported.stages]
         if passed != expected:
             raise PathError(f"{where}: the path passes {passed}, not {expected}")
-        if not name.startswith("open") and reported.start_edge != name:
+        if reported.start_edge != edge:
             raise PathError(f"{where}: the path starts on a {reported.start_edge} edge")
-        result[name] = reported.stages
+        result[edge] = reported.stages
     return result
 
 
@@ -589,6 +612,14 @@ def _sinks(design: Design, directions: dict[str, dict[str, str]]) -> dict[str, l
     return sinks
 
 
+def _arc_groups(tables: dict, senses: dict, key: tuple, edge_in: str, edge_out: str) -> list[tuple]:
+    """Keys of every timing group of an arc that turns edge_in into edge_out, the one that holds included."""
+    turns = {"positive_unate": edge_in == edge_out, "negative_unate": edge_in != edge_out, "non_unate": True}
+    groups = [other for other in tables if other[:3] == key[:3] and turns.get(senses.get(other), False)
+              and f"{edge_out}_transition" in tables[other]]
+    return groups or [key]
+
+
 def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
                 path: TimedPath | None = None) -> dict[str, list[Stage]]:
     """Walk the path through the written tables, carrying the slew from stage to stage."""
@@ -634,13 +665,16 @@ def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_
                 load += pin_load(pins.capacitances[sink.cell][sink_pin], edge_out,
                                  f"{liberty_file}: {sink.cell} pin {sink_pin}")
 
-            # Look up delay and output slew
+            # Look up the delay in the group that holds
             group = tables[key]
             for name in (f"cell_{edge_out}", f"{edge_out}_transition"):
                 if name not in group:
                     raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} has no {name}")
             delay = lookup(group[f"cell_{edge_out}"], slew, load)
-            slew = lookup(group[f"{edge_out}_transition"], slew, load)
+
+            # Pass on the slowest slew of every group of the arc, as OpenSTA does whichever group holds
+            slew = max(lookup(tables[other][f"{edge_out}_transition"], slew, load)
+                       for other in _arc_groups(tables, pins.senses, key, edge_in, edge_out))
             stages.append(Stage(step.instance.name, cell, step.output_pin, edge_out, load, slew, delay))
         result[input_edge] = stages
     return result

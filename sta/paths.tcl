@@ -55,23 +55,9 @@ if {$mode eq "longest"} {
       error "$name is not set"
     }
   }
-  set from $::env(HAZEWATCH_FROM)
-  set to $::env(HAZEWATCH_TO)
   set through [expr {[info exists ::env(HAZEWATCH_THROUGH)] ? $::env(HAZEWATCH_THROUGH) : ""}]
-  set case [expr {[info exists ::env(HAZEWATCH_CASE)] ? $::env(HAZEWATCH_CASE) : ""}]
-
-  # Time the path on the default groups first, then with the other inputs held
-  if {$case ne ""} {
-    foreach edge {rise fall} {
-      report_path "open $edge" $edge $from $through $to
-    }
-    foreach item $case {
-      lassign [split $item =] port level
-      set_case_analysis $level [get_ports $port]
-    }
-  }
   foreach edge {rise fall} {
-    report_path $edge $edge $from $through $to
+    report_path $edge $edge $::env(HAZEWATCH_FROM) $through $::env(HAZEWATCH_TO)
   }
 } else {
   error "unknown mode $mode"

@@ -270,3 +270,30 @@ def test_corner_shift_refused(tmp_path, shift):
     data["corner"][0]["shift_mv"] = shift
     with pytest.raises(ConfigError, match="shift_mv"):
         load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("mapped, passes", [([], True), (["designs/adder4.v"], True), (["designs/nokit.v"], False)],
+                         ids=["none", "a mapping design", "not a mapping design"])
+def test_timed_mapped_designs_come_from_the_mapping_list(tmp_path, mapped, passes):
+    print(f"config: paths.mapped = {mapped!r} {'loads' if passes else 'raises'}")
+    data = changed()
+    data["paths"]["mapped"] = mapped
+    if passes:
+        assert load(write(tmp_path, data)).paths["mapped"] == mapped
+    else:
+        with pytest.raises(ConfigError, match="paths.mapped"):
+            load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("rise, fall, passes", [(0.08, 0.06, True), (0.06, 0.08, True), (0.07, 0.07, False),
+                                                (0.0, 0.06, False)])
+def test_sdf_slews_must_differ(tmp_path, rise, fall, passes):
+    print(f"config: sdf slews rise {rise} fall {fall} {'load' if passes else 'raise'}")
+    data = changed()
+    data["sdf"]["input_slew_rise_ns"] = rise
+    data["sdf"]["input_slew_fall_ns"] = fall
+    if passes:
+        assert load(write(tmp_path, data)).sdf["input_slew_fall_ns"] == fall
+    else:
+        with pytest.raises(ConfigError, match="sdf"):
+            load(write(tmp_path, data))

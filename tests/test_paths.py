@@ -260,8 +260,27 @@ def test_held_ports_choose_the_when_group_in_sta_and_by_hand(side_ports):
 
         # Count the off-path nand3_1 pin and the port load on their nets
         first, last = hand[edge][0], hand[edge][2]
-        assert first.load == pytest.approx(theirs_load := timed[edge][0].load, rel=1e-6), theirs_load
-        assert last.load == pytest.approx(LOAD + 0.0, rel=1e-9)
+        assert first.load == pytest.approx(timed[edge][0].load, rel=1e-6)
+        assert last.load == pytest.approx(LOAD, rel=1e-9)
+
+        # Expect no slew from the tied pins' arcs in any stage
+        for mine_stage, their_stage in zip(hand[edge], timed[edge]):
+            assert their_stage.slew == pytest.approx(mine_stage.slew, rel=HAND_PCT / 100)
+
+
+def test_write_design_ties_the_held_ports(side_ports):
+    _, design_path = side_ports
+    design = paths.read_design(design_path, "side_ports")
+    text = paths.write_design(design, {"a1": 1, "a2": 0})
+    print(text)
+    tied = design_path.parent / "side_ports_tied.v"
+    tied.write_text(text)
+    again = paths.read_design(tied, "side_ports")
+    assert again.inputs == design.inputs and again.outputs == design.outputs
+    assert again.instances[1].pins == {"A1": "1'b1", "A2": "1'b0", "B1": "n1", "Y": "n2"}
+    assert again.instances[3].pins == {"A": "n1", "B": "1'b1", "C": "1'b0", "Y": "z"}
+    with pytest.raises(paths.PathError, match="no input nokit"):
+        paths.write_design(design, {"nokit": 1})
 
 
 def test_open_path_takes_the_slowest_group_over_all(tmp_path):
