@@ -1,9 +1,11 @@
 # hazewatch
 
 hazewatch is a regression bench for IHP SG13G2 standard cells. It characterises cells with ngspice on the
-kit's own layouts, writes Liberty that OpenSTA reads, and checks every written table against direct
-ngspice runs it never used to build that table. Later steps add Yosys mapping and SDF, NBTI-aged
-corners, LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline. Today it
+kit's own layouts, writes Liberty that OpenSTA and Yosys read, and checks every written table against
+direct ngspice runs it never used to build that table. It maps small designs with Yosys on every
+written library, proves each mapping equal to its source, and writes SDF with OpenSTA that must read
+back to the same delays. Later steps add NBTI-aged corners, LVF `ocv_sigma` tables, an aged-delay
+surrogate and a diff against a committed baseline. Today it
 builds fresh Liberty at 1.20 V and 1.08 V for the seven cells of the first release: sg13g2_inv_8,
 sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and sg13g2_buf_1.
 
@@ -15,8 +17,11 @@ sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and 
 | Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
 | Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as the charge from each input edge to the next. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
-| Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate. | `hazewatch/liberty.py` |
+| Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
+| OpenSTA runs | Runs a Tcl script of `sta/` in batch and reads its marked report sections and paths, for the path and SDF checks. | `hazewatch/sta.py` |
+| Mapping | Maps each design of `[mapping]` with Yosys on every written library and proves the netlist equal to its source. | `hazewatch/yosys.py`, `yosys/` |
+| SDF | Writes SDF from every mapped design with OpenSTA, reads it back on a fresh start, and compares each arc's delay. | `hazewatch/sdf.py`, `sta/sdf_*.tcl` |
 
 ### Measurement
 
