@@ -104,7 +104,8 @@ missing, and it fails when one of the others is missing.
 | Tool | Used for |
 |---|---|
 | ngspice 45 | every transient and every direct check |
-| OpenSTA (`sta`) | the timed-path check and the Liberty read tests |
+| OpenSTA (`sta`) | the timed-path and SDF checks and the Liberty read tests |
+| Yosys with `yosys-abc` | the mapping check and its equivalence proof |
 | `signoff` | extraction of the kit's layouts and the project's sign-off |
 | Python 3.11 with venv | the package, in `.venv` |
 | make | the two commands below |
@@ -115,7 +116,7 @@ extras.
 | Command | What it does |
 |---|---|
 | `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
-| `make test` | Runs the unit tests, the same characterisation, the three own checks and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
+| `make test` | Runs the unit tests, the same characterisation, the own checks, the tests of the written libraries and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
 `make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
 environment exists, you can run each part on its own.
@@ -127,7 +128,10 @@ environment exists, you can run each part on its own.
 | `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
-| `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries |
+| `.venv/bin/hazewatch check mapping` | Maps the designs of `[mapping]` on every written library, proves each equal and writes `build/mapped/<corner>/<design>.v` |
+| `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries, the mapped designs of `[paths] mapped` included, so it runs after the mapping |
+| `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
+| `.venv/bin/python -m pytest tests/written` | The tests that need the written libraries and mapped designs, the planted cases of the mapping and SDF checks among them |
 | `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `make sample` | Cuts the two committed samples under `liberty/` out of a finished run |
 
@@ -150,6 +154,10 @@ from the shared lock and never edited here.
 | `build/checks/left_out` | Cells left out of a library because a table missed an unseen point, with the measured error |
 | `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
 | `build/reports/paths.txt` | Each timed path's error and each stage's OpenSTA delay beside its ngspice delay |
+| `build/reports/mapping.txt` | The cells each mapping used and its proof, design by design and corner by corner |
+| `build/mapped/<corner>/<design>.v` | The mapped netlists, beside the Yosys logs `<design>_map.log` and `<design>_equiv.log` |
+| `build/reports/sdf.txt` | Arcs compared, COND entries and differences at the format's limit of every SDF |
+| `build/sdf/<corner>/<design>.sdf` | The SDF that OpenSTA wrote |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run K's library, the same as run M's apart from its header line |
 | `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run M's library |
@@ -177,18 +185,23 @@ wrong type stops the run.
 | `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
-| `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, output load and bound |
+| `[paths]` | `mapped` | `designs/adder4.v` | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
+| `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
+| `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
+| `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20 and fresh_1p08 | Corners to characterise |
 
 ## Accuracy
 
-Four gates guard every written library, and CI fails when one misses.
+Six gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
 | Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on each design of `[paths] designs` with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest path of each mapped design of `[paths] mapped`, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
+| SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
 The figures below come from one run, named run M here: `.ci/run` on a clean clone of commit 36fa047,
@@ -288,6 +301,104 @@ finding CA1).
 
 The seven_cells figures in the last column came from a build that took each pin's first side state,
 where run M takes the largest, so they are not exactly comparable with the run M column.
+
+### Timed path of a mapped design
+
+The timed-path gate also times the longest path of `designs/adder4.v` as Yosys mapped it at each
+corner. OpenSTA names the path. The bench then gives each other input the first levels, counting up
+from all low, that hold every side pin of the path whatever its start does and make every net of the
+path switch. It finds them by simulating the netlist's logic with the start unknown and at both
+levels. ngspice holds those inputs with DC sources at the rails, and OpenSTA times a copy of the
+netlist with them tied to `1'b0` and `1'b1`. Every output carries the 0.02 pF load.
+
+OpenSTA needs the tied copy. With the same inputs held by `set_case_analysis`, it still passes the
+slews of the held pins' arcs on to the cell outputs. On a development mapping of a 4-bit adder at
+1.20 V, the rising path read 6.4 % slow that way and 1.2 % fast with the inputs tied. A stage with a `when` group that holds takes its delay from
+that group, but OpenSTA passes on the slowest slew over every group of the arc. The hand walk that
+checks OpenSTA does the same, and it agrees with OpenSTA within 0.1 % on the adder at both supplies
+(`tests/written/test_mapped_path.py`). Passing on the held group's slew instead would lower the path
+by 0.6 to 0.9 %, from a one-off probe of that walk.
+
+Run O's adder paths, in ns. The last column times the same path before the other inputs are tied,
+where OpenSTA takes the slowest group of each arc. The gate does not judge it, since the ngspice run
+holds one state.
+
+| Corner | Path | Held inputs | Input edge | OpenSTA | ngspice | Error | Before tying |
+|---|---|---|---|---|---|---|---|
+| fresh_1p20 | cin to cout, 9 stages | a0 to a3 low, b0 to b3 high | rise | 0.98034 | 0.92453 | +6.04 % | +25.24 % |
+| fresh_1p20 | cin to cout, 9 stages | a0 to a3 low, b0 to b3 high | fall | 1.05317 | 0.96739 | +8.87 % | +19.69 % |
+| fresh_1p08 | a0 to cout, 9 stages | a1 to a3 and cin low, b0 to b3 high | rise | 1.24657 | 1.17711 | +5.90 % | +23.96 % |
+| fresh_1p08 | a0 to cout, 9 stages | a1 to a3 and cin low, b0 to b3 high | fall | 1.32856 | 1.22324 | +8.61 % | +19.29 % |
+
+Every stage of the adder reads slow. At 1.20 V with a falling input, the most comes from
+sg13g2_a21oi_1 with a rising output, 13 to 24 ps a stage, and from the last a21oi_1, which drives the 0.024 pF pin of sg13g2_inv_8 and reads
++31.3 ps with a falling input at 1.20 V. The inv_8 stage after it reads 12.1 ps fast. That is the
+pattern of inverter_loads, and the aim of 5 % stays in `signoff/pending`.
+
+### Mapping
+
+`hazewatch check mapping` runs `yosys/map.tcl` on each design and written library: `read_liberty
+-lib`, `synth -flatten -noabc`, `dfflibmap -liberty`, `abc -liberty`, then `opt_clean -purge`,
+`insbuf` with sg13g2_buf_1 in place of an `assign`, and `splitnets -ports`, so the netlist has
+scalar ports and named pins only. The mapping passes when Yosys exits cleanly, its log holds no error
+and no warning other than ABC's "The network is combinational", which its `scorr` step prints for a
+design without latches, and every instance is a cell of the written library. `yosys/equiv.tcl` then
+builds a miter of the source and the mapped netlist and proves it with `sat -prove`. Each cell takes
+its logic from the kit's own Liberty `function`, not from the written one, so a wrong `function` in a
+written library fails the proof. A proof that times out or gives no verdict fails.
+
+ABC cannot read a library whose table indices differ in size from their template. It stops on an
+assertion in its Liberty reader, so the writer gives one template for each table shape.
+
+Run O's mappings, the same at fresh_1p20 and fresh_1p08, each proven:
+
+| Design | What it is | Cells used |
+|---|---|---|
+| `adder4.v` | 4-bit ripple adder with carry in and out | 4 sg13g2_a21oi_1, 6 sg13g2_inv_8, 4 sg13g2_nor2_2, 8 sg13g2_xor2_1 |
+| `mux4.v` | 4-to-1 multiplexer | 3 sg13g2_mux2_1 |
+| `parity8.v` | 8-input parity tree | 7 sg13g2_xor2_1 |
+| `decoder3.v` | 3-to-8 decoder with active-low outputs | 3 sg13g2_inv_8, 8 sg13g2_nand3_1 |
+
+`dfflibmap` ran on every design and mapped nothing, as neither the libraries nor the designs hold a
+flip-flop. No design maps onto sg13g2_buf_1.
+
+### SDF
+
+`hazewatch check sdf` reads each written library and mapped design into OpenSTA, drives every input
+with a 0.08 ns rising and 0.06 ns falling ramp, loads every output with 0.02 pF, reports the delay of
+every arc of every instance, and writes the SDF with `write_sdf -digits 4`. A fresh OpenSTA reads the
+same design and the SDF and reports the arcs again. No command prints one line an arc with its
+annotation flag, so `sta/sdf_design.tcl` walks the timing graph with the calls `report_edges` makes.
+
+An IOPATH holds one value for each output edge. The check takes the arc whose delay before the SDF
+lies nearest the annotated value as the one the writer kept, and it must lie within the SDF's
+rounding of 0.05 ps, plus two units of the report's last digit. The other input edge of a non-unate
+default group shares the value, and the check lists its difference as the format's limit. Every
+`when` group must have its own COND entry that reads back exactly, and an IOPATH that matches no arc
+fails. The designs must drive at least one sg13g2_xor2_1 input and one sg13g2_mux2_1 S pin with rise
+and fall slews at least 1 ps apart.
+
+| Design | Arcs compared | COND entries | Arcs at the format's limit | Largest difference, fresh_1p20 | Largest difference, fresh_1p08 |
+|---|---|---|---|---|---|
+| adder4 | 204 | 44 | 32 | −17.15 ps | −22.78 ps |
+| mux4 | 60 | 18 | 6 | +8.30 ps | +9.28 ps |
+| parity8 | 112 | 28 | 28 | −12.23 ps | −15.69 ps |
+| decoder3 | 54 | 0 | 0 | none | none |
+
+The counts are those of each corner in run O. The largest differences are on the min delays, on
+sg13g2_xor2_1 B or A rising to X rising and on sg13g2_mux2_1 S falling to X falling. On the max
+delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 V.
+
+### Planted cases
+
+`tests/written` runs after the mapping in CI, and changes a copy of a written file for each case.
+
+| Case | Check that must fail | What it printed in a run of `pytest -s tests/written` on a development build |
+|---|---|---|
+| sg13g2_nand3_1 `function` made an AND | the equivalence proof of decoder3 and of a one-cell AND3 | Yosys' "SAT proof finished - model found: FAIL!" |
+| sg13g2_buf_1 removed | the mapping of every design | ABC's "genlib library reader cannot detect the buffer gate" and "Cannot find buffer gate in the library", then ABC stops on a fault |
+| one COND delay of the mux4 SDF 5 ps longer | the read-back compare | the annotated value matches no arc before the SDF |
+| one `when` group of sg13g2_a21oi_1 without `sdf_cond` | the conditions | the group has no `sdf_cond`, and OpenSTA writes a second unconditional IOPATH whose value the other COND groups of B1 take on read-back |
 
 ### Input pin capacitance
 
