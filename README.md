@@ -484,9 +484,9 @@ fresh tables. Run M spent 3,676 s on them.
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
-yet (ageing, Monte Carlo and LVF, the surrogate, the baseline and diff, Yosys mapping and SDF), the
-three planted faults, the cases of the plan's second review, the two cost targets that are not met,
-and the aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
+yet (ageing, Monte Carlo and LVF, the surrogate, the baseline and diff), the three planted faults,
+the four open cases of the plan's second review, the two cost targets that are not met, and the aim
+of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
 findings of each review and what covers each.
 
 ## Packages
