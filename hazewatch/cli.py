@@ -10,6 +10,7 @@ from .characterize import REFERENCE_STAGE, Stats, characterize, resolution_point
 from .config import SIDE_STATE_CHOICES
 from .library import TABLE_NAMES
 from .pool import default_jobs
+from .verilog import DesignError
 
 
 # Targets of the plan's CI budget, printed beside the measured figures and never a gate
@@ -226,7 +227,7 @@ def check_paths(args) -> int:
             # Time the path both ways
             try:
                 path, timed, spice, spice_stages = _time_path(config, corner, liberty_path, design, top, mapped)
-            except (paths.PathError, OSError) as error:
+            except (DesignError, OSError) as error:
                 print(f"FAIL {where}: {error}")
                 failed = True
                 continue

@@ -3,6 +3,7 @@
 import math
 import os
 import tempfile
+from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
@@ -281,3 +282,77 @@ def read_tables(path) -> dict:
                     if group.get_groups(name)
                 }
     return tables
+
+
+@dataclass(frozen=True)
+class GroupRecord:
+    """One timing group's pins, sense and conditions as a library gives them."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    sense: str
+    when: str | None
+    sdf_cond: str | None
+
+
+@dataclass
+class LibertyPins:
+    """Pin directions, functions and capacitances, and the timing groups of a library."""
+
+    directions: dict[str, dict[str, str]]
+    functions: dict[str, dict[str, str]]
+    capacitances: dict[str, dict[str, dict[str, float]]]
+    groups: list[GroupRecord]
+
+    @property
+    def senses(self) -> dict[tuple, str]:
+        """Timing sense by (cell, pin, related pin, when)."""
+        return {(group.cell, group.pin, group.related_pin, group.when): group.sense for group in self.groups}
+
+
+def read_pins(liberty_path) -> LibertyPins:
+    """Read what the checks need besides the tables; an unreadable file or a missing attribute raises."""
+    path = Path(liberty_path)
+    library = parse_liberty_file(path)
+    pins = LibertyPins({}, {}, {}, [])
+    for cell in library.get_groups("cell"):
+        cell_name = text_value(cell.args[0])
+        for cell_map in (pins.directions, pins.functions, pins.capacitances):
+            cell_map[cell_name] = {}
+        for pin in cell.get_groups("pin"):
+            name = text_value(pin.args[0])
+            direction = pin.get("direction")
+            if direction is None:
+                raise ValueError(f"{path}: {cell_name} pin {name} has no direction")
+            pins.directions[cell_name][name] = text_value(direction)
+            if pin.get("function") is not None:
+                pins.functions[cell_name][name] = text_value(pin.get("function"))
+
+            # Keep every capacitance the pin gives
+            figures = {}
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if pin.get(key) is not None:
+                    try:
+                        figures[key] = float(text_value(pin.get(key)))
+                    except ValueError as error:
+                        raise ValueError(f"{path}: {cell_name} pin {name} {key}: {error}") from error
+            pins.capacitances[cell_name][name] = figures
+
+            # Keep each timing group's pins and conditions
+            for timing in pin.get_groups("timing"):
+                values = {key: timing.get(key) for key in ("related_pin", "timing_sense", "when", "sdf_cond")}
+                if values["related_pin"] is None or values["timing_sense"] is None:
+                    raise ValueError(f"{path}: {cell_name} pin {name} has a timing group "
+                                     "without related_pin or timing_sense")
+                pins.groups.append(GroupRecord(
+                    cell_name, name, text_value(values["related_pin"]), text_value(values["timing_sense"]),
+                    *(None if values[key] is None else text_value(values[key]) for key in ("when", "sdf_cond"))))
+    if not pins.directions:
+        raise ValueError(f"{path} holds no cells")
+    return pins
+
+
+def text_value(value) -> str:
+    """A Liberty attribute as plain text, without quotes."""
+    return str(getattr(value, "value", value)).strip().strip('"')

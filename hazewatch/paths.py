@@ -2,12 +2,12 @@
 
 import math
 import os
-import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterize, grid, kit, liberty, logic, spice, sta
+from .verilog import TIES, Design, DesignError, Instance, connections, net_sinks, read_design, simulate, write_design
 from .config import Config
 from .library import Corner, Table
 from .sta import Stage
@@ -15,10 +15,8 @@ from .sta import Stage
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
 EDGES = ("rise", "fall")
-TIES = {"1'b1": 1, "1'b0": 0}
 SUPPLY_NODES = {1: "VDD", 0: "VSS"}
 SUPPLY_PORTS = ("VDD", "VSS")
-RESERVED_NODES = {"0", "gnd", "vdd", "vss"}
 SPICE_KEYS = ["delay_rise", "delay_fall", "level_rise", "level_fall"]
 
 # Try at most this many other input ports when looking for the levels that open a path
@@ -27,27 +25,8 @@ MAX_SIDE_PORTS = 16
 # Leave the output this long a stage after each input ramp ends, plus twice the ramp
 SETTLE_NS_PER_STAGE = 0.5
 
-_NAME = r"[A-Za-z_][A-Za-z0-9_]*"
-
-
-class PathError(Exception):
+class PathError(DesignError):
     """A timed path cannot be built, run or read."""
-
-
-@dataclass(frozen=True)
-class Instance:
-    cell: str
-    name: str
-    pins: dict[str, str]
-
-
-@dataclass
-class Design:
-    top: str
-    inputs: list[str]
-    outputs: list[str]
-    wires: list[str]
-    instances: list[Instance]
 
 
 @dataclass(frozen=True)
@@ -71,116 +50,6 @@ class TimedPath:
     case: dict[str, int]
 
 
-# Structural Verilog
-
-def read_design(design_path, top: str) -> Design:
-    """Read one flat module of named-port instances; anything else raises."""
-    path = Path(design_path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PathError(f"cannot read design {path}: {error}") from error
-
-    # Strip comments
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-
-    # Find exactly one module
-    modules = re.findall(r"\bmodule\b", text)
-    if len(modules) != 1:
-        raise PathError(f"{path}: expected one module, found {len(modules)}")
-    match = re.fullmatch(rf"\s*module\s+({_NAME})\s*\(([^()]*)\)\s*;(.*)\bendmodule\s*", text, flags=re.S)
-    if match is None:
-        raise PathError(f"{path}: cannot read the module header and endmodule")
-    name, port_text, body = match.groups()
-    if name != top:
-        raise PathError(f"{path}: module is {name}, not {top}")
-    ports = [word.strip() for word in port_text.split(",")]
-
-    # Read each statement
-    declared: dict[str, list[str]] = {"input": [], "output": [], "wire": []}
-    instances: list[Instance] = []
-    statements = body.split(";")
-    if statements[-1].strip():
-        raise PathError(f"{path}: text after the last statement: {statements[-1].strip()!r}")
-    for statement in (part.strip() for part in statements[:-1]):
-        words = statement.split(None, 1)
-        if words and words[0] in declared:
-            names = [word.strip() for word in words[1].split(",")] if len(words) > 1 else []
-            if not names or not all(re.fullmatch(_NAME, word) for word in names):
-                raise PathError(f"{path}: cannot read declaration {statement!r}")
-            declared[words[0]].extend(names)
-            continue
-        instances.append(_read_instance(statement, path))
-
-    # Drop a wire that repeats a port, as Yosys writes them
-    ports_declared = set(declared["input"] + declared["output"])
-    declared["wire"] = [net for net in declared["wire"] if net not in ports_declared]
-
-    # Check names and connections
-    nets = declared["input"] + declared["output"] + declared["wire"]
-    if len(set(nets)) != len(nets):
-        raise PathError(f"{path}: a net is declared twice in {nets}")
-    if sorted(ports) != sorted(declared["input"] + declared["output"]):
-        raise PathError(f"{path}: module ports {ports} differ from the declared inputs and outputs")
-    lowered = [net.lower() for net in nets]
-    if len(set(lowered)) != len(lowered) or RESERVED_NODES & set(lowered):
-        raise PathError(f"{path}: net names {nets} clash in SPICE, which ignores case "
-                        f"and keeps {sorted(RESERVED_NODES)}")
-    names = [instance.name for instance in instances]
-    if len(set(names)) != len(names):
-        raise PathError(f"{path}: an instance name appears twice in {names}")
-    for instance in instances:
-        for pin, net in instance.pins.items():
-            if net not in TIES and net not in nets:
-                raise PathError(f"{path}: {instance.name}.{pin} connects undeclared net {net}")
-    return Design(top, declared["input"], declared["output"], declared["wire"], instances)
-
-
-def _read_instance(statement: str, path: Path) -> Instance:
-    match = re.fullmatch(rf"({_NAME})\s+({_NAME})\s*\((.*)\)", statement, flags=re.S)
-    if match is None:
-        raise PathError(f"{path}: cannot read statement {statement!r}")
-    cell, name, connections = match.groups()
-    pins: dict[str, str] = {}
-    for connection in connections.split(","):
-        pin = re.fullmatch(rf"\s*\.({_NAME})\s*\(\s*({_NAME}|1'b[01])\s*\)\s*", connection)
-        if pin is None:
-            raise PathError(f"{path}: {name}: cannot read connection {connection.strip()!r}; give every pin by name")
-        if pin.group(1) in pins:
-            raise PathError(f"{path}: {name}: pin {pin.group(1)} is connected twice")
-        pins[pin.group(1)] = pin.group(2)
-    return Instance(cell, name, pins)
-
-
-def _connections(design: Design, directions: dict[str, dict[str, str]]):
-    """Sink and driver pins of every net; an unknown cell or pin, or a net with two drivers, raises."""
-    for instance in design.instances:
-        if instance.cell not in directions:
-            raise PathError(f"{instance.name}: no cell {instance.cell}")
-        unknown = set(instance.pins) - set(directions[instance.cell])
-        if unknown:
-            raise PathError(f"{instance.name}: {instance.cell} has no pin {', '.join(sorted(unknown))}")
-
-    # Index the sinks and drivers of every net
-    sinks: dict[str, list[tuple[Instance, str]]] = {}
-    drivers: dict[str, list[tuple[Instance, str]]] = {}
-    for instance in design.instances:
-        for pin, net in instance.pins.items():
-            kind = directions[instance.cell][pin]
-            if kind == "input":
-                sinks.setdefault(net, []).append((instance, pin))
-            elif kind == "output":
-                drivers.setdefault(net, []).append((instance, pin))
-            else:
-                raise PathError(f"{instance.name}.{pin} is an {kind} pin")
-    for net, driving in drivers.items():
-        if net in TIES or net in design.inputs or len(driving) > 1:
-            names = ", ".join(f"{instance.name}.{pin}" for instance, pin in driving)
-            raise PathError(f"net {net} is driven by {names} and may have only one driver")
-    return sinks, drivers
-
-
 def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
     """Follow the chain from the input port to the output port through every instance once."""
     if INPUT_PORT not in design.inputs or OUTPUT_PORT not in design.outputs:
@@ -188,7 +57,7 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
     others = [port for port in design.inputs if port != INPUT_PORT]
     if others:
         raise PathError(f"{design.top}: a chain has one input, not also {others}; tie side inputs to 1'b1 or 1'b0")
-    sinks, _ = _connections(design, directions)
+    sinks, _ = connections(design, directions)
 
     # Step from net to net
     steps: list[Step] = []
@@ -226,7 +95,7 @@ def steps_from_stages(design: Design, directions: dict[str, dict[str, str]], sta
     """Steps of a path that a timer reported as output pins, each entered from the net before it."""
     if start not in design.inputs or end not in design.outputs:
         raise PathError(f"{design.top}: the path from {start} to {end} does not run from an input to an output")
-    _connections(design, directions)
+    connections(design, directions)
     by_name = {instance.name: instance for instance in design.instances}
     steps: list[Step] = []
     net = start
@@ -244,53 +113,6 @@ def steps_from_stages(design: Design, directions: dict[str, dict[str, str]], sta
     if net != end:
         raise PathError(f"{design.top}: the path ends on net {net}, not on output {end}")
     return steps
-
-
-def _evaluate(function: str, pins: dict[str, int | None], where: str) -> int | None:
-    """A cell output for known and unknown inputs; unknown when the unknown ones change it."""
-    unknown = [pin for pin, level in pins.items() if level is None]
-    results = set()
-    for number in range(2 ** len(unknown)):
-        trial = dict(pins)
-        for index, pin in enumerate(unknown):
-            trial[pin] = (number >> index) & 1
-        try:
-            results.add(logic.evaluate(function, trial))
-        except logic.LogicError as error:
-            raise PathError(f"{where}: {error}") from error
-    return results.pop() if len(results) == 1 else None
-
-
-def simulate(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
-             inputs: dict[str, int | None]) -> dict[str, int | None]:
-    """Level of every net for the given input ports, None where it is unknown; a loop raises.
-
-    An input port that inputs does not give is unknown.
-    """
-    unknown = set(inputs) - set(design.inputs)
-    if unknown:
-        raise PathError(f"{design.top} has no input {', '.join(sorted(unknown))}")
-    levels: dict[str, int | None] = {**TIES, **{port: None for port in design.inputs}, **inputs}
-    waiting = list(design.instances)
-    while waiting:
-        ready = [instance for instance in waiting
-                 if all(net in levels for pin, net in instance.pins.items()
-                        if directions[instance.cell][pin] == "input")]
-        if not ready:
-            raise PathError(f"{design.top}: instances {[instance.name for instance in waiting]} form a loop "
-                            "or take an undriven net")
-        for instance in ready:
-            pins = {pin: levels[net] for pin, net in instance.pins.items()
-                    if directions[instance.cell][pin] == "input"}
-            for pin, net in instance.pins.items():
-                if directions[instance.cell][pin] != "output":
-                    continue
-                function = functions.get(instance.cell, {}).get(pin)
-                if function is None:
-                    raise PathError(f"{instance.cell} pin {pin} has no function")
-                levels[net] = _evaluate(function, pins, instance.name)
-            waiting.remove(instance)
-    return levels
 
 
 def _side_pins_held(steps: list[Step], directions: dict[str, dict[str, str]], levels: dict) -> list[str]:
@@ -392,33 +214,18 @@ def longest_path(liberty_path, design_path, top: str, input_slew_ns: float, load
     return TimedPath(longest.start, longest.end, steps, case)
 
 
-def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: TimedPath) -> dict[str, str]:
+def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: TimedPath,
+                     edges: dict[str, dict[str, str]]) -> dict[str, str]:
     parameters = _sta_parameters(top, input_slew_ns, load_pf, "path")
-    parameters.update(**{"from": path.start}, to=path.end,
-                      through=" ".join(f"{step.instance.name}/{step.output_pin}" for step in path.steps))
+    parameters.update({"from": path.start, "to": path.end})
+    for edge in EDGES:
+        parameters[f"through_{edge}"] = " ".join(f"{step.instance.name}/{step.output_pin}:{edges[step.output_net][edge]}"
+                                                 for step in path.steps)
     return parameters
 
 
-def write_design(design: Design, case: dict[str, int]) -> str:
-    """Verilog of the design with each held input port's pins tied to its level.
-
-    The port stays declared and drives nothing. OpenSTA gives a tied pin no slew, as the rail it stands
-    for has none, while a port held by set_case_analysis still passes its arcs' slews on to the outputs.
-    """
-    unknown = set(case) - set(design.inputs)
-    if unknown:
-        raise PathError(f"{design.top} has no input {', '.join(sorted(unknown))} to tie")
-    ports = design.inputs + design.outputs
-    lines = [f"module {design.top} ({', '.join(ports)});"]
-    for kind, names in (("input", design.inputs), ("output", design.outputs), ("wire", design.wires)):
-        if names:
-            lines.append(f"  {kind} {', '.join(names)};")
-    for instance in design.instances:
-        pins = ", ".join(f".{pin}({f'1{chr(39)}b{case[net]}' if net in case else net})"
-                         for pin, net in instance.pins.items())
-        lines.append(f"  {instance.cell} {instance.name} ({pins});")
-    lines.append("endmodule")
-    return "\n".join(lines) + "\n"
+def _expected_stages(path: TimedPath, edges: dict[str, dict[str, str]]) -> dict[str, list[tuple[str, str]]]:
+    return {edge: [(step.instance.name, edges[step.output_net][edge]) for step in path.steps] for edge in EDGES}
 
 
 def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
@@ -426,52 +233,35 @@ def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_p
     """OpenSTA stages of the path for each input edge, with the other input ports tied to their levels.
 
     Without a path the design is a chain from in to out. With one that holds other ports, the keys
-    'open rise' and 'open fall' give the same path before the ports are tied, where OpenSTA takes the
-    slowest timing group of each arc. In a written library that is the default group, since it holds
-    the slowest state at every point of the grid that the states share.
+    'open rise' and 'open fall' give the same path on the same edges before the ports are tied, where
+    OpenSTA takes the slowest timing group of each arc. In a written library that is the default
+    group, since it holds the slowest state at every point of the grid that the states share.
     """
     if not Path(liberty_path).is_file():
         raise PathError(f"Liberty {liberty_path} is missing")
     design = read_design(design_path, top)
+    pins = read_liberty_pins(liberty_path)
     if path is None:
-        path = chain_path(design, read_liberty_pins(liberty_path).directions)
-    parameters = _path_parameters(top, input_slew_ns, load_pf, path)
+        path = chain_path(design, pins.directions)
+    edges = net_edges(design, pins.directions, pins.functions, path)
+    parameters = _path_parameters(top, input_slew_ns, load_pf, path, edges)
+    expected = _expected_stages(path, edges)
     try:
         if not path.case:
-            return read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path)), path)
+            text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
+            return sta.read_paths(text, path.start, path.end, expected)
 
         # Time the open path, then a copy with the held ports tied
-        opened = read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path)), path)
+        text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
+        opened = sta.read_paths(text, path.start, path.end, expected)
         with tempfile.TemporaryDirectory(prefix="hazewatch-tied-") as folder:
             tied = Path(folder) / f"{top}.v"
             tied.write_text(write_design(design, path.case))
-            result = read_report(sta.run("paths.tcl", parameters, _sta_files(liberty_path, tied)), path)
+            text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, tied))
+            result = sta.read_paths(text, path.start, path.end, expected)
     except sta.StaError as error:
         raise PathError(str(error)) from error
     return {**result, **{f"open {edge}": opened[edge] for edge in EDGES}}
-
-
-def read_report(text: str, path: TimedPath) -> dict[str, list[Stage]]:
-    """Read both paths of sta/paths.tcl and require the path's instances in order."""
-    try:
-        report = sta.sections(text, list(EDGES))
-    except sta.StaError as error:
-        raise PathError(str(error)) from error
-    result = {}
-    expected = [step.instance.name for step in path.steps]
-    for edge in EDGES:
-        where = f"OpenSTA report, {edge} input"
-        try:
-            reported = sta.parse_path(report[edge], where, path.start, path.end)
-        except sta.StaError as error:
-            raise PathError(str(error)) from error
-        passed = [stage.instance for stage in reported.stages]
-        if passed != expected:
-            raise PathError(f"{where}: the path passes {passed}, not {expected}")
-        if reported.start_edge != edge:
-            raise PathError(f"{where}: the path starts on a {reported.start_edge} edge")
-        result[edge] = reported.stages
-    return result
 
 
 def sta_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
@@ -497,62 +287,14 @@ def _check_figures(input_slew_ns: float, load_pf: float) -> None:
 
 # Hand calculation from the written tables
 
-@dataclass
-class LibertyPins:
-    """Pin directions, functions, capacitances and timing senses of a written library."""
-
-    directions: dict[str, dict[str, str]]
-    functions: dict[str, dict[str, str]]
-    capacitances: dict[str, dict[str, dict[str, float]]]
-    senses: dict[tuple, str]
-
-
-def read_liberty_pins(liberty_path) -> LibertyPins:
+def read_liberty_pins(liberty_path) -> liberty.LibertyPins:
     path = Path(liberty_path)
     try:
-        library = kit.parse_liberty_file(path)
+        return liberty.read_pins(path)
     except OSError as error:
         raise PathError(f"cannot read Liberty {path}: {error}") from error
     except ValueError as error:
         raise PathError(str(error)) from error
-
-    pins = LibertyPins({}, {}, {}, {})
-    for cell in library.get_groups("cell"):
-        cell_name = _text(cell.args[0])
-        for cell_map in (pins.directions, pins.functions, pins.capacitances):
-            cell_map[cell_name] = {}
-        for pin in cell.get_groups("pin"):
-            name = _text(pin.args[0])
-            direction = pin.get("direction")
-            if direction is None:
-                raise PathError(f"{path}: {cell_name} pin {name} has no direction")
-            pins.directions[cell_name][name] = _text(direction)
-            if pin.get("function") is not None:
-                pins.functions[cell_name][name] = _text(pin.get("function"))
-
-            # Keep every capacitance the pin gives
-            figures = {}
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if pin.get(key) is not None:
-                    try:
-                        figures[key] = float(_text(pin.get(key)))
-                    except ValueError as error:
-                        raise PathError(f"{path}: {cell_name} pin {name} {key}: {error}") from error
-            pins.capacitances[cell_name][name] = figures
-
-            for timing in pin.get_groups("timing"):
-                related = timing.get("related_pin")
-                sense = timing.get("timing_sense")
-                when = timing.get("when")
-                if related is None or sense is None:
-                    raise PathError(f"{path}: {cell_name} pin {name} has a timing group "
-                                    "without related_pin or timing_sense")
-                pins.senses[(cell_name, name, _text(related), None if when is None else _text(when))] = _text(sense)
-    return pins
-
-
-def _text(value) -> str:
-    return str(getattr(value, "value", value)).strip().strip('"')
 
 
 def pin_load(capacitances: dict[str, float], edge: str, where: str) -> float:
@@ -603,26 +345,32 @@ def timing_key(tables: dict, step: Step, levels: dict[str, int | None], where: s
     return holding[0] if holding else (instance.cell, step.output_pin, step.input_pin, None)
 
 
-def _sinks(design: Design, directions: dict[str, dict[str, str]]) -> dict[str, list[tuple[Instance, str]]]:
-    sinks: dict[str, list[tuple[Instance, str]]] = {}
-    for instance in design.instances:
-        for pin, net in instance.pins.items():
-            if directions[instance.cell][pin] == "input":
-                sinks.setdefault(net, []).append((instance, pin))
-    return sinks
+TURNS = {"positive_unate": {("rise", "rise"), ("fall", "fall")},
+         "negative_unate": {("rise", "fall"), ("fall", "rise")},
+         "non_unate": {("rise", "rise"), ("fall", "fall"), ("rise", "fall"), ("fall", "rise")}}
 
 
-def _arc_groups(tables: dict, senses: dict, key: tuple, edge_in: str, edge_out: str) -> list[tuple]:
-    """Keys of every timing group of an arc that turns edge_in into edge_out, the one that holds included."""
-    turns = {"positive_unate": edge_in == edge_out, "negative_unate": edge_in != edge_out, "non_unate": True}
-    groups = [other for other in tables if other[:3] == key[:3] and turns.get(senses.get(other), False)
-              and f"{edge_out}_transition" in tables[other]]
-    return groups or [key]
+def _output_slews(tables: dict, senses: dict, key: tuple, slews: dict[str, float], loads: dict[str, float],
+                  where: str) -> dict[str, float]:
+    """Slew of each output edge as OpenSTA merges it.
+
+    OpenSTA takes the largest over every arc of every group of the pin pair, each at the slew of its
+    own input edge, whichever group's when holds.
+    """
+    result = {}
+    for edge_out in EDGES:
+        candidates = [lookup(tables[other][f"{edge_out}_transition"], slews[edge_in], loads[edge_out])
+                      for other in tables if other[:3] == key[:3] and f"{edge_out}_transition" in tables[other]
+                      for edge_in in EDGES if (edge_in, edge_out) in TURNS.get(senses.get(other), set())]
+        if not candidates:
+            raise PathError(f"{where}: no group gives {edge_out}_transition")
+        result[edge_out] = max(candidates)
+    return result
 
 
 def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float,
                 path: TimedPath | None = None) -> dict[str, list[Stage]]:
-    """Walk the path through the written tables, carrying the slew from stage to stage."""
+    """Walk the path through the written tables, carrying the rise and fall slews from stage to stage."""
     liberty_file = Path(liberty_path)
     if not liberty_file.is_file():
         raise PathError(f"Liberty {liberty_file} is missing")
@@ -637,45 +385,51 @@ def hand_stages(liberty_path, design_path, top: str, input_slew_ns: float, load_
         path = chain_path(design, pins.directions)
     edges = net_edges(design, pins.directions, pins.functions, path)
     held = simulate(design, pins.directions, pins.functions, {**path.case, path.start: None})
-    sinks = _sinks(design, pins.directions)
+    sinks = net_sinks(design, pins.directions)
+    senses = pins.senses
+
+    # Carry both slews of every path net, since a non-unate arc passes on the other edge's too
+    slews = {edge: input_slew_ns for edge in EDGES}
+    walked = []
+    for step in path.steps:
+        cell = step.instance.cell
+        where = f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin}"
+        key = timing_key(tables, step, held, f"{liberty_file}: {cell}")
+        if key not in tables or key not in senses:
+            raise PathError(f"{liberty_file}: no default timing group {step.input_pin}->{step.output_pin} in {cell}")
+
+        # Sum the load on the output net for each edge
+        loads = {}
+        for edge_out in EDGES:
+            loads[edge_out] = load_pf if step.output_net in design.outputs else 0.0
+            for sink, sink_pin in sinks.get(step.output_net, []):
+                loads[edge_out] += pin_load(pins.capacitances[sink.cell][sink_pin], edge_out,
+                                            f"{liberty_file}: {sink.cell} pin {sink_pin}")
+        output_slews = _output_slews(tables, senses, key, slews, loads, where)
+        walked.append((step, key, dict(slews), loads, output_slews))
+        slews = output_slews
 
     result = {}
     for input_edge in EDGES:
-        slew = input_slew_ns
         stages = []
-        for step in path.steps:
+        for step, key, input_slews, loads, output_slews in walked:
             cell = step.instance.cell
             edge_in = edges[step.input_net][input_edge]
             edge_out = edges[step.output_net][input_edge]
-            key = timing_key(tables, step, held, f"{liberty_file}: {cell}")
 
             # Check the arc against its timing sense
-            sense = pins.senses.get(key)
-            if key not in tables or sense is None:
-                raise PathError(f"{liberty_file}: no default timing group {step.input_pin}->{step.output_pin} "
-                                f"in {cell}")
-            expected = {"positive_unate": edge_in, "negative_unate": "fall" if edge_in == "rise" else "rise"}
-            if expected.get(sense) != edge_out:
+            sense = senses[key]
+            if (edge_in, edge_out) not in TURNS.get(sense, set()) or sense == "non_unate":
                 raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} is {sense}, "
                                 f"but the logic turns {edge_in} into {edge_out}")
 
-            # Sum the load on the output net
-            load = load_pf if step.output_net in design.outputs else 0.0
-            for sink, sink_pin in sinks.get(step.output_net, []):
-                load += pin_load(pins.capacitances[sink.cell][sink_pin], edge_out,
-                                 f"{liberty_file}: {sink.cell} pin {sink_pin}")
-
             # Look up the delay in the group that holds
             group = tables[key]
-            for name in (f"cell_{edge_out}", f"{edge_out}_transition"):
-                if name not in group:
-                    raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} has no {name}")
-            delay = lookup(group[f"cell_{edge_out}"], slew, load)
-
-            # Pass on the slowest slew of every group of the arc, as OpenSTA does whichever group holds
-            slew = max(lookup(tables[other][f"{edge_out}_transition"], slew, load)
-                       for other in _arc_groups(tables, pins.senses, key, edge_in, edge_out))
-            stages.append(Stage(step.instance.name, cell, step.output_pin, edge_out, load, slew, delay))
+            if f"cell_{edge_out}" not in group:
+                raise PathError(f"{liberty_file}: {cell} {step.input_pin}->{step.output_pin} has no cell_{edge_out}")
+            delay = lookup(group[f"cell_{edge_out}"], input_slews[edge_in], loads[edge_out])
+            stages.append(Stage(step.instance.name, cell, step.output_pin, edge_out, loads[edge_out],
+                                output_slews[edge_out], delay))
         result[input_edge] = stages
     return result
 

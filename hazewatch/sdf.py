@@ -7,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import sta
-from .kit import parse_liberty_file
+from .liberty import read_pins
 
 # Compare delays in whole units of 1 fs
 SDF_DIGITS = 4
@@ -111,6 +111,19 @@ class Limit:
         return (self.after - self.before) / 10 ** (REPORT_DIGITS - 3)
 
 
+@dataclass(frozen=True)
+class Kept:
+    """The input edge whose delay the writer kept for one output edge of a non-unate default group."""
+
+    cell: str
+    from_pin: str
+    to_pin: str
+    to_edge: str
+    bound: str
+    edge: str
+    instance: str
+
+
 @dataclass
 class Outcome:
     """What one design and corner gave."""
@@ -120,6 +133,7 @@ class Outcome:
     limits: list[Limit] = field(default_factory=list)
     failures: list[str] = field(default_factory=list)
     watched: dict[str, int] = field(default_factory=dict)
+    kept: list[Kept] = field(default_factory=list)
 
     def limit_arcs(self) -> int:
         return len({limit.arc for limit in self.limits})
@@ -314,26 +328,14 @@ def _cell(item: list, where: str) -> list[Iopath]:
 
 def read_groups(path) -> list[LibertyGroup]:
     """Timing groups of every cell of a Liberty file."""
-    library = parse_liberty_file(path)
-    groups = []
-    for cell in library.get_groups("cell"):
-        for pin in cell.get_groups("pin"):
-            for group in pin.get_groups("timing"):
-                values = {name: group.get(name) for name in ("related_pin", "timing_sense", "when", "sdf_cond")}
-                if values["related_pin"] is None or values["timing_sense"] is None:
-                    raise SdfError(f"{path}: a timing group of {_text(cell.args[0])} {_text(pin.args[0])} "
-                                   f"lacks related_pin or timing_sense")
-                groups.append(LibertyGroup(_text(cell.args[0]), _text(pin.args[0]), _text(values["related_pin"]),
-                                           _text(values["timing_sense"]),
-                                           *(None if values[name] is None else _text(values[name])
-                                             for name in ("when", "sdf_cond"))))
-    if not groups:
+    try:
+        records = read_pins(path).groups
+    except ValueError as error:
+        raise SdfError(str(error)) from error
+    if not records:
         raise SdfError(f"{path}: the library holds no timing group")
-    return groups
-
-
-def _text(value) -> str:
-    return str(getattr(value, "value", value))
+    return [LibertyGroup(record.cell, record.pin, record.related_pin, record.sense, record.when, record.sdf_cond)
+            for record in records]
 
 
 def condition_problems(groups: list[LibertyGroup]) -> list[str]:
@@ -461,6 +463,11 @@ def _compare_arc_set(key: ArcSetKey, before: ArcSet, after: ArcSet, iopath: Iopa
                                         f"before the SDF ({values} ns)")
                 continue
 
+            # Keep the writer's choice where the two input edges differ by more than the rounding
+            others = [edge for edge in from_edges if edge != kept]
+            if key.condition == DEFAULT and others and all(abs(differences[edge]) > ROUNDING_UNITS for edge in others):
+                outcome.kept.append(Kept(before.cell, key.from_pin, key.to_pin, to_edge, bound, kept, key.instance))
+
             # Report the format's limit
             for edge in from_edges:
                 if edge == kept or abs(differences[edge]) <= ROUNDING_UNITS:
@@ -471,6 +478,25 @@ def _compare_arc_set(key: ArcSetKey, before: ArcSet, after: ArcSet, iopath: Iopa
                 else:
                     outcome.failures.append(f"{shared} {bound}: {nanoseconds(before.delays[edge, to_edge, bound])} "
                                             f"ns before the SDF, {nanoseconds(read[edge])} ns after")
+
+
+def kept_problems(kept: list[Kept]) -> list[str]:
+    """The writer keeps one input edge for each cell, pin pair, output edge and bound; a mix fails.
+
+    Nearest value alone cannot tell a delay moved onto the other input edge's value from the writer's
+    choice, so every instance must agree with the others of its cell.
+    """
+    choices: dict[tuple, dict[str, list[str]]] = {}
+    for item in kept:
+        arc = (item.cell, item.from_pin, item.to_pin, item.to_edge, item.bound)
+        choices.setdefault(arc, {}).setdefault(item.edge, []).append(item.instance)
+    problems = []
+    for (cell, from_pin, to_pin, to_edge, bound), edges in sorted(choices.items()):
+        if len(edges) > 1:
+            spread = "; ".join(f"input {edge} on {', '.join(sorted(set(instances)))}"
+                               for edge, instances in sorted(edges.items()))
+            problems.append(f"{cell} {from_pin} to {to_pin} {to_edge} {bound}: the SDF keeps {spread}")
+    return problems
 
 
 def watched_slews(slews: dict) -> dict[str, int]:
@@ -539,6 +565,7 @@ def check_sdf(netlists: list[tuple[str, str, Path]], libraries: dict[str, Path],
     limits: list[Limit] = []
     watched: dict[str, dict[str, int]] = {}
     groups_by_corner: dict[str, list[LibertyGroup]] = {}
+    kept: list[Kept] = []
 
     # Refuse unusable settings
     if not netlists:
@@ -575,6 +602,7 @@ def check_sdf(netlists: list[tuple[str, str, Path]], libraries: dict[str, Path],
         for cell, count in outcome.watched.items():
             corner_counts[cell] += count
         limits += [replace(limit, arc=f"{top} {corner} {limit.arc}") for limit in outcome.limits]
+        kept += [replace(item, instance=f"{top} {corner} {item.instance}") for item in outcome.kept]
         biggest = outcome.largest_limit()
         print(f"{where}: {outcome.arcs} arcs compared, {outcome.conditions} COND entries, "
               f"{outcome.limit_arcs()} arcs at the format's limit (largest "
@@ -585,6 +613,11 @@ def check_sdf(netlists: list[tuple[str, str, Path]], libraries: dict[str, Path],
         failures += [f"{where}: {failure}" for failure in outcome.failures]
         rows.append(f"{top:12} {corner:12} {outcome.arcs:6} {outcome.conditions:6} {outcome.limit_arcs():7} "
                     f"{'-' if biggest is None else f'{biggest.difference_ps:+.2f}':>10} {len(outcome.failures):10}")
+
+    # Require one kept input edge for each arc of a cell
+    for problem in kept_problems(kept):
+        failures.append(f"sdf: {problem}")
+        print(f"FAIL sdf: {problem}")
 
     # Require unequal watched slews
     for corner, counts in sorted(watched.items()):

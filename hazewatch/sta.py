@@ -178,3 +178,24 @@ def parse_path(lines: list[str], where: str, start: str | None = None, end: str 
     if not arrival > 0:
         raise StaError(f"{where}: arrival time {arrival} ns")
     return ReportedPath(start, end, EDGE_MARKS[port.group(5)], stages, arrival)
+
+
+def read_paths(text: str, start: str, end: str, expected: dict[str, list[tuple[str, str]]]) -> dict[str, list[Stage]]:
+    """Read the path of each input edge that sta/paths.tcl printed.
+
+    expected gives, for each input edge, the instance and output edge of every stage in order, and a
+    path that passes other instances or edges raises.
+    """
+    report = sections(text, list(expected))
+    result = {}
+    for edge, stages in expected.items():
+        where = f"OpenSTA report, {edge} input"
+        reported = parse_path(report[edge], where, start, end)
+        passed = [(stage.instance, stage.edge) for stage in reported.stages]
+        if passed != stages:
+            raise StaError(f"{where}: the path passes {passed}, not {stages}")
+        if reported.start_edge != edge:
+            raise StaError(f"{where}: the path starts on a {reported.start_edge} edge")
+        result[edge] = reported.stages
+    return result
+

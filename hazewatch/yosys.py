@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import kit
+from .liberty import read_pins
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "yosys"
 MAP_SCRIPT = SCRIPTS / "map.tcl"
@@ -212,26 +212,9 @@ def flip_flop_types(lines: list[str]) -> int:
 def read_library_cells(liberty: Path) -> dict[str, dict[str, str]]:
     """Pin directions of every cell of a Liberty file."""
     try:
-        library = kit.parse_liberty_file(liberty)
+        return read_pins(liberty).directions
     except (OSError, ValueError) as error:
         raise YosysError(f"cannot read Liberty {liberty}: {error}") from error
-    cells: dict[str, dict[str, str]] = {}
-    for cell in library.get_groups("cell"):
-        name = _text(cell.args[0])
-        pins = {}
-        for pin in cell.get_groups("pin"):
-            direction = pin.get("direction")
-            if direction is None:
-                raise YosysError(f"{liberty}: {name} pin {_text(pin.args[0])} has no direction")
-            pins[_text(pin.args[0])] = _text(direction)
-        cells[name] = pins
-    if not cells:
-        raise YosysError(f"{liberty} holds no cells")
-    return cells
-
-
-def _text(value) -> str:
-    return str(getattr(value, "value", value)).strip().strip('"')
 
 
 def check_netlist(path: Path, top: str, library: dict[str, dict[str, str]]) -> Netlist:
@@ -471,6 +454,11 @@ def check_mapping(designs: list[Path], libraries: dict[str, Path], folder: Path,
         failures.append("no libraries to map onto")
     print(f"mapping with {version}", flush=True)
 
+    # Remove the netlists of an earlier run, so that no later stage reads one this run did not prove
+    for corner in libraries:
+        for design in designs:
+            (folder / corner / f"{Path(design).stem}.v").unlink(missing_ok=True)
+
     # Map and prove each pair
     if not failures:
         for corner, liberty in libraries.items():
@@ -481,6 +469,7 @@ def check_mapping(designs: list[Path], libraries: dict[str, Path], folder: Path,
                     mapping = map_design(liberty, design, top, folder / corner)
                     prove_equivalent(design, top, mapping, folder / corner)
                 except YosysError as error:
+                    (folder / corner / f"{top}.v").unlink(missing_ok=True)
                     failures.append(f"{corner} {top}: {error}")
                     rows.append((corner, top, "FAIL", "-", "-"))
                     print(f"FAIL mapping {corner} {top}: {error}", flush=True)

@@ -33,11 +33,12 @@ set_cmd_units -time ns -capacitance pF
 set_input_transition $input_slew [all_inputs]
 set_load $load [all_outputs]
 
-# Report one path of each input edge between markers
+# Report one path of each input edge between markers, each pin passed on its given edge
 proc report_path {marker edge from through to} {
   set arguments [list -unconstrained -${edge}_from [get_ports $from]]
-  foreach pin $through {
-    lappend arguments -through [get_pins $pin]
+  foreach item $through {
+    lassign [split $item :] pin pin_edge
+    lappend arguments -${pin_edge}_through [get_pins $pin]
   }
   lappend arguments -to [get_ports $to]
   puts "hazewatch $marker"
@@ -55,8 +56,9 @@ if {$mode eq "longest"} {
       error "$name is not set"
     }
   }
-  set through [expr {[info exists ::env(HAZEWATCH_THROUGH)] ? $::env(HAZEWATCH_THROUGH) : ""}]
   foreach edge {rise fall} {
+    set name HAZEWATCH_THROUGH_[string toupper $edge]
+    set through [expr {[info exists ::env($name)] ? $::env($name) : ""}]
     report_path $edge $edge $::env(HAZEWATCH_FROM) $through $::env(HAZEWATCH_TO)
   }
 } else {

@@ -10,9 +10,10 @@ from pathlib import Path
 import pytest
 
 from hazewatch import config as configuration
-from hazewatch import paths, sta
+from hazewatch import paths, sta, verilog
 from hazewatch.liberty import read_tables, write_library
 from hazewatch.library import Cell, Corner, Pin, Table, TimingGroup
+from hazewatch.verilog import DesignError
 from stand_ins import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -200,7 +201,7 @@ def test_two_when_groups_that_hold_raise(tmp_path):
     library = write(tmp_path / "paths_when_twice.lib", [make_cells()[0], cell])
     design = tmp_path / "when_chain.v"
     design.write_text(A21OI_DESIGN)
-    with pytest.raises(paths.PathError, match="all hold"):
+    with pytest.raises(DesignError, match="all hold"):
         paths.hand_stages(library, design, "when_chain", INPUT_SLEW, LOAD)
 
 
@@ -270,17 +271,17 @@ def test_held_ports_choose_the_when_group_in_sta_and_by_hand(side_ports):
 
 def test_write_design_ties_the_held_ports(side_ports):
     _, design_path = side_ports
-    design = paths.read_design(design_path, "side_ports")
-    text = paths.write_design(design, {"a1": 1, "a2": 0})
+    design = verilog.read_design(design_path, "side_ports")
+    text = verilog.write_design(design, {"a1": 1, "a2": 0})
     print(text)
     tied = design_path.parent / "side_ports_tied.v"
     tied.write_text(text)
-    again = paths.read_design(tied, "side_ports")
+    again = verilog.read_design(tied, "side_ports")
     assert again.inputs == design.inputs and again.outputs == design.outputs
     assert again.instances[1].pins == {"A1": "1'b1", "A2": "1'b0", "B1": "n1", "Y": "n2"}
     assert again.instances[3].pins == {"A": "n1", "B": "1'b1", "C": "1'b0", "Y": "z"}
-    with pytest.raises(paths.PathError, match="no input nokit"):
-        paths.write_design(design, {"nokit": 1})
+    with pytest.raises(DesignError, match="no input nokit"):
+        verilog.write_design(design, {"nokit": 1})
 
 
 def test_open_path_takes_the_slowest_group_over_all(tmp_path):
@@ -315,7 +316,7 @@ def test_sensitize_takes_the_first_levels_that_open_the_path(tmp_path, library, 
   sg13g2_nand3_1 s1 (.A(in), .B(b), .C(c), .Y(out));
 endmodule
 """)
-    design = paths.read_design(design_path, "held")
+    design = verilog.read_design(design_path, "held")
     pins = paths.read_liberty_pins(library)
     steps = paths.steps_from_stages(design, pins.directions, "in", "out",
                                     [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
@@ -332,11 +333,11 @@ def test_sensitize_without_opening_levels_raises(tmp_path, library):
   sg13g2_nand3_1 s1 (.A(in), .B(b), .C(1'b0), .Y(out));
 endmodule
 """)
-    design = paths.read_design(design_path, "blocked")
+    design = verilog.read_design(design_path, "blocked")
     pins = paths.read_liberty_pins(library)
     steps = paths.steps_from_stages(design, pins.directions, "in", "out",
                                     [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
-    with pytest.raises(paths.PathError, match="no levels") as error:
+    with pytest.raises(DesignError, match="no levels") as error:
         paths.sensitize(design, pins.directions, pins.functions, "in", steps)
     print(error.value)
 
@@ -350,30 +351,30 @@ def test_sensitize_past_the_port_count_raises(tmp_path, library):
   sg13g2_inv_8 s1 (.A(in), .Y(out));
 endmodule
 """)
-    design = paths.read_design(design_path, "wide")
+    design = verilog.read_design(design_path, "wide")
     pins = paths.read_liberty_pins(library)
     steps = paths.steps_from_stages(design, pins.directions, "in", "out",
                                     [paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0.0, 0.0, 0.0)])
-    with pytest.raises(paths.PathError, match="more than") as error:
+    with pytest.raises(DesignError, match="more than") as error:
         paths.sensitize(design, pins.directions, pins.functions, "in", steps)
     print(error.value)
 
 
 def test_simulate_keeps_unknown_levels(side_ports):
     library, design_path = side_ports
-    design = paths.read_design(design_path, "side_ports")
+    design = verilog.read_design(design_path, "side_ports")
     pins = paths.read_liberty_pins(library)
-    held = paths.simulate(design, pins.directions, pins.functions, {"a1": 0, "a2": 1, "b1": None})
+    held = verilog.simulate(design, pins.directions, pins.functions, {"a1": 0, "a2": 1, "b1": None})
     print(f"a1=0 a2=1 b1 unknown: {held}")
     assert held["n1"] is None and held["n2"] is None and held["z"] == 1
-    both = paths.simulate(design, pins.directions, pins.functions, {"a1": 1, "a2": 1, "b1": None})
+    both = verilog.simulate(design, pins.directions, pins.functions, {"a1": 1, "a2": 1, "b1": None})
     print(f"a1=1 a2=1 b1 unknown: {both}")
     assert both["n2"] == 0 and both["y"] == 1 and both["z"] is None
 
 
 def test_steps_the_design_does_not_hold_raise(side_ports):
     library, design_path = side_ports
-    design = paths.read_design(design_path, "side_ports")
+    design = verilog.read_design(design_path, "side_ports")
     directions = paths.read_liberty_pins(library).directions
     stage = paths.Stage
     cases = {
@@ -385,14 +386,14 @@ def test_steps_the_design_does_not_hold_raise(side_ports):
         "start not an input": ("n1", "y", [stage("s2", "sg13g2_a21oi_1", "Y", "fall", 0, 0, 0)]),
     }
     for name, (start, end, stages) in cases.items():
-        with pytest.raises(paths.PathError) as error:
+        with pytest.raises(DesignError) as error:
             paths.steps_from_stages(design, directions, start, end, stages)
         print(f"{name}: {error.value}")
 
 
 def test_loose_side_input_raises(side_ports):
     library, design_path = side_ports
-    design = paths.read_design(design_path, "side_ports")
+    design = verilog.read_design(design_path, "side_ports")
     pins = paths.read_liberty_pins(library)
     steps = paths.steps_from_stages(design, pins.directions, "b1", "y", [
         paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
@@ -400,7 +401,7 @@ def test_loose_side_input_raises(side_ports):
         paths.Stage("s3", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
     ])
     loose = paths.TimedPath("b1", "y", steps, {"a1": 0})
-    with pytest.raises(paths.PathError, match="not held") as error:
+    with pytest.raises(DesignError, match="not held") as error:
         paths.net_edges(design, pins.directions, pins.functions, loose)
     print(error.value)
 
@@ -505,7 +506,7 @@ def test_check_paths_refuses_a_non_positive_reference():
 
 def test_missing_sta_raises(monkeypatch, tmp_path, library):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(paths.PathError, match="not on PATH") as error:
+    with pytest.raises(DesignError, match="not on PATH") as error:
         paths.sta_paths(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
@@ -523,7 +524,7 @@ def test_garbled_sta_output_raises(monkeypatch, tmp_path, library):
                  "import sys\nsys.exit(1)"):
         fake_sta(tmp_path, body)
         monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
-        with pytest.raises(paths.PathError) as error:
+        with pytest.raises(DesignError) as error:
             paths.sta_paths(library, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"fake sta {body.splitlines()[0]!r}: {error.value}")
 
@@ -539,6 +540,9 @@ def report_mutations(text: str) -> dict[str, str]:
         "number garbled": "\n".join(lines[:stage] + [lines[stage].replace(".", ",", 1)] + lines[stage + 1:]),
         "stage cut": "\n".join(lines[:stage] + lines[stage + 1:]),
         "start edge swapped": "\n".join(lines[:start] + [lines[start].replace("^ in", "v in")] + lines[start + 1:]),
+        "stage edge swapped": "\n".join(lines[:stage] + [lines[stage].replace(" ^ ", " v ").replace(" v stage", " ^ stage")
+                                                          if " ^ " in lines[stage] else lines[stage].replace(" v ", " ^ ")]
+                                        + lines[stage + 1:]),
         "fall edge cut": "\n".join(lines[:fall]) + "\nhazewatch done",
         "end marker cut": text.replace("hazewatch done", ""),
         "no path": "\n".join(lines[:fall + 1] + ["No paths found.", "hazewatch done"]),
@@ -547,21 +551,24 @@ def report_mutations(text: str) -> dict[str, str]:
 
 
 def test_mutated_sta_report_raises(library):
-    design = paths.read_design(DESIGN, DESIGN_TOP)
-    chain = paths.chain_path(design, paths.read_liberty_pins(library).directions)
-    parameters = paths._path_parameters(DESIGN_TOP, INPUT_SLEW, LOAD, chain)
+    design = verilog.read_design(DESIGN, DESIGN_TOP)
+    pins = paths.read_liberty_pins(library)
+    chain = paths.chain_path(design, pins.directions)
+    edges = paths.net_edges(design, pins.directions, pins.functions, chain)
+    parameters = paths._path_parameters(DESIGN_TOP, INPUT_SLEW, LOAD, chain, edges)
+    expected = paths._expected_stages(chain, edges)
     text = sta.run("paths.tcl", parameters, {"liberty": library, "design": DESIGN})
-    assert set(paths.read_report(text, chain)) == set(paths.EDGES)
+    assert set(sta.read_paths(text, "in", "out", expected)) == set(paths.EDGES)
     for name, mutated in report_mutations(text).items():
-        with pytest.raises(paths.PathError) as error:
-            paths.read_report(mutated, chain)
+        with pytest.raises(sta.StaError) as error:
+            sta.read_paths(mutated, "in", "out", expected)
         print(f"{name}: {error.value}")
 
 
 def test_missing_liberty_raises(tmp_path):
     missing = tmp_path / "nokit.lib"
     for function in (paths.sta_paths, paths.hand_path):
-        with pytest.raises(paths.PathError, match="missing") as error:
+        with pytest.raises(DesignError, match="missing") as error:
             function(missing, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {error.value}")
 
@@ -569,7 +576,7 @@ def test_missing_liberty_raises(tmp_path):
 def test_liberty_without_a_cell_raises(tmp_path):
     inverter_only = write(tmp_path / "paths_inv_only.lib", make_cells()[:1])
     for function in (paths.sta_paths, paths.hand_path):
-        with pytest.raises(paths.PathError) as error:
+        with pytest.raises(DesignError) as error:
             function(inverter_only, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {error.value}")
 
@@ -578,7 +585,7 @@ def test_garbled_liberty_raises(tmp_path, library):
     garbled = tmp_path / "paths_garbled.lib"
     garbled.write_text(library.read_text().replace("cell (sg13g2_nand3_1) {", "cell (sg13g2_nand3_1 {", 1))
     for function in (paths.sta_paths, paths.hand_path):
-        with pytest.raises(paths.PathError) as error:
+        with pytest.raises(DesignError) as error:
             function(garbled, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {str(error.value)[:160]}")
 
@@ -586,11 +593,11 @@ def test_garbled_liberty_raises(tmp_path, library):
 def test_missing_design_raises(tmp_path, library):
     missing = tmp_path / "nokit.v"
     for function in (paths.sta_paths, paths.hand_path):
-        with pytest.raises(paths.PathError) as error:
+        with pytest.raises(DesignError) as error:
             function(library, missing, TOP, INPUT_SLEW, LOAD)
         print(f"{function.__name__}: {error.value}")
     config = configuration.load(ROOT / "hazewatch.toml")
-    with pytest.raises(paths.PathError) as error:
+    with pytest.raises(DesignError) as error:
         paths.spice_paths(config, config.corners[0], missing, TOP, INPUT_SLEW, LOAD)
     print(f"spice_paths: {error.value}")
 
@@ -598,7 +605,7 @@ def test_missing_design_raises(tmp_path, library):
 def test_missing_extracted_netlist_raises(tmp_path):
     config = dataclasses.replace(configuration.load(ROOT / "hazewatch.toml"),
                                  netlist=str(tmp_path / "{cell}.spice"), build=tmp_path)
-    with pytest.raises(paths.PathError, match="signoff extract") as error:
+    with pytest.raises(DesignError, match="signoff extract") as error:
         paths.spice_paths(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
@@ -609,13 +616,13 @@ def test_missing_extracted_netlist_raises(tmp_path):
     ("paths_controlling.v", "controlling"),
 ])
 def test_design_the_path_cannot_take_raises(library, case, reason):
-    with pytest.raises(paths.PathError, match=reason) as error:
+    with pytest.raises(DesignError, match=reason) as error:
         paths.hand_path(library, CASES / case, TOP, INPUT_SLEW, LOAD)
     print(f"{case}: {error.value}")
 
 
 def test_wrong_top_raises(library):
-    with pytest.raises(paths.PathError, match="not nokit") as error:
+    with pytest.raises(DesignError, match="not nokit") as error:
         paths.hand_path(library, DESIGN, "nokit", INPUT_SLEW, LOAD)
     print(error.value)
 
@@ -641,7 +648,7 @@ def test_spice_deck_instances(config):
     deck, before = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     instances = [line for line in deck.text.splitlines() if line.startswith("X")]
     print("\n".join(instances))
-    assert len(instances) == len(paths.read_design(DESIGN, DESIGN_TOP).instances)
+    assert len(instances) == len(verilog.read_design(DESIGN, DESIGN_TOP).instances)
     assert not any("m=" in line.lower() for line in instances)
     assert "Xstage2 net2 net1 VDD VDD VDD VSS sg13g2_nand3_1" in instances
 
@@ -651,7 +658,7 @@ def test_spice_deck_instances(config):
 
 def test_shifted_corner_raises(config):
     shifted = dataclasses.replace(config.corners[0], shift_mv=30.0)
-    with pytest.raises(paths.PathError, match="fresh devices only") as error:
+    with pytest.raises(DesignError, match="fresh devices only") as error:
         paths.spice_paths(config, shifted, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     print(error.value)
 
@@ -662,7 +669,7 @@ def test_spice_stages_add_up_to_the_path(config, tmp_path):
     design = ROOT / "designs" / "seven_cells.v"
     corner = fresh.corners[0]
     totals, stages = paths.spice_stages(fresh, corner, design, "seven_cells", INPUT_SLEW, LOAD)
-    count = len(paths.read_design(design, "seven_cells").instances)
+    count = len(verilog.read_design(design, "seven_cells").instances)
     for edge in paths.EDGES:
         print(f"  input {edge}: path {totals[edge]:.5f} ns, stages {[round(delay, 5) for delay in stages[edge]]}")
         assert len(stages[edge]) == count

@@ -295,7 +295,7 @@ def test_case_library_groups_all_carry_sdf_cond():
 def test_garbled_or_empty_liberty_fails(tmp_path):
     garbled = tmp_path / "garbled.lib"
     garbled.write_text(LIBRARY.read_text().replace("cell (sg13g2_mux2_1) {", "cell (sg13g2_mux2_1 {", 1))
-    with pytest.raises(ValueError):
+    with pytest.raises(sdf.SdfError):
         sdf.read_groups(garbled)
     empty = tmp_path / "empty.lib"
     empty.write_text("library (nokit) {\n  time_unit : \"1ns\";\n}\n")
@@ -375,3 +375,21 @@ def test_fake_sta_output_fails(tmp_path, monkeypatch, body):
     passed, report = run_check(tmp_path, [("fresh_1p20", "sdf_pair", PAIR)])
     print(f"fake sta {body.splitlines()[0]!r}: {[line for line in report.splitlines() if 'sdf_pair' in line]}")
     assert not passed and "Result: FAIL" in report
+
+
+def kept(edge: str, instance: str, to_edge: str = "fall") -> sdf.Kept:
+    return sdf.Kept("sg13g2_xor2_1", "A", "X", to_edge, "max", edge, instance)
+
+
+@pytest.mark.parametrize("first, second", [("rise", "fall"), ("fall", "rise")])
+def test_kept_edges_that_differ_between_instances_fail(first, second):
+    mixed = [kept(first, "_01_"), kept(first, "_02_"), kept(second, "_03_")]
+    problems = sdf.kept_problems(mixed)
+    print(problems)
+    assert len(problems) == 1 and "_03_" in problems[0] and "_01_" in problems[0]
+
+
+def test_kept_edges_that_agree_pass():
+    same = [kept("rise", "_01_"), kept("rise", "_02_"), kept("fall", "_01_", to_edge="rise")]
+    assert sdf.kept_problems(same) == []
+    assert sdf.kept_problems([]) == []

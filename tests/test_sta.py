@@ -1,7 +1,6 @@
 """Tests of the shared OpenSTA runner and report reader"""
 
 import sys
-from pathlib import Path
 
 import pytest
 

@@ -366,6 +366,20 @@ def test_library_claiming_nand3_is_an_and_fails_the_proof(tmp_path):
     print(caught.value)
 
 
+def test_unproven_netlist_is_removed(tmp_path, capsys):
+    # Deliberate test fault: sg13g2_nand3_1 claims an AND in a copy of the test library
+    text = TINY.read_text()
+    faulty = write(tmp_path / "nand3_as_and.lib", text.replace('function : "!(A&B&C)";', 'function : "(A&B&C)";'))
+    design = CASES / "yosys_and3.v"
+    stale = tmp_path / "mapped" / "fresh_1p20" / "yosys_and3.v"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("module yosys_and3 (); endmodule\n")
+    passed = yosys.check_mapping([design], {"fresh_1p20": faulty}, tmp_path / "mapped", tmp_path / "mapping.txt")
+    print(capsys.readouterr().out)
+    assert not passed
+    assert not stale.exists(), "a netlist whose proof failed stays where later stages read it"
+
+
 def test_library_without_buffer_fails_with_abc_message(tmp_path):
     # Deliberate test fault: a copy of the test library without sg13g2_buf_1
     text = TINY.read_text()

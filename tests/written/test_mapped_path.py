@@ -14,7 +14,7 @@ HAND_PCT = 0.5
 
 
 @pytest.mark.parametrize("corner", [corner.name for corner in SETTINGS.corners])
-@pytest.mark.parametrize("design", SETTINGS.paths["mapped"])
+@pytest.mark.parametrize("design", SETTINGS.mapping["designs"])
 def test_hand_walk_matches_sta_on_the_mapped_path(written_libraries, corner, design):
     build = Path(os.environ["HAZEWATCH_BUILD"]) if os.environ.get("HAZEWATCH_BUILD") else SETTINGS.build
     top = Path(design).stem
@@ -33,3 +33,7 @@ def test_hand_walk_matches_sta_on_the_mapped_path(written_libraries, corner, des
               f"hand {hand_total:.5f} ns")
         assert [stage.edge for stage in hand[edge]] == [stage.edge for stage in timed[edge]]
         assert abs(hand_total - sta_total) <= HAND_PCT / 100 * sta_total
+
+        # Require every slew passed on, the other edge of a non-unate arc included
+        for mine, theirs in zip(hand[edge], timed[edge]):
+            assert abs(mine.slew - theirs.slew) <= HAND_PCT / 100 * theirs.slew, (mine, theirs)

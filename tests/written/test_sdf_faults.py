@@ -103,3 +103,37 @@ def test_removed_sdf_cond_fails_the_conditions_check(tmp_path, sdf_libraries, ma
     print(report.read_text())
     assert not passed
     assert "has no sdf_cond" in report.read_text()
+
+
+def test_default_delay_moved_to_the_other_edge_fails(tmp_path, sdf_libraries, mapped_netlists):
+    corner, top, netlist = next(entry for entry in mapped_netlists if entry[1] == "parity8")
+    design = sdf.Design(corner, top, netlist, sdf_libraries[corner], RISE_SLEW, FALL_SLEW, LOAD)
+    groups = sdf.read_groups(sdf_libraries[corner])
+    written = tmp_path / f"{top}.sdf"
+    before, _ = sdf.write_sdf(design, written)
+    clean = sdf.compare(before, sdf.read_sdf(design, written), sdf.parse_sdf(written.read_text(), str(written)), groups)
+    assert clean.failures == [] and sdf.kept_problems(clean.kept) == []
+    print(f"{len(clean.kept)} kept input edges agree over every sg13g2_xor2_1 of {top}")
+
+    # Pick the first default group whose output fall max holds one input edge's delay
+    item = next(kept for kept in clean.kept if kept.to_edge == "fall" and kept.bound == "max")
+    other = "rise" if item.edge == "fall" else "fall"
+    key = sdf.ArcSetKey(item.instance, item.from_pin, item.to_pin, sdf.DEFAULT)
+    moved = Decimal(sdf.nanoseconds(before[key].delays[other, "fall", "max"])).quantize(Decimal("0.0001"))
+
+    # Deliberate test fault: that IOPATH of a copy of the SDF takes the other input edge's delay
+    text = written.read_text()
+    pattern = (rf"(\(INSTANCE {re.escape(item.instance)}\)(?:(?!\(INSTANCE).)*?\(IOPATH {item.from_pin} "
+               rf"{item.to_pin} \([^)]*\) \(-?\d+\.\d+::)(-?\d+\.\d+)\)")
+    match = re.search(pattern, text, re.S)
+    assert match, f"no unconditional IOPATH {item.from_pin} {item.to_pin} on {item.instance}"
+    print(f"moved {item.instance} {item.from_pin} to {item.to_pin} fall max from {match.group(2)} to {moved} ns, "
+          f"the input {other} delay")
+    assert Decimal(match.group(2)) != moved
+    text = text[:match.start(2)] + f"{moved}" + text[match.end(2):]
+    faulty = tmp_path / f"{top}_moved.sdf"
+    faulty.write_text(text)
+    outcome = sdf.compare(before, sdf.read_sdf(design, faulty), sdf.parse_sdf(text, str(faulty)), groups)
+    problems = sdf.kept_problems(outcome.kept)
+    print("\n".join(outcome.failures + problems))
+    assert problems and all(item.instance in problem for problem in problems)
