@@ -363,6 +363,87 @@ read the code and ran the product's deck, ngspice and OpenSTA on two cores.
        and never times a default group of a multi-state arc. The paths also hold one state of each
        non-unate arc.
      - low
-     - Not taken here. The unseen points test every default group. Mapped designs with untied side
-       inputs belong to the Yosys step, pending row ``hazewatch:mapping``.
+     - Not taken here. The unseen points test every default group. The timed paths of the mapped
+       designs also report each path before its other inputs are held, where OpenSTA takes the
+       slowest group of each arc, the default group in a written library (see CM3). The gate does
+       not judge that figure.
      - ``tests/test_paths.py`` checks that OpenSTA and the hand walk take the group that holds.
+
+Review of the mapping and SDF step
+----------------------------------
+
+The change that added Yosys mapping, the SDF read-back and the timed path of a mapped design also
+gave the Liberty writer one template for each table shape and moved OpenSTA's runs into a module of
+their own. One reviewer saw only the issue, the plan's section Verification, the code change and the
+reports of one development run, read the code, and ran OpenSTA, Yosys and ngspice on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CM1
+     - The SDF check took the input edge nearest the annotated value as the one the writer kept. A
+       copy of parity8's SDF at 1.20 V with the X fall max of one sg13g2_xor2_1 moved from 0.1121 to
+       0.1068 ns, the other input edge's delay, passed, and the real change was listed as the
+       format's limit. OpenSTA kept the same input edge on every xor2_1 and mux2_1 default group of
+       the reviewer's six runs.
+     - medium
+     - Taken. Where the two input edges differ by more than the rounding, every instance of a cell
+       must keep the same input edge for each pin pair, output edge and bound, over all designs and
+       corners of the run, or the check fails.
+     - ``tests/test_sdf.py`` gives mixed and agreeing choices in both orders.
+       ``tests/written/test_sdf_faults.py`` moves one default delay of parity8 onto the other edge.
+   * - CM2
+     - The hand walk carried one slew for each input edge, but OpenSTA merges at an output edge every
+       arc of the pin pair at its own input edge's slew. On the adder's rising input the xor2_1 X
+       rise slew read 89.74 ps by hand and 90.56 ps in OpenSTA, and parity8 missed by 1.66 %.
+     - medium
+     - Taken. The walk carries the rise and the fall slew of every path net and takes, for each
+       output edge, the largest over every arc of every group of the pin pair.
+     - ``tests/written/test_mapped_path.py`` requires every stage's slew and the path delay within
+       0.5 % of OpenSTA on the longest path of all four mapped designs at both supplies.
+   * - CM3
+     - The figure before the other inputs are held let OpenSTA choose each stage's edge, so on the
+       adder it ended on the opposite output edge from the ngspice run it was set beside.
+     - low
+     - Taken. Both OpenSTA runs pass each pin with ``-rise_through`` or ``-fall_through`` on the edge
+       that the logic gives, and the report reader requires every stage's edge.
+     - ``tests/test_paths.py`` swaps one stage's edge in a real report.
+   * - CM4
+     - The reviewed diff did not touch the README.
+     - low
+     - The README's sections on the mapped paths, mapping, SDF and planted cases came in a later
+       commit of the same change.
+     - The README.
+   * - CM5
+     - ``hazewatch/paths.py`` still grew, and three readers of Liberty pins stood in three modules.
+     - low
+     - Taken. Reading, writing and simulating structural Verilog moved to ``hazewatch/verilog.py``,
+       the path report reader to ``hazewatch/sta.py``, and one reader of pins and timing groups to
+       ``hazewatch/liberty.py``, which the path, mapping and SDF checks share.
+     - The unit tests of each module.
+   * - CM6
+     - A mapped netlist whose proof failed stayed in ``build/mapped``, where the path and SDF stages
+       read it.
+     - low
+     - Taken. The mapping check removes every netlist it is about to make before it starts and each
+       one whose mapping or proof fails.
+     - ``tests/test_yosys.py`` plants a stale netlist and a failing proof.
+   * - CM7
+     - A false longest path fails the gate, where the next path might open. On a blocked path with 16
+       other ports, the search took 17 s to give up.
+     - low
+     - Not taken. The longest paths of the four designs open, and a false one fails loudly rather
+       than passing. A carry-skip or carry-select design would need the next paths.
+     - ``tests/test_paths.py`` fails a path that no levels open.
+
+The reviewer found sound the template for each table shape, the tied copy for OpenSTA against the DC
+sources of the ngspice run, the delay taken from the group that holds, and the proof with the kit's
+own functions, which failed five more wrong functions planted in copies of a written library. The
+reviewer also timed mux4, parity8 and decoder3 at both supplies outside the configuration, within
+−1.09 to +2.76 %, and these are now timed paths of the gate.
