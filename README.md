@@ -185,7 +185,7 @@ wrong type stops the run.
 | `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
-| `[paths]` | `mapped` | `designs/adder4.v` | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
+| `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
@@ -199,7 +199,7 @@ Six gates guard every written library, and CI fails when one misses.
 |---|---|---|
 | Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest path of each mapped design of `[paths] mapped`, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest path of each mapped design of `[paths] mapped` with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
@@ -302,38 +302,36 @@ finding CA1).
 The seven_cells figures in the last column came from a build that took each pin's first side state,
 where run M takes the largest, so they are not exactly comparable with the run M column.
 
-### Timed path of a mapped design
+### Timed paths of the mapped designs
 
-The timed-path gate also times the longest path of `designs/adder4.v` as Yosys mapped it at each
-corner. OpenSTA names the path. The bench then gives each other input the first levels, counting up
-from all low, that hold every side pin of the path whatever its start does and make every net of the
-path switch. It finds them by simulating the netlist's logic with the start unknown and at both
-levels. ngspice holds those inputs with DC sources at the rails, and OpenSTA times a copy of the
-netlist with them tied to `1'b0` and `1'b1`. Every output carries the 0.02 pF load.
+The timed-path gate also times the longest path of each design of `[paths] mapped`, on the netlist
+Yosys mapped at each corner. OpenSTA names the path. The bench then gives each other input the first
+levels, counting up from all low, that hold every side pin of the path whatever its start does and
+make every net of the path switch. It finds them by simulating the netlist's logic with the start
+unknown and at both levels. ngspice holds those inputs with DC sources at the rails, and OpenSTA
+times a copy of the netlist with them tied to `1'b0` and `1'b1`, each stage on the edge that the logic
+gives. Every output carries the 0.02 pF load.
 
 OpenSTA needs the tied copy. With the same inputs held by `set_case_analysis`, it still passes the
 slews of the held pins' arcs on to the cell outputs. On a development mapping of a 4-bit adder at
-1.20 V, the rising path read 6.4 % slow that way and 1.2 % fast with the inputs tied. A stage with a `when` group that holds takes its delay from
-that group, but OpenSTA passes on the slowest slew over every group of the arc. The hand walk that
-checks OpenSTA does the same, and it agrees with OpenSTA within 0.1 % on the adder at both supplies
-(`tests/written/test_mapped_path.py`). Passing on the held group's slew instead would lower the path
-by 0.6 to 0.9 %, from a one-off probe of that walk.
+1.20 V, the rising path read 6.4 % slow that way and 1.2 % fast with the inputs tied. A stage whose
+`when` group holds takes its delay from that group, but OpenSTA passes on, for each output edge, the
+slowest slew over every arc of every group of the pin pair, each at its own input edge's slew. The
+hand walk that checks OpenSTA carries both slews of every net and does the same, and it agrees with
+OpenSTA on every stage of all four designs at both supplies (`tests/written/test_mapped_path.py`).
 
-Run O's adder paths, in ns. The last column times the same path before the other inputs are tied,
-where OpenSTA takes the slowest group of each arc. The gate does not judge it, since the ngspice run
-holds one state.
+Run P's mapped paths, in ns. The last column times the same path on the same edges before the other
+inputs are tied, where OpenSTA takes the slowest group of each arc. The gate does not judge it, since
+the ngspice run holds one state.
 
-| Corner | Path | Held inputs | Input edge | OpenSTA | ngspice | Error | Before tying |
+| Design | Corner | Path | Input edge | OpenSTA | ngspice | Error | Before tying |
 |---|---|---|---|---|---|---|---|
-| fresh_1p20 | cin to cout, 9 stages | a0 to a3 low, b0 to b3 high | rise | 0.98034 | 0.92453 | +6.04 % | +25.24 % |
-| fresh_1p20 | cin to cout, 9 stages | a0 to a3 low, b0 to b3 high | fall | 1.05317 | 0.96739 | +8.87 % | +19.69 % |
-| fresh_1p08 | a0 to cout, 9 stages | a1 to a3 and cin low, b0 to b3 high | rise | 1.24657 | 1.17711 | +5.90 % | +23.96 % |
-| fresh_1p08 | a0 to cout, 9 stages | a1 to a3 and cin low, b0 to b3 high | fall | 1.32856 | 1.22324 | +8.61 % | +19.29 % |
+@PATHS_TABLE@
 
 Every stage of the adder reads slow. At 1.20 V with a falling input, the most comes from
-sg13g2_a21oi_1 with a rising output, 13 to 24 ps a stage, and from the last a21oi_1, which drives the 0.024 pF pin of sg13g2_inv_8 and reads
-+31.3 ps with a falling input at 1.20 V. The inv_8 stage after it reads 12.1 ps fast. That is the
-pattern of inverter_loads, and the aim of 5 % stays in `signoff/pending`.
+sg13g2_a21oi_1 with a rising output, 13 to 24 ps a stage, and from the last a21oi_1, which drives the
+0.024 pF pin of sg13g2_inv_8 and reads +31.3 ps. The inv_8 stage after it reads 12.1 ps fast. That is
+the pattern of inverter_loads, and the aim of 5 % stays in `signoff/pending`.
 
 ### Mapping
 
@@ -373,7 +371,10 @@ annotation flag, so `sta/sdf_design.tcl` walks the timing graph with the calls `
 An IOPATH holds one value for each output edge. The check takes the arc whose delay before the SDF
 lies nearest the annotated value as the one the writer kept, and it must lie within the SDF's
 rounding of 0.05 ps, plus two units of the report's last digit. The other input edge of a non-unate
-default group shares the value, and the check lists its difference as the format's limit. Every
+default group shares the value, and the check lists its difference as the format's limit. Nearest
+value alone cannot tell a delay moved onto the other edge's value from the writer's choice, so every
+instance of a cell must keep the same input edge for each pin pair, output edge and bound, over all
+designs and corners. Every
 `when` group must have its own COND entry that reads back exactly, and an IOPATH that matches no arc
 fails. The designs must drive at least one sg13g2_xor2_1 input and one sg13g2_mux2_1 S pin with rise
 and fall slews at least 1 ps apart.
@@ -398,6 +399,7 @@ delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 
 | sg13g2_nand3_1 `function` made an AND | the equivalence proof of decoder3 and of a one-cell AND3 | Yosys' "SAT proof finished - model found: FAIL!" |
 | sg13g2_buf_1 removed | the mapping of every design | ABC's "genlib library reader cannot detect the buffer gate" and "Cannot find buffer gate in the library", then ABC stops on a fault |
 | one COND delay of the mux4 SDF 5 ps longer | the read-back compare | the annotated value matches no arc before the SDF |
+| one default delay of a parity8 sg13g2_xor2_1 moved onto its other input edge's delay | the kept input edge | the SDF keeps input fall on that instance, `_06_`, and input rise on the six others |
 | one `when` group of sg13g2_a21oi_1 without `sdf_cond` | the conditions | the group has no `sdf_cond`, and OpenSTA writes a second unconditional IOPATH whose value the other COND groups of B1 take on read-back |
 
 ### Input pin capacitance
