@@ -415,7 +415,7 @@ reports of one development run, read the code, and ran OpenSTA, Yosys and ngspic
        that the logic gives, and the report reader requires every stage's edge.
      - ``tests/test_paths.py`` swaps one stage's edge in a real report.
    * - CM4
-     - The reviewed diff did not touch the README.
+     - The diff given for review did not touch the README.
      - low
      - The README's sections on the mapped paths, mapping, SDF and planted cases came in a later
        commit of the same change.

@@ -7,7 +7,7 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from . import sta
-from .liberty import read_pins
+from .liberty import GroupRecord, read_pins
 
 # Compare delays in whole units of 1 fs
 SDF_DIGITS = 4
@@ -83,18 +83,6 @@ class Iopath:
     to_pin: str
     condition: str | None
     delays: dict[tuple[str, str], int]
-
-
-@dataclass(frozen=True)
-class LibertyGroup:
-    """A timing group as the Liberty gives it."""
-
-    cell: str
-    pin: str
-    related_pin: str
-    sense: str
-    when: str | None
-    sdf_cond: str | None
 
 
 @dataclass
@@ -326,7 +314,7 @@ def _cell(item: list, where: str) -> list[Iopath]:
     return iopaths
 
 
-def read_groups(path) -> list[LibertyGroup]:
+def read_groups(path) -> list[GroupRecord]:
     """Timing groups of every cell of a Liberty file."""
     try:
         records = read_pins(path).groups
@@ -334,11 +322,10 @@ def read_groups(path) -> list[LibertyGroup]:
         raise SdfError(str(error)) from error
     if not records:
         raise SdfError(f"{path}: the library holds no timing group")
-    return [LibertyGroup(record.cell, record.pin, record.related_pin, record.sense, record.when, record.sdf_cond)
-            for record in records]
+    return records
 
 
-def condition_problems(groups: list[LibertyGroup]) -> list[str]:
+def condition_problems(groups: list[GroupRecord]) -> list[str]:
     """Every when group needs its sdf_cond, or the SDF cannot tell it from the default group."""
     return [f"{group.cell} {group.related_pin} to {group.pin} when {group.when} has no sdf_cond"
             for group in groups if group.when is not None and not (group.sdf_cond or "").strip()]
@@ -357,7 +344,7 @@ def _squeezed(text: str) -> str:
 
 
 def compare(before: dict[ArcSetKey, ArcSet], after: dict[ArcSetKey, ArcSet], iopaths: list[Iopath],
-            groups: list[LibertyGroup]) -> Outcome:
+            groups: list[GroupRecord]) -> Outcome:
     """Judge the read-back against the delays before the SDF and the Liberty's timing groups."""
     outcome = Outcome()
     failures = outcome.failures
@@ -366,7 +353,7 @@ def compare(before: dict[ArcSetKey, ArcSet], after: dict[ArcSetKey, ArcSet], iop
     failures += [f"{key} appears only after the SDF" for key in sorted(map(str, set(after) - set(before)))]
 
     # Index the Liberty groups
-    by_cell: dict[str, dict[tuple, LibertyGroup]] = {}
+    by_cell: dict[str, dict[tuple, GroupRecord]] = {}
     for group in groups:
         when = None if group.when is None else literals(group.when, f"{group.cell} {group.pin}")
         by_cell.setdefault(group.cell, {})[group.pin, group.related_pin, when] = group
@@ -547,7 +534,7 @@ def read_sdf(design: Design, sdf_path: Path) -> dict[ArcSetKey, ArcSet]:
     return parse_arcs(read["arcs"], "arcs after the SDF")
 
 
-def check_design(design: Design, groups: list[LibertyGroup], sdf_path: Path) -> Outcome:
+def check_design(design: Design, groups: list[GroupRecord], sdf_path: Path) -> Outcome:
     """Write one design's SDF, read it back, and compare."""
     before, slews = write_sdf(design, sdf_path)
     after = read_sdf(design, sdf_path)
@@ -564,7 +551,7 @@ def check_sdf(netlists: list[tuple[str, str, Path]], libraries: dict[str, Path],
     rows: list[str] = []
     limits: list[Limit] = []
     watched: dict[str, dict[str, int]] = {}
-    groups_by_corner: dict[str, list[LibertyGroup]] = {}
+    groups_by_corner: dict[str, list[GroupRecord]] = {}
     kept: list[Kept] = []
 
     # Refuse unusable settings

@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .liberty import read_pins
+from .verilog import DesignError, read_design
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "yosys"
 MAP_SCRIPT = SCRIPTS / "map.tcl"
@@ -20,7 +21,6 @@ EQUIV_DONE = "hazewatch equiv done"
 YOSYS_TIMEOUT = 600
 SAT_TIMEOUT = 120
 KIT_MODELS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-RESERVED_NODES = {"0", "gnd", "vdd", "vss"}
 
 # Warning lines that say nothing about the library, each with the reason it may stand.
 # Every other line that mentions a warning fails the run.
@@ -218,18 +218,17 @@ def read_library_cells(liberty: Path) -> dict[str, dict[str, str]]:
 
 
 def check_netlist(path: Path, top: str, library: dict[str, dict[str, str]]) -> Netlist:
-    """Read a mapped netlist under the rules of the regex reader; a break of any rule raises.
+    """Read a mapped netlist under the rules of the path reader; a break of any rule raises.
 
     One flat module with scalar ports, input, output and wire declarations, and instances of
     library cells with every pin given by name. No assign, constant, bus, escaped name or $.
-    Yosys declares each port a second time as a wire, which is the one repeat allowed.
     """
     try:
         text = Path(path).read_text(encoding="utf-8")
     except (OSError, UnicodeDecodeError) as error:
         raise YosysError(f"cannot read netlist {path}: {error}") from error
 
-    # Strip comments and reject what the reader cannot take
+    # Reject what the reader cannot take or must not see
     text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
     text = re.sub(r"//[^\n]*", " ", text)
     rules = ((r"\\", "an escaped name"), (r"\$", "a $ in a name"), (r"\bassign\b", "an assign"), (r"'", "a constant"),
@@ -237,101 +236,43 @@ def check_netlist(path: Path, top: str, library: dict[str, dict[str, str]]) -> N
     for pattern, what in rules:
         if re.search(pattern, text):
             raise YosysError(f"netlist {path} holds {what}")
-
-    # Find exactly one module
-    modules = re.findall(r"\bmodule\b", text)
-    if len(modules) != 1:
-        raise YosysError(f"netlist {path}: expected one module, found {len(modules)}")
-    match = re.fullmatch(rf"\s*module\s+({_NAME})\s*\(([^()]*)\)\s*;(.*)\bendmodule\s*", text, flags=re.S)
-    if match is None:
-        raise YosysError(f"netlist {path}: cannot read the module header and endmodule")
-    name, port_text, body = match.groups()
-    if name != top:
-        raise YosysError(f"netlist {path}: module is {name}, not {top}")
-    ports = [word.strip() for word in port_text.split(",")]
-
-    # Read each statement
-    declared: dict[str, list[str]] = {"input": [], "output": [], "wire": []}
-    instances: list[tuple[str, str, dict[str, str]]] = []
-    statements = body.split(";")
-    if statements[-1].strip():
-        raise YosysError(f"netlist {path}: text after the last statement: {statements[-1].strip()!r}")
-    for statement in (part.strip() for part in statements[:-1]):
-        words = statement.split(None, 1)
-        if words and words[0] in declared:
-            names = [word.strip() for word in words[1].split(",")] if len(words) > 1 else []
-            if not names or not all(re.fullmatch(_NAME, word) for word in names):
-                raise YosysError(f"netlist {path}: cannot read declaration {statement!r}")
-            declared[words[0]].extend(names)
-            continue
-        instances.append(_read_instance(statement, path))
-
-    # Check ports and declarations
-    port_nets = declared["input"] + declared["output"]
-    if len(set(port_nets)) != len(port_nets) or sorted(ports) != sorted(port_nets):
-        raise YosysError(f"netlist {path}: module ports {ports} differ from the inputs and outputs declared once")
-    if len(set(declared["wire"])) != len(declared["wire"]):
-        raise YosysError(f"netlist {path}: a wire is declared twice")
-    inner = [net for net in declared["wire"] if net not in port_nets]
-    nets = port_nets + inner
-    lowered = [net.lower() for net in nets]
-    if len(set(lowered)) != len(lowered) or RESERVED_NODES & set(lowered):
-        raise YosysError(f"netlist {path}: net names clash in SPICE, which ignores case and keeps "
-                         f"{sorted(RESERVED_NODES)}")
+    try:
+        design = read_design(path, top)
+    except DesignError as error:
+        raise YosysError(f"netlist {error}") from error
 
     # Check each instance against the library
-    names = [instance for _, instance, _ in instances]
-    if len(set(names)) != len(names):
-        raise YosysError(f"netlist {path}: an instance name appears twice")
-    drivers: Counter = Counter({net: 1 for net in declared["input"]})
+    nets = design.inputs + design.outputs + design.wires
+    drivers: Counter = Counter({net: 1 for net in design.inputs})
     sinks: Counter = Counter()
-    for cell, instance, pins in instances:
+    for instance in design.instances:
+        cell, pins = instance.cell, instance.pins
         if cell not in library:
-            raise YosysError(f"netlist {path}: {instance} is a {cell}, which the library does not hold")
+            raise YosysError(f"netlist {path}: {instance.name} is a {cell}, which the library does not hold")
         if sorted(pins) != sorted(library[cell]):
-            raise YosysError(f"netlist {path}: {instance} connects pins {sorted(pins)}, "
+            raise YosysError(f"netlist {path}: {instance.name} connects pins {sorted(pins)}, "
                              f"{cell} has {sorted(library[cell])}")
         for pin, net in pins.items():
-            if net not in nets:
-                raise YosysError(f"netlist {path}: {instance}.{pin} connects undeclared net {net}")
             direction = library[cell][pin]
             if direction == "output":
                 drivers[net] += 1
             elif direction == "input":
                 sinks[net] += 1
             else:
-                raise YosysError(f"netlist {path}: {instance}.{pin} is an {direction} pin")
+                raise YosysError(f"netlist {path}: {instance.name}.{pin} is an {direction} pin")
 
     # Require one driver on every net and a sink on every inner net
     for net in nets:
         if drivers[net] != 1:
             raise YosysError(f"netlist {path}: net {net} has {drivers[net]} drivers")
-    for net in inner:
+    for net in design.wires:
         if sinks[net] == 0:
             raise YosysError(f"netlist {path}: wire {net} drives nothing")
-    cells = dict(sorted(Counter(cell for cell, _, _ in instances).items()))
+    cells = dict(sorted(Counter(instance.cell for instance in design.instances).items()))
     if not cells:
         raise YosysError(f"netlist {path} holds no cells")
-    return Netlist(declared["input"], declared["output"], inner, cells)
+    return Netlist(design.inputs, design.outputs, design.wires, cells)
 
-
-def _read_instance(statement: str, path: Path) -> tuple[str, str, dict[str, str]]:
-    match = re.fullmatch(rf"({_NAME})\s+({_NAME})\s*\((.*)\)", statement, flags=re.S)
-    if match is None:
-        raise YosysError(f"netlist {path}: cannot read statement {' '.join(statement.split())!r}")
-    cell, name, connections = match.groups()
-    pins: dict[str, str] = {}
-    for connection in connections.split(","):
-        pin = re.fullmatch(rf"\s*\.({_NAME})\s*\(\s*({_NAME})\s*\)\s*", connection)
-        if pin is None:
-            raise YosysError(f"netlist {path}: {name}: cannot read connection {connection.strip()!r}")
-        if pin.group(1) in pins:
-            raise YosysError(f"netlist {path}: {name}: pin {pin.group(1)} is connected twice")
-        pins[pin.group(1)] = pin.group(2)
-    return cell, name, pins
-
-
-# Mapping and proof
 
 def map_design(liberty: Path, design: Path, top: str, folder: Path) -> Mapping:
     """Map design onto liberty with Yosys and ABC, writing folder/<top>.v and folder/<top>_map.log."""

@@ -1,35 +1,12 @@
 # Timed path of a small structural design
 
-# Read the parameters hazewatch passes in the environment
-foreach name {HAZEWATCH_LIBERTY HAZEWATCH_DESIGN HAZEWATCH_TOP HAZEWATCH_INPUT_SLEW HAZEWATCH_LOAD HAZEWATCH_MODE} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-}
-set liberty $::env(HAZEWATCH_LIBERTY)
-set design $::env(HAZEWATCH_DESIGN)
-set top $::env(HAZEWATCH_TOP)
-set input_slew $::env(HAZEWATCH_INPUT_SLEW)
-set load $::env(HAZEWATCH_LOAD)
-set mode $::env(HAZEWATCH_MODE)
+source [file join [file dirname [info script]] design.tcl]
 
-# Read and link the design
-read_liberty $liberty
-read_verilog $design
-if {![link_design $top]} {
-  error "cannot link $top"
-}
-
-# Refuse a black box, which OpenSTA links with only a warning
-foreach instance [get_cells *] {
-  set cell [get_property $instance liberty_cell]
-  if {$cell eq "" || $cell eq "NULL"} {
-    error "instance [get_full_name $instance] of [get_property $instance ref_name] has no Liberty cell"
-  }
-}
-
-# Take the parameters in ns and pF whatever the library units
-set_cmd_units -time ns -capacitance pF
+# Read, link and constrain the design
+hazewatch_link [hazewatch_parameter liberty] [hazewatch_parameter design] [hazewatch_parameter top]
+set mode [hazewatch_parameter mode]
+set input_slew [hazewatch_parameter input_slew]
+set load [hazewatch_parameter load]
 set_input_transition $input_slew [all_inputs]
 set_load $load [all_outputs]
 
@@ -51,15 +28,10 @@ if {$mode eq "longest"} {
   puts "hazewatch longest"
   report_checks -unconstrained -group_path_count 1 -fields {cap slew} -digits 6 -format full
 } elseif {$mode eq "path"} {
-  foreach name {HAZEWATCH_FROM HAZEWATCH_TO} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-      error "$name is not set"
-    }
-  }
   foreach edge {rise fall} {
     set name HAZEWATCH_THROUGH_[string toupper $edge]
     set through [expr {[info exists ::env($name)] ? $::env($name) : ""}]
-    report_path $edge $edge $::env(HAZEWATCH_FROM) $through $::env(HAZEWATCH_TO)
+    report_path $edge $edge [hazewatch_parameter from] $through [hazewatch_parameter to]
   }
 } else {
   error "unknown mode $mode"

@@ -1,33 +1,10 @@
 # Design set-up and reports shared by the SDF write and read-back runs
 
-# Read one parameter from the environment
-proc hazewatch_parameter {name} {
-  set variable HAZEWATCH_[string toupper $name]
-  if {![info exists ::env($variable)] || $::env($variable) eq ""} {
-    error "$variable is not set"
-  }
-  return $::env($variable)
-}
+source [file join [file dirname [info script]] design.tcl]
 
 # Read, link and constrain the design
 proc hazewatch_read_design {} {
-  read_liberty [hazewatch_parameter liberty]
-  read_verilog [hazewatch_parameter netlist]
-  set top [hazewatch_parameter top]
-  if {![link_design $top]} {
-    error "cannot link $top"
-  }
-
-  # Refuse a black box, which OpenSTA links with only a warning
-  foreach instance [get_cells *] {
-    set cell [get_property $instance liberty_cell]
-    if {$cell eq "" || $cell eq "NULL"} {
-      error "instance [get_full_name $instance] of [get_property $instance ref_name] has no Liberty cell"
-    }
-  }
-
-  # Take the parameters in ns and pF whatever the library units
-  set_cmd_units -time ns -capacitance pF
+  hazewatch_link [hazewatch_parameter liberty] [hazewatch_parameter netlist] [hazewatch_parameter top]
   set_input_transition -rise [hazewatch_parameter rise_slew] [all_inputs]
   set_input_transition -fall [hazewatch_parameter fall_slew] [all_inputs]
   set_load [hazewatch_parameter load] [all_outputs]

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from hazewatch import sdf
-from hazewatch.sdf import LibertyGroup
+from hazewatch.liberty import GroupRecord
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "sdf_cells.lib"
@@ -35,9 +35,9 @@ SDF_VALUES = {"-": ("0.1335", "0.1540"), "B": ("0.1085", "0.0914"), "!B": ("0.13
 SENSES = {"-": "non_unate", "B": "negative_unate", "!B": "positive_unate"}
 SDF_CONDITIONS = {"B": "B == 1'b1", "!B": "B == 1'b0"}
 GROUPS = [
-    LibertyGroup("sg13g2_xor2_1", "X", "A", "positive_unate", "!B", "B == 1'b0"),
-    LibertyGroup("sg13g2_xor2_1", "X", "A", "negative_unate", "B", "B == 1'b1"),
-    LibertyGroup("sg13g2_xor2_1", "X", "A", "non_unate", None, None),
+    GroupRecord("sg13g2_xor2_1", "X", "A", "positive_unate", "!B", "B == 1'b0"),
+    GroupRecord("sg13g2_xor2_1", "X", "A", "negative_unate", "B", "B == 1'b1"),
+    GroupRecord("sg13g2_xor2_1", "X", "A", "non_unate", None, None),
 ]
 
 
