@@ -115,7 +115,7 @@ def steps_from_stages(design: Design, directions: dict[str, dict[str, str]], sta
     return steps
 
 
-def _side_pins_held(steps: list[Step], directions: dict[str, dict[str, str]], levels: dict) -> list[str]:
+def _loose_side_pins(steps: list[Step], directions: dict[str, dict[str, str]], levels: dict) -> list[str]:
     """Side pins of the path that the levels leave unknown."""
     loose = []
     for step in steps:
@@ -146,7 +146,7 @@ def sensitize(design: Design, directions: dict[str, dict[str, str]], functions: 
     for number in range(2 ** len(others)):
         case = {port: (number >> index) & 1 for index, port in enumerate(others)}
         held = simulate(design, directions, functions, {**case, start: None})
-        if _side_pins_held(steps, directions, held):
+        if _loose_side_pins(steps, directions, held):
             continue
         low = simulate(design, directions, functions, {**case, start: 0})
         high = simulate(design, directions, functions, {**case, start: 1})
@@ -166,7 +166,7 @@ def net_edges(design: Design, directions: dict[str, dict[str, str]], functions: 
               path: TimedPath) -> dict[str, dict[str, str]]:
     """Edge of every path net for each input edge; a side pin left loose or a stage that does not switch raises."""
     held = simulate(design, directions, functions, {**path.case, path.start: None})
-    loose = _side_pins_held(path.steps, directions, held)
+    loose = _loose_side_pins(path.steps, directions, held)
     if loose:
         raise PathError(f"side inputs {loose} are not held; tie them to 1'b1 or 1'b0 or give their ports a level")
     low = path_levels(design, directions, functions, path, 0)
