@@ -290,6 +290,25 @@ def test_sample_keeps_one_cell(tmp_path):
     assert "Cell sg13g2_a21oi_2" in output_text
 
 
+def test_sample_keeps_only_the_templates_of_its_cell(tmp_path):
+    print("sample_library: a cell on the kit grid alone keeps the 7 x 7 template and drops the 8 x 8 one")
+    first = make_cell()
+    kit_slews = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    kit_loads = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+    second = Cell("sg13g2_a21oi_2", 7.2576, [*first.pins[:-1], Pin(
+        "Y", "output", function="!((A1&A2)|B1)", max_capacitance=0.3,
+        timing=[make_group("B1", kit_slews, kit_loads)])])
+    source, output = tmp_path / "fresh_1p20.lib", tmp_path / "sample.lib"
+    write(source, [first, second])
+    assert "hazewatch_delay_8x8" in source.read_text()
+    sample_library(source, "sg13g2_a21oi_2", output, "hazewatch sample")
+    text = output.read_text()
+    assert "lu_table_template (hazewatch_delay_7x7)" in text
+    assert "hazewatch_delay_8x8" not in text
+    assert read_tables(output) == {key: value for key, value in read_tables(source).items()
+                                   if key[0] == "sg13g2_a21oi_2"}
+
+
 def test_sample_of_missing_cell_raises(tmp_path):
     print("sample_library: a cell the library does not hold is refused")
     source = tmp_path / "fresh_1p20.lib"
