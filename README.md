@@ -159,8 +159,8 @@ from the shared lock and never edited here.
 | `build/reports/sdf.txt` | Arcs compared, COND entries and differences at the format's limit of every SDF |
 | `build/sdf/<corner>/<design>.sdf` | The SDF that OpenSTA wrote |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
-| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run K's library, the same as run M's apart from its header line |
-| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run M's library |
+| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run P's library with the one template its tables name |
+| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run P's library |
 
 ## Settings
 
@@ -227,6 +227,10 @@ of the bound, is sg13g2_xor2_1 B to X at 1.08 V in the first load interval. The 
 interval into more than two parts, the load interval 0.001 to 0.04755 pF of sg13g2_inv_8, into four
 at each supply. No point of run M needed a second try, the inner-node check included.
 
+Run P, `.ci/run` on a clean clone of commit 0b14283 in the same way, gave every figure of the table
+above again, and the same kit median of 3.13 % over 12028 entries. The tables of the two sample cells
+equal run M's, and only their template names differ.
+
 The kit median of sg13g2_inv_8 is the same 8.72 % as in run K. The inv_8 sample cut from run M
 differs from run K's only in its header line, and the inverter_loads path, which uses inv_8 and
 sg13g2_nand3_1 alone, reads the same as in run K to the last printed digit.
@@ -241,7 +245,8 @@ OpenSTA takes the `when` group whose condition holds, not the default group. The
 stage's OpenSTA delay beside its 50 % to 50 % delay in the ngspice run, and writes the breakdown to
 `build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
 
-OpenSTA reads every path slower than ngspice. Run M's paths, in ns:
+OpenSTA reads every path slower than ngspice. Run M's paths, in ns, which run P gave again to the
+last digit:
 
 | Design | Corner | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|---|
@@ -320,13 +325,29 @@ slowest slew over every arc of every group of the pin pair, each at its own inpu
 hand walk that checks OpenSTA carries both slews of every net and does the same, and it agrees with
 OpenSTA on every stage of all four designs at both supplies (`tests/written/test_mapped_path.py`).
 
-Run P's mapped paths, in ns. The last column times the same path on the same edges before the other
+Run P's mapped paths, in ns. The adder's path at 1.20 V holds a0 to a3 low and b0 to b3 high, and
+at 1.08 V, where OpenSTA names a0 as the start, a1 to a3 and cin low and b0 to b3 high. The last column times the same path on the same edges before the other
 inputs are tied, where OpenSTA takes the slowest group of each arc. The gate does not judge it, since
 the ngspice run holds one state.
 
 | Design | Corner | Path | Input edge | OpenSTA | ngspice | Error | Before tying |
 |---|---|---|---|---|---|---|---|
-@PATHS_TABLE@
+| adder4 | fresh_1p20 | cin to cout, 9 stages | rise | 0.98034 | 0.92453 | +6.04 % | +16.91 % |
+| adder4 | fresh_1p20 | cin to cout, 9 stages | fall | 1.05317 | 0.96739 | +8.87 % | +19.69 % |
+| adder4 | fresh_1p08 | a0 to cout, 9 stages | rise | 1.24657 | 1.17711 | +5.90 % | +16.56 % |
+| adder4 | fresh_1p08 | a0 to cout, 9 stages | fall | 1.32856 | 1.22324 | +8.61 % | +19.29 % |
+| mux4 | fresh_1p20 | s0 to y, 2 stages | rise | 0.34960 | 0.34953 | +0.02 % | +1.29 % |
+| mux4 | fresh_1p20 | s0 to y, 2 stages | fall | 0.30110 | 0.30123 | −0.05 % | +0.73 % |
+| mux4 | fresh_1p08 | s0 to y, 2 stages | rise | 0.43530 | 0.43594 | −0.15 % | +0.93 % |
+| mux4 | fresh_1p08 | s0 to y, 2 stages | fall | 0.37403 | 0.37438 | −0.09 % | +0.85 % |
+| parity8 | fresh_1p20 | d3 to p, 3 stages | rise | 0.44075 | 0.44349 | −0.62 % | −0.41 % |
+| parity8 | fresh_1p20 | d3 to p, 3 stages | fall | 0.37488 | 0.36515 | +2.67 % | +2.74 % |
+| parity8 | fresh_1p08 | d3 to p, 3 stages | rise | 0.54617 | 0.55220 | −1.09 % | −1.03 % |
+| parity8 | fresh_1p08 | d3 to p, 3 stages | fall | 0.46731 | 0.45495 | +2.72 % | +2.76 % |
+| decoder3 | fresh_1p20 | a0 to y0, 2 stages | rise | 0.12559 | 0.12323 | +1.91 % | +1.91 % |
+| decoder3 | fresh_1p20 | a0 to y0, 2 stages | fall | 0.21130 | 0.20563 | +2.76 % | +2.76 % |
+| decoder3 | fresh_1p08 | a0 to y0, 2 stages | rise | 0.15261 | 0.15003 | +1.72 % | +1.72 % |
+| decoder3 | fresh_1p08 | a0 to y0, 2 stages | fall | 0.26838 | 0.26142 | +2.66 % | +2.66 % |
 
 Every stage of the adder reads slow. At 1.20 V with a falling input, the most comes from
 sg13g2_a21oi_1 with a rising output, 13 to 24 ps a stage, and from the last a21oi_1, which drives the
@@ -348,7 +369,7 @@ written library fails the proof. A proof that times out or gives no verdict fail
 ABC cannot read a library whose table indices differ in size from their template. It stops on an
 assertion in its Liberty reader, so the writer gives one template for each table shape.
 
-Run O's mappings, the same at fresh_1p20 and fresh_1p08, each proven:
+Run P's mappings, the same at fresh_1p20 and fresh_1p08, each proven:
 
 | Design | What it is | Cells used |
 |---|---|---|
@@ -386,7 +407,7 @@ and fall slews at least 1 ps apart.
 | parity8 | 112 | 28 | 28 | −12.23 ps | −15.69 ps |
 | decoder3 | 54 | 0 | 0 | none | none |
 
-The counts are those of each corner in run O. The largest differences are on the min delays, on
+The counts are those of each corner in run P. The largest differences are on the min delays, on
 sg13g2_xor2_1 B or A rising to X rising and on sg13g2_mux2_1 S falling to X falling. On the max
 delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 V.
 
@@ -439,18 +460,21 @@ holds.
 ## Performance
 
 `make test` prints the time of each stage and `build/reports/stages.txt`. Run M took 36 min 25 s in
-all on two cores.
+all on two cores, and run P, with the mapping, SDF and written-library stages, 36 min 6 s.
 
-| Stage | Time |
-|---|---|
-| Set-up of the virtual environment, the rest of the run | about 20 s |
-| Unit tests | 110 s |
-| `signoff extract` | 2 s |
-| Characterisation | 2023 s |
-| Unseen points, own check | 2 s |
-| Resolution, own check | 2 s |
-| Timed paths | 16 s |
-| `signoff run signoff/fresh.toml` | 11 s |
+| Stage | Run M | Run P |
+|---|---|---|
+| Set-up of the virtual environment, the rest of the run | about 20 s | about 20 s |
+| Unit tests | 110 s | 103 s |
+| `signoff extract` | 2 s | 1 s |
+| Characterisation | 2023 s | 1971 s |
+| Unseen points, own check | 2 s | 2 s |
+| Resolution, own check | 2 s | 1 s |
+| Mapping, own check | not built | 3 s |
+| Timed paths, own check | 16 s | 41 s |
+| SDF, own check | not built | 1 s |
+| Tests of the written libraries | not built | 14 s |
+| `signoff run signoff/fresh.toml` | 11 s | 10 s |
 
 Characterisation by step, from run M, over 44 side states and corners:
 
