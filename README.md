@@ -326,9 +326,9 @@ hand walk that checks OpenSTA carries both slews of every net and does the same,
 OpenSTA on every stage of all four designs at both supplies (`tests/written/test_mapped_path.py`).
 
 Run P's mapped paths, in ns. The adder's path at 1.20 V holds a0 to a3 low and b0 to b3 high, and
-at 1.08 V, where OpenSTA names a0 as the start, a1 to a3 and cin low and b0 to b3 high. The last column times the same path on the same edges before the other
-inputs are tied, where OpenSTA takes the slowest group of each arc. The gate does not judge it, since
-the ngspice run holds one state.
+at 1.08 V, where OpenSTA names a0 as the start, a1 to a3 and cin low and b0 to b3 high. The last
+column times the same path on the same edges before the other inputs are tied, where OpenSTA takes
+the slowest group of each arc. The gate does not judge it, since the ngspice run holds one state.
 
 | Design | Corner | Path | Input edge | OpenSTA | ngspice | Error | Before tying |
 |---|---|---|---|---|---|---|---|
@@ -395,10 +395,9 @@ rounding of 0.05 ps, plus two units of the report's last digit. The other input 
 default group shares the value, and the check lists its difference as the format's limit. Nearest
 value alone cannot tell a delay moved onto the other edge's value from the writer's choice, so every
 instance of a cell must keep the same input edge for each pin pair, output edge and bound, over all
-designs and corners. Every
-`when` group must have its own COND entry that reads back exactly, and an IOPATH that matches no arc
-fails. The designs must drive at least one sg13g2_xor2_1 input and one sg13g2_mux2_1 S pin with rise
-and fall slews at least 1 ps apart.
+designs and corners. Every `when` group must have its own COND entry that reads back exactly, and an
+IOPATH that matches no arc fails. The designs must drive at least one sg13g2_xor2_1 input and one
+sg13g2_mux2_1 S pin with rise and fall slews at least 1 ps apart.
 
 | Design | Arcs compared | COND entries | Arcs at the format's limit | Largest difference, fresh_1p20 | Largest difference, fresh_1p08 |
 |---|---|---|---|---|---|
@@ -417,7 +416,7 @@ delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 
 
 | Case | Check that must fail | What it printed in a run of `pytest -s tests/written` on a development build |
 |---|---|---|
-| sg13g2_nand3_1 `function` made an AND | the equivalence proof of decoder3 and of a one-cell AND3 | Yosys' "SAT proof finished - model found: FAIL!" |
+| sg13g2_nand3_1 `function` made an AND | the equivalence proof of decoder3 and of a one-cell AND3 | Yosys' "Called with -verify and proof did fail!", with a counterexample such as a0=0 a1=1 a2=0 |
 | sg13g2_buf_1 removed | the mapping of every design | ABC's "genlib library reader cannot detect the buffer gate" and "Cannot find buffer gate in the library", then ABC stops on a fault |
 | one COND delay of the mux4 SDF 5 ps longer | the read-back compare | the annotated value matches no arc before the SDF |
 | one default delay of a parity8 sg13g2_xor2_1 moved onto its other input edge's delay | the kept input edge | the SDF keeps input fall on that instance, `_06_`, and input rise on the six others |
