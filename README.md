@@ -19,6 +19,7 @@ sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and 
 | Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as the charge from each input edge to the next. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
+| Structural Verilog | Reads and writes the flat netlists of the designs, and simulates their logic with levels that may be unknown. | `hazewatch/verilog.py` |
 | OpenSTA runs | Runs a Tcl script of `sta/` in batch and reads its marked report sections and paths, for the path and SDF checks. | `hazewatch/sta.py` |
 | Mapping | Maps each design of `[mapping]` with Yosys on every written library and proves the netlist equal to its source. | `hazewatch/yosys.py`, `yosys/` |
 | SDF | Writes SDF from every mapped design with OpenSTA, reads it back on a fresh start, and compares each arc's delay. | `hazewatch/sdf.py`, `sta/sdf_*.tcl` |
@@ -139,10 +140,10 @@ environment exists, you can run each part on its own.
 
 The project's sign-off is the `signoff` command, which the bench needs on PATH. `make test` runs
 `signoff run signoff/fresh.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is
-signed off. In run M it ends SIGNOFF PASS for the seven cells at both fresh corners, with the lock,
-specification, rebuilt, goals and faults checks not applicable to this configuration. The aged
-corners and their `signoff run signoff/aged.toml` are not built yet. The locked specification is `signoff/fresh.limits.toml`, copied
-from the shared lock and never edited here.
+signed off. In runs M and P it ends SIGNOFF PASS for the seven cells at both fresh corners, with the
+lock, specification, rebuilt, goals and faults checks not applicable to this configuration. The aged
+corners and their `signoff run signoff/aged.toml` are not built yet. The locked specification is
+`signoff/fresh.limits.toml`, copied from the shared lock and never edited here.
 
 ## Results
 
