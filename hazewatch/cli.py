@@ -188,7 +188,9 @@ def check_resolution(args) -> int:
 
 
 def _mapped_netlist(config, design_name: str, corner: str) -> Path:
-    return config.build / "mapped" / corner / f"{Path(design_name).stem}.v"
+    from .yosys import mapped_netlist
+
+    return mapped_netlist(config.build / "mapped", corner, Path(design_name).stem)
 
 
 def _time_path(config, corner, liberty_path: Path, design: Path, top: str, mapped: bool):
@@ -284,7 +286,6 @@ def check_mapping(args) -> int:
     designs = [config.root / name for name in config.mapping["designs"]]
     passed = yosys.check_mapping(designs, libraries, config.build / "mapped",
                                  config.build / "reports" / "mapping.txt")
-    print("mapping: " + ("PASS" if passed else "FAIL"))
     return 0 if passed else 1
 
 
@@ -299,7 +300,6 @@ def check_sdf(args) -> int:
     settings = config.sdf
     passed = sdf.check_sdf(netlists, libraries, config.build / "sdf", config.build / "reports" / "sdf.txt",
                            settings["input_slew_rise_ns"], settings["input_slew_fall_ns"], settings["load_pf"])
-    print("SDF: " + ("PASS" if passed else "FAIL"))
     return 0 if passed else 1
 
 

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterize, grid, kit, liberty, logic, spice, sta
-from .verilog import TIES, Design, DesignError, Instance, connections, net_sinks, read_design, simulate, write_design
 from .config import Config
 from .library import Corner, Table
 from .sta import Stage
+from .verilog import TIES, Design, DesignError, Instance, connections, net_sinks, read_design, simulate, write_design
 
 INPUT_PORT = "in"
 OUTPUT_PORT = "out"
@@ -24,6 +24,7 @@ MAX_SIDE_PORTS = 16
 
 # Leave the output this long a stage after each input ramp ends, plus twice the ramp
 SETTLE_NS_PER_STAGE = 0.5
+
 
 class PathError(DesignError):
     """A timed path cannot be built, run or read."""
@@ -247,13 +248,12 @@ def sta_report(liberty_path, design_path, top: str, input_slew_ns: float, load_p
     parameters = _path_parameters(top, input_slew_ns, load_pf, path, edges)
     expected = _expected_stages(path, edges)
     try:
-        if not path.case:
-            text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
-            return sta.read_paths(text, path.start, path.end, expected)
-
-        # Time the open path, then a copy with the held ports tied
         text = sta.run("paths.tcl", parameters, _sta_files(liberty_path, design_path))
         opened = sta.read_paths(text, path.start, path.end, expected)
+        if not path.case:
+            return opened
+
+        # Time a copy with the held ports tied
         with tempfile.TemporaryDirectory(prefix="hazewatch-tied-") as folder:
             tied = Path(folder) / f"{top}.v"
             tied.write_text(write_design(design, path.case))

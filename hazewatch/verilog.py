@@ -85,7 +85,7 @@ def read_design(design_path, top: str) -> Design:
     lowered = [net.lower() for net in nets]
     if len(set(lowered)) != len(lowered) or RESERVED_NODES & set(lowered):
         raise DesignError(f"{path}: net names {nets} clash in SPICE, which ignores case "
-                        f"and keeps {sorted(RESERVED_NODES)}")
+                          f"and keeps {sorted(RESERVED_NODES)}")
     names = [instance.name for instance in instances]
     if len(set(names)) != len(names):
         raise DesignError(f"{path}: an instance name appears twice in {names}")
@@ -172,7 +172,7 @@ def simulate(design: Design, directions: dict[str, dict[str, str]], functions: d
                         if directions[instance.cell][pin] == "input")]
         if not ready:
             raise DesignError(f"{design.top}: instances {[instance.name for instance in waiting]} form a loop "
-                            "or take an undriven net")
+                              "or take an undriven net")
         for instance in ready:
             pins = {pin: levels[net] for pin, net in instance.pins.items()
                     if directions[instance.cell][pin] == "input"}

@@ -377,6 +377,11 @@ def counterexample(lines: list[str]) -> str:
 
 # Whole check
 
+def mapped_netlist(folder: Path, corner: str, top: str) -> Path:
+    """Where check_mapping leaves the proven netlist of one design and corner."""
+    return Path(folder) / corner / f"{top}.v"
+
+
 def check_mapping(designs: list[Path], libraries: dict[str, Path], folder: Path, report: Path) -> bool:
     """Map and prove every design on every corner's library, print a line each, and write the report."""
     folder, report = Path(folder), Path(report)
@@ -398,7 +403,7 @@ def check_mapping(designs: list[Path], libraries: dict[str, Path], folder: Path,
     # Remove the netlists of an earlier run, so that no later stage reads one this run did not prove
     for corner in libraries:
         for design in designs:
-            (folder / corner / f"{Path(design).stem}.v").unlink(missing_ok=True)
+            mapped_netlist(folder, corner, Path(design).stem).unlink(missing_ok=True)
 
     # Map and prove each pair
     if not failures:
@@ -410,7 +415,7 @@ def check_mapping(designs: list[Path], libraries: dict[str, Path], folder: Path,
                     mapping = map_design(liberty, design, top, folder / corner)
                     prove_equivalent(design, top, mapping, folder / corner)
                 except YosysError as error:
-                    (folder / corner / f"{top}.v").unlink(missing_ok=True)
+                    mapped_netlist(folder, corner, top).unlink(missing_ok=True)
                     failures.append(f"{corner} {top}: {error}")
                     rows.append((corner, top, "FAIL", "-", "-"))
                     print(f"FAIL mapping {corner} {top}: {error}", flush=True)
