@@ -6,7 +6,7 @@ BIN := $(VENV)/bin
 CELLS := sg13g2_inv_8 sg13g2_nand3_1 sg13g2_a21oi_1 sg13g2_mux2_1 sg13g2_xor2_1 sg13g2_nor2_2 sg13g2_buf_1
 JOBS ?= $(shell nproc)
 
-.PHONY: bench test venv extract run library sample
+.PHONY: bench test venv extract run library sample grids
 
 venv: $(BIN)/hazewatch
 
@@ -21,6 +21,10 @@ extract: venv
 
 run: extract
 	$(BIN)/hazewatch run -j $(JOBS)
+
+# Refine every side state from its kit grid and write grids/, to be committed
+grids: extract
+	$(BIN)/hazewatch grid -j $(JOBS)
 
 # Build the release libraries, checking the resolution of every side state
 library: extract

@@ -1,10 +1,10 @@
 Design review of hazewatch
 ==========================
 
-This page keeps the findings of the plan's design review (DR1 to DR16), the cases of its second
-review and the reviews of this project's own changes to the table cost and for the remaining cells,
-with what covers each in this project today. A finding whose part is not built yet names the step of the plan that will cover it and
-stands as a row in ``signoff/pending``.
+This page keeps the findings of the plan's design review (DR1 to DR20, the last four on the committed
+grids and the step that follows the output), the cases of its second review and the reviews of this
+project's own changes, with what covers each in this project today. A finding whose part is not built
+yet names the step of the plan that will cover it and stands as a row in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -136,9 +136,49 @@ Findings of the second round
        count.
      - medium
      - Expected figures come from a fixed pilot run of each table.
-     - ``tests/test_determinism.py`` characterises sg13g2_inv_8 on a cut grid with ``-j 1`` and ``-j 3``
-       in separate build folders and finds the written Liberty byte-identical, and checks that a point's
-       step and windows ignore every measured point.
+     - ``tests/test_determinism.py`` makes the grid of sg13g2_inv_8 on a cut kit grid and then measures
+       on it, with ``-j 1`` and ``-j 3`` in separate build folders, and finds the grid file and the
+       written Liberty byte-identical. It also checks that a point's step and windows ignore every
+       measured point.
+   * - DR17
+     - With the grid committed and never refined, the unseen point a third along slew and two thirds
+       along load reads 8/9 of a cell's peak error when both curvatures have one sign, and near zero
+       when they have opposite signs. A model change that raised a cell's peak to 1.12 of the bound
+       would read 0.996 there and pass.
+     - high
+     - Each side state's grid entry carries the SHA-256 of the inputs that decide its values. A run
+       whose inputs differ refines that side state as ``make grids`` does and says so, and ``make test``
+       stops before any simulation when a committed hash differs from the project's inputs.
+     - ``tests/test_grids.py`` changes a model file, the netlist, the supply and the step setting in
+       turn and finds that side state refined, and runs ``hazewatch check grids`` on a stale file,
+       which fails. ``make test`` runs that check as its second stage and stops on it.
+   * - DR18
+     - The resolution set left out the point where the probe found the step's error largest,
+       sg13g2_inv_8 ``cell_fall`` at 0.0966 ns and 2.4 pF, and its reference followed the bench's rule.
+     - medium
+     - The second slew on the heaviest load line is the sixth resolution point. The reference is a fixed
+       standard, a four-hundredth of the shorter of the full input ramp and the expected full output
+       transition, at most 5 ps, with ``reltol=1e-5``. The bench's fraction is chosen on every side
+       state's resolution points.
+     - The resolution gate in CI and in ``make library``. ``tests/test_characterize.py`` finds the
+       reference step unchanged for bench fractions of 20, 40 and 80.
+   * - DR19
+     - A side state whose refinement failed was left out of the grid file, so every later run stopped
+       on the missing grid and wrote no library at all.
+     - medium
+     - A failed grid is written and marked with its worst miss. One past the unseen bound leaves its cell
+       out of that corner's Liberty, listed with the error, and the run goes on.
+     - ``tests/test_grids.py`` leaves out and lists a cell whose grid failed past the bound and writes
+       the other cells, and measures and writes one that failed inside it. The ``--quick`` run is not
+       built yet (plan step 6, pending row ``hazewatch:baseline-diff``).
+   * - DR20
+     - The budget divided by two cores where run R drew 1.8, and costed anchor sets at 0.06 s a point
+       though they hold the fastest slew into the heaviest load.
+     - medium
+     - The budget divides by 1.8 cores, takes 0.1 s for table and anchor points and 0.06 s only at the
+       centre anchor, and names the order in which the CI profile narrows.
+     - ``make test`` prints each stage's time and the cost a point. The README's budget table is
+       corrected from the measured cost of the fresh tables and of each anchor class.
 
 Cases of the second review
 --------------------------

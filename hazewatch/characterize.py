@@ -84,15 +84,16 @@ def ramp(slew: float, header: KitHeader, edge: str = "rise") -> float:
 
 @dataclass
 class Timing:
-    """Largest step and the window after each edge of one point, in ns, and the deck's tolerance."""
+    """Largest step and the window after each edge of one point, in ns, and the deck's integration."""
 
     max_step: float
     window_first: float
     window_second: float
     reltol: float = BENCH_RELTOL
+    method: str = "gear"
 
 
-def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader) -> Timing:
+def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader, method: str = "gear") -> Timing:
     """Timing of a pilot point, before any expected figure exists.
 
     The step follows the input ramp and the window is scaled by the cell's drive. It is far
@@ -100,16 +101,15 @@ def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader) -> 
     """
     ramp_ns = ramp(slew, header)
     window = 3 * ramp_ns + 0.5 + 8.0 * load / cell.max_capacitance
-    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window)
+    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window, method=method)
 
 
-def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
-                 config: Config) -> Timing:
-    """Timing of a point from the expected delay and transition of its pilot run.
+def expected_edges(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
+                   margin: float) -> tuple[list[float], list[float]]:
+    """Expected full output transition and window of each edge of a point, read off its pilot tables.
 
-    The largest step is a fraction of the shorter of the full input ramp and the expected full
-    output transition of either edge. Each window covers the later of the input ramp and the
-    expected 50 % crossing, then the output's settling, with a margin.
+    Each window covers the later of the input ramp and the expected 50 % crossing, then the output's
+    settling, with a margin.
     """
     ramp_ns = ramp(slew, header)
     windows, transitions = [], []
@@ -119,9 +119,35 @@ def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: st
         full = ramp(slew_out, header, edge)
         transitions.append(full)
         needed = max(ramp_ns, ramp_ns / 2 + delay) + SETTLE_TRANSITIONS * full
-        windows.append(config.window_margin * needed)
-    max_step = min(ramp_ns, *transitions) / config.steps_per_edge
-    return Timing(min(max_step, config.largest_step_ps / 1000), windows[0], windows[1])
+        windows.append(margin * needed)
+    return transitions, windows
+
+
+def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
+                 config: Config) -> Timing:
+    """Timing of a point from the expected delay and transition of its pilot run.
+
+    The largest step is a fraction of the shorter expected full output transition of the two edges.
+    The input ramp takes no step of its own, since ngspice puts a time point on each corner of the
+    PWL source.
+    """
+    transitions, windows = expected_edges(slew, load, expected, sense, header, config.window_margin)
+    max_step = min(min(transitions) / config.steps_per_transition, config.largest_step_ps / 1000)
+    return Timing(max_step, windows[0], windows[1], BENCH_RELTOL, config.method)
+
+
+def reference_timing(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
+                     config: Config) -> Timing:
+    """Timing of a resolution reference run, a fixed standard whatever rule the bench's step follows.
+
+    The largest step is a fraction of the shorter of the full input ramp and the expected full
+    output transition, with its own ceiling, tolerance and method, and the bench's windows.
+    """
+    settings = config.resolution
+    transitions, windows = expected_edges(slew, load, expected, sense, header, config.window_margin)
+    shortest = min(ramp(slew, header), *transitions)
+    max_step = min(shortest / settings["steps_per_transition"], settings["largest_step_ps"] / 1000)
+    return Timing(max_step, windows[0], windows[1], settings["reltol"], settings["method"])
 
 
 def _clamp(table: Table, slew: float, load: float) -> tuple[float, float]:
@@ -235,11 +261,12 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in table_set.state.levels)
     blocks = [_point_block(index, slew, load, timing, scale, table_set, header, nodes)
               for index, ((slew, load), timing) in enumerate(zip(points, timings))]
-    reltols = {timing.reltol for timing in timings}
-    if len(reltols) != 1:
-        raise CharacterizationError(f"{table_set.label}: one deck mixes relative tolerances {sorted(reltols)}")
+    integration = {(timing.reltol, timing.method) for timing in timings}
+    if len(integration) != 1:
+        raise CharacterizationError(f"{table_set.label}: one deck mixes tolerances and methods {sorted(integration)}")
+    reltol, method = integration.pop()
     text = spice.render(
-        "delay.sp", reltol=f"{reltols.pop():g}", cell=table_set.cell.name, pin=table_set.arc.related_pin,
+        "delay.sp", reltol=f"{reltol:g}", method=method, cell=table_set.cell.name, pin=table_set.arc.related_pin,
         output=table_set.arc.output,
         state=table_set.state.when or "none", vdd=vdd, models=config.models.resolve(),
         process=table_set.corner.process, netlist=netlist.resolve(), temp=table_set.corner.temp,
@@ -345,16 +372,16 @@ def measure(requests: dict[int, set[tuple[float, float]]], sets: list[TableSet],
     return found
 
 
-def _store(found: dict[int, dict], sets: list[TableSet]) -> None:
+def store(found: dict[int, dict], sets: list[TableSet]) -> None:
     for key, points in found.items():
         sets[key].measured.update(points)
 
 
-def _unmeasured(table_set: TableSet, points) -> set[tuple[float, float]]:
+def unmeasured(table_set: TableSet, points) -> set[tuple[float, float]]:
     return {point for point in points if point not in table_set.measured}
 
 
-def _draws(slews, loads, count: int, seed: str, taken=()) -> list[tuple[float, float]]:
+def draws(slews, loads, count: int, seed: str, taken=()) -> list[tuple[float, float]]:
     """Points drawn inside a grid with a fixed seed, off every grid line and every taken point."""
     draw = random.Random(seed)
     taken = set(taken)
@@ -379,10 +406,14 @@ def pilot_points(cell: KitCell) -> list[tuple[float, float]]:
 
 
 def resolution_points(cell: KitCell) -> list[tuple[float, float]]:
-    """The four corners and the centre anchor of a cell's kit grid."""
+    """The four corners and the centre anchor of a cell's kit grid, and the second slew on its heaviest load.
+
+    The sixth point is where a fast input meets a heavy load and the step's error came out largest in
+    the probe of the step rule (plan, section Measurement).
+    """
     return sorted({(cell.slews[0], cell.loads[0]), (cell.slews[0], cell.loads[-1]),
                    (cell.slews[-1], cell.loads[0]), (cell.slews[-1], cell.loads[-1]),
-                   grid.anchors(cell.slews, cell.loads)["centre"]})
+                   grid.anchors(cell.slews, cell.loads)["centre"], (cell.slews[1], cell.loads[-1])})
 
 
 def resolution_states(cell: KitCell, scope: str) -> list[tuple[Arc, SideState]]:
@@ -395,7 +426,7 @@ def run_pilot(sets: list[TableSet], config: Config, header: KitHeader, jobs: int
     """Measure each table set's expected figures at fixed points with the pilot timing."""
     requests = {key: set(pilot_points(table_set.cell)) for key, table_set in enumerate(sets)}
     found = measure(requests, sets, config, header, jobs, "pilot", stats,
-                    lambda table_set, point: pilot_timing(*point, table_set.cell, header))
+                    lambda table_set, point: pilot_timing(*point, table_set.cell, header, config.method))
     for key, table_set in enumerate(sets):
         summary = grid.anchors(table_set.cell.slews, table_set.cell.loads)["summary"]
         table_set.expected = {
@@ -408,181 +439,9 @@ def bench_timer(config: Config, header: KitHeader):
     return lambda table_set, point: bench_timing(*point, table_set.expected, table_set.state.sense, header, config)
 
 
-def _reference(config: Config, header: KitHeader):
-    """Timing of a resolution reference run: the bench's windows at a finer step and tolerance."""
-    settings = config.resolution
-
-    def timing(table_set: TableSet, point) -> Timing:
-        bench = bench_timing(*point, table_set.expected, table_set.state.sense, header, config)
-        return Timing(bench.max_step / settings["step_divisor"], bench.window_first, bench.window_second,
-                      settings["reltol"])
-    return timing
-
-
-def _refine(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats) -> None:
-    """Refine every side state's grid by axis, checking only the grid cells the last round split."""
-    bench = bench_timer(config, header)
-    cells = {key: grid.grid_cells(table_set.slews, table_set.loads) for key, table_set in enumerate(sets)}
-    for round_number in range(1, config.rounds + 1):
-
-        # Measure the check points of the cells to check
-        checks = {key: _unmeasured(sets[key], grid.check_points(cells[key])) for key in cells}
-        _store(measure(checks, sets, config, header, jobs, f"refinement {round_number} checks", stats, bench), sets)
-        for key in cells:
-            sets[key].checked.update(cells[key])
-
-        # Split the intervals that miss
-        additions: dict[int, set] = {}
-        next_cells = {}
-        for key, table_set in enumerate(sets):
-            if key not in cells:
-                continue
-            slew_splits, load_splits = grid.plan_by_axis(
-                table_set.tables(), table_set.measured, cells[key], config.refine_share, config.unseen_pct,
-                config.unseen_ps)
-            if not slew_splits and not load_splits:
-                continue
-
-            # Halve before a round that checks again; cut by the miss in the last round, which nothing checks
-            if round_number < config.rounds:
-                slew_splits, load_splits = set(slew_splits), set(load_splits)
-            else:
-                _report_cuts(table_set, slew_splits, load_splits)
-            table_set.slews, table_set.loads, next_cells[key] = grid.split(
-                table_set.slews, table_set.loads, slew_splits, load_splits)
-            additions[key] = _unmeasured(table_set, table_set.grid_points())
-        print(f"refinement round {round_number}: {len(next_cells)} side states grew", file=sys.stderr)
-        if not next_cells:
-            break
-
-        # Measure the new grid points
-        _store(measure(additions, sets, config, header, jobs, f"refinement {round_number} points", stats, bench),
-               sets)
-        cells = next_cells
-
-
-def arc_unseen_points(state_sets: list[TableSet], draws: int, seed: str) -> list[tuple[float, float]]:
-    """Unseen points of an arc whose side states share one final grid.
-
-    Each grid cell gets a point a third along its slew interval and two thirds along its load
-    interval. A cell that some side state never checked also gets the check points a round would
-    have simulated there, and the fixed-seed draw adds points anywhere inside. No point is one that
-    any side state measured.
-    """
-    table_set = state_sets[0]
-    taken = {point for state_set in state_sets for point in state_set.measured}
-    fixed = grid.unseen_points(table_set.slews, table_set.loads)
-    clashes = sorted(set(fixed) & taken)
-    if clashes:
-        raise CharacterizationError(f"{table_set.label}: unseen points {clashes} were measured before")
-
-    # Check every cell that no round checked as a round would have, at points not yet measured
-    final = grid.grid_cells(table_set.slews, table_set.loads)
-    unchecked = [cell for cell in final if any(cell not in state_set.checked for state_set in state_sets)]
-    pattern = sorted(set(grid.check_points(unchecked)) - taken - set(fixed))
-    drawn = _draws(table_set.slews, table_set.loads, draws, seed, taken | set(fixed) | set(pattern))
-    return sorted(fixed + pattern + drawn)
-
-
-def _report_cuts(table_set: TableSet, slew_splits: dict, load_splits: dict) -> None:
-    """Print each interval that the last round cuts into more than two parts."""
-    for axis, splits in (("slew", slew_splits), ("load", load_splits)):
-        for (low, high), parts in sorted(splits.items()):
-            if parts == 2:
-                continue
-            note = ", the most a round allows; the unseen points are its test" if parts == grid.MOST_PARTS else ""
-            print(f"refinement: {table_set.label} {axis} interval ({low}, {high}) cut into {parts} parts{note}",
-                  file=sys.stderr)
-
-
-def characterize(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int, stats: Stats,
-                 resolution_scope: str | None = None) -> tuple[dict[str, list[Cell]], list[dict], list[dict]]:
-    """Measure, refine and check every table.
-
-    Returns the cells by corner, the unseen-point rows and the resolution rows.
-    """
-    sets: list[TableSet] = []
-    for corner in config.corners:
-        for name in config.cells:
-            cell = cells[name]
-            for arc in derive_arcs(cell):
-                for state in arc.states:
-                    sets.append(TableSet(cell, corner, arc, state, list(cell.slews), list(cell.loads)))
-    print(f"characterising {len(sets)} side states over {len(config.corners)} corners", file=sys.stderr)
-    stats.side_states = len(sets)
-    bench = bench_timer(config, header)
-
-    # Measure the expected figures, then the kit grid
-    run_pilot(sets, config, header, jobs, stats)
-    requests = {key: table_set.grid_points() for key, table_set in enumerate(sets)}
-    _store(measure(requests, sets, config, header, jobs, "kit grid", stats, bench), sets)
-
-    # Refine each side state's grid
-    _refine(sets, config, header, jobs, stats)
-
-    # Share one grid among the side states of an arc
-    arcs: dict[tuple, list[int]] = {}
-    for key, table_set in enumerate(sets):
-        arcs.setdefault((table_set.corner.name, table_set.cell.name, table_set.arc.related_pin,
-                         table_set.arc.output), []).append(key)
-    extra: dict[int, set] = {}
-    for keys in arcs.values():
-        if len(keys) < 2:
-            continue
-        slews = sorted({slew for key in keys for slew in sets[key].slews})
-        loads = sorted({load for key in keys for load in sets[key].loads})
-        for key in keys:
-            sets[key].slews, sets[key].loads = slews, loads
-            extra[key] = _unmeasured(sets[key], sets[key].grid_points())
-    if any(extra.values()):
-        _store(measure(extra, sets, config, header, jobs, "shared arc grid", stats, bench), sets)
-
-    # Place the unseen points off every measured point
-    unseen_points = {arc_key: arc_unseen_points([sets[key] for key in keys], config.unseen_draws,
-                                                f"{config.unseen_seed}/{'/'.join(arc_key)}")
-                     for arc_key, keys in arcs.items()}
-    requests = {key: set(unseen_points[arc_key]) for arc_key, keys in arcs.items() for key in keys}
-    unseen_found = measure(requests, sets, config, header, jobs, "unseen points", stats, bench)
-
-    # Gather the unseen rows, the default group holding the slowest state
-    rows = []
-    for arc_key, keys in arcs.items():
-        for point in unseen_points[arc_key]:
-            values = [unseen_found[key][point] for key in keys]
-            for name in TABLE_NAMES:
-                base = {"corner": arc_key[0], "cell": arc_key[1], "related_pin": arc_key[2], "output": arc_key[3],
-                        "table": name, "slew": point[0], "load": point[1]}
-                rows.append({**base, "when": "", "measured": max(value[name] for value in values)})
-                if len(keys) > 1:
-                    for key, value in zip(keys, values):
-                        rows.append({**base, "when": sets[key].state.when, "measured": value[name]})
-
-    resolution_rows = _resolution(sets, config, header, jobs, stats, resolution_scope
-                                  or config.resolution["side_states"])
-    return _assemble(sets, arcs, config, header, cells), rows, resolution_rows
-
-
-def _resolution(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats,
-                scope: str) -> list[dict]:
-    """Run the reference points of the resolution check beside the bench's own values."""
-    chosen = []
-    for key, table_set in enumerate(sets):
-        covered = [(arc.related_pin, arc.output, state.when) for arc, state in resolution_states(table_set.cell, scope)]
-        if (table_set.arc.related_pin, table_set.arc.output, table_set.state.when) in covered:
-            chosen.append(key)
-    requests = {key: set(resolution_points(sets[key].cell)) for key in chosen}
-    found = measure(requests, sets, config, header, jobs, REFERENCE_STAGE, stats,
-                    _reference(config, header))
-    rows = []
-    for key in sorted(found):
-        table_set = sets[key]
-        for point in sorted(found[key]):
-            for name in TABLE_NAMES:
-                rows.append({"corner": table_set.corner.name, "cell": table_set.cell.name,
-                             "related_pin": table_set.arc.related_pin, "output": table_set.arc.output,
-                             "when": table_set.state.when or "", "table": name, "slew": point[0], "load": point[1],
-                             "bench": table_set.measured[point][name], "reference": found[key][point][name]})
-    return rows
+def reference_timer(config: Config, header: KitHeader):
+    return lambda table_set, point: reference_timing(*point, table_set.expected, table_set.state.sense, header,
+                                                     config)
 
 
 def pin_capacitances(pin_sets: list[TableSet], point: tuple[float, float]) -> tuple[float, float]:
@@ -614,39 +473,3 @@ def default_group(state_sets: list[TableSet]) -> TimingGroup:
     return TimingGroup(arc.related_pin, arc.timing_sense, None, None, tables)
 
 
-def _assemble(sets, arcs, config: Config, header: KitHeader, cells) -> dict[str, list[Cell]]:
-    """Build the cell records of each corner from the measured tables."""
-    result: dict[str, list[Cell]] = {}
-    for corner in config.corners:
-        result[corner.name] = []
-        for name in config.cells:
-            kit_cell = cells[name]
-            pins = []
-            for pin_name, kit_pin in kit_cell.pins.items():
-                if kit_pin.direction != "input":
-                    continue
-                pin_sets = [table_set for table_set in sets
-                            if table_set.corner.name == corner.name and table_set.cell.name == name
-                            and table_set.arc.related_pin == pin_name]
-                centre = grid.anchors(kit_cell.slews, kit_cell.loads)["centre"]
-                rise, fall = pin_capacitances(pin_sets, (MIDDLE_SLEW, centre[1]))
-                pins.append(Pin(pin_name, "input", rise_capacitance=rise, fall_capacitance=fall,
-                                max_transition=kit_cell.max_transition))
-            for pin_name, kit_pin in kit_cell.pins.items():
-                if kit_pin.direction != "output":
-                    continue
-                groups = []
-                for (corner_name, cell_name, related, output), keys in arcs.items():
-                    if corner_name != corner.name or cell_name != name or output != pin_name:
-                        continue
-                    state_sets = [sets[key] for key in keys]
-                    if len(keys) > 1:
-                        for table_set in state_sets:
-                            groups.append(TimingGroup(related, table_set.state.sense, table_set.state.when,
-                                                      table_set.state.sdf_cond,
-                                                      {n: table_set.table(n) for n in TABLE_NAMES}))
-                    groups.append(default_group(state_sets))
-                pins.append(Pin(pin_name, "output", function=kit_pin.function,
-                                max_capacitance=kit_cell.max_capacitance, timing=groups))
-            result[corner.name].append(Cell(name, kit_cell.area, pins))
-    return result

@@ -5,8 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import checks, config as configuration, kit, liberty
-from .characterize import REFERENCE_STAGE, Stats, characterize, resolution_points, resolution_states
+from . import bench, characterize, checks, config as configuration, gridfile, kit, liberty, refine
+from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES
 from .library import TABLE_NAMES
 from .pool import default_jobs
@@ -14,7 +14,7 @@ from .verilog import DesignError
 
 
 # Targets of the plan's CI budget, printed beside the measured figures and never a gate
-POINTS_TARGET = 250
+POINTS_TARGET = 230
 CPU_TARGET_S = 0.1
 
 
@@ -26,8 +26,11 @@ def _liberty_path(config, corner: str) -> Path:
     return config.build / "liberty" / f"{corner}.lib"
 
 
-def _report_stages(stats: Stats, path: Path) -> None:
-    """Print and keep the point count and cost of each stage, and of the bench without the reference runs."""
+def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
+    """Print and keep the point count and cost of each stage, and of the bench without the reference runs.
+
+    The targets of the plan's budget are for a run on the committed grids, so a grid generation omits them.
+    """
     lines = [f"{'stage':36} {'points':>7} {'transients':>10} {'simulated':>10} {'wall s':>8} {'ngspice cpu s':>13}"]
     for stage, points, transients, simulated, seconds, cpu in stats.stages:
         lines.append(f"{stage:36} {points:7d} {transients:10d} {simulated:10d} {seconds:8.1f} {cpu:13.1f}")
@@ -40,10 +43,10 @@ def _report_stages(stats: Stats, path: Path) -> None:
         cpu = sum(row[5] for row in rows)
         if label == "bench" and stats.side_states:
             lines.append(f"points per side state and corner: {transients / stats.side_states:.0f} "
-                         f"({transients} transients over {stats.side_states} side states and corners, "
-                         f"target at most {POINTS_TARGET})")
+                         f"({transients} transients over {stats.side_states} side states and corners"
+                         + (f", target at most {POINTS_TARGET})" if targets else ")"))
         if simulated:
-            target = f", target at most {CPU_TARGET_S}" if label == "bench" else ""
+            target = f", target at most {CPU_TARGET_S}" if label == "bench" and targets else ""
             lines.append(f"{label}: ngspice CPU per point (s): {cpu / simulated:.3f} over {simulated} simulated "
                          f"points{target}")
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -57,15 +60,16 @@ def run(args) -> int:
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     stats = Stats()
-    by_corner, rows, resolution_rows = characterize(config, header, cells, args.jobs, stats, args.resolution)
+    outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution)
+    rows = outcome.unseen_rows
     checks.write_unseen(config.build / "checks" / "unseen.csv", rows)
-    checks.write_resolution(config.build / "checks" / "resolution.csv", resolution_rows)
+    checks.write_resolution(config.build / "checks" / "resolution.csv", outcome.resolution_rows)
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
-    left_out = []
+    left_out = list(outcome.left_out)
     for corner in config.corners:
         path = _liberty_path(config, corner.name)
-        kept = list(by_corner[corner.name])
+        kept = list(outcome.cells[corner.name])
         liberty.write_library(path, _library_name(corner.name), corner, header, kept)
         worst, misses, _ = checks.unseen_errors(path, rows, corner.name, config.unseen_pct, config.unseen_ps)
         missed_cells = {miss["cell"] for miss in misses}
@@ -86,6 +90,76 @@ def run(args) -> int:
         print(f"left out: {line}")
     _report_stages(stats, config.build / "reports" / "stages.txt")
     print(f"run finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def make_grids(args) -> int:
+    """Refine every side state from its kit grid and write grids/, or regenerate the configured few and compare."""
+    start = time.monotonic()
+    config = configuration.load(args.config)
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    sets = bench.table_sets(config, cells)
+
+    # Pick the side states that make test regenerates
+    if args.regenerate:
+        wanted = {(entry["corner"], entry["cell"], entry["related_pin"], entry["output"], entry["when"])
+                  for entry in config.regenerate}
+        sets = [table_set for table_set in sets if (table_set.corner.name, *bench.set_key(table_set)) in wanted]
+        if len(sets) != len(wanted):
+            print(f"grids: {len(wanted) - len(sets)} side states of grids.regenerate are not side states of the bench")
+            return 1
+    stats = Stats()
+    stats.side_states = len(sets)
+    print(f"generating the grids of {len(sets)} side states")
+    characterize.run_pilot(sets, config, header, args.jobs, stats)
+    entries = refine.generate(sets, config, header, args.jobs, stats)
+    _report_stages(stats, config.build / "reports" / "grid_stages.txt", targets=False)
+
+    # Compare the regenerated side states with the committed files
+    if args.regenerate:
+        differ = False
+        for table_set, entry in zip(sets, entries):
+            corner = table_set.corner.name
+            committed = gridfile.read_grid_file(gridfile.grid_path(config, corner), corner).get(entry.key)
+            if committed != entry:
+                print(f"FAIL grids {corner} {entry.label}: regenerated {entry}, committed {committed}")
+                differ = True
+            else:
+                print(f"grids {corner} {entry.label}: regenerated {len(entry.slews)} x {len(entry.loads)} "
+                      f"as committed, {entry.status}, worst {entry.worst:.3f} of the bound")
+        print("grid regeneration: " + ("FAIL" if differ else "PASS"))
+        return 1 if differ else 0
+
+    # Write one file a corner
+    for corner in config.corners:
+        corner_entries = [entry for table_set, entry in zip(sets, entries) if table_set.corner.name == corner.name]
+        path = gridfile.grid_path(config, corner.name)
+        gridfile.write_grid_file(path, corner.name, corner_entries)
+        failed = [entry for entry in corner_entries if entry.status == "failed"]
+        print(f"wrote {path} with {len(corner_entries)} side states, {len(failed)} failed")
+        for entry in failed:
+            print(f"  failed: {entry.label} worst {entry.worst:.3f} of the bound at {entry.worst_at}")
+    print(f"grids finished in {time.monotonic() - start:.0f} s")
+    return 0
+
+
+def check_grids(args) -> int:
+    """Gate before any simulation: every side state has a committed grid whose hash matches its inputs."""
+    config = configuration.load(args.config)
+    _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    sets = bench.table_sets(config, cells)
+    entries, stale = bench.read_grids(config, sets)
+    for key in stale:
+        print(f"FAIL grids: the inputs of {sets[key].label} differ from the hash in "
+              f"{gridfile.grid_path(config, sets[key].corner.name)}")
+    failed = [entries[key] for key in range(len(sets)) if entries[key].status == "failed"]
+    for entry in failed:
+        print(f"grids: {entry.label} is marked failed, worst {entry.worst:.3f} of the bound at {entry.worst_at}")
+    print(f"grids: {len(sets)} side states, {len(stale)} stale, {len(failed)} marked failed")
+    if stale:
+        print("grids: FAIL, run make grids and commit grids/")
+        return 1
+    print("grids: PASS")
     return 0
 
 
@@ -338,24 +412,30 @@ def main(argv=None) -> int:
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["unseen", "resolution", "paths", "mapping", "sdf"])
+    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "paths", "mapping", "sdf"])
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
+    grid_parser = commands.add_parser("grid", help="refine every side state and write grids/")
+    grid_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    grid_parser.add_argument("--regenerate", action="store_true",
+                             help="regenerate the side states of grids.regenerate and compare them with grids/")
     sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
     sample_parser.add_argument("cell")
     sample_parser.add_argument("corner")
     sample_parser.add_argument("output")
     commands.add_parser("pending", help="print the pending list")
     args = parser.parse_args(argv)
-    if args.command == "run":
-        return run(args)
-    if args.command == "check":
-        checks_by_name = {"unseen": check_unseen, "resolution": check_resolution, "paths": check_paths,
-                          "mapping": check_mapping, "sdf": check_sdf}
-        return checks_by_name[args.name](args)
-    if args.command == "sample":
-        return sample(args)
-    return pending(args)
+    commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending}
+    checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
+                      "paths": check_paths, "mapping": check_mapping, "sdf": check_sdf}
+    command = checks_by_name[args.name] if args.command == "check" else commands_by_name[args.command]
+
+    # Name a bad setting, kit or grid file in one line
+    try:
+        return command(args)
+    except (configuration.ConfigError, gridfile.GridFileError, kit.KitError) as error:
+        print(f"hazewatch {args.command}: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

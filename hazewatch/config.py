@@ -11,6 +11,12 @@ from .library import Corner
 # Side states that the resolution check covers: the first of each cell, or every one
 SIDE_STATE_CHOICES = ("first", "all")
 
+# Integration methods that a deck may ask ngspice for
+METHODS = ("gear", "trap")
+
+# Keys that name one side state at one corner
+REGENERATE_KEYS = ("corner", "cell", "related_pin", "output", "when")
+
 
 class ConfigError(Exception):
     pass
@@ -30,8 +36,9 @@ class Config:
     corners: list[Corner]
     settle_pct: float
     retries: int
-    steps_per_edge: int
+    steps_per_transition: int
     largest_step_ps: float
+    method: str
     window_margin: float
     rounds: int
     refine_share: float
@@ -43,6 +50,8 @@ class Config:
     paths: dict
     mapping: dict
     sdf: dict
+    grids: Path
+    regenerate: list[dict]
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
@@ -76,6 +85,15 @@ def _key(section: dict, name: str, kind):
     return value
 
 
+def _design_list(designs: list, name: str) -> None:
+    if not designs:
+        raise ConfigError(f"{name} is empty; it must name at least one design file")
+    if not all(isinstance(design, str) for design in designs):
+        raise ConfigError(f"{name} must hold file names, not {designs!r}")
+    if len(set(designs)) != len(designs):
+        raise ConfigError(f"{name} names a design file twice: {designs!r}")
+
+
 def load(path: str | Path) -> Config:
     """Read hazewatch.toml; every key is required."""
     path = Path(path).resolve()
@@ -100,16 +118,14 @@ def load(path: str | Path) -> Config:
     paths = _section(data, "paths")
     mapping = _section(data, "mapping")
     sdf = _section(data, "sdf")
+    grids = _section(data, "grids")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
     designs = _key(paths, "designs", list)
-    if not designs or not all(isinstance(design, str) for design in designs) or len(set(designs)) != len(designs):
-        raise ConfigError("paths.designs must list distinct design files")
+    _design_list(designs, "paths.designs")
     mapped_designs = _key(mapping, "designs", list)
-    if (not mapped_designs or not all(isinstance(design, str) for design in mapped_designs)
-            or len(set(mapped_designs)) != len(mapped_designs)):
-        raise ConfigError("mapping.designs must list distinct design files")
+    _design_list(mapped_designs, "mapping.designs")
     timed_mapped = _key(paths, "mapped", list)
     if not all(isinstance(design, str) for design in timed_mapped) or not set(timed_mapped) <= set(mapped_designs):
         raise ConfigError(f"paths.mapped must list designs of mapping.designs, not {timed_mapped!r}")
@@ -119,6 +135,14 @@ def load(path: str | Path) -> Config:
                           "tells the two input edges apart")
     if min(sdf_figures.values()) <= 0:
         raise ConfigError(f"sdf slews and load must be positive, not {sdf_figures}")
+
+    # Read the side states that make test regenerates
+    regenerate = _key(grids, "regenerate", list)
+    for entry in regenerate:
+        if (not isinstance(entry, dict) or set(entry) != set(REGENERATE_KEYS)
+                or not all(isinstance(entry[key], str) for key in REGENERATE_KEYS)):
+            raise ConfigError(f"grids.regenerate entries must give {', '.join(REGENERATE_KEYS)} as strings, "
+                              f"not {entry!r}")
 
     # Read the corners
     corners = []
@@ -138,8 +162,13 @@ def load(path: str | Path) -> Config:
     share = _key(refinement, "share", float)
     if not 0 < share <= 1:
         raise ConfigError(f"refinement.share must lie in (0, 1], not {share}")
-    if _key(measure, "steps_per_edge", int) < 1 or _key(resolution, "step_divisor", int) < 1:
-        raise ConfigError("measure.steps_per_edge and resolution.step_divisor must be at least 1")
+    if _key(measure, "steps_per_transition", int) < 1 or _key(resolution, "steps_per_transition", int) < 1:
+        raise ConfigError("measure.steps_per_transition and resolution.steps_per_transition must be at least 1")
+    for section, name in ((measure, "measure"), (resolution, "resolution")):
+        if _key(section, "method", str) not in METHODS:
+            raise ConfigError(f"{name}.method must be one of {METHODS}, not {section['method']!r}")
+        if _key(section, "largest_step_ps", float) <= 0:
+            raise ConfigError(f"{name}.largest_step_ps must be positive, not {section['largest_step_ps']}")
     if _key(measure, "window_margin", float) < 1:
         raise ConfigError("measure.window_margin must be at least 1")
     side_states = _key(resolution, "side_states", str)
@@ -148,6 +177,13 @@ def load(path: str | Path) -> Config:
     for corner in corners:
         if corner.vdd <= 0:
             raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise ConfigError(f"corner names must differ, not {names}")
+    for entry in regenerate:
+        if entry["corner"] not in names or entry["cell"] not in cells:
+            raise ConfigError(f"grids.regenerate names {entry['cell']} at {entry['corner']}, which the bench does "
+                              "not characterise")
 
     return Config(
         root=root,
@@ -162,8 +198,9 @@ def load(path: str | Path) -> Config:
         corners=corners,
         settle_pct=_key(measure, "settle_pct", float),
         retries=_key(measure, "retries", int),
-        steps_per_edge=_key(measure, "steps_per_edge", int),
+        steps_per_transition=_key(measure, "steps_per_transition", int),
         largest_step_ps=_key(measure, "largest_step_ps", float),
+        method=_key(measure, "method", str),
         window_margin=_key(measure, "window_margin", float),
         rounds=_key(refinement, "rounds", int),
         refine_share=share,
@@ -173,7 +210,9 @@ def load(path: str | Path) -> Config:
         unseen_ps=_key(unseen, "error_ps", float),
         resolution={
             "share": _key(resolution, "share", float),
-            "step_divisor": _key(resolution, "step_divisor", int),
+            "steps_per_transition": _key(resolution, "steps_per_transition", int),
+            "largest_step_ps": _key(resolution, "largest_step_ps", float),
+            "method": _key(resolution, "method", str),
             "reltol": _key(resolution, "reltol", float),
             "side_states": side_states,
         },
@@ -186,4 +225,6 @@ def load(path: str | Path) -> Config:
         },
         mapping={"designs": mapped_designs},
         sdf=sdf_figures,
+        grids=root / _key(grids, "folder", str),
+        regenerate=regenerate,
     )

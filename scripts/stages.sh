@@ -33,8 +33,16 @@ signoff_run() {
 }
 
 mkdir -p build/reports
-stage "unit tests" "$bin/python" -m pytest -q tests --ignore=tests/written
 stage "signoff extract" signoff extract signoff/fresh.toml $cells
+
+# Stop at once on a stale grid, before anything is simulated
+stage "grid hashes" "$bin/hazewatch" check grids
+if [ ${#failed[@]} -gt 0 ]; then
+    echo "make test FAILED in: ${failed[*]}; run make grids and commit grids/"
+    exit 1
+fi
+stage "unit tests" "$bin/python" -m pytest -q tests --ignore=tests/written
+stage "grid regeneration" "$bin/hazewatch" grid --regenerate -j "$jobs"
 stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
 stage "resolution" "$bin/hazewatch" check resolution
@@ -47,6 +55,10 @@ stage "sign-off fresh" signoff_run
 # Report the stages and the verdict
 echo "=== time of each stage"
 printf '%s\n' "${times[@]}"
+if [ -f build/reports/grid_stages.txt ]; then
+    echo "=== grid regeneration by step"
+    cat build/reports/grid_stages.txt
+fi
 if [ -f build/reports/stages.txt ]; then
     echo "=== characterisation by step"
     cat build/reports/stages.txt

@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from hazewatch.characterize import (CharacterizationError, _draws, bench_timing, point_tables, port_order, ramp,
-                                    settled)
+from hazewatch.characterize import (CharacterizationError, bench_timing, draws, point_tables, port_order, ramp,
+                                    reference_timing, settled)
 from hazewatch.library import Table
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -167,19 +167,19 @@ def test_ramp_takes_the_thresholds_of_its_edge():
 def test_draws_reproducible_and_off_grid():
     table = Table(KIT_SLEWS, INV_8_LOADS, [[1.0] * len(INV_8_LOADS) for _ in KIT_SLEWS])
     seed = "4242/fresh_1p20/sg13g2_inv_8/A/Y"
-    points = _draws(table.slews, table.loads, 12, seed)
+    points = draws(table.slews, table.loads, 12, seed)
     print(f"12 draws on the inv_8 grid, first {points[0]}")
     assert len(points) == 12
-    assert _draws(table.slews, table.loads, 12, seed) == points
-    assert _draws(table.slews, table.loads, 12, seed.replace("fresh_1p20", "fresh_1p08")) != points
+    assert draws(table.slews, table.loads, 12, seed) == points
+    assert draws(table.slews, table.loads, 12, seed.replace("fresh_1p20", "fresh_1p08")) != points
     assert_off_grid(table, points)
 
 
 def test_draws_skip_taken_points():
     seed = "4242/fresh_1p20/sg13g2_inv_8/A/Y"
-    points = _draws(KIT_SLEWS, INV_8_LOADS, 12, seed)
+    points = draws(KIT_SLEWS, INV_8_LOADS, 12, seed)
     taken = set(points[:5])
-    again = _draws(KIT_SLEWS, INV_8_LOADS, 12, seed, taken)
+    again = draws(KIT_SLEWS, INV_8_LOADS, 12, seed, taken)
     print(f"draws with the first five taken: {len(set(again) & taken)} of them drawn again")
     assert len(again) == 12 and not set(again) & taken
     assert again[:7] == points[5:]
@@ -190,18 +190,18 @@ def test_draws_skip_grid_lines_on_a_dense_grid():
     slews = [0.1, 0.100002, 0.100004]
     loads = [0.01, 0.010002, 0.010004]
     table = Table(slews, loads, [[1.0] * 3 for _ in slews])
-    points = _draws(slews, loads, 4, "dense")
+    points = draws(slews, loads, 4, "dense")
     print(f"4 draws on a dense grid, {len(set(points))} distinct points")
     assert_off_grid(table, points)
     assert set(points) == {(0.100001, 0.010001), (0.100001, 0.010003), (0.100003, 0.010001), (0.100003, 0.010003)}
 
 
 def test_draws_on_a_grid_without_room_raise():
-    print("_draws: a grid with no six-decimal value between its lines raises after a bounded count")
+    print("draws: a grid with no six-decimal value between its lines raises after a bounded count")
     with pytest.raises(CharacterizationError, match="0 of 5"):
-        _draws([0.1, 0.100001], [0.01, 0.010001], 5, "full")
+        draws([0.1, 0.100001], [0.01, 0.010001], 5, "full")
     with pytest.raises(CharacterizationError, match="4 of 5"):
-        _draws([0.1, 0.100002, 0.100004], [0.01, 0.010002, 0.010004], 5, "dense")
+        draws([0.1, 0.100002, 0.100004], [0.01, 0.010002, 0.010004], 5, "dense")
 
 
 # Step and window from the pilot's expected figures
@@ -215,8 +215,10 @@ def expected_tables(delay_rise, rise, delay_fall, fall) -> dict[str, Table]:
             "cell_fall": flat(delay_fall), "fall_transition": flat(fall)}
 
 
-def bench_settings(steps=40, largest_ps=50.0, margin=1.5) -> SimpleNamespace:
-    return SimpleNamespace(steps_per_edge=steps, largest_step_ps=largest_ps, window_margin=margin)
+def bench_settings(steps=40, largest_ps=50.0, margin=1.5, reference_steps=400, reference_ps=5.0) -> SimpleNamespace:
+    return SimpleNamespace(steps_per_transition=steps, largest_step_ps=largest_ps, window_margin=margin, method="gear",
+                           resolution={"steps_per_transition": reference_steps, "largest_step_ps": reference_ps,
+                                       "method": "gear", "reltol": 1e-5})
 
 
 def test_bench_timing_by_hand():
@@ -231,6 +233,7 @@ def test_bench_timing_by_hand():
     assert timing.max_step == pytest.approx(0.1 / 40)
     assert timing.window_first == pytest.approx(1.5 * (1.0 + 2 * 0.1))
     assert timing.window_second == pytest.approx(1.5 * (1.0 + 2 * 0.5))
+    assert (timing.reltol, timing.method) == (1e-4, "gear")
 
     # Swap the edges for a positive arc
     swapped = bench_timing(0.6, 0.01, expected, "positive_unate", header, bench_settings())
@@ -238,26 +241,71 @@ def test_bench_timing_by_hand():
     assert swapped.window_second == pytest.approx(timing.window_first)
 
 
-def test_bench_timing_follows_the_input_ramp_when_it_is_shorter():
+def test_bench_timing_fast_input_into_a_heavy_load_follows_the_output():
+    # A 0.031 ns ramp into outputs of 2.0 and 2.5 ns full transition
     header = kit_header(20, 80, 1.0)
     timing = bench_timing(0.0186, 0.3, expected_tables(0.9, 1.2, 0.8, 1.5), "negative_unate", header,
                           bench_settings())
     ramp_ns = 0.0186 / 0.6
-    print(f"fast input, slow output: step {timing.max_step * 1000:.4f} ps")
-    assert timing.max_step == pytest.approx(ramp_ns / 40)
+    print(f"fast input, slow output: step {timing.max_step * 1000:.4f} ps, a fortieth of the ramp would be "
+          f"{ramp_ns / 40 * 1000:.4f} ps")
+    assert timing.max_step == pytest.approx(1.2 / 0.6 / 40)
 
     # Start the window at the later 50 % crossing when the delay outlasts half the ramp
     assert timing.window_first == pytest.approx(1.5 * (ramp_ns / 2 + 0.8 + 2 * 1.5 / 0.6))
 
 
-@pytest.mark.parametrize("largest_ps, expected_ps", [(50.0, 50.0), (60.0, 56.25)])
-def test_bench_timing_step_cap(largest_ps, expected_ps):
-    # Full transitions of 2.25 and 2.5 ns and a 3.75 ns ramp give 56.25 ps
+def test_bench_timing_slow_input_into_a_light_load_follows_the_output():
+    # A 4.179 ns ramp into outputs of 0.05 and 0.0333 ns full transition
     header = kit_header(20, 80, 1.0)
-    timing = bench_timing(2.25, 0.3, expected_tables(0.5, 1.35, 0.5, 1.5), "negative_unate", header,
+    timing = bench_timing(2.5074, 0.001, expected_tables(0.5, 0.03, 0.4, 0.02), "negative_unate", header,
+                          bench_settings())
+    print(f"slow input, light load: step {timing.max_step * 1000:.4f} ps")
+    assert timing.max_step == pytest.approx(0.02 / 0.6 / 40)
+
+
+@pytest.mark.parametrize("largest_ps, expected_ps", [(50.0, 50.0), (62.0, 62.0), (63.0, 62.5)])
+def test_bench_timing_step_cap(largest_ps, expected_ps):
+    # Full transitions of 2.5 and 2.75 ns give 62.5 ps at a fortieth, whatever the ramp
+    header = kit_header(20, 80, 1.0)
+    timing = bench_timing(0.0186, 0.3, expected_tables(0.5, 1.5, 0.5, 1.65), "negative_unate", header,
                           bench_settings(largest_ps=largest_ps))
     print(f"cap {largest_ps} ps: step {timing.max_step * 1000:.2f} ps")
     assert timing.max_step * 1000 == pytest.approx(expected_ps)
+
+
+def test_bench_timing_just_past_the_ceiling():
+    # A fortieth of a 2.0008 ns transition is 50.02 ps, just past the 50 ps ceiling
+    header = kit_header(20, 80, 1.0)
+    timing = bench_timing(0.0186, 0.3, expected_tables(0.5, 1.20048, 0.5, 1.5), "negative_unate", header,
+                          bench_settings())
+    print(f"just past the ceiling: step {timing.max_step * 1000:.4f} ps")
+    assert timing.max_step * 1000 == pytest.approx(50.0)
+    under = bench_timing(0.0186, 0.3, expected_tables(0.5, 1.19952, 0.5, 1.5), "negative_unate", header,
+                         bench_settings())
+    assert under.max_step * 1000 == pytest.approx(1.19952 / 0.6 / 40 * 1000)
+
+
+@pytest.mark.parametrize("slew, expected_ps", [(0.0186, 0.0186 / 0.6 / 400 * 1000), (0.6, 0.1 / 400 * 1000),
+                                               (2.5074, 0.1 / 400 * 1000)])
+def test_reference_timing_is_a_fixed_standard(slew, expected_ps):
+    # The shorter of the ramp and a 0.1 ns falling transition, at a four-hundredth
+    header = kit_header(20, 80, 1.0)
+    expected = expected_tables(0.2, 0.3, 0.1, 0.06)
+    steps = [reference_timing(slew, 0.01, expected, "negative_unate", header, bench_settings(steps=steps))
+             for steps in (20, 40, 80)]
+    print(f"reference at {slew} ns: step {steps[0].max_step * 1000:.4f} ps for bench fractions of 20, 40 and 80")
+    assert all(timing.max_step * 1000 == pytest.approx(expected_ps) for timing in steps)
+    assert all((timing.reltol, timing.method) == (1e-5, "gear") for timing in steps)
+
+
+def test_reference_timing_ceiling():
+    # Ramp 4.179 ns and transitions of 2.5 ns give 6.25 ps, held to 5 ps
+    header = kit_header(20, 80, 1.0)
+    timing = reference_timing(2.5074, 0.3, expected_tables(0.5, 1.5, 0.5, 1.5), "negative_unate", header,
+                              bench_settings())
+    print(f"reference ceiling: step {timing.max_step * 1000:.3f} ps")
+    assert timing.max_step * 1000 == pytest.approx(5.0)
 
 
 def test_bench_timing_reads_the_pilot_off_its_grid():

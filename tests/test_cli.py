@@ -73,7 +73,7 @@ def test_resolution_gate_without_a_cell_fails(tmp_path, capsys):
     write_resolution(tmp_path / "build" / "checks" / "resolution.csv", rows(skip=(("sg13g2_nand3_1", "fresh_1p08"),)))
     status, out = gate(config, capsys)
     assert status == 1
-    assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: 20 reference values missing" in out
+    assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: 24 reference values missing" in out
 
 
 def test_resolution_gate_without_one_row_fails(tmp_path, capsys):

@@ -21,6 +21,8 @@ def toml_value(value) -> str:
         return json.dumps(value)
     if isinstance(value, list):
         return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
     return repr(value)
 
 
@@ -88,8 +90,11 @@ def test_shipped_file_loads():
     assert config.settle_pct == 1.0 and config.retries == 2
     assert (config.unseen_pct, config.unseen_ps) == (5.0, 2.0)
     assert config.rounds == 3 and config.refine_share == 0.6
-    assert (config.steps_per_edge, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.25)
-    assert config.resolution == {"share": 0.1, "step_divisor": 10, "reltol": 1e-5, "side_states": "first"}
+    assert (config.steps_per_transition, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.25)
+    assert config.method == "gear"
+    assert config.resolution == {"share": 0.1, "steps_per_transition": 400, "largest_step_ps": 5.0, "method": "gear",
+                                 "reltol": 1e-5, "side_states": "first"}
+    assert config.grids == ROOT / "grids" and len(config.regenerate) == 2
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08
 
@@ -157,9 +162,9 @@ def test_wrong_type_raises(tmp_path, section, key):
         load(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("section, key", [("measure", "retries"), ("measure", "steps_per_edge"),
+@pytest.mark.parametrize("section, key", [("measure", "retries"), ("measure", "steps_per_transition"),
                                           ("refinement", "rounds"), ("unseen", "draws"), ("unseen", "seed"),
-                                          ("resolution", "step_divisor")])
+                                          ("resolution", "steps_per_transition")])
 def test_fraction_for_a_count_raises(tmp_path, section, key):
     print(f"config: a fraction for the count {section}.{key} raises")
     data = changed()
@@ -174,8 +179,13 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("refinement", "share", 0.0, False),
     ("measure", "window_margin", 1.0, True),
     ("measure", "window_margin", 0.999, False),
-    ("measure", "steps_per_edge", 0, False),
-    ("resolution", "step_divisor", 0, False),
+    ("measure", "steps_per_transition", 0, False),
+    ("resolution", "steps_per_transition", 0, False),
+    ("measure", "method", "trap", True),
+    ("measure", "method", "euler", False),
+    ("resolution", "method", "Gear", False),
+    ("measure", "largest_step_ps", 0.0, False),
+    ("resolution", "largest_step_ps", -5.0, False),
     ("resolution", "side_states", "all", True),
     ("resolution", "side_states", "every", False),
 ])
@@ -197,6 +207,20 @@ def test_path_designs_must_list_distinct_files(tmp_path, designs):
     data = changed()
     data["paths"]["designs"] = designs
     with pytest.raises(ConfigError, match="designs"):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"corner": "fresh_1p20", "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y"}, "must give"),
+    ({"corner": "fresh_1p20", "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y", "when": 0}, "must give"),
+    ({"corner": "nokit_1p20", "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y", "when": ""}, "not"),
+    ({"corner": "fresh_1p20", "cell": "sg13g2_inv_1", "related_pin": "A", "output": "Y", "when": ""}, "not"),
+], ids=["no-when", "number-when", "unknown-corner", "unknown-cell"])
+def test_regenerated_side_states_must_be_the_benchs(tmp_path, entry, message):
+    print(f"config: grids.regenerate entry {entry} raises")
+    data = changed()
+    data["grids"]["regenerate"] = [entry]
+    with pytest.raises(ConfigError, match=message):
         load(write(tmp_path, data))
 
 

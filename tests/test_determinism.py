@@ -3,7 +3,7 @@
 import dataclasses
 from pathlib import Path
 
-from hazewatch import characterize, config as configuration, liberty
+from hazewatch import bench, characterize, config as configuration, gridfile, liberty, refine
 from hazewatch.kit import read_kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,8 +16,8 @@ SLEWS = [0.0186, 0.3294, 1.263, 2.5074]
 LOADS = [0.001, 0.1872, 0.312, 0.5184, 0.864]
 
 
-def small_run(tmp_path: Path, jobs: int) -> tuple[bytes, list[dict], list[dict]]:
-    """Characterise inv_8 on a cut grid with one refinement round and write its Liberty."""
+def small_run(tmp_path: Path, jobs: int) -> tuple[bytes, list[dict], list[dict], bytes]:
+    """Make inv_8's grid on a cut kit grid with two refinement rounds, then measure on it and write its Liberty."""
     shipped = configuration.load(ROOT / "hazewatch.toml")
     header, cells = read_kit(shipped.liberty, shipped.lef, [CELL])
     cell = dataclasses.replace(cells[CELL], slews=list(SLEWS), loads=list(LOADS))
@@ -25,25 +25,35 @@ def small_run(tmp_path: Path, jobs: int) -> tuple[bytes, list[dict], list[dict]]
 
     # Shorten the reference runs, which this test only needs to repeat
     config = dataclasses.replace(
-        shipped, root=tmp_path, netlist=str(shipped.kit_root / KIT_NETLIST), build=build,
-        cells=[CELL], corners=[shipped.corner(CORNER)], rounds=1, unseen_draws=2,
-        resolution={**shipped.resolution, "step_divisor": 2},
+        shipped, root=tmp_path, netlist=str(shipped.kit_root / KIT_NETLIST), build=build, grids=build / "grids",
+        cells=[CELL], corners=[shipped.corner(CORNER)], rounds=2, unseen_draws=2,
+        resolution={**shipped.resolution, "steps_per_transition": 40},
     )
-    by_corner, rows, resolution_rows = characterize.characterize(config, header, {CELL: cell}, jobs,
-                                                                 characterize.Stats())
+
+    # Make the grid as make grids does
+    sets = bench.table_sets(config, {CELL: cell})
+    characterize.run_pilot(sets, config, header, jobs, characterize.Stats())
+    grid_path = gridfile.grid_path(config, CORNER)
+    gridfile.write_grid_file(grid_path, CORNER, refine.generate(sets, config, header, jobs, characterize.Stats()))
+
+    # Measure on it
+    outcome = bench.run_tables(config, header, {CELL: cell}, jobs, characterize.Stats())
+    assert not outcome.refined and not outcome.left_out
     path = build / "liberty.lib"
-    liberty.write_library(path, "hazewatch_determinism", config.corners[0], header, by_corner[CORNER])
-    return path.read_bytes(), rows, resolution_rows
+    liberty.write_library(path, "hazewatch_determinism", config.corners[0], header, outcome.cells[CORNER])
+    return path.read_bytes(), outcome.unseen_rows, outcome.resolution_rows, grid_path.read_bytes()
 
 
 def test_job_count_writes_identical_liberty(tmp_path):
     print(f"determinism: {CELL} on a {len(SLEWS)} x {len(LOADS)} grid with -j 1 and -j 3, separate caches")
     one = small_run(tmp_path, 1)
     three = small_run(tmp_path, 3)
-    print(f"  {len(one[0])} bytes of Liberty, {len(one[1])} unseen rows, {len(one[2])} resolution rows")
+    print(f"  {len(one[0])} bytes of Liberty, {len(one[1])} unseen rows, {len(one[2])} resolution rows, "
+          f"{len(one[3])} bytes of grid file")
     assert one[0] == three[0]
     assert one[1] == three[1]
     assert one[2] == three[2]
+    assert one[3] == three[3]
     assert b"cell (sg13g2_inv_8)" in one[0]
 
 

@@ -1,4 +1,4 @@
-"""Refinement rounds and unseen points of a side state, on analytic surfaces in place of ngspice"""
+"""Refinement rounds, closing checks and unseen points of a side state, on analytic surfaces in place of ngspice"""
 
 import dataclasses
 import math
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import characterize, config as configuration, grid
+from hazewatch import bench as run_bench, characterize, config as configuration, grid, refine as refinement
 from hazewatch.kit import read_kit
 from hazewatch.library import TABLE_NAMES
 
@@ -45,7 +45,7 @@ def refine(bench, surface, monkeypatch) -> tuple[characterize.TableSet, list]:
     table_set = characterize.TableSet(cell, config.corners[0], arc, arc.states[0], list(cell.slews), list(cell.loads))
     table_set.measured.update({point: {name: surface(*point) for name in TABLE_NAMES}
                                for point in table_set.grid_points()})
-    characterize._refine([table_set], config, header, 1, characterize.Stats())
+    refinement.refine_rounds([table_set], config, header, 1, characterize.Stats())
     return table_set, rounds
 
 
@@ -93,31 +93,33 @@ def test_unchecked_cells_are_the_last_rounds_cells(bench, monkeypatch):
                    for low_s, high_s, low_l, high_l in third)
 
 
-def test_unseen_points_read_the_worst_of_unchecked_cells(bench, monkeypatch):
+def test_closing_checks_read_the_worst_of_unchecked_cells(bench, monkeypatch):
     surface = fading_slew_curvature(6.0)
     table_set, _ = refine(bench, surface, monkeypatch)
-    points = characterize.arc_unseen_points([table_set], 12, "4242/test")
+    unchecked = [cell for cell in grid.grid_cells(table_set.slews, table_set.loads) if cell not in table_set.checked]
+    characterize.store({0: {point: {name: surface(*point) for name in TABLE_NAMES}
+                            for point in grid.check_points(unchecked)}}, [table_set])
+    worst, where = refinement.worst_check(table_set, bench[0])
     table = table_set.table("cell_rise")
 
     def ratio(point) -> float:
         value = surface(*point)
         return abs(grid.bilinear(table, *point) - value) / grid.error_bound(value, 5, 2)
 
-    # Compare the unseen points' worst with a 25 x 25 probe of every unchecked cell
-    final = grid.grid_cells(table_set.slews, table_set.loads)
-    unchecked = [cell for cell in final if cell not in table_set.checked]
+    # Compare the worst check point with a 25 x 25 probe of every unchecked cell
     probe = max(ratio((slew_low + i / 24 * (slew_high - slew_low), load_low + j / 24 * (load_high - load_low)))
                 for slew_low, slew_high, load_low, load_high in unchecked for i in range(25) for j in range(25))
-    gate = max(ratio(point) for point in points)
-    fixed_only = max(ratio(point) for point in grid.unseen_points(table_set.slews, table_set.loads))
-    print(f"unseen points read {gate:.3f} of the bound, the fixed points alone {fixed_only:.3f}, "
-          f"the probe of unchecked cells {probe:.3f}")
+    print(f"closing checks read {worst:.3f} of the bound at {where}, the probe of unchecked cells {probe:.3f}")
 
     # Allow a little below the probe, since midpoints find the peak exactly only for curvature in one axis
-    assert gate >= 0.95 * probe
+    assert worst >= 0.95 * probe
 
-    # Keep every unseen point off the measured points
-    assert not set(points) & set(table_set.measured)
+
+def test_worst_check_refuses_an_unmeasured_check_point(bench, monkeypatch):
+    table_set, _ = refine(bench, fading_slew_curvature(6.0), monkeypatch)
+    print("worst_check: a final cell whose check points were never simulated raises")
+    with pytest.raises(characterize.CharacterizationError, match="not measured"):
+        refinement.worst_check(table_set, bench[0])
 
 
 def test_unseen_points_refuse_a_measured_fixed_point(bench, monkeypatch):
@@ -125,4 +127,4 @@ def test_unseen_points_refuse_a_measured_fixed_point(bench, monkeypatch):
     fixed = grid.unseen_points(table_set.slews, table_set.loads)[0]
     table_set.measured[fixed] = {name: 0.1 for name in TABLE_NAMES}
     with pytest.raises(characterize.CharacterizationError, match="measured before"):
-        characterize.arc_unseen_points([table_set], 12, "4242/test")
+        run_bench.arc_unseen_points([table_set], 12, "4242/test")

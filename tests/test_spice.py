@@ -38,7 +38,7 @@ def inverter_deck(models: Path) -> str:
     return render(
         "delay.sp", cell="engine_inverter", pin="A", output="Y", state="none", vdd=1.2, models=models.resolve(),
         process="mos_tt", netlist=INVERTER.resolve(), temp=25, side="", level_before=0, level_after=1.2,
-        ports="Y A VDD VSS", points=point, reltol="0.0001",
+        ports="Y A VDD VSS", points=point, reltol="0.0001", method="gear",
     )
 
 

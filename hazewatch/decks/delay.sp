@@ -1,10 +1,10 @@
 * hazewatch delay deck: @cell @pin to @output, side state @state
 .param vdd=@vdd
-.param slew=1n load=1f ramp=1n t1=0.1n t2=1n
+.param slew=1n load=1f ramp=1n t1=0.1n t2=2n
 .lib '@models/cornerMOSlv.lib' @process
 .include '@netlist'
 .temp @temp
-.options method=gear reltol=@reltol
+.options method=@method reltol=@reltol
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
