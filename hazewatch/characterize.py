@@ -21,8 +21,6 @@ MIDDLE_SLEW = 0.3294
 # rail, so the window allows two on top of the delay.
 SETTLE_TRANSITIONS = 2.0
 
-# The bench's own relative tolerance; reference runs of the resolution check take a tighter one
-BENCH_RELTOL = 1e-4
 REFERENCE_STAGE = "resolution reference"
 
 
@@ -89,11 +87,11 @@ class Timing:
     max_step: float
     window_first: float
     window_second: float
-    reltol: float = BENCH_RELTOL
-    method: str = "gear"
+    reltol: float
+    method: str
 
 
-def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader, method: str = "gear") -> Timing:
+def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader, reltol: float, method: str) -> Timing:
     """Timing of a pilot point, before any expected figure exists.
 
     The step follows the input ramp and the window is scaled by the cell's drive. It is far
@@ -101,7 +99,7 @@ def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader, met
     """
     ramp_ns = ramp(slew, header)
     window = 3 * ramp_ns + 0.5 + 8.0 * load / cell.max_capacitance
-    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window, method=method)
+    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window, reltol, method)
 
 
 def expected_edges(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
@@ -133,7 +131,7 @@ def bench_timing(slew: float, load: float, expected: dict[str, Table], sense: st
     """
     transitions, windows = expected_edges(slew, load, expected, sense, header, config.window_margin)
     max_step = min(min(transitions) / config.steps_per_transition, config.largest_step_ps / 1000)
-    return Timing(max_step, windows[0], windows[1], BENCH_RELTOL, config.method)
+    return Timing(max_step, windows[0], windows[1], config.reltol, config.method)
 
 
 def reference_timing(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,
@@ -426,7 +424,7 @@ def run_pilot(sets: list[TableSet], config: Config, header: KitHeader, jobs: int
     """Measure each table set's expected figures at fixed points with the pilot timing."""
     requests = {key: set(pilot_points(table_set.cell)) for key, table_set in enumerate(sets)}
     found = measure(requests, sets, config, header, jobs, "pilot", stats,
-                    lambda table_set, point: pilot_timing(*point, table_set.cell, header, config.method))
+                    lambda table_set, point: pilot_timing(*point, table_set.cell, header, config.reltol, config.method))
     for key, table_set in enumerate(sets):
         summary = grid.anchors(table_set.cell.slews, table_set.cell.loads)["summary"]
         table_set.expected = {

@@ -39,6 +39,7 @@ class Config:
     steps_per_transition: int
     largest_step_ps: float
     method: str
+    reltol: float
     window_margin: float
     rounds: int
     refine_share: float
@@ -167,8 +168,9 @@ def load(path: str | Path) -> Config:
     for section, name in ((measure, "measure"), (resolution, "resolution")):
         if _key(section, "method", str) not in METHODS:
             raise ConfigError(f"{name}.method must be one of {METHODS}, not {section['method']!r}")
-        if _key(section, "largest_step_ps", float) <= 0:
-            raise ConfigError(f"{name}.largest_step_ps must be positive, not {section['largest_step_ps']}")
+        for key in ("largest_step_ps", "reltol"):
+            if _key(section, key, float) <= 0:
+                raise ConfigError(f"{name}.{key} must be positive, not {section[key]}")
     if _key(measure, "window_margin", float) < 1:
         raise ConfigError("measure.window_margin must be at least 1")
     side_states = _key(resolution, "side_states", str)
@@ -201,6 +203,7 @@ def load(path: str | Path) -> Config:
         steps_per_transition=_key(measure, "steps_per_transition", int),
         largest_step_ps=_key(measure, "largest_step_ps", float),
         method=_key(measure, "method", str),
+        reltol=_key(measure, "reltol", float),
         window_margin=_key(measure, "window_margin", float),
         rounds=_key(refinement, "rounds", int),
         refine_share=share,

@@ -167,7 +167,7 @@ def _settings(config: Config) -> dict:
     return {
         "measure": {"settle_pct": config.settle_pct, "retries": config.retries,
                     "steps_per_transition": config.steps_per_transition, "largest_step_ps": config.largest_step_ps,
-                    "method": config.method, "window_margin": config.window_margin},
+                    "method": config.method, "reltol": config.reltol, "window_margin": config.window_margin},
         "refinement": {"rounds": config.rounds, "share": config.refine_share},
         "bound": {"error_pct": config.unseen_pct, "error_ps": config.unseen_ps},
     }

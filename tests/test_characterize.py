@@ -216,7 +216,8 @@ def expected_tables(delay_rise, rise, delay_fall, fall) -> dict[str, Table]:
 
 
 def bench_settings(steps=40, largest_ps=50.0, margin=1.5, reference_steps=400, reference_ps=5.0) -> SimpleNamespace:
-    return SimpleNamespace(steps_per_transition=steps, largest_step_ps=largest_ps, window_margin=margin, method="gear",
+    return SimpleNamespace(steps_per_transition=steps, largest_step_ps=largest_ps, window_margin=margin, method="trap",
+                           reltol=2e-5,
                            resolution={"steps_per_transition": reference_steps, "largest_step_ps": reference_ps,
                                        "method": "gear", "reltol": 1e-5})
 
@@ -233,7 +234,7 @@ def test_bench_timing_by_hand():
     assert timing.max_step == pytest.approx(0.1 / 40)
     assert timing.window_first == pytest.approx(1.5 * (1.0 + 2 * 0.1))
     assert timing.window_second == pytest.approx(1.5 * (1.0 + 2 * 0.5))
-    assert (timing.reltol, timing.method) == (1e-4, "gear")
+    assert (timing.reltol, timing.method) == (2e-5, "trap")
 
     # Swap the edges for a positive arc
     swapped = bench_timing(0.6, 0.01, expected, "positive_unate", header, bench_settings())

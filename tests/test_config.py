@@ -91,7 +91,7 @@ def test_shipped_file_loads():
     assert (config.unseen_pct, config.unseen_ps) == (5.0, 2.0)
     assert config.rounds == 3 and config.refine_share == 0.6
     assert (config.steps_per_transition, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.25)
-    assert config.method == "gear"
+    assert (config.method, config.reltol) == ("trap", 1e-5)
     assert config.resolution == {"share": 0.1, "steps_per_transition": 400, "largest_step_ps": 5.0, "method": "gear",
                                  "reltol": 1e-5, "side_states": "first"}
     assert config.grids == ROOT / "grids" and len(config.regenerate) == 2
@@ -181,7 +181,8 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("measure", "window_margin", 0.999, False),
     ("measure", "steps_per_transition", 0, False),
     ("resolution", "steps_per_transition", 0, False),
-    ("measure", "method", "trap", True),
+    ("measure", "method", "gear", True),
+    ("measure", "reltol", 0.0, False),
     ("measure", "method", "euler", False),
     ("resolution", "method", "Gear", False),
     ("measure", "largest_step_ps", 0.0, False),

@@ -107,7 +107,7 @@ def buffer_set(shipped, header, kit_cell, tmp_path, retries):
 
 
 def short_timing(table_set, point) -> Timing:
-    return Timing(0.002, SHORT_WINDOW, SHORT_WINDOW)
+    return Timing(0.002, SHORT_WINDOW, SHORT_WINDOW, 1e-4, "gear")
 
 
 def test_short_window_leaves_the_inner_node_moving(buffer, tmp_path):
