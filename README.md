@@ -16,7 +16,8 @@ sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and 
 | Kit reader | Takes thresholds, units, `slew_derate_from_library`, each cell's own `index_1`, `index_2` and `max_capacitance`, its pins and `function` from the kit's Liberty, and the area from the kit's LEF. No table value is read. | `hazewatch/kit.py` |
 | Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
-| Characterisation | Runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on each cell's kit grid on the netlist that `signoff extract` wrote, refines each side state's grid by axis for at most three rounds, and measures input capacitance as the charge from each input edge to the next. | `hazewatch/characterize.py`, `hazewatch/grid.py` |
+| Grid generation | `make grids` runs the pilot, the kit grid and at most three rounds of refinement by axis for every side state, simulates the check points of the cells that no round checked, and writes `grids/<corner>.toml` with each side state's axes and the SHA-256 of its inputs. | `hazewatch/refine.py`, `hazewatch/gridfile.py`, `hazewatch/grid.py` |
+| Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures input capacitance as the charge from each input edge to the next. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
 | Structural Verilog | Reads and writes the flat netlists of the designs, and simulates their logic with levels that may be unknown. | `hazewatch/verilog.py` |
@@ -39,9 +40,13 @@ on the job count or on what was measured first.
 
 | Quantity | How it is set |
 |---|---|
-| Largest step | A fortieth of the shorter of the full input ramp and the expected full output transition of either edge, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. |
+| Largest step | A fortieth of the shorter expected full output transition of the two edges, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. The input ramp takes no step of its own, since ngspice puts a time point on each corner of the PWL source. |
 | Window after each edge | The time to the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions, all taken 1.25 times |
-| Relative tolerance | `reltol=1e-4` with gear integration |
+| Integration | Trapezoidal, `reltol=1e-5` |
+
+`hazewatch.toml` gives the reason for the step rule and the integration method. Both were chosen on
+the six resolution points of all 44 side states, where gear integration read up to 0.18 of the bound
+away from the reference at a fortieth and 0.10 at an eightieth.
 
 A cell with two stages, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, has inner nodes that
 drive the gates of its second stage. The deck reads each of them before both edges too, and a point
@@ -75,9 +80,41 @@ same two input levels, so the two edges agree closely. A pin that drives several
 takes, for each edge, the largest figure over them, since sg13g2_mux2_1 S, for one, draws a sixth
 more charge in one state than in the other.
 
+### Committed grids
+
+The grid of every side state and corner is a generated file committed with the project,
+`grids/<corner>.toml`. `make grids` writes it, and every run measures its tables on it afresh, so
+that a regression run compares like with like and pays only for the points it writes and the points
+that test them. Each entry holds a side state's slew and load axes, its status and worst check point,
+and the SHA-256 of everything that decides its values.
+
+| Hashed input | Why |
+|---|---|
+| The model files that a deck of the corner's process loads, resolved as the cache key resolves them, and the OSDI binaries | a team's changed model library |
+| The cell's extracted netlist | a changed layout or extraction |
+| The corner's process, supply and temperature | a changed corner |
+| `ngspice --version` and the deck templates | a changed simulator or deck |
+| The settings of `[measure]` and `[refinement]`, and the unseen gate's bound | a changed step, window or refinement rule |
+
+Only file contents count, never their folders, so a clean clone hashes alike. Before it simulates
+anything, `hazewatch run` compares each side state's hash with its own inputs. Where they agree, it
+measures the pilot, the committed grid and the unseen points and never refines. Where they differ, it
+refines that side state as `make grids` would, measures it on the new grid, and prints which side
+states it refined and that `make grids` would commit them. A stale grid is never measured as it
+stands, since the unseen points read near zero where a table's slew and load curvatures have
+opposite signs. The side states of one arc share the union of their committed grids.
+
+A run stops with a message that names `make grids` when a corner has no grid file, a side state has
+no entry, a file is garbled, or an axis lacks a point of the cell's kit grid. A side state whose
+refinement could not meet its share is still written, marked failed with its worst check point. One
+whose worst passes the unseen gate's bound leaves its cell out of that corner's Liberty, listed in
+`build/checks/left_out` with the error, and the run goes on with the other cells. A cell without one
+of its arcs would time that arc wrong, so the whole cell is left out. One inside the bound is
+measured and gated like any other.
+
 ### Refinement by axis
 
-Tables start on the cell's kit grid. The four tables of a side state share one grid, since every
+`make grids` starts every table on the cell's kit grid. The four tables of a side state share one grid, since every
 transient measures all four, and the side states of one arc share the union of their grids. Each
 round simulates check points between the grid lines and compares them with the bilinear value that
 OpenSTA would read. A check point misses when any table there is off by more than 0.6 of the
@@ -94,8 +131,10 @@ The first two rounds halve a missed interval at its midpoint, a check point alre
 such a split costs no simulation of its own. The third round is the last, and no round checks the
 cells it makes, so it cuts a missed interval into an even number of equal parts instead, enough to
 bring the miss under the share if the error falls only in proportion to the width, and at most
-eight. The run prints each interval that it cuts into more than two parts, and the unseen gate
-simulates the check points of the cells that no round checked. Refinement never removes a point.
+eight. `make grids` prints each interval that it cuts into more than two parts, then simulates the
+check points of every cell that no round checked. The worst of all check points of the final grid,
+as a share of the unseen bound, is written with the grid, and a grid whose worst passes the share of
+0.6 is marked failed. Refinement never removes a point.
 
 ## Running the bench
 
@@ -116,15 +155,18 @@ extras.
 
 | Command | What it does |
 |---|---|
-| `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
-| `make test` | Runs the unit tests, the same characterisation, the own checks, the tests of the written libraries and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
+| `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the committed grids of the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
+| `make test` | Extracts the cells, stops at once when a committed grid's hash differs from the project's inputs, then runs the unit tests, regenerates the grids of the two side states of `[grids] regenerate` and compares them with the committed files, runs the same characterisation, the own checks, the tests of the written libraries and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
 `make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
 environment exists, you can run each part on its own.
 
 | Command | What it does |
 |---|---|
-| `.venv/bin/hazewatch run -j N` | Characterises and writes Liberty with N workers |
+| `make grids` | Refines every side state from its kit grid and writes `grids/<corner>.toml`, which you commit with the change that moved them |
+| `.venv/bin/hazewatch check grids` | Compares every committed grid's hash with the project's inputs, without a simulation |
+| `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
+| `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
 | `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
@@ -152,8 +194,10 @@ corners and their `signoff run signoff/aged.toml` are not built yet. The locked 
 | `build/liberty/<corner>.lib` | The written library of one corner |
 | `build/checks/unseen.csv` | Direct ngspice values at the unseen points of every table |
 | `build/checks/resolution.csv` | The bench's values beside the reference runs of the resolution check |
-| `build/checks/left_out` | Cells left out of a library because a table missed an unseen point, with the measured error |
+| `grids/<corner>.toml` | The committed grid of every side state, generated by `make grids` |
+| `build/checks/left_out` | Cells left out of a library because a table missed an unseen point or a grid failed past the bound, with the measured error |
 | `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
+| `build/reports/grid_stages.txt` | The same for the last grid generation or regeneration |
 | `build/reports/paths.txt` | Each timed path's error and each stage's OpenSTA delay beside its ngspice delay |
 | `build/reports/mapping.txt` | The cells each mapping used and its proof, design by design and corner by corner |
 | `build/mapped/<corner>/<design>.v` | The mapped netlists, beside the Yosys logs `<design>_map.log` and `<design>_equiv.log` |
@@ -176,13 +220,16 @@ wrong type stops the run.
 | `[bench]` | `netlist` | `build/extracted/{cell}.spice` | Netlist of each cell, as `signoff extract` writes it |
 | `[measure]` | `settle_pct` | 1.0 | Settling bound before each edge, in % of the swing |
 | `[measure]` | `retries` | 2 | Runs of a failed point with a doubled window |
-| `[measure]` | `steps_per_edge`, `largest_step_ps` | 40, 50.0 | The largest step as a fraction of the faster edge, and its ceiling |
+| `[measure]` | `steps_per_transition`, `largest_step_ps` | 40, 50.0 | The largest step as a fraction of the shorter expected full output transition, and its ceiling |
+| `[measure]` | `method`, `reltol` | trap, 1e-5 | Integration method and relative tolerance of every bench run |
 | `[measure]` | `window_margin` | 1.25 | Each window over the time the output is expected to need |
 | `[refinement]` | `rounds` | 3 | Refinement rounds at most |
 | `[refinement]` | `share` | 0.6 | Share of the unseen gate's bound past which a check point adds a grid line |
+| `[grids]` | `folder` | `grids` | Where `make grids` writes the committed grids |
+| `[grids]` | `regenerate` | sg13g2_nand3_1 B to Y at fresh_1p20, sg13g2_a21oi_1 B1 to Y `A1&!A2` at fresh_1p08 | Side states that `make test` regenerates and compares with the committed files |
 | `[unseen]` | `draws`, `seed` | 12, 4242 | Fixed-seed points drawn inside each arc's final grid, on top of one point in every grid cell |
 | `[unseen]` | `error_pct`, `error_ps` | 5.0, 2.0 | Bound of the unseen-point gate, the larger of the two |
-| `[resolution]` | `step_divisor`, `reltol` | 10, 1e-5 | The reference run's step, as a fraction of the bench's, and its tolerance |
+| `[resolution]` | `steps_per_transition`, `largest_step_ps`, `method`, `reltol` | 400, 5.0, gear, 1e-5 | The reference run's largest step as a fraction of the shorter of the full input ramp and the expected full output transition, its ceiling, method and tolerance |
 | `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
@@ -198,8 +245,8 @@ Six gates guard every written library, and CI fails when one misses.
 
 | Gate | Compares | Bound |
 |---|---|---|
-| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, at the five check points that a refinement round would have simulated in every cell that no round checked, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that refinement measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
-| Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid, against a run with a tenth of the largest step and `reltol=1e-5` | 0.1 of the unseen bound |
+| Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that the run measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
+| Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid and at its second slew on the heaviest load, against a reference run whose largest step is a four-hundredth of the shorter of the full input ramp and the expected full output transition, at most 5 ps, with gear integration and `reltol=1e-5` | 0.1 of the unseen bound |
 | Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest path of each mapped design of `[paths] mapped` with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
