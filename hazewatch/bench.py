@@ -33,7 +33,8 @@ def set_key(table_set: TableSet) -> tuple[str, str, str, str]:
     return (table_set.cell.name, table_set.arc.related_pin, table_set.arc.output, table_set.state.when or "")
 
 
-def read_grids(config: Config, sets: list[TableSet]) -> tuple[dict[int, gridfile.GridEntry], list[int]]:
+def read_grids(config: Config, header: KitHeader, sets: list[TableSet]) -> tuple[dict[int, gridfile.GridEntry],
+                                                                                  list[int]]:
     """Each table set's committed grid, and the table sets whose inputs differ from the hash.
 
     A missing corner or side state, a garbled file or an axis without a kit point raises GridFileError.
@@ -51,7 +52,7 @@ def read_grids(config: Config, sets: list[TableSet]) -> tuple[dict[int, gridfile
                                          "run make grids")
         gridfile.check_kit_points(entry, table_set.cell.slews, table_set.cell.loads, corner)
         if (corner, table_set.cell.name) not in hashes:
-            hashes[(corner, table_set.cell.name)] = gridfile.inputs_hash(config, table_set.corner, table_set.cell.name)
+            hashes[(corner, table_set.cell.name)] = gridfile.inputs_hash(config, table_set.corner, table_set.cell, header)
         if entry.inputs != hashes[(corner, table_set.cell.name)]:
             stale.append(key)
         entries[key] = entry
@@ -84,7 +85,7 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
                resolution_scope: str | None = None) -> Outcome:
     """Measure every table on its committed grid, refining only side states whose inputs changed."""
     sets = table_sets(config, cells)
-    entries, stale = read_grids(config, sets)
+    entries, stale = read_grids(config, header, sets)
     print(f"characterising {len(sets)} side states over {len(config.corners)} corners, {len(stale)} with inputs "
           "that differ from their committed grid", file=sys.stderr)
 

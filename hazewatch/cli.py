@@ -110,6 +110,9 @@ def make_grids(args) -> int:
             return 1
     stats = Stats()
     stats.side_states = len(sets)
+    if not sets:
+        print("grids: no side state to generate")
+        return 1
     print(f"generating the grids of {len(sets)} side states")
     characterize.run_pilot(sets, config, header, args.jobs, stats)
     entries = refine.generate(sets, config, header, args.jobs, stats)
@@ -146,9 +149,9 @@ def make_grids(args) -> int:
 def check_grids(args) -> int:
     """Gate before any simulation: every side state has a committed grid whose hash matches its inputs."""
     config = configuration.load(args.config)
-    _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     sets = bench.table_sets(config, cells)
-    entries, stale = bench.read_grids(config, sets)
+    entries, stale = bench.read_grids(config, header, sets)
     for key in stale:
         print(f"FAIL grids: the inputs of {sets[key].label} differ from the hash in "
               f"{gridfile.grid_path(config, sets[key].corner.name)}")

@@ -123,6 +123,11 @@ def load(path: str | Path) -> Config:
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
+    netlist = _key(bench, "netlist", str)
+    try:
+        netlist.format(cell=cells[0])
+    except (KeyError, IndexError, ValueError) as error:
+        raise ConfigError(f"bench.netlist {netlist!r} must name its file with {{cell}} alone ({error!r})") from error
     designs = _key(paths, "designs", list)
     _design_list(designs, "paths.designs")
     mapped_designs = _key(mapping, "designs", list)
@@ -139,6 +144,8 @@ def load(path: str | Path) -> Config:
 
     # Read the side states that make test regenerates
     regenerate = _key(grids, "regenerate", list)
+    if not regenerate:
+        raise ConfigError("grids.regenerate is empty; it must name the side states that make test regenerates")
     for entry in regenerate:
         if (not isinstance(entry, dict) or set(entry) != set(REGENERATE_KEYS)
                 or not all(isinstance(entry[key], str) for key in REGENERATE_KEYS)):
@@ -195,7 +202,7 @@ def load(path: str | Path) -> Config:
         models=kit_root / _key(kit, "models", str),
         osdi=kit_root / _key(kit, "osdi", str),
         cells=cells,
-        netlist=_key(bench, "netlist", str),
+        netlist=netlist,
         build=root / _key(bench, "build", str),
         corners=corners,
         settle_pct=_key(measure, "settle_pct", float),

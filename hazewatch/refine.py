@@ -116,7 +116,7 @@ def generate(sets: list, config: Config, header: KitHeader, jobs: int, stats: ch
                   f"{config.refine_share}", file=sys.stderr)
         corner_cell = (table_set.corner.name, table_set.cell.name)
         if corner_cell not in hashes:
-            hashes[corner_cell] = gridfile.inputs_hash(config, table_set.corner, table_set.cell.name)
+            hashes[corner_cell] = gridfile.inputs_hash(config, table_set.corner, table_set.cell, header)
         entries.append(gridfile.GridEntry(
             cell=table_set.cell.name, related_pin=table_set.arc.related_pin, output=table_set.arc.output,
             when=table_set.state.when or "", inputs=hashes[corner_cell], slews=list(table_set.slews),

@@ -225,6 +225,23 @@ def test_regenerated_side_states_must_be_the_benchs(tmp_path, entry, message):
         load(write(tmp_path, data))
 
 
+def test_empty_regenerate_raises(tmp_path):
+    print("config: an empty grids.regenerate raises, since make test would then check no refinement")
+    data = changed()
+    data["grids"]["regenerate"] = []
+    with pytest.raises(ConfigError, match="regenerate is empty"):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("netlist", ["build/extracted/{cel}.spice", "build/{cell}/{0}.spice"])
+def test_netlist_pattern_takes_the_cell_alone(tmp_path, netlist):
+    print(f"config: bench.netlist = {netlist!r} raises")
+    data = changed()
+    data["bench"]["netlist"] = netlist
+    with pytest.raises(ConfigError, match="bench.netlist"):
+        load(write(tmp_path, data))
+
+
 def test_boolean_for_a_number_raises(tmp_path):
     print("config: true for settle_pct raises")
     data = changed()

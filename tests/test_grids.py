@@ -55,7 +55,7 @@ def committed_axes(kit_cell) -> tuple[list[float], list[float]]:
             sorted(loads + [round(0.5 * (loads[0] + loads[1]), 6)]))
 
 
-def commit(config, cells, failed: dict | None = None) -> dict[tuple, GridEntry]:
+def commit(config, cells, header, failed: dict | None = None) -> dict[tuple, GridEntry]:
     """Write a grid file for every corner of the configuration, as make grids would.
 
     failed maps a cell to the worst share that its grid is marked failed with; the rest pass.
@@ -69,7 +69,8 @@ def commit(config, cells, failed: dict | None = None) -> dict[tuple, GridEntry]:
             slews, loads = committed_axes(table_set.cell)
             entry = GridEntry(
                 cell=name, related_pin=table_set.arc.related_pin, output=table_set.arc.output,
-                when=table_set.state.when or "", inputs=gridfile.inputs_hash(config, corner, name), slews=slews,
+                when=table_set.state.when or "", inputs=gridfile.inputs_hash(config, corner, table_set.cell, header),
+                slews=slews,
                 loads=loads, status="failed" if name in failed else "passed", worst=failed.get(name, 0.3),
                 worst_at=f"cell_rise at ({slews[1]} ns, {loads[1]} pF)")
             entries.append(entry)
@@ -192,9 +193,9 @@ def test_missing_side_state_is_refused(shipped, tmp_path):
     print("read_grids: a grid file without sg13g2_buf_1 raises for it")
     _, _, cells = shipped
     config = bench_config(shipped, tmp_path)
-    commit(dataclasses.replace(config, cells=["sg13g2_inv_8"]), cells)
+    commit(dataclasses.replace(config, cells=["sg13g2_inv_8"]), cells, shipped[1])
     with pytest.raises(GridFileError, match="no grid for sg13g2_buf_1") as error:
-        run_bench.read_grids(config, run_bench.table_sets(config, cells))
+        run_bench.read_grids(config, shipped[1], run_bench.table_sets(config, cells))
     assert "make grids" in str(error.value)
 
 
@@ -202,11 +203,11 @@ def test_axis_without_a_kit_point_is_refused(shipped, tmp_path):
     print("read_grids: a slew axis without the kit's first slew raises")
     _, _, cells = shipped
     config = bench_config(shipped, tmp_path, cells=["sg13g2_inv_8"])
-    entries = list(commit(config, cells).values())
+    entries = list(commit(config, cells, shipped[1]).values())
     entries[0].slews = entries[0].slews[1:]
     gridfile.write_grid_file(gridfile.grid_path(config, CORNER), CORNER, entries)
     with pytest.raises(GridFileError, match="lacks the kit's") as error:
-        run_bench.read_grids(config, run_bench.table_sets(config, cells))
+        run_bench.read_grids(config, shipped[1], run_bench.table_sets(config, cells))
     print(f"  {error.value}")
     assert "0.0186" in str(error.value) and "make grids" in str(error.value)
 
@@ -215,7 +216,7 @@ def test_committed_run_simulates_no_refinement_point(shipped, tmp_path, monkeypa
     print("run_tables: on a fresh committed grid every request is a pilot, grid or unseen point")
     _, header, cells = shipped
     config = bench_config(shipped, tmp_path, cells=["sg13g2_inv_8"])
-    [entry] = commit(config, cells).values()
+    [entry] = commit(config, cells, shipped[1]).values()
     stages = stand_in(monkeypatch)
     outcome = run(config, header, cells)
     names = [stage for stage, _ in stages]
@@ -300,7 +301,7 @@ def test_changed_input_refines_its_side_states(shipped, tmp_path, monkeypatch, c
 
     # Commit the grids, then change one input
     config, edit = change(config, tmp_path)
-    committed = commit(config, cells)
+    committed = commit(config, cells, shipped[1])
     config = edit(config)
     stages = stand_in(monkeypatch)
     outcome = run(config, header, cells)
@@ -329,8 +330,8 @@ def test_hash_check_fails_on_a_stale_grid(tmp_path, capsys):
     print("check grids: passes on the committed grids, then fails naming the side state whose netlist changed")
     config_path = project(tmp_path)
     config = configuration.load(config_path)
-    _, cells = read_kit(config.liberty, config.lef, config.cells)
-    commit(config, cells)
+    header, cells = read_kit(config.liberty, config.lef, config.cells)
+    commit(config, cells, header)
     assert cli.main(["--config", str(config_path), "check", "grids"]) == 0
     assert capsys.readouterr().out.strip().endswith("grids: PASS")
 
@@ -350,7 +351,7 @@ def test_failed_grid_past_the_bound_is_left_out(shipped, tmp_path, monkeypatch, 
     print(f"run_tables: sg13g2_inv_8 committed failed at {worst} of the bound; written cells {written}")
     _, header, cells = shipped
     config = bench_config(shipped, tmp_path)
-    commit(config, cells, failed={"sg13g2_inv_8": worst})
+    commit(config, cells, shipped[1], failed={"sg13g2_inv_8": worst})
     stand_in(monkeypatch)
     outcome = run(config, header, cells)
     print(f"left out {outcome.left_out}")
@@ -376,7 +377,8 @@ def project(tmp_path: Path, designs: str | None = None) -> Path:
     """A copy of the shipped configuration for sg13g2_inv_8 alone, with its netlist, build and grids under tmp_path."""
     text = (ROOT / "hazewatch.toml").read_text()
     text = swap(text, r"^cells = \[.*?\]", 'cells = ["sg13g2_inv_8"]')
-    text = swap(text, r"^regenerate = \[.*?^\]", "regenerate = []")
+    text = swap(text, r"^regenerate = \[.*?^\]",
+                'regenerate = [{corner = "fresh_1p20", cell = "sg13g2_inv_8", related_pin = "A", output = "Y", when = ""}]')
     text = swap(text, r"^netlist = .*?$", 'netlist = "netlists/{cell}.spice"')
     if designs is not None:
         text = swap(text, r'^designs = \["designs/seven_cells.v".*?$', f"designs = {designs}")
@@ -414,3 +416,35 @@ def test_garbled_grid_file_is_one_line(tmp_path, capsys):
     path.write_text(f'{gridfile.GENERATOR}\ncorner = "fresh_1p20\n')
     err = one_line_error(["--config", str(config_path), "check", "grids"], capsys)
     assert err.startswith("hazewatch check: grid file") and str(path) in err and "garbled" in err
+
+
+def test_grid_file_not_in_utf8_is_one_line(tmp_path, capsys):
+    print("cli: a grid file with bytes that are not UTF-8 gives one line naming the file and status 2")
+    config_path = project(tmp_path)
+    path = tmp_path / "grids" / "fresh_1p20.toml"
+    path.parent.mkdir()
+    path.write_bytes(f'{gridfile.GENERATOR}\ncorner = "fresh_1p20"\n'.encode() + b"\xff\xfe\n")
+    err = one_line_error(["--config", str(config_path), "check", "grids"], capsys)
+    assert "garbled" in err and "fresh_1p20.toml" in err
+
+
+def test_unknown_process_raises_a_grid_file_error(shipped, tmp_path):
+    print("inputs_hash: a corner whose process section the models lack raises GridFileError, which main prints")
+    config = bench_config(shipped, tmp_path)
+    corner = dataclasses.replace(config.corners[0], process="mos_xx")
+    with pytest.raises(GridFileError, match="mos_xx"):
+        gridfile.inputs_hash(config, corner, shipped[2]["sg13g2_inv_8"], shipped[1])
+
+
+def test_kit_thresholds_decide_the_hash(shipped, tmp_path):
+    print("inputs_hash: a changed slew threshold or kit load axis of the kit's Liberty changes the hash")
+    _, header, cells = shipped
+    config = bench_config(shipped, tmp_path)
+    cell = cells["sg13g2_inv_8"]
+    corner = config.corners[0]
+    before = gridfile.inputs_hash(config, corner, cell, header)
+    thresholds = {**header.thresholds, "slew_lower_threshold_pct_rise": 10.0}
+    assert gridfile.inputs_hash(config, corner, cell, dataclasses.replace(header, thresholds=thresholds)) != before
+    moved = dataclasses.replace(cell, loads=[*cell.loads[:-1], cell.loads[-1] * 1.01])
+    assert gridfile.inputs_hash(config, corner, moved, header) != before
+    assert gridfile.inputs_hash(config, corner, cell, header) == before
