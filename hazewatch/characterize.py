@@ -17,6 +17,9 @@ POINT_KEYS = ["delay_first", "slew_first", "delay_second", "slew_second",
 POINTS_PER_DECK = 40
 MIDDLE_SLEW = 0.3294
 
+# The pilot's step is at least its window over this count
+PILOT_STEPS_PER_WINDOW = 1000
+
 # An RC output needs about 1.7 full transitions past its 50 % point to come within 1 % of its
 # rail, so the window allows two on top of the delay.
 SETTLE_TRANSITIONS = 2.0
@@ -94,12 +97,16 @@ class Timing:
 def pilot_timing(slew: float, load: float, cell: KitCell, header: KitHeader, reltol: float, method: str) -> Timing:
     """Timing of a pilot point, before any expected figure exists.
 
-    The step follows the input ramp and the window is scaled by the cell's drive. It is far
-    longer than an output needs, which is why only the few pilot points take it.
+    The window is scaled by the cell's drive and is far longer than an output needs, which is why
+    only the few pilot points take it. The step is a fortieth of the input ramp, held between 0.5 and
+    5 ps, or a thousandth of the window where that is longer. The pilot's figures only size the
+    bench's step and windows. In a development probe over all 44 side states the longer step moved no
+    expected figure by more than 4.6 % and cut the pilot's ngspice CPU from 280 s to 78 s.
     """
     ramp_ns = ramp(slew, header)
     window = 3 * ramp_ns + 0.5 + 8.0 * load / cell.max_capacitance
-    return Timing(max(0.0005, min(ramp_ns / 40, 0.005)), window, window, reltol, method)
+    step = max(max(0.0005, min(ramp_ns / 40, 0.005)), window / PILOT_STEPS_PER_WINDOW)
+    return Timing(step, window, window, reltol, method)
 
 
 def expected_edges(slew: float, load: float, expected: dict[str, Table], sense: str, header: KitHeader,

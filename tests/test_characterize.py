@@ -4,8 +4,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from hazewatch.characterize import (CharacterizationError, bench_timing, draws, point_tables, port_order, ramp,
-                                    reference_timing, settled)
+from hazewatch.characterize import (CharacterizationError, bench_timing, draws, pilot_timing, point_tables, port_order,
+                                    ramp, reference_timing, settled)
 from hazewatch.library import Table
 
 KIT_SLEWS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
@@ -298,6 +298,32 @@ def test_reference_timing_is_a_fixed_standard(slew, expected_ps):
     print(f"reference at {slew} ns: step {steps[0].max_step * 1000:.4f} ps for bench fractions of 20, 40 and 80")
     assert all(timing.max_step * 1000 == pytest.approx(expected_ps) for timing in steps)
     assert all((timing.reltol, timing.method) == (1e-5, "gear") for timing in steps)
+
+
+@pytest.mark.parametrize("slew, load, expected_ps", [
+    (0.0186, 0.001, 0.0186 / 0.6 / 40 * 1000),
+    (0.6, 0.001, 5.0),
+    (0.0186, 2.4, (0.0186 / 0.6 * 3 + 0.5 + 8.0) / 1000 * 1000),
+    (2.5074, 0.001, (2.5074 / 0.6 * 3 + 0.5 + 8.0 * 0.001 / 2.4) / 1000 * 1000),
+], ids=["ramp", "ceiling", "heavy-window", "slow-window"])
+def test_pilot_timing(slew, load, expected_ps):
+    # A cell of 2.4 pF maximum load
+    header = kit_header(20, 80, 1.0)
+    cell = SimpleNamespace(max_capacitance=2.4)
+    timing = pilot_timing(slew, load, cell, header, 1e-5, "trap")
+    print(f"pilot at ({slew} ns, {load} pF): step {timing.max_step * 1000:.4f} ps, window {timing.window_first:.4f} ns")
+    assert timing.max_step * 1000 == pytest.approx(expected_ps)
+    assert timing.window_first == timing.window_second == pytest.approx(3 * slew / 0.6 + 0.5 + 8.0 * load / 2.4)
+
+
+def test_pilot_timing_switches_to_the_window_just_past_five_ps():
+    # A window of 5.001 ns gives 5.001 ps, just past the ramp rule's ceiling
+    header = kit_header(20, 80, 1.0)
+    cell = SimpleNamespace(max_capacitance=2.4)
+    load = (5.001 - 0.5 - 3 * 0.6 / 0.6) / 8.0 * 2.4
+    timing = pilot_timing(0.6, load, cell, header, 1e-5, "trap")
+    print(f"pilot window 5.001 ns: step {timing.max_step * 1000:.4f} ps")
+    assert timing.max_step * 1000 == pytest.approx(5.001)
 
 
 def test_reference_timing_ceiling():
