@@ -67,8 +67,9 @@ Findings of the first review
      - Each table refines its own axes, only added points are simulated, and at most three rounds run.
      - Refinement no longer grows a library template. The four tables of a side state now share one
        grid, since one transient measures all four (see the review of the table-cost change below).
-       ``tests/test_grid.py`` checks that a split keeps every point and adds only the new grid cells,
-       and ``make test`` prints the points and time of each refinement round.
+       ``tests/test_grid.py`` checks that a split keeps every point and adds only the new grid cells.
+       ``make grids`` prints the points and time of each refinement round, and a run on the committed
+       grids refines nothing.
    * - DR9
      - A CI profile that dropped cells broke the baseline, the sign-off cell list and the pending rows.
      - high
@@ -271,17 +272,21 @@ cores. The reviewer raised no failing case against the shared grid.
        grid, the first round's 120 checks, one unseen point in each kit grid cell, 12 draws and the
        pilot come to 226 before any split.
      - medium
-     - The floor is stated with the target's pending row.
-     - Pending row ``hazewatch:target:points``.
+     - The floor is stated with the target's pending row. Since the grids were committed, a run
+       measures only the pilot, the committed grid and the unseen points, and the target became at most
+       230 points on committed grids.
+     - ``make test`` prints the points a side state and corner of the run on committed grids.
    * - CR4
      - The step follows the fast input ramp across the whole window where a fast input drives a heavy
        load. In the reviewer's run sg13g2_inv_8 at 0.0186 ns and 2.4 pF took 2.49 s. A ramp of 40
        PWL corners with the largest step taken from the output transition alone took 0.27 s within
        0.007 of the bound of the reference, and brought four kit grids from 0.257 to 0.135 s a point.
      - medium
-     - Not taken. The issue sets the largest step at a fortieth of the shorter of the ramp and the
-       output transition, and a different rule needs a change of the plan.
-     - Pending row ``hazewatch:target:cpu`` names the proposal.
+     - Not taken at first, since the issue then set the step from the shorter of the ramp and the
+       output transition. Taken with the committed grids, when the plan changed. The largest step now
+       follows the output transition alone and ngspice places the ramp's corners, with trapezoidal
+       integration, chosen on the resolution points of every side state.
+     - The resolution gate in CI and ``make library``, and ``make test``'s ngspice CPU a point.
 
 A second reviewer saw the issue, the same sections of the plan and a description of the fix for
 CR1 and CR2, read the code, and ran sg13g2_inv_8 at 1.08 V through all three rounds on two cores,
@@ -487,3 +492,70 @@ sources of the ngspice run, the delay taken from the group that holds, and the p
 own functions, which failed five more wrong functions planted in copies of a written library. The
 reviewer also timed mux4, parity8 and decoder3 at both supplies outside the configuration, within
 −1.09 to +2.76 %, and these are now timed paths of the gate.
+
+Review of the committed grids step
+----------------------------------
+
+The change that moved refinement into ``make grids`` and its committed grid files, gave the step a
+fraction of the output transition with trapezoidal integration, and fixed the resolution reference
+was reviewed by one reviewer who saw only the issue, the plan's sections Grid and interpolation,
+Measurement and Continuous integration, and the code change. The reviewer read the code and ran the
+unit tests, the command line and short ngspice probes on a copy, with no whole characterisation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CG1
+     - A corner process that the models lack, a missing model folder and a netlist pattern with an
+       unknown field each ended ``hazewatch check grids`` in a Python traceback, since the hash reads
+       the models and the netlist.
+     - medium
+     - Taken. The hash turns a model file that can't be read into a grid file error, and the
+       configuration refuses a netlist pattern that takes anything but ``{cell}``.
+     - ``tests/test_grids.py`` with an unknown process, ``tests/test_config.py`` with two bad
+       patterns.
+   * - CG2
+     - A grid file holding bytes that are not UTF-8 ended in ``UnicodeDecodeError``.
+     - low
+     - Taken. Such a file is reported as garbled.
+     - ``tests/test_grids.py`` appends two such bytes and gets one line.
+   * - CG3
+     - An empty ``[grids] regenerate`` let the regeneration stage pass with nothing checked.
+     - medium
+     - Taken. The configuration refuses an empty list, and a regeneration of no side state fails.
+     - ``tests/test_config.py``.
+   * - CG4
+     - The hash left out the kit Liberty's thresholds, so a changed slew threshold, which decides
+       every measured slew, kept the grid.
+     - low
+     - Taken. The hash covers the kit's time and capacitance units, thresholds and derate, and the
+       cell's kit axes and ``max_capacitance``.
+     - ``tests/test_grids.py`` changes a threshold and a kit load.
+   * - CG5
+     - The pilot kept a step that follows the input ramp over its long windows and cost 0.45 to 1.0 s
+       of CPU a point, which takes a fifth to two fifths of a side state's budget.
+     - medium
+     - Taken in part. The pilot's step grows to a thousandth of its window where that is longer, which
+       cut its CPU to about a quarter in a probe over all 44 side states and moved no expected figure
+       by more than 4.6 %. Sizing it from the kit's own tables was not taken, since the kit's tables
+       would then decide the bench's figures.
+     - ``tests/test_characterize.py`` checks the pilot's step on both sides of the switch. The README
+       gives the pilot's CPU in the CI run.
+   * - CG6
+     - The README and ``signoff/pending`` still named the old settings and targets.
+     - low
+     - Taken. Both were rewritten with the run figures.
+     - Reading.
+
+The reviewer found the hash stable across two project folders and a copied kit, the regeneration
+check failing on an edited committed value, and trapezoidal integration at a fortieth with
+``reltol=1e-5`` at 0.053 of the bound at sg13g2_inv_8 ``cell_fall`` (0.0966 ns, 2.4 pF, 1.08 V), as
+the development probe gave. Gear at the same step and tolerance read 0.059 there, so most of the
+gain over the old rule comes from the tighter tolerance. A failed grid past the bound leaves the whole
+cell out, which the reviewer found the safer choice since the default group takes the slowest state.
