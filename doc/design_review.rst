@@ -107,8 +107,9 @@ Findings of the second round
        resolution check on one side state of each cell in CI.
      - ``make test`` prints the points a side state and corner, the ngspice CPU a point and the time of
        each stage. ``hazewatch check resolution`` runs in CI on the first side state of each cell at
-       each corner, and ``make library`` runs it on every side state. Both targets are missed today and
-       stand as pending rows ``hazewatch:target:points`` and ``hazewatch:target:cpu`` with their figures.
+       each corner, and ``make library`` runs it on every side state. On the committed grids the points
+       target of 230 is met (220 in run T) and the cost a point is not (0.104 s), which stands as the
+       pending row ``hazewatch:target:cpu`` with its figures.
    * - DR13
      - Cells and edges draw independently under ``mos_tt_mismatch``, so a correct build misses the
        20 % sigma band somewhere more often than the plan said.

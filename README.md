@@ -252,36 +252,45 @@ Six gates guard every written library, and CI fails when one misses.
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
 
-The figures below come from one run, named run M here: `.ci/run` on a clean clone of commit 36fa047,
-on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-23. Sign-off gave a kit median of
-3.13 % over 12028 entries at fresh_1p20 and named sg13g2_inv_8 as furthest at 8.72 %. The figure of
-each cell below is the median of its own rows in the reference table that sign-off wrote in the same
-run, `build/signoff/fresh/models/reference.fresh_1p20.csv`, which reproduces both of sign-off's
-figures. The kit ships no tables at 1.08 V, so sign-off compares nothing there. The resolution check
-covered the first side state of each cell.
+The figures below come from one run, named run T here: `.ci/run` on a clean clone of commit 3060425,
+on two cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-23, measuring on the committed grids.
+Sign-off gave a kit median of 3.12 % over 12028 entries at fresh_1p20 and named sg13g2_inv_8 as
+furthest at 8.69 %. The figure of each cell below is the median of its own rows in the reference
+table that sign-off wrote in the same run, `build/signoff/fresh/models/reference.fresh_1p20.csv`,
+which reproduces both of sign-off's figures. The kit ships no tables at 1.08 V, so sign-off compares
+nothing there. The resolution check in CI covers the first side state of each cell. The last column
+covers every side state, from run U, a development run of `hazewatch run -j 6 --resolution all` on
+six cores of this machine on the sources of the same commit.
 
-| Cell | Kit median at fresh_1p20 | Worst unseen point, fresh_1p20 (share of bound) | Worst unseen point, fresh_1p08 (share of bound) | Worst resolution difference, both corners (share of bound) |
-|---|---|---|---|---|
-| sg13g2_inv_8 | 8.72 % | −5.07 %, −1.24 ps, `cell_rise` at (0.0381 ns, 0.006818 pF) (0.62) | +6.61 %, +1.32 ps, `rise_transition` at (0.0381 ns, 0.018456 pF) (0.66) | 0.027 |
-| sg13g2_nand3_1 | 4.02 % | −3.25 %, −5.26 ps, `cell_rise` A to Y at (1.8852 ns, 0.0024 pF) (0.65) | +2.98 %, +0.95 ps, `rise_transition` B to Y at (0.0381 ns, 0.0024 pF) (0.48) | 0.023 |
-| sg13g2_a21oi_1 | 4.52 % | −3.22 %, −5.41 ps, `cell_fall` B1 to Y at (1.8852 ns, 0.0024 pF) (0.64) | −2.96 %, −6.98 ps, `cell_rise` B1 to Y at (1.8852 ns, 0.0024 pF) (0.59) | 0.029 |
-| sg13g2_mux2_1 | 1.67 % | −2.40 %, −1.80 ps, `rise_transition` A0 to X at (1.6778 ns, 0.004733 pF) (0.48) | −2.09 %, −1.64 ps, `fall_transition` S to X at (1.6778 ns, 0.004733 pF) (0.42) | 0.023 |
-| sg13g2_xor2_1 | 2.56 % | +3.60 %, +2.55 ps, `rise_transition` B to X at (0.1353 ns, 0.0052 pF) (0.72) | +4.81 %, +2.76 ps, `rise_transition` B to X at (0.1353 ns, 0.0024 pF) (0.96) | 0.023 |
-| sg13g2_nor2_2 | 5.21 % | −2.22 %, −9.78 ps, `cell_fall` A to Y at (0.8482 ns, 0.0936 pF) (0.44) | +2.13 %, +2.68 ps, `fall_transition` A to Y at (0.2258 ns, 0.0562 pF) (0.43) | 0.033 |
-| sg13g2_buf_1 | 1.35 % | −2.02 %, −3.22 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | −2.01 %, −4.03 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | 0.024 |
+| Cell | Kit median at fresh_1p20 | Worst unseen point, fresh_1p20 (share of bound) | Worst unseen point, fresh_1p08 (share of bound) | Worst resolution difference, first side state, both corners (run T) | The same, every side state (run U) |
+|---|---|---|---|---|---|
+| sg13g2_inv_8 | 8.69 % | +5.28 %, +1.20 ps, `rise_transition` at (0.0316 ns, 0.032033 pF) (0.60) | +6.49 %, +1.30 ps, `rise_transition` at (0.0316 ns, 0.020396 pF) (0.65) | 0.053 | 0.053 |
+| sg13g2_nand3_1 | 4.03 % | −2.90 %, −4.89 ps, `cell_rise` A to Y at (1.6778 ns, 0.002867 pF) (0.58) | +1.97 %, +2.60 ps, `rise_transition` C to Y at (0.2258 ns, 0.019667 pF) (0.39) | 0.014 | 0.015 |
+| sg13g2_a21oi_1 | 4.53 % | −2.89 %, −4.97 ps, `cell_fall` B1 to Y at (1.6778 ns, 0.002867 pF) (0.58) | −2.69 %, −6.64 ps, `cell_fall` B1 to Y at (1.6778 ns, 0.002867 pF) (0.54) | 0.031 | 0.050 |
+| sg13g2_mux2_1 | 1.70 % | −2.40 %, −1.80 ps, `rise_transition` A0 to X at (1.6778 ns, 0.004733 pF) (0.48) | −2.08 %, −1.63 ps, `fall_transition` S to X at (1.6778 ns, 0.004733 pF) (0.42) | 0.013 | 0.014 |
+| sg13g2_xor2_1 | 2.57 % | +2.95 %, +1.57 ps, `rise_transition` B to X at (0.1224 ns, 0.002867 pF) (0.59) | +2.59 %, +1.60 ps, `rise_transition` B to X at (0.1224 ns, 0.002867 pF) (0.52) | 0.010 | 0.026 |
+| sg13g2_nor2_2 | 5.20 % | −2.22 %, −9.78 ps, `cell_fall` A to Y at (0.8482 ns, 0.0936 pF) (0.44) | +2.13 %, +2.67 ps, `fall_transition` A to Y at (0.2258 ns, 0.0562 pF) (0.43) | 0.033 | 0.033 |
+| sg13g2_buf_1 | 1.41 % | −2.02 %, −3.23 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | −2.01 %, −4.03 ps, `cell_fall` A to X at (0.4332 ns, 0.004733 pF) (0.40) | 0.010 | 0.010 |
 
-The unseen-point gate made between 304 and 5400 comparisons a cell and corner. The worst share, 0.96
-of the bound, is sg13g2_xor2_1 B to X at 1.08 V in the first load interval. The last round cut one
-interval into more than two parts, the load interval 0.001 to 0.04755 pF of sg13g2_inv_8, into four
-at each supply. No point of run M needed a second try, the inner-node check included.
+The unseen-point gate made between 304 and 3036 comparisons a cell and corner. The worst share is
+0.65 of the bound, sg13g2_inv_8 `rise_transition` at 1.08 V. The worst resolution difference over
+every side state is sg13g2_inv_8 `cell_fall` at the sixth point, 0.0966 ns and 2.4 pF, at 1.08 V,
+−2.291 ps or 0.053 of the bound. No point of run T needed a second try, the inner-node check
+included.
 
-Run P, `.ci/run` on a clean clone of commit 0b14283 in the same way, gave every figure of the table
-above again, and the same kit median of 3.13 % over 12028 entries. The tables of the two sample cells
-equal run M's, and only their template names differ.
+The committed grids are the ones that commit 2708444's run refined, line for line, and no written
+value of run U moved by more than 0.1 of the unseen bound against the libraries that 2708444 writes,
+over all 12028 values at 1.20 V and 12176 at 1.08 V. The largest move is 0.050 of the bound,
+sg13g2_inv_8 `cell_fall` at 0.0966 ns and 2.4 pF at 1.08 V, 0.86985 ns before and 0.86765 ns now,
+the point where the old step was furthest from the reference. The paths of the mapped designs moved
+by 0.03 % at most.
 
-The kit median of sg13g2_inv_8 is the same 8.72 % as in run K. The inv_8 sample cut from run M
-differs from run K's only in its header line, and the inverter_loads path, which uses inv_8 and
-sg13g2_nand3_1 alone, reads the same as in run K to the last printed digit.
+In runs M and P the unseen points also held the check points of every cell that no refinement round
+checked, and their worst was the default group of sg13g2_xor2_1 B to X at 1.08 V, 0.96 of the bound
+at (0.1353 ns, 0.0024 pF), where its two side states cross. Those points now belong to `make grids`,
+whose closing checks test each side state's own tables and not the default group. The default groups
+are still compared at every unseen point and draw, but a kink where two states cross at an edge
+midpoint is no longer simulated in every run.
 
 ### Timed paths
 
@@ -294,7 +303,8 @@ stage's OpenSTA delay beside its 50 % to 50 % delay in the ngspice run, and writ
 `build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
 
 OpenSTA reads every path slower than ngspice. Run M's paths, in ns, which run P gave again to the
-last digit:
+last digit. Run T, on the committed grids and the new step rule, read every path of this section and
+the next within 0.07 % of these errors, the most on decoder3 at 1.08 V:
 
 | Design | Corner | Input edge | OpenSTA | ngspice | Error |
 |---|---|---|---|---|---|
@@ -506,60 +516,90 @@ holds.
 
 ## Performance
 
-`make test` prints the time of each stage and `build/reports/stages.txt`. Run M took 36 min 25 s in
-all on two cores, and run P, with the mapping, SDF and written-library stages, 36 min 6 s.
+`make test` prints the time of each stage, `build/reports/grid_stages.txt` and
+`build/reports/stages.txt`. Run T took 15 min 19 s in all on two cores, where run P, before the grids
+were committed, took 36 min 6 s.
 
-| Stage | Run M | Run P |
+| Stage | Run P | Run T |
 |---|---|---|
 | Set-up of the virtual environment, the rest of the run | about 20 s | about 20 s |
-| Unit tests | 110 s | 103 s |
-| `signoff extract` | 2 s | 1 s |
-| Characterisation | 2023 s | 1971 s |
+| `signoff extract` | 1 s | 3 s |
+| Grid hashes | not built | 2 s |
+| Unit tests | 103 s | 110 s |
+| Grid regeneration, two side states | not built | 29 s |
+| Characterisation | 1971 s | 681 s |
 | Unseen points, own check | 2 s | 2 s |
-| Resolution, own check | 2 s | 1 s |
-| Mapping, own check | not built | 3 s |
-| Timed paths, own check | 16 s | 41 s |
-| SDF, own check | not built | 1 s |
-| Tests of the written libraries | not built | 14 s |
-| `signoff run signoff/fresh.toml` | 11 s | 10 s |
+| Resolution, own check | 1 s | 1 s |
+| Mapping, own check | 3 s | 3 s |
+| Timed paths, own check | 41 s | 44 s |
+| SDF, own check | 1 s | 1 s |
+| Tests of the written libraries | 14 s | 12 s |
+| `signoff run signoff/fresh.toml` | 10 s | 12 s |
 
-Characterisation by step, from run M, over 44 side states and corners:
+Characterisation by step in run T, over 44 side states and corners on the committed grids:
 
-| Step | Points simulated | Wall s | ngspice CPU s |
+| Step | Points | Simulated | Wall s | ngspice CPU s | CPU a point (s) |
+|---|---|---|---|---|---|
+| Pilot | 396 | 378 | 38.5 | 76.5 | 0.202 |
+| Committed grid | 4819 | 4819 | 247.4 | 489.6 | 0.102 |
+| Unseen points | 4470 | 4470 | 221.1 | 438.3 | 0.098 |
+| Resolution reference runs | 84 | 84 | 171.8 | 339.3 | 4.039 |
+
+The grid regeneration had simulated 18 of the pilot points before. Over the three bench steps the
+run spent 220 points a side state and corner and 0.104 s of ngspice CPU a point, and it drew 1.97
+cores. `make grids`, run on six cores of this machine with `-j 6` on the same sources, measured 378
+points a side state and corner in 260 s: the pilot 9, the kit grid 49, the three rounds' checks 236,
+the added points 1 and the closing checks 84. Its pilot came from the cache of a probe just before.
+
+| Target | Run T | Before (run M) |
+|---|---|---|
+| Points a side state and corner in a run on committed grids, at most 230 | 220 | 491 |
+| ngspice CPU a point, at most 0.1 s | 0.104 s | 0.170 s |
+| Characterisation of the seven cells at both fresh corners, references included, within 15 minutes on two cores | 11 min 21 s | 33 min 43 s |
+
+The CPU a point is the one target missed, by 4 %, and it stands in `signoff/pending`. Without the
+pilot, whose long windows cost 0.2 s a point, the tables and unseen points came to 0.100 s.
+
+The stages still to come run on anchor points, so their cost a point was measured by class in a
+development run of every side state at both supplies with `-j 2` on two cores, one deck a class and
+side state. The figure net of start-up takes off 0.106 s a deck, the CPU that ngspice spent loading
+the models and the netlist with one operating point, measured five times.
+
+| Anchor class | Points | CPU a point (s) | Net of start-up (s) |
 |---|---|---|---|
-| Pilot | 396 | 121.7 | 241.0 |
-| Kit grid | 2156 | 226.9 | 451.9 |
-| Refinement round 1 checks | 5280 | 463.8 | 922.2 |
-| Refinement round 2 checks | 2142 | 205.5 | 407.7 |
-| Refinement round 3 checks | 2978 | 249.5 | 496.1 |
-| Refinement round 3 added points | 42 | 5.3 | 9.2 |
-| Shared arc grid | 19 | 3.6 | 6.6 |
-| Unseen points | 8600 | 573.9 | 1141.3 |
-| Resolution reference runs | 70 | 170.9 | 340.1 |
+| Centre anchor | 44 | 0.173 | 0.067 |
+| Summary anchors | 396 | 0.115 | 0.103 |
+| Sweep and sigma anchors | 704 | 0.114 | 0.107 |
 
-The first two rounds simulated no grid point of their own, since their new grid lines run through
-check points. The side states of an arc then share the union of their grids, which cost 19 points.
-The two cost figures count every bench transient above and leave out the reference runs, which cost
-4.86 s a point.
+The plan's budget for the CI profile, corrected with these figures. Stages that run one after
+another are not divided by the cores.
 
-| Figure | Run M | Run K | Target |
+| Stage of the CI profile | Transients | CPU | Cost taken from |
 |---|---|---|---|
-| points per side state and corner | 491 | 606 | at most 250 |
-| ngspice CPU per point (s) | 0.170 | 0.143 | at most 0.1 |
+| Fresh tables on the committed grids with pilot and unseen points, 22 side states, 2 supplies | 9,685 | 1,004 s | run T |
+| Aged 50 mV tables, the same | 9,685 | 1,004 s | run T's fresh tables |
+| Grid regeneration, two fresh side states and one aged | 1,338 | 80 s | run T, 892 transients in 53 s |
+| Resolution check, one side state of each cell at 2 fresh corners and two cells at 2 aged corners, 6 points each | 108 | 436 s | run T, 4.04 s a reference point |
+| Sweep 10 to 40 mV at 16 anchors | 2,816 | 301 s | sweep anchors, 0.107 s |
+| Susceptibility, 74 pairs, 5 steps, 9 summary anchors, 2 supplies | 6,660 | 686 s | summary anchors, 0.103 s |
+| Surrogate playback | about 360 | 37 s | table points, 0.102 s |
+| Monte Carlo, 100 samples: mismatch centre anchors (88) and die-to-die centre anchors at 1.20 V fresh (22), LVF grid of one side state at 4 corners (about 80) | 19,000 | 1,553 s | centre anchor 0.067 s, table points 0.102 s |
+| 200-sample check, about 32 points, half of them centre anchors | 6,400 | 541 s | the same |
+| Total in parallel | about 56,000 | 5,642 s | 52 min at 1.8 cores, 48 min at run T's 1.97 |
+| Timed paths, mapping, SDF, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 420 s | the plan's figure; the stages built so far took 209 s in run T |
 
-Neither target is met, and both stand in `signoff/pending`. Run K held only sg13g2_inv_8 and
-sg13g2_nand3_1, so the two runs average over different side states. The kit grid, the first round's
-checks, one unseen point in each of the 36 kit grid cells, 12 draws and the pilot come to 226 points
-before any split. The plan's budget assumed 0.1 s a point and 250 points, so 1,100 s of CPU for the
-fresh tables. Run M spent 3,676 s on them.
+That is about 59 minutes on two cores at 1.8 cores, past the step's limit of 50 minutes for the
+parallel stages. The plan's order of narrowing then applies once those stages exist. Susceptibility
+at 1.08 V only saves 343 s and the LVF grid at the fresh corners only 408 s, which brings the whole
+to about 52 minutes at 1.8 cores and 48 at 1.97. `make library` keeps the whole scope.
 
 ## Pending work
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
 yet (ageing, Monte Carlo and LVF, the surrogate, the baseline and diff), the three planted faults,
-the four open cases of the plan's second review, the two cost targets that are not met, and the aim
-of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
+the four open cases of the plan's second review, the cost a point, which is not met, the four side
+states whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
 findings of each review and what covers each.
 
 ## Packages
