@@ -34,8 +34,8 @@ window, at most twice, and then the run fails. No value is ever given without a 
 
 Each point's time step and windows come from the figures that the output is expected to show there.
 These are read off a pilot run of each side state at the nine summary anchors (slews 0.0186, 0.3294
-and 2.5074 ns, the first, fourth and last kit load), which uses a long window and a step that follows
-the input ramp. The expected figures therefore depend only on the point and its side state, never
+and 2.5074 ns, the first, fourth and last kit load), which uses a long window and a step of a fortieth
+of the input ramp, held between 0.5 and 5 ps, or a thousandth of the window where that is longer. The expected figures therefore depend only on the point and its side state, never
 on the job count or on what was measured first.
 
 | Quantity | How it is set |
@@ -182,7 +182,7 @@ environment exists, you can run each part on its own.
 
 The project's sign-off is the `signoff` command, which the bench needs on PATH. `make test` runs
 `signoff run signoff/fresh.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is
-signed off. In runs M and P it ends SIGNOFF PASS for the seven cells at both fresh corners, with the
+signed off. In runs M, P and T it ends SIGNOFF PASS for the seven cells at both fresh corners, with the
 lock, specification, rebuilt, goals and faults checks not applicable to this configuration. The aged
 corners and their `signoff run signoff/aged.toml` are not built yet. The locked specification is
 `signoff/fresh.limits.toml`, copied from the shared lock and never edited here.
@@ -204,8 +204,8 @@ corners and their `signoff run signoff/aged.toml` are not built yet. The locked 
 | `build/reports/sdf.txt` | Arcs compared, COND entries and differences at the format's limit of every SDF |
 | `build/sdf/<corner>/<design>.sdf` | The SDF that OpenSTA wrote |
 | `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
-| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run P's library with the one template its tables name |
-| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run P's library |
+| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
+| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
 
 ## Settings
 
@@ -260,7 +260,8 @@ table that sign-off wrote in the same run, `build/signoff/fresh/models/reference
 which reproduces both of sign-off's figures. The kit ships no tables at 1.08 V, so sign-off compares
 nothing there. The resolution check in CI covers the first side state of each cell. The last column
 covers every side state, from run U, a development run of `hazewatch run -j 6 --resolution all` on
-six cores of this machine on the sources of the same commit.
+six cores of this machine on the sources of the same commit, whose libraries are byte-identical to
+run T's.
 
 | Cell | Kit median at fresh_1p20 | Worst unseen point, fresh_1p20 (share of bound) | Worst unseen point, fresh_1p08 (share of bound) | Worst resolution difference, first side state, both corners (run T) | The same, every side state (run U) |
 |---|---|---|---|---|---|
@@ -464,7 +465,8 @@ sg13g2_mux2_1 S pin with rise and fall slews at least 1 ps apart.
 | parity8 | 112 | 28 | 28 | −12.23 ps | −15.69 ps |
 | decoder3 | 54 | 0 | 0 | none | none |
 
-The counts are those of each corner in run P. The largest differences are on the min delays, on
+The counts are those of each corner in run P, and run T gave the same counts with each largest
+difference within 0.05 ps of these. The largest differences are on the min delays, on
 sg13g2_xor2_1 B or A rising to X rising and on sg13g2_mux2_1 S falling to X falling. On the max
 delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 V.
 
