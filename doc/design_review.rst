@@ -497,11 +497,11 @@ reviewer also timed mux4, parity8 and decoder3 at both supplies outside the conf
 Review of the committed grids step
 ----------------------------------
 
-The change that moved refinement into ``make grids`` and its committed grid files, gave the step a
-fraction of the output transition with trapezoidal integration, and fixed the resolution reference
-was reviewed by one reviewer who saw only the issue, the plan's sections Grid and interpolation,
-Measurement and Continuous integration, and the code change. The reviewer read the code and ran the
-unit tests, the command line and short ngspice probes on a copy, with no whole characterisation.
+The change moved refinement into ``make grids`` and its committed grid files, gave the step a fraction
+of the output transition with trapezoidal integration, and fixed the resolution reference. One
+reviewer saw only the issue, the plan's sections Grid and interpolation, Measurement and Continuous
+integration, and the code change, read the code, and ran the unit tests, the command line and short
+ngspice probes on a copy, with no whole characterisation.
 
 .. list-table::
    :header-rows: 1

@@ -1,14 +1,13 @@
 """Fresh characterisation of delay and slew tables"""
 
 import random
-import sys
 import time
 from dataclasses import dataclass, field
 
 from . import grid, spice
 from .config import Config
 from .kit import KitCell, KitHeader
-from .library import TABLE_NAMES, Cell, Corner, Pin, Table, TimingGroup
+from .library import TABLE_NAMES, Corner, Table, TimingGroup
 from .logic import Arc, SideState, derive_arcs, slowest
 from .pool import run_all
 

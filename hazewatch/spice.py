@@ -53,7 +53,6 @@ def spiceinit_text(osdi_folder: Path) -> str:
 def ngspice_version() -> str:
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
     if result.returncode != 0 or "ngspice" not in result.stdout:
         raise SpiceError(f"ngspice --version failed: {result.stderr.strip()}")

@@ -10,7 +10,6 @@ import pytest
 from hazewatch import bench as run_bench, characterize, cli, config as configuration, grid, gridfile
 from hazewatch.gridfile import GridEntry, GridFileError
 from hazewatch.kit import read_kit
-from hazewatch.library import TABLE_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("sg13g2_inv_8", "sg13g2_buf_1")
