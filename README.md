@@ -95,6 +95,7 @@ and the SHA-256 of everything that decides its values.
 | The corner's process, supply and temperature | a changed corner |
 | `ngspice --version` and the deck templates | a changed simulator or deck |
 | The settings of `[measure]` and `[refinement]`, and the unseen gate's bound | a changed step, window or refinement rule |
+| The kit Liberty's time and capacitance units, thresholds and derate, and the cell's kit axes and `max_capacitance` | a changed kit header or grid |
 
 Only file contents count, never their folders, so a clean clone hashes alike. Before it simulates
 anything, `hazewatch run` compares each side state's hash with its own inputs. Where they agree, it
@@ -103,6 +104,10 @@ refines that side state as `make grids` would, measures it on the new grid, and 
 states it refined and that `make grids` would commit them. A stale grid is never measured as it
 stands, since the unseen points read near zero where a table's slew and load curvatures have
 opposite signs. The side states of one arc share the union of their committed grids.
+
+The bench's own Python code is not hashed. After a change to the measurement or refinement code, run
+`make grids` yourself. `make test` regenerates two side states on every run and fails when one
+differs from its committed grid, which catches a change that moves them.
 
 A run stops with a message that names `make grids` when a corner has no grid file, a side state has
 no entry, a file is garbled, or an axis lacks a point of the cell's kit grid. A side state whose
@@ -114,10 +119,9 @@ measured and gated like any other.
 
 ### Refinement by axis
 
-`make grids` starts every table on the cell's kit grid. The four tables of a side state share one grid, since every
-transient measures all four, and the side states of one arc share the union of their grids. Each
-round simulates check points between the grid lines and compares them with the bilinear value that
-OpenSTA would read. A check point misses when any table there is off by more than 0.6 of the
+`make grids` starts every table on the cell's kit grid. The four tables of a side state share one
+grid, since every transient measures all four. Each round simulates check points between the grid
+lines and compares them with the bilinear value that OpenSTA would read. A check point misses when any table there is off by more than 0.6 of the
 unseen gate's bound.
 
 | Check point | A miss splits |
