@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import grid, spice
 from .config import Config
 from .kit import KitCell, KitHeader
 from .library import Corner
@@ -144,7 +144,8 @@ def read_grid_file(path: Path, corner: str) -> dict[tuple[str, str, str, str], G
 def check_kit_points(entry: GridEntry, kit_slews, kit_loads, corner: str) -> None:
     """Require every point of the cell's kit grid on the entry's axes, since refinement never removes one."""
     for name, axis, kit_axis in (("slew", entry.slews, kit_slews), ("load", entry.loads, kit_loads)):
-        missing = [point for point in kit_axis if not any(abs(point - value) <= 1e-9 for value in axis)]
+        missing = [point for point in kit_axis
+                   if not any(abs(point - value) <= grid.SAME_POINT for value in axis)]
         if missing:
             raise GridFileError(f"grid of {entry.label} at {corner}: the {name} axis lacks the kit's {missing}; "
                                 "run make grids")

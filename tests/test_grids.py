@@ -136,6 +136,7 @@ GARBLES = {
     "hash-not-hex": ('inputs = "' + "0123456789abcdef" * 4, 'inputs = "' + "g" * 64, "SHA-256"),
     "status-pending": ('status = "passed"', 'status = "pending"', "status"),
     "no-generator": (gridfile.GENERATOR, "# grids", "generator"),
+    "slews-not-a-list": ("slews = [0.0186, 0.0576, 0.0966]", 'slews = "0.0186"', "not a list of numbers"),
 }
 
 
@@ -166,17 +167,6 @@ def test_missing_grid_file_is_refused(tmp_path):
     print("grid file: a corner without its file raises")
     with pytest.raises(GridFileError, match="can't be read") as error:
         gridfile.read_grid_file(tmp_path / f"{CORNER}.toml", CORNER)
-    assert "make grids" in str(error.value)
-
-
-def test_grid_file_axis_of_wrong_type_names_make_grids(tmp_path):
-    print("grid file: slews given as a string raises, naming make grids")
-    path = tmp_path / f"{CORNER}.toml"
-    gridfile.write_grid_file(path, CORNER, [sample_entry()])
-    path.write_text(path.read_text().replace("slews = [0.0186, 0.0576, 0.0966]", 'slews = "0.0186"'))
-    with pytest.raises(GridFileError, match="not a list of numbers") as error:
-        gridfile.read_grid_file(path, CORNER)
-    print(f"  {error.value}")
     assert "make grids" in str(error.value)
 
 
