@@ -5,10 +5,11 @@ from dataclasses import dataclass, field
 
 from . import characterize, grid, gridfile, refine
 from .characterize import TableSet, Stats
-from .config import Config
+from .config import Config, signoff_name
 from .kit import KitCell, KitHeader
 from .library import TABLE_NAMES, Cell, Pin, TimingGroup
 from .logic import derive_arcs
+from .stress import Stress, union
 
 
 @dataclass
@@ -20,6 +21,7 @@ class Outcome:
     resolution_rows: list[dict]
     left_out: list[str] = field(default_factory=list)
     refined: list[str] = field(default_factory=list)
+    union_rows: list[dict] = field(default_factory=list)
 
 
 def table_sets(config: Config, cells: dict[str, KitCell]) -> list[TableSet]:
@@ -41,7 +43,7 @@ def read_grids(config: Config, header: KitHeader, sets: list[TableSet]) -> tuple
     """
     entries, stale = {}, []
     files: dict[str, dict] = {}
-    hashes: dict[tuple[str, str], str] = {}
+    hashes = gridfile.state_hashes(config, header, sets)
     for key, table_set in enumerate(sets):
         corner = table_set.corner.name
         if corner not in files:
@@ -51,16 +53,15 @@ def read_grids(config: Config, header: KitHeader, sets: list[TableSet]) -> tuple
             raise gridfile.GridFileError(f"no grid for {table_set.label} in {gridfile.grid_path(config, corner)}; "
                                          "run make grids")
         gridfile.check_kit_points(entry, table_set.cell.slews, table_set.cell.loads, corner)
-        if (corner, table_set.cell.name) not in hashes:
-            hashes[(corner, table_set.cell.name)] = gridfile.inputs_hash(config, table_set.corner, table_set.cell, header)
-        if entry.inputs != hashes[(corner, table_set.cell.name)]:
+        if entry.inputs != hashes[key]:
             stale.append(key)
         entries[key] = entry
     return entries, stale
 
 
 def left_out_line(table_set: TableSet, entry: gridfile.GridEntry, source: str) -> str:
-    return (f"fresh:liberty:{table_set.cell.name}/{table_set.corner.name}/present   {source} grid failed past the "
+    return (f"{signoff_name(table_set.corner)}:liberty:{table_set.cell.name}/{table_set.corner.name}/present   "
+            f"{source} grid failed past the "
             f"unseen bound: {entry.label} misses {entry.worst:.3f} of the bound at {entry.worst_at}")
 
 
@@ -82,7 +83,7 @@ def arc_unseen_points(state_sets: list[TableSet], draws: int, seed: str) -> list
 
 
 def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int, stats: Stats,
-               resolution_scope: str | None = None) -> Outcome:
+               resolution_scope: str | None = None, stresses: list[Stress] | None = None) -> Outcome:
     """Measure every table on its committed grid, refining only side states whose inputs changed."""
     sets = table_sets(config, cells)
     entries, stale = read_grids(config, header, sets)
@@ -158,7 +159,50 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
 
     scope = resolution_scope or config.resolution["side_states"]
     resolution = resolution_rows(sets, config, header, jobs, stats, scope)
-    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined)
+    union = union_rows(sets, stresses or [], config, header, jobs, stats)
+    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union)
+
+
+def union_rows(sets: list[TableSet], stresses: list[Stress], config: Config, header: KitHeader, jobs: int,
+               stats: Stats) -> list[dict]:
+    """Each shifted side state's values at the summary anchors beside the same points on its cell's union netlist.
+
+    A side state whose stressed set is the union's runs the same netlist, so it is not simulated again
+    and its difference is zero.
+    """
+    stressed = {(entry.corner, entry.cell, entry.related_pin, entry.output, entry.when): entry.devices
+                for entry in stresses}
+    requests, copies, same = {}, [], []
+    for table_set in sets:
+        if not table_set.corner.shift_mv:
+            continue
+        key = (table_set.corner.name, *set_key(table_set))
+        if key not in stressed:
+            raise characterize.CharacterizationError(f"{table_set.label}: no stressed set; run hazewatch netlists")
+        points = set(characterize.pilot_points(table_set.cell))
+        if set(stressed[key]) == set(union(stresses, table_set.corner.name, table_set.cell.name)):
+            same.append(table_set)
+            continue
+        copy = TableSet(table_set.cell, table_set.corner, table_set.arc, table_set.state, table_set.slews,
+                        table_set.loads, expected=table_set.expected,
+                        netlist=config.cell_netlist(table_set.corner, table_set.cell.name))
+        requests[len(copies)] = points
+        copies.append((table_set, copy))
+    found = characterize.measure(requests, [copy for _, copy in copies], config, header, jobs, "union netlists",
+                                 stats, characterize.bench_timer(config, header)) if copies else {}
+
+    # Set each point beside the side state's own value
+    rows = []
+    pairs = [(table_set, table_set.measured) for table_set in same]
+    pairs += [(table_set, found[key]) for key, (table_set, _) in enumerate(copies)]
+    for table_set, values in pairs:
+        for point in sorted(characterize.pilot_points(table_set.cell)):
+            for name in TABLE_NAMES:
+                rows.append({"corner": table_set.corner.name, "cell": table_set.cell.name,
+                             "related_pin": table_set.arc.related_pin, "output": table_set.arc.output,
+                             "when": table_set.state.when or "", "table": name, "slew": point[0], "load": point[1],
+                             "arc": table_set.measured[point][name], "union": values[point][name]})
+    return rows
 
 
 def resolution_rows(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats,
@@ -166,6 +210,8 @@ def resolution_rows(sets: list[TableSet], config: Config, header: KitHeader, job
     """Run the reference points of the resolution check beside the bench's own values."""
     chosen = []
     for key, table_set in enumerate(sets):
+        if not characterize.resolution_covers(config, table_set.corner, table_set.cell.name, scope):
+            continue
         covered = [(arc.related_pin, arc.output, state.when) for arc, state in characterize.resolution_states(table_set.cell, scope)]
         if (table_set.arc.related_pin, table_set.arc.output, table_set.state.when) in covered:
             chosen.append(key)

@@ -3,6 +3,7 @@
 import random
 import time
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import grid, spice
 from .config import Config
@@ -32,7 +33,11 @@ class CharacterizationError(Exception):
 
 @dataclass
 class TableSet:
-    """The four tables of one arc in one side state at one corner, and every point measured for it."""
+    """The four tables of one arc in one side state at one corner, and every point measured for it.
+
+    netlist, when given, replaces the side state's own netlist, as for the union netlist or the
+    cross-check's copy.
+    """
 
     cell: KitCell
     corner: Corner
@@ -43,6 +48,7 @@ class TableSet:
     measured: dict[tuple[float, float], dict[str, float]] = field(default_factory=dict)
     expected: dict[str, Table] = field(default_factory=dict)
     checked: set = field(default_factory=set)
+    netlist: Path | None = None
 
     @property
     def label(self) -> str:
@@ -189,19 +195,34 @@ def port_order(netlist_text: str, cell: str) -> list[str]:
     return subcircuit(netlist_text, cell)[0]
 
 
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    gate: str
+    kind: str
+
+
+def transistors(netlist_text: str, cell: str) -> list[Transistor]:
+    """The transistors of a cell in netlist order, each with its gate net and kind, nmos or pmos.
+
+    A transistor is an X or M line of four nodes and a model whose name ends in nmos or pmos, with
+    the gate second, so antenna diodes and other subcircuits are passed over.
+    """
+    found = []
+    for words in subcircuit(netlist_text, cell)[1]:
+        names = [word for word in words if "=" not in word]
+        if words[0][0].lower() in "xm" and len(names) == 6 and names[-1].lower().endswith(("nmos", "pmos")):
+            found.append(Transistor(names[0], names[2], names[-1].lower()[-4:]))
+    return found
+
+
 def inner_nodes(netlist_text: str, cell: str) -> list[str]:
     """Nets inside a cell that drive a transistor gate, such as the first stage of a buffer.
 
-    A transistor is an X or M line of four nodes and a model whose name ends in nmos or pmos, with
-    the gate second, so antenna diodes and other subcircuits are passed over. Nodes inside series
-    stacks drive no gate, so they may rest between the rails and are left out.
+    Nodes inside series stacks drive no gate, so they may rest between the rails and are left out.
     """
-    ports, body = subcircuit(netlist_text, cell)
-    gates = set()
-    for words in body:
-        names = [word for word in words if "=" not in word]
-        if words[0][0].lower() in "xm" and len(names) == 6 and names[-1].lower().endswith(("nmos", "pmos")):
-            gates.add(names[2])
+    ports = port_order(netlist_text, cell)
+    gates = {device.gate for device in transistors(netlist_text, cell)}
     return sorted(gate for gate in gates if gate not in ports and gate != "0")
 
 
@@ -255,12 +276,20 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
 
 def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float, table_set: TableSet,
           config: Config, header: KitHeader) -> spice.Deck:
-    netlist = config.netlist_path(table_set.cell.name)
-    if not netlist.is_file():
-        raise CharacterizationError(f"netlist {netlist} is missing; run signoff extract first")
-    netlist_text = netlist.read_text()
-    ports = port_order(netlist_text, table_set.cell.name)
-    nodes = inner_nodes(netlist_text, table_set.cell.name)
+    # Read the ports and inner nodes from the fresh netlist
+    # A shifted netlist adds a node at each shifted gate that rests the shift away from its rail,
+    # which the settling check must not read.
+    fresh = config.netlist_path(table_set.cell.name)
+    netlist = table_set.netlist or config.arc_netlist(table_set.corner, table_set.cell.name,
+                                                      table_set.arc.related_pin, table_set.arc.output,
+                                                      table_set.state.when)
+    for path in (fresh, netlist):
+        if not path.is_file():
+            raise CharacterizationError(f"netlist {path} is missing; run signoff extract first, and hazewatch "
+                                        "netlists for a shifted corner")
+    fresh_text = fresh.read_text()
+    ports = port_order(fresh_text, table_set.cell.name)
+    nodes = inner_nodes(fresh_text, table_set.cell.name)
     vdd = table_set.corner.vdd
     side = "\n".join(f"Vside_{pin} {pin} 0 {vdd if level else 0}" for pin, level in table_set.state.levels)
     blocks = [_point_block(index, slew, load, timing, scale, table_set, header, nodes)
@@ -424,6 +453,15 @@ def resolution_states(cell: KitCell, scope: str) -> list[tuple[Arc, SideState]]:
     """Side states that the resolution check covers: the first of the cell, or every one."""
     states = [(arc, state) for arc in derive_arcs(cell) for state in arc.states]
     return states if scope == "all" else states[:1]
+
+
+def resolution_covers(config: Config, corner: Corner, cell: str, scope: str) -> bool:
+    """Whether the resolution check covers a cell at a corner.
+
+    Under the first scope a shifted corner checks only the cells of resolution.aged_cells, since its
+    netlists differ from the fresh ones only by DC sources at PMOS gates.
+    """
+    return scope == "all" or not corner.shift_mv or cell in config.resolution["aged_cells"]
 
 
 def run_pilot(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats) -> None:

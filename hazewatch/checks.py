@@ -11,6 +11,8 @@ UNSEEN_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table", "s
 RESOLUTION_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table", "slew", "load", "bench",
                       "reference"]
 
+UNION_COLUMNS = ["corner", "cell", "related_pin", "output", "when", "table", "slew", "load", "arc", "union"]
+
 # Pending keys that name an accuracy gate; none may stand on the list
 ACCURACY_KEYS = ("hazewatch:unseen", "hazewatch:paths", "hazewatch:resolution", "hazewatch:playback",
                  "fresh:arcs", "fresh:reference", "aged:arcs", "aged:reference")
@@ -69,6 +71,28 @@ def write_resolution(path: Path, rows: list[dict]) -> None:
 def read_resolution(path: Path) -> list[dict]:
     """The bench's values beside the reference runs of the resolution check; a garbled row raises."""
     return _read_rows(path, RESOLUTION_COLUMNS, ("slew", "load", "bench", "reference"))
+
+
+def write_union(path: Path, rows: list[dict]) -> None:
+    _write_rows(path, rows, UNION_COLUMNS)
+
+
+def read_union(path: Path) -> list[dict]:
+    """Each shifted side state's values beside the same points on its cell's union netlist; a garbled row raises."""
+    return _read_rows(path, UNION_COLUMNS, ("slew", "load", "arc", "union"))
+
+
+def union_worst(rows: list[dict]) -> dict:
+    """The row whose union value differs most from its side state's own, in per cent of the side state's value."""
+    if not rows:
+        raise CheckError("no union points to compare")
+    worst = None
+    for row in rows:
+        difference = row["union"] - row["arc"]
+        result = {**row, "difference_ps": difference * 1000, "difference_pct": 100 * difference / row["arc"]}
+        if worst is None or abs(result["difference_pct"]) > abs(worst["difference_pct"]):
+            worst = result
+    return worst
 
 
 def resolution_errors(rows: list[dict], bound_pct: float, bound_ps: float, share: float):

@@ -5,10 +5,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, characterize, checks, config as configuration, gridfile, kit, liberty, refine
+from . import bench, characterize, checks, config as configuration, gridfile, kit, liberty, netlist, refine, stress
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
-from .config import SIDE_STATE_CHOICES
+from .config import SIDE_STATE_CHOICES, signoff_name
 from .library import TABLE_NAMES
+from .logic import derive_arcs
 from .pool import default_jobs
 from .verilog import DesignError
 
@@ -60,10 +61,12 @@ def run(args) -> int:
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     stats = Stats()
-    outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution)
+    stresses = netlist.prepare(config, cells, args.jobs)
+    outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution, stresses)
     rows = outcome.unseen_rows
     checks.write_unseen(config.build / "checks" / "unseen.csv", rows)
     checks.write_resolution(config.build / "checks" / "resolution.csv", outcome.resolution_rows)
+    checks.write_union(config.build / "checks" / "union.csv", outcome.union_rows)
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
     left_out = list(outcome.left_out)
@@ -76,7 +79,7 @@ def run(args) -> int:
         if missed_cells:
             for name in sorted(missed_cells):
                 error = max((miss for miss in misses if miss["cell"] == name), key=lambda miss: miss["ratio"])
-                left_out.append(f"fresh:liberty:{name}/{corner.name}/present   unseen point missed: "
+                left_out.append(f"{signoff_name(corner)}:liberty:{name}/{corner.name}/present   unseen point missed: "
                                 f"{error['table']} {error['related_pin']}->{error['output']} at "
                                 f"({error['slew']} ns, {error['load']} pF) {error['error_pct']:+.1f} % "
                                 f"({error['error_ps']:+.2f} ps)")
@@ -98,6 +101,7 @@ def make_grids(args) -> int:
     start = time.monotonic()
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    netlist.prepare(config, cells, args.jobs)
     sets = bench.table_sets(config, cells)
 
     # Pick the side states that make test regenerates
@@ -147,9 +151,14 @@ def make_grids(args) -> int:
 
 
 def check_grids(args) -> int:
-    """Gate before any simulation: every side state has a committed grid whose hash matches its inputs."""
+    """Gate before any transient: every side state has a committed grid whose hash matches its inputs.
+
+    The aged netlists are written first, from the operating points of the stress analysis, since
+    their text is part of the hash.
+    """
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    netlist.prepare(config, cells, args.jobs)
     sets = bench.table_sets(config, cells)
     entries, stale = bench.read_grids(config, header, sets)
     for key in stale:
@@ -192,7 +201,7 @@ def check_unseen(args) -> int:
 
         # Require a pending row for every configured cell not written
         for cell in config.cells:
-            if cell not in written and f"fresh:liberty:{cell}/{corner.name}/present" not in pending:
+            if cell not in written and f"{signoff_name(corner)}:liberty:{cell}/{corner.name}/present" not in pending:
                 print(f"FAIL unseen {corner.name}: {cell} is not in {path} and not listed in {args.pending}")
                 failed = True
 
@@ -234,6 +243,10 @@ def check_resolution(args) -> int:
     for corner in config.corners:
         for name in config.cells:
             cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == name]
+            if not characterize.resolution_covers(config, corner, name, scope):
+                print(f"resolution {corner.name} {name}: not in the scope {scope} at a shifted corner, "
+                      f"{len(cell_rows)} comparisons")
+                continue
 
             # Require every row that the scope asks for
             held = {(row["related_pin"], row["output"], row["when"], row["table"], row["slew"], row["load"])
@@ -262,6 +275,51 @@ def check_resolution(args) -> int:
             failed = failed or bool(misses)
     print("resolution: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
+
+
+def netlists(args) -> int:
+    """Find the stressed set of every side state and write the aged netlists."""
+    config = configuration.load(args.config)
+    _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    stresses = netlist.prepare(config, cells, args.jobs)
+    print(f"netlists: {len(stresses)} side states at the shifted corners")
+    return 0
+
+
+def check_union(args) -> int:
+    """Report the worst difference between each shifted side state's netlist and its cell's union netlist.
+
+    Sign-off replays the aged corners on the union netlists. The figure is reported, not bounded; the
+    check fails when a shifted side state has no comparison.
+    """
+    config = configuration.load(args.config)
+    try:
+        rows = checks.read_union(config.build / "checks" / "union.csv")
+        _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+        worst = checks.union_worst(rows)
+    except (checks.CheckError, kit.KitError) as error:
+        print(f"FAIL union: {error}")
+        print("union netlists: FAIL")
+        return 1
+
+    # Require every shifted side state
+    held = {(row["corner"], row["cell"], row["related_pin"], row["output"], row["when"]) for row in rows}
+    missing = [(corner.name, name, arc.related_pin, arc.output, state.when or "")
+               for corner in config.corners if corner.shift_mv for name in config.cells
+               for arc in derive_arcs(cells[name]) for state in arc.states
+               if (corner.name, name, arc.related_pin, arc.output, state.when or "") not in held]
+    for key in missing:
+        print(f"FAIL union: no comparison for {' '.join(key)}")
+    lines = [f"union netlists: {len(rows)} comparisons over {len(held)} side states, worst {worst['table']} "
+             f"{worst['cell']} {worst['related_pin']}->{worst['output']} [{worst['when'] or 'no side pins'}] "
+             f"{worst['corner']} at ({worst['slew']} ns, {worst['load']} pF): side state {worst['arc']:.5f} ns, "
+             f"union {worst['union']:.5f} ns, {worst['difference_pct']:+.3f} % ({worst['difference_ps']:+.3f} ps)"]
+    print(lines[0])
+    report = config.build / "reports" / "union.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print("union netlists: " + ("FAIL" if missing else "PASS"))
+    return 1 if missing else 0
 
 
 def _mapped_netlist(config, design_name: str, corner: str) -> Path:
@@ -415,7 +473,9 @@ def main(argv=None) -> int:
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "paths", "mapping", "sdf"])
+    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "paths", "mapping",
+                                               "sdf"])
+    check_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
     grid_parser = commands.add_parser("grid", help="refine every side state and write grids/")
@@ -427,16 +487,19 @@ def main(argv=None) -> int:
     sample_parser.add_argument("corner")
     sample_parser.add_argument("output")
     commands.add_parser("pending", help="print the pending list")
+    netlists_parser = commands.add_parser("netlists", help="find the stressed PMOS and write the aged netlists")
+    netlists_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     args = parser.parse_args(argv)
-    commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending}
+    commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists}
     checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
-                      "paths": check_paths, "mapping": check_mapping, "sdf": check_sdf}
+                      "union": check_union, "paths": check_paths, "mapping": check_mapping, "sdf": check_sdf}
     command = checks_by_name[args.name] if args.command == "check" else commands_by_name[args.command]
 
     # Name a bad setting, kit or grid file in one line
     try:
         return command(args)
-    except (configuration.ConfigError, gridfile.GridFileError, kit.KitError) as error:
+    except (configuration.ConfigError, gridfile.GridFileError, kit.KitError, stress.StressError,
+            netlist.NetlistError) as error:
         print(f"hazewatch {args.command}: {error}", file=sys.stderr)
         return 2
 

@@ -17,6 +17,9 @@ METHODS = ("gear", "trap")
 # Keys that name one side state at one corner
 REGENERATE_KEYS = ("corner", "cell", "related_pin", "output", "when")
 
+# Keys of a [[corner]]
+CORNER_KEYS = ("name", "process", "vdd", "temp", "shift_mv")
+
 
 class ConfigError(Exception):
     pass
@@ -53,15 +56,37 @@ class Config:
     sdf: dict
     grids: Path
     regenerate: list[dict]
+    ageing: dict
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
+
+    def cell_netlist(self, corner: Corner, cell: str) -> Path:
+        """The netlist that sign-off and the timed paths run for a cell at a corner.
+
+        At a shifted corner it is the union netlist, which shifts every PMOS that any arc stresses.
+        """
+        if not corner.shift_mv:
+            return self.netlist_path(cell)
+        return self.build / "netlists" / corner.name / f"{cell}.spice"
+
+    def arc_netlist(self, corner: Corner, cell: str, related_pin: str, output: str, when: str | None) -> Path:
+        """The netlist that the bench measures one side state of an arc on, with that state's own stressed set."""
+        if not corner.shift_mv:
+            return self.netlist_path(cell)
+        state = (when or "none").replace("&", "_").replace("!", "n")
+        return self.build / "netlists" / corner.name / "arcs" / f"{cell}.{related_pin}.{output}.{state}.spice"
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
             if corner.name == name:
                 return corner
         raise ConfigError(f"no corner named {name}")
+
+
+def signoff_name(corner: Corner) -> str:
+    """The sign-off configuration that judges a corner, whose name keys its pending rows."""
+    return "aged" if corner.shift_mv else "fresh"
 
 
 def _expand(text: str) -> str:
@@ -120,6 +145,7 @@ def load(path: str | Path) -> Config:
     mapping = _section(data, "mapping")
     sdf = _section(data, "sdf")
     grids = _section(data, "grids")
+    ageing = _section(data, "ageing")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
@@ -160,9 +186,13 @@ def load(path: str | Path) -> Config:
             process=_key(entry, "process", str),
             vdd=_key(entry, "vdd", float),
             temp=_key(entry, "temp", float),
+            shift_mv=_key(entry, "shift_mv", float) if "shift_mv" in entry else 0.0,
         ))
-        if "shift_mv" in entry:
-            raise ConfigError(f"corner {entry['name']}: shift_mv needs the ageing stage, which is not built yet")
+        unknown = set(entry) - set(CORNER_KEYS)
+        if unknown:
+            raise ConfigError(f"corner {entry['name']}: unknown keys {sorted(unknown)}")
+        if corners[-1].shift_mv < 0:
+            raise ConfigError(f"corner {entry['name']}: shift_mv must not be negative, not {corners[-1].shift_mv}")
     if not corners:
         raise ConfigError("no [[corner]] given")
 
@@ -183,6 +213,22 @@ def load(path: str | Path) -> Config:
     side_states = _key(resolution, "side_states", str)
     if side_states not in SIDE_STATE_CHOICES:
         raise ConfigError(f"resolution.side_states must be one of {SIDE_STATE_CHOICES}, not {side_states!r}")
+    aged_cells = _key(resolution, "aged_cells", list)
+    if not aged_cells or not set(aged_cells) <= set(cells):
+        raise ConfigError(f"resolution.aged_cells must name cells of bench.cells, not {aged_cells!r}")
+
+    # Read the ageing cross-check
+    crosscheck = {
+        "cell": _key(ageing, "crosscheck_cell", str),
+        "error_pct": _key(ageing, "crosscheck_pct", float),
+        "fall_share": _key(ageing, "crosscheck_fall_share", float),
+        "threshold_current_na": _key(ageing, "threshold_current_na", float),
+        "threshold_vds_v": _key(ageing, "threshold_vds_v", float),
+    }
+    if crosscheck["cell"] not in cells:
+        raise ConfigError(f"ageing.crosscheck_cell {crosscheck['cell']} is not in bench.cells")
+    if min(value for key, value in crosscheck.items() if key != "cell") <= 0:
+        raise ConfigError(f"ageing figures must be positive, not {crosscheck}")
     for corner in corners:
         if corner.vdd <= 0:
             raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
@@ -225,6 +271,7 @@ def load(path: str | Path) -> Config:
             "method": _key(resolution, "method", str),
             "reltol": _key(resolution, "reltol", float),
             "side_states": side_states,
+            "aged_cells": aged_cells,
         },
         paths={
             "designs": designs,
@@ -237,4 +284,5 @@ def load(path: str | Path) -> Config:
         sdf=sdf_figures,
         grids=root / _key(grids, "folder", str),
         regenerate=regenerate,
+        ageing=crosscheck,
     )

@@ -188,17 +188,18 @@ def _kit_figures(header: KitHeader, cell: KitCell) -> dict:
             "slews": cell.slews, "loads": cell.loads, "max_capacitance": cell.max_capacitance}
 
 
-def inputs_hash(config: Config, corner: Corner, cell: KitCell, header: KitHeader) -> str:
+def inputs_hash(config: Config, corner: Corner, cell: KitCell, header: KitHeader, netlist: Path) -> str:
     """SHA-256 over everything that decides a side state's values at a corner.
 
-    It covers the model files as the cache key resolves them, the OSDI binaries, the cell's netlist,
-    the corner's process, supply and temperature, ngspice's version, the deck templates, the
-    settings, and the kit's units, thresholds, derate and the cell's axes. File contents count and
-    their folders do not, so a clean clone hashes alike.
+    It covers the model files as the cache key resolves them, the OSDI binaries, the side state's
+    netlist (at a shifted corner the aged one, which holds its stressed set and shift), the
+    corner's process, supply and temperature, ngspice's version, the deck templates, the settings,
+    and the kit's units, thresholds, derate and the cell's axes. File contents count and their
+    folders do not, so a clean clone hashes alike.
     """
-    netlist = config.netlist_path(cell.name)
     if not netlist.is_file():
-        raise GridFileError(f"netlist {netlist} is missing; run signoff extract first")
+        raise GridFileError(f"netlist {netlist} is missing; run signoff extract first, and hazewatch netlists "
+                            "for a shifted corner")
     digest = hashlib.sha256()
 
     # Feed each part with its name and length, so that no two parts can run together
@@ -216,3 +217,17 @@ def inputs_hash(config: Config, corner: Corner, cell: KitCell, header: KitHeader
     add("settings", json.dumps(_settings(config), sort_keys=True).encode())
     add("kit", json.dumps(_kit_figures(header, cell), sort_keys=True).encode())
     return digest.hexdigest()
+
+
+def state_hashes(config: Config, header: KitHeader, sets: list) -> list[str]:
+    """The inputs hash of each table set, computed once for each corner and netlist."""
+    hashes: dict[tuple[str, Path], str] = {}
+    result = []
+    for table_set in sets:
+        netlist = config.arc_netlist(table_set.corner, table_set.cell.name, table_set.arc.related_pin,
+                                     table_set.arc.output, table_set.state.when)
+        if (table_set.corner.name, netlist) not in hashes:
+            hashes[(table_set.corner.name, netlist)] = inputs_hash(config, table_set.corner, table_set.cell, header,
+                                                                   netlist)
+        result.append(hashes[(table_set.corner.name, netlist)])
+    return result

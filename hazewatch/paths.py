@@ -455,10 +455,6 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     """ngspice deck of the design on the extracted netlists, and the output level before each input edge."""
     _check_figures(input_slew_ns, load_pf)
 
-    # Refuse a shifted corner, which this deck would run as a fresh one
-    if corner.shift_mv:
-        raise PathError(f"corner {corner.name} shifts the devices by {corner.shift_mv} mV, "
-                        "and the path deck runs fresh devices only")
     design = read_design(design_path, top)
     cells = sorted({instance.cell for instance in design.instances})
 
@@ -478,13 +474,14 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     before = {"rise": path_levels(design, directions, functions, path, 0)[path.end],
               "fall": path_levels(design, directions, functions, path, 1)[path.end]}
 
-    # Find each extracted netlist and its port order
+    # Find each cell's netlist at the corner and its port order
+    # A shifted corner runs the union netlists, which sign-off replays too.
     netlists = {}
     for cell in cells:
-        netlist = config.netlist_path(cell)
+        netlist = config.cell_netlist(corner, cell)
         if not netlist.is_file():
-            raise PathError(f"netlist {netlist} is missing; "
-                            f"run signoff extract signoff/fresh.toml {' '.join(cells)}")
+            raise PathError(f"netlist {netlist} is missing; run signoff extract signoff/fresh.toml "
+                            f"{' '.join(cells)}" + (", then hazewatch netlists" if corner.shift_mv else ""))
         netlists[cell] = (netlist.resolve(), _port_order(netlist, cell))
 
     # Connect each instance by the subcircuit's port order, one line per instance

@@ -107,18 +107,14 @@ def generate(sets: list, config: Config, header: KitHeader, jobs: int, stats: ch
 
     # Mark each side state by its worst check point
     entries = []
-    hashes: dict[tuple[str, str], str] = {}
-    for table_set in sets:
+    for table_set, inputs in zip(sets, gridfile.state_hashes(config, header, sets)):
         worst, where = worst_check(table_set, config)
         status = "failed" if worst > config.refine_share else "passed"
         if status == "failed":
             print(f"grid failed: {table_set.label} misses {worst:.3f} of the bound at {where}, past the share "
                   f"{config.refine_share}", file=sys.stderr)
-        corner_cell = (table_set.corner.name, table_set.cell.name)
-        if corner_cell not in hashes:
-            hashes[corner_cell] = gridfile.inputs_hash(config, table_set.corner, table_set.cell, header)
         entries.append(gridfile.GridEntry(
             cell=table_set.cell.name, related_pin=table_set.arc.related_pin, output=table_set.arc.output,
-            when=table_set.state.when or "", inputs=hashes[corner_cell], slews=list(table_set.slews),
+            when=table_set.state.when or "", inputs=inputs, slews=list(table_set.slews),
             loads=list(table_set.loads), status=status, worst=round(worst, 6), worst_at=where))
     return entries
