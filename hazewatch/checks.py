@@ -95,6 +95,31 @@ def union_worst(rows: list[dict]) -> dict:
     return worst
 
 
+def ageing_shifts(fresh_path: Path, aged_path: Path, centres: dict[str, tuple[float, float]]) -> tuple[list[dict],
+                                                                                                   list[str]]:
+    """Aged against fresh delay of every default timing group at each cell's centre anchor.
+
+    centres maps each cell to its centre anchor, a point of every grid. Returns the rows and the
+    cells that only one of the two libraries holds.
+    """
+    fresh, aged = read_tables(fresh_path), read_tables(aged_path)
+    rows, one_side = [], set()
+    for key in sorted(set(fresh) | set(aged), key=lambda key: (key[0], key[2], key[1], key[3] or "")):
+        cell, output, related_pin, when = key
+        if when is not None or cell not in centres:
+            continue
+        if key not in fresh or key not in aged:
+            one_side.add(cell)
+            continue
+        for name in ("cell_rise", "cell_fall"):
+            before = grid.bilinear(fresh[key][name], *centres[cell])
+            after = grid.bilinear(aged[key][name], *centres[cell])
+            rows.append({"cell": cell, "related_pin": related_pin, "output": output, "table": name,
+                         "slew": centres[cell][0], "load": centres[cell][1], "fresh": before, "aged": after,
+                         "shift_ps": (after - before) * 1000, "shift_pct": 100 * (after - before) / before})
+    return rows, sorted(one_side)
+
+
 def resolution_errors(rows: list[dict], bound_pct: float, bound_ps: float, share: float):
     """Compare the bench with its reference runs, each difference as a share of the unseen bound.
 

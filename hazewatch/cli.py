@@ -5,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import bench, characterize, checks, config as configuration, gridfile, kit, liberty, netlist, refine, stress
+from . import (bench, characterize, checks, config as configuration, grid, gridfile, kit, liberty, netlist, refine,
+               stress)
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES, signoff_name
 from .library import TABLE_NAMES
@@ -87,6 +88,8 @@ def run(args) -> int:
             liberty.write_library(path, _library_name(corner.name), corner, header, kept)
         print(f"wrote {path} with {len(kept)} cells")
 
+    _report_shifts(config, cells)
+
     # Keep the left-out cells where the pending check finds them
     (config.build / "checks" / "left_out").write_text("".join(line + "\n" for line in left_out))
     for line in left_out:
@@ -96,6 +99,32 @@ def run(args) -> int:
     return 0
 
 
+def _report_shifts(config, cells) -> None:
+    """Write the aged minus fresh delay at the centre anchor of every default group, for each shifted corner.
+
+    A shifted corner is set beside the fresh corner of the same process, supply and temperature.
+    """
+    centres = {name: grid.anchors(cell.slews, cell.loads)["centre"] for name, cell in cells.items()}
+    lines = [f"{'corner':12} {'arc':24} {'table':10} {'fresh ns':>9} {'aged ns':>9} {'shift ps':>9} {'shift %':>8}"]
+    for aged in config.corners:
+        fresh = [corner for corner in config.corners if not corner.shift_mv and
+                 (corner.process, corner.vdd, corner.temp) == (aged.process, aged.vdd, aged.temp)]
+        if not aged.shift_mv or not fresh:
+            continue
+        rows, one_side = checks.ageing_shifts(_liberty_path(config, fresh[0].name), _liberty_path(config, aged.name),
+                                              centres)
+        for row in rows:
+            lines.append(f"{aged.name:12} {row['cell'] + ' ' + row['related_pin'] + '->' + row['output']:24} "
+                         f"{row['table']:10} {row['fresh']:9.5f} {row['aged']:9.5f} {row['shift_ps']:+9.2f} "
+                         f"{row['shift_pct']:+8.2f}")
+        lines += [f"{aged.name:12} {cell}: written at one of {fresh[0].name} and {aged.name} only"
+                  for cell in one_side]
+    report = config.build / "reports" / "ageing_shift.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text("\n".join(lines) + "\n")
+    print(f"wrote {report}")
+
+
 def make_grids(args) -> int:
     """Refine every side state from its kit grid and write grids/, or regenerate the configured few and compare."""
     start = time.monotonic()
@@ -103,6 +132,15 @@ def make_grids(args) -> int:
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     netlist.prepare(config, cells, args.jobs)
     sets = bench.table_sets(config, cells)
+    corners = args.corner or [corner.name for corner in config.corners]
+    unknown = sorted(set(corners) - {corner.name for corner in config.corners})
+    if unknown:
+        print(f"grids: no corner named {', '.join(unknown)}")
+        return 1
+    if args.corner and args.regenerate:
+        print("grids: --corner and --regenerate exclude each other")
+        return 1
+    sets = [table_set for table_set in sets if table_set.corner.name in corners]
 
     # Pick the side states that make test regenerates
     if args.regenerate:
@@ -139,6 +177,8 @@ def make_grids(args) -> int:
 
     # Write one file a corner
     for corner in config.corners:
+        if corner.name not in corners:
+            continue
         corner_entries = [entry for table_set, entry in zip(sets, entries) if table_set.corner.name == corner.name]
         path = gridfile.grid_path(config, corner.name)
         gridfile.write_grid_file(path, corner.name, corner_entries)
@@ -322,6 +362,13 @@ def check_union(args) -> int:
     return 1 if missing else 0
 
 
+def check_ageing(args) -> int:
+    """Gate: the aged delays of the series gate sources against a PMOS copy shifted through delvto."""
+    from . import crosscheck
+
+    return 0 if crosscheck.check(configuration.load(args.config), args.jobs) else 1
+
+
 def _mapped_netlist(config, design_name: str, corner: str) -> Path:
     from .yosys import mapped_netlist
 
@@ -473,8 +520,8 @@ def main(argv=None) -> int:
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "paths", "mapping",
-                                               "sdf"])
+    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "ageing", "paths",
+                                               "mapping", "sdf"])
     check_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
@@ -482,6 +529,8 @@ def main(argv=None) -> int:
     grid_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     grid_parser.add_argument("--regenerate", action="store_true",
                              help="regenerate the side states of grids.regenerate and compare them with grids/")
+    grid_parser.add_argument("--corner", action="append",
+                             help="generate only this corner's file; give it once a corner (default: every corner)")
     sample_parser = commands.add_parser("sample", help="cut one cell of a written library into a sample")
     sample_parser.add_argument("cell")
     sample_parser.add_argument("corner")
@@ -492,7 +541,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists}
     checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
-                      "union": check_union, "paths": check_paths, "mapping": check_mapping, "sdf": check_sdf}
+                      "union": check_union, "ageing": check_ageing, "paths": check_paths, "mapping": check_mapping,
+                      "sdf": check_sdf}
     command = checks_by_name[args.name] if args.command == "check" else commands_by_name[args.command]
 
     # Name a bad setting, kit or grid file in one line

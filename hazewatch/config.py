@@ -1,5 +1,6 @@
 """Bench configuration"""
 
+import math
 import os
 import tomllib
 from dataclasses import dataclass
@@ -191,8 +192,9 @@ def load(path: str | Path) -> Config:
         unknown = set(entry) - set(CORNER_KEYS)
         if unknown:
             raise ConfigError(f"corner {entry['name']}: unknown keys {sorted(unknown)}")
-        if corners[-1].shift_mv < 0:
-            raise ConfigError(f"corner {entry['name']}: shift_mv must not be negative, not {corners[-1].shift_mv}")
+        if not (math.isfinite(corners[-1].shift_mv) and corners[-1].shift_mv >= 0):
+            raise ConfigError(f"corner {entry['name']}: shift_mv must be a finite figure of at least 0, "
+                              f"not {corners[-1].shift_mv}")
     if not corners:
         raise ConfigError("no [[corner]] given")
 
@@ -214,7 +216,7 @@ def load(path: str | Path) -> Config:
     if side_states not in SIDE_STATE_CHOICES:
         raise ConfigError(f"resolution.side_states must be one of {SIDE_STATE_CHOICES}, not {side_states!r}")
     aged_cells = _key(resolution, "aged_cells", list)
-    if not aged_cells or not set(aged_cells) <= set(cells):
+    if not aged_cells or not all(isinstance(cell, str) and cell in cells for cell in aged_cells):
         raise ConfigError(f"resolution.aged_cells must name cells of bench.cells, not {aged_cells!r}")
 
     # Read the ageing cross-check

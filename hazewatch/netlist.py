@@ -27,15 +27,25 @@ def shifted_netlist(text: str, cell: str, devices: tuple[str, ...], shift_mv: fl
     unknown = [device for device in devices if device not in known]
     if unknown:
         raise NetlistError(f"{cell}: no transistor {', '.join(unknown)} in the netlist")
-    nets = {word for words in subcircuit(text, cell)[1] for word in words[1:] if "=" not in word}
-    clashes = [gate_node(device) for device in devices if gate_node(device) in nets]
+
+    # Refuse a new node or source whose name the cell already uses
+    # ngspice folds names to lower case, so X1_gate and x1_gate are one net.
+    body = subcircuit(text, cell)[1]
+    nets = {word.lower() for words in body for word in words[1:] if "=" not in word}
+    elements = {words[0].lower() for words in body}
+    clashes = [gate_node(device) for device in devices if gate_node(device).lower() in nets]
+    clashes += [f"V{device}" for device in devices if f"v{device}".lower() in elements]
     if clashes:
-        raise NetlistError(f"{cell}: the netlist already has nets {', '.join(clashes)}")
+        raise NetlistError(f"{cell}: the netlist already has the names {', '.join(clashes)}")
 
     # Rewrite the device lines inside the cell's subcircuit
-    lines, inside, moved = [f"* {title}"], False, set()
+    # The source follows the device's last continuation line, so that no size moves onto it.
+    lines, inside, moved, waiting = [f"* {title}"], False, set(), None
     for line in text.splitlines():
         words = line.split()
+        if waiting and not (words and words[0].startswith("+")):
+            lines.append(waiting)
+            waiting = None
         if len(words) > 1 and words[0].lower() == ".subckt":
             inside = words[1] == cell
         elif words and words[0].lower() == ".ends":
@@ -46,10 +56,12 @@ def shifted_netlist(text: str, cell: str, devices: tuple[str, ...], shift_mv: fl
             gate = words[2]
             words[2] = gate_node(words[0])
             lines.append(" ".join(words))
-            lines.append(f"V{words[0]} {gate_node(words[0])} {gate} DC {shift_mv / 1000:g}")
+            waiting = f"V{words[0]} {gate_node(words[0])} {gate} DC {shift_mv / 1000:g}"
             moved.add(words[0])
             continue
         lines.append(line)
+    if waiting:
+        lines.append(waiting)
     if moved != set(devices):
         raise NetlistError(f"{cell}: devices {sorted(set(devices) - moved)} were not found in the subcircuit")
     return "\n".join(lines) + "\n"
@@ -66,6 +78,8 @@ def write_aged_netlists(config: Config, stresses: list[Stress]) -> list[Path]:
             continue
         for cell in config.cells:
             fresh = config.netlist_path(cell)
+            if not fresh.is_file():
+                raise NetlistError(f"netlist {fresh} is missing; run signoff extract first")
             text = fresh.read_text()
             source = f"{fresh.name}, written by hazewatch netlists"
 
@@ -89,6 +103,11 @@ def write_aged_netlists(config: Config, stresses: list[Stress]) -> list[Path]:
                 if not path.is_file() or path.read_text() != content:
                     path.write_text(content)
                 written.append(path)
+
+        # Remove the netlists of side states that no longer exist
+        for path in (config.build / "netlists" / corner.name).rglob("*.spice"):
+            if path not in written:
+                path.unlink()
     return written
 
 

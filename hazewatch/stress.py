@@ -101,6 +101,8 @@ def analyse(config: Config, cells: dict[str, KitCell], jobs: int) -> list[Stress
     jobs_list = []
     for corner in corners:
         for name in config.cells:
+            if name not in cells:
+                raise StressError(f"{name} is not among the kit cells read")
             netlist = config.netlist_path(name)
             if not netlist.is_file():
                 raise StressError(f"netlist {netlist} is missing; run signoff extract first")
@@ -145,7 +147,7 @@ def union(stresses: list[Stress], corner: str, cell: str) -> tuple[str, ...]:
 
 def write_report(path: Path, stresses: list[Stress]) -> None:
     """One line per side state and corner: the stressed PMOS, and each PMOS gate before and after the edge."""
-    lines = [f"# Stressed PMOS of every side state: gate below VDD / 2 before or after the edge", ""]
+    lines = ["# Stressed PMOS of every side state, whose gate sits below VDD / 2 before or after the edge", ""]
     for entry in stresses:
         gates = " ".join(f"{device}={before:.2f}/{after:.2f}" for device, (before, after) in entry.gates.items())
         lines.append(f"{entry.label}: stressed {' '.join(entry.devices) or 'none'}")

@@ -22,10 +22,11 @@ stage() {
 
 # Require the sign-off verdict in the last line
 signoff_run() {
-    signoff run signoff/fresh.toml | tee build/reports/signoff_fresh.txt
+    local name="$1"
+    signoff run "signoff/$name.toml" | tee "build/reports/signoff_$name.txt"
     local status=${PIPESTATUS[0]}
     local last
-    last=$(tail -n 1 build/reports/signoff_fresh.txt)
+    last=$(tail -n 1 "build/reports/signoff_$name.txt")
     case "$last" in
         "SIGNOFF PASS"*|"SIGNOFF OPEN"*) return "$status" ;;
         *) echo "sign-off did not end PASS or OPEN: $last"; return 1 ;;
@@ -35,8 +36,9 @@ signoff_run() {
 mkdir -p build/reports
 stage "signoff extract" signoff extract signoff/fresh.toml $cells
 
-# Stop at once on a stale grid, before anything is simulated
-stage "grid hashes" "$bin/hazewatch" check grids
+# Stop at once on a stale grid, before any transient runs
+# The check writes the aged netlists first, from the operating points of the stress analysis.
+stage "grid hashes" "$bin/hazewatch" check grids -j "$jobs"
 if [ ${#failed[@]} -gt 0 ]; then
     echo "make test FAILED in: ${failed[*]}; run make grids and commit grids/"
     exit 1
@@ -46,11 +48,14 @@ stage "grid regeneration" "$bin/hazewatch" grid --regenerate -j "$jobs"
 stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
 stage "resolution" "$bin/hazewatch" check resolution
+stage "union netlists" "$bin/hazewatch" check union
+stage "ageing cross-check" "$bin/hazewatch" check ageing -j "$jobs"
 stage "mapping" "$bin/hazewatch" check mapping
 stage "timed paths" "$bin/hazewatch" check paths
 stage "SDF" "$bin/hazewatch" check sdf
 stage "written library tests" "$bin/python" -m pytest -q tests/written
-stage "sign-off fresh" signoff_run
+stage "sign-off fresh" signoff_run fresh
+stage "sign-off aged" signoff_run aged
 
 # Report the stages and the verdict
 echo "=== time of each stage"

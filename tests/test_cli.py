@@ -6,13 +6,12 @@ from pathlib import Path
 import pytest
 
 from hazewatch import cli, config as configuration
-from hazewatch.characterize import resolution_points, resolution_states
+from hazewatch.characterize import resolution_covers, resolution_points, resolution_states
 from hazewatch.checks import write_resolution
 from hazewatch.kit import read_kit
 from hazewatch.library import TABLE_NAMES
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("fresh_1p20", "fresh_1p08")
 
 
 def project(tmp_path: Path) -> Path:
@@ -26,14 +25,15 @@ def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first") -> 
     """Every resolution row the scope asks for, the bench at 1 ns plus the difference and the reference at 1 ns.
 
     At 1 ns the bound is 50 ps, so the limit of 0.1 of it is 5 ps. The first row takes the difference and
-    the rest 0.5 ps.
+    the rest 0.5 ps. Under the first scope a shifted corner holds rows of resolution.aged_cells alone.
     """
     shipped = configuration.load(ROOT / "hazewatch.toml")
     _, cells = read_kit(shipped.liberty, shipped.lef, shipped.cells)
     result = []
-    for corner in CORNERS:
+    for corner_record in shipped.corners:
+        corner = corner_record.name
         for cell in shipped.cells:
-            if (cell, corner) in skip:
+            if (cell, corner) in skip or not resolution_covers(shipped, corner_record, cell, scope):
                 continue
             for arc, state in resolution_states(cells[cell], scope):
                 for slew, load in resolution_points(cells[cell]):
@@ -74,6 +74,19 @@ def test_resolution_gate_without_a_cell_fails(tmp_path, capsys):
     status, out = gate(config, capsys)
     assert status == 1
     assert "FAIL resolution fresh_1p08 sg13g2_nand3_1: 24 reference values missing" in out
+
+
+def test_resolution_gate_at_a_shifted_corner_needs_its_cells_alone(tmp_path, capsys):
+    print("check resolution: at aged50_1p08 a cell of resolution.aged_cells without rows fails, another passes")
+    config = project(tmp_path)
+    path = tmp_path / "build" / "checks" / "resolution.csv"
+    write_resolution(path, rows(skip=(("sg13g2_inv_8", "aged50_1p08"),)))
+    status, out = gate(config, capsys)
+    assert status == 1
+    assert "FAIL resolution aged50_1p08 sg13g2_inv_8: 24 reference values missing" in out
+    assert "resolution aged50_1p08 sg13g2_xor2_1: not in the scope first at a shifted corner" in out
+    write_resolution(path, rows())
+    assert gate(config, capsys)[0] == 0
 
 
 def test_resolution_gate_without_one_row_fails(tmp_path, capsys):

@@ -79,8 +79,9 @@ def wrong_value(value):
 def test_shipped_file_loads():
     print("config: the shipped hazewatch.toml loads")
     config = load(SHIPPED)
-    assert [corner.name for corner in config.corners] == ["fresh_1p20", "fresh_1p08"]
-    assert [corner.vdd for corner in config.corners] == [1.20, 1.08]
+    assert [corner.name for corner in config.corners] == ["fresh_1p20", "fresh_1p08", "aged50_1p20", "aged50_1p08"]
+    assert [corner.vdd for corner in config.corners] == [1.20, 1.08, 1.20, 1.08]
+    assert [corner.shift_mv for corner in config.corners] == [0.0, 0.0, 50.0, 50.0]
     assert all(corner.process == "mos_tt" and corner.temp == 25.0 for corner in config.corners)
     assert config.cells == ["sg13g2_inv_8", "sg13g2_nand3_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_xor2_1",
                             "sg13g2_nor2_2", "sg13g2_buf_1"]
@@ -93,8 +94,11 @@ def test_shipped_file_loads():
     assert (config.steps_per_transition, config.largest_step_ps, config.window_margin) == (40, 50.0, 1.25)
     assert (config.method, config.reltol) == ("trap", 1e-5)
     assert config.resolution == {"share": 0.1, "steps_per_transition": 400, "largest_step_ps": 5.0, "method": "gear",
-                                 "reltol": 1e-5, "side_states": "first"}
-    assert config.grids == ROOT / "grids" and len(config.regenerate) == 2
+                                 "reltol": 1e-5, "side_states": "first",
+                                 "aged_cells": ["sg13g2_inv_8", "sg13g2_nand3_1"]}
+    assert config.ageing == {"cell": "sg13g2_inv_8", "error_pct": 2.0, "fall_share": 0.2,
+                             "threshold_current_na": 100.0, "threshold_vds_v": 0.05}
+    assert config.grids == ROOT / "grids" and len(config.regenerate) == 3
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08
 
@@ -305,9 +309,9 @@ def test_corner_supply_must_be_positive(tmp_path, vdd):
         load(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("shift", [10.0, "ten"])
+@pytest.mark.parametrize("shift", [-0.001, "ten"])
 def test_corner_shift_refused(tmp_path, shift):
-    print(f"config: a corner with shift_mv = {toml_value(shift)} raises until ageing is built")
+    print(f"config: a corner with shift_mv = {toml_value(shift)} raises")
     data = changed()
     data["corner"][0]["shift_mv"] = shift
     with pytest.raises(ConfigError, match="shift_mv"):

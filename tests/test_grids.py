@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import bench as run_bench, characterize, cli, config as configuration, grid, gridfile
+from hazewatch import bench as run_bench, characterize, cli, config as configuration, grid, gridfile, netlist
 from hazewatch.gridfile import GridEntry, GridFileError
 from hazewatch.kit import read_kit
 
@@ -61,15 +61,17 @@ def commit(config, cells, header, failed: dict | None = None) -> dict[tuple, Gri
     """
     failed = failed or {}
     written = {}
+    if any(corner.shift_mv for corner in config.corners):
+        netlist.prepare(config, {name: cells[name] for name in config.cells}, 1)
     for corner in config.corners:
         entries = []
-        for table_set in run_bench.table_sets(dataclasses.replace(config, corners=[corner]), cells):
+        sets = run_bench.table_sets(dataclasses.replace(config, corners=[corner]), cells)
+        for table_set, inputs in zip(sets, gridfile.state_hashes(config, header, sets)):
             name = table_set.cell.name
             slews, loads = committed_axes(table_set.cell)
             entry = GridEntry(
                 cell=name, related_pin=table_set.arc.related_pin, output=table_set.arc.output,
-                when=table_set.state.when or "", inputs=gridfile.inputs_hash(config, corner, table_set.cell, header),
-                slews=slews,
+                when=table_set.state.when or "", inputs=inputs, slews=slews,
                 loads=loads, status="failed" if name in failed else "passed", worst=failed.get(name, 0.3),
                 worst_at=f"cell_rise at ({slews[1]} ns, {loads[1]} pF)")
             entries.append(entry)
@@ -316,7 +318,8 @@ def test_changed_input_refines_its_side_states(shipped, tmp_path, monkeypatch, c
 
 
 def test_hash_check_fails_on_a_stale_grid(tmp_path, capsys):
-    print("check grids: passes on the committed grids, then fails naming the side state whose netlist changed")
+    print("check grids: passes on the committed grids, then fails naming the side states whose netlist changed, "
+          "the aged ones with them")
     config_path = project(tmp_path)
     config = configuration.load(config_path)
     header, cells = read_kit(config.liberty, config.lef, config.cells)
@@ -331,8 +334,9 @@ def test_hash_check_fails_on_a_stale_grid(tmp_path, capsys):
     out = capsys.readouterr().out
     print(out)
     assert status == 1
-    assert "FAIL grids: the inputs of sg13g2_inv_8 A->Y [no side pins] fresh_1p20 differ" in out
-    assert "2 stale" in out and "grids: FAIL" in out
+    for corner in ("fresh_1p20", "fresh_1p08", "aged50_1p20", "aged50_1p08"):
+        assert f"FAIL grids: the inputs of sg13g2_inv_8 A->Y [no side pins] {corner} differ" in out
+    assert "4 stale" in out and "grids: FAIL" in out
 
 
 @pytest.mark.parametrize("worst, written", [(1.2, ["sg13g2_buf_1"]), (0.8, ["sg13g2_inv_8", "sg13g2_buf_1"])])
@@ -366,6 +370,7 @@ def project(tmp_path: Path, designs: str | None = None) -> Path:
     """A copy of the shipped configuration for sg13g2_inv_8 alone, with its netlist, build and grids under tmp_path."""
     text = (ROOT / "hazewatch.toml").read_text()
     text = swap(text, r"^cells = \[.*?\]", 'cells = ["sg13g2_inv_8"]')
+    text = swap(text, r"^aged_cells = \[.*?\]", 'aged_cells = ["sg13g2_inv_8"]')
     text = swap(text, r"^regenerate = \[.*?^\]",
                 'regenerate = [{corner = "fresh_1p20", cell = "sg13g2_inv_8", related_pin = "A", output = "Y", when = ""}]')
     text = swap(text, r"^netlist = .*?$", 'netlist = "netlists/{cell}.spice"')
@@ -380,15 +385,19 @@ def project(tmp_path: Path, designs: str | None = None) -> Path:
 
 
 def one_line_error(argv: list[str], capsys) -> str:
-    """Run the command line and require status 2 and one line on stderr, with nothing on stdout."""
+    """Run the command line and require status 2 and one error line, the last on stderr, with nothing on stdout.
+
+    The stress analysis may print its progress on stderr before the error.
+    """
     print(f"  hazewatch {' '.join(argv[2:])}")
     capsys.readouterr()
     status = cli.main(argv)
     captured = capsys.readouterr()
     print(f"  status {status}, stderr {captured.err!r}")
     assert status == 2 and captured.out == ""
-    assert len(captured.err.splitlines()) == 1 and "Traceback" not in captured.err
-    return captured.err
+    errors = [line for line in captured.err.splitlines() if line.startswith("hazewatch ")]
+    assert len(errors) == 1 and captured.err.splitlines()[-1] == errors[0] and "Traceback" not in captured.err
+    return errors[0]
 
 
 def test_empty_design_list_is_one_line(tmp_path, capsys):
@@ -422,7 +431,7 @@ def test_unknown_process_raises_a_grid_file_error(shipped, tmp_path):
     config = bench_config(shipped, tmp_path)
     corner = dataclasses.replace(config.corners[0], process="mos_xx")
     with pytest.raises(GridFileError, match="mos_xx"):
-        gridfile.inputs_hash(config, corner, shipped[2]["sg13g2_inv_8"], shipped[1])
+        gridfile.inputs_hash(config, corner, shipped[2]["sg13g2_inv_8"], shipped[1], config.netlist_path("sg13g2_inv_8"))
 
 
 def test_kit_thresholds_decide_the_hash(shipped, tmp_path):
@@ -431,9 +440,11 @@ def test_kit_thresholds_decide_the_hash(shipped, tmp_path):
     config = bench_config(shipped, tmp_path)
     cell = cells["sg13g2_inv_8"]
     corner = config.corners[0]
-    before = gridfile.inputs_hash(config, corner, cell, header)
+    path = config.netlist_path("sg13g2_inv_8")
+    before = gridfile.inputs_hash(config, corner, cell, header, path)
     thresholds = {**header.thresholds, "slew_lower_threshold_pct_rise": 10.0}
-    assert gridfile.inputs_hash(config, corner, cell, dataclasses.replace(header, thresholds=thresholds)) != before
+    assert gridfile.inputs_hash(config, corner, cell, dataclasses.replace(header, thresholds=thresholds),
+                                path) != before
     moved = dataclasses.replace(cell, loads=[*cell.loads[:-1], cell.loads[-1] * 1.01])
-    assert gridfile.inputs_hash(config, corner, moved, header) != before
-    assert gridfile.inputs_hash(config, corner, cell, header) == before
+    assert gridfile.inputs_hash(config, corner, moved, header, path) != before
+    assert gridfile.inputs_hash(config, corner, cell, header, path) == before

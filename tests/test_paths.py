@@ -656,11 +656,23 @@ def test_spice_deck_instances(config):
     assert before == {"rise": 0, "fall": 1}
 
 
-def test_shifted_corner_raises(config):
-    shifted = dataclasses.replace(config.corners[0], shift_mv=30.0)
-    with pytest.raises(DesignError, match="fresh devices only") as error:
-        paths.spice_paths(config, shifted, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
-    print(error.value)
+def test_shifted_corner_runs_the_union_netlists(config, tmp_path):
+    print("path deck: a shifted corner includes each cell's union netlist, and a missing one raises")
+    moved = dataclasses.replace(config, build=tmp_path)
+    shifted = moved.corner("aged50_1p20")
+    with pytest.raises(DesignError, match="hazewatch netlists") as error:
+        paths.path_deck(moved, shifted, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
+    print(f"  {error.value}")
+
+    # Give the union netlists stand-ins and read the deck's includes
+    unions = [moved.cell_netlist(shifted, cell) for cell in ("sg13g2_inv_8", "sg13g2_nand3_1")]
+    unions[0].parent.mkdir(parents=True)
+    for cell, union in zip(("sg13g2_inv_8", "sg13g2_nand3_1"), unions):
+        shutil.copy(config.netlist_path(cell), union)
+    deck, _ = paths.path_deck(moved, shifted, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
+    includes = [line for line in deck.text.splitlines() if line.startswith(".include")]
+    print(f"  {includes}")
+    assert includes == [f".include '{union.resolve()}'" for union in unions]
 
 
 def test_spice_stages_add_up_to_the_path(config, tmp_path):
@@ -681,7 +693,8 @@ def test_spice_stages_add_up_to_the_path(config, tmp_path):
 
 
 def test_spice_paths_on_extracted_netlists(config, tmp_path):
-    fresh = dataclasses.replace(config, build=tmp_path)
+    fresh = dataclasses.replace(config, build=tmp_path, corners=[corner for corner in config.corners
+                                                                  if not corner.shift_mv])
     for corner in fresh.corners:
         figure = paths.spice_paths(fresh, corner, DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
         print(f"{corner.name}: ngspice rise {figure['rise']:.5f} ns, fall {figure['fall']:.5f} ns")
