@@ -140,6 +140,37 @@ check points of every cell that no round checked. The worst of all check points 
 as a share of the unseen bound, is written with the grid, and a grid whose worst passes the share of
 0.6 is marked failed. Refinement never removes a point.
 
+### Ageing
+
+NBTI is modelled as a shift of the PMOS threshold. A shifted corner is a `[[corner]]` with `shift_mv`,
+and the default configuration has two, aged50_1p20 and aged50_1p08, with 50 mV each. Each of their
+tables is measured on a netlist in which every PMOS that the arc's side state stresses has a DC
+source in series with its gate.
+
+| Step | What it does | Where |
+|---|---|---|
+| Stress analysis | Solves the DC operating point of the fresh extracted netlist at every input vector of the cell, at the corner's supply, and reads every PMOS gate, the inner nodes of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_1 included. A PMOS is stressed for a side state when its gate sits below VDD / 2 in the static state before the arc's edge (related pin low) or after it (related pin high). Every PMOS gate must rest within 1 % of a rail, or the analysis stops. | `hazewatch/stress.py`, `hazewatch/decks/operating_point.sp` |
+| Aged netlists | Moves each stressed PMOS's gate to a new node and adds `V<device> <new node> <old gate net> DC <shift>`, which raises the device's own gate by the shift and lowers its \|VGS\| as a higher \|VTH\| would. Every other line stays as extracted. | `hazewatch/netlist.py` |
+| Aged tables | Measures each side state on its own netlist, on the committed grid of its corner, with the same pilot, step rule, unseen points and resolution check as a fresh corner | `hazewatch/bench.py` |
+| Union comparison | Runs each side state at the nine summary anchors again on its cell's union netlist, which shifts every PMOS that any arc of the cell stresses, and reports the worst difference | `hazewatch/bench.py`, `hazewatch check union` |
+| Cross-check | Runs sg13g2_inv_8 A to Y at the centre anchor with the series sources and again with a copy of the kit's PMOS whose `delvto` moves its threshold by the same shift | `hazewatch/crosscheck.py`, `hazewatch check ageing` |
+
+Two netlists come out of the stress analysis for every shifted corner, under `build/netlists/<corner>/`.
+
+| File | Shifts | Used by |
+|---|---|---|
+| `arcs/<cell>.<pin>.<output>.<state>.spice` | the side state's own stressed set | the aged tables, and `make grids` |
+| `<cell>.spice` | every PMOS that any arc of the cell stresses | `signoff run signoff/aged.toml`, the timed paths at the aged corners |
+
+For one arc the two differ only in PMOS whose gates stay high in both of its static states. An
+sg13g2_nand3_1 A to Y side state holds B and C high, so it stresses only X2, the pull-up gated by A,
+while the union netlist of the cell shifts X0, X1 and X2. `build/reports/stress.txt` lists each
+side state's stressed set and every PMOS gate voltage before and after its edge.
+
+The aged netlists are written by `hazewatch netlists`, and by every `hazewatch run`, `hazewatch grid`
+and `hazewatch check grids` before anything else. Their text is part of each aged side state's grid
+hash, so a change to the stress analysis or to the rewrite shows as a stale grid.
+
 ## Running the bench
 
 You need these tools on PATH. `.ci/run` installs make, rsync and python3-venv with apt when they are
@@ -230,18 +261,23 @@ wrong type stops the run.
 | `[refinement]` | `rounds` | 3 | Refinement rounds at most |
 | `[refinement]` | `share` | 0.6 | Share of the unseen gate's bound past which a check point adds a grid line |
 | `[grids]` | `folder` | `grids` | Where `make grids` writes the committed grids |
-| `[grids]` | `regenerate` | sg13g2_nand3_1 B to Y at fresh_1p20, sg13g2_a21oi_1 B1 to Y `A1&!A2` at fresh_1p08 | Side states that `make test` regenerates and compares with the committed files |
+| `[grids]` | `regenerate` | sg13g2_nand3_1 B to Y at fresh_1p20 and at aged50_1p20, sg13g2_a21oi_1 B1 to Y `A1&!A2` at fresh_1p08 | Side states that `make test` regenerates and compares with the committed files |
 | `[unseen]` | `draws`, `seed` | 12, 4242 | Fixed-seed points drawn inside each arc's final grid, on top of one point in every grid cell |
 | `[unseen]` | `error_pct`, `error_ps` | 5.0, 2.0 | Bound of the unseen-point gate, the larger of the two |
 | `[resolution]` | `steps_per_transition`, `largest_step_ps`, `method`, `reltol` | 400, 5.0, gear, 1e-5 | The reference run's largest step as a fraction of the shorter of the full input ramp and the expected full output transition, its ceiling, method and tolerance |
 | `[resolution]` | `share` | 0.1 | Share of the unseen bound that the bench may differ from the reference |
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
+| `[resolution]` | `aged_cells` | sg13g2_inv_8, sg13g2_nand3_1 | The cells that `first` checks at a shifted corner, whose netlists differ from the fresh ones only by gate sources |
+| `[ageing]` | `crosscheck_cell` | sg13g2_inv_8 | The cell of the ageing cross-check, whose every PMOS must be gated by its one input |
+| `[ageing]` | `crosscheck_pct`, `crosscheck_fall_share` | 2.0, 0.2 | The cross-check's bounds: aged rising delay against the `delvto` copy, and the falling delay's move as a share of the rising delay's |
+| `[ageing]` | `threshold_current_na`, `threshold_vds_v` | 100.0, 0.05 | The constant-current threshold: \|ID\| of this current times W / L at this \|VDS\| |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
-| `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20 and fresh_1p08 | Corners to characterise |
+| `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20, fresh_1p08, aged50_1p20, aged50_1p08 | Corners to characterise |
+| `[[corner]]` | `shift_mv` | 0, and 50 at the aged corners | The PMOS threshold shift of a shifted corner, at least 0 |
 
 ## Accuracy
 
