@@ -11,6 +11,8 @@ from .library import TABLE_NAMES, Cell, Pin, TimingGroup
 from .logic import derive_arcs
 from .stress import Stress, union
 
+UNION_STAGE = "union netlists"
+
 
 @dataclass
 class Outcome:
@@ -188,7 +190,7 @@ def union_rows(sets: list[TableSet], stresses: list[Stress], config: Config, hea
                         netlist=config.cell_netlist(table_set.corner, table_set.cell.name))
         requests[len(copies)] = points
         copies.append((table_set, copy))
-    found = characterize.measure(requests, [copy for _, copy in copies], config, header, jobs, "union netlists",
+    found = characterize.measure(requests, [copy for _, copy in copies], config, header, jobs, UNION_STAGE,
                                  stats, characterize.bench_timer(config, header)) if copies else {}
 
     # Set each point beside the side state's own value

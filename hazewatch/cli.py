@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import (bench, characterize, checks, config as configuration, grid, gridfile, kit, liberty, netlist, refine,
                stress)
+from .bench import UNION_STAGE
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES, signoff_name
 from .library import TABLE_NAMES
@@ -29,7 +30,7 @@ def _liberty_path(config, corner: str) -> Path:
 
 
 def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
-    """Print and keep the point count and cost of each stage, and of the bench without the reference runs.
+    """Print and keep the point count and cost of each stage, and of the bench without the reference and union runs.
 
     The targets of the plan's budget are for a run on the committed grids, so a grid generation omits them.
     """
@@ -37,9 +38,10 @@ def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
     for stage, points, transients, simulated, seconds, cpu in stats.stages:
         lines.append(f"{stage:36} {points:7d} {transients:10d} {simulated:10d} {seconds:8.1f} {cpu:13.1f}")
 
-    # Sum the bench and the reference runs apart
-    for label, rows in (("bench", [row for row in stats.stages if row[0] != REFERENCE_STAGE]),
-                        ("resolution reference", [row for row in stats.stages if row[0] == REFERENCE_STAGE])):
+    # Sum the bench, the reference runs and the union runs apart
+    apart = (REFERENCE_STAGE, UNION_STAGE)
+    for label, rows in (("bench", [row for row in stats.stages if row[0] not in apart]),
+                        *((stage, [row for row in stats.stages if row[0] == stage]) for stage in apart)):
         transients = sum(row[2] for row in rows)
         simulated = sum(row[3] for row in rows)
         cpu = sum(row[5] for row in rows)

@@ -1,0 +1,28 @@
+* Made-up model file for the ageing cross-check tests, laid out as the kit's MOS subcircuits
+
+.subckt sg13_lv_nmos d g s b
++ w=0.35u l=0.13u
+.include crosscheck_parameters.lib
+Nsg13_lv_nmos d g s b made_up_nmos w=w l=l delvto=0
+.ends
+
+.subckt sg13_lv_pmos d g s b
++ w=0.35u l=0.28u ng=1 as=0
++ pre_layout=1
+
+.include crosscheck_parameters.lib
+
+.if (as <= 1e-50)
+    Nsg13_lv_pmos d g s b made_up_pmos
+      + w=w
+      + l=l
+      + delvto=0
+      + factuo=1
+.else
+    Nsg13_lv_pmos d g s b made_up_pmos
+      + w=w
+      + l=l
+      + as='as'
+      + delvto=0
+.endif
+.ends

@@ -190,8 +190,8 @@ extras.
 
 | Command | What it does |
 |---|---|
-| `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, characterises them on the committed grids of the default configuration `hazewatch.toml`, and writes `build/liberty/fresh_1p20.lib` and `build/liberty/fresh_1p08.lib` |
-| `make test` | Extracts the cells, stops at once when a committed grid's hash differs from the project's inputs, then runs the unit tests, regenerates the grids of the two side states of `[grids] regenerate` and compares them with the committed files, runs the same characterisation, the own checks, the tests of the written libraries and `signoff run signoff/fresh.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
+| `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, writes the aged netlists, characterises every corner on the committed grids of the default configuration `hazewatch.toml`, and writes `build/liberty/<corner>.lib` for fresh_1p20, fresh_1p08, aged50_1p20 and aged50_1p08 |
+| `make test` | Extracts the cells, writes the aged netlists and stops at once when a committed grid's hash differs from the project's inputs, then runs the unit tests, regenerates the grids of the three side states of `[grids] regenerate` and compares them with the committed files, runs the same characterisation, the own checks, the tests of the written libraries, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
 `make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
 environment exists, you can run each part on its own.
@@ -199,13 +199,17 @@ environment exists, you can run each part on its own.
 | Command | What it does |
 |---|---|
 | `make grids` | Refines every side state from its kit grid and writes `grids/<corner>.toml`, which you commit with the change that moved them |
-| `.venv/bin/hazewatch check grids` | Compares every committed grid's hash with the project's inputs, without a simulation |
+| `.venv/bin/hazewatch grid --corner NAME` | The same for one corner's file, the option given once a corner |
+| `.venv/bin/hazewatch netlists` | Runs the stress analysis, writes `build/reports/stress.txt` and the aged netlists under `build/netlists/` |
+| `.venv/bin/hazewatch check grids` | Writes the aged netlists and compares every committed grid's hash with the project's inputs, with no transient run |
 | `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
 | `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
 | `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
+| `.venv/bin/hazewatch check union` | Reports the worst difference between each aged side state's netlist and its cell's union netlist, from the last `hazewatch run` |
+| `.venv/bin/hazewatch check ageing` | The ageing cross-check against the `delvto` copy of the kit's PMOS |
 | `.venv/bin/hazewatch check mapping` | Maps the designs of `[mapping]` on every written library, proves each equal and writes `build/mapped/<corner>/<design>.v` |
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries, the mapped designs of `[paths] mapped` included, so it runs after the mapping |
 | `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
@@ -238,7 +242,12 @@ corners and their `signoff run signoff/aged.toml` are not built yet. The locked 
 | `build/mapped/<corner>/<design>.v` | The mapped netlists, beside the Yosys logs `<design>_map.log` and `<design>_equiv.log` |
 | `build/reports/sdf.txt` | Arcs compared, COND entries and differences at the format's limit of every SDF |
 | `build/sdf/<corner>/<design>.sdf` | The SDF that OpenSTA wrote |
-| `build/reports/signoff_fresh.txt` | What `signoff run signoff/fresh.toml` printed |
+| `build/reports/signoff_fresh.txt`, `build/reports/signoff_aged.txt` | What `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml` printed |
+| `build/reports/stress.txt` | The stressed set of every side state at each shifted corner, with every PMOS gate voltage before and after the edge |
+| `build/netlists/<corner>/` | The aged netlists of a shifted corner, the union netlist of each cell and, under `arcs/`, one netlist a side state |
+| `build/checks/union.csv`, `build/reports/union.txt` | Each aged side state's values at the summary anchors beside its cell's union netlist, and the worst difference |
+| `build/reports/ageing_shift.txt` | Aged minus fresh `cell_rise` and `cell_fall` of every default group at the cell's centre anchor, at each supply |
+| `build/reports/ageing_crosscheck.txt` | The thresholds of the DC sweep, the `delvto` found and the three runs of the cross-check |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
 | `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
 
