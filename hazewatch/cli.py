@@ -29,6 +29,11 @@ def _liberty_path(config, corner: str) -> Path:
     return config.build / "liberty" / f"{corner}.lib"
 
 
+def _write_report(path: Path, lines: list[str]) -> None:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
     """Print and keep the point count and cost of each stage, and of the bench without the reference and union runs.
 
@@ -53,8 +58,7 @@ def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
             target = f", target at most {CPU_TARGET_S}" if label == "bench" and targets else ""
             lines.append(f"{label}: ngspice CPU per point (s): {cpu / simulated:.3f} over {simulated} simulated "
                          f"points{target}")
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    _write_report(path, lines)
     print("\n".join(lines))
 
 
@@ -122,8 +126,7 @@ def _report_shifts(config, cells) -> None:
         lines += [f"{aged.name:12} {cell}: written at one of {fresh[0].name} and {aged.name} only"
                   for cell in one_side]
     report = config.build / "reports" / "ageing_shift.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
+    _write_report(report, lines)
     print(f"wrote {report}")
 
 
@@ -357,9 +360,7 @@ def check_union(args) -> int:
              f"{worst['corner']} at ({worst['slew']} ns, {worst['load']} pF): side state {worst['arc']:.5f} ns, "
              f"union {worst['union']:.5f} ns, {worst['difference_pct']:+.3f} % ({worst['difference_ps']:+.3f} ps)"]
     print(lines[0])
-    report = config.build / "reports" / "union.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
+    _write_report(config.build / "reports" / "union.txt", lines)
     print("union netlists: " + ("FAIL" if missing else "PASS"))
     return 1 if missing else 0
 
@@ -454,9 +455,7 @@ def check_paths(args) -> int:
     print("\n".join(lines))
 
     # Keep the breakdown beside the other reports
-    report = config.build / "reports" / "paths.txt"
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
+    _write_report(config.build / "reports" / "paths.txt", lines)
     print("timed paths: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 

@@ -4,10 +4,11 @@ hazewatch is a regression bench for IHP SG13G2 standard cells. It characterises 
 kit's own layouts, writes Liberty that OpenSTA and Yosys read, and checks every written table against
 direct ngspice runs it never used to build that table. It maps small designs with Yosys on every
 written library, proves each mapping equal to its source, and writes SDF with OpenSTA that must read
-back to the same delays. Later steps add NBTI-aged corners, LVF `ocv_sigma` tables, an aged-delay
-surrogate and a diff against a committed baseline. Today it
-builds fresh Liberty at 1.20 V and 1.08 V for the seven cells of the first release: sg13g2_inv_8,
-sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and sg13g2_buf_1.
+back to the same delays. Today it builds fresh Liberty at 1.20 V and 1.08 V, and NBTI-aged Liberty
+with a 50 mV PMOS threshold shift at both supplies, for the seven cells of the first release:
+sg13g2_inv_8, sg13g2_nand3_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_xor2_1, sg13g2_nor2_2 and
+sg13g2_buf_1. Later steps add the 10 to 40 mV sweep and the susceptibility of each stressed PMOS,
+LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed baseline.
 
 ## Design
 
@@ -91,7 +92,7 @@ and the SHA-256 of everything that decides its values.
 | Hashed input | Why |
 |---|---|
 | The model files that a deck of the corner's process loads, resolved as the cache key resolves them, and the OSDI binaries | a team's changed model library |
-| The cell's extracted netlist | a changed layout or extraction |
+| The side state's netlist, the extracted one at a fresh corner and its aged netlist at a shifted corner | a changed layout or extraction, and a changed stressed set or shift |
 | The corner's process, supply and temperature | a changed corner |
 | `ngspice --version` and the deck templates | a changed simulator or deck |
 | The settings of `[measure]` and `[refinement]`, and the unseen gate's bound | a changed step, window or refinement rule |
@@ -106,8 +107,9 @@ stands, since the unseen points read near zero where a table's slew and load cur
 opposite signs. The side states of one arc share the union of their committed grids.
 
 The bench's own Python code is not hashed. After a change to the measurement or refinement code, run
-`make grids` yourself. `make test` regenerates two side states on every run and fails when one
-differs from its committed grid, which catches a change that moves them.
+`make grids` yourself. `make test` regenerates three side states on every run, two at fresh corners
+and one at an aged corner, and fails when one differs from its committed grid, which catches a change
+that moves them.
 
 A run stops with a message that names `make grids` when a corner has no grid file, a side state has
 no entry, a file is garbled, or an axis lacks a point of the cell's kit grid. A side state whose
@@ -220,11 +222,21 @@ environment exists, you can run each part on its own.
 ## Sign-off
 
 The project's sign-off is the `signoff` command, which the bench needs on PATH. `make test` runs
-`signoff run signoff/fresh.toml` whole on what it has just built. Only a last line of SIGNOFF PASS is
-signed off. In runs M, P and T it ends SIGNOFF PASS for the seven cells at both fresh corners, with the
-lock, specification, rebuilt, goals and faults checks not applicable to this configuration. The aged
-corners and their `signoff run signoff/aged.toml` are not built yet. The locked specification is
-`signoff/fresh.limits.toml`, copied from the shared lock and never edited here.
+`signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml` whole on what it has just built.
+Only a last line of SIGNOFF PASS is signed off.
+
+| Configuration | Corners | Netlist that sign-off simulates | Faults |
+|---|---|---|---|
+| `signoff/fresh.toml` | fresh_1p20, fresh_1p08 | the kit's layout as `signoff extract` writes it (`parasitics = "c"`) | none |
+| `signoff/aged.toml` | aged50_1p20, aged50_1p08 | each cell's union netlist, `build/netlists/{corner}/{cell}.spice` | `nmos_shift`, which `hazewatch check ageing` must catch |
+
+Each includes its locked specification, `signoff/fresh.limits.toml` or `signoff/aged.limits.toml`,
+copied from the shared lock and never edited here. The aged corners set `unlike_kit`, so sign-off
+compares no aged table with the kit's. The fault `tests/faults/nmos_shift.patch` makes the stress
+analysis pick the NMOS in place of the PMOS. Sign-off plants it in a copy of the project and its
+build and runs `.venv/bin/python -m hazewatch.cli check ageing` there, which must print
+`ageing cross-check: FAIL`. The check writes the aged netlists itself, so the fault needs no build
+step.
 
 ## Results
 
