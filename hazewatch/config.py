@@ -224,6 +224,7 @@ def load(path: str | Path) -> Config:
         "cell": _key(ageing, "crosscheck_cell", str),
         "error_pct": _key(ageing, "crosscheck_pct", float),
         "fall_share": _key(ageing, "crosscheck_fall_share", float),
+        "shift_pct": _key(ageing, "crosscheck_shift_pct", float),
         "threshold_current_na": _key(ageing, "threshold_current_na", float),
         "threshold_vds_v": _key(ageing, "threshold_vds_v", float),
     }

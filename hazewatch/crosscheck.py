@@ -1,5 +1,6 @@
 """Ageing cross-check: the series gate sources against a delvto copy of the kit's PMOS"""
 
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -299,32 +300,38 @@ def thresholds(config: Config, corner: Corner, routes: list[Route], parameters: 
 
 @dataclass
 class Judgement:
-    """The two criteria at one corner, in ns and per cent."""
+    """The criteria at one corner, in ns and per cent."""
 
     rise_error_pct: float
+    shift_error_pct: float
     rise_shift: float
     fall_shift: float
     fall_limit: float
     rise_agrees: bool
+    shift_agrees: bool
     fall_holds: bool
     slower: bool
 
     @property
     def passed(self) -> bool:
-        return self.rise_agrees and self.fall_holds and self.slower
+        return self.rise_agrees and self.shift_agrees and self.fall_holds and self.slower
 
 
-def judge(fresh: dict, aged: dict, copy: dict, error_pct: float, fall_share: float) -> Judgement:
+def judge(fresh: dict, aged: dict, copy: dict, error_pct: float, fall_share: float, shift_pct: float) -> Judgement:
     """Compare the bench's aged run with the copy and with the fresh run.
 
     The aged rising delay must lie within error_pct of the copy's and be slower than the fresh one,
-    and the aged falling delay must move by less than fall_share of the rising delay's shift.
+    its shift from fresh within shift_pct of the copy's shift, and the aged falling delay must move
+    by less than fall_share of the rising delay's shift.
     """
     rise_error_pct = (aged["cell_rise"] - copy["cell_rise"]) / copy["cell_rise"] * 100
     rise_shift = aged["cell_rise"] - fresh["cell_rise"]
+    copy_shift = copy["cell_rise"] - fresh["cell_rise"]
+    shift_error_pct = (rise_shift - copy_shift) / copy_shift * 100 if copy_shift > 0 else math.inf
     fall_shift = aged["cell_fall"] - fresh["cell_fall"]
     fall_limit = fall_share * rise_shift
-    return Judgement(rise_error_pct, rise_shift, fall_shift, fall_limit, abs(rise_error_pct) <= error_pct,
+    return Judgement(rise_error_pct, shift_error_pct, rise_shift, fall_shift, fall_limit,
+                     abs(rise_error_pct) <= error_pct, abs(shift_error_pct) <= shift_pct,
                      abs(fall_shift) < fall_limit, rise_shift > 0)
 
 
@@ -391,6 +398,8 @@ def _say_delays(corner: Corner, cell: KitCell, arc, centre, runs: dict, figures:
             f"fall {fall * 1000:+.3f} ps ({fall / fresh['cell_fall'] * 100:+.3f} %)")
     say(f"  aged rise against the copy's: {result.rise_error_pct:+.3f} %, limit {settings['error_pct']:g} %: "
         f"{'pass' if result.rise_agrees else 'FAIL'}")
+    say(f"  aged rise shift against the copy's: {result.shift_error_pct:+.3f} %, limit {settings['shift_pct']:g} %: "
+        f"{'pass' if result.shift_agrees else 'FAIL'}")
     say(f"  aged fall moved {abs(result.fall_shift) * 1000:.3f} ps, limit {settings['fall_share']:g} of the rise "
         f"shift, {result.fall_limit * 1000:.3f} ps: {'pass' if result.fall_holds else 'FAIL'}")
     say(f"  aged rise slower than fresh, by {result.rise_shift * 1000:+.3f} ps: {'pass' if result.slower else 'FAIL'}")
@@ -469,7 +478,7 @@ def _run(config: Config, jobs: int, say) -> bool:
                          if (entry.corner, entry.cell, entry.related_pin, entry.output, entry.when)
                          == (corner.name, cell.name, arc.related_pin, arc.output, state.when or "")), ())
         result = judge(figures["fresh"], figures["aged"], figures["copy"], settings["error_pct"],
-                       settings["fall_share"])
+                       settings["fall_share"], settings["shift_pct"])
         _say_delays(corner, cell, arc, centre, run, figures, stressed, result, settings, say)
         passed = passed and result.passed
     return passed
@@ -486,15 +495,18 @@ def check(config: Config, jobs: int) -> bool:
         print(text, flush=True)
         lines.append(text)
 
+    # Run it, telling a check that could not run from one that missed
+    # A planted fault must be caught by a criterion, and a crash is no catch, so the two verdicts differ.
+    errored = False
     try:
         passed = _run(config, jobs, say)
     except (CrosscheckError, CharacterizationError, spice.SpiceError, StressError, NetlistError, KitError,
             LogicError, OSError, ValueError) as error:
-        say(f"FAIL ageing: {error}")
-        passed = False
+        say(f"FAIL ageing: the check could not run: {error}")
+        passed, errored = False, True
 
     # Write the report
-    verdict = f"ageing cross-check: {'PASS' if passed else 'FAIL'}"
+    verdict = f"ageing cross-check: {'ERROR' if errored else 'PASS' if passed else 'FAIL'}"
     report = config.build / "reports" / "ageing_crosscheck.txt"
     try:
         report.parent.mkdir(parents=True, exist_ok=True)
@@ -502,6 +514,6 @@ def check(config: Config, jobs: int) -> bool:
         print(f"report {report}", file=sys.stderr)
     except OSError as error:
         print(f"FAIL ageing: report {report} not written: {error}")
-        verdict, passed = "ageing cross-check: FAIL", False
+        verdict, passed = "ageing cross-check: ERROR", False
     print(verdict, flush=True)
     return passed

@@ -32,7 +32,7 @@ def test_shipped_shifted_corners():
     assert {corner.name: corner.shift_mv for corner in config.corners} == {
         "fresh_1p20": 0.0, "fresh_1p08": 0.0, "aged50_1p20": 50.0, "aged50_1p08": 50.0}
     assert config.resolution["aged_cells"] == ["sg13g2_inv_8", "sg13g2_nand3_1"]
-    assert config.ageing == {"cell": "sg13g2_inv_8", "error_pct": 2.0, "fall_share": 0.2,
+    assert config.ageing == {"cell": "sg13g2_inv_8", "error_pct": 2.0, "fall_share": 0.2, "shift_pct": 5.0,
                              "threshold_current_na": 100.0, "threshold_vds_v": 0.05}
 
 
@@ -123,7 +123,8 @@ def test_crosscheck_cell_outside_the_bench_raises(tmp_path):
         load(write(tmp_path, data))
 
 
-@pytest.mark.parametrize("key", ["crosscheck_pct", "crosscheck_fall_share", "threshold_current_na", "threshold_vds_v"])
+@pytest.mark.parametrize("key", ["crosscheck_pct", "crosscheck_fall_share", "crosscheck_shift_pct",
+                                 "threshold_current_na", "threshold_vds_v"])
 @pytest.mark.parametrize("value", [0.0, -1.0])
 def test_ageing_figures_must_be_positive(tmp_path, key, value):
     print(f"config: ageing.{key} = {value} raises")

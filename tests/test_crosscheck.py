@@ -108,18 +108,37 @@ COPY = {"cell_rise": 0.330, "cell_fall": 0.280}
 @pytest.mark.parametrize("error_pct, agrees", [(1.99, True), (-1.99, True), (2.01, False), (-2.01, False)])
 def test_rise_against_the_copy_just_inside_and_just_past(error_pct, agrees):
     aged = {"cell_rise": COPY["cell_rise"] * (1 + error_pct / 100), "cell_fall": FRESH["cell_fall"]}
-    result = crosscheck.judge(FRESH, aged, COPY, 2.0, 0.2)
+    result = crosscheck.judge(FRESH, aged, COPY, 2.0, 0.2, 5.0)
     print(f"aged rise {error_pct:+} % from the copy's against 2 %: {'pass' if result.rise_agrees else 'fail'}")
     assert result.rise_error_pct == pytest.approx(error_pct)
     assert result.rise_agrees is agrees
+    if not agrees:
+        assert not result.passed
+
+
+@pytest.mark.parametrize("error_pct, agrees", [(4.99, True), (-4.99, True), (5.01, False), (-5.01, False)])
+def test_rise_shift_against_the_copy_just_inside_and_just_past(error_pct, agrees):
+    copy_shift = COPY["cell_rise"] - FRESH["cell_rise"]
+    aged = {"cell_rise": FRESH["cell_rise"] + copy_shift * (1 + error_pct / 100), "cell_fall": FRESH["cell_fall"]}
+    result = crosscheck.judge(FRESH, aged, COPY, 2.0, 0.2, 5.0)
+    print(f"aged rise shift {error_pct:+} % from the copy's against 5 %: {'pass' if result.shift_agrees else 'fail'}")
+    assert result.shift_error_pct == pytest.approx(error_pct)
+    assert result.rise_agrees
+    assert result.shift_agrees is agrees
     assert result.passed is agrees
+
+
+def test_copy_that_did_not_slow_fails_the_shift():
+    print("a copy whose rise did not move gives the shift criterion nothing to compare with, so it fails")
+    result = crosscheck.judge(FRESH, {"cell_rise": 0.31, "cell_fall": FRESH["cell_fall"]}, FRESH, 5.0, 0.2, 5.0)
+    assert not result.shift_agrees and not result.passed
 
 
 @pytest.mark.parametrize("share, holds", [(0.199, True), (-0.199, True), (0.201, False), (-0.201, False)])
 def test_fall_share_just_inside_and_just_past(share, holds):
     rise_shift = COPY["cell_rise"] - FRESH["cell_rise"]
     aged = {"cell_rise": COPY["cell_rise"], "cell_fall": FRESH["cell_fall"] + share * rise_shift}
-    result = crosscheck.judge(FRESH, aged, COPY, 2.0, 0.2)
+    result = crosscheck.judge(FRESH, aged, COPY, 2.0, 0.2, 5.0)
     print(f"fall moved by {share:+} of the rise shift against 0.2: {'pass' if result.fall_holds else 'fail'}")
     assert result.fall_holds is holds
     assert result.passed is holds
@@ -128,7 +147,7 @@ def test_fall_share_just_inside_and_just_past(share, holds):
 def test_rise_that_got_faster_fails():
     print("an aged rise 1 % faster than fresh fails, even with the copy agreeing")
     aged = {"cell_rise": FRESH["cell_rise"] * 0.99, "cell_fall": FRESH["cell_fall"]}
-    result = crosscheck.judge(FRESH, aged, aged, 2.0, 0.2)
+    result = crosscheck.judge(FRESH, aged, aged, 2.0, 0.2, 5.0)
     assert result.rise_agrees
     assert not result.slower
     assert not result.passed
@@ -238,3 +257,15 @@ def test_copy_at_zero_and_the_series_source_on_the_kit_device(tmp_path):
     assert 0.2 < kit_v < 0.8
     assert abs(zero_v - kit_v) <= crosscheck.READING_BOUND_V
     assert abs(series_v - kit_v - target) <= crosscheck.READING_BOUND_V
+
+
+def test_check_that_cannot_run_says_error(tmp_path, capsys):
+    print("check: a missing netlist ends ERROR, not FAIL, so a planted fault can't be caught by a crash")
+    shipped = configuration.load(ROOT / "hazewatch.toml")
+    config = dataclasses.replace(shipped, netlist=str(tmp_path / "missing" / "{cell}.spice"), build=tmp_path / "build")
+    assert crosscheck.check(config, 1) is False
+    out = capsys.readouterr().out
+    print(out)
+    assert "FAIL ageing: the check could not run" in out
+    assert out.strip().splitlines()[-1] == "ageing cross-check: ERROR"
+    assert (tmp_path / "build" / "reports" / "ageing_crosscheck.txt").read_text().endswith("ageing cross-check: ERROR\n")
