@@ -560,3 +560,65 @@ check failing on an edited committed value, and trapezoidal integration at a for
 the development probe gave. Gear at the same step and tolerance read 0.059 there, so most of the
 gain over the old rule comes from the tighter tolerance. A failed grid past the bound leaves the whole
 cell out, which the reviewer found the safer choice since the default group takes the slowest state.
+
+Review of the ageing step
+-------------------------
+
+The change added the stress analysis, the aged netlists, the aged corners on their committed grids,
+the union comparison, the ageing cross-check, ``signoff/aged.toml`` and the NMOS fault. One reviewer
+saw only the issue, the plan's sections Ageing, Verification and Continuous integration, and the
+code change, read the code and ran the cross-check, the grid hash check, the unit tests and short
+ngspice cases on copies, with no whole characterisation or CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AG1
+     - The cross-check passed with the gate sources at 42 mV or 58 mV in place of 50 mV, and with
+       one of sg13g2_inv_8's eight stressed PMOS left out: the aged rise read between −1.8 % and
+       +1.7 % of the ``delvto`` copy's, inside the 2 % bound, while its shift from fresh was 14 to
+       17 % off the copy's. The 2 % bound on the whole delay holds only about a quarter of a 30 ps
+       shift.
+     - medium
+     - Taken. The 2 % bound stays, and the aged rise's shift from fresh must also lie within 5 % of
+       the copy's shift, the bench's own accuracy bound. The clean run reads −0.41 % and −0.39 %.
+     - ``tests/test_crosscheck.py`` with the shift just inside and just past 5 % in both directions,
+       and the ``[[fault]]`` ``dropped_device`` in ``signoff/aged.toml``, which only the new bound
+       catches (−1.18 % on the delay, −14.1 % on the shift at 1.20 V).
+   * - AG2
+     - The README gave none of the issue's figures and still called the aged corners unbuilt, and
+       the stage report counted the union runs among the bench's points a side state.
+     - high
+     - Taken. The README carries the figures of a named clean-clone CI run, and the union runs are
+       reported apart from the bench.
+     - Reading, and the CI run named in the README.
+   * - AG3
+     - The NMOS fault's expected line, ``ageing cross-check: FAIL``, was also what the check printed
+       when it could not run, so a crash in the fault's copy would have counted as a catch.
+     - low
+     - Taken. A check that can't run ends ``ageing cross-check: ERROR``, still with a failing exit,
+       and each fault expects the line of the criterion that must catch it.
+     - ``tests/test_crosscheck.py`` with a missing netlist, and ``signoff run signoff/aged.toml
+       --only faults``.
+   * - AG4
+     - The README said the aged corners get the same resolution check as the fresh ones, where CI
+       checks only the cells of ``[resolution] aged_cells`` there, and the pending row of the timed
+       paths quoted the fresh corners only.
+     - low
+     - Taken. Both were reworded with the aged figures.
+     - Reading.
+
+The reviewer read the stressed sets of all 22 side states at both supplies against the extracted
+netlists, the inner nodes of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_1 included, and found each
+one right. Every aged netlist differed from its fresh one only in the title line, the moved gates
+and one source a stressed PMOS. Dropping one device made two side states stale and a 42 mV source
+all 44, the union netlists read within 0.031 % of the side states' own at six points off the
+summary anchors, and the NMOS fault was caught by the criteria its patch names. The reviewer did not
+judge the rule itself, which marks a PMOS in a stack stressed by its gate alone, even where the
+stack's inner node sits below the supply.
