@@ -36,6 +36,7 @@ library: extract
 sample:
 	$(BIN)/hazewatch sample sg13g2_inv_8 fresh_1p20 liberty/sg13g2_inv_8_fresh_1p20.lib
 	$(BIN)/hazewatch sample sg13g2_xor2_1 fresh_1p20 liberty/sg13g2_xor2_1_fresh_1p20.lib
+	$(BIN)/hazewatch sample sg13g2_inv_8 aged50_1p20 liberty/sg13g2_inv_8_aged50_1p20.lib
 
 # Characterise and write Liberty on the default configuration
 bench: run

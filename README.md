@@ -153,9 +153,9 @@ source in series with its gate.
 |---|---|---|
 | Stress analysis | Solves the DC operating point of the fresh extracted netlist at every input vector of the cell, at the corner's supply, and reads every PMOS gate, the inner nodes of sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_1 included. A PMOS is stressed for a side state when its gate sits below VDD / 2 in the static state before the arc's edge (related pin low) or after it (related pin high). Every PMOS gate must rest within 1 % of a rail, or the analysis stops. | `hazewatch/stress.py`, `hazewatch/decks/operating_point.sp` |
 | Aged netlists | Moves each stressed PMOS's gate to a new node and adds `V<device> <new node> <old gate net> DC <shift>`, which raises the device's own gate by the shift and lowers its \|VGS\| as a higher \|VTH\| would. Every other line stays as extracted. | `hazewatch/netlist.py` |
-| Aged tables | Measures each side state on its own netlist, on the committed grid of its corner, with the same pilot, step rule, unseen points and resolution check as a fresh corner | `hazewatch/bench.py` |
+| Aged tables | Measures each side state on its own netlist, on the committed grid of its corner, with the same pilot, step rule and unseen points as a fresh corner. The resolution check in CI covers the first side state of the cells of `[resolution] aged_cells`, sg13g2_inv_8 and sg13g2_nand3_1, and `make library` every side state. | `hazewatch/bench.py` |
 | Union comparison | Runs each side state at the nine summary anchors again on its cell's union netlist, which shifts every PMOS that any arc of the cell stresses, and reports the worst difference | `hazewatch/bench.py`, `hazewatch check union` |
-| Cross-check | Runs sg13g2_inv_8 A to Y at the centre anchor with the series sources and again with a copy of the kit's PMOS whose `delvto` moves its threshold by the same shift | `hazewatch/crosscheck.py`, `hazewatch check ageing` |
+| Cross-check | Finds by DC sweep the `delvto` that moves a single PMOS's constant-current threshold by the shift, then runs sg13g2_inv_8 A to Y at the centre anchor fresh, with the series sources and with a copy of the kit's PMOS at that `delvto`. The aged rise must lie within 2 % of the copy's, its shift from fresh within 5 % of the copy's shift, and the fall must move by less than a fifth of the rise's shift. | `hazewatch/crosscheck.py`, `hazewatch/decks/threshold.sp`, `hazewatch check ageing` |
 
 Two netlists come out of the stress analysis for every shifted corner, under `build/netlists/<corner>/`.
 
@@ -217,7 +217,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
 | `.venv/bin/python -m pytest tests/written` | The tests that need the written libraries and mapped designs, the planted cases of the mapping and SDF checks among them |
 | `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
-| `make sample` | Cuts the two committed samples under `liberty/` out of a finished run |
+| `make sample` | Cuts the three committed samples under `liberty/` out of a finished run |
 
 ## Sign-off
 
@@ -262,6 +262,7 @@ step.
 | `build/reports/ageing_crosscheck.txt` | The thresholds of the DC sweep, the `delvto` found and the three runs of the cross-check |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
 | `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
+| `liberty/sg13g2_inv_8_aged50_1p20.lib` | A committed sample of the aged corner at 1.20 V, cut from run X's library |
 
 ## Settings
 
@@ -290,7 +291,7 @@ wrong type stops the run.
 | `[resolution]` | `side_states` | first | `first` checks the first side state of each cell, `all` every one |
 | `[resolution]` | `aged_cells` | sg13g2_inv_8, sg13g2_nand3_1 | The cells that `first` checks at a shifted corner, whose netlists differ from the fresh ones only by gate sources |
 | `[ageing]` | `crosscheck_cell` | sg13g2_inv_8 | The cell of the ageing cross-check, whose every PMOS must be gated by its one input |
-| `[ageing]` | `crosscheck_pct`, `crosscheck_fall_share` | 2.0, 0.2 | The cross-check's bounds: aged rising delay against the `delvto` copy, and the falling delay's move as a share of the rising delay's |
+| `[ageing]` | `crosscheck_pct`, `crosscheck_shift_pct`, `crosscheck_fall_share` | 2.0, 5.0, 0.2 | The cross-check's bounds: the aged rising delay against the `delvto` copy's, its shift from fresh against the copy's shift, and the falling delay's move as a share of the rising delay's |
 | `[ageing]` | `threshold_current_na`, `threshold_vds_v` | 100.0, 0.05 | The constant-current threshold: \|ID\| of this current times W / L at this \|VDS\| |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
@@ -531,6 +532,94 @@ difference within 0.05 ps of these. The largest differences are on the min delay
 sg13g2_xor2_1 B or A rising to X rising and on sg13g2_mux2_1 S falling to X falling. On the max
 delays the largest is −13.86 ps, adder4's xor2_1 B rising to X rising at 1.08 V.
 
+### Aged corners
+
+The figures of this section come from run X: `.ci/run` on a clean clone of commit 0db2241, on two
+cores (`taskset -c 0,1`) with an empty HOME, on 2026-12-23, measuring every corner on the committed
+grids. `build/reports/ageing_shift.txt` gives the aged minus fresh delay of every default group at
+the cell's centre anchor (0.3294 ns and its fourth kit load, 0.5184 pF for sg13g2_inv_8 and
+0.0648 pF for the others). The rising output slows by 6 to 15 %, more at 1.08 V. A falling output
+moves by less than 0.5 ps in every cell but sg13g2_mux2_1 and sg13g2_buf_1, whose two stages put an
+aged pull-up in the path of each output edge.
+
+| Cell | Arc | Rise at 1.20 V | Fall at 1.20 V | Rise at 1.08 V | Fall at 1.08 V |
+|---|---|---|---|---|---|
+| sg13g2_inv_8 | A to Y | +29.96 ps (+9.07 %) | −0.11 ps (−0.04 %) | +42.30 ps (+11.11 %) | +0.01 ps (0.00 %) |
+| sg13g2_nand3_1 | A to Y | +30.76 ps (+9.13 %) | −0.15 ps (−0.03 %) | +43.50 ps (+11.18 %) | +0.13 ps (+0.02 %) |
+| sg13g2_nand3_1 | B to Y | +31.12 ps (+9.16 %) | 0.00 ps (0.00 %) | +44.05 ps (+11.22 %) | +0.15 ps (+0.02 %) |
+| sg13g2_nand3_1 | C to Y | +31.44 ps (+9.19 %) | +0.01 ps (0.00 %) | +44.52 ps (+11.26 %) | +0.11 ps (+0.02 %) |
+| sg13g2_a21oi_1 | A1 to Y | +62.19 ps (+12.20 %) | −0.38 ps (−0.09 %) | +90.86 ps (+14.68 %) | −0.43 ps (−0.08 %) |
+| sg13g2_a21oi_1 | A2 to Y | +63.01 ps (+12.21 %) | −0.30 ps (−0.07 %) | +92.05 ps (+14.69 %) | −0.41 ps (−0.08 %) |
+| sg13g2_a21oi_1 | B1 to Y | +58.84 ps (+11.25 %) | −0.11 ps (−0.04 %) | +87.58 ps (+13.98 %) | −0.02 ps (0.00 %) |
+| sg13g2_mux2_1 | A0 to X | +22.11 ps (+6.19 %) | +22.43 ps (+6.24 %) | +35.29 ps (+8.09 %) | +27.46 ps (+6.30 %) |
+| sg13g2_mux2_1 | A1 to X | +23.46 ps (+6.51 %) | +23.68 ps (+6.46 %) | +37.09 ps (+8.42 %) | +29.32 ps (+6.62 %) |
+| sg13g2_mux2_1 | S to X | +43.81 ps (+11.25 %) | +11.95 ps (+3.06 %) | +60.08 ps (+12.48 %) | +20.09 ps (+4.14 %) |
+| sg13g2_xor2_1 | A to X | +49.27 ps (+9.20 %) | −0.34 ps (−0.08 %) | +77.83 ps (+11.77 %) | −0.47 ps (−0.09 %) |
+| sg13g2_xor2_1 | B to X | +49.78 ps (+9.43 %) | −0.42 ps (−0.10 %) | +78.74 ps (+12.04 %) | −0.50 ps (−0.10 %) |
+| sg13g2_nor2_2 | A to Y | +38.26 ps (+12.05 %) | −0.38 ps (−0.17 %) | +53.72 ps (+14.11 %) | −0.25 ps (−0.10 %) |
+| sg13g2_nor2_2 | B to Y | +34.02 ps (+10.37 %) | −0.23 ps (−0.10 %) | +49.18 ps (+12.79 %) | −0.03 ps (−0.01 %) |
+| sg13g2_buf_1 | A to X | +21.48 ps (+6.84 %) | +20.31 ps (+7.22 %) | +34.95 ps (+9.04 %) | +24.14 ps (+6.95 %) |
+
+The own gates of the aged corners in run X. No cell was left out, and no point needed a second try.
+Sign-off compares no aged table with the kit's, so there is no kit median.
+
+| Cell | Worst unseen point, aged50_1p20 (share of bound) | Worst unseen point, aged50_1p08 (share of bound) | Worst resolution difference, both aged corners |
+|---|---|---|---|
+| sg13g2_inv_8 | +4.85 %, +1.18 ps, `rise_transition` at (0.0316 ns, 0.032033 pF) (0.59) | −3.17 %, −2.86 ps, `cell_fall` at (0.4332 ns, 0.008758 pF) (0.63) | 0.051, `cell_fall` at (0.0966 ns, 2.4 pF), 1.08 V |
+| sg13g2_nand3_1 | −2.13 %, −5.66 ps, `cell_rise` C to Y at (0.4332 ns, 0.019667 pF) (0.43) | +2.12 %, +2.95 ps, `rise_transition` B to Y at (0.2258 ns, 0.019667 pF) (0.42) | 0.014, `rise_transition` at (0.3294 ns, 0.0648 pF), 1.20 V |
+| sg13g2_a21oi_1 | −2.99 %, −2.96 ps, `cell_fall` B1 to Y at (0.4332 ns, 0.002867 pF) (0.60) | −3.21 %, −5.64 ps, `cell_fall` B1 to Y at (0.8482 ns, 0.002867 pF) (0.64) | not in CI's scope |
+| sg13g2_mux2_1 | −2.29 %, −7.32 ps, `cell_rise` S to X at (1.6778 ns, 0.004733 pF) (0.46) | −1.99 %, −6.69 ps, `cell_rise` A1 to X at (0.8482 ns, 0.002867 pF) (0.40) | not in CI's scope |
+| sg13g2_xor2_1 | +3.69 %, +6.48 ps, `cell_fall` B to X at (0.0316 ns, 0.0338 pF) (0.74) | +3.75 %, +8.30 ps, `cell_fall` B to X at (0.0316 ns, 0.0338 pF) (0.75) | not in CI's scope |
+| sg13g2_nor2_2 | −2.08 %, −2.48 ps, `cell_fall` A to Y at (0.2258 ns, 0.019667 pF) (0.42) | +2.16 %, +2.71 ps, `fall_transition` A to Y at (0.2258 ns, 0.0562 pF) (0.43) | not in CI's scope |
+| sg13g2_buf_1 | −2.05 %, −3.40 ps, `cell_rise` A to X at (0.4332 ns, 0.004733 pF) (0.41) | −2.32 %, −6.55 ps, `cell_rise` A to X at (0.8482 ns, 0.004733 pF) (0.46) | not in CI's scope |
+
+The worst unseen share of the aged corners is 0.75 of the bound, sg13g2_xor2_1 `cell_fall` B to X
+at 1.08 V, against 0.65 at the fresh corners. The resolution check in CI covers the first side
+state of sg13g2_inv_8 and sg13g2_nand3_1 at the aged corners, and its worst is 0.051 of the bound,
+at the same point as the fresh corners' worst.
+
+The timed paths at the aged corners run on the union netlists, OpenSTA on the aged libraries:
+
+| Design | aged50_1p20 rise | aged50_1p20 fall | aged50_1p08 rise | aged50_1p08 fall |
+|---|---|---|---|---|
+| seven_cells | +2.66 % | +1.49 % | +2.26 % | +1.13 % |
+| inverter_loads | +8.40 % | +6.06 % | +8.70 % | +6.45 % |
+| adder4, mapped | +6.15 % | +9.24 % | +5.85 % | +9.24 % |
+| mux4, mapped | −0.11 % | +0.00 % | −0.30 % | −0.02 % |
+| parity8, mapped | −0.28 % | +2.51 % | −0.58 % | +2.37 % |
+| decoder3, mapped | +1.77 % | +2.71 % | +1.48 % | +2.60 % |
+
+Every path is within the 10 % gate. The longest path of adder4 reads +9.24 % with a falling input at
+both aged supplies, against +8.9 % at most at the fresh corners, the closest of any path to the
+gate, and it stands with the others in the pending row of the 5 % aim.
+
+The union comparison made 1584 comparisons over the 44 aged side states at the nine summary
+anchors. The worst is sg13g2_nand3_1 A to Y [B&C] `rise_transition` at aged50_1p20, (0.0186 ns,
+0.001 pF), where the union netlist reads 0.027 ps or 0.136 % faster than the side state's own. What
+sign-off replays on the union netlists therefore differs from the written tables by far less than
+its 5 % or 2 ps.
+
+The ageing cross-check in run X, at the centre anchor of sg13g2_inv_8 A to Y:
+
+| Figure | aged50_1p20 | aged50_1p08 |
+|---|---|---|
+| Constant-current threshold of the kit's PMOS (X1's sizes, \|VDS\| 0.05 V, 100 nA × W / L) | 450.174 mV | 450.174 mV |
+| The same behind a 50 mV gate source | +50.000 mV | +50.000 mV |
+| `delvto` that moves it by 50 mV, found by the DC sweep | 0.0497733 V (+49.998 mV) | 0.0497733 V (+49.998 mV) |
+| Fresh rise and fall | 330.270 and 299.778 ps | 380.910 and 345.585 ps |
+| Aged rise and fall, series sources | 360.231 and 299.665 ps | 423.213 and 345.595 ps |
+| Rise and fall with the `delvto` copy | 360.355 and 299.677 ps | 423.379 and 345.611 ps |
+| Aged rise against the copy's (bound 2 %) | −0.034 % | −0.039 % |
+| Aged rise shift against the copy's, 29.961 against 30.085 ps and 42.303 against 42.469 ps (bound 5 %) | −0.41 % | −0.39 % |
+| Fall moved, against a fifth of the rise shift | 0.113 of 5.992 ps | 0.010 of 8.461 ps |
+
+Run X's commit did not yet have the bound on the rise shift, so its last but one row is worked from
+the run's printed figures. The shift through the series source is exact to the sweep's digits, as it
+must be, since the source moves the gate voltage itself. The planted faults, each run by sign-off in
+a copy of the project, are caught as follows. `nmos_shift` reads the aged rise 8.3 and 10.0 % below
+the copy's in a development run of the cross-check on the patched code. `dropped_device` reads it
+only 1.2 and 1.4 % below, inside the 2 % bound, but its shift 14.1 and 14.4 % short of the copy's.
+
 ### Planted cases
 
 `tests/written` runs after the mapping in CI, and changes a copy of a written file for each case.
@@ -580,48 +669,56 @@ holds.
 ## Performance
 
 `make test` prints the time of each stage, `build/reports/grid_stages.txt` and
-`build/reports/stages.txt`. Run T took 15 min 19 s in all on two cores, where run P, before the grids
-were committed, took 36 min 6 s.
+`build/reports/stages.txt`. Run X took about 25 minutes in all on two cores, the aged corners
+included. Run T, the CI run of the fresh corners alone on the committed grids, took 15 min 19 s.
 
-| Stage | Run P | Run T |
+| Stage | Run T | Run X |
 |---|---|---|
 | Set-up of the virtual environment, the rest of the run | about 20 s | about 20 s |
-| `signoff extract` | 1 s | 3 s |
-| Grid hashes | not built | 2 s |
-| Unit tests | 103 s | 110 s |
-| Grid regeneration, two side states | not built | 29 s |
-| Characterisation | 1971 s | 681 s |
-| Unseen points, own check | 2 s | 2 s |
+| `signoff extract` | 3 s | 2 s |
+| Grid hashes, with the stress analysis and the aged netlists in run X | 2 s | 2 s |
+| Unit tests | 110 s | 102 s |
+| Grid regeneration, two side states in run T and three in run X | 29 s | 41 s |
+| Characterisation, two corners in run T and four in run X | 681 s | 1189 s |
+| Unseen points, own check | 2 s | 4 s |
 | Resolution, own check | 1 s | 1 s |
-| Mapping, own check | 3 s | 3 s |
-| Timed paths, own check | 41 s | 44 s |
-| SDF, own check | 1 s | 1 s |
-| Tests of the written libraries | 14 s | 12 s |
-| `signoff run signoff/fresh.toml` | 10 s | 12 s |
+| Union netlists, own report | not built | 1 s |
+| Ageing cross-check | not built | 4 s |
+| Mapping, own check | 3 s | 4 s |
+| Timed paths, own check | 44 s | 78 s |
+| SDF, own check | 1 s | 2 s |
+| Tests of the written libraries | 12 s | 20 s |
+| `signoff run signoff/fresh.toml` | 12 s | 10 s |
+| `signoff run signoff/aged.toml`, with its fault | not built | 49 s |
 
-Characterisation by step in run T, over 44 side states and corners on the committed grids:
+Run X's aged sign-off planted one fault, `nmos_shift`, in 40 s. `dropped_device` came after it, and
+both took 47 s together in a development run of `signoff run signoff/aged.toml --only faults`
+with six cores, so the stage grows by about 40 s on two.
+
+Characterisation by step in run X, over 88 side states and corners on the committed grids:
 
 | Step | Points | Simulated | Wall s | ngspice CPU s | CPU a point (s) |
 |---|---|---|---|---|---|
-| Pilot | 396 | 378 | 38.5 | 76.5 | 0.202 |
-| Committed grid | 4819 | 4819 | 247.4 | 489.6 | 0.102 |
-| Unseen points | 4470 | 4470 | 221.1 | 438.3 | 0.098 |
-| Resolution reference runs | 84 | 84 | 171.8 | 339.3 | 4.039 |
+| Pilot | 792 | 765 | 75.6 | 150.1 | 0.196 |
+| Committed grid | 9858 | 9858 | 479.3 | 952.6 | 0.097 |
+| Unseen points | 9140 | 9140 | 409.4 | 813.0 | 0.089 |
+| Resolution reference runs | 108 | 108 | 206.4 | 409.5 | 3.792 |
+| Union netlists | 270 | 270 | 16.3 | 31.6 | 0.117 |
 
-The grid regeneration had simulated 18 of the pilot points before. Over the three bench steps the
-run spent 220 points a side state and corner and 0.104 s of ngspice CPU a point, and it drew 1.97
-cores. `make grids`, run on six cores of this machine with `-j 6` on the same sources, measured 378
-points a side state and corner in 260 s: the pilot 9, the kit grid 49, the three rounds' checks 236,
-the added points 1 and the closing checks 84. Its pilot came from the cache of a probe just before.
+The grid regeneration had simulated 27 of the pilot points before. Over the three bench steps the
+run spent 225 points a side state and corner and 0.097 s of ngspice CPU a point. Against run T, the
+aged corners added 508 s of characterisation: about 912 s of CPU for their tables and 70 s for
+their 24 reference points. `make grids` for the two aged corners alone, run on four cores of this
+machine with `-j 4`, measured 393 points a side state and corner in 428 s.
 
-| Target | Run T | Before (run M) |
+| Target | Run X | Run T |
 |---|---|---|
-| Points a side state and corner in a run on committed grids, at most 230 | 220 | 491 |
-| ngspice CPU a point, at most 0.1 s | 0.104 s | 0.170 s |
-| Characterisation of the seven cells at both fresh corners, references included, within 15 minutes on two cores | 11 min 21 s | 33 min 43 s |
+| Points a side state and corner in a run on committed grids, at most 230 | 225 | 220 |
+| ngspice CPU a point, at most 0.1 s | 0.097 s | 0.104 s |
 
-The CPU a point is the one target missed, by 4 %, and it stands in `signoff/pending`. Without the
-pilot, whose long windows cost 0.2 s a point, the tables and unseen points came to 0.100 s.
+The CPU a point was met in run X and missed in run T, and runs of the same tables have differed by
+6 % from one another (runs T, V and W read 0.104, 0.110 and 0.101 s), so it stays in
+`signoff/pending` until CI meets it in more than one run.
 
 The stages still to come run on anchor points, so their cost a point was measured by class in a
 development run of every side state at both supplies with `-j 2` on two cores, one deck a class and
@@ -634,36 +731,36 @@ the models and the netlist with one operating point, measured five times.
 | Summary anchors | 396 | 0.115 | 0.103 |
 | Sweep and sigma anchors | 704 | 0.114 | 0.107 |
 
-The plan's budget for the CI profile, corrected with these figures. Stages that run one after
-another are not divided by the cores.
+The plan's budget for the CI profile, corrected with these figures and run X's. Stages that run one
+after another are not divided by the cores.
 
 | Stage of the CI profile | Transients | CPU | Cost taken from |
 |---|---|---|---|
-| Fresh tables on the committed grids with pilot and unseen points, 22 side states, 2 supplies | 9,685 | 1,004 s | run T |
-| Aged 50 mV tables, the same | 9,685 | 1,004 s | run T's fresh tables |
-| Grid regeneration, two fresh side states and one aged | 1,338 | 80 s | run T, 892 transients in 53 s |
-| Resolution check, one side state of each cell at 2 fresh corners and two cells at 2 aged corners, 6 points each | 108 | 436 s | run T, 4.04 s a reference point |
+| Fresh and aged 50 mV tables on the committed grids with pilot and unseen points, 22 side states, 4 corners, and the union runs | 20,060 | 1,948 s | run X |
+| Grid regeneration, two fresh side states and one aged | 1,300 | 73 s | run X |
+| Resolution check, one side state of each cell at 2 fresh corners and two cells at 2 aged corners, 6 points each | 108 | 410 s | run X |
 | Sweep 10 to 40 mV at 16 anchors | 2,816 | 301 s | sweep anchors, 0.107 s |
 | Susceptibility, 74 pairs, 5 steps, 9 summary anchors, 2 supplies | 6,660 | 686 s | summary anchors, 0.103 s |
 | Surrogate playback | about 360 | 37 s | table points, 0.102 s |
 | Monte Carlo, 100 samples: mismatch centre anchors (88) and die-to-die centre anchors at 1.20 V fresh (22), LVF grid of one side state at 4 corners (about 80) | 19,000 | 1,553 s | centre anchor 0.067 s, table points 0.102 s |
 | 200-sample check, about 32 points, half of them centre anchors | 6,400 | 541 s | the same |
-| Total in parallel | about 56,000 | 5,642 s | 52 min at 1.8 cores, 48 min at run T's 1.97 |
-| Timed paths, mapping, SDF, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 420 s | the plan's figure; the stages built so far took 209 s in run T |
+| Total in parallel | about 56,700 | 5,549 s | 51 min at 1.8 cores, 46 min at run X's 1.99 |
+| Timed paths, mapping, SDF, the cross-check, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 420 s | the stages built so far took about 340 s in run X |
 
-That is about 59 minutes on two cores at 1.8 cores, past the step's limit of 50 minutes for the
+That is about 58 minutes on two cores at 1.8 cores, past the step's limit of 50 minutes for the
 parallel stages. The plan's order of narrowing then applies once those stages exist. Susceptibility
 at 1.08 V only saves 343 s and the LVF grid at the fresh corners only 408 s, which brings the whole
-to about 52 minutes at 1.8 cores and 48 at 1.97. `make library` keeps the whole scope.
+to about 51 minutes at 1.8 cores and 47 at 1.99. `make library` keeps the whole scope.
 
 ## Pending work
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
-yet (ageing, Monte Carlo and LVF, the surrogate, the baseline and diff), the three planted faults,
-the four open cases of the plan's second review, the cost a point, which is not met, the four side
-states whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
-findings of each review and what covers each.
+yet (the 10 to 40 mV sweep and the susceptibility study of step 3, Monte Carlo and LVF, the
+surrogate, the baseline and diff), the two planted faults of those steps, the four open cases of the
+plan's second review, the cost a point, which CI has met in one run of four, the twelve side states
+whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design
+review of hazewatch, in `doc/`, keeps the findings of each review and what covers each.
 
 ## Packages
 
