@@ -5,8 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (bench, characterize, checks, config as configuration, grid, gridfile, kit, liberty, netlist, refine,
-               stress)
+from . import (bench, characterize, checks, config as configuration, crosscheck, grid, gridfile, kit, liberty,
+               netlist, refine, stress)
 from .bench import UNION_STAGE
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES, signoff_name
@@ -367,8 +367,6 @@ def check_union(args) -> int:
 
 def check_ageing(args) -> int:
     """Gate: the aged delays of the series gate sources against a PMOS copy shifted through delvto."""
-    from . import crosscheck
-
     return 0 if crosscheck.check(configuration.load(args.config), args.jobs) else 1
 
 
