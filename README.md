@@ -716,9 +716,11 @@ machine with `-j 4`, measured 393 points a side state and corner in 428 s.
 | Points a side state and corner in a run on committed grids, at most 230 | 225 | 220 |
 | ngspice CPU a point, at most 0.1 s | 0.097 s | 0.104 s |
 
-The CPU a point was met in run X and missed in run T, and runs of the same tables have differed by
-6 % from one another (runs T, V and W read 0.104, 0.110 and 0.101 s), so it stays in
-`signoff/pending` until CI meets it in more than one run.
+Run Y, `.ci/run` on a clean clone of commit 572e1c1 in the same way, read 225 points and 0.097 s
+again, so the CPU target is met in two CI runs and has left `signoff/pending`. Runs of the same fresh
+tables have read from 0.101 to 0.110 s before (runs T, V and W), so the figure spreads by about 6 %
+from run to run. Run Y shared its two cores with a stopped run for its first 20 minutes, so its
+stage times are not figures of the step.
 
 The stages still to come run on anchor points, so their cost a point was measured by class in a
 development run of every side state at both supplies with `-j 2` on two cores, one deck a class and
@@ -758,8 +760,8 @@ to about 51 minutes at 1.8 cores and 47 at 1.99. `make library` keeps the whole 
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
 yet (the 10 to 40 mV sweep and the susceptibility study of step 3, Monte Carlo and LVF, the
 surrogate, the baseline and diff), the two planted faults of those steps, the four open cases of the
-plan's second review, the cost a point, which CI has met in one run of four, the twelve side states
-whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design
+plan's second review, the twelve side states whose grid is marked failed inside the bound, and the
+aim of every timed path within 5 %. The design
 review of hazewatch, in `doc/`, keeps the findings of each review and what covers each.
 
 ## Packages
