@@ -108,8 +108,9 @@ Findings of the second round
      - ``make test`` prints the points a side state and corner, the ngspice CPU a point and the time of
        each stage. ``hazewatch check resolution`` runs in CI on the first side state of each cell at
        each corner, and ``make library`` runs it on every side state. On the committed grids the points
-       target of 230 is met (220 in run T, 225 in runs X and Y with the aged corners), and the cost a
-       point, 0.104 s in run T, came to 0.097 s in runs X and Y, so its pending row was removed.
+       target of 230 is met (220 in run T, 225 in runs X, Y and Z with the aged corners). The cost a
+       point read 0.104 s in run T and 0.097, 0.097 and 0.103 s in runs X, Y and Z, so it stands as
+       the pending row ``hazewatch:target:cpu`` with its figures.
    * - DR13
      - Cells and edges draw independently under ``mos_tt_mismatch``, so a correct build misses the
        20 % sigma band somewhere more often than the plan said.

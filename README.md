@@ -716,11 +716,11 @@ machine with `-j 4`, measured 393 points a side state and corner in 428 s.
 | Points a side state and corner in a run on committed grids, at most 230 | 225 | 220 |
 | ngspice CPU a point, at most 0.1 s | 0.097 s | 0.104 s |
 
-Run Y, `.ci/run` on a clean clone of commit 572e1c1 in the same way, read 225 points and 0.097 s
-again, so the CPU target is met in two CI runs and has left `signoff/pending`. Runs of the same fresh
-tables have read from 0.101 to 0.110 s before (runs T, V and W), so the figure spreads by about 6 %
-from run to run. Run Y shared its two cores with a stopped run for its first 20 minutes, so its
-stage times are not figures of the step.
+Run Y and run Z, `.ci/run` on clean clones of commits 572e1c1 and 2cb6f0d in the same way, read 225
+points again and 0.097 and 0.103 s a point. Runs of the same fresh tables read from 0.101 to 0.110 s
+before (runs T, V and W), so the figure spreads by about 6 % from run to run, and the CPU target
+stays in `signoff/pending` as not met in every run. Run Y shared its two cores with a stopped run for
+its first 20 minutes, so its stage times are not figures of the step.
 
 The stages still to come run on anchor points, so their cost a point was measured by class in a
 development run of every side state at both supplies with `-j 2` on two cores, one deck a class and
@@ -760,8 +760,8 @@ to about 51 minutes at 1.8 cores and 47 at 1.99. `make library` keeps the whole 
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
 yet (the 10 to 40 mV sweep and the susceptibility study of step 3, Monte Carlo and LVF, the
 surrogate, the baseline and diff), the two planted faults of those steps, the four open cases of the
-plan's second review, the twelve side states whose grid is marked failed inside the bound, and the
-aim of every timed path within 5 %. The design
+plan's second review, the cost a point, which CI meets in some runs and not in others, the twelve
+side states whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design
 review of hazewatch, in `doc/`, keeps the findings of each review and what covers each.
 
 ## Packages
