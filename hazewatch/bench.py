@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass, field
 
-from . import characterize, grid, gridfile, refine
+from . import characterize, grid, gridfile, refine, sweep
 from .characterize import TableSet, Stats
 from .config import Config, signoff_name
 from .kit import KitCell, KitHeader
@@ -24,6 +24,7 @@ class Outcome:
     left_out: list[str] = field(default_factory=list)
     refined: list[str] = field(default_factory=list)
     union_rows: list[dict] = field(default_factory=list)
+    ageing: sweep.AgeingRows = field(default_factory=sweep.AgeingRows)
 
 
 def table_sets(config: Config, cells: dict[str, KitCell]) -> list[TableSet]:
@@ -162,7 +163,8 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
     scope = resolution_scope or config.resolution["side_states"]
     resolution = resolution_rows(sets, config, header, jobs, stats, scope)
     union = union_rows(sets, stresses or [], config, header, jobs, stats)
-    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union)
+    ageing = sweep.run(sets, stresses or [], config, header, jobs, stats)
+    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union, ageing)
 
 
 def union_rows(sets: list[TableSet], stresses: list[Stress], config: Config, header: KitHeader, jobs: int,

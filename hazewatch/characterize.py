@@ -354,13 +354,14 @@ def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHe
 
 
 def measure(requests: dict[int, set[tuple[float, float]]], sets: list[TableSet], config: Config,
-            header: KitHeader, jobs: int, stage: str, stats: Stats, timing) -> dict[int, dict]:
+            header: KitHeader, jobs: int, stage: str, stats: Stats, timing, descending: bool = False) -> dict[int, dict]:
     """Simulate points of many table sets, retrying failed or unsettled ones with a doubled window.
 
-    timing(table_set, point) gives each point's step and windows.
+    timing(table_set, point) gives each point's step and windows. Each deck runs its points in
+    ascending order, or descending where asked.
     """
     start = time.monotonic()
-    pending = {key: sorted(points) for key, points in requests.items() if points}
+    pending = {key: sorted(points, reverse=descending) for key, points in requests.items() if points}
     found: dict[int, dict] = {key: {} for key in requests}
     total = sum(len(points) for points in pending.values())
     transients = 0

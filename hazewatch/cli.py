@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import (bench, characterize, checks, config as configuration, crosscheck, grid, gridfile, kit, liberty,
-               netlist, refine, stress)
+               netlist, plot, refine, stress, susceptibility, sweep)
 from .bench import UNION_STAGE
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES, signoff_name
@@ -35,7 +35,7 @@ def _write_report(path: Path, lines: list[str]) -> None:
 
 
 def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
-    """Print and keep the point count and cost of each stage, and of the bench without the reference and union runs.
+    """Print and keep the point count and cost of each stage, and of the bench apart from the reference, union and sweep runs.
 
     The targets of the plan's budget are for a run on the committed grids, so a grid generation omits them.
     """
@@ -43,8 +43,8 @@ def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
     for stage, points, transients, simulated, seconds, cpu in stats.stages:
         lines.append(f"{stage:36} {points:7d} {transients:10d} {simulated:10d} {seconds:8.1f} {cpu:13.1f}")
 
-    # Sum the bench, the reference runs and the union runs apart
-    apart = (REFERENCE_STAGE, UNION_STAGE)
+    # Sum the bench, the reference runs, the union runs and each sweep stage apart
+    apart = (REFERENCE_STAGE, UNION_STAGE, *sweep.STAGES)
     for label, rows in (("bench", [row for row in stats.stages if row[0] not in apart]),
                         *((stage, [row for row in stats.stages if row[0] == stage]) for stage in apart)):
         transients = sum(row[2] for row in rows)
@@ -74,6 +74,11 @@ def run(args) -> int:
     checks.write_unseen(config.build / "checks" / "unseen.csv", rows)
     checks.write_resolution(config.build / "checks" / "resolution.csv", outcome.resolution_rows)
     checks.write_union(config.build / "checks" / "union.csv", outcome.union_rows)
+    if outcome.ageing.sweep:
+        susceptibility.write_sweep(config.build / "reports" / "sweep.csv", outcome.ageing.sweep)
+        susceptibility.write_susceptibility(config.build / "checks" / "susceptibility.csv",
+                                            outcome.ageing.susceptibility)
+        susceptibility.write_floor(config.build / "checks" / "floor.csv", outcome.ageing.floor)
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
     left_out = list(outcome.left_out)
@@ -365,6 +370,129 @@ def check_union(args) -> int:
     return 1 if missing else 0
 
 
+def _floor(config) -> susceptibility.Floor:
+    """The repeatability floor from the run's repeat measurements, printed with its reason."""
+    floor = susceptibility.repeatability_floor(susceptibility.read_floor(config.build / "checks" / "floor.csv"),
+                                               config.ageing["floor_margin"])
+    worst = floor.largest
+    print(f"repeatability floor: {floor.pct:.4f} %, {floor.margin:g} x the largest repeat difference "
+          f"{floor.largest_pct:.4f} % ({worst['measurement']}, {worst['table']} {worst['cell']} "
+          f"{worst['related_pin']}->{worst['output']} [{worst['when'] or '-'}] {worst['corner']} at "
+          f"({worst['slew']} ns, {worst['load']} pF): tables {worst['tables']:.6f} ns, repeat {worst['repeat']:.6f} ns)")
+    for cell, pct in sorted(floor.by_cell.items()):
+        print(f"  largest repeat difference of {cell}: {pct:.4f} %")
+    return floor
+
+
+def check_susceptibility(args) -> int:
+    """Mark each stressed PMOS susceptible past the repeatability floor and bound the unstressed controls by it."""
+    config = configuration.load(args.config)
+    _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    stresses = netlist.prepare(config, cells, args.jobs)
+
+    # Expect each stressed device at every step and summary anchor, and each other PMOS once
+    expected = {}
+    for entry in stresses:
+        cell = cells[entry.cell]
+        corner = config.corner(entry.corner)
+        steps = config.sweep_steps(corner)
+        summary = grid.anchors(cell.slews, cell.loads)["summary"]
+        centre = grid.anchors(cell.slews, cell.loads)["centre"]
+        for device in entry.gates:
+            key = (entry.corner, entry.cell, entry.related_pin, entry.output, entry.when, device)
+            if device in entry.devices:
+                expected[key] = ("stressed", {(step, slew, load) for step in steps for slew in summary["slews"]
+                                              for load in summary["loads"]})
+            else:
+                expected[key] = ("control", {(steps[-1], *centre)})
+    names = {cell: {device.name for device in characterize.transistors(config.netlist_path(cell).read_text(), cell)}
+             for cell in config.cells}
+
+    # Mark every pair
+    try:
+        floor = _floor(config)
+        rows = susceptibility.read_susceptibility(config.build / "checks" / "susceptibility.csv")
+        marks = susceptibility.study(rows, expected, names, floor.pct)
+    except (checks.CheckError, susceptibility.StudyError) as error:
+        print(f"FAIL susceptibility: {error}")
+        print("susceptibility: FAIL")
+        return 1
+    lines = susceptibility.report_lines(marks, floor)
+    print("\n".join(lines))
+    _write_report(config.build / "reports" / "susceptibility.txt", lines)
+
+    # Bound the controls by the floor
+    past = [entry for entry in marks if entry.role == "control" and entry.susceptible]
+    for entry in past:
+        print(f"FAIL susceptibility: unstressed {entry.key[5]} of {' '.join(entry.key[1:5])} at {entry.key[0]} "
+              f"slows the arc by {entry.largest_pct:+.4f} %, past the floor {floor.pct:.4f} %")
+    print("susceptibility: " + ("FAIL" if past else "PASS"))
+    return 1 if past else 0
+
+
+def check_sweep(args) -> int:
+    """Check the sweep's rows, report arcs whose shift is not monotonic and the largest shift at the full step."""
+    config = configuration.load(args.config)
+    _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    shifted = [corner for corner in config.corners if corner.shift_mv]
+    expected = {}
+    for corner in shifted:
+        for name in config.cells:
+            sweep_anchors = grid.anchors(cells[name].slews, cells[name].loads)["sweep"]
+            for arc in derive_arcs(cells[name]):
+                for state in arc.states:
+                    expected.update({(corner.name, name, arc.related_pin, arc.output, state.when or "", slew, load):
+                                     config.sweep_steps(corner)
+                                     for slew in sweep_anchors["slews"] for load in sweep_anchors["loads"]})
+    try:
+        floor = _floor(config)
+        rows = susceptibility.read_sweep(config.build / "reports" / "sweep.csv")
+        groups = susceptibility.check_sweep(rows, expected)
+    except (checks.CheckError, susceptibility.StudyError) as error:
+        print(f"FAIL sweep: {error}")
+        print("ageing sweep: FAIL")
+        return 1
+
+    # Report the largest shift of each cell and delay at each corner's shift
+    lines = [f"# Ageing sweep: {len(groups)} side states and anchors, fresh and at each step", "",
+             "largest shift at the corner's shift_mv, by cell, corner and delay:"]
+    largest = {}
+    for corner in shifted:
+        corner_groups = {key: shifts for key, shifts in groups.items() if key[0] == corner.name}
+        largest.update(susceptibility.largest_shifts(corner_groups, corner.shift_mv))
+    for (cell, corner, table), found in sorted(largest.items()):
+        key = found["key"]
+        lines.append(f"  {cell:16} {corner:12} {table:10} {found['pct']:+7.2f} % {found['ps']:+9.2f} ps  "
+                     f"{key[2]}->{key[3]} [{key[4] or '-'}] at ({key[5]} ns, {key[6]} pF)")
+
+    # Report the arcs whose shift turns back
+    turning = susceptibility.non_monotonic(groups, floor.pct)
+    lines += ["", f"shifts that are not monotonic over the steps: {len(turning)}, "
+                  f"{sum(item['past_floor'] for item in turning)} of them turning back by more than the floor "
+                  f"{floor.pct:.4f} %"]
+    for item in sorted(turning, key=lambda item: -item["back_pct"]):
+        key = item["key"]
+        figures = " ".join(f"{step:g}:{value:.6f}" for step, value in zip(item["shifts"], item["values"]))
+        lines.append(f"  {key[1]} {key[2]}->{key[3]} [{key[4] or '-'}] {key[0]} {item['table']} at ({key[5]} ns, "
+                     f"{key[6]} pF): back {item['back_pct']:.4f} %{' past the floor' if item['past_floor'] else ''}; "
+                     f"mV:ns {figures}")
+    print("\n".join(lines))
+    _write_report(config.build / "reports" / "sweep.txt", lines)
+
+    # Plot the shift at each centre anchor
+    centres = {name: grid.anchors(cell.slews, cell.loads)["centre"] for name, cell in cells.items()}
+    figure = config.build / "plots" / "ageing_shift.png"
+    try:
+        plot.plot_ageing_shift(rows, centres, figure)
+    except plot.PlotError as error:
+        print(f"FAIL sweep: plot not written: {error}")
+        print("ageing sweep: FAIL")
+        return 1
+    print(f"plot {figure}")
+    print("ageing sweep: PASS")
+    return 0
+
+
 def check_ageing(args) -> int:
     """Gate: the aged delays of the series gate sources against a PMOS copy shifted through delvto."""
     return 0 if crosscheck.check(configuration.load(args.config), args.jobs) else 1
@@ -519,8 +647,8 @@ def main(argv=None) -> int:
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
-    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "ageing", "paths",
-                                               "mapping", "sdf"])
+    check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "ageing", "sweep",
+                                               "susceptibility", "paths", "mapping", "sdf"])
     check_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
@@ -540,7 +668,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists}
     checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
-                      "union": check_union, "ageing": check_ageing, "paths": check_paths, "mapping": check_mapping,
+                      "union": check_union, "ageing": check_ageing, "sweep": check_sweep,
+                      "susceptibility": check_susceptibility, "paths": check_paths, "mapping": check_mapping,
                       "sdf": check_sdf}
     command = checks_by_name[args.name] if args.command == "check" else commands_by_name[args.command]
 

@@ -78,6 +78,18 @@ class Config:
         state = (when or "none").replace("&", "_").replace("!", "n")
         return self.build / "netlists" / corner.name / "arcs" / f"{cell}.{related_pin}.{output}.{state}.spice"
 
+    def fresh_twin(self, corner: Corner) -> Corner:
+        """The fresh corner of a shifted corner's process, supply and temperature."""
+        for other in self.corners:
+            if not other.shift_mv and (other.process, other.vdd, other.temp) == (corner.process, corner.vdd,
+                                                                                 corner.temp):
+                return other
+        raise ConfigError(f"corner {corner.name} has no fresh corner of the same process, supply and temperature")
+
+    def sweep_steps(self, corner: Corner) -> list[float]:
+        """The threshold steps of a shifted corner in mV: the configured steps below its shift, then the shift."""
+        return [step for step in self.ageing["steps_mv"] if step < corner.shift_mv] + [corner.shift_mv]
+
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
             if corner.name == name:
@@ -235,6 +247,16 @@ def load(path: str | Path) -> Config:
     for corner in corners:
         if corner.vdd <= 0:
             raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
+
+    # Read the sweep steps and the floor's margin
+    steps = _key(ageing, "steps_mv", list)
+    if (not all(isinstance(step, (int, float)) and not isinstance(step, bool) and math.isfinite(step) and step > 0
+                for step in steps) or sorted(set(steps)) != steps):
+        raise ConfigError(f"ageing.steps_mv must be rising positive figures, not {steps!r}")
+    crosscheck["steps_mv"] = [float(step) for step in steps]
+    crosscheck["floor_margin"] = _key(ageing, "floor_margin", float)
+    if not (math.isfinite(crosscheck["floor_margin"]) and crosscheck["floor_margin"] >= 1):
+        raise ConfigError(f"ageing.floor_margin must be at least 1, not {crosscheck['floor_margin']}")
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise ConfigError(f"corner names must differ, not {names}")

@@ -49,6 +49,8 @@ stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
 stage "resolution" "$bin/hazewatch" check resolution
 stage "union netlists" "$bin/hazewatch" check union
+stage "susceptibility" "$bin/hazewatch" check susceptibility -j "$jobs"
+stage "ageing sweep" "$bin/hazewatch" check sweep
 stage "ageing cross-check" "$bin/hazewatch" check ageing -j "$jobs"
 stage "mapping" "$bin/hazewatch" check mapping
 stage "timed paths" "$bin/hazewatch" check paths

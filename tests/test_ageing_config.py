@@ -33,7 +33,8 @@ def test_shipped_shifted_corners():
         "fresh_1p20": 0.0, "fresh_1p08": 0.0, "aged50_1p20": 50.0, "aged50_1p08": 50.0}
     assert config.resolution["aged_cells"] == ["sg13g2_inv_8", "sg13g2_nand3_1"]
     assert config.ageing == {"cell": "sg13g2_inv_8", "error_pct": 2.0, "fall_share": 0.2, "shift_pct": 5.0,
-                             "threshold_current_na": 100.0, "threshold_vds_v": 0.05}
+                             "threshold_current_na": 100.0, "threshold_vds_v": 0.05,
+                             "steps_mv": [10.0, 20.0, 30.0, 40.0], "floor_margin": 2.0}
 
 
 # Shift values
@@ -131,4 +132,47 @@ def test_ageing_figures_must_be_positive(tmp_path, key, value):
     data = changed()
     data["ageing"][key] = value
     with pytest.raises(ConfigError, match="ageing figures must be positive"):
+        load(write(tmp_path, data))
+
+
+# Sweep steps, fresh twins and the floor's margin
+
+def test_sweep_steps_end_at_each_corner_shift(tmp_path):
+    print("config: steps 10 to 40 mV below a 50 mV corner, and only 10 mV below a 12.5 mV one")
+    config = load(write(tmp_path, with_shift(12.5)))
+    assert config.sweep_steps(config.corner("aged50_1p20")) == [10.0, 20.0, 30.0, 40.0, 50.0]
+    assert config.sweep_steps(config.corners[0]) == [10.0, 12.5]
+
+
+def test_fresh_twin_has_the_same_supply():
+    config = load(SHIPPED)
+    assert config.fresh_twin(config.corner("aged50_1p20")).name == "fresh_1p20"
+    assert config.fresh_twin(config.corner("aged50_1p08")).name == "fresh_1p08"
+
+
+def test_shifted_corner_without_a_fresh_twin_raises(tmp_path):
+    print("config: aged50_1p08 at 1.0 V has no fresh corner of its supply")
+    data = changed()
+    data["corner"][3]["vdd"] = 1.0
+    config = load(write(tmp_path, data))
+    with pytest.raises(ConfigError, match="no fresh corner"):
+        config.fresh_twin(config.corner("aged50_1p08"))
+
+
+@pytest.mark.parametrize("steps", [[20, 10], [10, 10], [0, 10], [-10], ["ten"], [True], [float("nan")]],
+                         ids=["falling", "repeated", "zero", "negative", "word", "boolean", "nan"])
+def test_garbled_steps_raise(tmp_path, steps):
+    print(f"config: ageing.steps_mv = {steps} raises")
+    data = changed()
+    data["ageing"]["steps_mv"] = steps
+    with pytest.raises(ConfigError, match="steps_mv"):
+        load(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("margin", [0.999, 0.0, -2.0])
+def test_floor_margin_under_one_raises(tmp_path, margin):
+    print(f"config: ageing.floor_margin = {margin} raises, since a floor under the measured difference marks noise")
+    data = changed()
+    data["ageing"]["floor_margin"] = margin
+    with pytest.raises(ConfigError, match="floor_margin"):
         load(write(tmp_path, data))

@@ -97,7 +97,8 @@ def test_shipped_file_loads():
                                  "reltol": 1e-5, "side_states": "first",
                                  "aged_cells": ["sg13g2_inv_8", "sg13g2_nand3_1"]}
     assert config.ageing == {"cell": "sg13g2_inv_8", "error_pct": 2.0, "fall_share": 0.2,
-                             "threshold_current_na": 100.0, "threshold_vds_v": 0.05, "shift_pct": 5.0}
+                             "threshold_current_na": 100.0, "threshold_vds_v": 0.05, "shift_pct": 5.0,
+                             "steps_mv": [10.0, 20.0, 30.0, 40.0], "floor_margin": 2.0}
     assert config.grids == ROOT / "grids" and len(config.regenerate) == 3
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08

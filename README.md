@@ -766,4 +766,5 @@ review of hazewatch, in `doc/`, keeps the findings of each review and what cover
 
 ## Packages
 
-The package needs liberty-parser and NumPy, and its tests need pytest. All three come from PyPI.
+The package needs liberty-parser, NumPy and Matplotlib, and its tests need pytest. All four come from
+PyPI.
