@@ -425,7 +425,7 @@ def check_susceptibility(args) -> int:
     past = [entry for entry in marks if entry.role == "control" and entry.susceptible]
     for entry in past:
         print(f"FAIL susceptibility: unstressed {entry.key[5]} of {' '.join(entry.key[1:5])} at {entry.key[0]} "
-              f"slows the arc by {entry.largest_pct:+.4f} %, past the floor {floor.pct:.4f} %")
+              f"moves the arc by {entry.moved_pct:+.4f} %, past the floor {floor.pct:.4f} %")
     print("susceptibility: " + ("FAIL" if past else "PASS"))
     return 1 if past else 0
 

@@ -112,7 +112,11 @@ def pair_key(row: dict) -> tuple[str, str, str, str, str, str]:
 
 @dataclass
 class Mark:
-    """One transistor of one side state: its largest slowdown and the first step past the floor."""
+    """One transistor of one side state: its largest slowdown, its largest move either way and the first step past the floor.
+
+    A stressed transistor is marked when its largest slowdown passes the floor. A control passes the
+    floor when its largest move, faster or slower, does.
+    """
 
     key: tuple
     role: str
@@ -124,6 +128,7 @@ class Mark:
     step: float
     point: tuple[float, float]
     first_step: float | None
+    moved_pct: float
 
 
 def largest_slowdown(rows: list[dict]) -> tuple[float, float, str, dict]:
@@ -139,12 +144,21 @@ def largest_slowdown(rows: list[dict]) -> tuple[float, float, str, dict]:
     return best
 
 
+def largest_move(rows: list[dict]) -> float:
+    """The slowdown or speed-up of the largest size over the rows and both delays, in per cent, with its sign."""
+    if not rows:
+        raise StudyError("no run to take the largest move of")
+    return max((slowdown(row, table)[0] for row in rows for table in DELAYS), key=abs)
+
+
 def mark(rows: list[dict], floor_pct: float) -> Mark:
-    """Mark one transistor of one side state from all its runs: susceptible when a slowdown passes the floor."""
+    """Mark one transistor of one side state from all its runs."""
     pct, ps, table, row = largest_slowdown(rows)
+    moved = largest_move(rows)
     passing = sorted({row["shift_mv"] for row in rows for name in DELAYS if slowdown(row, name)[0] > floor_pct})
-    return Mark(pair_key(row), row["role"], row["vdd"], pct > floor_pct, pct, ps, table, row["shift_mv"],
-                (row["slew"], row["load"]), passing[0] if passing else None)
+    flagged = abs(moved) > floor_pct if row["role"] == "control" else pct > floor_pct
+    return Mark(pair_key(row), row["role"], row["vdd"], flagged, pct, ps, table, row["shift_mv"],
+                (row["slew"], row["load"]), passing[0] if passing else None, moved)
 
 
 def study(rows: list[dict], expected: dict[tuple, tuple[str, set]], transistors: dict[str, set[str]],
@@ -175,18 +189,24 @@ def study(rows: list[dict], expected: dict[tuple, tuple[str, set]], transistors:
     return marks
 
 
-def counts(marks: list[Mark]) -> dict[tuple[str, str], tuple[int, int]]:
-    """Susceptible and stressed transistors of each cell and corner, each transistor counted once."""
+def counts(marks: list[Mark]) -> dict[tuple[str, str], tuple[int, int, int, int]]:
+    """Susceptible and stressed transistors of each cell and corner, and the same for transistor and side state pairs.
+
+    A transistor counts once, as susceptible when it is marked for any side state.
+    """
     stressed: dict[tuple[str, str], set] = {}
     susceptible: dict[tuple[str, str], set] = {}
+    pairs: dict[tuple[str, str], list[bool]] = {}
     for entry in marks:
         if entry.role != "stressed":
             continue
         corner, cell, device = entry.key[0], entry.key[1], entry.key[5]
         stressed.setdefault((corner, cell), set()).add(device)
+        pairs.setdefault((corner, cell), []).append(entry.susceptible)
         if entry.susceptible:
             susceptible.setdefault((corner, cell), set()).add(device)
-    return {key: (len(susceptible.get(key, set())), len(devices)) for key, devices in stressed.items()}
+    return {key: (len(susceptible.get(key, set())), len(devices), sum(pairs[key]), len(pairs[key]))
+            for key, devices in stressed.items()}
 
 
 def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
@@ -196,9 +216,9 @@ def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
     tally = counts(marks)
     corners = sorted({(entry.key[0], entry.key[1], entry.vdd) for entry in marks}, key=lambda item: (item[1], item[0]))
     for corner, cell, vdd in corners:
-        susceptible, stressed = tally.get((corner, cell), (0, 0))
+        susceptible, stressed, marked, pairs = tally.get((corner, cell), (0, 0, 0, 0))
         lines.append(f"{cell} at {corner} ({vdd:.2f} V): {susceptible} of {stressed} stressed transistors "
-                     "susceptible")
+                     f"susceptible for a side state, {marked} of {pairs} transistor and side state pairs")
         lines.append(f"  {'transistor':10} {'arc':22} {'role':8} {'mark':12} {'largest ps':>10} {'largest %':>9} "
                      f"{'first step':>10}  where")
         for entry in sorted((entry for entry in marks if entry.key[:2] == (corner, cell)),
@@ -206,11 +226,12 @@ def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
             arc = f"{entry.key[2]}->{entry.key[3]} [{entry.key[4] or '-'}]"
             first = f"{entry.first_step:g} mV" if entry.first_step is not None else "none"
             label = "susceptible" if entry.susceptible else "no"
+            where = f"{entry.table} at {entry.step:g} mV ({entry.point[0]} ns, {entry.point[1]} pF)"
             if entry.role == "control":
                 label = "PAST FLOOR" if entry.susceptible else "within"
+                where += f", largest move either way {entry.moved_pct:+.4f} %"
             lines.append(f"  {entry.key[5]:10} {arc:22} {entry.role:8} {label:12} {entry.largest_ps:+10.3f} "
-                         f"{entry.largest_pct:+9.3f} {first:>10}  {entry.table} at {entry.step:g} mV "
-                         f"({entry.point[0]} ns, {entry.point[1]} pF)")
+                         f"{entry.largest_pct:+9.4f} {first:>10}  {where}")
         lines.append("")
     return lines
 

@@ -12,13 +12,14 @@ from .library import TABLE_NAMES
 from .netlist import shifted_netlist
 from .stress import Stress, union
 
-# The two measurements of the repeatability floor
+# The three repeats of the repeatability floor
 ZERO_SOURCES = "zero sources"
 DECK_ORDER = "deck order"
+EXPECTED_FIGURES = "aged pilot"
 
 SWEEP_STAGE = "ageing sweep"
 SUSCEPTIBILITY_STAGE = "susceptibility"
-FLOOR_STAGES = {ZERO_SOURCES: f"repeatability floor, {ZERO_SOURCES}", DECK_ORDER: f"repeatability floor, {DECK_ORDER}"}
+FLOOR_STAGES = {name: f"repeatability floor, {name}" for name in (ZERO_SOURCES, DECK_ORDER, EXPECTED_FIGURES)}
 STAGES = (SWEEP_STAGE, SUSCEPTIBILITY_STAGE, *FLOOR_STAGES.values())
 
 # The delay tables that the study judges, one an output edge
@@ -204,13 +205,15 @@ def susceptibility_rows(twins, stresses: list[Stress], config: Config, header: K
 
 def floor_rows(twins, stresses: list[Stress], config: Config, header: KitHeader, jobs: int,
                stats: Stats) -> list[dict]:
-    """Two repeats of the fresh tables' points, whose differences from the tables make the repeatability floor.
+    """Three repeats of the fresh tables' points, whose differences from the tables make the repeatability floor.
 
     The first runs the summary anchors on the fresh netlist with every series source of the cell's
     union netlist inserted at 0 V. The second runs the sweep anchors on the fresh netlist in one deck
     in descending order, so that each point follows other points than it did in its table's deck.
+    The third runs the summary anchors on the fresh netlist with the step and windows sized from the
+    aged side state's expected figures, as the sweep's steps and the aged tables are.
     """
-    zero, order = [], []
+    runs: dict[str, list[TableSet]] = {ZERO_SOURCES: [], DECK_ORDER: [], EXPECTED_FIGURES: []}
     for aged, fresh in twins:
         devices = union(stresses, aged.corner.name, aged.cell.name)
         text = _fresh_text(config, aged.cell.name)
@@ -218,20 +221,20 @@ def floor_rows(twins, stresses: list[Stress], config: Config, header: KitHeader,
         title = (f"{aged.cell.name} at {fresh.corner.name}: series sources at 0 V on {' '.join(devices)}; "
                  "hazewatch repeatability floor")
         _write(path, shifted_netlist(text, aged.cell.name, devices, 0.0, title))
-        zero.append(_copy(fresh, path, fresh.expected))
-        order.append(_copy(fresh, config.netlist_path(aged.cell.name), fresh.expected))
-    print(f"repeatability floor: {len(zero)} side states with zero sources and in descending deck order",
-          file=sys.stderr)
-    timer = characterize.bench_timer(config, header)
-    found_zero = characterize.measure({index: set(_points(table_set, "summary")) for index, table_set in enumerate(zero)},
-                                      zero, config, header, jobs, FLOOR_STAGES[ZERO_SOURCES], stats, timer)
-    found_order = characterize.measure({index: set(_points(table_set, "sweep")) for index, table_set in enumerate(order)},
-                                       order, config, header, jobs, FLOOR_STAGES[DECK_ORDER], stats, timer,
-                                       descending=True)
+        runs[ZERO_SOURCES].append(_copy(fresh, path, fresh.expected))
+        runs[DECK_ORDER].append(_copy(fresh, config.netlist_path(aged.cell.name), fresh.expected))
+        runs[EXPECTED_FIGURES].append(_copy(fresh, config.netlist_path(aged.cell.name), aged.expected))
+    print(f"repeatability floor: {len(twins)} side states with zero sources, in descending deck order and under "
+          "the aged expected figures", file=sys.stderr)
 
-    # Set each repeat beside the table
+    # Run each repeat and set it beside the table
+    timer = characterize.bench_timer(config, header)
     rows = []
-    for measurement, found in ((ZERO_SOURCES, found_zero), (DECK_ORDER, found_order)):
+    for measurement, copies in runs.items():
+        anchor_set = "sweep" if measurement == DECK_ORDER else "summary"
+        requests = {index: set(_points(table_set, anchor_set)) for index, table_set in enumerate(copies)}
+        found = characterize.measure(requests, copies, config, header, jobs, FLOOR_STAGES[measurement], stats, timer,
+                                     descending=measurement == DECK_ORDER)
         for index, (_, fresh) in enumerate(twins):
             for point in sorted(found[index]):
                 for name in DELAYS:

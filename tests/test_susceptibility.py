@@ -76,6 +76,21 @@ def test_largest_slowdown_is_picked_in_both_orders():
         assert entry.first_step == 10.0
 
 
+@pytest.mark.parametrize("rise, flagged", [(0.1000499, False), (0.1000501, True), (0.0999501, False),
+                                           (0.0999499, True)],
+                         ids=["slower under", "slower past", "faster under", "faster past"])
+def test_control_is_bounded_either_way(rise, flagged):
+    print(f"a control whose rise reads {rise} against 0.1 ns, floor {FLOOR_PCT} %")
+    entry = susceptibility.mark([run_row(device="X0", role="control", step=50.0, shifted=(rise, 0.05))], FLOOR_PCT)
+    assert entry.susceptible is flagged
+
+
+def test_largest_move_keeps_its_sign_in_both_orders():
+    rows = [run_row(shifted=(0.1002, 0.05)), run_row(step=20.0, shifted=(0.1, 0.0498))]
+    for ordered in (rows, rows[::-1]):
+        assert susceptibility.largest_move(ordered) == pytest.approx(-0.4)
+
+
 def test_first_step_is_the_smallest_past_the_floor():
     rows = [run_row(step=30.0, shifted=(0.1003, 0.05)), run_row(step=20.0, shifted=(0.1001, 0.05)),
             run_row(step=10.0, shifted=(0.10001, 0.05))]
@@ -98,7 +113,15 @@ def test_study_marks_each_pair():
     marks = {entry.key[5]: entry for entry in susceptibility.study(study_rows(), expected_runs(), NAMES, FLOOR_PCT)}
     assert marks["X2"].susceptible and marks["X2"].role == "stressed"
     assert not marks["X0"].susceptible and marks["X0"].role == "control"
-    assert susceptibility.counts(list(marks.values())) == {("aged50_1p20", "sg13g2_nand3_1"): (1, 1)}
+    assert susceptibility.counts(list(marks.values())) == {("aged50_1p20", "sg13g2_nand3_1"): (1, 1, 1, 1)}
+
+
+def test_counts_take_a_transistor_once_and_every_pair():
+    print("X2 marked for one side state and not for another, X1 for none")
+    marks = [susceptibility.mark([run_row(shifted=(0.101, 0.05))], FLOOR_PCT),
+             susceptibility.mark([{**run_row(shifted=(0.1, 0.05)), "when": "B&!C"}], FLOOR_PCT),
+             susceptibility.mark([run_row(device="X1", shifted=(0.1, 0.05))], FLOOR_PCT)]
+    assert susceptibility.counts(marks) == {("aged50_1p20", "sg13g2_nand3_1"): (1, 2, 1, 3)}
 
 
 def test_study_with_a_missing_run_fails_and_marks_nothing():

@@ -30,6 +30,11 @@ def test_sweep_ends_equal_the_written_tables(written_libraries, aged):
     rows = [row for row in susceptibility.read_sweep(BUILD / "reports" / "sweep.csv") if row["corner"] == aged]
     assert rows, f"the sweep holds no row of {aged}"
 
+    # Find the arcs with one side state, which the library writes without when
+    states: dict[tuple, set] = {}
+    for row in rows:
+        states.setdefault((row["cell"], row["related_pin"], row["output"]), set()).add(row["when"])
+
     # Compare the fresh and full-step rows with the written tables
     compared = 0
     for name, step in ((fresh.name, 0.0), (aged, corner.shift_mv)):
@@ -42,7 +47,8 @@ def test_sweep_ends_equal_the_written_tables(written_libraries, aged):
             if row["cell"] not in written:
                 assert row["cell"] in gone, f"{row['cell']} is neither in {name}.lib nor listed as left out"
                 continue
-            group = tables[(row["cell"], row["output"], row["related_pin"], row["when"] or None)]
+            single = len(states[(row["cell"], row["related_pin"], row["output"])]) == 1
+            group = tables[(row["cell"], row["output"], row["related_pin"], None if single else row["when"])]
             for table_name in TABLE_NAMES:
                 table = group[table_name]
                 value = table.values[table.slews.index(row["slew"])][table.loads.index(row["load"])]

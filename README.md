@@ -173,6 +173,34 @@ The aged netlists are written by `hazewatch netlists`, and by every `hazewatch r
 and `hazewatch check grids` before anything else. Their text is part of each aged side state's grid
 hash, so a change to the stress analysis or to the rewrite shows as a stale grid.
 
+### Sweep and susceptibility
+
+Every `hazewatch run` with a shifted corner also measures how the delays move with the threshold
+shift, after the tables. Each step is a netlist written for it, with the same series source as the
+aged netlists, under `build/sweep/<corner>/`.
+
+| Step | What it runs | Where the figures go |
+|---|---|---|
+| Sweep | Each side state at the 16 sweep anchors (slews 0.0186, 0.3294, 1.263 and 2.5074 ns on the first, second, fourth and last kit load), with its own stressed set shifted by 10, 20, 30 and 40 mV, under the aged run's expected figures. The 0 and 50 mV rows are the fresh and aged tables' own values at the same points, from the decks that wrote the Liberty | `build/reports/sweep.csv` |
+| Susceptibility | Each PMOS of each side state's stressed set shifted alone by 10 to 50 mV at the nine summary anchors, under the fresh run's expected figures, so that it differs from the fresh tables only by the source and the deck | `build/checks/susceptibility.csv` |
+| Controls | Each PMOS outside the stressed set, whose gate stays high in both static states, shifted alone by 50 mV at the centre anchor | the same file, role `control` |
+| Repeatability floor | Each fresh side state again at the summary anchors with every series source of the cell's union netlist inserted at 0 V, and at the sweep anchors in one deck in descending order, so that each point follows other points than in its table's deck | `build/checks/floor.csv` |
+
+`hazewatch check susceptibility` then judges the runs. The floor is the largest difference of the
+two repeats from the tables over every cell, delay and point, in per cent of the table's delay,
+times `floor_margin` (2). A repeat samples each difference once, so the margin keeps a slowdown of
+the same size as the largest seen from being read as a mark. A transistor is susceptible for a side
+state when any step slows either output edge's delay at any anchor by more than the floor. A control
+that passes the floor fails the check, since the stress rule says such a PMOS does not move the arc.
+A missing, repeated or garbled run, or a transistor name that the extracted netlist lacks, fails the
+study and gives no mark.
+
+`hazewatch check sweep` requires every side state and anchor at fresh and at every step, reports
+the largest shift of each cell and delay at 50 mV and every delay whose shift does not move one way
+over the steps, and plots the shift at the centre anchor into `build/plots/ageing_shift.png`, one
+panel a cell, each arc's default group (the slowest side state at each step), solid at 1.20 V and
+dashed at 1.08 V.
+
 ## Running the bench
 
 You need these tools on PATH. `.ci/run` installs make, rsync and python3-venv with apt when they are
@@ -212,6 +240,8 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check union` | Reports the worst difference between each aged side state's netlist and its cell's union netlist, from the last `hazewatch run` |
 | `.venv/bin/hazewatch check ageing` | The ageing cross-check against the `delvto` copy of the kit's PMOS |
+| `.venv/bin/hazewatch check susceptibility` | Makes the repeatability floor, marks every stressed PMOS and bounds the controls, from the last `hazewatch run` |
+| `.venv/bin/hazewatch check sweep` | Checks the sweep's rows, reports the largest shifts and the shifts that turn back, and writes the plot |
 | `.venv/bin/hazewatch check mapping` | Maps the designs of `[mapping]` on every written library, proves each equal and writes `build/mapped/<corner>/<design>.v` |
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries, the mapped designs of `[paths] mapped` included, so it runs after the mapping |
 | `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
@@ -260,6 +290,11 @@ step.
 | `build/checks/union.csv`, `build/reports/union.txt` | Each aged side state's values at the summary anchors beside its cell's union netlist, and the worst difference |
 | `build/reports/ageing_shift.txt` | Aged minus fresh `cell_rise` and `cell_fall` of every default group at the cell's centre anchor, at each supply |
 | `build/reports/ageing_crosscheck.txt` | The thresholds of the DC sweep, the `delvto` found and the three runs of the cross-check |
+| `build/reports/sweep.csv` | Delay and slew of both output edges of every aged side state at the sweep anchors, fresh and at 10 to 50 mV |
+| `build/reports/sweep.txt` | The largest shift of each cell, corner and delay at 50 mV and the shifts that are not monotonic over the steps |
+| `build/plots/ageing_shift.png` | The delay shift against the threshold shift at each cell's centre anchor |
+| `build/checks/susceptibility.csv`, `build/reports/susceptibility.txt` | Each stressed PMOS and each control beside the fresh tables, and the table of marks a cell and corner |
+| `build/checks/floor.csv` | The two repeats of the fresh tables that make the repeatability floor |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
 | `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
 | `liberty/sg13g2_inv_8_aged50_1p20.lib` | A committed sample of the aged corner at 1.20 V, cut from run X's library |
@@ -293,6 +328,8 @@ wrong type stops the run.
 | `[ageing]` | `crosscheck_cell` | sg13g2_inv_8 | The cell of the ageing cross-check, whose every PMOS must be gated by its one input |
 | `[ageing]` | `crosscheck_pct`, `crosscheck_shift_pct`, `crosscheck_fall_share` | 2.0, 5.0, 0.2 | The cross-check's bounds: the aged rising delay against the `delvto` copy's, its shift from fresh against the copy's shift, and the falling delay's move as a share of the rising delay's |
 | `[ageing]` | `threshold_current_na`, `threshold_vds_v` | 100.0, 0.05 | The constant-current threshold: \|ID\| of this current times W / L at this \|VDS\| |
+| `[ageing]` | `steps_mv` | 10, 20, 30, 40 | Threshold steps of the sweep and the susceptibility study below each shifted corner's `shift_mv`, which is the last step |
+| `[ageing]` | `floor_margin` | 2.0 | The repeatability floor over the largest repeat difference, at least 1 |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
