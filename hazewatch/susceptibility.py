@@ -1,6 +1,7 @@
 """Repeatability floor, susceptibility marks and the sweep's figures"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -209,6 +210,11 @@ def counts(marks: list[Mark]) -> dict[tuple[str, str], tuple[int, int, int, int]
             for key, devices in stressed.items()}
 
 
+def natural(name: str) -> list:
+    """A sort key that puts X2 before X10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
 def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
     """A table a cell and corner, transistor by arc, with the controls and the counts."""
     lines = [f"# Susceptibility of every stressed PMOS, each shifted alone, against a repeatability floor of "
@@ -222,7 +228,7 @@ def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
         lines.append(f"  {'transistor':10} {'arc':22} {'role':8} {'mark':12} {'largest ps':>10} {'largest %':>9} "
                      f"{'first step':>10}  where")
         for entry in sorted((entry for entry in marks if entry.key[:2] == (corner, cell)),
-                            key=lambda entry: (entry.role, entry.key[5], entry.key[2:5])):
+                            key=lambda entry: (entry.role == "control", natural(entry.key[5]), entry.key[2:5])):
             arc = f"{entry.key[2]}->{entry.key[3]} [{entry.key[4] or '-'}]"
             first = f"{entry.first_step:g} mV" if entry.first_step is not None else "none"
             label = "susceptible" if entry.susceptible else "no"
