@@ -426,8 +426,18 @@ def check_susceptibility(args) -> int:
     for entry in past:
         print(f"FAIL susceptibility: unstressed {entry.key[5]} of {' '.join(entry.key[1:5])} at {entry.key[0]} "
               f"moves the arc by {entry.moved_pct:+.4f} %, past the floor {floor.pct:.4f} %")
-    print("susceptibility: " + ("FAIL" if past else "PASS"))
-    return 1 if past else 0
+
+    # Require the device check's transistor to be susceptible at every shifted corner
+    device = config.device_check
+    chosen = [entry for entry in marks if entry.key[1:] == (device["cell"], device["related_pin"], device["output"],
+                                                             device["when"], device["device"])]
+    unmarked = [entry.key[0] for entry in chosen if not entry.susceptible]
+    if not chosen or unmarked:
+        print(f"FAIL susceptibility: the device check's {device['device']} of {device['cell']} is not susceptible "
+              f"at {', '.join(unmarked) or 'any shifted corner'}")
+    failed = bool(past) or not chosen or bool(unmarked)
+    print("susceptibility: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
 
 
 def check_sweep(args) -> int:

@@ -21,6 +21,10 @@ REGENERATE_KEYS = ("corner", "cell", "related_pin", "output", "when")
 # Keys of a [[corner]]
 CORNER_KEYS = ("name", "process", "vdd", "temp", "shift_mv")
 
+# Characters of a pin name, a when condition and a device name in the device check's settings
+NAME_CHARACTERS = set("abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ0123456789_")
+WHEN_CHARACTERS = NAME_CHARACTERS | set("&!")
+
 
 class ConfigError(Exception):
     pass
@@ -58,6 +62,7 @@ class Config:
     grids: Path
     regenerate: list[dict]
     ageing: dict
+    device_check: dict
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
@@ -244,6 +249,30 @@ def load(path: str | Path) -> Config:
         raise ConfigError(f"ageing.crosscheck_cell {crosscheck['cell']} is not in bench.cells")
     if min(value for key, value in crosscheck.items() if key != "cell") <= 0:
         raise ConfigError(f"ageing figures must be positive, not {crosscheck}")
+
+    # Read the device check
+    device_check = {
+        "cell": _key(ageing, "device_cell", str),
+        "related_pin": _key(ageing, "device_related_pin", str),
+        "output": _key(ageing, "device_output", str),
+        "when": _key(ageing, "device_when", str),
+        "device": _key(ageing, "device", str),
+        "shift_mv": _key(ageing, "device_shift_mv", float),
+        "error_pct": _key(ageing, "device_shift_pct", float),
+    }
+    if device_check["cell"] not in cells:
+        raise ConfigError(f"ageing.device_cell {device_check['cell']} is not in bench.cells")
+    for key in ("related_pin", "output", "device"):
+        if not device_check[key] or not set(device_check[key]) <= NAME_CHARACTERS:
+            raise ConfigError(f"ageing.{'device' if key == 'device' else 'device_' + key} must be a name of "
+                              f"letters, digits and underscores, not {device_check[key]!r}")
+    if not set(device_check["when"]) <= WHEN_CHARACTERS:
+        raise ConfigError(f"ageing.device_when must be a condition such as B&C or A1&!A2, or empty for an arc "
+                          f"without side pins, not {device_check['when']!r}")
+    for key in ("shift_mv", "error_pct"):
+        if not (math.isfinite(device_check[key]) and device_check[key] > 0):
+            raise ConfigError(f"ageing.device_{'shift_mv' if key == 'shift_mv' else 'shift_pct'} must be a finite "
+                              f"figure above 0, not {device_check[key]}")
     for corner in corners:
         if corner.vdd <= 0:
             raise ConfigError(f"corner {corner.name} has a supply of {corner.vdd} V")
@@ -310,4 +339,5 @@ def load(path: str | Path) -> Config:
         grids=root / _key(grids, "folder", str),
         regenerate=regenerate,
         ageing=crosscheck,
+        device_check=device_check,
     )

@@ -11,10 +11,10 @@ from .characterize import CharacterizationError, Stats, TableSet, subcircuit, tr
 from .config import Config
 from .kit import KitCell, KitError
 from .library import Corner
-from .logic import LogicError, derive_arcs
+from .logic import Arc, LogicError, SideState, derive_arcs
 from .netlist import NetlistError
 from .pool import run_all
-from .stress import StressError
+from .stress import Stress, StressError
 
 MODEL_FILE = "sg13g2_moslv_mod.lib"
 KIT_SUBCIRCUIT = "sg13_lv_pmos"
@@ -120,12 +120,12 @@ def write_subcircuit(model_file: Path, folder: Path) -> Path:
     return path
 
 
-def copy_netlist(text: str, cell: str, input_pin: str, subcircuit_file: Path, delvto: float, title: str) -> str:
-    """The fresh netlist with every PMOS of the cell calling the delvto copy at the given value.
+def input_pmos(text: str, cell: str, input_pin: str) -> tuple[str, ...]:
+    """Every PMOS of a single-input cell, each of which must take its gate from that input.
 
-    Each PMOS must take its gate from the cell's single input, which rests low before a rising
-    input and so is stressed in the arc. A PMOS on any other net would need the stress analysis to
-    tell whether it is stressed, and the copy must not lean on what it checks.
+    A PMOS on the input rests low before a rising input and so is stressed in the arc. A PMOS on any
+    other net would need the stress analysis to tell whether it is stressed, and the copy must not
+    lean on what it checks.
     """
     devices = [device for device in transistors(text, cell) if device.kind == "pmos"]
     if not devices:
@@ -134,9 +134,29 @@ def copy_netlist(text: str, cell: str, input_pin: str, subcircuit_file: Path, de
     if others:
         raise CrosscheckError(f"{cell}: PMOS {', '.join(others)} are not driven by the single input {input_pin}, so "
                               "the copy cannot tell the stressed set without the stress analysis")
-    names = {device.name for device in devices}
+    return tuple(device.name for device in devices)
 
-    # Rewrite the PMOS lines
+
+def copy_netlist(text: str, cell: str, devices: tuple[str, ...], subcircuit_file: Path, delvto: float,
+                 title: str) -> str:
+    """The fresh netlist with the named PMOS of the cell calling the delvto copy at the given value.
+
+    Every other line, each other PMOS included, stays as it is.
+    """
+    kinds = {device.name: device.kind for device in transistors(text, cell)}
+    if not devices:
+        raise CrosscheckError(f"{cell}: no device named for the delvto copy")
+    unknown = [name for name in devices if name not in kinds]
+    if unknown:
+        raise CrosscheckError(f"{cell}: no transistor {', '.join(unknown)} in the netlist, which holds "
+                              f"{' '.join(kinds) or 'none'}")
+    others = [f"{name} ({kinds[name]})" for name in devices if kinds[name] != "pmos"]
+    if others:
+        raise CrosscheckError(f"{cell}: {', '.join(others)} are not PMOS, and the copy stands for {KIT_SUBCIRCUIT} "
+                              "alone")
+    names = set(devices)
+
+    # Rewrite the named PMOS lines
     lines, inside, moved = [f"* {title}", f".include '{subcircuit_file.resolve()}'"], False, set()
     for line in text.splitlines():
         words = line.split()
@@ -155,6 +175,13 @@ def copy_netlist(text: str, cell: str, input_pin: str, subcircuit_file: Path, de
     if moved != names:
         raise CrosscheckError(f"{cell}: PMOS {sorted(names - moved)} were not found in the subcircuit")
     return "\n".join(lines) + "\n"
+
+
+def _write_text(path: Path, text: str) -> None:
+    """Write a file whose text would change, and leave it as it is otherwise."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
 
 
 # Threshold readings
@@ -235,12 +262,14 @@ def find_delvto(shift_at, target: float, low: float, high: float, tolerance: flo
                           f"{iterations} iterations; the bracket closed to {low:.6g} to {high:.6g} V")
 
 
-def device_parameters(text: str, cell: str) -> tuple[str, list[str], float, float]:
-    """Name, instance parameters, W and L in metres of the cell's first PMOS."""
-    devices = [device for device in transistors(text, cell) if device.kind == "pmos"]
+def device_parameters(text: str, cell: str, device: str | None = None) -> tuple[str, list[str], float, float]:
+    """Name, instance parameters, W and L in metres of a PMOS of the cell, by default its first."""
+    devices = [found for found in transistors(text, cell) if found.kind == "pmos"]
     if not devices:
         raise CrosscheckError(f"{cell}: no PMOS in the netlist")
-    name = devices[0].name
+    if device is not None and device not in {found.name for found in devices}:
+        raise CrosscheckError(f"{cell}: no PMOS {device} in the netlist")
+    name = device or devices[0].name
     words = next(words for words in subcircuit(text, cell)[1] if words[0] == name)
     parameters = [word for word in words if "=" in word]
     values = {word.partition("=")[0].lower(): word.partition("=")[2] for word in parameters}
@@ -335,6 +364,37 @@ def judge(fresh: dict, aged: dict, copy: dict, error_pct: float, fall_share: flo
                      abs(fall_shift) < fall_limit, rise_shift > 0)
 
 
+@dataclass
+class DeviceJudgement:
+    """The device check's criteria at one corner, in ns and per cent."""
+
+    series_shift: float
+    copy_shift: float
+    shift_error_pct: float
+    stressed: tuple[str, ...]
+    shift_agrees: bool
+    slower: bool
+    in_stressed_set: bool
+
+    @property
+    def passed(self) -> bool:
+        return self.shift_agrees and self.slower and self.in_stressed_set
+
+
+def judge_device(fresh: dict, series: dict, copy: dict, error_pct: float, device: str,
+                 stressed: tuple[str, ...]) -> DeviceJudgement:
+    """Compare one device's series source with its delvto copy, each against the fresh run.
+
+    The rising delay's shift through the series source must lie within error_pct of the copy's shift
+    and be a slowdown, and the device must be one that the stress analysis shifts for the arc.
+    """
+    series_shift = series["cell_rise"] - fresh["cell_rise"]
+    copy_shift = copy["cell_rise"] - fresh["cell_rise"]
+    shift_error_pct = (series_shift - copy_shift) / copy_shift * 100 if copy_shift > 0 else math.inf
+    return DeviceJudgement(series_shift, copy_shift, shift_error_pct, stressed, abs(shift_error_pct) <= error_pct,
+                           series_shift > 0, device in stressed)
+
+
 # The check
 
 def _single_arc(cell: KitCell):
@@ -350,13 +410,14 @@ def _single_arc(cell: KitCell):
     return inputs[0], arcs[0]
 
 
-def _threshold_figures(config: Config, corner: Corner, parameters: list[str], copy_file: Path, current: float,
-                       jobs: int, say) -> tuple[float, bool]:
-    """Read the thresholds at one corner, search delvto, print them and return delvto and whether the readings hold."""
-    target = corner.shift_mv / 1000
+def _threshold_figures(config: Config, corner: Corner, shift_mv: float, parameters: list[str], copy_file: Path,
+                       current: float, jobs: int, say) -> tuple[float, bool]:
+    """Read the thresholds at one corner's supply, search the delvto of a shift, print them and return delvto and
+    whether the readings hold."""
+    target = shift_mv / 1000
     kit_v, zero_v, series_v = thresholds(
         config, corner, [Route("kit device"), Route("copy at delvto 0", delvto=0.0),
-                         Route(f"kit device behind a {corner.shift_mv:g} mV gate source", series_v=target)],
+                         Route(f"kit device behind a {shift_mv:g} mV gate source", series_v=target)],
         parameters, copy_file, current, jobs)
 
     def shift_at(delvto: float) -> float:
@@ -372,11 +433,11 @@ def _threshold_figures(config: Config, corner: Corner, parameters: list[str], co
     say(f"  {'kit ' + KIT_SUBCIRCUIT:36} {kit_v * 1000:12.4f}")
     say(f"  {'copy at delvto 0':36} {zero_v * 1000:12.4f} {(zero_v - kit_v) * 1000:+10.4f}  equal to the kit "
         f"within {bound}: {'pass' if zero_holds else 'FAIL'}")
-    say(f"  {f'kit behind a {corner.shift_mv:g} mV gate source':36} {series_v * 1000:12.4f} "
-        f"{(series_v - kit_v) * 1000:+10.4f}  {corner.shift_mv:g} mV within {bound}: "
+    say(f"  {f'kit behind a {shift_mv:g} mV gate source':36} {series_v * 1000:12.4f} "
+        f"{(series_v - kit_v) * 1000:+10.4f}  {shift_mv:g} mV within {bound}: "
         f"{'pass' if series_holds else 'FAIL'}")
     say(f"  {f'copy at delvto {search.value:.7f} V':36} {(kit_v + search.shift) * 1000:12.4f} "
-        f"{search.shift * 1000:+10.4f}  {corner.shift_mv:g} mV within {SEARCH_TOLERANCE_V * 1000:g} mV, found in "
+        f"{search.shift * 1000:+10.4f}  {shift_mv:g} mV within {SEARCH_TOLERANCE_V * 1000:g} mV, found in "
         f"{search.iterations} of at most {SEARCH_ITERATIONS} iterations")
     return search.value, zero_holds and series_holds
 
@@ -436,19 +497,19 @@ def _run(config: Config, jobs: int, say) -> bool:
     passed = True
     found = {}
     for corner in corners:
-        found[corner.name], holds = _threshold_figures(config, corner, parameters, copy_file, current, jobs, say)
+        found[corner.name], holds = _threshold_figures(config, corner, corner.shift_mv, parameters, copy_file,
+                                                       current, jobs, say)
         passed = passed and holds
 
     # Write the copy's netlist at each corner
     runs = []
     for corner in corners:
         copy_path = folder / corner.name / f"{cell.name}.spice"
-        text = copy_netlist(fresh_text, cell.name, input_pin, copy_file, found[corner.name],
+        text = copy_netlist(fresh_text, cell.name, input_pmos(fresh_text, cell.name, input_pin), copy_file,
+                            found[corner.name],
                             f"{cell.name} at {corner.name}: every PMOS on {COPY_SUBCIRCUIT} with {SHIFT_PARAMETER} "
                             f"{found[corner.name]:.9g} V; from {fresh_path.name}, written by the ageing cross-check")
-        copy_path.parent.mkdir(parents=True, exist_ok=True)
-        if not copy_path.is_file() or copy_path.read_text() != text:
-            copy_path.write_text(text)
+        _write_text(copy_path, text)
         aged_path = config.arc_netlist(corner, cell.name, arc.related_pin, arc.output, state.when)
         if not aged_path.is_file():
             raise CrosscheckError(f"aged netlist {aged_path} is missing")
@@ -484,8 +545,151 @@ def _run(config: Config, jobs: int, say) -> bool:
     return passed
 
 
+# The device check
+
+def arc_state(cell: KitCell, related_pin: str, output: str, when: str) -> tuple[Arc, SideState]:
+    """The arc and side state of a cell that the settings name; an empty when names a state without side pins."""
+    arcs = derive_arcs(cell)
+    arc = next((arc for arc in arcs if (arc.related_pin, arc.output) == (related_pin, output)), None)
+    if arc is None:
+        names = ", ".join(f"{arc.related_pin}->{arc.output}" for arc in arcs)
+        raise CrosscheckError(f"{cell.name} has no arc {related_pin}->{output}; its arcs are {names}")
+    state = next((state for state in arc.states if (state.when or "") == when), None)
+    if state is None:
+        names = ", ".join(state.when or "no side pins" for state in arc.states)
+        raise CrosscheckError(f"{cell.name} {related_pin}->{output} has no side state {when or 'without side pins'}; "
+                              f"its side states are {names}")
+    return arc, state
+
+
+def device_under_test(text: str, cell: str, device: str) -> None:
+    """Require the named device to be a PMOS of the cell's netlist."""
+    devices = {found.name: found for found in transistors(text, cell)}
+    if device not in devices:
+        raise CrosscheckError(f"{cell}: no transistor {device} in the netlist, which holds "
+                              f"{' '.join(devices) or 'none'}")
+    if devices[device].kind != "pmos":
+        raise CrosscheckError(f"{cell}: {device} (gate {devices[device].gate}) is an NMOS; the device check shifts "
+                              "one PMOS")
+
+
+def stressed_set(stresses: list[Stress], corner: str, cell: str, arc: Arc, state: SideState) -> tuple[str, ...]:
+    """The devices that the stress analysis shifts for one side state at one corner."""
+    for entry in stresses:
+        if (entry.corner, entry.cell, entry.related_pin, entry.output, entry.when) == \
+                (corner, cell, arc.related_pin, arc.output, state.when or ""):
+            return entry.devices
+    raise CrosscheckError(f"the stress analysis gave no stressed set for {cell} {arc.related_pin}->{arc.output} "
+                          f"[{state.when or 'no side pins'}] at {corner}")
+
+
+def _say_device(corner: Corner, cell: KitCell, arc: Arc, state: SideState, centre, runs: dict, figures: dict,
+                result: DeviceJudgement, settings: dict, say) -> None:
+    """Print the device check's three runs at one corner, their shifts and the criteria."""
+    device = settings["device"]
+    fresh = figures["fresh"]
+    say(f"{corner.name} {cell.name} {arc.related_pin}->{arc.output} [{state.when or 'no side pins'}] at the centre "
+        f"anchor ({centre[0]:g} ns, {centre[1]:g} pF), {device} alone shifted by {settings['shift_mv']:g} mV:")
+    say(f"  {'run':6} {'rise ps':>9} {'fall ps':>9}  netlist")
+    for name, values in figures.items():
+        say(f"  {name:6} {values['cell_rise'] * 1000:9.3f} {values['cell_fall'] * 1000:9.3f}  {runs[name].netlist}")
+    for name in ("series", "copy"):
+        rise = figures[name]["cell_rise"] - fresh["cell_rise"]
+        fall = figures[name]["cell_fall"] - fresh["cell_fall"]
+        say(f"  {name} against fresh: rise {rise * 1000:+.3f} ps ({rise / fresh['cell_rise'] * 100:+.3f} %), "
+            f"fall {fall * 1000:+.3f} ps ({fall / fresh['cell_fall'] * 100:+.3f} %)")
+    say(f"  series rise shift against the copy's, {result.series_shift * 1000:+.3f} against "
+        f"{result.copy_shift * 1000:+.3f} ps: {result.shift_error_pct:+.3f} %, limit {settings['error_pct']:g} %: "
+        f"{'pass' if result.shift_agrees else 'FAIL'}")
+    say(f"  series rise slower than fresh, by {result.series_shift * 1000:+.3f} ps: "
+        f"{'pass' if result.slower else 'FAIL'}")
+    say(f"  stressed set of the arc: {' '.join(result.stressed) or 'none'}; {device} in it: "
+        f"{'pass' if result.in_stressed_set else 'FAIL'}")
+
+
+def _run_device(config: Config, jobs: int, say) -> bool:
+    settings = config.device_check
+    corners = [corner for corner in config.corners if corner.shift_mv]
+    if not corners:
+        raise CrosscheckError("no shifted corner is configured")
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    cell = cells[settings["cell"]]
+    arc, state = arc_state(cell, settings["related_pin"], settings["output"], settings["when"])
+    device, shift_mv = settings["device"], settings["shift_mv"]
+    names = ", ".join(f"{corner.name} ({corner.vdd:g} V)" for corner in corners)
+    say(f"device check of {cell.name} {device} in {arc.related_pin}->{arc.output} [{state.when or 'no side pins'}], "
+        f"{shift_mv:g} mV at the supplies of {names}")
+
+    # Check the device
+    fresh_path = config.netlist_path(cell.name)
+    if not fresh_path.is_file():
+        raise CrosscheckError(f"netlist {fresh_path} is missing; run signoff extract first")
+    fresh_text = fresh_path.read_text()
+    device_under_test(fresh_text, cell.name, device)
+
+    # Find the arc's stressed set
+    stresses = netlist.prepare(config, cells, jobs)
+    stressed = {corner.name: stressed_set(stresses, corner.name, cell.name, arc, state) for corner in corners}
+
+    # Read the device's thresholds and search delvto
+    folder = config.build / "crosscheck"
+    copy_file = write_subcircuit(config.models / MODEL_FILE, folder)
+    _, parameters, width, length = device_parameters(fresh_text, cell.name, device)
+    current = config.ageing["threshold_current_na"] * 1e-9 * width / length
+    say(f"threshold: |VGS| at |ID| = {config.ageing['threshold_current_na']:g} nA x W / L = {current * 1e9:.2f} nA, "
+        f"|VDS| {config.ageing['threshold_vds_v']:g} V, source and bulk at VDD, {SWEEP_STEP_V * 1000:g} mV sweep "
+        f"steps, device {device} of {cell.name} ({' '.join(parameters)})")
+    passed = True
+    found = {}
+    for corner in corners:
+        found[corner.name], holds = _threshold_figures(config, corner, shift_mv, parameters, copy_file, current, jobs,
+                                                       say)
+        passed = passed and holds
+
+    # Write the series and copy netlists at each corner
+    runs = []
+    source = f"from {fresh_path.name}, written by the ageing device check"
+    for corner in corners:
+        series_path = folder / "device" / corner.name / f"{cell.name}.{device}.series.spice"
+        _write_text(series_path, netlist.shifted_netlist(
+            fresh_text, cell.name, (device,), shift_mv,
+            f"{cell.name} at {corner.name}: {device} alone behind a {shift_mv:g} mV gate source; {source}"))
+        copy_path = folder / "device" / corner.name / f"{cell.name}.{device}.copy.spice"
+        _write_text(copy_path, copy_netlist(
+            fresh_text, cell.name, (device,), copy_file, found[corner.name],
+            f"{cell.name} at {corner.name}: {device} alone on {COPY_SUBCIRCUIT} with {SHIFT_PARAMETER} "
+            f"{found[corner.name]:.9g} V; {source}"))
+        runs.append({name: TableSet(cell, corner, arc, state, list(cell.slews), list(cell.loads), netlist=path)
+                     for name, path in (("fresh", fresh_path), ("series", series_path), ("copy", copy_path))})
+
+    # Run the pilot
+    # The copy takes the series run's expected figures, so that only the device route differs.
+    stats = Stats()
+    characterize.run_pilot([run[name] for run in runs for name in ("fresh", "series")], config, header, jobs, stats)
+    for run in runs:
+        run["copy"].expected = run["series"].expected
+
+    # Measure the centre anchor three ways
+    centre = grid.anchors(cell.slews, cell.loads)["centre"]
+    keys = [(corner.name, name) for corner, run in zip(corners, runs) for name in run]
+    sets = [run[name] for run in runs for name in run]
+    measured = characterize.measure({index: {centre} for index in range(len(sets))}, sets, config, header, jobs,
+                                    "ageing device check", stats, characterize.bench_timer(config, header))
+    values = {key: measured[index][centre] for index, key in enumerate(keys)}
+
+    # Judge each corner
+    for corner, run in zip(corners, runs):
+        figures = {name: values[(corner.name, name)] for name in ("fresh", "series", "copy")}
+        result = judge_device(figures["fresh"], figures["series"], figures["copy"], settings["error_pct"], device,
+                              stressed[corner.name])
+        _say_device(corner, cell, arc, state, centre, run, figures, result, settings, say)
+        passed = passed and result.passed
+    return passed
+
+
 def check(config: Config, jobs: int) -> bool:
-    """Run the ageing cross-check, print every figure and write build/reports/ageing_crosscheck.txt.
+    """Run the ageing cross-check and then the device check, print every figure and write
+    build/reports/ageing_crosscheck.txt with both sections under one verdict.
 
     Anything that keeps a figure from being read fails the check.
     """
@@ -495,15 +699,19 @@ def check(config: Config, jobs: int) -> bool:
         print(text, flush=True)
         lines.append(text)
 
-    # Run it, telling a check that could not run from one that missed
-    # A planted fault must be caught by a criterion, and a crash is no catch, so the two verdicts differ.
-    errored = False
-    try:
-        passed = _run(config, jobs, say)
-    except (CrosscheckError, CharacterizationError, spice.SpiceError, StressError, NetlistError, KitError,
-            LogicError, OSError, ValueError) as error:
-        say(f"FAIL ageing: the check could not run: {error}")
-        passed, errored = False, True
+    # Run both, telling a check that could not run from one that missed
+    # A planted fault must be caught by a criterion, and a crash is no catch, so the two verdicts
+    # differ. The device check runs even when the first could not, so that its figures still show.
+    passed, errored = True, False
+    for name, run in (("check", _run), ("device check", _run_device)):
+        if lines:
+            say("")
+        try:
+            passed = run(config, jobs, say) and passed
+        except (CrosscheckError, CharacterizationError, spice.SpiceError, StressError, NetlistError, KitError,
+                LogicError, OSError, ValueError) as error:
+            say(f"FAIL ageing: the {name} could not run: {error}")
+            passed, errored = False, True
 
     # Write the report
     verdict = f"ageing cross-check: {'ERROR' if errored else 'PASS' if passed else 'FAIL'}"

@@ -215,21 +215,51 @@ X3 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 """
 
 
-def test_copy_netlist_refuses_a_pmos_off_the_input(tmp_path):
+def test_input_pmos_refuses_a_pmos_off_the_input():
     print("a PMOS driven by an inner net needs the stress analysis, so the copy refuses it")
     with pytest.raises(CrosscheckError, match="X3 \\(gate mid\\)") as error:
-        crosscheck.copy_netlist(NETLIST, "buffer", "A", tmp_path / "copy.lib", 0.05, "test")
+        crosscheck.input_pmos(NETLIST, "buffer", "A")
     print(error.value)
 
 
 def test_copy_netlist_moves_every_pmos_of_an_inverter(tmp_path):
     print("every PMOS of a one-stage netlist calls the copy with the shift, the NMOS stay")
-    text = crosscheck.copy_netlist(INVERTER, "inverter", "A", tmp_path / "copy.lib", 0.0497, "test")
+    devices = crosscheck.input_pmos(INVERTER, "inverter", "A")
+    assert devices == ("X1", "X3")
+    text = crosscheck.copy_netlist(INVERTER, "inverter", devices, tmp_path / "copy.lib", 0.0497, "test")
     print(text)
     assert f".include '{(tmp_path / 'copy.lib').resolve()}'" in text
     assert "X1 VDD A Y VDD sg13_lv_pmos_delvto w=1.12u l=0.13u shift=0.0497" in text
     assert "X3 Y A VDD VDD sg13_lv_pmos_delvto w=1.12u l=0.13u shift=0.0497" in text
     assert "X0 VSS A Y VSS sg13_lv_nmos w=0.74u l=0.13u" in text
+
+
+def test_copy_netlist_moves_only_the_named_pmos(tmp_path):
+    print("the named PMOS of the buffer calls the copy, the other PMOS and the NMOS stay")
+    text = crosscheck.copy_netlist(NETLIST, "buffer", ("X3",), tmp_path / "copy.lib", 0.0199, "test")
+    print(text)
+    assert "X3 VDD mid Y VDD sg13_lv_pmos_delvto w=1.12u l=0.13u shift=0.0199" in text
+    assert "X1 VDD A mid VDD sg13_lv_pmos w=1.12u l=0.13u" in text
+    assert text.count("sg13_lv_pmos_delvto") == 1
+
+
+@pytest.mark.parametrize("devices, message", [(("X9",), "no transistor X9"), (("X1", "x3"), "no transistor x3"),
+                                              (("X2",), "X2 \\(nmos\\) are not PMOS"), ((), "no device named")],
+                         ids=["unknown", "wrong case", "nmos", "none"])
+def test_copy_netlist_refuses_a_device_it_cannot_move(tmp_path, devices, message):
+    print(f"the copy of devices {devices} fails")
+    with pytest.raises(CrosscheckError, match=message) as error:
+        crosscheck.copy_netlist(NETLIST, "buffer", devices, tmp_path / "copy.lib", 0.02, "test")
+    print(error.value)
+
+
+def test_device_parameters_of_a_named_pmos():
+    print("device_parameters reads the named PMOS, the first by default, and refuses an NMOS")
+    netlist = NETLIST.replace("X3 VDD mid Y VDD sg13_lv_pmos w=1.12u", "X3 VDD mid Y VDD sg13_lv_pmos w=2.24u")
+    assert crosscheck.device_parameters(netlist, "buffer")[::2] == ("X1", pytest.approx(1.12e-6))
+    assert crosscheck.device_parameters(netlist, "buffer", "X3")[::2] == ("X3", pytest.approx(2.24e-6))
+    with pytest.raises(CrosscheckError, match="no PMOS X2"):
+        crosscheck.device_parameters(netlist, "buffer", "X2")
 
 
 # ngspice on the kit device

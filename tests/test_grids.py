@@ -367,13 +367,17 @@ def swap(text: str, pattern: str, replacement: str) -> str:
 
 
 def project(tmp_path: Path, designs: str | None = None) -> Path:
-    """A copy of the shipped configuration for sg13g2_inv_8 alone, with its netlist, build and grids under tmp_path."""
+    """A copy of the shipped configuration for sg13g2_inv_8 alone, its device check on X1, with its netlist, build and
+    grids under tmp_path."""
     text = (ROOT / "hazewatch.toml").read_text()
     text = swap(text, r"^cells = \[.*?\]", 'cells = ["sg13g2_inv_8"]')
     text = swap(text, r"^aged_cells = \[.*?\]", 'aged_cells = ["sg13g2_inv_8"]')
     text = swap(text, r"^regenerate = \[.*?^\]",
                 'regenerate = [{corner = "fresh_1p20", cell = "sg13g2_inv_8", related_pin = "A", output = "Y", when = ""}]')
     text = swap(text, r"^netlist = .*?$", 'netlist = "netlists/{cell}.spice"')
+    text = swap(text, r"^device_cell = .*?$", 'device_cell = "sg13g2_inv_8"')
+    text = swap(text, r"^device_when = .*?$", 'device_when = ""')
+    text = swap(text, r"^device = .*?$", 'device = "X1"')
     if designs is not None:
         text = swap(text, r'^designs = \["designs/seven_cells.v".*?$', f"designs = {designs}")
     path = tmp_path / "hazewatch.toml"

@@ -156,6 +156,7 @@ source in series with its gate.
 | Aged tables | Measures each side state on its own netlist, on the committed grid of its corner, with the same pilot, step rule and unseen points as a fresh corner. The resolution check in CI covers the first side state of the cells of `[resolution] aged_cells`, sg13g2_inv_8 and sg13g2_nand3_1, and `make library` every side state. | `hazewatch/bench.py` |
 | Union comparison | Runs each side state at the nine summary anchors again on its cell's union netlist, which shifts every PMOS that any arc of the cell stresses, and reports the worst difference | `hazewatch/bench.py`, `hazewatch check union` |
 | Cross-check | Finds by DC sweep the `delvto` that moves a single PMOS's constant-current threshold by the shift, then runs sg13g2_inv_8 A to Y at the centre anchor fresh, with the series sources and with a copy of the kit's PMOS at that `delvto`. The aged rise must lie within 2 % of the copy's, its shift from fresh within 5 % of the copy's shift, and the fall must move by less than a fifth of the rise's shift. | `hazewatch/crosscheck.py`, `hazewatch/decks/threshold.sp`, `hazewatch check ageing` |
+| Device check | Runs after the cross-check under the same verdict. It shifts one PMOS of one arc alone, sg13g2_nand3_1 X2 in A to Y [B&C] by 20 mV, at the supply of each shifted corner: once behind a series gate source and once on the `delvto` copy at the value that moves that device's own threshold by 20 mV. The series run's rising delay shift from fresh at the centre anchor must lie within 2 % of the copy's shift and be a slowdown, and the device must stand in the arc's stressed set. | `hazewatch/crosscheck.py`, `hazewatch check ageing` |
 
 Two netlists come out of the stress analysis for every shifted corner, under `build/netlists/<corner>/`.
 
@@ -184,16 +185,17 @@ aged netlists, under `build/sweep/<corner>/`.
 | Sweep | Each side state at the 16 sweep anchors (slews 0.0186, 0.3294, 1.263 and 2.5074 ns on the first, second, fourth and last kit load), with its own stressed set shifted by 10, 20, 30 and 40 mV, under the aged run's expected figures. The 0 and 50 mV rows are the fresh and aged tables' own values at the same points, from the decks that wrote the Liberty | `build/reports/sweep.csv` |
 | Susceptibility | Each PMOS of each side state's stressed set shifted alone by 10 to 50 mV at the nine summary anchors, under the fresh run's expected figures, so that it differs from the fresh tables only by the source and the deck | `build/checks/susceptibility.csv` |
 | Controls | Each PMOS outside the stressed set, whose gate stays high in both static states, shifted alone by 50 mV at the centre anchor | the same file, role `control` |
-| Repeatability floor | Each fresh side state again at the summary anchors with every series source of the cell's union netlist inserted at 0 V, and at the sweep anchors in one deck in descending order, so that each point follows other points than in its table's deck | `build/checks/floor.csv` |
+| Repeatability floor | Each fresh side state three times again on the fresh netlist: at the summary anchors with every series source of the cell's union netlist inserted at 0 V, at the sweep anchors in one deck in descending order, so that each point follows other points than in its table's deck, and at the summary anchors with the step and windows sized from the aged run's pilot, as the sweep's steps and the aged tables are | `build/checks/floor.csv` |
 
 `hazewatch check susceptibility` then judges the runs. The floor is the largest difference of the
-two repeats from the tables over every cell, delay and point, in per cent of the table's delay,
+three repeats from the tables over every cell, delay and point, in per cent of the table's delay,
 times `floor_margin` (2). A repeat samples each difference once, so the margin keeps a slowdown of
 the same size as the largest seen from being read as a mark. A transistor is susceptible for a side
 state when any step slows either output edge's delay at any anchor by more than the floor. A control
-that passes the floor fails the check, since the stress rule says such a PMOS does not move the arc.
-A missing, repeated or garbled run, or a transistor name that the extracted netlist lacks, fails the
-study and gives no mark.
+that moves its arc either way by more than the floor fails the check, since the stress rule says
+such a PMOS does not move the arc. The transistor of the device check below must be susceptible at
+both supplies. A missing, repeated or garbled run, or a transistor name that the extracted netlist
+lacks, fails the study and gives no mark.
 
 `hazewatch check sweep` requires every side state and anchor at fresh and at every step, reports
 the largest shift of each cell and delay at 50 mV and every delay whose shift does not move one way
@@ -330,6 +332,9 @@ wrong type stops the run.
 | `[ageing]` | `threshold_current_na`, `threshold_vds_v` | 100.0, 0.05 | The constant-current threshold: \|ID\| of this current times W / L at this \|VDS\| |
 | `[ageing]` | `steps_mv` | 10, 20, 30, 40 | Threshold steps of the sweep and the susceptibility study below each shifted corner's `shift_mv`, which is the last step |
 | `[ageing]` | `floor_margin` | 2.0 | The repeatability floor over the largest repeat difference, at least 1 |
+| `[ageing]` | `device_cell`, `device_related_pin`, `device_output`, `device_when` | sg13g2_nand3_1, A, Y, B&C | The cell, arc and side state of the device check; an empty `device_when` names an arc without side pins |
+| `[ageing]` | `device` | X2 | The PMOS of the device check as the extracted netlist names it. A name that is not in the netlist, or names an NMOS, stops the check with ERROR, and a device outside the arc's stressed set fails it |
+| `[ageing]` | `device_shift_mv`, `device_shift_pct` | 20.0, 2.0 | The device check's shift, and its bound on the series run's rising delay shift against the copy's |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
@@ -656,6 +661,22 @@ must be, since the source moves the gate voltage itself. The planted faults, eac
 a copy of the project, are caught as follows. `nmos_shift` reads the aged rise 8.3 and 10.0 % below
 the copy's in a development run of the cross-check on the patched code. `dropped_device` reads it
 only 1.2 and 1.4 % below, inside the 2 % bound, but its shift 14.1 and 14.4 % short of the copy's.
+
+The device check in a development run of `hazewatch check ageing -j 1`, sg13g2_nand3_1 X2 alone in
+A to Y [B&C] at the centre anchor (0.3294 ns, 0.0648 pF):
+
+| Figure | 1.20 V | 1.08 V |
+|---|---|---|
+| Threshold of X2 (\|VDS\| 0.05 V, 100 nA × W / L) and behind a 20 mV gate source | 450.174 mV, +20.000 mV | 450.174 mV, +20.000 mV |
+| `delvto` that moves it by 20 mV | 0.0199093 V (+19.999 mV) | 0.0199093 V (+19.999 mV) |
+| Fresh rise | 336.863 ps | 389.091 ps |
+| Rise shift behind the series source, and with the `delvto` copy | +11.814 and +11.864 ps | +16.465 and +16.529 ps |
+| Series shift against the copy's (bound 2 %) | −0.421 % | −0.387 % |
+
+In a probe under the reference timing of the resolution check the same three runs read −0.430 % and
+−0.387 %, so the bench's step is not what sets the difference. With either planted fault the arc's
+stressed set no longer holds X2 (X5 under `nmos_shift`, none under `dropped_device`), and the device
+check fails too.
 
 ### Planted cases
 
