@@ -1,0 +1,162 @@
+"""Tests of the sweep and susceptibility checks as the command line runs them"""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from hazewatch import cli, config as configuration, grid, netlist, susceptibility
+from hazewatch.kit import read_kit
+from hazewatch.logic import derive_arcs
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOOR_ROW = {"corner": "fresh_1p20", "vdd": 1.2, "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y",
+             "when": "", "measurement": "zero sources", "slew": 0.0186, "load": 0.001, "table": "cell_rise",
+             "tables": 0.1, "repeat": 0.10001}
+
+
+@pytest.fixture(scope="module")
+def shipped():
+    config = configuration.load(ROOT / "hazewatch.toml")
+    _, cells = read_kit(config.liberty, config.lef, config.cells)
+    return config, cells
+
+
+def project(tmp_path: Path) -> Path:
+    """A copy of the shipped configuration whose build folder lies under tmp_path, with the extracted netlists."""
+    config = tmp_path / "hazewatch.toml"
+    shutil.copy(ROOT / "hazewatch.toml", config)
+    extracted = ROOT / "build" / "extracted"
+    if not extracted.is_dir():
+        pytest.fail(f"{extracted} is missing; run signoff extract first")
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "extracted").symlink_to(extracted)
+    return config
+
+
+def sweep_rows(shipped) -> list[dict]:
+    """Every aged side state at its sweep anchors, fresh 1 ns rising by 0.1 % a step."""
+    config, cells = shipped
+    rows = []
+    for corner in config.corners:
+        if not corner.shift_mv:
+            continue
+        for name in config.cells:
+            anchors = grid.anchors(cells[name].slews, cells[name].loads)["sweep"]
+            for arc in derive_arcs(cells[name]):
+                for state in arc.states:
+                    for slew in anchors["slews"]:
+                        for load in anchors["loads"]:
+                            for step in [0.0] + config.sweep_steps(corner):
+                                value = 1.0 + step / 50000
+                                rows.append({"corner": corner.name, "vdd": corner.vdd, "cell": name,
+                                             "related_pin": arc.related_pin, "output": arc.output,
+                                             "when": state.when or "", "slew": slew, "load": load, "shift_mv": step,
+                                             "cell_rise": value, "rise_transition": 0.5, "cell_fall": 1.0,
+                                             "fall_transition": 0.5})
+    return rows
+
+
+def check(config: Path, name: str, capsys) -> tuple[int, str]:
+    status = cli.main(["--config", str(config), "check", name, "-j", "2"])
+    return status, capsys.readouterr().out
+
+
+def test_check_sweep_passes_on_a_whole_sweep_and_plots(tmp_path, capsys, shipped):
+    print("check sweep: every side state and anchor at six shifts passes and writes the report and the plot")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
+    status, out = check(config, "sweep", capsys)
+    print(out[-400:])
+    assert status == 0 and out.rstrip().endswith("ageing sweep: PASS")
+    assert "floor: 0.0200 %" in out
+    assert "+0.10 %" in out
+    assert (tmp_path / "build" / "plots" / "ageing_shift.png").is_file()
+    assert (tmp_path / "build" / "reports" / "sweep.txt").is_file()
+
+
+def test_check_sweep_without_one_row_fails(tmp_path, capsys, shipped):
+    print("check sweep: a sweep missing one 20 mV row fails")
+    config = project(tmp_path)
+    rows = sweep_rows(shipped)
+    dropped = next(index for index, row in enumerate(rows) if row["shift_mv"] == 20.0)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", rows[:dropped] + rows[dropped + 1:])
+    status, out = check(config, "sweep", capsys)
+    assert status == 1 and "FAIL sweep" in out and not (tmp_path / "build" / "plots").exists()
+
+
+def test_check_sweep_without_the_floor_fails(tmp_path, capsys, shipped):
+    config = project(tmp_path)
+    susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
+    status, out = check(config, "sweep", capsys)
+    assert status == 1 and "floor.csv is missing" in out
+
+
+@pytest.fixture(scope="module")
+def stresses(tmp_path_factory, shipped):
+    """The stress analysis of the shipped cells, run once in a project copy."""
+    folder = tmp_path_factory.mktemp("stress")
+    config = configuration.load(project(folder))
+    return netlist.prepare(config, shipped[1], 2)
+
+
+def susceptibility_rows(shipped, stresses, moved=1.0) -> list[dict]:
+    """Every stressed device at every step and summary anchor 1 % slower, and every control moved by the factor."""
+    config, cells = shipped
+    rows = []
+    for entry in stresses:
+        corner = config.corner(entry.corner)
+        anchors = grid.anchors(cells[entry.cell].slews, cells[entry.cell].loads)
+        base = {"corner": entry.corner, "vdd": corner.vdd, "cell": entry.cell, "related_pin": entry.related_pin,
+                "output": entry.output, "when": entry.when, "fresh_rise": 1.0, "fresh_fall": 1.0}
+        for device in entry.gates:
+            if device in entry.devices:
+                runs = [(step, slew, load) for step in config.sweep_steps(corner)
+                        for slew in anchors["summary"]["slews"] for load in anchors["summary"]["loads"]]
+                shifted, role = 1.01, "stressed"
+            else:
+                runs = [(corner.shift_mv, *anchors["centre"])]
+                shifted, role = moved, "control"
+            rows += [{**base, "device": device, "role": role, "shift_mv": step, "slew": slew, "load": load,
+                      "cell_rise": shifted, "cell_fall": 1.0} for step, slew, load in runs]
+    return rows
+
+
+@pytest.mark.parametrize("moved, expected", [(1.0, 0), (1.00019, 0), (1.00021, 1), (0.99979, 1)],
+                         ids=["still", "just under", "just past", "faster past"])
+def test_check_susceptibility_bounds_the_controls(tmp_path, capsys, shipped, stresses, moved, expected):
+    print(f"check susceptibility: controls moved by a factor {moved} against a floor of 0.02 %")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
+                                        susceptibility_rows(shipped, stresses, moved))
+    status, out = check(config, "susceptibility", capsys)
+    print(out[-300:])
+    assert status == expected
+    assert "sg13g2_nand3_1 at aged50_1p20 (1.20 V): 3 of 3 stressed transistors susceptible" in out
+    assert (tmp_path / "build" / "reports" / "susceptibility.txt").is_file()
+
+
+def test_check_susceptibility_needs_the_device_check_transistor_marked(tmp_path, capsys, shipped, stresses):
+    print("check susceptibility: X2 of sg13g2_nand3_1 A->Y no slower than fresh fails the check")
+    config = project(tmp_path)
+    rows = susceptibility_rows(shipped, stresses)
+    for row in rows:
+        if (row["cell"], row["related_pin"], row["device"]) == ("sg13g2_nand3_1", "A", "X2"):
+            row["cell_rise"] = 1.0
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv", rows)
+    status, out = check(config, "susceptibility", capsys)
+    assert status == 1 and "device check's X2 of sg13g2_nand3_1 is not susceptible" in out
+
+
+def test_check_susceptibility_without_one_run_fails_and_marks_nothing(tmp_path, capsys, shipped, stresses):
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
+                                        susceptibility_rows(shipped, stresses)[1:])
+    status, out = check(config, "susceptibility", capsys)
+    assert status == 1 and "FAIL susceptibility" in out
+    assert not (tmp_path / "build" / "reports" / "susceptibility.txt").exists()
