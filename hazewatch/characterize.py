@@ -237,40 +237,53 @@ def inner_keys(nodes: list[str]) -> list[str]:
 
 def _point_block(index: int, slew: float, load: float, timing: Timing, scale: float, table_set: TableSet,
                  header: KitHeader, nodes: list[str]) -> str:
+    """Two transients of one point, one an input edge, each from the DC operating point of its static state.
+
+    A node inside a series stack drives no gate and settles only by leakage, far slower than a
+    window, so an edge that followed the other edge in one transient would start from whatever
+    that edge left (the history case in tests/cases/history_pairs.toml).
+    """
     vdd = table_set.corner.vdd
     thresholds = header.thresholds
     first, second = _edges(table_set.state.sense)
     ramp_ns = ramp(slew, header)
     t1 = 0.05
-    t2 = t1 + timing.window_first * scale
-    stop = t2 + timing.window_second * scale
-    max_step = timing.max_step
+    stops = {"first": t1 + timing.window_first * scale, "second": t1 + timing.window_second * scale}
 
     def levels(edge: str) -> tuple[float, float]:
         lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
         upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
         return (lower, upper) if edge == "rise" else (upper, lower)
 
-    # Read each inner node before both edges
-    measures, echo = [], []
+    # Read each inner node at the end of each window
+    # The first transient's values are kept in variables, since destroy all drops its vectors.
+    inner = {"first": [], "second": []}
+    keep, echo = [], []
     for number, node in enumerate(nodes):
-        for edge, time in (("first", f"{t1}n"), ("second", f"{t2:.6g}n")):
+        for edge in ("first", "second"):
             key = f"inner_{edge}_{number}"
-            measures.append(f"meas tran {key} find v(xdut.{node}) at={time}")
-            echo.append(f" {key}=$&{key}")
+            inner[edge].append(f"meas tran {key} find v(xdut.{node}) at={stops[edge]:.6g}n")
+        keep.append(f'set hw_inner_first_{number} = "$&inner_first_{number}"')
+        echo.append(f" inner_first_{number}=$hw_inner_first_{number} inner_second_{number}=$&inner_second_{number}")
 
+    # Run each transient one print step past its window, since a find at its very last time fails
     start_first, end_first = levels(first)
     start_second, end_second = levels(second)
     return spice.render(
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
-        slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", t2=f"{t2:.6g}n",
-        step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
+        slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", level_before=0, level_after=vdd,
+        step_first=f"{stops['first'] / 4000:.6g}n", stop_first=f"{stops['first']:.6g}n",
+        end_first=f"{stops['first'] * (1 + 1 / 4000):.6g}n",
+        step_second=f"{stops['second'] / 4000:.6g}n", stop_second=f"{stops['second']:.6g}n",
+        end_second=f"{stops['second'] * (1 + 1 / 4000):.6g}n",
+        max_step=f"{timing.max_step:.6g}n",
         input_mid=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
         output_mid=f"{thresholds[f'output_threshold_pct_{first}'] / 100 * vdd:.6g}",
         input_first="rise", input_second="fall", output_first=first, output_second=second,
         output_start_first=f"{start_first:.6g}", output_end_first=f"{end_first:.6g}",
         output_start_second=f"{start_second:.6g}", output_end_second=f"{end_second:.6g}",
-        inner_measures="\n".join(measures), inner_echo="".join(echo),
+        inner_first="\n".join(inner["first"]), inner_second="\n".join(inner["second"]),
+        inner_first_keep="\n".join(keep), inner_echo="".join(echo),
     )
 
 
@@ -311,15 +324,16 @@ def _deck(points: list[tuple[float, float]], timings: list[Timing], scale: float
 
 
 def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float) -> bool:
-    """True when the output sat within settle_pct of the swing from its rail before both edges.
+    """True when the output sat within settle_pct of the swing from its new rail at the end of both windows.
 
-    Each inner node, given as inner_first_N and inner_second_N, must also sit that close to one of
-    the rails before each edge, since a first stage still moving would hasten the next edge.
+    level_first is the output at the end of the first edge's window and level_second at the end of
+    the second's. Each inner node, given as inner_first_N and inner_second_N, must also sit that close
+    to one of the rails there, since a first stage still moving would still be moving the output.
     """
-    before = 0.0 if first == "rise" else vdd
-    after = vdd if first == "rise" else 0.0
+    after_first = vdd if first == "rise" else 0.0
+    after_second = vdd - after_first
     bound = settle_pct / 100 * vdd
-    if abs(values["level_first"] - before) > bound or abs(values["level_second"] - after) > bound:
+    if abs(values["level_first"] - after_first) > bound or abs(values["level_second"] - after_second) > bound:
         return False
     inner = [value for key, value in values.items() if key.startswith("inner_")]
     return all(min(abs(value), abs(value - vdd)) <= bound for value in inner)

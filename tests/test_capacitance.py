@@ -222,10 +222,11 @@ def test_nor2_2_b_against_the_integrated_waveform(bench, tmp_path):
     point = centre_point(kit_cell)
     timing = characterize.bench_timing(*point, table_set.expected, arc.states[0].sense, header, config)
 
-    # Run the product's deck once more, writing the input source's current beside its own measures
+    # Run the product's deck once more, writing the input source's current after each transient
     deck = characterize._deck([point], [timing], 1.0, table_set, config, header)
-    text = deck.text.replace("echo \"hazewatch p0", "wrdata current.txt i(Vin)\necho \"hazewatch p0", 1)
-    assert text != deck.text
+    text = deck.text.replace("\n* point p0, second edge", "\nwrdata current_rise.txt i(Vin)\n* point p0, second edge", 1)
+    text = text.replace("echo \"hazewatch p0", "wrdata current_fall.txt i(Vin)\necho \"hazewatch p0", 1)
+    assert text.count("wrdata") == 2
     folder = tmp_path / "waveform"
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice.spiceinit_text(config.osdi))
@@ -237,14 +238,15 @@ def test_nor2_2_b_against_the_integrated_waveform(bench, tmp_path):
     assert result.returncode == 0 and values is not None, f"waveform run failed:\n{log[-2000:]}"
     product = characterize.point_tables(values, arc.states[0].sense, config.corners[0].vdd, header)
 
-    # Integrate the current from each input edge to the next by the trapezoid rule
-    samples = [tuple(float(word) for word in line.split()[:2])
-               for line in (folder / "current.txt").read_text().splitlines() if line.strip()]
+    # Integrate each transient's current over its window by the trapezoid rule
     vdd = config.corners[0].vdd
-    times = [float(re.search(rf"alterparam {name}=([\d.e+-]+)n", text).group(1)) * 1e-9 for name in ("t1", "t2")]
-    times.append(float(re.search(r"tran \S+ ([\d.e+-]+)n", text).group(1)) * 1e-9)
+    windows = [(float(start) * 1e-9, float(end) * 1e-9)
+               for start, end in re.findall(r"integ i\(Vin\) from=([\d.e+-]+)n to=([\d.e+-]+)n", text)]
+    assert len(windows) == 2
     hand = {}
-    for edge, start, end in (("rise", times[0], times[1]), ("fall", times[1], times[2])):
+    for edge, (start, end) in zip(("rise", "fall"), windows):
+        samples = [tuple(float(word) for word in line.split()[:2])
+                   for line in (folder / f"current_{edge}.txt").read_text().splitlines() if line.strip()]
         inside = [(time, current) for time, current in samples if start <= time <= end]
         charge = sum((t2 - t1) * (i1 + i2) / 2 for (t1, i1), (t2, i2) in zip(inside, inside[1:]))
         hand[edge] = abs(charge) / vdd * 1e12

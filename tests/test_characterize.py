@@ -30,9 +30,9 @@ def kit_header(lower: float, upper: float, derate: float) -> SimpleNamespace:
 
 
 def levels(first: str, level: str, offset: float) -> dict[str, float]:
-    """Output levels before both edges, one of them moved off its rail towards the other rail."""
-    before, after = (0.0, VDD) if first == "rise" else (VDD, 0.0)
-    values = {"level_first": before, "level_second": after}
+    """Output levels at the end of both windows, one of them moved off its rail towards the other rail."""
+    after_first, after_second = (VDD, 0.0) if first == "rise" else (0.0, VDD)
+    values = {"level_first": after_first, "level_second": after_second}
     rail = values[level]
     values[level] = rail + offset if rail == 0.0 else rail - offset
     return values
@@ -52,16 +52,16 @@ def test_settled_on_both_rails(first):
     print(f"{first}-first output resting on both rails")
     assert settled(levels(first, "level_first", 0.0), first, VDD, SETTLE_PCT)
 
-    # Refuse an output that sat on the wrong rail before each edge
+    # Refuse an output that ended each window on the wrong rail
     other = "fall" if first == "rise" else "rise"
     assert not settled(levels(first, "level_first", 0.0), other, VDD, SETTLE_PCT)
 
 
 @pytest.mark.parametrize("first", ["rise", "fall"])
 def test_settled_overshoot_past_the_rail(first):
-    print(f"{first}-first output overshooting its rail before the first edge")
-    rail = 0.0 if first == "rise" else VDD
-    outward = -1 if first == "rise" else 1
+    print(f"{first}-first output overshooting its rail at the end of the first window")
+    rail = VDD if first == "rise" else 0.0
+    outward = 1 if first == "rise" else -1
     values = levels(first, "level_first", 0.0)
     values["level_first"] = rail + outward * INSIDE
     assert settled(values, first, VDD, SETTLE_PCT)
@@ -76,8 +76,8 @@ def raw_point() -> dict[str, float]:
         "slew_first": 120e-12,
         "delay_second": 53e-12,
         "slew_second": 180e-12,
-        "level_first": 0.0,
-        "level_second": VDD,
+        "level_first": VDD,
+        "level_second": 0.0,
         "charge_first": -5.4e-15,
         "charge_second": 3.24e-15,
     }

@@ -31,14 +31,6 @@ ROW_KEYS = {
              "dc_before_v": float, "dc_after_v": float, "transient_before_v": float, "transient_after_v": float},
 }
 
-SECOND_EDGE_MISS = ("the bench's second edge starts from the state that its first edge left: sg13g2_mux2_1 A1 "
-                    "[!A0&S] fall_transition at 1.08 V, 2.5074 ns and 0.001 pF reads 0.107291 ns against 0.115764 ns "
-                    "from the DC operating point, 7.9 % (8.47 ps), 1.58 of the unseen bound")
-DECK_MISS = ("delay.sp makes the second input edge right after the first in one transient, so the second "
-             "edge starts from the state that the first left, not from its DC operating point; at the slowest "
-             "slew this moved sg13g2_mux2_1 A1 [!A0&S] fall_transition at 1.08 V and 0.001 pF by 7.9 % (8.47 ps)")
-
-
 class CaseError(Exception):
     pass
 
@@ -168,13 +160,45 @@ def test_first_edges_start_from_the_dc_operating_point(shipped, case):
     assert found <= limit
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=SECOND_EDGE_MISS)
-def test_second_edges_start_from_the_dc_operating_point(shipped, case):
+def test_the_two_edge_deck_missed_on_second_edges(shipped, case):
     limit = shipped.resolution["share"]
     rows = [row for row in case["pair"] if row["edge"] == "second"]
     found, row = worst(rows, "single_edge_ns", shipped.unseen_pct, shipped.unseen_ps)
-    print(f"second edges: worst single-edge run {found:.4f} of the bound at {label(row)}, limit {limit}")
-    assert found <= limit
+    print(f"second edges of the two-edge deck: worst single-edge run {found:.4f} of the bound at {label(row)}, "
+          f"limit {limit}")
+    assert found > limit, "the case no longer holds the miss that it was written for"
+
+
+def test_product_measures_second_edges_as_single_edge_runs(shipped, case):
+    print("the product's deck at each second-edge pair of the case, against the single-edge run")
+    limit = shipped.resolution["share"]
+    rows = [row for row in case["pair"] if row["edge"] == "second"]
+    names = sorted({row["cell"] for row in rows})
+    corners = sorted({row["corner"] for row in rows})
+    config = dataclasses.replace(shipped, cells=names, corners=[shipped.corner(name) for name in corners])
+    missing = [name for name in names if not config.netlist_path(name).is_file()]
+    if missing:
+        pytest.fail(f"netlists of {missing} are missing; run signoff extract first")
+    header, cells = read_kit(config.liberty, config.lef, names)
+
+    # Measure each pair's point on its side state, after its own pilot
+    sets = []
+    for row in rows:
+        arc = next(arc for arc in derive_arcs(cells[row["cell"]])
+                   if (arc.related_pin, arc.output) == (row["related_pin"], row["output"]))
+        state = next(state for state in arc.states if (state.when or "") == row["when"])
+        sets.append(characterize.TableSet(cells[row["cell"]], config.corner(row["corner"]), arc, state))
+    characterize.run_pilot(sets, config, header, 2, characterize.Stats())
+    found = characterize.measure({index: {(row["slew"], row["load"])} for index, row in enumerate(rows)}, sets,
+                                 config, header, 2, "history case", characterize.Stats(),
+                                 characterize.bench_timer(config, header))
+    measured = [{**row, "two_edge_ns": found[index][(row["slew"], row["load"])][row["table"]]}
+                for index, row in enumerate(rows)]
+    for row in measured:
+        print(f"  {label(row)}: product {row['two_edge_ns']:.6f} ns, single edge {row['single_edge_ns']:.6f} ns")
+    share_found, row = worst(measured, "single_edge_ns", shipped.unseen_pct, shipped.unseen_ps)
+    print(f"worst {share_found:.4f} of the bound at {label(row)}, limit {limit}")
+    assert share_found <= limit
 
 
 def test_the_two_starts_differ_past_the_resolution(shipped, case):
@@ -247,9 +271,10 @@ def evaluate(expression: str, parameters: dict[str, str]) -> float:
 
 
 def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
-    """For each delay measure of the first point, how many input transitions come before its edge.
+    """For each delay measure of the first point, how many input transitions its transient makes before its edge.
 
-    An edge that starts from the DC operating point of its static state has none.
+    Each measure belongs to the transient above it and reads the PWL with the parameters set up to
+    that transient. An edge that starts from the DC operating point of its static state has none.
     """
     lines = deck_text.splitlines()
     sources = [line for line in lines if line.split()[:1] == ["Vin"]]
@@ -259,34 +284,38 @@ def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
     if len(words) % 2 or len(words) < 4:
         raise ValueError(f"garbled PWL {words}")
 
-    # Read the parameters up to the first point's transient
+    # Read the parameters of each transient of the first point and the delay measures after it
     parameters: dict[str, str] = {}
     measures = []
-    in_first = False
+    snapshot = None
+    point = None
     for line in lines:
         match = PARAMETER.match(line)
         if match:
             for assignment in match.group(1).split():
                 name, _, value = assignment.partition("=")
                 parameters[name] = value
-        if line.startswith("* point p0"):
-            in_first = True
-        elif line.startswith("* point ") and in_first:
-            break
-        if in_first:
-            found = MEASURE.match(line)
-            if found:
-                measures.append(found.groups())
+        if line.startswith("* point "):
+            if point is not None and line.split()[2].rstrip(",") != point:
+                break
+            point = line.split()[2].rstrip(",")
+        if line.split()[:1] == ["tran"]:
+            snapshot = dict(parameters)
+        found = MEASURE.match(line)
+        if found and point is not None:
+            if snapshot is None:
+                raise ValueError(f"{found.group(1)} comes before any transient")
+            measures.append((*found.groups(), snapshot))
     if not measures:
         raise ValueError("no delay measures in the first point")
 
     # Find each measured edge's segment and count the transitions before it
-    points = [(evaluate(words[index], parameters), evaluate(words[index + 1], parameters))
-              for index in range(0, len(words), 2)]
     counts = {}
-    for name, trigger_pin, value, delay, direction in measures:
+    for name, trigger_pin, value, delay, direction, values in measures:
         if trigger_pin != pin:
             raise ValueError(f"{name} triggers on {trigger_pin}, not {pin}")
+        points = [(evaluate(words[index], values), evaluate(words[index + 1], values))
+                  for index in range(0, len(words), 2)]
         level = float(value)
         after = number_in_ns(delay) if delay else 0.0
         for index, ((start, low), (end, high)) in enumerate(zip(points, points[1:])):
@@ -305,6 +334,7 @@ SINGLE_EDGE_DECK = """Vin B1 0 PWL(0 0 {t1} 0 {t1+ramp} 1.2)
 * point p0
 alterparam t1=0.05n
 alterparam ramp=4.179n
+tran 0.002n 12n 0 0.01n
 meas tran delay_first trig v(B1) val=0.6 rise=1 targ v(Y) val=0.6 fall=1
 """
 
@@ -314,6 +344,7 @@ TWO_EDGE_DECK = """Vin B1 0 PWL(0 0 {t1} 0 {t1+ramp} 1.2 {t2} 1.2 {t2+ramp} 0)
 alterparam t1=0.05n
 alterparam t2=6.05n
 alterparam ramp=4.179n
+tran 0.002n 14n 0 0.01n
 meas tran delay_first trig v(B1) val=0.6 rise=1 targ v(Y) val=0.6 fall=1
 meas tran delay_second trig v(B1) val=0.6 td=6.05n fall=1 targ v(Y) val=0.6 td=6.05n rise=1
 """
@@ -322,6 +353,17 @@ meas tran delay_second trig v(B1) val=0.6 td=6.05n fall=1 targ v(Y) val=0.6 td=6
 def test_prior_edges_of_a_single_edge_deck():
     print("an input held low from DC and rising once has no edge before its measured one")
     assert prior_edges(SINGLE_EDGE_DECK, "B1") == {"delay_first": 0}
+
+
+def test_prior_edges_of_a_deck_of_one_transient_an_edge():
+    print("a deck whose second transient swaps the levels has no edge before either measured one")
+    deck = SINGLE_EDGE_DECK.replace("{t1+ramp} 1.2)", "{t1+ramp} {after})").replace(
+        ".param t1=0.1n ramp=1n", ".param t1=0.1n ramp=1n after=1.2")
+    deck = deck.replace("PWL(0 0 {t1} 0", "PWL(0 {before} {t1} {before}").replace(
+        ".param t1=0.1n", ".param before=0 t1=0.1n")
+    deck += ("alterparam before=1.2\nalterparam after=0\ntran 0.002n 12n 0 0.01n\n"
+             "meas tran delay_second trig v(B1) val=0.6 fall=1 targ v(Y) val=0.6 rise=1\n")
+    assert prior_edges(deck, "B1") == {"delay_first": 0, "delay_second": 0}
 
 
 def test_prior_edges_of_a_two_edge_deck():
@@ -337,7 +379,6 @@ def test_prior_edges_of_a_garbled_deck_fail(change):
         prior_edges(SINGLE_EDGE_DECK.replace(change[0], change[1], 1), "B1")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=DECK_MISS)
 def test_product_deck_starts_each_edge_from_its_dc_state(shipped):
     config = dataclasses.replace(shipped, corners=[shipped.corner(CORNER)])
     if not config.netlist_path(CELL).is_file():

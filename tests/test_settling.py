@@ -23,8 +23,9 @@ SHORT_WINDOW = 2.0
 
 
 def outputs(first: str) -> dict[str, float]:
-    before, after = (0.0, VDD) if first == "rise" else (VDD, 0.0)
-    return {"level_first": before, "level_second": after}
+    """Outputs settled at the end of both windows: the first edge's new rail, then the second's."""
+    after_first, after_second = (VDD, 0.0) if first == "rise" else (0.0, VDD)
+    return {"level_first": after_first, "level_second": after_second}
 
 
 # Settling check on inner levels
@@ -117,10 +118,10 @@ def test_short_window_leaves_the_inner_node_moving(buffer, tmp_path):
     deck = characterize._deck([POINT], [short_timing(table_set, POINT)], 1.0, table_set, config, header)
     results, _, _ = spice.run_deck(deck)
     values = results["p0"]
-    print(f"  output before the second edge {values['level_second']:.5f} V, "
-          f"first stage {values['inner_second_0']:.5f} V")
-    assert abs(values["level_second"] - VDD) <= SETTLE_PCT / 100 * VDD
-    assert values["inner_second_0"] > SETTLE_PCT / 100 * VDD
+    print(f"  output at the end of the first window {values['level_first']:.5f} V, "
+          f"first stage {values['inner_first_0']:.5f} V")
+    assert abs(values["level_first"] - VDD) <= SETTLE_PCT / 100 * VDD
+    assert values["inner_first_0"] > SETTLE_PCT / 100 * VDD
     assert not settled(values, "rise", VDD, SETTLE_PCT)
 
 

@@ -30,10 +30,12 @@ def inverter_deck(models: Path) -> str:
     """One point of the two-device inverter at 1.2 V, 0.1 ns and 10 fF, with the given model folder."""
     point = render(
         "delay_point.sp", id="p0", pin="A", output="Y", slew="0.1n", load="0.01p", ramp="0.166667n",
-        t1="0.05n", t2="0.9n", step="0.0004n", stop="1.6n", max_step="0.004n", input_mid="0.6",
+        t1="0.05n", level_before=0, level_after=1.2, step_first="0.0002n", stop_first="0.9n",
+        end_first="0.900225n", step_second="0.0002n", stop_second="0.9n", end_second="0.900225n",
+        max_step="0.004n", input_mid="0.6",
         output_mid="0.6", input_first="rise", input_second="fall", output_first="fall", output_second="rise",
         output_start_first="0.96", output_end_first="0.24", output_start_second="0.24", output_end_second="0.96",
-        inner_measures="", inner_echo="",
+        inner_first="", inner_second="", inner_first_keep="", inner_echo="",
     )
     return render(
         "delay.sp", cell="engine_inverter", pin="A", output="Y", state="none", vdd=1.2, models=models.resolve(),
@@ -261,8 +263,9 @@ def test_doubled_pmos_length_changes_key_and_result(tmp_path, model_copy):
     # Expect a slower PMOS-driven edge, and a sound inverter in both runs
     assert kit["delay_second"] > 0 and kit["delay_first"] > 0
     assert copy["delay_second"] > 1.2 * kit["delay_second"]
-    assert kit["level_first"] == pytest.approx(1.2, abs=0.012)
-    assert kit["level_second"] == pytest.approx(0.0, abs=0.012)
+    # The inverter's output ends the first window low and the second high
+    assert kit["level_first"] == pytest.approx(0.0, abs=0.012)
+    assert kit["level_second"] == pytest.approx(1.2, abs=0.012)
     assert len(cache_entries(tmp_path)) == 2
 
 
