@@ -28,10 +28,23 @@ LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed b
 
 ### Measurement
 
-One transient measures both output edges of a point. The input ramp's 20 to 80 % time equals the
-table's slew, and the load is an ideal capacitor. A side state's output must settle within 1 % of
-its rail before each edge. A point that fails to measure or settle is run again with twice the
-window, at most twice, and then the run fails. No value is ever given without a simulation.
+Each table value is the response to one input edge that starts from the DC operating point of its
+static input state, the side pins at their levels and the related pin at its level before the edge.
+That is also where the stress analysis reads the PMOS gates. A point therefore runs two transients
+in one deck, the rising input edge from the operating point with the related pin low and the falling
+edge from the one with it high. The input ramp's 20 to 80 % time equals the table's slew, and the
+load is an ideal capacitor. The output must settle within 1 % of its new rail by the end of each
+window. A point that fails to measure or settle is run again with twice the window, at most twice,
+and then the run fails. No value is ever given without a simulation.
+
+Until this definition, the falling edge followed the rising one in the same transient. Nodes inside
+series stacks drive no gate and settle only by leakage, far slower than a window, so that edge
+started from whatever the rising edge had left. At the slowest slew this moved sg13g2_mux2_1 A1 to X
+[!A0&S] `fall_transition` by 7.9 % (8.47 ps) and `cell_fall` by up to 1.9 % against the same edge run
+alone from its operating point, and a retry's longer window moved such values by up to 1.1 %.
+`tests/cases/history_pairs.toml` keeps those pairs, measured at the slowest slew in a development probe of every
+side state of the five cells with series stacks at both fresh supplies, and `tests/test_history.py`
+runs the product's deck at each second-edge pair of it.
 
 Each point's time step and windows come from the figures that the output is expected to show there.
 These are read off a pilot run of each side state at the nine summary anchors (slews 0.0186, 0.3294
@@ -50,8 +63,8 @@ the six resolution points of all 44 side states, where gear integration read up 
 away from the reference at a fortieth and 0.10 at an eightieth.
 
 A cell with two stages, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, has inner nodes that
-drive the gates of its second stage. The deck reads each of them before both edges too, and a point
-counts as settled only when every inner node also sits within 1 % of a rail. An inner node is a net
+drive the gates of its second stage. The deck reads each of them at the end of both windows too, and
+a point counts as settled only when every inner node also sits within 1 % of a rail. An inner node is a net
 of the cell, not a port, that drives a transistor gate. Nodes inside series stacks drive no gate and
 may rest between the rails, so they are left out.
 
