@@ -829,10 +829,11 @@ to about 51 minutes at 1.8 cores and 47 at 1.99. `make library` keeps the whole 
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
-yet (Monte Carlo and LVF, the surrogate, the baseline and diff), the two planted faults of those steps, the four open cases of the
-plan's second review, the cost a point, which CI meets in some runs and not in others, the twelve
-side states whose grid is marked failed inside the bound, and the aim of every timed path within 5 %. The design
-review of hazewatch, in `doc/`, keeps the findings of each review and what covers each.
+yet (Monte Carlo and LVF, the surrogate, the baseline and diff), the two planted faults of those
+steps, the four open cases of the plan's second review, the cost a point, which CI meets in some
+runs and not in others, the fourteen side states whose grid is marked failed inside the bound, and the
+aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the findings of
+each review and what covers each.
 
 ## Packages
 
