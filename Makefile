@@ -31,6 +31,8 @@ library: extract
 	$(BIN)/hazewatch run -j $(JOBS) --resolution all
 	$(BIN)/hazewatch check unseen
 	$(BIN)/hazewatch check resolution --scope all
+	$(BIN)/hazewatch check susceptibility -j $(JOBS)
+	$(BIN)/hazewatch check sweep
 
 # Cut the committed sample Liberty out of a finished run
 sample:

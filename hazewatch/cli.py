@@ -16,6 +16,9 @@ from .pool import default_jobs
 from .verilog import DesignError
 
 
+# The pending row that lists the controls slowing their arc past the repeatability floor
+CONTROL_ROW = "hazewatch:ageing:unstressed-control"
+
 # Targets of the plan's CI budget, printed beside the measured figures and never a gate
 POINTS_TARGET = 230
 CPU_TARGET_S = 0.1
@@ -68,6 +71,13 @@ def run(args) -> int:
     config = configuration.load(args.config)
     header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     stats = Stats()
+
+    # Remove the last run's rows, so that a run that stops leaves none for the checks to read
+    for path in (config.build / "checks" / "unseen.csv", config.build / "checks" / "resolution.csv",
+                 config.build / "checks" / "union.csv", config.build / "reports" / "sweep.csv",
+                 config.build / "checks" / "susceptibility.csv", config.build / "checks" / "floor.csv"):
+        path.unlink(missing_ok=True)
+
     stresses = netlist.prepare(config, cells, args.jobs)
     outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution, stresses)
     rows = outcome.unseen_rows
@@ -370,17 +380,17 @@ def check_union(args) -> int:
     return 1 if missing else 0
 
 
-def _floor(config) -> susceptibility.Floor:
-    """The repeatability floor from the run's repeat measurements, printed with its reason."""
+def _floor(config, measurements: tuple[str, ...], name: str) -> susceptibility.Floor:
+    """A floor from the named repeats of the run's measurements, printed with its reason."""
     floor = susceptibility.repeatability_floor(susceptibility.read_floor(config.build / "checks" / "floor.csv"),
-                                               config.ageing["floor_margin"])
+                                               config.ageing["floor_margin"], measurements)
     worst = floor.largest
-    print(f"repeatability floor: {floor.pct:.4f} %, {floor.margin:g} x the largest repeat difference "
-          f"{floor.largest_pct:.4f} % ({worst['measurement']}, {worst['table']} {worst['cell']} "
+    print(f"{name}: {floor.pct:.4f} %, {floor.margin:g} x the largest difference {floor.largest_pct:.4f} % of the "
+          f"repeats {', '.join(measurements)} ({worst['measurement']}, {worst['table']} {worst['cell']} "
           f"{worst['related_pin']}->{worst['output']} [{worst['when'] or '-'}] {worst['corner']} at "
           f"({worst['slew']} ns, {worst['load']} pF): tables {worst['tables']:.6f} ns, repeat {worst['repeat']:.6f} ns)")
     for cell, pct in sorted(floor.by_cell.items()):
-        print(f"  largest repeat difference of {cell}: {pct:.4f} %")
+        print(f"  largest repeat difference of {cell}: {pct:.5f} %")
     return floor
 
 
@@ -410,7 +420,7 @@ def check_susceptibility(args) -> int:
 
     # Mark every pair
     try:
-        floor = _floor(config)
+        floor = _floor(config, sweep.SUSCEPTIBILITY_FLOOR, "repeatability floor")
         rows = susceptibility.read_susceptibility(config.build / "checks" / "susceptibility.csv")
         marks = susceptibility.study(rows, expected, names, floor.pct)
     except (checks.CheckError, susceptibility.StudyError) as error:
@@ -421,11 +431,22 @@ def check_susceptibility(args) -> int:
     print("\n".join(lines))
     _write_report(config.build / "reports" / "susceptibility.txt", lines)
 
-    # Bound the controls by the floor
+    # List the controls that slow their arc past the floor
+    # Each is a self-made case that misses, so it stands in the pending list and does not fail the
+    # check, and the pending row must go once none misses.
     past = [entry for entry in marks if entry.role == "control" and entry.susceptible]
     for entry in past:
-        print(f"FAIL susceptibility: unstressed {entry.key[5]} of {' '.join(entry.key[1:5])} at {entry.key[0]} "
-              f"moves the arc by {entry.moved_pct:+.4f} %, past the floor {floor.pct:.4f} %")
+        print(f"listed miss: unstressed {entry.key[5]} of {' '.join(entry.key[1:5])} at {entry.key[0]} slows the "
+              f"arc by {entry.largest_pct:+.4f} % ({entry.largest_ps:+.3f} ps), past the floor {floor.pct:.4f} %")
+    try:
+        listed = any(key == CONTROL_ROW for key, _ in checks.read_pending(args.pending))
+    except (OSError, checks.CheckError) as error:
+        print(f"FAIL susceptibility: the pending list can't be read: {error}")
+        listed = None
+    pending_wrong = listed is None or listed != bool(past)
+    if listed is not None and pending_wrong:
+        print(f"FAIL susceptibility: {len(past)} controls pass the floor, and the pending row {CONTROL_ROW} "
+              f"{'is missing' if past else 'should go'}")
 
     # Require the device check's transistor to be susceptible at every shifted corner
     device = config.device_check
@@ -435,7 +456,7 @@ def check_susceptibility(args) -> int:
     if not chosen or unmarked:
         print(f"FAIL susceptibility: the device check's {device['device']} of {device['cell']} is not susceptible "
               f"at {', '.join(unmarked) or 'any shifted corner'}")
-    failed = bool(past) or not chosen or bool(unmarked)
+    failed = pending_wrong or not chosen or bool(unmarked)
     print("susceptibility: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 
@@ -455,7 +476,7 @@ def check_sweep(args) -> int:
                                      config.sweep_steps(corner)
                                      for slew in sweep_anchors["slews"] for load in sweep_anchors["loads"]})
     try:
-        floor = _floor(config)
+        floor = _floor(config, sweep.SWEEP_FLOOR, "floor of the sweep")
         rows = susceptibility.read_sweep(config.build / "reports" / "sweep.csv")
         groups = susceptibility.check_sweep(rows, expected)
     except (checks.CheckError, susceptibility.StudyError) as error:
@@ -493,7 +514,10 @@ def check_sweep(args) -> int:
     centres = {name: grid.anchors(cell.slews, cell.loads)["centre"] for name, cell in cells.items()}
     figure = config.build / "plots" / "ageing_shift.png"
     try:
-        plot.plot_ageing_shift(rows, centres, figure)
+        steps = {tuple(config.sweep_steps(corner)) for corner in shifted}
+        if len(steps) != 1:
+            raise plot.PlotError(f"the shifted corners have different steps {sorted(steps)}, which one plot can't hold")
+        plot.plot_ageing_shift(rows, centres, figure, (0.0, *steps.pop()))
     except plot.PlotError as error:
         print(f"FAIL sweep: plot not written: {error}")
         print("ageing sweep: FAIL")

@@ -27,7 +27,7 @@ class PlotError(Exception):
     """The sweep rows can't give a complete shift plot."""
 
 
-def _check_row(row: dict, number: int) -> None:
+def _check_row(row: dict, number: int, shifts: tuple) -> None:
     missing = [column for column in TEXT_COLUMNS + NUMBER_COLUMNS if column not in row]
     if missing:
         raise PlotError(f"sweep row {number} lacks {', '.join(missing)}")
@@ -44,8 +44,8 @@ def _check_row(row: dict, number: int) -> None:
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise PlotError(f"sweep row {number}: {column} is {value!r}, not a number")
         if column == "shift_mv":
-            if value not in SHIFTS_MV:
-                raise PlotError(f"sweep row {number}: shift {value} mV is not a sweep step {SHIFTS_MV}")
+            if value not in shifts:
+                raise PlotError(f"sweep row {number}: shift {value} mV is not a sweep step {shifts}")
         elif not (math.isfinite(value) and value > 0):
             raise PlotError(f"sweep row {number}: {column} is {value}, not a finite positive number")
 
@@ -74,7 +74,7 @@ def _at(value: float, anchor: float) -> bool:
     return abs(value - anchor) <= SAME_POINT
 
 
-def _cell_lines(cell: str, rows: list[dict], centre, supplies: list[float]) -> dict:
+def _cell_lines(cell: str, rows: list[dict], centre, supplies: list[float], shifts: tuple) -> dict:
     """Delay shift in per cent of each arc, edge and supply of one cell at its centre anchor."""
     slew, load = centre
 
@@ -115,7 +115,7 @@ def _cell_lines(cell: str, rows: list[dict], centre, supplies: list[float]) -> d
 
             # Require every sweep step of every side state
             for when in whens:
-                missing = [shift for shift in SHIFTS_MV if (pin, output, vdd, when, shift) not in figures]
+                missing = [shift for shift in shifts if (pin, output, vdd, when, shift) not in figures]
                 if missing:
                     raise PlotError(f"{cell} {pin}->{output} when {when!r} at {vdd} V lacks the shifts "
                                     f"{missing} mV on its centre anchor")
@@ -123,12 +123,12 @@ def _cell_lines(cell: str, rows: list[dict], centre, supplies: list[float]) -> d
             # Take the default group, the slowest state at each shift
             for edge in EDGES:
                 slowest = [max(figures[(pin, output, vdd, when, shift)][edge] for when in whens)
-                           for shift in SHIFTS_MV]
+                           for shift in shifts]
                 lines[(pin, output, edge, vdd)] = [100 * (value / slowest[0] - 1) for value in slowest]
     return lines
 
 
-def _draw(lines: dict, centres: dict, supplies: list[float], path: Path) -> None:
+def _draw(lines: dict, centres: dict, supplies: list[float], path: Path, shifts: tuple) -> None:
     figure = Figure(figsize=FIGURE_INCHES, dpi=DPI, layout="constrained")
     FigureCanvasAgg(figure)
     columns = math.ceil(math.sqrt(len(lines)))
@@ -141,7 +141,7 @@ def _draw(lines: dict, centres: dict, supplies: list[float], path: Path) -> None
 
         # Draw one line per arc, edge and supply
         for (pin, output, edge, vdd), values in cell_lines.items():
-            panel.plot(SHIFTS_MV, values, color=f"C{pairs.index((pin, output, edge)) % 10}",
+            panel.plot(shifts, values, color=f"C{pairs.index((pin, output, edge)) % 10}",
                        linestyle=SUPPLY_STYLES[supplies.index(vdd)], marker=EDGE_MARKERS[edge],
                        label=f"{pin}\u2192{output} {edge} {vdd:.2f} V")
 
@@ -149,8 +149,8 @@ def _draw(lines: dict, centres: dict, supplies: list[float], path: Path) -> None
         panel.set_title(f"{cell}, slew {slew:g} ns, load {load:g} pF")
         panel.set_xlabel("PMOS threshold shift (mV)")
         panel.set_ylabel("delay shift from fresh (%)")
-        panel.set_xlim(SHIFTS_MV[0], SHIFTS_MV[-1])
-        panel.set_xticks(SHIFTS_MV)
+        panel.set_xlim(shifts[0], shifts[-1])
+        panel.set_xticks(shifts)
         panel.axhline(0, color="grey", linewidth=0.5)
         panel.grid(True, alpha=0.3)
         panel.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.01, 1.0))
@@ -163,17 +163,20 @@ def _draw(lines: dict, centres: dict, supplies: list[float], path: Path) -> None
     figure.savefig(path, format="png")
 
 
-def plot_ageing_shift(rows: list[dict], centres: dict, path) -> dict:
+def plot_ageing_shift(rows: list[dict], centres: dict, path, shifts: tuple = SHIFTS_MV) -> dict:
     """Write the shift plot of the sweep rows as a PNG and return its lines.
 
-    centres maps each cell to its centre anchor (slew, load). The lines come cell by cell in the
-    order the rows first name the cells, each keyed by (related pin, output, edge, vdd) and holding
-    the delay shift in per cent at every step of SHIFTS_MV.
+    centres maps each cell to its centre anchor (slew, load), and shifts gives the steps in mV, 0
+    first. The lines come cell by cell in the order the rows first name the cells, each keyed by
+    (related pin, output, edge, vdd) and holding the delay shift in per cent at every step.
     """
     if not rows:
         raise PlotError("no sweep rows to plot")
+    shifts = tuple(shifts)
+    if not shifts or shifts[0] != 0 or list(shifts) != sorted(set(shifts)):
+        raise PlotError(f"the steps {shifts} must rise from 0 mV")
     for number, row in enumerate(rows, 1):
-        _check_row(row, number)
+        _check_row(row, number, shifts)
     supplies = _supplies(rows)
 
     # Match the cells with their centre anchors
@@ -190,7 +193,7 @@ def plot_ageing_shift(rows: list[dict], centres: dict, path) -> dict:
                 and all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in centre)):
             raise PlotError(f"centre anchor of {cell} is {centre!r}, not a (slew, load) pair")
 
-    lines = {cell: _cell_lines(cell, [row for row in rows if row["cell"] == cell], centres[cell], supplies)
+    lines = {cell: _cell_lines(cell, [row for row in rows if row["cell"] == cell], centres[cell], supplies, shifts)
              for cell in cells}
-    _draw(lines, centres, supplies, Path(path))
+    _draw(lines, centres, supplies, Path(path), shifts)
     return lines

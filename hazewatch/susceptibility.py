@@ -88,13 +88,18 @@ def difference_pct(row: dict) -> float:
     return abs(row["repeat"] - row["tables"]) / row["tables"] * 100
 
 
-def repeatability_floor(rows: list[dict], margin: float) -> Floor:
-    """The largest repeat difference over every cell and both measurements, times the margin."""
-    if not rows:
-        raise StudyError("no floor measurement to make the floor from")
-    largest = max(rows, key=difference_pct)
+def repeatability_floor(rows: list[dict], margin: float, measurements: tuple[str, ...]) -> Floor:
+    """The largest difference of the named repeats over every cell, times the margin.
+
+    Each named repeat must hold rows, so that a floor is never made from fewer repeats than it names.
+    """
+    chosen = [row for row in rows if row["measurement"] in measurements]
+    lacking = [name for name in measurements if not any(row["measurement"] == name for row in chosen)]
+    if lacking:
+        raise StudyError(f"no floor measurement of {', '.join(lacking)} to make the floor from")
+    largest = max(chosen, key=difference_pct)
     by_cell: dict[str, float] = {}
-    for row in rows:
+    for row in chosen:
         by_cell[row["cell"]] = max(by_cell.get(row["cell"], 0.0), difference_pct(row))
     return Floor(margin * difference_pct(largest), margin, difference_pct(largest), largest, by_cell)
 
@@ -115,8 +120,7 @@ def pair_key(row: dict) -> tuple[str, str, str, str, str, str]:
 class Mark:
     """One transistor of one side state: its largest slowdown, its largest move either way and the first step past the floor.
 
-    A stressed transistor is marked when its largest slowdown passes the floor. A control passes the
-    floor when its largest move, faster or slower, does.
+    A transistor, stressed or a control, is marked when its largest slowdown passes the floor.
     """
 
     key: tuple
@@ -157,8 +161,7 @@ def mark(rows: list[dict], floor_pct: float) -> Mark:
     pct, ps, table, row = largest_slowdown(rows)
     moved = largest_move(rows)
     passing = sorted({row["shift_mv"] for row in rows for name in DELAYS if slowdown(row, name)[0] > floor_pct})
-    flagged = abs(moved) > floor_pct if row["role"] == "control" else pct > floor_pct
-    return Mark(pair_key(row), row["role"], row["vdd"], flagged, pct, ps, table, row["shift_mv"],
+    return Mark(pair_key(row), row["role"], row["vdd"], pct > floor_pct, pct, ps, table, row["shift_mv"],
                 (row["slew"], row["load"]), passing[0] if passing else None, moved)
 
 
@@ -236,6 +239,8 @@ def report_lines(marks: list[Mark], floor: Floor) -> list[str]:
             if entry.role == "control":
                 label = "PAST FLOOR" if entry.susceptible else "within"
                 where += f", largest move either way {entry.moved_pct:+.4f} %"
+                if abs(entry.moved_pct) > floor.pct:
+                    where += ", past the floor in size"
             lines.append(f"  {entry.key[5]:10} {arc:22} {entry.role:8} {label:12} {entry.largest_ps:+10.3f} "
                          f"{entry.largest_pct:+9.4f} {first:>10}  {where}")
         lines.append("")

@@ -22,6 +22,11 @@ SUSCEPTIBILITY_STAGE = "susceptibility"
 FLOOR_STAGES = {name: f"repeatability floor, {name}" for name in (ZERO_SOURCES, DECK_ORDER, EXPECTED_FIGURES)}
 STAGES = (SWEEP_STAGE, SUSCEPTIBILITY_STAGE, *FLOOR_STAGES.values())
 
+# The susceptibility runs share the fresh tables' pilot, so only these repeats apply to them. The
+# sweep's steps take the aged pilot while its 0 mV figures are the fresh tables', so all three apply.
+SUSCEPTIBILITY_FLOOR = (ZERO_SOURCES, DECK_ORDER)
+SWEEP_FLOOR = (ZERO_SOURCES, DECK_ORDER, EXPECTED_FIGURES)
+
 # The delay tables that the study judges, one an output edge
 DELAYS = ("cell_rise", "cell_fall")
 

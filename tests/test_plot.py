@@ -251,3 +251,21 @@ def test_plot_refuses_two_corners_at_one_supply(tmp_path):
     print("two corner names at 1.2 V raise")
     with pytest.raises(PlotError, match="share the supply 1.2 V"):
         plot_ageing_shift(rows, CENTRES, tmp_path / "plot.png")
+
+
+def test_other_steps_plot_when_given(tmp_path):
+    print("plot: rows at 0, 25 and 50 mV plot with those steps and fail with the default ones")
+    rows = [dict(row) for row in read_case() if row["shift_mv"] in (0.0, 20.0, 50.0)]
+    for row in rows:
+        if row["shift_mv"] == 20.0:
+            row["shift_mv"] = 25.0
+    lines = plot_ageing_shift(rows, CENTRES, tmp_path / "steps.png", (0.0, 25.0, 50.0))
+    assert all(len(values) == 3 for cell in lines.values() for values in cell.values())
+    with pytest.raises(PlotError, match="not a sweep step"):
+        plot_ageing_shift(rows, CENTRES, tmp_path / "default.png")
+
+
+@pytest.mark.parametrize("shifts", [(10.0, 50.0), (0.0, 50.0, 25.0), ()], ids=["no zero", "falling", "empty"])
+def test_garbled_steps_fail(tmp_path, shifts):
+    with pytest.raises(PlotError):
+        plot_ageing_shift(read_case(), CENTRES, tmp_path / "bad.png", shifts)

@@ -30,16 +30,30 @@ def test_floor_is_the_largest_difference_times_the_margin_in_both_orders():
     print("floor from two cells, both orders")
     rows = [floor_row(0.1, 0.10001, cell="sg13g2_inv_8"), floor_row(0.2, 0.19990, measurement="deck order")]
     for ordered in (rows, rows[::-1]):
-        floor = susceptibility.repeatability_floor(ordered, 2.0)
+        floor = susceptibility.repeatability_floor(ordered, 2.0, ("zero sources", "deck order"))
         assert floor.largest_pct == pytest.approx(0.05)
         assert floor.pct == pytest.approx(0.1)
         assert floor.largest["measurement"] == "deck order"
         assert floor.by_cell == pytest.approx({"sg13g2_inv_8": 0.01, "sg13g2_nand3_1": 0.05})
 
 
+def test_floor_takes_only_the_named_repeats():
+    print("a larger difference of the aged pilot repeat stays out of a floor that does not name it")
+    rows = [floor_row(0.1, 0.10001), floor_row(0.1, 0.10002, measurement="deck order"),
+            floor_row(0.1, 0.1005, measurement="aged pilot")]
+    assert susceptibility.repeatability_floor(rows, 2.0, ("zero sources", "deck order")).pct == pytest.approx(0.04)
+    assert susceptibility.repeatability_floor(rows, 2.0, ("zero sources", "deck order", "aged pilot")).pct == \
+        pytest.approx(1.0)
+
+
 def test_floor_without_measurements_fails():
     with pytest.raises(StudyError):
-        susceptibility.repeatability_floor([], 2.0)
+        susceptibility.repeatability_floor([], 2.0, ("zero sources",))
+
+
+def test_floor_without_one_named_repeat_fails():
+    with pytest.raises(StudyError, match="deck order"):
+        susceptibility.repeatability_floor([floor_row(0.1, 0.10001)], 2.0, ("zero sources", "deck order"))
 
 
 # Marks
@@ -76,13 +90,13 @@ def test_largest_slowdown_is_picked_in_both_orders():
         assert entry.first_step == 10.0
 
 
-@pytest.mark.parametrize("rise, flagged", [(0.1000499, False), (0.1000501, True), (0.0999501, False),
-                                           (0.0999499, True)],
-                         ids=["slower under", "slower past", "faster under", "faster past"])
-def test_control_is_bounded_either_way(rise, flagged):
+@pytest.mark.parametrize("rise, flagged", [(0.1000499, False), (0.1000501, True), (0.0999499, False)],
+                         ids=["slower under", "slower past", "faster past"])
+def test_control_is_marked_by_its_slowdown(rise, flagged):
     print(f"a control whose rise reads {rise} against 0.1 ns, floor {FLOOR_PCT} %")
     entry = susceptibility.mark([run_row(device="X0", role="control", step=50.0, shifted=(rise, 0.05))], FLOOR_PCT)
     assert entry.susceptible is flagged
+    assert entry.moved_pct == pytest.approx((rise - 0.1) / 0.1 * 100)
 
 
 def test_largest_move_keeps_its_sign_in_both_orders():

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import cli, config as configuration, grid, netlist, susceptibility
+from hazewatch import cli, config as configuration, grid, netlist, susceptibility, sweep
 from hazewatch.kit import read_kit
 from hazewatch.logic import derive_arcs
 
@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 FLOOR_ROW = {"corner": "fresh_1p20", "vdd": 1.2, "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y",
              "when": "", "measurement": "zero sources", "slew": 0.0186, "load": 0.001, "table": "cell_rise",
              "tables": 0.1, "repeat": 0.10001}
+
+# Each repeat 0.01 % off the table, so that both floors are 0.02 %
+FLOOR_ROWS = [{**FLOOR_ROW, "measurement": name} for name in sweep.SWEEP_FLOOR]
 
 
 @pytest.fixture(scope="module")
@@ -57,20 +60,31 @@ def sweep_rows(shipped) -> list[dict]:
     return rows
 
 
-def check(config: Path, name: str, capsys) -> tuple[int, str]:
-    status = cli.main(["--config", str(config), "check", name, "-j", "2"])
+def check(config: Path, name: str, capsys, pending: Path | None = None) -> tuple[int, str]:
+    listed = ["--pending", str(pending)] if pending else []
+    status = cli.main(["--config", str(config), *listed, "check", name, "-j", "2"])
     return status, capsys.readouterr().out
+
+
+def pending_list(tmp_path: Path, with_control_row: bool) -> Path:
+    """A pending list with one row, and the controls' row where asked."""
+    path = tmp_path / "pending"
+    rows = ["hazewatch:surrogate   not built: step 5\n"]
+    if with_control_row:
+        rows.append(f"{cli.CONTROL_ROW}   not met: controls slow their arc past the floor\n")
+    path.write_text("".join(rows))
+    return path
 
 
 def test_check_sweep_passes_on_a_whole_sweep_and_plots(tmp_path, capsys, shipped):
     print("check sweep: every side state and anchor at six shifts passes and writes the report and the plot")
     config = project(tmp_path)
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
     susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
     status, out = check(config, "sweep", capsys)
     print(out[-400:])
     assert status == 0 and out.rstrip().endswith("ageing sweep: PASS")
-    assert "floor: 0.0200 %" in out
+    assert "floor of the sweep: 0.0200 %" in out
     assert "+0.10 %" in out
     assert (tmp_path / "build" / "plots" / "ageing_shift.png").is_file()
     assert (tmp_path / "build" / "reports" / "sweep.txt").is_file()
@@ -81,7 +95,7 @@ def test_check_sweep_without_one_row_fails(tmp_path, capsys, shipped):
     config = project(tmp_path)
     rows = sweep_rows(shipped)
     dropped = next(index for index, row in enumerate(rows) if row["shift_mv"] == 20.0)
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
     susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", rows[:dropped] + rows[dropped + 1:])
     status, out = check(config, "sweep", capsys)
     assert status == 1 and "FAIL sweep" in out and not (tmp_path / "build" / "plots").exists()
@@ -92,6 +106,15 @@ def test_check_sweep_without_the_floor_fails(tmp_path, capsys, shipped):
     susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
     status, out = check(config, "sweep", capsys)
     assert status == 1 and "floor.csv is missing" in out
+
+
+def test_check_sweep_without_one_repeat_fails(tmp_path, capsys, shipped):
+    print("check sweep: a floor file without the aged pilot repeat fails")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS[:2])
+    susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
+    status, out = check(config, "sweep", capsys)
+    assert status == 1 and "no floor measurement of aged pilot" in out
 
 
 @pytest.fixture(scope="module")
@@ -124,19 +147,32 @@ def susceptibility_rows(shipped, stresses, moved=1.0) -> list[dict]:
     return rows
 
 
-@pytest.mark.parametrize("moved, expected", [(1.0, 0), (1.00019, 0), (1.00021, 1), (0.99979, 1)],
-                         ids=["still", "just under", "just past", "faster past"])
-def test_check_susceptibility_bounds_the_controls(tmp_path, capsys, shipped, stresses, moved, expected):
-    print(f"check susceptibility: controls moved by a factor {moved} against a floor of 0.02 %")
+@pytest.mark.parametrize("moved, listed, expected", [
+    (1.0, False, 0), (1.00019, False, 0), (0.99979, False, 0), (1.00021, False, 1), (1.00021, True, 0),
+    (1.00019, True, 1)], ids=["still", "just under", "faster", "just past unlisted", "just past listed",
+                              "under but listed"])
+def test_check_susceptibility_lists_the_controls_past_the_floor(tmp_path, capsys, shipped, stresses, moved, listed,
+                                                               expected):
+    print(f"check susceptibility: controls {moved} times fresh against a floor of 0.02 %, pending row {listed}")
     config = project(tmp_path)
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
     susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
                                         susceptibility_rows(shipped, stresses, moved))
-    status, out = check(config, "susceptibility", capsys)
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, listed))
     print(out[-300:])
     assert status == expected
+    assert ("listed miss: unstressed" in out) is (moved > 1.0002)
     assert "sg13g2_nand3_1 at aged50_1p20 (1.20 V): 3 of 3 stressed transistors susceptible" in out
     assert (tmp_path / "build" / "reports" / "susceptibility.txt").is_file()
+
+
+def test_check_susceptibility_without_the_pending_list_fails(tmp_path, capsys, shipped, stresses):
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
+                                        susceptibility_rows(shipped, stresses))
+    status, out = check(config, "susceptibility", capsys, tmp_path / "nothing")
+    assert status == 1 and "pending list can't be read" in out
 
 
 def test_check_susceptibility_needs_the_device_check_transistor_marked(tmp_path, capsys, shipped, stresses):
@@ -146,17 +182,17 @@ def test_check_susceptibility_needs_the_device_check_transistor_marked(tmp_path,
     for row in rows:
         if (row["cell"], row["related_pin"], row["device"]) == ("sg13g2_nand3_1", "A", "X2"):
             row["cell_rise"] = 1.0
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
     susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv", rows)
-    status, out = check(config, "susceptibility", capsys)
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False))
     assert status == 1 and "device check's X2 of sg13g2_nand3_1 is not susceptible" in out
 
 
 def test_check_susceptibility_without_one_run_fails_and_marks_nothing(tmp_path, capsys, shipped, stresses):
     config = project(tmp_path)
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", [FLOOR_ROW])
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
     susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
                                         susceptibility_rows(shipped, stresses)[1:])
-    status, out = check(config, "susceptibility", capsys)
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False))
     assert status == 1 and "FAIL susceptibility" in out
     assert not (tmp_path / "build" / "reports" / "susceptibility.txt").exists()

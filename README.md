@@ -250,7 +250,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
 | `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
-| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates |
+| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates, the susceptibility study and the sweep check |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check union` | Reports the worst difference between each aged side state's netlist and its cell's union netlist, from the last `hazewatch run` |
