@@ -506,29 +506,36 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     sources = [f"Vside_{port} {port} 0 {'{vdd}' if level else '0'}" for port, level in path.case.items()]
     loads = [f"Cload_{port} {port} 0 {load_pf!r}p" for port in design.outputs]
 
-    # Place the two input edges with room for the output to settle
+    # Run each input edge in its own transient from the operating point before it
+    # This is the tables' own definition, so a stack node inside a stage starts where the
+    # characterisation started it, not where an earlier edge left it.
     vdd = corner.vdd
     thresholds = header.thresholds
     output_mid = {edge: thresholds[f"output_threshold_pct_{output_edges[edge]}"] / 100 * vdd for edge in EDGES}
-    ramp_rise = characterize.ramp(input_slew_ns, header, "rise")
-    ramp_fall = characterize.ramp(input_slew_ns, header, "fall")
+    ramps = {edge: characterize.ramp(input_slew_ns, header, edge) for edge in EDGES}
     first = 0.05
     settle = SETTLE_NS_PER_STAGE * len(path.steps)
-    second = first + 3 * ramp_rise + settle
-    stop = second + 3 * ramp_fall + settle
-    max_step = max(0.0005, min(ramp_rise / 40, ramp_fall / 40, 0.005))
+    stops = {edge: first + 3 * ramps[edge] + settle for edge in EDGES}
+    max_step = max(0.0005, min(ramps["rise"] / 40, ramps["fall"] / 40, 0.005))
 
     # Time every stage from its input's crossing to its output's, after each input edge
-    measures, echo, keys = [], [], list(SPICE_KEYS)
-    for input_edge, start in (("rise", first), ("fall", second)):
+    # The rising edge's figures are kept in variables, since destroy all drops its vectors.
+    measures = {edge: [] for edge in EDGES}
+    keep, echo, keys = [], [], list(SPICE_KEYS)
+    for input_edge in EDGES:
         for number, step in enumerate(path.steps, 1):
             edge_in, edge_out = edges[step.input_net][input_edge], edges[step.output_net][input_edge]
             key = f"stage{number}_{input_edge}"
             input_mid = thresholds[f"input_threshold_pct_{edge_in}"] / 100 * vdd
             stage_mid = thresholds[f"output_threshold_pct_{edge_out}"] / 100 * vdd
-            measures.append(f"meas tran {key} trig v({step.input_net}) val={input_mid:.6g} td={start:.6g}n "
-                            f"{edge_in}=1 targ v({step.output_net}) val={stage_mid:.6g} td={start:.6g}n {edge_out}=1")
-            echo.append(f" {key}=$&{key}")
+            measures[input_edge].append(f"meas tran {key} trig v({step.input_net}) val={input_mid:.6g} "
+                                        f"td={first:.6g}n {edge_in}=1 targ v({step.output_net}) val={stage_mid:.6g} "
+                                        f"td={first:.6g}n {edge_out}=1")
+            if input_edge == "rise":
+                keep.append(f'set hw_{key} = "$&{key}"')
+                echo.append(f" {key}=$hw_{key}")
+            else:
+                echo.append(f" {key}=$&{key}")
             keys.append(key)
 
     text = spice.render(
@@ -536,14 +543,15 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
         models=config.models.resolve(), process=corner.process, temp=corner.temp,
         includes="\n".join(f".include '{netlist}'" for netlist, _ in netlists.values()),
         instances="\n".join(lines), sources="\n".join(sources), loads="\n".join(loads),
-        first=f"{first:.6g}n", first_end=f"{first + ramp_rise:.6g}n",
-        second=f"{second:.6g}n", second_end=f"{second + ramp_fall:.6g}n",
-        step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n",
+        first=f"{first:.6g}n", ramp_rise=f"{ramps['rise']:.6g}n", ramp_fall=f"{ramps['fall']:.6g}n",
+        step_rise=f"{stops['rise'] / 4000:.6g}n", stop_rise=f"{stops['rise']:.6g}n",
+        step_fall=f"{stops['fall'] / 4000:.6g}n", stop_fall=f"{stops['fall']:.6g}n", max_step=f"{max_step:.6g}n",
         input_mid_rise=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
         input_mid_fall=f"{thresholds['input_threshold_pct_fall'] / 100 * vdd:.6g}",
         output_mid_rise=f"{output_mid['rise']:.6g}", output_mid_fall=f"{output_mid['fall']:.6g}",
         output_edge_rise=output_edges["rise"], output_edge_fall=output_edges["fall"],
-        stage_measures="\n".join(measures), stage_echo="".join(echo),
+        stage_measures_rise="\n".join(measures["rise"]), stage_measures_fall="\n".join(measures["fall"]),
+        stage_keep_rise="\n".join(keep), stage_echo="".join(echo),
     )
     deck = spice.Deck(text=text, ids=["p0"], keys=keys, osdi_folder=config.osdi,
                       cache_folder=config.build / "cache", runs_folder=config.build / "runs",
@@ -553,7 +561,7 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
 
 def spice_paths(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
                 load_pf: float, path: TimedPath | None = None) -> dict[str, float]:
-    """ngspice path delay in ns for each input edge, in one transient."""
+    """ngspice path delay in ns for each input edge, each in its own transient from its operating point."""
     return spice_stages(config, corner, design_path, top, input_slew_ns, load_pf, path)[0]
 
 
