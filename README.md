@@ -691,6 +691,126 @@ In a probe under the reference timing of the resolution check the same three run
 stressed set no longer holds X2 (X5 under `nmos_shift`, none under `dropped_device`), and the device
 check fails too.
 
+### Each edge from its operating point
+
+Run AB is `.ci/run` on a clean clone of commit 5e38f15, the first with one transient an edge and
+the grids that `make grids` regenerated on it, on two cores (`taskset -c 0,1`) with an empty HOME,
+on 2026-12-23. It failed in two stages, both mended after it. Its susceptibility check still bounded
+the controls' move either way against a floor that took the aged pilot's repeat, and its timed
+paths still ran both input edges in one transient, so the mapped adder4 read +10.24 to +11.01 % with
+a falling input. Every other stage passed, SIGNOFF PASS fresh and aged among them, and its tables,
+sweep, susceptibility runs and repeats are those of the final commit, whose measurement code is the
+same.
+
+| Figure | Run X, both edges in one transient | Run AB, each edge from its operating point |
+|---|---|---|
+| Worst unseen point, fresh corners | 0.65 of the bound | 0.93, sg13g2_xor2_1 `rise_transition` B to X at 1.20 V, (0.1224 ns, 0.002867 pF), +4.63 % (+2.38 ps) |
+| Worst unseen point, aged corners | 0.75, sg13g2_xor2_1 `cell_fall` B to X at 1.08 V | 0.75, the same point |
+| Worst resolution difference | 0.051 | 0.048, sg13g2_inv_8 `cell_fall` at (0.0966 ns, 2.4 pF), 1.08 V |
+| Worst union difference | −0.136 % | +0.980 % (+0.978 ps), sg13g2_mux2_1 A0 to X [!A1&!S] `fall_transition` at (2.5074 ns, 0.001 pF), 1.20 V |
+| Side states marked failed inside the bound by `make grids` | 12 | 14 |
+
+The worst fresh unseen point now sits at 0.93 of the bound. It passes the gate, and no probe was run
+on it. The union difference grew because a shifted PMOS that is off in both states of an arc sets,
+through its leakage, the operating point of a stack node that nothing drives, which the second edge
+now starts from.
+
+The timed paths after the path deck got one transient an edge too, in a development run of
+`hazewatch check mapping` and `hazewatch check paths` on commit dfb89f4 with the libraries of a
+development `hazewatch run` of commit 5e38f15, whose Liberty is the same as run AB's:
+
+| Design | fresh_1p20 rise, fall | fresh_1p08 rise, fall | aged50_1p20 rise, fall | aged50_1p08 rise, fall |
+|---|---|---|---|---|
+| seven_cells | +3.89 %, +1.26 % | +3.50 %, +0.92 % | +3.80 %, +1.33 % | +3.48 %, +0.90 % |
+| inverter_loads | +8.16 %, +5.22 % | +8.43 %, +5.41 % | +8.45 %, +5.79 % | +8.70 %, +6.12 % |
+| adder4, mapped | +7.57 %, +9.15 % | +7.33 %, +8.97 % | +7.57 %, +9.51 % | +7.39 %, +9.46 % |
+| mux4, mapped | +0.83 %, +0.06 % | +0.78 %, +0.01 % | +0.71 %, +0.11 % | +0.63 %, +0.09 % |
+
+The longest path of adder4 now starts at a0, and its falling input reads up to +9.51 %, the closest
+of any path to the 10 % gate.
+
+The ageing cross-check and the device check in the same development run, at the centre anchor:
+
+| Figure | 1.20 V | 1.08 V |
+|---|---|---|
+| sg13g2_inv_8 aged rise against the `delvto` copy's (bound 2 %) | −0.036 % | −0.039 % |
+| sg13g2_inv_8 aged rise shift against the copy's (bound 5 %) | −0.435 % | −0.391 % |
+| sg13g2_nand3_1 X2 alone at 20 mV, rise shift behind the series source and with the copy | +11.809 and +11.860 ps | +16.480 and +16.543 ps |
+| The same against the copy's shift (bound 2 %) | −0.430 % | −0.381 % |
+
+### Sweep and susceptibility
+
+The figures of this section come from run AB's rows, which are the same byte for byte as those of a
+development `hazewatch run -j 5` of the same commit, judged by `hazewatch check susceptibility` and
+`hazewatch check sweep` of commit dfb89f4.
+
+The repeatability floor that marks a transistor is 0.0006 %, twice the largest difference of its two
+repeats (0.00031 %, sg13g2_mux2_1 A1 to X [A0&S] `cell_rise` at 1.08 V with the series sources at
+0 V). The deck-order repeat reads the same value to the printed digits at every point, since every
+transient starts from its own operating point. The aged pilot's repeat differs from the tables by up
+to 0.042 % (sg13g2_buf_1 `cell_rise` at 1.20 V, 0.0186 ns and 0.0648 pF), so the sweep, whose 0 mV
+figures take the fresh pilot and whose steps the aged one, reports its turns against a floor of
+0.084 %.
+
+| Cell | Susceptible of stressed transistors, 1.20 V | The same, 1.08 V | Susceptible of transistor and side state pairs, each supply |
+|---|---|---|---|
+| sg13g2_inv_8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| sg13g2_nand3_1 | 3 of 3 | 3 of 3 | 3 of 3 |
+| sg13g2_a21oi_1 | 3 of 3 | 3 of 3 | 11 of 11 |
+| sg13g2_mux2_1 | 6 of 6 | 6 of 6 | 24 of 26 |
+| sg13g2_xor2_1 | 5 of 5 | 5 of 5 | 16 of 16 |
+| sg13g2_nor2_2 | 4 of 4 | 4 of 4 | 8 of 8 |
+| sg13g2_buf_1 | 2 of 2 | 2 of 2 | 2 of 2 |
+
+Every stressed transistor is susceptible for some side state. Every marked pair passes the floor at
+the first step, 10 mV, but four of sg13g2_xor2_1 (X4 in A to X [B] and X6 in B to X [A], at both
+supplies), which slow their arc by at most 0.004 % and pass it at 20 mV. The two unmarked pairs are sg13g2_mux2_1 X0 in A1 to X [!A0&S] and X1 in
+A0 to X [!A1&!S], whose largest moves are speed-ups of about 0.01 %. `build/reports/susceptibility.txt`
+gives each pair's largest slowdown in ps and per cent, where it falls and its first step.
+
+The largest shift at 50 mV over the 16 sweep anchors, from `build/reports/sweep.txt`:
+
+| Cell | Rise, 1.20 V | Fall, 1.20 V | Rise, 1.08 V | Fall, 1.08 V |
+|---|---|---|---|---|
+| sg13g2_inv_8 | +151.35 % (+96.57 ps) | −66.49 % (−70.18 ps) | +130.90 % (+118.85 ps) | −46.08 % (−70.90 ps) |
+| sg13g2_nand3_1 | +89.55 % (+116.32 ps) | −24.77 % (−70.14 ps) | +69.98 % (+141.56 ps) | −17.62 % (−61.85 ps) |
+| sg13g2_a21oi_1 | +67.17 % (+114.50 ps) | −39.73 % (−56.19 ps) | +63.95 % (+153.38 ps) | −24.76 % (−56.71 ps) |
+| sg13g2_mux2_1 | +31.58 % (+120.54 ps) | +31.76 % (+119.93 ps) | +30.73 % (+155.47 ps) | +32.77 % (+160.65 ps) |
+| sg13g2_xor2_1 | +65.81 % (+115.04 ps) | +40.14 % (+119.96 ps) | +63.14 % (+155.47 ps) | +38.56 % (+157.61 ps) |
+| sg13g2_nor2_2 | +69.51 % (+105.88 ps) | −51.38 % (−58.92 ps) | +69.36 % (+139.75 ps) | −31.14 % (−58.72 ps) |
+| sg13g2_buf_1 | −13.96 % (−42.85 ps) | +42.10 % (+109.58 ps) | +14.08 % (+150.15 ps) | +40.42 % (+141.63 ps) |
+
+All but one of these lie at the slowest slew into the lightest load, where the delay is mostly the
+time the input ramp takes to reach the shifted threshold: a 50 mV shift on a 4.18 ns ramp over
+1.20 V is 174 ps. A falling output there speeds up, since the aged pull-up fights the pull-down less.
+sg13g2_buf_1's rise at 1.20 V is such a speed-up, which we read, without a probe, as its first
+stage's aged PMOS fighting the inner node's fall less.
+
+`build/plots/ageing_shift.png`, written by `hazewatch check sweep`, plots the shift at each cell's
+centre anchor. In run AB every rising delay grows close to linearly, to +9.1 to +12.3 % at 50 mV at
+1.20 V and +11.1 to +14.7 % at 1.08 V. The falling delays stay within ±0.2 % in the single-stage
+cells and grow to +3 to +7.8 % in sg13g2_mux2_1, sg13g2_xor2_1 and sg13g2_buf_1, whose falling
+output goes through an inner stage with an aged pull-up.
+
+Twenty-nine delays do not move one way over the steps. Six of them turn back by more than the
+sweep's floor, all rising delays at 1.08 V at the two slowest slews, in sg13g2_xor2_1, sg13g2_buf_1
+and sg13g2_mux2_1 (up to 0.168 %, sg13g2_xor2_1 B to X [!A] at 2.5074 ns and 0.0234 pF). Each falls smoothly and rises again, which we read, without a probe, as a first stage with an aged
+pull-up fighting its pull-down less before the aged second stage slows the output. The other 23 turn by less than the floor. Those whose only turn is at the first step point at the
+pilot's difference. A probe ran one of them: a fresh point run under the aged pilot read sg13g2_a21oi_1 B1 to Y
+[!A1&!A2] `cell_fall` at 1.08 V, 0.0186 ns and 0.0648 pF as 0.196719 ns against the table's 0.196686
+ns, which is the first step's jump.
+
+The hand check that a PMOS whose gate stays high in both static states never stands in the arc's
+stressed set is `tests/test_stress.py` (a gate high in both states is not stressed, and
+sg13g2_nand3_1 A to Y leaves X0 and X1 out at their measured gate voltages). Shifting such a PMOS
+anyway does not leave the arc within the floor: 12 of the 48 controls slow their arc at the centre
+anchor by more, up to +0.151 % (sg13g2_mux2_1 X7 in A1 to X [!A0&S] `cell_fall` at 1.08 V). An off
+PMOS's leakage sets the operating point of a stack node that nothing drives, and each edge starts
+from it. Such a PMOS is not under NBTI stress, so the aged tables rightly leave it unshifted, and the
+miss stands in `signoff/pending` as `hazewatch:ageing:unstressed-control`. A development run on the
+deck that ran both edges in one transient, with the measurement code of commit 55c42f5, read every
+control's slowdown within the floor, at most +0.0004 %, and speed-ups of up to 0.003 %.
+
 ### Planted cases
 
 `tests/written` runs after the mapping in CI, and changes a copy of a written file for each case.
@@ -740,90 +860,68 @@ holds.
 ## Performance
 
 `make test` prints the time of each stage, `build/reports/grid_stages.txt` and
-`build/reports/stages.txt`. Run X took about 25 minutes in all on two cores, the aged corners
-included. Run T, the CI run of the fresh corners alone on the committed grids, took 15 min 19 s.
+`build/reports/stages.txt`. Run AB (commit 5e38f15, see the section Each edge from its operating
+point) took 43 min 36 s in all on two cores, from clone to its last line. Run X, the CI run before
+the sweep and before each edge got its own transient, took about 25 minutes.
 
-| Stage | Run T | Run X |
+| Stage | Run X | Run AB |
 |---|---|---|
 | Set-up of the virtual environment, the rest of the run | about 20 s | about 20 s |
-| `signoff extract` | 3 s | 2 s |
-| Grid hashes, with the stress analysis and the aged netlists in run X | 2 s | 2 s |
-| Unit tests | 110 s | 102 s |
-| Grid regeneration, two side states in run T and three in run X | 29 s | 41 s |
-| Characterisation, two corners in run T and four in run X | 681 s | 1189 s |
-| Unseen points, own check | 2 s | 4 s |
-| Resolution, own check | 1 s | 1 s |
-| Union netlists, own report | not built | 1 s |
-| Ageing cross-check | not built | 4 s |
-| Mapping, own check | 3 s | 4 s |
-| Timed paths, own check | 44 s | 78 s |
-| SDF, own check | 1 s | 2 s |
-| Tests of the written libraries | 12 s | 20 s |
-| `signoff run signoff/fresh.toml` | 12 s | 10 s |
-| `signoff run signoff/aged.toml`, with its fault | not built | 49 s |
+| `signoff extract` | 2 s | 2 s |
+| Grid hashes, with the stress analysis and the aged netlists | 2 s | 3 s |
+| Unit tests | 102 s | 161 s |
+| Grid regeneration, three side states | 41 s | 50 s |
+| Characterisation, four corners, with the sweep, susceptibility and floor runs in run AB | 1189 s | 2170 s |
+| Own checks: unseen points, resolution, union, susceptibility, sweep | 6 s | 10 s |
+| Ageing cross-check, with the device check in run AB | 4 s | 10 s |
+| Mapping, timed paths, SDF | 84 s | 85 s |
+| Tests of the written libraries | 20 s | 21 s |
+| `signoff run signoff/fresh.toml` | 10 s | 10 s |
+| `signoff run signoff/aged.toml`, with its faults | 49 s | 75 s |
 
-Run X's aged sign-off planted one fault, `nmos_shift`, in 40 s. `dropped_device` came after it, and
-both took 47 s together in a development run of `signoff run signoff/aged.toml --only faults`
-with six cores, so the stage grows by about 40 s on two.
-
-Characterisation by step in run X, over 88 side states and corners on the committed grids:
+Characterisation by step in run AB, over 88 side states and corners on the committed grids:
 
 | Step | Points | Simulated | Wall s | ngspice CPU s | CPU a point (s) |
 |---|---|---|---|---|---|
-| Pilot | 792 | 765 | 75.6 | 150.1 | 0.196 |
-| Committed grid | 9858 | 9858 | 479.3 | 952.6 | 0.097 |
-| Unseen points | 9140 | 9140 | 409.4 | 813.0 | 0.089 |
-| Resolution reference runs | 108 | 108 | 206.4 | 409.5 | 3.792 |
-| Union netlists | 270 | 270 | 16.3 | 31.6 | 0.117 |
+| Pilot | 792 | 675 | 74.1 | 146.5 | 0.217 |
+| Committed grid | 9958 | 9958 | 570.0 | 1132.1 | 0.114 |
+| Unseen points | 9230 | 9230 | 496.4 | 985.4 | 0.107 |
+| Resolution reference runs | 108 | 108 | 208.3 | 414.2 | 3.835 |
+| Union netlists | 270 | 270 | 18.8 | 36.5 | 0.135 |
+| Ageing sweep, 10 to 40 mV at the 16 sweep anchors | 2816 | 2816 | 185.9 | 369.0 | 0.131 |
+| Susceptibility, 74 pairs a supply over 5 steps at 9 anchors, and 48 controls | 6708 | 6708 | 513.3 | 1018.6 | 0.152 |
+| Repeatability floor, three repeats | 1496 | 1496 | 99.3 | 195.2 | 0.130 |
 
-The grid regeneration had simulated 27 of the pilot points before. Over the three bench steps the
-run spent 225 points a side state and corner and 0.097 s of ngspice CPU a point. Against run T, the
-aged corners added 508 s of characterisation: about 912 s of CPU for their tables and 70 s for
-their 24 reference points. `make grids` for the two aged corners alone, run on four cores of this
-machine with `-j 4`, measured 393 points a side state and corner in 428 s.
+The sweep and susceptibility stages took 699 s of wall time on two cores, 798 s with the floor.
+Over the pilot, the grid and the unseen points the run spent 227 points a side state and corner and
+0.114 s of ngspice CPU a point, against 0.097 s in run X. A point now runs two transients, each with
+its own operating point, which a probe in the design review of this step measured at 18 to 21 % more
+CPU a point on the same 16 points. The CPU target of 0.1 s a point therefore stays in `signoff/pending`.
 
-| Target | Run X | Run T |
+| Target | Run X | Run AB |
 |---|---|---|
-| Points a side state and corner in a run on committed grids, at most 230 | 225 | 220 |
-| ngspice CPU a point, at most 0.1 s | 0.097 s | 0.104 s |
+| Points a side state and corner in a run on committed grids, at most 230 | 225 | 227 |
+| ngspice CPU a point, at most 0.1 s | 0.097 s | 0.114 s |
 
-Run Y and run Z, `.ci/run` on clean clones of commits 572e1c1 and 2cb6f0d in the same way, read 225
-points again and 0.097 and 0.103 s a point. Runs of the same fresh tables read from 0.101 to 0.110 s
-before (runs T, V and W), so the figure spreads by about 6 % from run to run, and the CPU target
-stays in `signoff/pending` as not met in every run. Run Y shared its two cores with a stopped run for
-its first 20 minutes, so its stage times are not figures of the step.
-
-The stages still to come run on anchor points, so their cost a point was measured by class in a
-development run of every side state at both supplies with `-j 2` on two cores, one deck a class and
-side state. The figure net of start-up takes off 0.106 s a deck, the CPU that ngspice spent loading
-the models and the netlist with one operating point, measured five times.
-
-| Anchor class | Points | CPU a point (s) | Net of start-up (s) |
-|---|---|---|---|
-| Centre anchor | 44 | 0.173 | 0.067 |
-| Summary anchors | 396 | 0.115 | 0.103 |
-| Sweep and sigma anchors | 704 | 0.114 | 0.107 |
-
-The plan's budget for the CI profile, corrected with these figures and run X's. Stages that run one
-after another are not divided by the cores.
+The plan's budget for the CI profile, corrected with run AB's figures. Stages that run one after
+another are not divided by the cores.
 
 | Stage of the CI profile | Transients | CPU | Cost taken from |
 |---|---|---|---|
-| Fresh and aged 50 mV tables on the committed grids with pilot and unseen points, 22 side states, 4 corners, and the union runs | 20,060 | 1,948 s | run X |
-| Grid regeneration, two fresh side states and one aged | 1,300 | 73 s | run X |
-| Resolution check, one side state of each cell at 2 fresh corners and two cells at 2 aged corners, 6 points each | 108 | 410 s | run X |
-| Sweep 10 to 40 mV at 16 anchors | 2,816 | 301 s | sweep anchors, 0.107 s |
-| Susceptibility, 74 pairs, 5 steps, 9 summary anchors, 2 supplies | 6,660 | 686 s | summary anchors, 0.103 s |
-| Surrogate playback | about 360 | 37 s | table points, 0.102 s |
-| Monte Carlo, 100 samples: mismatch centre anchors (88) and die-to-die centre anchors at 1.20 V fresh (22), LVF grid of one side state at 4 corners (about 80) | 19,000 | 1,553 s | centre anchor 0.067 s, table points 0.102 s |
-| 200-sample check, about 32 points, half of them centre anchors | 6,400 | 541 s | the same |
-| Total in parallel | about 56,700 | 5,549 s | 51 min at 1.8 cores, 46 min at run X's 1.99 |
-| Timed paths, mapping, SDF, the cross-check, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 420 s | the stages built so far took about 340 s in run X |
+| Fresh and aged 50 mV tables with pilot and unseen points, and the union runs | 20,250 | 2,300 s | run AB |
+| Grid regeneration, two fresh side states and one aged | 1,300 | 89 s | run AB |
+| Resolution check | 108 | 414 s | run AB |
+| Sweep, susceptibility and the floor's repeats | 11,020 | 1,583 s | run AB |
+| Surrogate playback | about 360 | 41 s | table points, 0.114 s |
+| Monte Carlo, 100 samples, as the plan counts them | 19,000 | about 1,860 s | the plan's count at run AB's cost a point, 1.2 times run X's |
+| 200-sample check | 6,400 | about 650 s | the same |
+| Total in parallel | about 58,400 | about 6,940 s | 64 min at 1.8 cores, 58 min at run AB's 1.99 |
+| Timed paths, mapping, SDF, the cross-checks, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 480 s | the stages built so far took about 400 s in run AB |
 
-That is about 58 minutes on two cores at 1.8 cores, past the step's limit of 50 minutes for the
-parallel stages. The plan's order of narrowing then applies once those stages exist. Susceptibility
-at 1.08 V only saves 343 s and the LVF grid at the fresh corners only 408 s, which brings the whole
-to about 51 minutes at 1.8 cores and 47 at 1.99. `make library` keeps the whole scope.
+The stages built so far took 43.6 minutes in run AB, inside 50, so the CI profile is not narrowed
+yet. With Monte Carlo and LVF the budget passes 60 minutes on two cores. The plan's narrowing,
+susceptibility at 1.08 V only (about 510 s of CPU less) and the LVF grid at the fresh corners only,
+then comes first, and the cost of the second transient a point is the figure to win back.
 
 ## Pending work
 
