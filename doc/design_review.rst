@@ -623,3 +623,77 @@ all 44, the union netlists read within 0.031 % of the side states' own at six po
 summary anchors, and the NMOS fault was caught by the criteria its patch names. The reviewer did not
 judge the rule itself, which marks a PMOS in a stack stressed by its gate alone, even where the
 stack's inner node sits below the supply.
+
+Review of the sweep, the susceptibility study and the edge definition
+---------------------------------------------------------------------
+
+The change added the 10 to 40 mV sweep, each stressed PMOS shifted alone with the unstressed PMOS as
+controls, the repeats of the repeatability floor, ``hazewatch check sweep`` and ``hazewatch check
+susceptibility``, the shift plot and the device check, and it made each edge of a point run in its
+own transient from the DC operating point of its static state. One reviewer saw only the issue, the
+plan's sections Measurement, Ageing, Verification and Continuous integration, and the code change,
+read the code and ran the unit tests of the new modules and short ngspice cases on copies, with no
+whole characterisation or CI run. The reviewer's copy predates the regenerated grids and the change
+of the timed paths below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SW1
+     - A point now runs two transients, each with its own operating point, and cost 18 to 21 % more
+       CPU on the same 16 sweep anchors of three side states, with no measured CI time and a budget
+       still made from run X's costs.
+     - high
+     - Taken in part. Run AB measured every stage on two cores (43.6 minutes, inside 50, so no
+       narrowing), and the README's budget is corrected with its costs. The second transient's
+       set-up was not tried away, and the CPU target stays in ``signoff/pending``.
+     - The README's section Performance, with run AB.
+   * - SW2
+     - The floor took the aged pilot's repeat, which the susceptibility runs never see, and read
+       0.118 %, so real slowdowns such as sg13g2_xor2_1 X2 in B to X [!A] at 1.08 V (+0.644 ps,
+       +0.067 %) went unmarked, and the counts differed between supplies.
+     - medium
+     - Taken. The susceptibility floor is made of the two repeats its runs share (0.0006 % in run
+       AB), and the sweep, whose steps do take the aged pilot, reports its turns against a floor of
+       all three. The floor stays the issue's and is not set from the controls.
+     - ``tests/test_susceptibility.py`` (a floor of the named repeats only, a missing repeat), and
+       ``tests/test_sweep_cli.py`` (the sweep without one repeat fails).
+   * - SW3
+     - The README reported no sweep or susceptibility figure, and the only results on disk came from
+       the deck that ran both edges in one transient.
+     - medium
+     - Taken. The README reports run AB's rows, judged by the final checks.
+     - Reading, and run AB.
+   * - SW4
+     - ``check sweep`` and ``check susceptibility`` passed on rows left by an earlier run of another
+       deck, and a failed run left the last rows in place.
+     - low
+     - Taken in part. ``hazewatch run`` removes its rows first, so a run that stops leaves none. The
+       rows carry no hash of their inputs.
+     - Reading.
+   * - SW5
+     - The plot accepted only 0 to 50 mV in steps of 10, so another ``steps_mv`` failed the sweep
+       check.
+     - low
+     - Taken. The plot takes the configured steps.
+     - ``tests/test_plot.py`` with steps of 0, 25 and 50 mV, and garbled steps.
+   * - SW6
+     - ``make library`` ran neither new check, and the plan's section Measurement still describes
+       one transient for both edges.
+     - low
+     - Taken for ``make library``. The README states the new definition. The plan is not edited
+       here.
+     - Reading.
+
+After the review, run AB failed in the timed paths: the tables' falling edges now start from their
+operating points, while the path deck still ran the falling input after the rising one, and the
+mapped adder4 read up to +11.01 %. The path deck now runs each input edge in its own transient from
+its operating point too, which reads at most +9.51 %. With the floor of SW2, 12 of the 48 controls
+slow their arc past it, up to +0.151 %, since an off PMOS's leakage sets the operating point of an
+undriven stack node. That miss stands in ``signoff/pending``.
