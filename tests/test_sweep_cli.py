@@ -196,3 +196,21 @@ def test_check_susceptibility_without_one_run_fails_and_marks_nothing(tmp_path, 
     status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False))
     assert status == 1 and "FAIL susceptibility" in out
     assert not (tmp_path / "build" / "reports" / "susceptibility.txt").exists()
+
+
+def test_run_removes_the_last_rows_before_it_measures(tmp_path, monkeypatch):
+    print("hazewatch run: rows of the last run are gone when the new run stops early")
+    config = project(tmp_path)
+    stale = [tmp_path / "build" / "reports" / "sweep.csv", tmp_path / "build" / "checks" / "susceptibility.csv",
+             tmp_path / "build" / "checks" / "floor.csv", tmp_path / "build" / "checks" / "unseen.csv"]
+    for path in stale:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("left by the last run\n")
+
+    def stop(*arguments, **keywords):
+        raise RuntimeError("stopped before any measurement")
+
+    monkeypatch.setattr(netlist, "prepare", stop)
+    with pytest.raises(RuntimeError):
+        cli.main(["--config", str(config), "run", "-j", "1"])
+    assert not any(path.exists() for path in stale)
