@@ -466,6 +466,24 @@ def _say_delays(corner: Corner, cell: KitCell, arc, centre, runs: dict, figures:
     say(f"  aged rise slower than fresh, by {result.rise_shift * 1000:+.3f} ps: {'pass' if result.slower else 'FAIL'}")
 
 
+def _centre_runs(runs: list[dict], corners: list[Corner], shifted: str, centre: tuple[float, float], config: Config,
+                 header, jobs: int, stage: str) -> dict[tuple[str, str], dict]:
+    """The fresh, shifted and copy runs of each corner at the centre anchor, keyed by (corner, run).
+
+    The copy takes the shifted run's expected figures, so that its step and windows are the shifted
+    run's and only the device route differs.
+    """
+    stats = Stats()
+    characterize.run_pilot([run[name] for run in runs for name in ("fresh", shifted)], config, header, jobs, stats)
+    for run in runs:
+        run["copy"].expected = run[shifted].expected
+    keys = [(corner.name, name) for corner, run in zip(corners, runs) for name in run]
+    sets = [run[name] for run in runs for name in run]
+    measured = characterize.measure({index: {centre} for index in range(len(sets))}, sets, config, header, jobs,
+                                    stage, stats, characterize.bench_timer(config, header))
+    return {key: measured[index][centre] for index, key in enumerate(keys)}
+
+
 def _run(config: Config, jobs: int, say) -> bool:
     settings = config.ageing
     corners = [corner for corner in config.corners if corner.shift_mv]
@@ -516,21 +534,9 @@ def _run(config: Config, jobs: int, say) -> bool:
         runs.append({name: TableSet(cell, corner, arc, state, list(cell.slews), list(cell.loads), netlist=path)
                      for name, path in (("fresh", fresh_path), ("aged", aged_path), ("copy", copy_path))})
 
-    # Run the pilot
-    # The copy takes the aged run's expected figures, so that its step and windows are the aged
-    # run's and only the device route differs.
-    stats = Stats()
-    characterize.run_pilot([run[name] for run in runs for name in ("fresh", "aged")], config, header, jobs, stats)
-    for run in runs:
-        run["copy"].expected = run["aged"].expected
-
     # Measure the centre anchor three ways
     centre = grid.anchors(cell.slews, cell.loads)["centre"]
-    keys = [(corner.name, name) for corner, run in zip(corners, runs) for name in run]
-    sets = [run[name] for run in runs for name in run]
-    measured = characterize.measure({index: {centre} for index in range(len(sets))}, sets, config, header, jobs,
-                                    "ageing cross-check", stats, characterize.bench_timer(config, header))
-    values = {key: measured[index][centre] for index, key in enumerate(keys)}
+    values = _centre_runs(runs, corners, "aged", centre, config, header, jobs, "ageing cross-check")
 
     # Judge each corner
     for corner, run in zip(corners, runs):
@@ -662,20 +668,9 @@ def _run_device(config: Config, jobs: int, say) -> bool:
         runs.append({name: TableSet(cell, corner, arc, state, list(cell.slews), list(cell.loads), netlist=path)
                      for name, path in (("fresh", fresh_path), ("series", series_path), ("copy", copy_path))})
 
-    # Run the pilot
-    # The copy takes the series run's expected figures, so that only the device route differs.
-    stats = Stats()
-    characterize.run_pilot([run[name] for run in runs for name in ("fresh", "series")], config, header, jobs, stats)
-    for run in runs:
-        run["copy"].expected = run["series"].expected
-
     # Measure the centre anchor three ways
     centre = grid.anchors(cell.slews, cell.loads)["centre"]
-    keys = [(corner.name, name) for corner, run in zip(corners, runs) for name in run]
-    sets = [run[name] for run in runs for name in run]
-    measured = characterize.measure({index: {centre} for index in range(len(sets))}, sets, config, header, jobs,
-                                    "ageing device check", stats, characterize.bench_timer(config, header))
-    values = {key: measured[index][centre] for index, key in enumerate(keys)}
+    values = _centre_runs(runs, corners, "series", centre, config, header, jobs, "ageing device check")
 
     # Judge each corner
     for corner, run in zip(corners, runs):
