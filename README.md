@@ -18,13 +18,14 @@ LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed b
 | Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
 | Grid generation | `make grids` runs the pilot, the kit grid and at most three rounds of refinement by axis for every side state, simulates the check points of the cells that no round checked, and writes `grids/<corner>.toml` with each side state's axes and the SHA-256 of its inputs. | `hazewatch/refine.py`, `hazewatch/gridfile.py`, `hazewatch/grid.py` |
-| Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures input capacitance as the charge from each input edge to the next. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
+| Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures input capacitance as the charge from each input edge to the end of its window, each edge in its own transient from its operating point. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
 | Structural Verilog | Reads and writes the flat netlists of the designs, and simulates their logic with levels that may be unknown. | `hazewatch/verilog.py` |
 | OpenSTA runs | Runs a Tcl script of `sta/` in batch and reads its marked report sections and paths, for the path and SDF checks. | `hazewatch/sta.py` |
 | Mapping | Maps each design of `[mapping]` with Yosys on every written library and proves the netlist equal to its source. | `hazewatch/yosys.py`, `yosys/` |
 | SDF | Writes SDF from every mapped design with OpenSTA, reads it back on a fresh start, and compares each arc's delay. | `hazewatch/sdf.py`, `sta/sdf_*.tcl` |
+| Ageing sweep and susceptibility | Measures the 10 to 40 mV sweep, each stressed PMOS alone and the repeats of the floor after the tables, then marks each transistor, reports the sweep's figures and plots the shifts. | `hazewatch/sweep.py`, `hazewatch/susceptibility.py`, `hazewatch/plot.py` |
 
 ### Measurement
 
