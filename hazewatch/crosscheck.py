@@ -442,21 +442,27 @@ def _threshold_figures(config: Config, corner: Corner, shift_mv: float, paramete
     return search.value, zero_holds and series_holds
 
 
-def _say_delays(corner: Corner, cell: KitCell, arc, centre, runs: dict, figures: dict, stressed, result: Judgement,
-                settings: dict, say) -> None:
-    """Print the three runs at one corner, their shifts and the criteria."""
+def _say_runs(runs: dict, figures: dict, shifted: str, say, notes: tuple = ()) -> None:
+    """Print the fresh, shifted and copy runs at one corner, any notes, and each shift from fresh."""
     fresh = figures["fresh"]
-    say(f"{corner.name} {cell.name} {arc.related_pin}->{arc.output} at the centre anchor ({centre[0]:g} ns, "
-        f"{centre[1]:g} pF):")
     say(f"  {'run':6} {'rise ps':>9} {'fall ps':>9}  netlist")
     for name, values in figures.items():
         say(f"  {name:6} {values['cell_rise'] * 1000:9.3f} {values['cell_fall'] * 1000:9.3f}  {runs[name].netlist}")
-    say(f"  aged netlist's stressed set: {' '.join(stressed) or 'none'}")
-    for name in ("aged", "copy"):
+    for note in notes:
+        say(f"  {note}")
+    for name in (shifted, "copy"):
         rise = figures[name]["cell_rise"] - fresh["cell_rise"]
         fall = figures[name]["cell_fall"] - fresh["cell_fall"]
         say(f"  {name} against fresh: rise {rise * 1000:+.3f} ps ({rise / fresh['cell_rise'] * 100:+.3f} %), "
             f"fall {fall * 1000:+.3f} ps ({fall / fresh['cell_fall'] * 100:+.3f} %)")
+
+
+def _say_delays(corner: Corner, cell: KitCell, arc, centre, runs: dict, figures: dict, stressed, result: Judgement,
+                settings: dict, say) -> None:
+    """Print the three runs at one corner, their shifts and the criteria."""
+    say(f"{corner.name} {cell.name} {arc.related_pin}->{arc.output} at the centre anchor ({centre[0]:g} ns, "
+        f"{centre[1]:g} pF):")
+    _say_runs(runs, figures, "aged", say, [f"aged netlist's stressed set: {' '.join(stressed) or 'none'}"])
     say(f"  aged rise against the copy's: {result.rise_error_pct:+.3f} %, limit {settings['error_pct']:g} %: "
         f"{'pass' if result.rise_agrees else 'FAIL'}")
     say(f"  aged rise shift against the copy's: {result.shift_error_pct:+.3f} %, limit {settings['shift_pct']:g} %: "
@@ -593,17 +599,9 @@ def _say_device(corner: Corner, cell: KitCell, arc: Arc, state: SideState, centr
                 result: DeviceJudgement, settings: dict, say) -> None:
     """Print the device check's three runs at one corner, their shifts and the criteria."""
     device = settings["device"]
-    fresh = figures["fresh"]
     say(f"{corner.name} {cell.name} {arc.related_pin}->{arc.output} [{state.when or 'no side pins'}] at the centre "
         f"anchor ({centre[0]:g} ns, {centre[1]:g} pF), {device} alone shifted by {settings['shift_mv']:g} mV:")
-    say(f"  {'run':6} {'rise ps':>9} {'fall ps':>9}  netlist")
-    for name, values in figures.items():
-        say(f"  {name:6} {values['cell_rise'] * 1000:9.3f} {values['cell_fall'] * 1000:9.3f}  {runs[name].netlist}")
-    for name in ("series", "copy"):
-        rise = figures[name]["cell_rise"] - fresh["cell_rise"]
-        fall = figures[name]["cell_fall"] - fresh["cell_fall"]
-        say(f"  {name} against fresh: rise {rise * 1000:+.3f} ps ({rise / fresh['cell_rise'] * 100:+.3f} %), "
-            f"fall {fall * 1000:+.3f} ps ({fall / fresh['cell_fall'] * 100:+.3f} %)")
+    _say_runs(runs, figures, "series", say)
     say(f"  series rise shift against the copy's, {result.series_shift * 1000:+.3f} against "
         f"{result.copy_shift * 1000:+.3f} ps: {result.shift_error_pct:+.3f} %, limit {settings['error_pct']:g} %: "
         f"{'pass' if result.shift_agrees else 'FAIL'}")
