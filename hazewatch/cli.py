@@ -538,86 +538,99 @@ def _mapped_netlist(config, design_name: str, corner: str) -> Path:
     return mapped_netlist(config.build / "mapped", corner, Path(design_name).stem)
 
 
-def _time_path(config, corner, liberty_path: Path, design: Path, top: str, mapped: bool):
-    """OpenSTA and ngspice stages of one design's path: the chain, or a mapped design's longest path."""
+def _time_job(job: tuple[str, str, bool, str]):
+    """Time one design at one corner in a worker; a design that cannot be timed gives its reason."""
     from . import paths
 
-    settings = config.paths
-    slew, load = settings["input_slew_ns"], settings["load_pf"]
-    path = paths.longest_path(liberty_path, design, top, slew, load) if mapped else None
-    timed = paths.sta_report(liberty_path, design, top, slew, load, path)
-    spice, spice_stages = paths.spice_stages(config, corner, design, top, slew, load, path)
-    return path, timed, spice, spice_stages
+    config_path, design_name, mapped, corner_name = job
+    config = configuration.load(config_path)
+    corner = config.corner(corner_name)
+    top = Path(design_name).stem
+    design = _mapped_netlist(config, design_name, corner_name) if mapped else config.root / design_name
+    try:
+        return paths.time_design(config, corner, _liberty_path(config, corner_name), design, top, mapped), None
+    except (DesignError, OSError) as error:
+        return None, str(error)
+
+
+def _path_lines(where: str, timing, error_pct: float) -> tuple[list[str], list[str]]:
+    """Report lines and failures of one timed design at one corner."""
+    from . import paths
+
+    lines, failures = [], []
+    totals = {edge: sum(stage.delay for stage in timing.edges[edge].sta) for edge in paths.EDGES}
+    spice = {edge: timing.edges[edge].spice for edge in paths.EDGES}
+    failures += [f"{where}: {miss}" for miss in paths.check_paths(totals, spice, error_pct)]
+    for edge in paths.EDGES:
+        result = timing.edges[edge]
+
+        # Name the path and its side levels, and the false paths passed over
+        if result.path.case or timing.false[edge]:
+            held = " ".join(f"{port}={level}" for port, level in result.path.case.items()) or "none"
+            lines.append(f"{where} input {edge}: path {paths.describe(result.path)}, other inputs held at {held}")
+        for passed in timing.false[edge]:
+            lines.append(f"  false for input {edge}: {paths.describe(passed.path)}; {passed.reason}")
+
+        error = 100 * (totals[edge] - spice[edge]) / spice[edge]
+        lines.append(f"{where} input {edge}: OpenSTA {totals[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
+                     f"{error:+.2f} %")
+
+        # Give the figure before the other inputs are held, which the gate does not judge
+        if result.open is not None:
+            open_total = sum(stage.delay for stage in result.open)
+            lines.append(f"  before the other inputs are held (slowest group): OpenSTA {open_total:.5f} ns, "
+                         f"{100 * (open_total - spice[edge]) / spice[edge]:+.2f} % against the same ngspice run")
+
+        # Set each stage beside its ngspice delay
+        if len(result.sta) != len(result.spice_stages):
+            failures.append(f"{where} input {edge}: OpenSTA has {len(result.sta)} stages, "
+                            f"ngspice {len(result.spice_stages)}")
+            continue
+        for stage, measured in zip(result.sta, result.spice_stages):
+            lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
+                         f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
+                         f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
+                         f"{(stage.delay - measured) * 1000:+6.2f} ps")
+    return lines, failures
 
 
 def check_paths(args) -> int:
     """Gate: OpenSTA path delays within the bound of ngspice on the same netlists.
 
-    Each stage's delay from OpenSTA is printed beside its 50 % to 50 % delay in the ngspice run,
-    so that a path's error can be traced to a cell.
+    Each design and corner is timed in its own worker. Each stage's delay from OpenSTA is printed
+    beside its 50 % to 50 % delay in the ngspice run, so that a path's error can be traced to a cell.
     """
-    from . import paths
+    from concurrent.futures import ProcessPoolExecutor
 
     config = configuration.load(args.config)
     settings = config.paths
-    failed = False
-    lines = []
     designs = [(name, False) for name in settings["designs"]] + [(name, True) for name in settings["mapped"]]
-    for design_name, mapped in designs:
-        top = Path(design_name).stem
-        for corner in config.corners:
-            liberty_path = _liberty_path(config, corner.name)
-            design = _mapped_netlist(config, design_name, corner.name) if mapped else config.root / design_name
-            where = f"paths {top}{' mapped' if mapped else ''} {corner.name}"
-            print(f"timing {where}")
+    jobs = [(str(Path(args.config).resolve()), name, mapped, corner.name)
+            for name, mapped in designs for corner in config.corners]
 
-            # Time the path both ways
-            try:
-                path, timed, spice, spice_stages = _time_path(config, corner, liberty_path, design, top, mapped)
-            except (DesignError, OSError) as error:
-                print(f"FAIL {where}: {error}")
-                failed = True
+    # Time every design at every corner, printing each as it finishes
+    failures, lines = [], []
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [pool.submit(_time_job, job) for job in jobs]
+        for number, (job, future) in enumerate(zip(jobs, futures), 1):
+            _, design_name, mapped, corner_name = job
+            where = f"paths {Path(design_name).stem}{' mapped' if mapped else ''} {corner_name}"
+            timing, reason = future.result()
+            print(f"timed {number}/{len(jobs)} {where}", flush=True)
+            if timing is None:
+                failures.append(f"{where}: {reason}")
                 continue
-            totals = {edge: sum(stage.delay for stage in timed[edge]) for edge in paths.EDGES}
-            if path is not None:
-                held = " ".join(f"{port}={level}" for port, level in path.case.items()) or "none"
-                lines.append(f"{where}: longest path {path.start} to {path.end} through "
-                             f"{len(path.steps)} stages, other inputs held at {held}")
-
-            # Compare them edge by edge
-            misses = paths.check_paths(totals, spice, settings["error_pct"])
-            for miss in misses:
-                print(f"FAIL {where}: {miss}")
-            failed = failed or bool(misses)
-            for edge in sorted(set(totals) & set(spice)):
-                error = 100 * (totals[edge] - spice[edge]) / spice[edge]
-                lines.append(f"{where} input {edge}: OpenSTA {totals[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
-                             f"{error:+.2f} %")
-
-                # Give the figure before the other inputs are held, which the gate does not judge
-                if f"open {edge}" in timed:
-                    open_total = sum(stage.delay for stage in timed[f"open {edge}"])
-                    lines.append(f"  before the other inputs are held (slowest group): OpenSTA {open_total:.5f} ns, "
-                                 f"{100 * (open_total - spice[edge]) / spice[edge]:+.2f} % against the same "
-                                 "ngspice run")
-
-                # Set each stage beside its ngspice delay
-                if len(timed[edge]) != len(spice_stages[edge]):
-                    print(f"FAIL {where} input {edge}: OpenSTA has {len(timed[edge])} stages, "
-                          f"ngspice {len(spice_stages[edge])}")
-                    failed = True
-                    continue
-                for stage, measured in zip(timed[edge], spice_stages[edge]):
-                    lines.append(f"  {stage.instance:8} {stage.cell:15} {stage.output_pin} {stage.edge:4} "
-                                 f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
-                                 f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
-                                 f"{(stage.delay - measured) * 1000:+6.2f} ps")
+            design_lines, design_failures = _path_lines(where, timing, settings["error_pct"])
+            lines += design_lines
+            failures += design_failures
+    for failure in failures:
+        print(f"FAIL {failure}")
     print("\n".join(lines))
 
     # Keep the breakdown beside the other reports
     _write_report(config.build / "reports" / "paths.txt", lines)
-    print("timed paths: " + ("FAIL" if failed else "PASS"))
-    return 1 if failed else 0
+    print("timed paths: " + ("FAIL" if failures else "PASS"))
+    return 1 if failures else 0
 
 
 def check_mapping(args) -> int:

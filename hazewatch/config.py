@@ -179,6 +179,11 @@ def load(path: str | Path) -> Config:
     timed_mapped = _key(paths, "mapped", list)
     if not all(isinstance(design, str) for design in timed_mapped) or not set(timed_mapped) <= set(mapped_designs):
         raise ConfigError(f"paths.mapped must list designs of mapping.designs, not {timed_mapped!r}")
+    path_count = _key(paths, "path_count", int)
+    search_propagations = _key(paths, "search_propagations", int)
+    if path_count < 1 or search_propagations < 1:
+        raise ConfigError(f"paths.path_count and paths.search_propagations must be positive counts, not "
+                          f"{path_count} and {search_propagations}")
     sdf_figures = {key: _key(sdf, key, float) for key in ("input_slew_rise_ns", "input_slew_fall_ns", "load_pf")}
     if sdf_figures["input_slew_rise_ns"] == sdf_figures["input_slew_fall_ns"]:
         raise ConfigError("sdf.input_slew_rise_ns and sdf.input_slew_fall_ns must differ, so that the SDF check "
@@ -333,6 +338,8 @@ def load(path: str | Path) -> Config:
             "input_slew_ns": _key(paths, "input_slew_ns", float),
             "load_pf": _key(paths, "load_pf", float),
             "error_pct": _key(paths, "error_pct", float),
+            "path_count": path_count,
+            "search_propagations": search_propagations,
         },
         mapping={"designs": mapped_designs},
         sdf=sdf_figures,

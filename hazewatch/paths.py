@@ -6,7 +6,7 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterize, grid, kit, liberty, logic, spice, sta
+from . import characterize, grid, kit, liberty, logic, ranking, sensitize, spice, sta
 from .config import Config
 from .library import Corner, Table
 from .sta import Stage
@@ -19,11 +19,10 @@ SUPPLY_NODES = {1: "VDD", 0: "VSS"}
 SUPPLY_PORTS = ("VDD", "VSS")
 SPICE_KEYS = ["delay_rise", "delay_fall", "level_rise", "level_fall"]
 
-# Try at most this many other input ports when looking for the levels that open a path
-MAX_SIDE_PORTS = 16
-
 # Leave the output this long a stage after each input ramp ends, plus twice the ramp
-SETTLE_NS_PER_STAGE = 0.5
+# The slowest path of the designs averages 0.11 ns a stage (satadd8 at aged50_1p08), and a
+# transient's cost follows its stop time, so a quarter of a nanosecond a stage leaves twice that.
+SETTLE_NS_PER_STAGE = 0.25
 
 
 class PathError(DesignError):
@@ -132,29 +131,18 @@ def _path_nets(path: TimedPath) -> list[str]:
     return [path.start] + [step.output_net for step in path.steps]
 
 
-def sensitize(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
-              start: str, steps: list[Step]) -> dict[str, int]:
-    """The first levels of the other input ports, counted up from all low, that open the path.
+def side_levels(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
+                start: str, steps: list[Step], propagations: int) -> dict[str, int] | None:
+    """Levels of the other input ports that open the path, or None for a false path.
 
-    The path is open when every side pin holds a level whatever the start port does, and every net of
-    the path switches with it.
+    The levels come from the satisfiability search of the sensitize module and are simulated again
+    with the start low, high and unknown before they are used, so a wrong answer raises.
     """
-    others = [port for port in design.inputs if port != start]
-    if len(others) > MAX_SIDE_PORTS:
-        raise PathError(f"{design.top}: {len(others)} other input ports, more than the {MAX_SIDE_PORTS} "
-                        "the search for side levels tries")
-    nets = [start] + [step.output_net for step in steps]
-    for number in range(2 ** len(others)):
-        case = {port: (number >> index) & 1 for index, port in enumerate(others)}
-        held = simulate(design, directions, functions, {**case, start: None})
-        if _loose_side_pins(steps, directions, held):
-            continue
-        low = simulate(design, directions, functions, {**case, start: 0})
-        high = simulate(design, directions, functions, {**case, start: 1})
-        if all(low[net] is not None and high[net] is not None and low[net] != high[net] for net in nets):
-            return case
-    raise PathError(f"{design.top}: no levels of {others} open the path from {start} through "
-                    f"{[step.instance.name for step in steps]}")
+    pins = sensitize.path_pins(steps, directions, start)
+    case = sensitize.search(design, directions, functions, pins, propagations)
+    if case is not None:
+        sensitize.confirm(design, directions, functions, pins, case)
+    return case
 
 
 def path_levels(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
@@ -200,19 +188,113 @@ def _run_sta(liberty_path, design_path, parameters: dict[str, str], names: list[
         raise PathError(str(error)) from error
 
 
-def longest_path(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float) -> TimedPath:
-    """The longest path of a design as OpenSTA finds it, with the side levels that open it."""
+class NoOpenPath(PathError):
+    """None of the paths that OpenSTA lists for an input edge can be opened."""
+
+
+@dataclass
+class FalsePath:
+    """A path that no levels of the other input ports open, with what its side pins show."""
+
+    path: TimedPath
+    reason: str
+
+
+@dataclass
+class EdgePaths:
+    """The path timed for each input edge, and the longer ones passed over as false, longest first."""
+
+    chosen: dict[str, TimedPath]
+    false: dict[str, list[FalsePath]]
+
+
+def describe(path: TimedPath) -> str:
+    stages = " ".join(f"{step.instance.name}/{step.output_pin}" for step in path.steps)
+    return f"{path.start} to {path.end} through {len(path.steps)} stages ({stages})"
+
+
+def why_false(design: Design, directions: dict[str, dict[str, str]], path: TimedPath) -> str:
+    """The side pins of a false path that lie in the fan-out of its start, where reconvergence meets it."""
+    pins = sensitize.reconvergent(design, directions, sensitize.path_pins(path.steps, directions, path.start))
+    if pins:
+        return f"side pins {', '.join(pins)} lie in the fan-out of {path.start}"
+    return f"no side pin lies in the fan-out of {path.start}, so the levels its side pins need conflict"
+
+
+def steps_from_chain(design: Design, directions: dict[str, dict[str, str]], chain: ranking.Chain) -> list[Step]:
+    """Steps of a chain of OpenSTA pin names, from its input port through each cell to its output port."""
+    if chain.start not in design.inputs or chain.end not in design.outputs:
+        raise PathError(f"{design.top}: the chain from {chain.start} to {chain.end} does not run from an input "
+                        "to an output")
+    by_name = {instance.name: instance for instance in design.instances}
+    inner = chain.pins[1:-1]
+    if len(inner) % 2:
+        raise PathError(f"{design.top}: the chain {chain.pins} does not enter and leave each cell")
+    steps: list[Step] = []
+    net = chain.start
+    for entry, exit_ in zip(inner[0::2], inner[1::2]):
+        instance_name, _, input_pin = entry.rpartition("/")
+        other_name, _, output_pin = exit_.rpartition("/")
+        instance = by_name.get(instance_name)
+        if (instance is None or other_name != instance_name or instance.pins.get(input_pin) != net
+                or directions[instance.cell].get(input_pin) != "input"
+                or directions[instance.cell].get(output_pin) != "output" or output_pin not in instance.pins):
+            raise PathError(f"{design.top}: the chain passes {entry} and {exit_}, which do not continue net {net}")
+        steps.append(Step(instance, input_pin, output_pin, net, instance.pins[output_pin]))
+        net = instance.pins[output_pin]
+    if net != chain.end:
+        raise PathError(f"{design.top}: the chain ends on net {net}, not on output {chain.end}")
+    return steps
+
+
+def longest_paths(liberty_path, design_path, top: str, input_slew_ns: float, load_pf: float, count: int,
+                  propagations: int) -> EdgePaths:
+    """The longest path of each input edge that side levels open, on OpenSTA's timing graph.
+
+    The chains of pins are ranked longest first from OpenSTA's arc delays, each chain once whatever
+    edges its non-unate arcs take, and the first must match the longest path that OpenSTA reports.
+    Up to count chains are tried in turn, and one that no levels open is false for that edge.
+    """
+    if not (isinstance(count, int) and count > 0):
+        raise PathError(f"the count of paths to try must be a positive integer, not {count!r}")
     design = read_design(design_path, top)
     pins = read_liberty_pins(liberty_path)
-    report = _run_sta(liberty_path, design_path, _sta_parameters(top, input_slew_ns, load_pf, "longest"),
-                      ["longest"])
-    try:
-        longest = sta.parse_path(report["longest"], f"OpenSTA longest path of {top}")
-    except sta.StaError as error:
-        raise PathError(str(error)) from error
-    steps = steps_from_stages(design, pins.directions, longest.start, longest.end, longest.stages)
-    case = sensitize(design, pins.directions, pins.functions, longest.start, steps)
-    return TimedPath(longest.start, longest.end, steps, case)
+    chosen: dict[str, TimedPath] = {}
+    false: dict[str, list[FalsePath]] = {}
+    for edge in EDGES:
+        where = f"OpenSTA longest paths of {top}, input {edge}"
+        parameters = {**_sta_parameters(top, input_slew_ns, load_pf, "longest"), "edge": edge}
+        report = _run_sta(liberty_path, design_path, parameters, ["longest", "arcs"])
+        try:
+            longest = sta.parse_path(report["longest"], where)
+            arcs = ranking.read_arcs(report["arcs"], where)
+            chains = ranking.longest_chains(arcs, design.inputs, design.outputs, edge, count)
+        except (sta.StaError, ranking.RankingError) as error:
+            raise PathError(str(error)) from error
+
+        # Check the ranking against OpenSTA's own longest path
+        if longest.start_edge != edge:
+            raise PathError(f"{where}: the longest path starts on a {longest.start_edge} edge")
+        if not chains or abs(chains[0].delay - longest.arrival) > 2e-6 * (len(chains[0].pins) + 1):
+            first = f"{chains[0].delay:.6f} ns" if chains else "nothing"
+            raise PathError(f"{where}: the arcs rank {first} longest, OpenSTA reports {longest.arrival:.6f} ns")
+
+        # Try each chain, longest first
+        false[edge] = []
+        for chain in chains:
+            steps = steps_from_chain(design, pins.directions, chain)
+            case = side_levels(design, pins.directions, pins.functions, chain.start, steps, propagations)
+            path = TimedPath(chain.start, chain.end, steps, case or {})
+            if case is None:
+                false[edge].append(FalsePath(path, why_false(design, pins.directions, path)))
+                continue
+            chosen[edge] = path
+            break
+        else:
+            passed = "; ".join(describe(passed.path) for passed in false[edge])
+            raise NoOpenPath(f"{top}: no levels open any of the {len(chains)} longest paths for input {edge} "
+                             f"(at most {count}): {passed}")
+    return EdgePaths(chosen, false)
 
 
 def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: TimedPath,
@@ -599,6 +681,58 @@ def spice_stages(config: Config, corner: Corner, design_path, top: str, input_sl
         if not all(math.isfinite(delay) for delay in path):
             raise PathError(f"{deck.label}: input {edge} stage delays {path} ns")
     return delays, stages
+
+
+# Whole designs
+
+@dataclass
+class EdgeTiming:
+    """One input edge of a timed design: its path, OpenSTA's stages with the other inputs held and
+    before they are, and ngspice's path delay and stage delays in ns."""
+
+    path: TimedPath
+    sta: list[Stage]
+    open: list[Stage] | None
+    spice: float
+    spice_stages: list[float]
+
+
+@dataclass
+class DesignTiming:
+    """Every input edge of a timed design, and the false paths passed over for each."""
+
+    edges: dict[str, EdgeTiming]
+    false: dict[str, list[FalsePath]]
+
+
+def time_design(config: Config, corner: Corner, liberty_path, design_path, top: str, mapped: bool) -> DesignTiming:
+    """Time a chain design's one path, or each input edge's longest open path of a mapped design.
+
+    A path that both input edges chose is run once, in OpenSTA and in ngspice.
+    """
+    settings = config.paths
+    slew, load = settings["input_slew_ns"], settings["load_pf"]
+    if mapped:
+        found = longest_paths(liberty_path, design_path, top, slew, load, settings["path_count"],
+                              settings["search_propagations"])
+        chosen, false = found.chosen, found.false
+    else:
+        path = chain_path(read_design(design_path, top), read_liberty_pins(liberty_path).directions)
+        chosen, false = {edge: path for edge in EDGES}, {edge: [] for edge in EDGES}
+
+    # Time each distinct path once, for the edges that chose it
+    edges: dict[str, EdgeTiming] = {}
+    for edge in EDGES:
+        if edge in edges:
+            continue
+        path = chosen[edge]
+        timed = sta_report(liberty_path, design_path, top, slew, load, path)
+        delays, stages = spice_stages(config, corner, design_path, top, slew, load, path)
+        for other in EDGES:
+            if chosen[other] == path:
+                edges[other] = EdgeTiming(path, timed[other], timed.get(f"open {other}"), delays[other],
+                                          stages[other])
+    return DesignTiming(edges, false)
 
 
 # Gate

@@ -53,7 +53,7 @@ stage "susceptibility" "$bin/hazewatch" check susceptibility -j "$jobs"
 stage "ageing sweep" "$bin/hazewatch" check sweep
 stage "ageing cross-check" "$bin/hazewatch" check ageing -j "$jobs"
 stage "mapping" "$bin/hazewatch" check mapping
-stage "timed paths" "$bin/hazewatch" check paths
+stage "timed paths" "$bin/hazewatch" check paths -j "$jobs"
 stage "SDF" "$bin/hazewatch" check sdf
 stage "written library tests" "$bin/python" -m pytest -q tests/written
 stage "sign-off fresh" signoff_run fresh

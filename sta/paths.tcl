@@ -24,9 +24,25 @@ proc report_path {marker edge from through to} {
 
 if {$mode eq "longest"} {
 
-  # Find the longest path of the whole design
+  # Report the longest path that starts on the given input edge, which also times the graph
+  set edge [hazewatch_parameter edge]
   puts "hazewatch longest"
-  report_checks -unconstrained -group_path_count 1 -fields {cap slew} -digits 6 -format full
+  report_checks -unconstrained -${edge}_from [all_inputs] -group_path_count 1 -fields {cap slew} -digits 6 \
+    -format full
+
+  # Give the worst delay of every arc of the timing graph, cells and wires alike
+  puts "hazewatch arcs"
+  set pins [concat [get_ports *] [get_pins -of_objects [get_cells *]]]
+  foreach pin $pins {
+    foreach timing_edge [get_timing_edges -from $pin] {
+      set from [get_full_name [$timing_edge from_pin]]
+      set to [get_full_name [$timing_edge to_pin]]
+      foreach arc [$timing_edge timing_arcs] {
+        set delays [$timing_edge arc_delay_strings $arc 0 6]
+        puts "arc $from $to [$arc from_edge_name] [$arc to_edge_name] [lindex $delays end]"
+      }
+    }
+  }
 } elseif {$mode eq "path"} {
   foreach edge {rise fall} {
     set name HAZEWATCH_THROUGH_[string toupper $edge]
