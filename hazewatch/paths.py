@@ -255,7 +255,7 @@ def longest_paths(liberty_path, design_path, top: str, input_slew_ns: float, loa
     edges its non-unate arcs take, and the first must match the longest path that OpenSTA reports.
     Up to count chains are tried in turn, and one that no levels open is false for that edge.
     """
-    if not (isinstance(count, int) and count > 0):
+    if not (isinstance(count, int) and not isinstance(count, bool) and count > 0):
         raise PathError(f"the count of paths to try must be a positive integer, not {count!r}")
     design = read_design(design_path, top)
     pins = read_liberty_pins(liberty_path)

@@ -66,7 +66,8 @@ def _order(arcs, inputs: list[str]) -> list[str]:
             if into[target] == 0:
                 ready.append(target)
     if len(ordered) != len(pins):
-        raise RankingError(f"the timing graph has a loop through {sorted(pins - set(ordered))[:5]}")
+        raise RankingError(f"the timing graph has a loop among {sorted(pins - set(ordered))[:5]} and the pins "
+                           "after it")
     return ordered
 
 
@@ -95,7 +96,7 @@ def longest_chains(arcs, inputs: list[str], outputs: list[str], start_edge: str,
     arrival at its first pin plus the longest delay of the rest, which is exactly the longest chain
     that can still complete it, so whole chains come out in order of their delay.
     """
-    if not (isinstance(count, int) and count > 0):
+    if not (isinstance(count, int) and not isinstance(count, bool) and count > 0):
         raise RankingError(f"the count of chains must be a positive integer, not {count!r}")
     latest = arrivals(arcs, inputs, start_edge)
     into: dict[str, list[str]] = {}

@@ -98,8 +98,8 @@ def _order(design: Design, directions: dict[str, dict[str, str]]) -> list[Instan
         ready = [instance for instance in waiting
                  if all(instance.pins[pin] in driven for pin in _inputs(instance, directions))]
         if not ready:
-            raise SearchError(f"{design.top}: instances {[instance.name for instance in waiting]} form a loop "
-                              "or take an undriven net")
+            raise SearchError(f"{design.top}: instances {[instance.name for instance in waiting]} lie on or after "
+                              "a loop, or take an undriven net")
         for instance in ready:
             ordered.append(instance)
             driven.update(net for pin, net in instance.pins.items() if directions[instance.cell][pin] == "output")
@@ -126,7 +126,7 @@ def search(design: Design, directions: dict[str, dict[str, str]], functions: dic
     level in both copies whatever the start does, and OpenSTA's constant propagation holds it too.
     The solver stops after the given number of propagations, and a search that reaches it raises.
     """
-    if not (isinstance(propagations, int) and propagations > 0):
+    if not (isinstance(propagations, int) and not isinstance(propagations, bool) and propagations > 0):
         raise SearchError(f"the search bound must be a positive count of propagations, not {propagations!r}")
     if pins.start not in design.inputs:
         raise SearchError(f"{design.top}: the path starts at {pins.start}, which is no input port")

@@ -169,7 +169,8 @@ def test_wrong_type_raises(tmp_path, section, key):
 
 @pytest.mark.parametrize("section, key", [("measure", "retries"), ("measure", "steps_per_transition"),
                                           ("refinement", "rounds"), ("unseen", "draws"), ("unseen", "seed"),
-                                          ("resolution", "steps_per_transition")])
+                                          ("resolution", "steps_per_transition"), ("paths", "path_count"),
+                                          ("paths", "search_propagations")])
 def test_fraction_for_a_count_raises(tmp_path, section, key):
     print(f"config: a fraction for the count {section}.{key} raises")
     data = changed()
@@ -194,6 +195,10 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("resolution", "largest_step_ps", -5.0, False),
     ("resolution", "side_states", "all", True),
     ("resolution", "side_states", "every", False),
+    ("paths", "path_count", 1, True),
+    ("paths", "path_count", 0, False),
+    ("paths", "search_propagations", 1, True),
+    ("paths", "search_propagations", 0, False),
 ])
 def test_setting_limits(tmp_path, section, key, value, passes):
     print(f"config: {section}.{key} = {value!r} {'loads' if passes else 'raises'}")

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from hazewatch import config as configuration
-from hazewatch import paths, sta, verilog
+from hazewatch import paths, sensitize, sta, verilog
 from hazewatch.liberty import read_tables, write_library
 from hazewatch.library import Cell, Corner, Pin, Table, TimingGroup
 from hazewatch.verilog import DesignError
@@ -230,20 +230,37 @@ def side_ports(tmp_path_factory):
     return library, design
 
 
-def test_longest_path_holds_the_other_ports(side_ports):
+def side_ports_path(library, design, case: dict[str, int]) -> paths.TimedPath:
+    """The path b1 to y through s1, s2 and s3 of the side-ports design, held at the given levels."""
+    top = verilog.read_design(design, "side_ports")
+    directions = paths.read_liberty_pins(library).directions
+    stages = [paths.Stage(name, cell, "Y", "", 0.0, 0.0, 0.0)
+              for name, cell in (("s1", "sg13g2_inv_8"), ("s2", "sg13g2_a21oi_1"), ("s3", "sg13g2_inv_8"))]
+    return paths.TimedPath("b1", "y", paths.steps_from_stages(top, directions, "b1", "y", stages), case)
+
+
+def test_longest_paths_hold_the_other_ports(side_ports):
     library, design = side_ports
-    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
-    print(f"longest path {path.start} to {path.end} through {[step.instance.name for step in path.steps]}, "
-          f"held {path.case}")
-    assert (path.start, path.end) == ("b1", "y")
-    assert [step.instance.name for step in path.steps] == ["s1", "s2", "s3"]
-    assert path.case == {"a1": 0, "a2": 0}
+    found = paths.longest_paths(library, design, "side_ports", INPUT_SLEW, LOAD, 5, 10000)
+    expected = {"rise": ("a1", ["s2", "s3"], {"a2": 1, "b1": 1}), "fall": ("b1", ["s1", "s2", "s3"], None)}
+    for edge, (start, instances, case) in expected.items():
+        path = found.chosen[edge]
+        print(f"input {edge}: {paths.describe(path)}, held {path.case}, false {len(found.false[edge])}")
+        assert (path.start, path.end) == (start, "y")
+        assert [step.instance.name for step in path.steps] == instances
+        assert not found.false[edge]
+
+        # Require a21oi_1 to pass b1 with A1 and A2 not both high, whatever the solver picked
+        if case is not None:
+            assert path.case == case
+        else:
+            assert set(path.case) == {"a1", "a2"} and not (path.case["a1"] and path.case["a2"])
 
 
 def test_held_ports_choose_the_when_group_in_sta_and_by_hand(side_ports):
     print("b1 to y with a1 and a2 low: OpenSTA and the hand walk take the !A1&!A2 group of a21oi_1 B1")
     library, design = side_ports
-    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
+    path = side_ports_path(library, design, {"a1": 0, "a2": 0})
     timed = paths.sta_report(library, design, "side_ports", INPUT_SLEW, LOAD, path)
     hand = paths.hand_stages(library, design, "side_ports", INPUT_SLEW, LOAD, path)
     tables = read_tables(library)
@@ -294,7 +311,7 @@ def test_open_path_takes_the_slowest_group_over_all(tmp_path):
     library = write(tmp_path / "paths_low_default.lib", [*make_cells(), cell])
     design = tmp_path / "side_ports.v"
     design.write_text(SIDE_PORTS_DESIGN)
-    path = paths.longest_path(library, design, "side_ports", INPUT_SLEW, LOAD)
+    path = side_ports_path(library, design, {"a1": 0, "a2": 0})
     timed = paths.sta_report(library, design, "side_ports", INPUT_SLEW, LOAD, path)
     tables = read_tables(library)
     for edge in paths.EDGES:
@@ -306,26 +323,29 @@ def test_open_path_takes_the_slowest_group_over_all(tmp_path):
         assert abs(opened.delay - slowest) <= HAND_PCT / 100 * slowest
 
 
-@pytest.mark.parametrize("order", ["b before c", "c before b"])
-def test_sensitize_takes_the_first_levels_that_open_the_path(tmp_path, library, order):
-    ports = "b, c" if order == "b before c" else "c, b"
+def nand_steps(design_path, library, top: str) -> tuple[verilog.Design, dict, list[paths.Step]]:
+    design = verilog.read_design(design_path, top)
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
+                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
+    return design, pins, steps
+
+
+def test_side_levels_open_the_path(tmp_path, library):
     design_path = tmp_path / "held.v"
-    design_path.write_text(f"""module held (in, {ports}, d, out);
-  input in, {ports}, d;
+    design_path.write_text("""module held (in, b, c, d, out);
+  input in, b, c, d;
   output out;
   sg13g2_nand3_1 s1 (.A(in), .B(b), .C(c), .Y(out));
 endmodule
 """)
-    design = verilog.read_design(design_path, "held")
-    pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
-                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
-    case = paths.sensitize(design, pins.directions, pins.functions, "in", steps)
-    print(f"{order}: {case}")
-    assert case == {"b": 1, "c": 1, "d": 0}
+    design, pins, steps = nand_steps(design_path, library, "held")
+    case = paths.side_levels(design, pins.directions, pins.functions, "in", steps, 10000)
+    print(f"nand3_1 A with B and C on ports: {case}")
+    assert case["b"] == 1 and case["c"] == 1 and set(case) == {"b", "c", "d"}
 
 
-def test_sensitize_without_opening_levels_raises(tmp_path, library):
+def test_side_levels_of_a_blocked_path_are_none(tmp_path, library):
     design_path = tmp_path / "blocked.v"
     design_path.write_text("""module blocked (in, b, out);
   input in, b;
@@ -333,31 +353,10 @@ def test_sensitize_without_opening_levels_raises(tmp_path, library):
   sg13g2_nand3_1 s1 (.A(in), .B(b), .C(1'b0), .Y(out));
 endmodule
 """)
-    design = verilog.read_design(design_path, "blocked")
-    pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
-                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
-    with pytest.raises(DesignError, match="no levels") as error:
-        paths.sensitize(design, pins.directions, pins.functions, "in", steps)
-    print(error.value)
-
-
-def test_sensitize_past_the_port_count_raises(tmp_path, library):
-    others = [f"p{index}" for index in range(paths.MAX_SIDE_PORTS + 1)]
-    design_path = tmp_path / "wide.v"
-    design_path.write_text(f"""module wide (in, {', '.join(others)}, out);
-  input in, {', '.join(others)};
-  output out;
-  sg13g2_inv_8 s1 (.A(in), .Y(out));
-endmodule
-""")
-    design = verilog.read_design(design_path, "wide")
-    pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
-                                    [paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0.0, 0.0, 0.0)])
-    with pytest.raises(DesignError, match="more than") as error:
-        paths.sensitize(design, pins.directions, pins.functions, "in", steps)
-    print(error.value)
+    design, pins, steps = nand_steps(design_path, library, "blocked")
+    case = paths.side_levels(design, pins.directions, pins.functions, "in", steps, 10000)
+    print(f"nand3_1 A with C tied low: {case}")
+    assert case is None
 
 
 def test_simulate_keeps_unknown_levels(side_ports):
@@ -702,3 +701,198 @@ def test_spice_paths_on_extracted_netlists(config, tmp_path):
         for delay in figure.values():
             assert 0.1 < delay < 3.0
         assert figure["rise"] != figure["fall"]
+
+
+# Longest open paths of designs with many inputs
+
+def buf_cell() -> Cell:
+    """sg13g2_buf_1 with made-up tables of its own."""
+    tables = {name: make_table(NAND_AXES, *gains, 0.8) for name, gains in INV_TABLES.items()}
+    return Cell("sg13g2_buf_1", 5.4432, [
+        Pin("A", "input", rise_capacitance=0.0021, fall_capacitance=0.0020, max_transition=2.5074),
+        Pin("X", "output", function="A", max_capacitance=0.3, timing=[TimingGroup("A", "positive_unate",
+                                                                                   tables=tables)]),
+    ])
+
+
+@pytest.fixture(scope="module")
+def buffered(tmp_path_factory) -> Path:
+    """The made-up library with sg13g2_buf_1 added."""
+    return write(tmp_path_factory.mktemp("buffered") / "paths_buffered.lib", [*make_cells(), buf_cell()])
+
+
+def wide_design(folder: Path, others: int) -> Path:
+    """A chain of nand3_1 from in to out on their slowest pin C, whose side pins are all input ports."""
+    ports = [f"p{index}" for index in range(others)]
+    lines = [f"module wide (in, {', '.join(ports)}, out);", f"  input in, {', '.join(ports)};", "  output out;"]
+    stages = (others + 1) // 2
+    nets = ["in"] + [f"n{index}" for index in range(1, stages)] + ["out"]
+    lines.append(f"  wire {', '.join(nets[1:-1])};")
+    for index in range(stages):
+        side = [ports[2 * index], ports[2 * index + 1] if 2 * index + 1 < others else "1'b1"]
+        lines.append(f"  sg13g2_nand3_1 s{index} (.A({side[0]}), .B({side[1]}), .C({nets[index]}), "
+                     f".Y({nets[index + 1]}));")
+    lines.append("endmodule")
+    path = folder / "wide.v"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_seventeen_other_inputs_are_timed(tmp_path, library):
+    print("a chain of nine nand3_1 with 17 other input ports, one past the old search's 16")
+    design = wide_design(tmp_path, 17)
+    found = paths.longest_paths(library, design, "wide", INPUT_SLEW, LOAD, 5, 100000)
+    for edge in paths.EDGES:
+        path = found.chosen[edge]
+        print(f"  input {edge}: {paths.describe(path)}, held {path.case}")
+        assert (path.start, len(path.steps)) == ("in", 9)
+        assert path.case == {f"p{index}": 1 for index in range(17)}
+    hand = paths.hand_path(library, design, "wide", INPUT_SLEW, LOAD, found.chosen["rise"])
+    timed = paths.sta_paths(library, design, "wide", INPUT_SLEW, LOAD, found.chosen["rise"])
+    print(f"  OpenSTA {timed}, hand {hand}")
+    for edge, error in miss_pct(hand, timed).items():
+        assert error <= HAND_PCT
+
+
+RECONVERGENT_DESIGN = """module reconvergent (in, e, out);
+  input in, e;
+  output out;
+  wire n1, n2, n3;
+
+  sg13g2_buf_1 b1 (.A(in), .X(n1));
+  sg13g2_buf_1 b2 (.A(n1), .X(n2));
+  sg13g2_buf_1 b3 (.A(n2), .X(n3));
+  sg13g2_nand3_1 s1 (.A(n3), .B(in), .C(e), .Y(out));
+endmodule
+"""
+
+
+def test_reconvergent_path_is_false_and_the_next_is_timed(tmp_path, buffered):
+    print("buf_1 chain and a straight wire from in meet at nand3_1 (design review DR22)")
+    design = tmp_path / "reconvergent.v"
+    design.write_text(RECONVERGENT_DESIGN)
+    found = paths.longest_paths(buffered, design, "reconvergent", INPUT_SLEW, LOAD, 3, 10000)
+
+    # Expect the buffered route longest for a rising input only, as the made-up tables have it
+    expected = {"rise": [["b1", "b2", "b3", "s1"]], "fall": []}
+    for edge in paths.EDGES:
+        chosen = found.chosen[edge]
+        passed = found.false[edge]
+        print(f"  input {edge}: false {[paths.describe(item.path) for item in passed]}, "
+              f"{[item.reason for item in passed]}; timed {paths.describe(chosen)} held {chosen.case}")
+        assert [[step.instance.name for step in item.path.steps] for item in passed] == expected[edge]
+        assert all("s1.B" in item.reason for item in passed)
+        assert (chosen.start, [step.instance.name for step in chosen.steps], chosen.case) == ("e", ["s1"], {"in": 1})
+
+
+def test_no_open_path_within_the_count_fails(tmp_path, buffered):
+    print("the reconvergent design with one path allowed fails on the rising input, with two it times e")
+    design = tmp_path / "reconvergent.v"
+    design.write_text(RECONVERGENT_DESIGN)
+    with pytest.raises(paths.NoOpenPath, match="input rise .at most 1.") as error:
+        paths.longest_paths(buffered, design, "reconvergent", INPUT_SLEW, LOAD, 1, 10000)
+    print(f"  count 1: {error.value}")
+    found = paths.longest_paths(buffered, design, "reconvergent", INPUT_SLEW, LOAD, 2, 10000)
+    assert all(found.chosen[edge].start == "e" for edge in paths.EDGES)
+    with pytest.raises(DesignError, match="positive"):
+        paths.longest_paths(buffered, design, "reconvergent", INPUT_SLEW, LOAD, 0, 10000)
+
+
+def test_every_path_false_fails(tmp_path, buffered):
+    print("in reaches both nand3_1 pins and C is tied low: every path is false")
+    design = tmp_path / "blocked.v"
+    design.write_text("""module blocked (in, out);
+  input in;
+  output out;
+  wire n1;
+
+  sg13g2_buf_1 b1 (.A(in), .X(n1));
+  sg13g2_nand3_1 s1 (.A(n1), .B(in), .C(1'b1), .Y(out));
+endmodule
+""")
+    with pytest.raises(paths.NoOpenPath) as error:
+        paths.longest_paths(buffered, design, "blocked", INPUT_SLEW, LOAD, 10, 10000)
+    print(f"  {error.value}")
+
+
+def parity_side_design(folder: Path) -> Path:
+    """in to out through one nand3_1 whose pins A and B each take the parity of four ports, made of NAND."""
+    lines = ["module parity_side (in, p0, p1, p2, p3, q0, q1, q2, q3, out);",
+             "  input in, p0, p1, p2, p3, q0, q1, q2, q3;", "  output out;"]
+    wires, cells = [], []
+
+    # Build each two-input XOR from four nand3_1 with C tied high
+    def xor(name: str, left: str, right: str) -> str:
+        wires.extend(f"{name}_{index}" for index in range(4))
+        for index, (a, b) in enumerate([(left, right), (left, f"{name}_0"), (right, f"{name}_0"),
+                                        (f"{name}_1", f"{name}_2")]):
+            output = f"{name}_{index}"
+            cells.append(f"  sg13g2_nand3_1 {name}{index} (.A({a}), .B({b}), .C(1'b1), .Y({output}));")
+        return f"{name}_3"
+
+    sides = []
+    for group in ("p", "q"):
+        low = xor(f"{group}l", f"{group}0", f"{group}1")
+        high = xor(f"{group}h", f"{group}2", f"{group}3")
+        sides.append(xor(f"{group}x", low, high))
+    lines.append(f"  wire {', '.join(wires)};")
+    lines += cells
+    lines.append(f"  sg13g2_nand3_1 s0 (.A({sides[0]}), .B({sides[1]}), .C(in), .Y(out));")
+    lines.append("endmodule")
+    path = folder / "parity_side.v"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_search_past_its_bound_fails(tmp_path, library):
+    print("nand3_1 from in whose side pins need odd parity of four ports each: the smallest bound that "
+          "answers, and one less")
+    design_path = parity_side_design(tmp_path)
+    design = verilog.read_design(design_path, "parity_side")
+    pins = paths.read_liberty_pins(library)
+    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
+                                    [paths.Stage("s0", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
+
+    # Bisect the bound
+    def answers(bound: int) -> bool:
+        try:
+            return paths.side_levels(design, pins.directions, pins.functions, "in", steps, bound) is not None
+        except sensitize.SearchError:
+            return False
+
+    low, high = 1, 1 << 20
+    assert answers(high)
+    while low < high:
+        middle = (low + high) // 2
+        low, high = (low, middle) if answers(middle) else (middle + 1, high)
+    print(f"  smallest bound that answers: {low} propagations")
+    assert low > 1
+    with pytest.raises(sensitize.SearchError, match=f"bound of {low - 1} propagations") as error:
+        paths.side_levels(design, pins.directions, pins.functions, "in", steps, low - 1)
+    print(f"  bound {low - 1}: {error.value}")
+
+
+@pytest.mark.parametrize("content", [None, "module wide (in, out);\n  input in;\n  output out;\n  sg13g2_nand3_1 s0 (",
+                                     "garbage"])
+def test_missing_or_garbled_mapped_netlist_fails(tmp_path, library, content):
+    design = tmp_path / "wide.v"
+    if content is not None:
+        design.write_text(content)
+    with pytest.raises(DesignError) as error:
+        paths.longest_paths(library, design, "wide", INPUT_SLEW, LOAD, 5, 10000)
+    print(f"{'missing' if content is None else 'garbled'} netlist: {error.value}")
+
+
+def test_ranking_that_misses_opensta_fails(tmp_path, library, monkeypatch):
+    print("arcs read at three quarters of their delay rank a first chain that OpenSTA does not report")
+    design = wide_design(tmp_path, 4)
+    read = paths.ranking.read_arcs
+
+    def shrunk(lines, where):
+        return {pair: {edges: 0.75 * delay for edges, delay in arcs.items()}
+                for pair, arcs in read(lines, where).items()}
+
+    monkeypatch.setattr(paths.ranking, "read_arcs", shrunk)
+    with pytest.raises(DesignError, match="OpenSTA reports") as error:
+        paths.longest_paths(library, design, "wide", INPUT_SLEW, LOAD, 5, 10000)
+    print(f"  {error.value}")
