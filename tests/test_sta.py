@@ -10,17 +10,18 @@ from test_paths import INPUT_SLEW, LOAD, SIDE_PORTS_DESIGN, a21oi_cell, make_cel
 
 @pytest.fixture(scope="module")
 def longest_report(tmp_path_factory) -> str:
-    """OpenSTA's longest path of a made-up design of three inputs and two outputs."""
+    """OpenSTA's longest path from a falling input of a made-up design of three inputs and two outputs."""
     folder = tmp_path_factory.mktemp("sta")
     library = write(folder / "sta_made_up.lib", [*make_cells(), a21oi_cell()])
     design = folder / "side_ports.v"
     design.write_text(SIDE_PORTS_DESIGN)
-    parameters = {"top": "side_ports", "input_slew": repr(INPUT_SLEW), "load": repr(LOAD), "mode": "longest"}
+    parameters = {"top": "side_ports", "input_slew": repr(INPUT_SLEW), "load": repr(LOAD), "mode": "longest",
+                  "edge": "fall"}
     return sta.run("paths.tcl", parameters, {"liberty": library, "design": design})
 
 
 def test_longest_path_names_its_ports(longest_report):
-    lines = sta.sections(longest_report, ["longest"])["longest"]
+    lines = sta.sections(longest_report, ["longest", "arcs"])["longest"]
     path = sta.parse_path(lines, "longest")
     print(f"{path.start} {path.start_edge} to {path.end}: {[stage.instance for stage in path.stages]}, "
           f"{path.arrival} ns")
@@ -30,7 +31,7 @@ def test_longest_path_names_its_ports(longest_report):
 
 
 def test_path_of_other_ports_raises(longest_report):
-    lines = sta.sections(longest_report, ["longest"])["longest"]
+    lines = sta.sections(longest_report, ["longest", "arcs"])["longest"]
     for start, end in (("a1", None), (None, "z")):
         with pytest.raises(sta.StaError, match="not") as error:
             sta.parse_path(lines, "longest", start, end)
@@ -38,7 +39,7 @@ def test_path_of_other_ports_raises(longest_report):
 
 
 def test_mutated_longest_report_raises(longest_report):
-    lines = sta.sections(longest_report, ["longest"])["longest"]
+    lines = sta.sections(longest_report, ["longest", "arcs"])["longest"]
     mutations = {
         "startpoint cut": [line for line in lines if not line.startswith("Startpoint")],
         "endpoint cut": [line for line in lines if not line.startswith("Endpoint")],

@@ -486,50 +486,114 @@ where run M takes the largest, so they are not exactly comparable with the run M
 
 ### Timed paths of the mapped designs
 
-The timed-path gate also times the longest path of each design of `[paths] mapped`, on the netlist
-Yosys mapped at each corner. OpenSTA names the path. The bench then gives each other input the first
-levels, counting up from all low, that hold every side pin of the path whatever its start does and
-make every net of the path switch. It finds them by simulating the netlist's logic with the start
-unknown and at both levels. ngspice holds those inputs with DC sources at the rails, and OpenSTA
-times a copy of the netlist with them tied to `1'b0` and `1'b1`, each stage on the edge that the logic
-gives. Every output carries the 0.02 pF load.
+The timed-path gate also times each design of `[paths] mapped` on the netlist that Yosys mapped at
+each corner, once for a rising and once for a falling input. For each input edge the bench ranks the
+chains of pins of OpenSTA's timing graph from its arc delays, longest first, each chain once however
+its non-unate arcs turn, and checks that the first matches the longest path that OpenSTA reports. It
+then tries the chains in turn, up to `[paths] path_count`, and times the first that side levels open.
+
+Side levels come from a satisfiability search over the mapped netlist (`hazewatch/sensitize.py`).
+Two copies of the logic share every input but the path's start, which is low in one and high in the
+other, and every net of the path must differ between them. A third copy takes the start as unknown,
+each cell giving a known level only where every level of its unknown pins gives the same output, and
+every side pin of every cell on the path must be known there. A side pin then holds one level in both
+copies at a level that lets the on-path pin through, and that is any level for the pins of
+sg13g2_xor2_1 and the data pins of sg13g2_mux2_1. This is stricter than asking for equal levels in the
+two copies alone: a side pin that equals in both copies only because the start reconverges onto it is
+refused, since neither OpenSTA's constants nor the bench's simulation can hold it. The bench then
+simulates the levels found with the start low, high and unknown, and a level the solver gave that does
+not open the path stops the check. The search stops after `[paths] search_propagations` of the
+solver's propagations, and a search that reaches that bound fails the check.
+
+A chain that no levels open is false for that edge. The report names it with its stages and the side
+pins that lie in the fan-out of its start, where the start reconverges. When none of the chains tried
+opens, the check fails. ngspice holds the other inputs with DC sources at the rails, and OpenSTA times
+a copy of the netlist with them tied to `1'b0` and `1'b1`, so that the `when` group it takes is the
+state that ngspice simulates. Every output carries the 0.02 pF load. A path that both input edges
+chose runs once.
+
+| Design | What it is |
+|---|---|
+| `satadd8.v` | 8-bit unsigned saturating adder with carry in, 17 inputs. The sum's carry out forces every output high, so its longest paths run through the carry out and meet the sum bits again at the outputs |
+| `compare12.v` | 12-bit magnitude comparator with greater-than and equal outputs, 24 inputs |
 
 OpenSTA needs the tied copy. With the same inputs held by `set_case_analysis`, it still passes the
 slews of the held pins' arcs on to the cell outputs. On a development mapping of a 4-bit adder at
 1.20 V, the rising path read 6.4 % slow that way and 1.2 % fast with the inputs tied. A stage whose
 `when` group holds takes its delay from that group, but OpenSTA passes on, for each output edge, the
 slowest slew over every arc of every group of the pin pair, each at its own input edge's slew. The
-hand walk that checks OpenSTA carries both slews of every net and does the same, and it agrees with
-OpenSTA on every stage of all four designs at both supplies (`tests/written/test_mapped_path.py`).
+hand walk that checks OpenSTA carries both slews of every net and does the same
+(`tests/written/test_mapped_path.py`). OpenSTA also merges the slew of a held side pin whose net the
+start reaches by another route, since its constants do not stop slews. The hand walk does not follow
+that, so on such a stage the test only asks OpenSTA's slew to be at least the hand's. On compare12
+the last stage reads 0.1871 ns in OpenSTA against 0.1806 ns from its own arc at fresh_1p20, and
+0.1204 against 0.1198 ns at an inner stage at aged50_1p20. Every path delay of the hand walk agrees
+with OpenSTA's within 0.5 %. The same test compares the ranking of compare12 at fresh_1p20 with
+OpenSTA's listing of every edge variant of every path, which OpenSTA's own unique-path listing
+could not give, since with a path count it leaves out longer chains.
 
-Run P's mapped paths, in ns. The adder's path at 1.20 V holds a0 to a3 low and b0 to b3 high, and
-at 1.08 V, where OpenSTA names a0 as the start, a1 to a3 and cin low and b0 to b3 high. The last
-column times the same path on the same edges before the other inputs are tied, where OpenSTA takes
-the slowest group of each arc. The gate does not judge it, since the ngspice run holds one state.
+Run AH's mapped paths, a development `hazewatch check mapping` and `hazewatch check paths` on commit
+COMMIT with the libraries of a development `hazewatch run -j 7` of commit 37804d6. Each design takes
+the same path and side levels at every corner.
 
-| Design | Corner | Path | Input edge | OpenSTA | ngspice | Error | Before tying |
-|---|---|---|---|---|---|---|---|
-| adder4 | fresh_1p20 | cin to cout, 9 stages | rise | 0.98034 | 0.92453 | +6.04 % | +16.91 % |
-| adder4 | fresh_1p20 | cin to cout, 9 stages | fall | 1.05317 | 0.96739 | +8.87 % | +19.69 % |
-| adder4 | fresh_1p08 | a0 to cout, 9 stages | rise | 1.24657 | 1.17711 | +5.90 % | +16.56 % |
-| adder4 | fresh_1p08 | a0 to cout, 9 stages | fall | 1.32856 | 1.22324 | +8.61 % | +19.29 % |
-| mux4 | fresh_1p20 | s0 to y, 2 stages | rise | 0.34960 | 0.34953 | +0.02 % | +1.29 % |
-| mux4 | fresh_1p20 | s0 to y, 2 stages | fall | 0.30110 | 0.30123 | −0.05 % | +0.73 % |
-| mux4 | fresh_1p08 | s0 to y, 2 stages | rise | 0.43530 | 0.43594 | −0.15 % | +0.93 % |
-| mux4 | fresh_1p08 | s0 to y, 2 stages | fall | 0.37403 | 0.37438 | −0.09 % | +0.85 % |
-| parity8 | fresh_1p20 | d3 to p, 3 stages | rise | 0.44075 | 0.44349 | −0.62 % | −0.41 % |
-| parity8 | fresh_1p20 | d3 to p, 3 stages | fall | 0.37488 | 0.36515 | +2.67 % | +2.74 % |
-| parity8 | fresh_1p08 | d3 to p, 3 stages | rise | 0.54617 | 0.55220 | −1.09 % | −1.03 % |
-| parity8 | fresh_1p08 | d3 to p, 3 stages | fall | 0.46731 | 0.45495 | +2.72 % | +2.76 % |
-| decoder3 | fresh_1p20 | a0 to y0, 2 stages | rise | 0.12559 | 0.12323 | +1.91 % | +1.91 % |
-| decoder3 | fresh_1p20 | a0 to y0, 2 stages | fall | 0.21130 | 0.20563 | +2.76 % | +2.76 % |
-| decoder3 | fresh_1p08 | a0 to y0, 2 stages | rise | 0.15261 | 0.15003 | +1.72 % | +1.72 % |
-| decoder3 | fresh_1p08 | a0 to y0, 2 stages | fall | 0.26838 | 0.26142 | +2.66 % | +2.66 % |
+| Design | Input edge | Path | Stages | False paths passed over, by corner |
+|---|---|---|---|---|
+| adder4 | rise | a0 to cout | 9 | 0, 0, 0, 0 |
+| adder4 | fall | a0 to cout | 9 | 0, 0, 0, 0 |
+| mux4 | rise | s0 to y | 2 | 0, 0, 0, 0 |
+| mux4 | fall | s0 to y | 2 | 0, 0, 0, 0 |
+| parity8 | rise | d3 to p | 3 | 0, 0, 0, 0 |
+| parity8 | fall | d3 to p | 3 | 0, 0, 0, 0 |
+| decoder3 | rise | a0 to y1 | 1 | 0, 0, 0, 0 |
+| decoder3 | fall | a0 to y0 | 2 | 0, 0, 0, 0 |
+| satadd8 | rise | a0 to y7 | 13 | 28, 28, 28, 28 |
+| satadd8 | fall | a0 to y7 | 13 | 49, 49, 49, 49 |
+| compare12 | rise | a9 to gt | 8 | 2, 2, 2, 2 |
+| compare12 | fall | b9 to gt | 9 | 1, 1, 1, 1 |
 
-Every stage of the adder reads slow. At 1.20 V with a falling input, the most comes from
-sg13g2_a21oi_1 with a rising output, 13 to 24 ps a stage, and from the last a21oi_1, which drives the
-0.024 pF pin of sg13g2_inv_8 and reads +31.3 ps. The inv_8 stage after it reads 12.1 ps fast. That is
-the pattern of inverter_loads, and the aim of 5 % stays in `signoff/pending`.
+The side levels of the two new designs, the same at every corner:
+
+| Design | Input edge | Stages | Other inputs held at |
+|---|---|---|---|
+| satadd8 | rise and fall | _071_ _073_ _076_ _077_ _080_ _081_ _084_ _085_ _088_ _089_ _090_ _094_ _111_ | a1 to a4, a6, b5 and cin high, the rest low |
+| compare12 | rise | _084_ _085_ _086_ _087_ _092_ _128_ _129_ _133_ | a2, a6 and b9 high, the rest low |
+| compare12 | fall | _079_ _084_ _085_ _086_ _087_ _092_ _128_ _129_ _133_ | a2 and a6 high, the rest low |
+
+On satadd8 every chain through the carry out is false: the carry out and the sum bit both follow the
+carry chain, so the sum bit at each output's nand3_1 switches with the start. For a falling input
+the 49 false chains run from a0, b0, cin, a1 and b1 into y0 to y6, and for a rising one the 28 from
+a0, b0, a1 and b1. The path timed is a0 to y7 through the sum bit, with a7 and b7 low so that the
+carry out holds low. On compare12 the longest chains start at b11 or a11 and are false, as those
+bits also reach side pins of the path's sg13g2_nand3_1 and of its last sg13g2_a21oi_1. `build/reports/paths.txt` holds every
+false chain with its side pins, and each path before the other inputs are tied.
+
+The error of every timed path in run AH, OpenSTA against ngspice:
+
+| Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
+|---|---|---|---|---|---|
+| seven_cells | rise | +3.89 % | +3.50 % | +3.80 % | +3.48 % |
+| seven_cells | fall | +1.26 % | +0.92 % | +1.33 % | +0.90 % |
+| inverter_loads | rise | +8.16 % | +8.43 % | +8.45 % | +8.70 % |
+| inverter_loads | fall | +5.22 % | +5.41 % | +5.79 % | +6.12 % |
+| adder4, mapped | rise | +7.57 % | +7.33 % | +7.57 % | +7.39 % |
+| adder4, mapped | fall | +9.15 % | +8.97 % | +9.51 % | +9.46 % |
+| mux4, mapped | rise | +0.81 % | +0.75 % | +0.81 % | +0.75 % |
+| mux4, mapped | fall | +0.10 % | +0.05 % | +0.14 % | +0.12 % |
+| parity8, mapped | rise | −0.65 % | −1.11 % | −0.31 % | −0.58 % |
+| parity8, mapped | fall | +2.85 % | +2.90 % | +2.74 % | +2.54 % |
+| decoder3, mapped | rise | +0.09 % | +0.09 % | +0.11 % | +0.10 % |
+| decoder3, mapped | fall | +1.17 % | +0.97 % | +1.19 % | +0.97 % |
+| satadd8, mapped | rise | −1.61 % | −2.33 % | −1.87 % | −2.61 % |
+| satadd8, mapped | fall | +4.93 % | +4.62 % | +5.11 % | +4.85 % |
+| compare12, mapped | rise | +5.28 % | +5.64 % | +5.45 % | +5.73 % |
+| compare12, mapped | fall | +5.04 % | +5.38 % | +5.16 % | +5.41 % |
+
+Every path is within the 10 % gate. Every stage of adder4 reads slow with a falling input. The most
+comes from sg13g2_a21oi_1 with a rising output, 14 to 25 ps a stage at fresh_1p20, and from the last
+a21oi_1, which drives the 0.024 pF pin of sg13g2_inv_8 and reads +31.7 ps. The inv_8 stage after it
+reads 12.1 ps fast. compare12 shows the same pattern at its sg13g2_nand3_1 that drives an inv_8
+input, +33.1 ps, with the inv_8 after it 10.2 ps fast. That is the pattern of inverter_loads, and the
+aim of 5 % stays in `signoff/pending`.
 
 ### Mapping
 
