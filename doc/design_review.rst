@@ -1,8 +1,8 @@
 Design review of hazewatch
 ==========================
 
-This page keeps the findings of the plan's design review (DR1 to DR20, the last four on the committed
-grids and the step that follows the output), the cases of its second review and the reviews of this
+This page keeps the findings of the plan's design review (DR1 to DR24, DR17 to DR20 on the committed
+grids and the step that follows the output, DR21 to DR24 on the fourth round), the cases of its second review and the reviews of this
 project's own changes, with what covers each in this project today. A finding whose part is not built
 yet names the step of the plan that will cover it and stands as a row in ``signoff/pending``.
 
@@ -182,6 +182,57 @@ Findings of the second round
        centre anchor, and names the order in which the CI profile narrows.
      - ``make test`` prints each stage's time and the cost a point. The README's budget table is
        corrected from the measured cost of the fresh tables and of each anchor class.
+
+Findings of the fourth round
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR21
+     - Run AG read 1.40 times run AB's CPU a point on a busy machine, so a budget with a third to
+       spare for load came to 62 minutes on two cores even after every narrowing.
+     - high
+     - The CI profile must end within 45 minutes on two cores of an idle machine, with a fifth
+       narrowing, the resolution check at the 1.08 V corners only.
+     - ``make test`` prints each stage's time, and the README's section Performance gives the CI runs
+       on two cores. The narrowings belong to the Monte Carlo stages, which are not built yet (pending
+       row ``hazewatch:montecarlo-lvf``).
+   * - DR22
+     - A rule that only asks the path's nets to differ accepts reconvergence, where OpenSTA read
+       276.4 ps against ngspice's 115.9 ps on a correct library, and an arbitrary vector picks an
+       arbitrary ``when`` state.
+     - high
+     - For each input edge every side pin of every cell on the path holds one level in both copies, at
+       a level that lets the on-path pin through, and the levels go to OpenSTA as held inputs.
+     - ``tests/test_sensitize.py`` (the buffered reconvergence at sg13g2_nand3_1, held and conflicting
+       side pins, 17 other ports, the bound just past its limit, a planted wrong answer),
+       ``tests/test_paths.py`` (the same reconvergence through OpenSTA, found false for the rising
+       input with the next path timed, no open path within the count, every path false, a garbled or
+       missing netlist, a ranking that misses OpenSTA's longest path), ``tests/test_ranking.py``, and
+       ``tests/written/test_mapped_path.py``, which compares the ranking with OpenSTA's listing of every
+       edge variant on compare12. The gate times ``designs/satadd8.v``, whose longest chains are false
+       through reconvergence, and ``designs/compare12.v`` of 24 inputs at all four corners in CI.
+   * - DR23
+     - ``differs`` for capacitance is library-wide, and the path check cannot stand in for it, as
+       doubling sg13g2_mux2_1 S's capacitance left the seven_cells path inside 10 %.
+     - medium
+     - An own check compares every written ``rise_capacitance`` and ``fall_capacitance`` with a second
+       simulation of the chosen definition.
+     - Not built yet (pending row ``hazewatch:case:pin-capacitance``).
+   * - DR24
+     - With one seed range for every cell, the same positions in different cells drew the same numbers
+       and their delays correlated by up to 0.57.
+     - medium
+     - Each cell has its own seed range, and the 200-sample check its own ranges that overlap none.
+     - Not built yet (plan step 4, pending rows ``hazewatch:montecarlo-lvf`` and
+       ``hazewatch:case:cell-seed-ranges``).
 
 Cases of the second review
 --------------------------

@@ -21,6 +21,7 @@ LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed b
 | Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures input capacitance as the charge from each input edge to the end of its window, each edge in its own transient from its operating point. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
+| Path search | Ranks the chains of pins of OpenSTA's timing graph longest first for each input edge, and finds the side levels that open each by a satisfiability search, passing over false paths. | `hazewatch/ranking.py`, `hazewatch/sensitize.py` |
 | Structural Verilog | Reads and writes the flat netlists of the designs, and simulates their logic with levels that may be unknown. | `hazewatch/verilog.py` |
 | OpenSTA runs | Runs a Tcl script of `sta/` in batch and reads its marked report sections and paths, for the path and SDF checks. | `hazewatch/sta.py` |
 | Mapping | Maps each design of `[mapping]` with Yosys on every written library and proves the netlist equal to its source. | `hazewatch/yosys.py`, `yosys/` |
@@ -350,8 +351,10 @@ wrong type stops the run.
 | `[ageing]` | `device` | X2 | The PMOS of the device check as the extracted netlist names it. A name that is not in the netlist, or names an NMOS, stops the check with ERROR, and a device outside the arc's stressed set fails it |
 | `[ageing]` | `device_shift_mv`, `device_shift_pct` | 20.0, 2.0 | The device check's shift, and its bound on the series run's rising delay shift against the copy's |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
-| `[paths]` | `mapped` | the four mapping designs | Designs whose longest path is timed on the netlist Yosys mapped at each corner |
+| `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
+| `[paths]` | `path_count` | 100 | Chains of pins tried for each input edge of a mapped design, longest first, before the check fails |
+| `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
 | `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20, fresh_1p08, aged50_1p20, aged50_1p08 | Corners to characterise |
@@ -365,7 +368,7 @@ Six gates guard every written library, and CI fails when one misses.
 |---|---|---|
 | Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that the run measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid and at its second slew on the heaviest load, against a reference run whose largest step is a four-hundredth of the shorter of the full input ramp and the expected full output transition, at most 5 ps, with gear integration and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest path of each mapped design of `[paths] mapped` with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest open path of each mapped design of `[paths] mapped` for each input edge with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
@@ -533,7 +536,7 @@ OpenSTA's listing of every edge variant of every path, which OpenSTA's own uniqu
 could not give, since with a path count it leaves out longer chains.
 
 Run AH's mapped paths, a development `hazewatch check mapping` and `hazewatch check paths` on commit
-COMMIT with the libraries of a development `hazewatch run -j 7` of commit 37804d6. Each design takes
+3408cf1 with the libraries of a development `hazewatch run -j 7` of commit 37804d6. Each design takes
 the same path and side levels at every corner.
 
 | Design | Input edge | Path | Stages | False paths passed over, by corner |
@@ -618,6 +621,13 @@ Run P's mappings, the same at fresh_1p20 and fresh_1p08, each proven:
 | `mux4.v` | 4-to-1 multiplexer | 3 sg13g2_mux2_1 |
 | `parity8.v` | 8-input parity tree | 7 sg13g2_xor2_1 |
 | `decoder3.v` | 3-to-8 decoder with active-low outputs | 3 sg13g2_inv_8, 8 sg13g2_nand3_1 |
+
+Run AH mapped the two designs of the path search the same at all four corners, each proven:
+
+| Design | What it is | Cells used |
+|---|---|---|
+| `satadd8.v` | 8-bit unsigned saturating adder with carry in | 8 sg13g2_a21oi_1, 15 sg13g2_inv_8, 8 sg13g2_nand3_1, 10 sg13g2_nor2_2, 19 sg13g2_xor2_1 |
+| `compare12.v` | 12-bit magnitude comparator | 12 sg13g2_a21oi_1, 23 sg13g2_inv_8, 7 sg13g2_nand3_1, 22 sg13g2_nor2_2, 4 sg13g2_xor2_1 |
 
 `dfflibmap` ran on every design and mapped nothing, as neither the libraries nor the designs hold a
 flip-flop. No design maps onto sg13g2_buf_1.
@@ -1000,5 +1010,11 @@ each review and what covers each.
 
 ## Packages
 
-The package needs liberty-parser, NumPy and Matplotlib, and its tests need pytest. All four come from
-PyPI.
+The package needs liberty-parser, NumPy, Matplotlib and pycosat, and its tests need pytest. All five
+come from PyPI. pycosat builds from source, so `.ci/run` installs gcc and the Python headers when they
+are missing.
+
+The path search was asked for with python-sat, whose conflict budget would bound it by conflicts.
+PyPI here does not serve python-sat, so the bench uses pycosat, the picosat solver, which is the
+nearest served package. picosat offers a propagation limit and no conflict limit, so the search is
+bounded by a count of propagations, never by seconds.
