@@ -1,5 +1,6 @@
 """Timed paths of a small structural design"""
 
+import heapq
 import math
 import os
 import tempfile
@@ -17,7 +18,6 @@ OUTPUT_PORT = "out"
 EDGES = ("rise", "fall")
 SUPPLY_NODES = {1: "VDD", 0: "VSS"}
 SUPPLY_PORTS = ("VDD", "VSS")
-SPICE_KEYS = ["delay_rise", "delay_fall", "level_rise", "level_fall"]
 
 # Leave the output this long a stage after each input ramp ends, plus twice the ramp
 # The slowest path of the designs averages 0.11 ns a stage (satadd8 at aged50_1p08), and a
@@ -132,16 +132,18 @@ def _path_nets(path: TimedPath) -> list[str]:
 
 
 def side_levels(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
-                start: str, steps: list[Step], propagations: int) -> dict[str, int] | None:
+                start: str, steps: list[Step], propagations: int, edges: dict[str, str] | None = None,
+                input_edge: str = "rise") -> dict[str, int] | None:
     """Levels of the other input ports that open the path, or None for a false path.
 
+    Given the edge of each path net for an input edge, the levels must also turn the nets that way.
     The levels come from the satisfiability search of the sensitize module and are simulated again
     with the start low, high and unknown before they are used, so a wrong answer raises.
     """
     pins = sensitize.path_pins(steps, directions, start)
-    case = sensitize.search(design, directions, functions, pins, propagations)
+    case = sensitize.search(design, directions, functions, pins, propagations, edges, input_edge)
     if case is not None:
-        sensitize.confirm(design, directions, functions, pins, case)
+        sensitize.confirm(design, directions, functions, pins, case, edges, input_edge)
     return case
 
 
@@ -253,7 +255,9 @@ def longest_paths(liberty_path, design_path, top: str, input_slew_ns: float, loa
 
     The chains of pins are ranked longest first from OpenSTA's arc delays, each chain once whatever
     edges its non-unate arcs take, and the first must match the longest path that OpenSTA reports.
-    Up to count chains are tried in turn, and one that no levels open is false for that edge.
+    Up to count paths are tried in turn, longest first, a path being one edge sequence of a chain as
+    OpenSTA counts them. A chain that no levels open is false for that edge and counts once, and an
+    edge sequence that no levels give is false too.
     """
     if not (isinstance(count, int) and not isinstance(count, bool) and count > 0):
         raise PathError(f"the count of paths to try must be a positive integer, not {count!r}")
@@ -279,20 +283,52 @@ def longest_paths(liberty_path, design_path, top: str, input_slew_ns: float, loa
             first = f"{chains[0].delay:.6f} ns" if chains else "nothing"
             raise PathError(f"{where}: the arcs rank {first} longest, OpenSTA reports {longest.arrival:.6f} ns")
 
-        # Try each chain, longest first
+        # Try each path, longest first, a chain at a time and then its other edge sequences
+        # A chain that no levels open is false on every edge sequence, so one search settles it.
         false[edge] = []
-        for chain in chains:
-            steps = steps_from_chain(design, pins.directions, chain)
-            case = side_levels(design, pins.directions, pins.functions, chain.start, steps, propagations)
-            path = TimedPath(chain.start, chain.end, steps, case or {})
-            if case is None:
-                false[edge].append(FalsePath(path, why_false(design, pins.directions, path)))
+        waiting: list[tuple[float, int, int]] = []
+        opened: dict[int, tuple[list[Step], list[tuple[tuple[str, ...], float]]]] = {}
+        taken = tried = 0
+        while tried < count and edge not in chosen:
+            if taken < len(chains) and (not waiting or chains[taken].delay >= -waiting[0][0]):
+                number, taken = taken, taken + 1
+                chain = chains[number]
+                steps = steps_from_chain(design, pins.directions, chain)
+                if side_levels(design, pins.directions, pins.functions, chain.start, steps, propagations) is None:
+                    tried += 1
+                    path = TimedPath(chain.start, chain.end, steps, {})
+                    false[edge].append(FalsePath(path, why_false(design, pins.directions, path)))
+                    continue
+                try:
+                    opened[number] = (steps, ranking.variants(arcs, chain, edge, count))
+                except ranking.RankingError as error:
+                    raise PathError(f"{where}: {error}") from error
+                heapq.heappush(waiting, (-opened[number][1][0][1], number, 0))
                 continue
-            chosen[edge] = path
-            break
-        else:
+            if not waiting:
+                break
+
+            # Time the edge sequence if levels turn its nets so
+            _, number, rank = heapq.heappop(waiting)
+            tried += 1
+            chain = chains[number]
+            steps, sequences = opened[number]
+            pin_edges = sequences[rank][0]
+            net_edges_wanted = {chain.start: edge, **{step.output_net: pin_edges[2 + 2 * index]
+                                                      for index, step in enumerate(steps)}}
+            case = side_levels(design, pins.directions, pins.functions, chain.start, steps, propagations,
+                               net_edges_wanted, edge)
+            path = TimedPath(chain.start, chain.end, steps, case or {})
+            if case is not None:
+                chosen[edge] = path
+                break
+            turns = " ".join(f"{step.instance.name} {net_edges_wanted[step.output_net]}" for step in steps)
+            false[edge].append(FalsePath(path, f"other edges of this chain open, but no levels give {turns}"))
+            if rank + 1 < len(sequences):
+                heapq.heappush(waiting, (-sequences[rank + 1][1], number, rank + 1))
+        if edge not in chosen:
             passed = "; ".join(describe(passed.path) for passed in false[edge])
-            raise NoOpenPath(f"{top}: no levels open any of the {len(chains)} longest paths for input {edge} "
+            raise NoOpenPath(f"{top}: no levels open any of the {tried} longest paths for input {edge} "
                              f"(at most {count}): {passed}")
     return EdgePaths(chosen, false)
 
@@ -301,9 +337,12 @@ def _path_parameters(top: str, input_slew_ns: float, load_pf: float, path: Timed
                      edges: dict[str, dict[str, str]]) -> dict[str, str]:
     parameters = _sta_parameters(top, input_slew_ns, load_pf, "path")
     parameters.update({"from": path.start, "to": path.end})
+    # Pin each stage by the pin it enters as well as its output, so that no other route between the
+    # same outputs on the same edges can stand in for the path
     for edge in EDGES:
-        parameters[f"through_{edge}"] = " ".join(f"{step.instance.name}/{step.output_pin}:{edges[step.output_net][edge]}"
-                                                 for step in path.steps)
+        parameters[f"through_{edge}"] = " ".join(
+            f"{step.instance.name}/{step.input_pin}:{edges[step.input_net][edge]} "
+            f"{step.instance.name}/{step.output_pin}:{edges[step.output_net][edge]}" for step in path.steps)
     return parameters
 
 
@@ -533,9 +572,18 @@ def _port_order(netlist: Path, cell: str) -> list[str]:
 
 
 def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
-              load_pf: float, path: TimedPath | None = None) -> tuple[spice.Deck, dict[str, int]]:
-    """ngspice deck of the design on the extracted netlists, and the output level before each input edge."""
+              load_pf: float, path: TimedPath | None = None, edges: tuple[str, ...] = EDGES,
+              window: float = 1.0) -> tuple[spice.Deck, dict[str, int]]:
+    """ngspice deck of the design on the extracted netlists for the given input edges, and the output
+    level before each input edge.
+
+    Each edge's transient lasts three input ramps and a settling time a stage, times window.
+    """
     _check_figures(input_slew_ns, load_pf)
+    if not edges or len(set(edges)) != len(edges) or not set(edges) <= set(EDGES):
+        raise PathError(f"input edges {edges!r}; give rise, fall or both once")
+    if not (math.isfinite(window) and window >= 1):
+        raise PathError(f"a window of {window} times the settling time")
 
     design = read_design(design_path, top)
     cells = sorted({instance.cell for instance in design.instances})
@@ -551,8 +599,8 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
                  for name, cell in kit_cells.items()}
     if path is None:
         path = chain_path(design, directions)
-    edges = net_edges(design, directions, functions, path)
-    output_edges = edges[path.end]
+    net_turns = net_edges(design, directions, functions, path)
+    output_edges = net_turns[path.end]
     before = {"rise": path_levels(design, directions, functions, path, 0)[path.end],
               "fall": path_levels(design, directions, functions, path, 1)[path.end]}
 
@@ -593,47 +641,50 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     # characterisation started it, not where an earlier edge left it.
     vdd = corner.vdd
     thresholds = header.thresholds
-    output_mid = {edge: thresholds[f"output_threshold_pct_{output_edges[edge]}"] / 100 * vdd for edge in EDGES}
     ramps = {edge: characterize.ramp(input_slew_ns, header, edge) for edge in EDGES}
     first = 0.05
-    settle = SETTLE_NS_PER_STAGE * len(path.steps)
-    stops = {edge: first + 3 * ramps[edge] + settle for edge in EDGES}
+    settle = window * SETTLE_NS_PER_STAGE * len(path.steps)
     max_step = max(0.0005, min(ramps["rise"] / 40, ramps["fall"] / 40, 0.005))
 
     # Time every stage from its input's crossing to its output's, after each input edge
-    # The rising edge's figures are kept in variables, since destroy all drops its vectors.
-    measures = {edge: [] for edge in EDGES}
-    keep, echo, keys = [], [], list(SPICE_KEYS)
-    for input_edge in EDGES:
-        for number, step in enumerate(path.steps, 1):
-            edge_in, edge_out = edges[step.input_net][input_edge], edges[step.output_net][input_edge]
-            key = f"stage{number}_{input_edge}"
+    # Every figure is kept in a variable, since destroy all drops the vectors of the edge before.
+    runs, echo, keys = [], [], []
+    for number, input_edge in enumerate(edges):
+        levels = {"rise": (0, vdd), "fall": (vdd, 0)}[input_edge]
+        restart = "" if number == 0 else "\n".join([
+            "destroy all", f"alterparam before={levels[0]:.6g}", f"alterparam after={levels[1]:.6g}",
+            f"alterparam ramp={ramps[input_edge]:.6g}n", "reset"])
+        names = [f"delay_{input_edge}", f"level_{input_edge}"]
+        measures = []
+        for stage, step in enumerate(path.steps, 1):
+            edge_in, edge_out = net_turns[step.input_net][input_edge], net_turns[step.output_net][input_edge]
+            key = f"stage{stage}_{input_edge}"
             input_mid = thresholds[f"input_threshold_pct_{edge_in}"] / 100 * vdd
             stage_mid = thresholds[f"output_threshold_pct_{edge_out}"] / 100 * vdd
-            measures[input_edge].append(f"meas tran {key} trig v({step.input_net}) val={input_mid:.6g} "
-                                        f"td={first:.6g}n {edge_in}=1 targ v({step.output_net}) val={stage_mid:.6g} "
-                                        f"td={first:.6g}n {edge_out}=1")
-            if input_edge == "rise":
-                keep.append(f'set hw_{key} = "$&{key}"')
-                echo.append(f" {key}=$hw_{key}")
-            else:
-                echo.append(f" {key}=$&{key}")
-            keys.append(key)
+            measures.append(f"meas tran {key} trig v({step.input_net}) val={input_mid:.6g} "
+                            f"td={first:.6g}n {edge_in}=1 targ v({step.output_net}) val={stage_mid:.6g} "
+                            f"td={first:.6g}n {edge_out}=1")
+            names.append(key)
+        stop = first + 3 * ramps[input_edge] + settle
+        runs.append(spice.render(
+            "path_edge.sp", edge=input_edge, level="low" if input_edge == "rise" else "high", restart=restart,
+            step=f"{stop / 4000:.6g}n", stop=f"{stop:.6g}n", max_step=f"{max_step:.6g}n", input=path.start,
+            output=path.end, first=f"{first:.6g}n",
+            input_mid=f"{thresholds[f'input_threshold_pct_{input_edge}'] / 100 * vdd:.6g}",
+            output_mid=f"{thresholds[f'output_threshold_pct_{output_edges[input_edge]}'] / 100 * vdd:.6g}",
+            output_edge=output_edges[input_edge], stage_measures="\n".join(measures),
+            keep="\n".join(f'set hw_{name} = "$&{name}"' for name in names)))
+        echo += [f" {name}=$hw_{name}" for name in names]
+        keys += names
 
+    levels = {"rise": (0, vdd), "fall": (vdd, 0)}[edges[0]]
     text = spice.render(
         "path.sp", top=top, corner=corner.name, input=path.start, output=path.end, vdd=f"{vdd:.6g}",
+        before=f"{levels[0]:.6g}", after=f"{levels[1]:.6g}", ramp=f"{ramps[edges[0]]:.6g}n",
         models=config.models.resolve(), process=corner.process, temp=corner.temp,
         includes="\n".join(f".include '{netlist}'" for netlist, _ in netlists.values()),
         instances="\n".join(lines), sources="\n".join(sources), loads="\n".join(loads),
-        first=f"{first:.6g}n", ramp_rise=f"{ramps['rise']:.6g}n", ramp_fall=f"{ramps['fall']:.6g}n",
-        step_rise=f"{stops['rise'] / 4000:.6g}n", stop_rise=f"{stops['rise']:.6g}n",
-        step_fall=f"{stops['fall'] / 4000:.6g}n", stop_fall=f"{stops['fall']:.6g}n", max_step=f"{max_step:.6g}n",
-        input_mid_rise=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}",
-        input_mid_fall=f"{thresholds['input_threshold_pct_fall'] / 100 * vdd:.6g}",
-        output_mid_rise=f"{output_mid['rise']:.6g}", output_mid_fall=f"{output_mid['fall']:.6g}",
-        output_edge_rise=output_edges["rise"], output_edge_fall=output_edges["fall"],
-        stage_measures_rise="\n".join(measures["rise"]), stage_measures_fall="\n".join(measures["fall"]),
-        stage_keep_rise="\n".join(keep), stage_echo="".join(echo),
+        first=f"{first:.6g}n", runs="\n".join(run.rstrip("\n") for run in runs), echo="".join(echo),
     )
     deck = spice.Deck(text=text, ids=["p0"], keys=keys, osdi_folder=config.osdi,
                       cache_folder=config.build / "cache", runs_folder=config.build / "runs",
@@ -648,38 +699,50 @@ def spice_paths(config: Config, corner: Corner, design_path, top: str, input_sle
 
 
 def spice_stages(config: Config, corner: Corner, design_path, top: str, input_slew_ns: float,
-                 load_pf: float, path: TimedPath | None = None) -> tuple[dict[str, float], dict[str, list[float]]]:
-    """ngspice path delay and each stage's 50 % to 50 % delay in ns for each input edge."""
-    deck, before = path_deck(config, corner, design_path, top, input_slew_ns, load_pf, path)
-    try:
-        results, _, _ = spice.run_deck(deck)
-    except spice.SpiceError as error:
-        raise PathError(f"{deck.label}: {error}") from error
-    values = results.get("p0")
-    if values is None:
+                 load_pf: float, path: TimedPath | None = None,
+                 edges: tuple[str, ...] = EDGES) -> tuple[dict[str, float], dict[str, list[float]]]:
+    """ngspice path delay and each stage's 50 % to 50 % delay in ns for each of the given input edges.
+
+    A run whose output does not cross within its window runs again with twice the window, at most
+    [measure] retries times, as a table point does, and then raises.
+    """
+    for attempt in range(config.retries + 1):
+        deck, before = path_deck(config, corner, design_path, top, input_slew_ns, load_pf, path, edges,
+                                 2.0 ** attempt)
+        try:
+            results, _, _ = spice.run_deck(deck)
+        except spice.SpiceError as error:
+            raise PathError(f"{deck.label}: {error}") from error
+        values = results.get("p0")
+        if values is not None:
+            break
         log = Path(deck.runs_folder) / f"worker-{os.getpid()}" / "ngspice.log"
-        raise PathError(f"{deck.label}: ngspice gave no complete result line; see {log}")
+        print(f"{deck.label}: ngspice gave no complete result line with a window of {2 ** attempt} times "
+              f"the settling time; see {log}", flush=True)
+    else:
+        raise PathError(f"{deck.label}: ngspice gave no complete result line in {config.retries + 1} runs, the "
+                        f"last with a window of {2 ** config.retries} times the settling time")
 
     # Require the output at its rail before each input edge
     bound = config.settle_pct / 100 * corner.vdd
-    for edge in EDGES:
+    for edge in edges:
         rail = corner.vdd * before[edge]
         level = values[f"level_{edge}"]
         if abs(level - rail) > bound:
             raise PathError(f"{deck.label}: output at {level:.4g} V before the input {edge}s, "
                             f"not within {config.settle_pct} % of {rail:.4g} V")
 
-    delays = {edge: values[f"delay_{edge}"] * 1e9 for edge in EDGES}
+    delays = {edge: values[f"delay_{edge}"] * 1e9 for edge in edges}
     for edge, delay in delays.items():
         if not (math.isfinite(delay) and delay > 0):
             raise PathError(f"{deck.label}: input {edge} delay of {delay} ns")
 
     # Gather the stages in path order
-    count = sum(1 for key in values if key.startswith("stage") and key.endswith("_rise"))
-    stages = {edge: [values[f"stage{number}_{edge}"] * 1e9 for number in range(1, count + 1)] for edge in EDGES}
-    for edge, path in stages.items():
-        if not all(math.isfinite(delay) for delay in path):
-            raise PathError(f"{deck.label}: input {edge} stage delays {path} ns")
+    count = sum(1 for key in values if key.startswith("stage") and key.endswith(f"_{edges[0]}"))
+    stages = {edge: [values[f"stage{number}_{edge}"] * 1e9 for number in range(1, count + 1)] for edge in edges}
+    for edge, path_stages in stages.items():
+        if not all(math.isfinite(delay) for delay in path_stages):
+            raise PathError(f"{deck.label}: input {edge} stage delays {path_stages} ns")
     return delays, stages
 
 
@@ -720,18 +783,18 @@ def time_design(config: Config, corner: Corner, liberty_path, design_path, top: 
         path = chain_path(read_design(design_path, top), read_liberty_pins(liberty_path).directions)
         chosen, false = {edge: path for edge in EDGES}, {edge: [] for edge in EDGES}
 
-    # Time each distinct path once, for the edges that chose it
+    # Time each distinct path once, ngspice running only the input edges that chose it
     edges: dict[str, EdgeTiming] = {}
     for edge in EDGES:
         if edge in edges:
             continue
         path = chosen[edge]
+        sharing = tuple(other for other in EDGES if chosen[other] == path)
         timed = sta_report(liberty_path, design_path, top, slew, load, path)
-        delays, stages = spice_stages(config, corner, design_path, top, slew, load, path)
-        for other in EDGES:
-            if chosen[other] == path:
-                edges[other] = EdgeTiming(path, timed[other], timed.get(f"open {other}"), delays[other],
-                                          stages[other])
+        delays, stages = spice_stages(config, corner, design_path, top, slew, load, path, sharing)
+        for other in sharing:
+            edges[other] = EdgeTiming(path, timed[other], timed.get(f"open {other}"), delays[other],
+                                      stages[other])
     return DesignTiming(edges, false)
 
 

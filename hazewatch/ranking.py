@@ -131,3 +131,43 @@ def longest_chains(arcs, inputs: list[str], outputs: list[str], start_edge: str,
                 best = max(latest[(source, edge)] + value for edge, value in grown.items())
                 heapq.heappush(heap, (-best, (source, *suffix), tuple(sorted(grown.items()))))
     return chains
+
+
+def variants(arcs, chain: Chain, start_edge: str, count: int) -> list[tuple[tuple[str, ...], float]]:
+    """The edge of every pin of a chain and its delay, for up to count edge sequences, longest first.
+
+    A chain through non-unate arcs holds one of OpenSTA's paths for each sequence of edges its arcs
+    allow, and the first equals the chain's own delay.
+    """
+    if not (isinstance(count, int) and not isinstance(count, bool) and count > 0):
+        raise RankingError(f"the count of edge sequences must be a positive integer, not {count!r}")
+    pins = chain.pins
+    for source, target in zip(pins, pins[1:]):
+        if (source, target) not in arcs:
+            raise RankingError(f"the chain {pins} has no arc from {source} to {target}")
+
+    # Find the longest rest of the chain from each pin and edge
+    rest: list[dict[str, float]] = [{} for _ in pins]
+    rest[-1] = {edge: 0.0 for edge in EDGES}
+    for index in range(len(pins) - 2, -1, -1):
+        for (edge_in, edge_out), delay in arcs[(pins[index], pins[index + 1])].items():
+            if edge_out in rest[index + 1]:
+                value = delay + rest[index + 1][edge_out]
+                rest[index][edge_in] = max(rest[index].get(edge_in, -math.inf), value)
+    if start_edge not in rest[0]:
+        return []
+
+    # Grow edge sequences forwards, best completion first
+    heap = [(-rest[0][start_edge], (start_edge,), 0.0)]
+    found: list[tuple[tuple[str, ...], float]] = []
+    while heap and len(found) < count:
+        _, edges, so_far = heapq.heappop(heap)
+        index = len(edges) - 1
+        if index == len(pins) - 1:
+            found.append((edges, so_far))
+            continue
+        for (edge_in, edge_out), delay in sorted(arcs[(pins[index], pins[index + 1])].items()):
+            if edge_in == edges[-1] and edge_out in rest[index + 1]:
+                total = so_far + delay
+                heapq.heappush(heap, (-(total + rest[index + 1][edge_out]), (*edges, edge_out), total))
+    return found

@@ -115,9 +115,19 @@ def path_pins(steps, directions: dict[str, dict[str, str]], start: str) -> PathP
     return PathPins(start, nets, sides)
 
 
+def _before(input_edge: str) -> int:
+    """Level of the start before its edge."""
+    if input_edge not in ("rise", "fall"):
+        raise SearchError(f"no input edge {input_edge!r}")
+    return 0 if input_edge == "rise" else 1
+
+
 def search(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
-           pins: PathPins, propagations: int) -> dict[str, int] | None:
+           pins: PathPins, propagations: int, edges: dict[str, str] | None = None,
+           input_edge: str = "rise") -> dict[str, int] | None:
     """Levels of the other input ports that open the path, or None when no levels do.
+
+    Given the edge of each path net for an input edge, the levels must also turn every net that way.
 
     Two copies of the logic share every input port but the start, which is low in one and high in
     the other, and every net of the path must differ between them. A third copy takes the start as
@@ -181,6 +191,18 @@ def search(design: Design, directions: dict[str, dict[str, str]], functions: dic
     for _, _, net in pins.side_pins:
         formula.clauses.append([-can_low[net], -can_high[net]])
 
+    # Hold each path net before the input edge at the level its own edge starts from
+    if edges is not None:
+        before = low if _before(input_edge) == 0 else high
+        unknown = sorted(set(edges) - set(pins.nets))
+        if unknown or edges.get(pins.start, input_edge) != input_edge:
+            raise SearchError(f"{design.top}: edges {edges} do not fit the path nets {pins.nets} from a "
+                              f"{input_edge} input")
+        for net, edge in edges.items():
+            if edge not in ("rise", "fall"):
+                raise SearchError(f"{design.top}: net {net} has no edge {edge!r}")
+            formula.clauses.append([-before[net]] if edge == "rise" else [before[net]])
+
     # Solve within the bound
     answer = pycosat.solve(formula.clauses, vars=formula.count, prop_limit=propagations)
     if answer == "UNSAT":
@@ -195,8 +217,10 @@ def search(design: Design, directions: dict[str, dict[str, str]], functions: dic
 
 
 def confirm(design: Design, directions: dict[str, dict[str, str]], functions: dict[str, dict[str, str]],
-            pins: PathPins, case: dict[str, int]) -> None:
-    """Simulate the levels found with the start low, high and unknown; raise unless they open the path."""
+            pins: PathPins, case: dict[str, int], edges: dict[str, str] | None = None,
+            input_edge: str = "rise") -> None:
+    """Simulate the levels found with the start low, high and unknown; raise unless they open the path,
+    and, given the edge of each path net, unless they turn every net that way."""
     where = f"{design.top}: side levels {case} from {pins.start}"
     if set(case) != set(design.inputs) - {pins.start}:
         raise SearchError(f"{where} do not give every other input port a level")
@@ -208,6 +232,11 @@ def confirm(design: Design, directions: dict[str, dict[str, str]], functions: di
         held = {level: levels[level][net] for level in (0, 1, None)}
         if held[None] is None or len(set(held.values())) != 1:
             raise SearchError(f"{where} leave side pin {instance}.{pin} on net {net} at {held}")
+    for net, edge in (edges or {}).items():
+        start_level = levels[_before(input_edge)][net]
+        if start_level != (0 if edge == "rise" else 1):
+            raise SearchError(f"{where} start net {net} at {start_level} before a {input_edge} input, "
+                              f"where it should {edge}")
 
 
 def reconvergent(design: Design, directions: dict[str, dict[str, str]], pins: PathPins) -> list[str]:

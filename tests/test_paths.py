@@ -896,3 +896,122 @@ def test_ranking_that_misses_opensta_fails(tmp_path, library, monkeypatch):
     with pytest.raises(DesignError, match="OpenSTA reports") as error:
         paths.longest_paths(library, design, "wide", INPUT_SLEW, LOAD, 5, 10000)
     print(f"  {error.value}")
+
+
+# Edge sequences of non-unate chains
+
+def xor_cell() -> Cell:
+    """sg13g2_xor2_1 with a when group for each level of the other pin and a non-unate default group."""
+    def tables(scale: float) -> dict[str, Table]:
+        return {name: make_table(NAND_AXES, *gains, scale) for name, gains in NAND_TABLES.items()}
+
+    groups = []
+    for pin, other in (("A", "B"), ("B", "A")):
+        groups += [TimingGroup(pin, "positive_unate", f"!{other}", f"!{other}", tables(1.0)),
+                   TimingGroup(pin, "negative_unate", other, other, tables(1.3)),
+                   TimingGroup(pin, "non_unate", tables=tables(1.3))]
+    return Cell("sg13g2_xor2_1", 12.7008, [
+        *(Pin(pin, "input", rise_capacitance=0.0045, fall_capacitance=0.0043, max_transition=2.5074)
+          for pin in ("A", "B")),
+        Pin("X", "output", function="(A^B)", max_capacitance=0.3, timing=groups),
+    ])
+
+
+XOR_DESIGN = """module xor_held (in, p, out);
+  input in, p;
+  output out;
+  wire n1;
+
+  sg13g2_xor2_1 s1 (.A(in), .B(p), .X(n1));
+  sg13g2_nand3_1 s3 (.A(n1), .B(p), .C(1'b1), .Y(out));
+endmodule
+"""
+
+
+def test_edge_sequence_that_no_levels_give_is_false_and_the_next_is_timed(tmp_path):
+    print("in through xor2_1 and nand3_1: the slower edges, a rising xor output into the slow falling "
+          "nand3_1, need p low for a rising input, which nand3_1 B forbids, so the edges with p high are timed")
+    library = write(tmp_path / "paths_xor.lib", [*make_cells(), xor_cell()])
+    design = tmp_path / "xor_held.v"
+    design.write_text(XOR_DESIGN)
+    found = paths.longest_paths(library, design, "xor_held", INPUT_SLEW, LOAD, 5, 10000)
+    for edge in paths.EDGES:
+        chosen = found.chosen[edge]
+        passed = found.false[edge]
+        print(f"  input {edge}: false {[(paths.describe(item.path), item.reason) for item in passed]}; "
+              f"timed {paths.describe(chosen)} held {chosen.case}")
+        assert (chosen.start, [step.instance.name for step in chosen.steps], chosen.case) == ("in", ["s1", "s3"],
+                                                                                              {"p": 1})
+
+        # Expect the rising xor output the slower for either input edge, so only a rising input loses it
+        others = [item.reason for item in passed if item.path.start == "in"]
+        assert others == (["other edges of this chain open, but no levels give s1 rise s3 fall"] if edge == "rise"
+                          else [])
+        pins = paths.read_liberty_pins(library)
+        turns = paths.net_edges(verilog.read_design(design, "xor_held"), pins.directions, pins.functions, chosen)
+        assert turns["n1"][edge] == ("fall" if edge == "rise" else "rise")
+
+
+RECONVERGENT_OUTPUT_DESIGN = CASES / "paths_reconvergent_output.v"
+
+
+def test_timed_path_is_pinned_by_its_entry_pins(buffered):
+    print("k to y through s.C with a high: OpenSTA before holding must time that route, not the longer one "
+          "from k through i1 and g1 into s on the same output edges")
+    found = paths.longest_paths(buffered, RECONVERGENT_OUTPUT_DESIGN, "rcv3", INPUT_SLEW, LOAD, 20, 10000)
+    for edge in paths.EDGES:
+        chosen = found.chosen[edge]
+        print(f"  input {edge}: false {[paths.describe(item.path) for item in found.false[edge]]}; "
+              f"timed {paths.describe(chosen)} held {chosen.case}")
+        assert (chosen.start, [step.instance.name for step in chosen.steps]) == ("k", ["s"])
+        timed = paths.sta_report(buffered, RECONVERGENT_OUTPUT_DESIGN, "rcv3", INPUT_SLEW, LOAD, chosen)
+        print(f"    held {[(stage.instance, stage.edge) for stage in timed[edge]]}, "
+              f"before holding {[(stage.instance, stage.edge) for stage in timed[f'open {edge}']]}")
+        assert [stage.instance for stage in timed[f"open {edge}"]] == ["s"]
+
+
+# Path decks of one edge and their window
+
+def test_deck_of_one_input_edge(config):
+    print("a deck of the falling input alone runs one transient from the input high")
+    deck, before = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD, edges=("fall",))
+    lines = deck.text.splitlines()
+    print("\n".join(line for line in lines if line.startswith(("tran", ".param", "alterparam", "echo"))))
+    assert sum(line.startswith("tran ") for line in lines) == 1
+    assert not any(line.startswith(("alterparam", "reset", "destroy")) for line in lines)
+    assert ".param before=1.2 after=0 first=0.05n ramp=" in deck.text
+    assert all(key.endswith("_fall") for key in deck.keys)
+    both, _ = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
+    assert sum(line.startswith("tran ") for line in both.text.splitlines()) == 2
+    for edges in ((), ("rise", "rise"), ("up",)):
+        with pytest.raises(DesignError, match="input edges"):
+            paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD, edges=edges)
+
+
+def test_window_doubles_the_settling_time(config):
+    stops = {}
+    for window in (1.0, 2.0):
+        deck, _ = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD, window=window)
+        stops[window] = [float(line.split()[2].rstrip("n")) for line in deck.text.splitlines()
+                         if line.startswith("tran ")]
+    print(f"stop times in ns: {stops}")
+    settle = paths.SETTLE_NS_PER_STAGE * 6
+    assert [late - early for early, late in zip(stops[1.0], stops[2.0])] == pytest.approx([settle, settle])
+    with pytest.raises(DesignError, match="window"):
+        paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD, window=0.5)
+
+
+def test_short_window_runs_again_and_then_fails(config, tmp_path, monkeypatch):
+    print("seven_cells with 12 ps a stage to settle: the first two windows end before the output crosses, the "
+          "third at four times passes, and with one retry the run fails")
+    monkeypatch.setattr(paths, "SETTLE_NS_PER_STAGE", 0.012)
+    design = ROOT / "designs" / "seven_cells.v"
+    retried = dataclasses.replace(config, build=tmp_path / "retried")
+    delays, _ = paths.spice_stages(retried, retried.corners[0], design, "seven_cells", INPUT_SLEW, LOAD,
+                                   edges=("rise",))
+    print(f"  retries {retried.retries}: rise {delays['rise']:.5f} ns")
+    assert 0.8 < delays["rise"] < 0.9
+    once = dataclasses.replace(config, build=tmp_path / "once", retries=1)
+    with pytest.raises(DesignError, match="in 2 runs") as error:
+        paths.spice_stages(once, once.corners[0], design, "seven_cells", INPUT_SLEW, LOAD, edges=("rise",))
+    print(f"  retries 1: {error.value}")

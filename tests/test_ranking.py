@@ -235,3 +235,31 @@ def test_unknown_start_edge_raises():
     with pytest.raises(RankingError, match="no input edge") as error:
         ranking.longest_chains(arcs, INPUTS, OUTPUTS, "up", 3)
     print(error.value)
+
+
+# Edge sequences of one chain
+
+def test_edge_sequences_of_the_xor_chain_by_hand():
+    print("a through u1 and u3 to z from a rising a: u3 X falling, then rising, each summed by hand")
+    arcs = ranking.read_arcs(ARCS, "nokit arcs")
+    chain = ranking.longest_chains(arcs, INPUTS, OUTPUTS, "rise", 1)[0]
+    found = ranking.variants(arcs, chain, "rise", 10)
+    print(f"  {found}")
+    assert [edges for edges, _ in found] == [("rise", "rise", "fall", "fall", "fall", "fall"),
+                                             ("rise", "rise", "fall", "fall", "rise", "rise")]
+    assert [delay for _, delay in found] == pytest.approx([0.011 + 0.101 + 0.018 + 0.221 + 0.025,
+                                                           0.011 + 0.101 + 0.018 + 0.209 + 0.024], abs=1e-12)
+    assert found[0][1] == pytest.approx(chain.delay, abs=1e-12)
+    assert ranking.variants(arcs, chain, "rise", 1) == found[:1]
+
+
+def test_edge_sequences_of_a_broken_chain_raise():
+    arcs = ranking.read_arcs(ARCS, "nokit arcs")
+    broken = ranking.Chain("a", "z", ("a", "u1/A", "u3/X", "z"), 0.3)
+    with pytest.raises(RankingError, match="no arc") as error:
+        ranking.variants(arcs, broken, "rise", 4)
+    print(f"a chain that skips u1/Y: {error.value}")
+    chain = ranking.longest_chains(arcs, INPUTS, OUTPUTS, "rise", 1)[0]
+    for count in (0, True):
+        with pytest.raises(RankingError):
+            ranking.variants(arcs, chain, "rise", count)

@@ -425,3 +425,42 @@ def test_confirm_refuses_a_case_without_every_port(tmp_path):
         with pytest.raises(SearchError, match="every other input port") as error:
             sensitize.confirm(design, DIRECTIONS, FUNCTIONS, pins, wrong)
         print(f"ports {sorted(wrong)}: {error.value}")
+
+
+# Edges asked of the path nets
+
+@pytest.mark.parametrize("input_edge", ["rise", "fall"])
+@pytest.mark.parametrize("follows, level", [(True, 0), (False, 1)])
+def test_edges_of_the_path_nets_choose_the_levels(tmp_path, input_edge, follows, level):
+    design = read(tmp_path, XOR_THEN.format(second=XOR_SECOND["buf_1"]))
+    pins = path_pins(design, ("in", "u1/A", "u1/X", "u2/A", "u2/X", "out"))
+    wanted = input_edge if follows else {"rise": "fall", "fall": "rise"}[input_edge]
+    edges = {"in": input_edge, "n1": wanted, "out": wanted}
+    case = sensitize.search(design, DIRECTIONS, FUNCTIONS, pins, PROPAGATIONS, edges, input_edge)
+    print(f"input {input_edge}, xor2_1 output {wanted}: {case}")
+    assert case == {"b": level}
+    sensitize.confirm(design, DIRECTIONS, FUNCTIONS, pins, case, edges, input_edge)
+
+    # Refuse the other level for these edges
+    with pytest.raises(SearchError, match="where it should"):
+        sensitize.confirm(design, DIRECTIONS, FUNCTIONS, pins, {"b": 1 - level}, edges, input_edge)
+
+
+def test_edges_that_no_levels_give_are_none(tmp_path):
+    print("every path net rising after a rising input cannot be, since inv_8 follows in")
+    design = read(tmp_path, NAND_SIDES)
+    pins = path_pins(design, NAND_PATH)
+    edges = {net: "rise" for net in pins.nets}
+    assert sensitize.search(design, DIRECTIONS, FUNCTIONS, pins, PROPAGATIONS, edges, "rise") is None
+    print(f"  {edges}: none")
+
+
+@pytest.mark.parametrize("edges, input_edge", [({"in": "rise", "nokit": "rise"}, "rise"),
+                                               ({"in": "fall"}, "rise"), ({"in": "up"}, "up"),
+                                               ({"in": "rise", "n1": "up"}, "rise")])
+def test_edges_that_do_not_fit_the_path_raise(tmp_path, edges, input_edge):
+    design = read(tmp_path, NAND_SIDES)
+    pins = path_pins(design, NAND_PATH)
+    with pytest.raises(SearchError) as error:
+        sensitize.search(design, DIRECTIONS, FUNCTIONS, pins, PROPAGATIONS, edges, input_edge)
+    print(f"{edges} from a {input_edge} input: {error.value}")

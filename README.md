@@ -353,7 +353,7 @@ wrong type stops the run.
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
-| `[paths]` | `path_count` | 100 | Chains of pins tried for each input edge of a mapped design, longest first, before the check fails |
+| `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
 | `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
 | `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
