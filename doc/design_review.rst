@@ -748,3 +748,63 @@ mapped adder4 read up to +11.01 %. The path deck now runs each input edge in its
 its operating point too, which reads at most +9.51 %. With the floor of SW2, 12 of the 48 controls
 slow their arc past it, up to +0.151 %, since an off PMOS's leakage sets the operating point of an
 undriven stack node. That miss stands in ``signoff/pending``.
+
+Review of the path search
+-------------------------
+
+The change replaced the vector-by-vector search for side levels with a satisfiability search, ranked
+the chains of pins of OpenSTA's timing graph for each input edge, passed over false paths, and added
+``designs/satadd8.v`` and ``designs/compare12.v``. One reviewer saw only the issue, the plan's
+sections Verification and Continuous integration, rows DR22 and DR23 and the code change at commit
+839ccf4, read the code, ran the unit tests and the gate, mapped and timed netlists of its own, and
+compared the search with every vector on 1,500 random netlists of the seven cells, with no CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PS1
+     - The side levels ignored the input edge, so on a chain through xor2_1 the check could time a
+       shorter edge sequence than OpenSTA's longest path. parity8 at fresh_1p20 with a falling input
+       held every input low and timed 378.1 ps, where d2 high opens the longest sequence, 410.7 ps.
+     - medium
+     - Taken. Each edge sequence of a chain is one path, tried longest first among all paths, and the
+       search holds every path net at the level its edge starts from. A chain that no levels open
+       counts once.
+     - ``tests/test_ranking.py`` (edge sequences by hand), ``tests/test_sensitize.py`` (edges that
+       choose the levels, edges that none give, edges that do not fit), ``tests/test_paths.py`` (an
+       xor2_1 sequence that no levels give, with the next timed). parity8 now times d2 high.
+   * - PS2
+     - OpenSTA's run before the inputs are held pinned only each stage's output, so a longer false
+       route through the same outputs on the same edges was reported, and the gate failed on a path the
+       search had opened.
+     - medium
+     - Taken. Each stage is pinned by its entry pin and its output pin.
+     - ``tests/test_paths.py`` with ``tests/cases/paths_reconvergent_output.v``.
+   * - PS3
+     - The path deck's settling time, cut from 0.5 to 0.25 ns a stage, ended before a slow stage
+       crossed: a 16-bit fan-out design at aged50_1p08 failed with no result line.
+     - medium
+     - Taken in another form. A run whose output has not crossed runs again with twice the window, at
+       most ``[measure] retries`` times, and then fails.
+     - ``tests/test_paths.py`` (a window too short for seven_cells passes on the third run and fails
+       with one retry).
+   * - PS4
+     - A path deck ran both input edges when only one chose its path, so compare12 ran two full decks
+       at every corner.
+     - low
+     - Taken. ngspice runs only the input edges that chose a path.
+     - ``tests/test_paths.py`` (a deck of one edge).
+
+The reviewer found the search's open or false answer equal to trying every vector under the same
+rule on 6,749 paths of 1,500 random netlists, and the ranking equal to OpenSTA's listing of every
+edge variant on compare12, a 16-input mux and c17 on both edges. The search is stricter than the
+issue's wording only where a side pin is steady through reconvergence inside the start's fan-out. In
+the reviewer's case, a nor2_2 side pin fed by the xor of a and a buffered a, that pin glitched in a
+transient. The reviewer did not have the held-out benchmark, did not read the README and ran no
+``make test``.

@@ -492,8 +492,10 @@ where run M takes the largest, so they are not exactly comparable with the run M
 The timed-path gate also times each design of `[paths] mapped` on the netlist that Yosys mapped at
 each corner, once for a rising and once for a falling input. For each input edge the bench ranks the
 chains of pins of OpenSTA's timing graph from its arc delays, longest first, each chain once however
-its non-unate arcs turn, and checks that the first matches the longest path that OpenSTA reports. It
-then tries the chains in turn, up to `[paths] path_count`, and times the first that side levels open.
+its non-unate arcs turn, and checks that the first matches the longest path that OpenSTA reports. A
+chain through sg13g2_xor2_1 or sg13g2_mux2_1 S holds one of OpenSTA's paths for each edge sequence
+its arcs allow. The bench tries these paths longest first, up to `[paths] path_count` of them, and
+times the first whose edges side levels give.
 
 Side levels come from a satisfiability search over the mapped netlist (`hazewatch/sensitize.py`).
 Two copies of the logic share every input but the path's start, which is low in one and high in the
@@ -505,15 +507,24 @@ sg13g2_xor2_1 and the data pins of sg13g2_mux2_1. This is stricter than asking f
 two copies alone: a side pin that equals in both copies only because the start reconverges onto it is
 refused, since neither OpenSTA's constants nor the bench's simulation can hold it. The bench then
 simulates the levels found with the start low, high and unknown, and a level the solver gave that does
-not open the path stops the check. The search stops after `[paths] search_propagations` of the
-solver's propagations, and a search that reaches that bound fails the check.
+not open the path stops the check. For an edge sequence the search also holds every path net before
+the input edge at the level its own edge starts from. The search stops after `[paths]
+search_propagations` of the solver's propagations, and a search that reaches that bound fails the
+check.
 
-A chain that no levels open is false for that edge. The report names it with its stages and the side
-pins that lie in the fan-out of its start, where the start reconverges. When none of the chains tried
-opens, the check fails. ngspice holds the other inputs with DC sources at the rails, and OpenSTA times
-a copy of the netlist with them tied to `1'b0` and `1'b1`, so that the `when` group it takes is the
-state that ngspice simulates. Every output carries the 0.02 pF load. A path that both input edges
-chose runs once.
+A chain that no levels open is false for that edge, and it counts once, since no edge sequence of it
+opens. The report names it with its stages and the side pins that lie in the fan-out of its start,
+where the start reconverges. An edge sequence that no levels give is false too, and the next longest
+path is tried. When none of the paths tried opens, the check fails. ngspice holds the other inputs
+with DC sources at the rails, and OpenSTA times a copy of the netlist with them tied to `1'b0` and
+`1'b1`, so that the `when` group it takes is the state that ngspice simulates. OpenSTA is held to the
+path by each stage's entry pin and output pin, so that another route between the same outputs on the
+same edges cannot stand in for it. Every output carries the 0.02 pF load. ngspice runs only the input
+edges that chose a path, so a path that both edges chose runs once.
+
+Each input edge's transient lasts three input ramps and 0.25 ns a stage. A run whose output has not
+crossed by then runs again with twice the window, at most `[measure] retries` times, as a table point
+does, and then fails.
 
 | Design | What it is |
 |---|---|
@@ -535,42 +546,44 @@ with OpenSTA's within 0.5 %. The same test compares the ranking of compare12 at 
 OpenSTA's listing of every edge variant of every path, which OpenSTA's own unique-path listing
 could not give, since with a path count it leaves out longer chains.
 
-Run AH's mapped paths, a development `hazewatch check mapping` and `hazewatch check paths` on commit
-3408cf1 with the libraries of a development `hazewatch run -j 7` of commit 37804d6. Each design takes
-the same path and side levels at every corner.
+Run AJ's mapped paths, a development `hazewatch check mapping` and `hazewatch check paths` on commit
+1add155 with the libraries of a development `hazewatch run -j 7` of commit 37804d6. A false chain is
+one that no levels open on any edges. A false edge sequence belongs to a chain that opens, but not
+on the edges of that OpenSTA path.
 
-| Design | Input edge | Path | Stages | False paths passed over, by corner |
-|---|---|---|---|---|
-| adder4 | rise | a0 to cout | 9 | 0, 0, 0, 0 |
-| adder4 | fall | a0 to cout | 9 | 0, 0, 0, 0 |
-| mux4 | rise | s0 to y | 2 | 0, 0, 0, 0 |
-| mux4 | fall | s0 to y | 2 | 0, 0, 0, 0 |
-| parity8 | rise | d3 to p | 3 | 0, 0, 0, 0 |
-| parity8 | fall | d3 to p | 3 | 0, 0, 0, 0 |
-| decoder3 | rise | a0 to y1 | 1 | 0, 0, 0, 0 |
-| decoder3 | fall | a0 to y0 | 2 | 0, 0, 0, 0 |
-| satadd8 | rise | a0 to y7 | 13 | 28, 28, 28, 28 |
-| satadd8 | fall | a0 to y7 | 13 | 49, 49, 49, 49 |
-| compare12 | rise | a9 to gt | 8 | 2, 2, 2, 2 |
-| compare12 | fall | b9 to gt | 9 | 1, 1, 1, 1 |
+| Design | Input edge | Corners | Path | Stages | False chains | False edge sequences | Other inputs held at |
+|---|---|---|---|---|---|---|---|
+| adder4 | rise | fresh_1p20 | cin to cout | 9 | 0 | 52 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
+| adder4 | rise | fresh_1p08 | cin to cout | 9 | 0 | 46 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
+| adder4 | rise | aged50_1p20 | cin to s3 | 8 | 6 | 68 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
+| adder4 | rise | aged50_1p08 | cin to cout | 9 | 6 | 68 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
+| adder4 | fall | all four | a0 to cout | 9 | 0 | 0 | a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 cin=0 |
+| mux4 | rise | all four | s0 to y | 2 | 0 | 0 | d0=1 d1=1 d2=1 d3=0 s1=1 |
+| mux4 | fall | all four | s0 to y | 2 | 0 | 0 | d0=1 d1=1 d2=0 d3=1 s1=1 |
+| parity8 | rise | all four | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=0 d4=0 d5=0 d6=0 d7=0 |
+| parity8 | fall | all four | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=1 d4=0 d5=0 d6=0 d7=0 |
+| decoder3 | rise | all four | a0 to y1 | 1 | 0 | 0 | a1=0 a2=0 |
+| decoder3 | fall | all four | a0 to y0 | 2 | 0 | 0 | a1=0 a2=0 |
+| satadd8 | rise | fresh_1p20, aged50_1p20, aged50_1p08 | b0 to y6 | 13 | 67 | 10 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
+| satadd8 | rise | fresh_1p08 | b0 to y6 | 13 | 67 | 8 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
+| satadd8 | fall | all four | a0 to y7 | 13 | 49 | 0 | a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
+| compare12 | rise | all four | a9 to gt | 8 | 2 | 0 | a0=0 a1=0 a2=1 a3=0 a4=0 a5=0 a6=1 a7=0 a8=0 a10=0 a11=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=1 b10=0 b11=0 |
+| compare12 | fall | all four | b9 to gt | 9 | 1 | 0 | a0=0 a1=0 a2=1 a3=0 a4=0 a5=0 a6=1 a7=0 a8=0 a9=0 a10=0 a11=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b10=0 b11=0 |
 
-The side levels of the two new designs, the same at every corner:
+On satadd8 most chains into y0 to y6 are false: the carry out and the sum bit both follow the carry
+chain, so the sum bit at each output's nand3_1 switches with the start. With a falling input the 49
+false chains run from a0, b0, cin, a1 and b1, and the path timed is a0 to y7 through the sum bit,
+with a7 and b7 low so that the carry out holds low. With a rising input the search also passes over
+the slower edge sequences of chains that do open, and times b0 to y6. On compare12 the longest
+chains start at b11 or a11 and are false, as those bits also reach side pins of the path's
+sg13g2_nand3_1 and of its last sg13g2_a21oi_1. On parity8 the falling input now takes d2 high, so
+that every xor2_1 on the path rises, which is OpenSTA's longest edge sequence of that chain. An edge
+sequence is tried only after every longer path, so the adder's rising path at aged50_1p20 is cin to
+s3 through 8 stages, which OpenSTA ranks above the first edge sequence into cout that levels open.
+`build/reports/paths.txt` holds every false chain and edge sequence with its reason, and each path
+before the other inputs are tied.
 
-| Design | Input edge | Stages | Other inputs held at |
-|---|---|---|---|
-| satadd8 | rise and fall | _071_ _073_ _076_ _077_ _080_ _081_ _084_ _085_ _088_ _089_ _090_ _094_ _111_ | a1 to a4, a6, b5 and cin high, the rest low |
-| compare12 | rise | _084_ _085_ _086_ _087_ _092_ _128_ _129_ _133_ | a2, a6 and b9 high, the rest low |
-| compare12 | fall | _079_ _084_ _085_ _086_ _087_ _092_ _128_ _129_ _133_ | a2 and a6 high, the rest low |
-
-On satadd8 every chain through the carry out is false: the carry out and the sum bit both follow the
-carry chain, so the sum bit at each output's nand3_1 switches with the start. For a falling input
-the 49 false chains run from a0, b0, cin, a1 and b1 into y0 to y6, and for a rising one the 28 from
-a0, b0, a1 and b1. The path timed is a0 to y7 through the sum bit, with a7 and b7 low so that the
-carry out holds low. On compare12 the longest chains start at b11 or a11 and are false, as those
-bits also reach side pins of the path's sg13g2_nand3_1 and of its last sg13g2_a21oi_1. `build/reports/paths.txt` holds every
-false chain with its side pins, and each path before the other inputs are tied.
-
-The error of every timed path in run AH, OpenSTA against ngspice:
+The error of every timed path in run AJ, OpenSTA against ngspice:
 
 | Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
 |---|---|---|---|---|---|
@@ -578,15 +591,15 @@ The error of every timed path in run AH, OpenSTA against ngspice:
 | seven_cells | fall | +1.26 % | +0.92 % | +1.33 % | +0.90 % |
 | inverter_loads | rise | +8.16 % | +8.43 % | +8.45 % | +8.70 % |
 | inverter_loads | fall | +5.22 % | +5.41 % | +5.79 % | +6.12 % |
-| adder4, mapped | rise | +7.57 % | +7.33 % | +7.57 % | +7.39 % |
+| adder4, mapped | rise | +7.36 % | +7.16 % | +4.88 % | +7.20 % |
 | adder4, mapped | fall | +9.15 % | +8.97 % | +9.51 % | +9.46 % |
 | mux4, mapped | rise | +0.81 % | +0.75 % | +0.81 % | +0.75 % |
-| mux4, mapped | fall | +0.10 % | +0.05 % | +0.14 % | +0.12 % |
+| mux4, mapped | fall | +0.99 % | +0.94 % | +0.99 % | +0.91 % |
 | parity8, mapped | rise | −0.65 % | −1.11 % | −0.31 % | −0.58 % |
-| parity8, mapped | fall | +2.85 % | +2.90 % | +2.74 % | +2.54 % |
+| parity8, mapped | fall | −0.33 % | −0.84 % | −0.03 % | −0.34 % |
 | decoder3, mapped | rise | +0.09 % | +0.09 % | +0.11 % | +0.10 % |
 | decoder3, mapped | fall | +1.17 % | +0.97 % | +1.19 % | +0.97 % |
-| satadd8, mapped | rise | −1.61 % | −2.33 % | −1.87 % | −2.61 % |
+| satadd8, mapped | rise | −1.77 % | −2.33 % | −1.83 % | −2.44 % |
 | satadd8, mapped | fall | +4.93 % | +4.62 % | +5.11 % | +4.85 % |
 | compare12, mapped | rise | +5.28 % | +5.64 % | +5.45 % | +5.73 % |
 | compare12, mapped | fall | +5.04 % | +5.38 % | +5.16 % | +5.41 % |
@@ -622,7 +635,7 @@ Run P's mappings, the same at fresh_1p20 and fresh_1p08, each proven:
 | `parity8.v` | 8-input parity tree | 7 sg13g2_xor2_1 |
 | `decoder3.v` | 3-to-8 decoder with active-low outputs | 3 sg13g2_inv_8, 8 sg13g2_nand3_1 |
 
-Run AH mapped the two designs of the path search the same at all four corners, each proven:
+Run AJ mapped the two designs of the path search the same at all four corners, each proven:
 
 | Design | What it is | Cells used |
 |---|---|---|
