@@ -803,7 +803,7 @@ compared the search with every vector on 1,500 random netlists of the seven cell
 
 The reviewer found the search's open or false answer equal to trying every vector under the same
 rule on 6,749 paths of 1,500 random netlists, and the ranking equal to OpenSTA's listing of every
-edge variant on compare12, a 16-input mux and c17 on both edges. The search is stricter than the
+edge variant on compare12, a 16-input mux and a small netlist of its own on both edges. The search is stricter than the
 issue's wording only where a side pin is steady through reconvergence inside the start's fan-out. In
 the reviewer's case, a nor2_2 side pin fed by the xor of a and a buffered a, that pin glitched in a
 transient. The reviewer did not have the held-out benchmark, did not read the README and ran no
