@@ -90,31 +90,6 @@ def chain_path(design: Design, directions: dict[str, dict[str, str]]) -> TimedPa
     return TimedPath(INPUT_PORT, OUTPUT_PORT, walk(design, directions), {})
 
 
-def steps_from_stages(design: Design, directions: dict[str, dict[str, str]], start: str, end: str,
-                      stages: list[Stage]) -> list[Step]:
-    """Steps of a path that a timer reported as output pins, each entered from the net before it."""
-    if start not in design.inputs or end not in design.outputs:
-        raise PathError(f"{design.top}: the path from {start} to {end} does not run from an input to an output")
-    connections(design, directions)
-    by_name = {instance.name: instance for instance in design.instances}
-    steps: list[Step] = []
-    net = start
-    for stage in stages:
-        instance = by_name.get(stage.instance)
-        if instance is None or instance.cell != stage.cell or stage.output_pin not in instance.pins:
-            raise PathError(f"{design.top}: the path passes {stage.instance}/{stage.output_pin} ({stage.cell}), "
-                            "which the design does not hold")
-        entered = [pin for pin, pin_net in instance.pins.items()
-                   if pin_net == net and directions[instance.cell][pin] == "input"]
-        if len(entered) != 1:
-            raise PathError(f"{instance.name} takes net {net} on {len(entered)} input pins; expected one")
-        steps.append(Step(instance, entered[0], stage.output_pin, net, instance.pins[stage.output_pin]))
-        net = steps[-1].output_net
-    if net != end:
-        raise PathError(f"{design.top}: the path ends on net {net}, not on output {end}")
-    return steps
-
-
 def _loose_side_pins(steps: list[Step], directions: dict[str, dict[str, str]], levels: dict) -> list[str]:
     """Side pins of the path that the levels leave unknown."""
     loose = []

@@ -234,9 +234,8 @@ def side_ports_path(library, design, case: dict[str, int]) -> paths.TimedPath:
     """The path b1 to y through s1, s2 and s3 of the side-ports design, held at the given levels."""
     top = verilog.read_design(design, "side_ports")
     directions = paths.read_liberty_pins(library).directions
-    stages = [paths.Stage(name, cell, "Y", "", 0.0, 0.0, 0.0)
-              for name, cell in (("s1", "sg13g2_inv_8"), ("s2", "sg13g2_a21oi_1"), ("s3", "sg13g2_inv_8"))]
-    return paths.TimedPath("b1", "y", paths.steps_from_stages(top, directions, "b1", "y", stages), case)
+    chain = paths.ranking.Chain("b1", "y", ("b1", "s1/A", "s1/Y", "s2/B1", "s2/Y", "s3/A", "s3/Y", "y"), 0.0)
+    return paths.TimedPath("b1", "y", paths.steps_from_chain(top, directions, chain), case)
 
 
 def test_longest_paths_hold_the_other_ports(side_ports):
@@ -326,9 +325,8 @@ def test_open_path_takes_the_slowest_group_over_all(tmp_path):
 def nand_steps(design_path, library, top: str) -> tuple[verilog.Design, dict, list[paths.Step]]:
     design = verilog.read_design(design_path, top)
     pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
-                                    [paths.Stage("s1", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
-    return design, pins, steps
+    chain = paths.ranking.Chain("in", "out", ("in", "s1/A", "s1/Y", "out"), 0.0)
+    return design, pins, paths.steps_from_chain(design, pins.directions, chain)
 
 
 def test_side_levels_open_the_path(tmp_path, library):
@@ -371,22 +369,22 @@ def test_simulate_keeps_unknown_levels(side_ports):
     assert both["n2"] == 0 and both["y"] == 1 and both["z"] is None
 
 
-def test_steps_the_design_does_not_hold_raise(side_ports):
+def test_chains_the_design_does_not_hold_raise(side_ports):
     library, design_path = side_ports
     design = verilog.read_design(design_path, "side_ports")
     directions = paths.read_liberty_pins(library).directions
-    stage = paths.Stage
     cases = {
-        "unknown instance": ("b1", "y", [stage("s9", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
-        "wrong cell": ("b1", "y", [stage("s1", "sg13g2_nand3_1", "Y", "fall", 0, 0, 0)]),
-        "broken chain": ("b1", "y", [stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
-                                     stage("s3", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
-        "wrong end": ("b1", "z", [stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0)]),
-        "start not an input": ("n1", "y", [stage("s2", "sg13g2_a21oi_1", "Y", "fall", 0, 0, 0)]),
+        "unknown instance": ("b1", "s9/A", "s9/Y", "y"),
+        "wrong pin": ("b1", "s1/B", "s1/Y", "y"),
+        "output entered": ("b1", "s1/Y", "s1/A", "y"),
+        "broken chain": ("b1", "s1/A", "s1/Y", "s3/A", "s3/Y", "y"),
+        "wrong end": ("b1", "s1/A", "s1/Y", "z"),
+        "start not an input": ("n1", "s2/B1", "s2/Y", "s3/A", "s3/Y", "y"),
+        "cell left halfway": ("b1", "s1/A", "y"),
     }
-    for name, (start, end, stages) in cases.items():
+    for name, pins in cases.items():
         with pytest.raises(DesignError) as error:
-            paths.steps_from_stages(design, directions, start, end, stages)
+            paths.steps_from_chain(design, directions, paths.ranking.Chain(pins[0], pins[-1], pins, 0.0))
         print(f"{name}: {error.value}")
 
 
@@ -394,12 +392,7 @@ def test_loose_side_input_raises(side_ports):
     library, design_path = side_ports
     design = verilog.read_design(design_path, "side_ports")
     pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "b1", "y", [
-        paths.Stage("s1", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
-        paths.Stage("s2", "sg13g2_a21oi_1", "Y", "fall", 0, 0, 0),
-        paths.Stage("s3", "sg13g2_inv_8", "Y", "fall", 0, 0, 0),
-    ])
-    loose = paths.TimedPath("b1", "y", steps, {"a1": 0})
+    loose = side_ports_path(library, design_path, {"a1": 0})
     with pytest.raises(DesignError, match="not held") as error:
         paths.net_edges(design, pins.directions, pins.functions, loose)
     print(error.value)
@@ -850,8 +843,8 @@ def test_search_past_its_bound_fails(tmp_path, library):
     design_path = parity_side_design(tmp_path)
     design = verilog.read_design(design_path, "parity_side")
     pins = paths.read_liberty_pins(library)
-    steps = paths.steps_from_stages(design, pins.directions, "in", "out",
-                                    [paths.Stage("s0", "sg13g2_nand3_1", "Y", "rise", 0.0, 0.0, 0.0)])
+    chain = paths.ranking.Chain("in", "out", ("in", "s0/C", "s0/Y", "out"), 0.0)
+    steps = paths.steps_from_chain(design, pins.directions, chain)
 
     # Bisect the bound
     def answers(bound: int) -> bool:
