@@ -991,6 +991,15 @@ CPU a point on the same 16 points. The CPU target of 0.1 s a point therefore sta
 | Points a side state and corner in a run on committed grids, at most 230 | 225 | 227 |
 | ngspice CPU a point, at most 0.1 s | 0.097 s | 0.114 s |
 
+Run AK, `.ci/run` on a clean clone of commit 3e020a5 on two cores with an empty HOME, passed in
+about 58 minutes: unit tests 268 s, grid regeneration 76 s, characterisation 2836 s, mapping 7 s,
+timed paths 144 s on two workers, SDF 4 s, tests of the written libraries 49 s and the two sign-off
+runs 90 s. Its bench read 0.160 s of ngspice CPU a point against run AB's 0.114 s, since other runs of
+this session shared the machine on other cores, as in run AG, so its stage times are no measure of an
+idle machine and the 45-minute figure of the plan was not judged on it. The timed paths now hold
+eight designs and both new designs' decks, and took 144 s where run AB's mapping, timed paths and SDF
+took 85 s together.
+
 The plan's budget for the CI profile, corrected with run AB's figures. Stages that run one after
 another are not divided by the cores.
 
@@ -1016,7 +1025,7 @@ then comes first, and the cost of the second transient a point is the figure to 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
 yet (Monte Carlo and LVF, the surrogate, the baseline and diff), the two planted faults of those
-steps, the four open cases of the plan's second review, the cost a point, which CI meets in some
+steps, the four open cases of the plan's second review and two of its fourth round, the cost a point, which CI meets in some
 runs and not in others, the fourteen side states whose grid is marked failed inside the bound, and the
 aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the findings of
 each review and what covers each.
