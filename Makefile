@@ -26,11 +26,15 @@ run: extract
 grids: extract
 	$(BIN)/hazewatch grid -j $(JOBS)
 
-# Build the release libraries, checking the resolution of every side state
+# Build the release libraries, checking the resolution of every side state and every driver and
+# receiver pair
 library: extract
 	$(BIN)/hazewatch run -j $(JOBS) --resolution all
 	$(BIN)/hazewatch check unseen
 	$(BIN)/hazewatch check resolution --scope all
+	$(BIN)/hazewatch check capacitance -j $(JOBS)
+	$(BIN)/hazewatch check mapping
+	$(BIN)/hazewatch pairs --scope all --designs -j $(JOBS)
 	$(BIN)/hazewatch check susceptibility -j $(JOBS)
 	$(BIN)/hazewatch check sweep
 

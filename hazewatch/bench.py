@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass, field
 
-from . import characterize, grid, gridfile, refine, sweep
+from . import capacitance, characterize, grid, gridfile, refine, sweep
 from .characterize import TableSet, Stats
 from .config import Config, signoff_name
 from .kit import KitCell, KitHeader
@@ -25,6 +25,7 @@ class Outcome:
     refined: list[str] = field(default_factory=list)
     union_rows: list[dict] = field(default_factory=list)
     ageing: sweep.AgeingRows = field(default_factory=sweep.AgeingRows)
+    capacitance_rows: list[dict] = field(default_factory=list)
 
 
 def table_sets(config: Config, cells: dict[str, KitCell]) -> list[TableSet]:
@@ -164,7 +165,22 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
     resolution = resolution_rows(sets, config, header, jobs, stats, scope)
     union = union_rows(sets, stresses or [], config, header, jobs, stats)
     ageing = sweep.run(sets, stresses or [], config, header, jobs, stats)
-    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union, ageing)
+    return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union, ageing,
+                   capacitance_rows(sets))
+
+
+def capacitance_rows(sets: list[TableSet]) -> list[dict]:
+    """Every definition's rise and fall capacitance of each side state, at its cell's capacitance point."""
+    rows = []
+    for table_set in sets:
+        centre = grid.anchors(table_set.cell.slews, table_set.cell.loads)["centre"]
+        values = table_set.measured[(characterize.MIDDLE_SLEW, centre[1])]
+        for edge in ("rise", "fall"):
+            rows.append({"corner": table_set.corner.name, "cell": table_set.cell.name,
+                         "pin": table_set.arc.related_pin, "output": table_set.arc.output,
+                         "when": table_set.state.when or "", "edge": edge,
+                         **{name: values[f"{edge}_capacitance_{name}"] for name in capacitance.DEFINITIONS}})
+    return rows
 
 
 def union_rows(sets: list[TableSet], stresses: list[Stress], config: Config, header: KitHeader, jobs: int,
@@ -252,7 +268,8 @@ def assemble(sets, arcs, config: Config, cells, left_out: set) -> dict[str, list
                             if table_set.corner.name == corner.name and table_set.cell.name == name
                             and table_set.arc.related_pin == pin_name]
                 centre = grid.anchors(kit_cell.slews, kit_cell.loads)["centre"]
-                rise, fall = characterize.pin_capacitances(pin_sets, (characterize.MIDDLE_SLEW, centre[1]))
+                rise, fall = characterize.pin_capacitances(pin_sets, (characterize.MIDDLE_SLEW, centre[1]),
+                                                            config.capacitance["definition"])
                 pins.append(Pin(pin_name, "input", rise_capacitance=rise, fall_capacitance=fall,
                                 max_transition=kit_cell.max_transition))
             for pin_name, kit_pin in kit_cell.pins.items():

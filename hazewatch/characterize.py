@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import grid, spice
+from . import capacitance, grid, spice
 from .config import Config
 from .kit import KitCell, KitHeader
 from .library import TABLE_NAMES, Corner, Table, TimingGroup
@@ -13,7 +13,9 @@ from .logic import Arc, SideState, derive_arcs, slowest
 from .pool import run_all
 
 POINT_KEYS = ["delay_first", "slew_first", "delay_second", "slew_second",
-              "level_first", "level_second", "charge_first", "charge_second"]
+              "level_first", "level_second", "charge_first", "charge_second",
+              "charge_half_first", "charge_half_second", "charge_switch_first", "charge_switch_second",
+              "level_switch_first", "level_switch_second"]
 POINTS_PER_DECK = 40
 MIDDLE_SLEW = 0.3294
 
@@ -340,12 +342,10 @@ def settled(values: dict[str, float], first: str, vdd: float, settle_pct: float)
 
 
 def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHeader) -> dict[str, float]:
-    """Turn one point's raw measures into table values in ns and charges into pF.
+    """Turn one point's raw measures into table values in ns and input capacitances in pF.
 
-    Each capacitance is the charge that the input source gives from its edge to the next, Miller
-    charge included, over the swing. A window cut to the input ramp alone was tried and dropped, as
-    its figure follows the point's slew and load more than the pin (hazewatch user guide, section
-    Input capacitance).
+    Each input capacitance is given by every definition of the capacitance module, as
+    rise_capacitance_NAME and fall_capacitance_NAME.
     """
     first, second = _edges(sense)
     derate = header.slew_derate_from_library
@@ -354,13 +354,12 @@ def point_tables(values: dict[str, float], sense: str, vdd: float, header: KitHe
         f"{first}_transition": values["slew_first"] * 1e9 / derate,
         f"cell_{second}": values["delay_second"] * 1e9,
         f"{second}_transition": values["slew_second"] * 1e9 / derate,
-        "rise_capacitance": -values["charge_first"] / vdd * 1e12,
-        "fall_capacitance": values["charge_second"] / vdd * 1e12,
     }
+    for name, (rise, fall) in capacitance.definitions(values, vdd, header).items():
+        result[f"rise_capacitance_{name}"] = rise
+        result[f"fall_capacitance_{name}"] = fall
 
     # Refuse a non-positive figure
-    # The source delivers charge on the rising input edge, so i(Vin) integrates negative there and
-    # positive on the falling edge. A sign the other way means swapped windows, not a capacitance.
     for name, value in result.items():
         if not value > 0:
             raise CharacterizationError(f"{name} of {value} is not positive")
@@ -501,8 +500,8 @@ def reference_timer(config: Config, header: KitHeader):
                                                      config)
 
 
-def pin_capacitances(pin_sets: list[TableSet], point: tuple[float, float]) -> tuple[float, float]:
-    """Rise and fall capacitance of an input pin, each the largest over the side states it drives.
+def pin_capacitances(pin_sets: list[TableSet], point: tuple[float, float], definition: str) -> tuple[float, float]:
+    """Rise and fall capacitance of an input pin by one definition, each the largest over the side states it drives.
 
     A pin draws more charge in some side states than in others (sg13g2_mux2_1 S by about a sixth), and
     Liberty holds one figure an edge, so each edge takes the side state that loads a driver most.
@@ -510,7 +509,8 @@ def pin_capacitances(pin_sets: list[TableSet], point: tuple[float, float]) -> tu
     if not pin_sets:
         raise CharacterizationError("an input pin drives no arc, so it has no capacitance")
     values = [table_set.measured[point] for table_set in pin_sets]
-    return max(value["rise_capacitance"] for value in values), max(value["fall_capacitance"] for value in values)
+    return (max(value[f"rise_capacitance_{definition}"] for value in values),
+            max(value[f"fall_capacitance_{definition}"] for value in values))
 
 
 def default_group(state_sets: list[TableSet]) -> TimingGroup:

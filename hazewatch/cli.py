@@ -1,12 +1,13 @@
 """hazewatch command line"""
 
 import argparse
+import statistics
 import sys
 import time
 from pathlib import Path
 
-from . import (bench, characterize, checks, config as configuration, crosscheck, grid, gridfile, kit, liberty,
-               netlist, plot, refine, stress, susceptibility, sweep)
+from . import (bench, capacitance, characterize, checks, config as configuration, crosscheck, grid, gridfile, kit,
+               liberty, netlist, plot, refine, stress, susceptibility, sweep)
 from .bench import UNION_STAGE
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
 from .config import SIDE_STATE_CHOICES, signoff_name
@@ -75,7 +76,8 @@ def run(args) -> int:
     # Remove the last run's rows, so that a run that stops leaves none for the checks to read
     for path in (config.build / "checks" / "unseen.csv", config.build / "checks" / "resolution.csv",
                  config.build / "checks" / "union.csv", config.build / "reports" / "sweep.csv",
-                 config.build / "checks" / "susceptibility.csv", config.build / "checks" / "floor.csv"):
+                 config.build / "checks" / "susceptibility.csv", config.build / "checks" / "floor.csv",
+                 config.build / "reports" / "capacitance.csv"):
         path.unlink(missing_ok=True)
 
     stresses = netlist.prepare(config, cells, args.jobs)
@@ -89,6 +91,7 @@ def run(args) -> int:
         susceptibility.write_susceptibility(config.build / "checks" / "susceptibility.csv",
                                             outcome.ageing.susceptibility)
         susceptibility.write_floor(config.build / "checks" / "floor.csv", outcome.ageing.floor)
+    capacitance.write_report(config.build / "reports" / "capacitance.csv", outcome.capacitance_rows)
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
     left_out = list(outcome.left_out)
@@ -633,6 +636,141 @@ def check_paths(args) -> int:
     return 1 if failures else 0
 
 
+def check_capacitance(args) -> int:
+    """Gate: every written rise_capacitance and fall_capacitance within its bound of a second simulation."""
+    from . import capacitance_check
+
+    config = configuration.load(args.config)
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    settings = config.capacitance
+    libraries = {corner.name: _liberty_path(config, corner.name) for corner in config.corners}
+    try:
+        found = capacitance_check.written(libraries)
+        simulated = capacitance_check.simulate(config, header, cells, config.corners, args.jobs,
+                                               settings["definition"])
+    except (capacitance_check.CheckError, capacitance.CapacitanceError) as error:
+        print(f"capacitance check: FAIL {error}")
+        return 1
+    rows, failures = capacitance_check.compare(found, simulated, settings["check_pct"])
+    capacitance_check.write_rows(config.build / "checks" / "capacitance.csv", rows)
+
+    # Report the worst pin and every miss
+    if rows:
+        worst = max(rows, key=lambda row: abs(row["error_pct"]))
+        print(f"capacitance check, {settings['definition']} definition: {len(rows)} figures, worst "
+              f"{worst['cell']} {worst['pin']} {worst['edge']} at {worst['corner']}, {worst['written'] * 1000:.4f} fF "
+              f"written against {worst['simulated'] * 1000:.4f} fF, {worst['error_pct']:+.3f} % "
+              f"(bound {settings['check_pct']} %)")
+    for failure in failures:
+        print(f"FAIL {failure}")
+    print("capacitance check: " + ("FAIL" if failures else "PASS"))
+    return 1 if failures else 0
+
+
+def _candidate_job(job: tuple[str, str, bool, str, str]):
+    """Time one design at one corner on a candidate's library in a worker."""
+    from . import paths
+
+    config_path, design_name, mapped, corner_name, library = job
+    config = configuration.load(config_path)
+    design = _mapped_netlist(config, design_name, corner_name) if mapped else config.root / design_name
+    try:
+        timing = paths.time_design(config, config.corner(corner_name), Path(library), design, Path(design_name).stem,
+                                   mapped)
+    except (DesignError, OSError) as error:
+        return None, str(error)
+    return {edge: 100 * (sum(stage.delay for stage in timing.edges[edge].sta) - timing.edges[edge].spice)
+            / timing.edges[edge].spice for edge in paths.EDGES}, None
+
+
+def pair_study(args) -> int:
+    """Study: each driver into real receiver pins against lumped capacitors of every candidate definition.
+
+    The study fails when a pair cannot be measured, or when the configured definition is not the
+    candidate of the least worst error over the pairs, and over the designs where they are timed.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import pairs
+
+    start = time.monotonic()
+    config = configuration.load(args.config)
+    if args.designs and args.scope != "all":
+        print("pair study: FAIL --designs needs --scope all, since the delay-matched candidate then covers every pin")
+        return 1
+    header, cells = kit.read_kit(config.liberty, config.lef, config.cells)
+    libraries = {corner.name: _liberty_path(config, corner.name) for corner in config.corners}
+    try:
+        result = pairs.study(config, header, cells, args.scope, args.jobs, libraries)
+    except (pairs.PairError, capacitance.CapacitanceError, OSError, ValueError) as error:
+        print(f"pair study: FAIL {error}")
+        return 1
+    pairs.write_rows(config.build / "reports" / "pairs.csv", result.rows)
+
+    # Report each candidate's errors over the pairs, in all and by receiver pin
+    lines = [f"pair study, scope {args.scope}: {len(result.rows)} pair edges at {len(config.corners)} corners, "
+             f"the driver's delay plus the receiver's table delay against the real pair"]
+    receiver_pins = sorted({(row.receiver.cell, row.receiver.pin) for row in result.rows})
+    for name in pairs.CANDIDATES:
+        worst, median = result.scores[name]
+        driver = max(abs(row.candidates[name]["driver_error_pct"]) for row in result.rows)
+        lines.append(f"  {name:8} worst {worst:5.2f} %  median {median:5.2f} %  driver's delay alone worst "
+                     f"{driver:5.2f} %  ({capacitance.DESCRIPTIONS[name]})")
+        for cell, pin in receiver_pins:
+            errors = [abs(row.candidates[name]["error_pct"]) for row in result.rows
+                      if (row.receiver.cell, row.receiver.pin) == (cell, pin)]
+            lines.append(f"    into {cell} {pin}: worst {max(errors):5.2f} %  "
+                         f"median {statistics.median(errors):5.2f} %")
+    scores = {name: result.scores[name] for name in capacitance.DEFINITIONS}
+
+    # Time the designs on each candidate's libraries
+    if args.designs:
+        report = capacitance.read_report(config.build / "reports" / "capacitance.csv")
+        settings = config.paths
+        designs = [(name, False) for name in settings["designs"]] + [(name, True) for name in settings["mapped"]]
+        jobs = []
+        for name in pairs.CANDIDATES:
+            figures = result.matched if name == "matched" else capacitance.pin_figures(report, name)
+            for corner in config.corners:
+                library = config.build / "pairs" / name / f"{corner.name}.lib"
+                library.parent.mkdir(parents=True, exist_ok=True)
+                library.write_text(pairs.candidate_library(
+                    libraries[corner.name].read_text(),
+                    {(cell, pin): entry for (corner_name, cell, pin), entry in figures.items()
+                     if corner_name == corner.name}))
+                jobs += [(str(Path(args.config).resolve()), design, mapped, corner.name, str(library), name)
+                         for design, mapped in designs]
+        errors: dict[str, list[float]] = {name: [] for name in pairs.CANDIDATES}
+        with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            futures = [pool.submit(_candidate_job, job[:5]) for job in jobs]
+            for number, (job, future) in enumerate(zip(jobs, futures), 1):
+                found, reason = future.result()
+                where = f"{job[5]} {Path(job[1]).stem}{' mapped' if job[2] else ''} {job[3]}"
+                if found is None:
+                    print(f"pair study: FAIL {where}: {reason}")
+                    return 1
+                errors[job[5]] += list(found.values())
+                lines.append(f"  paths {where}: rise {found['rise']:+.2f} %, fall {found['fall']:+.2f} %")
+                print(f"timed {number}/{len(jobs)} {where}", flush=True)
+        for name in pairs.CANDIDATES:
+            worst = max(abs(error) for error in errors[name])
+            median = statistics.median(abs(error) for error in errors[name])
+            lines.append(f"  {name:8} paths worst {worst:5.2f} %  median {median:5.2f} %")
+            if name in scores:
+                scores[name] = (max(scores[name][0], worst), scores[name][1])
+
+    # Choose among the definitions the bench can write, by the least worst error over pairs and paths
+    choice = pairs.choose(scores)
+    configured = config.capacitance["definition"]
+    lines.append(f"least worst error: {choice}; configured: {configured}; study took {time.monotonic() - start:.0f} s")
+    _write_report(config.build / "reports" / "pairs.txt", lines)
+    print("\n".join(lines))
+    passed = choice == configured
+    print("pair study: " + ("PASS" if passed else f"FAIL the configured definition {configured} is not {choice}, "
+                                                   "the candidate of the least worst error"))
+    return 0 if passed else 1
+
+
 def check_mapping(args) -> int:
     """Gate: Yosys maps every mapping design with every written library, and each mapping proves equal."""
     from . import yosys
@@ -695,7 +833,7 @@ def main(argv=None) -> int:
                             help="side states the resolution check covers (default: the configuration's)")
     check_parser = commands.add_parser("check", help="run an own check")
     check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "ageing", "sweep",
-                                               "susceptibility", "paths", "mapping", "sdf"])
+                                               "susceptibility", "paths", "mapping", "sdf", "capacitance"])
     check_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
@@ -712,12 +850,19 @@ def main(argv=None) -> int:
     commands.add_parser("pending", help="print the pending list")
     netlists_parser = commands.add_parser("netlists", help="find the stressed PMOS and write the aged netlists")
     netlists_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    pairs_parser = commands.add_parser("pairs", help="measure driver and receiver pairs against lumped capacitors")
+    pairs_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
+    pairs_parser.add_argument("--scope", choices=["ci", "all"], default="ci",
+                              help="the configured subset of drivers and receivers, or every cell and pin")
+    pairs_parser.add_argument("--designs", action="store_true",
+                              help="also time every design on each candidate's libraries")
     args = parser.parse_args(argv)
-    commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists}
+    commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists,
+                        "pairs": pair_study}
     checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
                       "union": check_union, "ageing": check_ageing, "sweep": check_sweep,
                       "susceptibility": check_susceptibility, "paths": check_paths, "mapping": check_mapping,
-                      "sdf": check_sdf}
+                      "sdf": check_sdf, "capacitance": check_capacitance}
     command = checks_by_name[args.name] if args.command == "check" else commands_by_name[args.command]
 
     # Name a bad setting, kit or grid file in one line

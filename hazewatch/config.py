@@ -6,6 +6,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .capacitance import DEFINITIONS
 from .library import Corner
 
 
@@ -63,6 +64,8 @@ class Config:
     regenerate: list[dict]
     ageing: dict
     device_check: dict
+    capacitance: dict
+    pairs: dict
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
@@ -164,6 +167,8 @@ def load(path: str | Path) -> Config:
     sdf = _section(data, "sdf")
     grids = _section(data, "grids")
     ageing = _section(data, "ageing")
+    capacitance = _section(data, "capacitance")
+    pairs = _section(data, "pairs")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
@@ -299,6 +304,26 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"grids.regenerate names {entry['cell']} at {entry['corner']}, which the bench does "
                               "not characterise")
 
+    # Read the capacitance definition and the pair study
+    definition = _key(capacitance, "definition", str)
+    if definition not in DEFINITIONS:
+        raise ConfigError(f"capacitance.definition must be one of {DEFINITIONS}, not {definition!r}")
+    check_pct = _key(capacitance, "check_pct", float)
+    if not (math.isfinite(check_pct) and check_pct > 0):
+        raise ConfigError(f"capacitance.check_pct must be positive, not {check_pct}")
+    receiver_loads = _key(pairs, "receiver_loads_pf", list)
+    if (not receiver_loads or not all(isinstance(load, float) and math.isfinite(load) and load > 0
+                                      for load in receiver_loads) or sorted(set(receiver_loads)) != receiver_loads):
+        raise ConfigError(f"pairs.receiver_loads_pf must be rising positive figures, not {receiver_loads!r}")
+    named = {}
+    for key in ("ci_drivers", "ci_receivers"):
+        entries = _key(pairs, key, list)
+        if not entries or not all(isinstance(entry, dict) and set(entry) == {"cell", "pin"}
+                                  and isinstance(entry["cell"], str) and isinstance(entry["pin"], str)
+                                  for entry in entries):
+            raise ConfigError(f"pairs.{key} must give the cell and input pin of each, not {entries!r}")
+        named[key] = [(entry["cell"], entry["pin"]) for entry in entries]
+
     return Config(
         root=root,
         kit_root=kit_root,
@@ -347,4 +372,6 @@ def load(path: str | Path) -> Config:
         regenerate=regenerate,
         ageing=crosscheck,
         device_check=device_check,
+        capacitance={"definition": definition, "check_pct": check_pct},
+        pairs={"receiver_loads_pf": receiver_loads, **named},
     )

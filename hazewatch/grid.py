@@ -1,5 +1,6 @@
 """Table interpolation and grid refinement"""
 
+import bisect
 import math
 
 from hazewatch.library import Table
@@ -54,12 +55,22 @@ def _midpoint(low: float, high: float) -> float:
 def bilinear(table: Table, slew: float, load: float) -> float:
     """Interpolate a table inside its grid, as OpenSTA does."""
     _check_table(table)
+    _interval(table.slews, slew, "slew")
+    _interval(table.loads, load, "load")
+    return bilinear_extended(table, slew, load)
 
-    # Locate the grid cell
-    i = _interval(table.slews, slew, "slew")
-    j = _interval(table.loads, load, "load")
 
-    # Weigh its four corners
+def bilinear_extended(table: Table, slew: float, load: float) -> float:
+    """Interpolate a table, and beyond its axes extend its end intervals in a straight line, as OpenSTA does."""
+    _check_table(table)
+    if not (math.isfinite(slew) and math.isfinite(load)):
+        raise ValueError(f"slew {slew} and load {load} must be figures")
+
+    # Take the grid cell, or the end cell on the side the point lies beyond
+    i = min(max(bisect.bisect_right(table.slews, slew) - 1, 0), len(table.slews) - 2)
+    j = min(max(bisect.bisect_right(table.loads, load) - 1, 0), len(table.loads) - 2)
+
+    # Weigh its four corners, with fractions outside 0 to 1 beyond the axes
     slew_fraction = (slew - table.slews[i]) / (table.slews[i + 1] - table.slews[i])
     load_fraction = (load - table.loads[j]) / (table.loads[j + 1] - table.loads[j])
     values = table.values

@@ -51,7 +51,12 @@ class TimedPath:
 
 
 def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
-    """Follow the chain from the input port to the output port through every instance once."""
+    """Follow the chain from the input port to the output port through every instance once.
+
+    An instance off the path may only load it: its inputs take path nets or constants, and none of
+    its outputs drives a pin or a port. On each net the path goes on through the one sink that drives
+    something.
+    """
     if INPUT_PORT not in design.inputs or OUTPUT_PORT not in design.outputs:
         raise PathError(f"{design.top}: the chain needs input {INPUT_PORT} and output {OUTPUT_PORT}")
     others = [port for port in design.inputs if port != INPUT_PORT]
@@ -59,13 +64,19 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
         raise PathError(f"{design.top}: a chain has one input, not also {others}; tie side inputs to 1'b1 or 1'b0")
     sinks, _ = connections(design, directions)
 
-    # Step from net to net
+    def leads_on(instance: Instance) -> bool:
+        return any(directions[instance.cell][pin] == "output" and (sinks.get(net) or net in design.outputs)
+                   for pin, net in instance.pins.items())
+
+    # Step from net to net through the one sink that leads on
     steps: list[Step] = []
     net = INPUT_PORT
     while net != OUTPUT_PORT:
-        reached = sinks.get(net, [])
+        reached = [(instance, pin) for instance, pin in sinks.get(net, []) if leads_on(instance)]
         if len(reached) != 1:
-            raise PathError(f"net {net} drives {len(reached)} pins; the path must be a single chain")
+            named = f" ({', '.join(f'{instance.name}.{pin}' for instance, pin in reached)})" if reached else ""
+            raise PathError(f"net {net} drives {len(reached)} pins that lead on{named}; "
+                            "the path must be a single chain")
         instance, input_pin = reached[0]
         outputs = [pin for pin in instance.pins if directions[instance.cell][pin] == "output"]
         if len(outputs) != 1:
@@ -76,10 +87,19 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
         steps.append(Step(instance, input_pin, outputs[0], net, output_net))
         net = output_net
 
-    # Require every instance on the path and nothing hanging off its end
-    off_path = {instance.name for instance in design.instances} - {step.instance.name for step in steps}
+    # Require every other instance to be a load on the path and nothing hanging off its end
+    path_nets = {INPUT_PORT} | {step.output_net for step in steps}
+    on_path = {step.instance.name for step in steps}
+    off_path = []
+    for instance in design.instances:
+        if instance.name in on_path:
+            continue
+        inputs = [net for pin, net in instance.pins.items() if directions[instance.cell][pin] == "input"]
+        if leads_on(instance) or not set(inputs) <= path_nets | set(TIES) or not set(inputs) & path_nets:
+            off_path.append(instance.name)
     if off_path:
-        raise PathError(f"instances {sorted(off_path)} are off the path from {INPUT_PORT} to {OUTPUT_PORT}")
+        raise PathError(f"instances {sorted(off_path)} are off the path from {INPUT_PORT} to {OUTPUT_PORT}; "
+                        "a load instance takes only path nets and constants and drives nothing")
     if sinks.get(OUTPUT_PORT):
         raise PathError(f"output {OUTPUT_PORT} also drives instance pins")
     return steps

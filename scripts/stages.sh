@@ -49,6 +49,8 @@ stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen
 stage "resolution" "$bin/hazewatch" check resolution
 stage "union netlists" "$bin/hazewatch" check union
+stage "capacitance check" "$bin/hazewatch" check capacitance -j "$jobs"
+stage "pair study" "$bin/hazewatch" pairs --scope ci -j "$jobs"
 stage "susceptibility" "$bin/hazewatch" check susceptibility -j "$jobs"
 stage "ageing sweep" "$bin/hazewatch" check sweep
 stage "ageing cross-check" "$bin/hazewatch" check ageing -j "$jobs"

@@ -9,11 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import characterize, grid, spice
+from hazewatch import capacitance, characterize, grid, spice
 from hazewatch import config as configuration
 from hazewatch.characterize import CharacterizationError
 from hazewatch.kit import read_kit
 from hazewatch.logic import derive_arcs
+
+from stand_ins import kit_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -23,6 +25,20 @@ CELL = "sg13g2_inv_8"
 CORNER = "fresh_1p20"
 HAND_PCT = 1.0
 SECOND_PCT = 15.0
+EDGES = ("rise", "fall")
+
+# Write the waveform of this pin, and read its columns by these indexes
+WAVEFORM_CELL = "sg13g2_nor2_2"
+WAVEFORM_PIN = "B"
+CURRENT, INPUT, OUTPUT = 1, 2, 3
+
+# Raw measures of one point in coulomb and volt, every figure they give worked by hand below
+HAND_MEASURES = {
+    "charge_first": -30e-15, "charge_second": 24e-15,
+    "charge_half_first": -10.08e-15, "charge_half_second": 11.52e-15,
+    "charge_switch_first": -19.2e-15, "charge_switch_second": 12.75e-15,
+    "level_switch_first": 0.8, "level_switch_second": 0.45,
+}
 
 # Keep the series resistor's RC near 4 ns, about twelve times the inverter's delay at the centre load
 SERIES_RESISTANCE = 200e3
@@ -152,12 +168,13 @@ def test_product_reads_known_capacitance(bench, tmp_path, cell, rise, fall):
     ideal_cell = dataclasses.replace(kit_cell, name=cell)
     point = centre_point(kit_cell)
     values = product_point(config, header, ideal_cell, point)
-    print(f"  rise {values['rise_capacitance'] * 1e3:.4f} fF ({percent(values['rise_capacitance'], rise):+.2f} %), "
-          f"fall {values['fall_capacitance'] * 1e3:.4f} fF ({percent(values['fall_capacitance'], fall):+.2f} %)")
+    found = values["rise_capacitance_swing"], values["fall_capacitance_swing"]
+    print(f"  rise {found[0] * 1e3:.4f} fF ({percent(found[0], rise):+.2f} %), "
+          f"fall {found[1] * 1e3:.4f} fF ({percent(found[1], fall):+.2f} %)")
 
     # Check both edges, which the edge cell tells apart
-    assert values["rise_capacitance"] == pytest.approx(rise, rel=HAND_PCT / 100)
-    assert values["fall_capacitance"] == pytest.approx(fall, rel=HAND_PCT / 100)
+    assert found[0] == pytest.approx(rise, rel=HAND_PCT / 100)
+    assert found[1] == pytest.approx(fall, rel=HAND_PCT / 100)
 
 
 def test_series_resistor_reads_linear_capacitor(bench, tmp_path):
@@ -183,8 +200,8 @@ def test_inv_8_against_series_resistor(bench, tmp_path):
     product = product_point(config, header, kit_cell, point)
     measured = series_resistor_capacitance(config, netlist, CELL, point[1], tmp_path / "series")
     overlap = sum(OXIDE_PERMITTIVITY * width * length / oxide for width, length, oxide in OVERLAPS.values()) * 1e12
-    print(f"  at {point[0]} ns and {point[1]} pF: product rise {product['rise_capacitance'] * 1e3:.3f} fF, "
-          f"fall {product['fall_capacitance'] * 1e3:.3f} fF")
+    print(f"  at {point[0]} ns and {point[1]} pF: product rise {product['rise_capacitance_swing'] * 1e3:.3f} fF, "
+          f"fall {product['fall_capacitance_swing'] * 1e3:.3f} fF")
     print(f"  series resistor rise {measured['rise'] * 1e3:.3f} fF, fall {measured['fall'] * 1e3:.3f} fF, "
           f"overlap by hand {overlap * 1e3:.3f} fF")
 
@@ -192,7 +209,7 @@ def test_inv_8_against_series_resistor(bench, tmp_path):
     assert measured["lag_rise"] > 0 and measured["lag_fall"] > 0, "output moved before the pin reached 50 %"
 
     # Expect the same gate charge on both edges, which start and end in the same two states
-    assert product["rise_capacitance"] == pytest.approx(product["fall_capacitance"], rel=0.01)
+    assert product["rise_capacitance_swing"] == pytest.approx(product["fall_capacitance_swing"], rel=0.01)
 
     # Compare with the series figure plus the overlap. The 50 % time misses the Miller charge, since the
     # loaded output has not moved yet, while the product's full swing moves the gate-drain overlap charge
@@ -200,34 +217,53 @@ def test_inv_8_against_series_resistor(bench, tmp_path):
     # read a few percent high.
     for edge in ("rise", "fall"):
         expected = measured[edge] + overlap
-        difference = percent(product[f"{edge}_capacitance"], expected)
-        print(f"  {edge}: product {product[f'{edge}_capacitance'] * 1e3:.3f} fF against "
+        difference = percent(product[f"{edge}_capacitance_swing"], expected)
+        print(f"  {edge}: product {product[f'{edge}_capacitance_swing'] * 1e3:.3f} fF against "
               f"{expected * 1e3:.3f} fF, {difference:+.1f} %")
         assert abs(difference) <= SECOND_PCT, f"{edge} capacitance is {difference:+.1f} % off the second method"
 
 
 # Hand calculation from the charge integral of a new pin
 
-def test_nor2_2_b_against_the_integrated_waveform(bench, tmp_path):
-    cell_name, pin = "sg13g2_nor2_2", "B"
-    print(f"capacitance: {cell_name} pin {pin}, product figures against the input current integrated by hand")
+@dataclasses.dataclass
+class Waveform:
+    """One run of the product's deck with the input current and both pins written after each transient.
+
+    samples holds (time, input current, input pin, output) by input edge, windows the swing
+    window of each edge in seconds, and product the product's figures of that very run.
+    """
+
+    samples: dict[str, list[tuple[float, float, float, float]]]
+    windows: dict[str, tuple[float, float]]
+    product: dict[str, float]
+    vdd: float
+    input_mid: float
+    output_mid: dict[str, float]
+    output_edges: dict[str, str]
+
+
+@pytest.fixture(scope="module")
+def waveform(bench, tmp_path_factory) -> Waveform:
     shipped, header, _ = bench
-    _, cells = read_kit(shipped.liberty, shipped.lef, [cell_name])
-    kit_cell = cells[cell_name]
+    _, cells = read_kit(shipped.liberty, shipped.lef, [WAVEFORM_CELL])
+    kit_cell = cells[WAVEFORM_CELL]
     netlist = shipped.kit_root / KIT_NETLIST
-    config = bench_config(shipped, tmp_path, netlist)
-    arc = next(arc for arc in derive_arcs(kit_cell) if arc.related_pin == pin)
+    root = tmp_path_factory.mktemp("waveform")
+    config = bench_config(shipped, root, netlist)
+    arc = next(arc for arc in derive_arcs(kit_cell) if arc.related_pin == WAVEFORM_PIN)
     table_set = characterize.TableSet(kit_cell, config.corners[0], arc, arc.states[0])
     characterize.run_pilot([table_set], config, header, 1, characterize.Stats())
     point = centre_point(kit_cell)
     timing = characterize.bench_timing(*point, table_set.expected, arc.states[0].sense, header, config)
 
-    # Run the product's deck once more, writing the input source's current after each transient
+    # Run the product's deck once more, writing the input current and both pins after each transient
     deck = characterize._deck([point], [timing], 1.0, table_set, config, header)
-    text = deck.text.replace("\n* point p0, second edge", "\nwrdata current_rise.txt i(Vin)\n* point p0, second edge", 1)
-    text = text.replace("echo \"hazewatch p0", "wrdata current_fall.txt i(Vin)\necho \"hazewatch p0", 1)
+    vectors = f"i(Vin) v({arc.related_pin}) v({arc.output})"
+    text = deck.text.replace("\n* point p0, second edge",
+                             f"\nwrdata waveform_rise.txt {vectors}\n* point p0, second edge", 1)
+    text = text.replace("echo \"hazewatch p0", f"wrdata waveform_fall.txt {vectors}\necho \"hazewatch p0", 1)
     assert text.count("wrdata") == 2
-    folder = tmp_path / "waveform"
+    folder = root / "run"
     folder.mkdir()
     (folder / ".spiceinit").write_text(spice.spiceinit_text(config.osdi))
     (folder / "deck.sp").write_text(text)
@@ -236,27 +272,163 @@ def test_nor2_2_b_against_the_integrated_waveform(bench, tmp_path):
     log = result.stdout + result.stderr
     values = spice.parse_log(log, deck.ids, deck.keys)["p0"]
     assert result.returncode == 0 and values is not None, f"waveform run failed:\n{log[-2000:]}"
-    product = characterize.point_tables(values, arc.states[0].sense, config.corners[0].vdd, header)
-
-    # Integrate each transient's current over its window by the trapezoid rule
     vdd = config.corners[0].vdd
+    product = characterize.point_tables(values, arc.states[0].sense, vdd, header)
+
+    # Read the samples, each vector written beside its own copy of the time
+    samples = {}
+    for edge in EDGES:
+        rows = []
+        for line in (folder / f"waveform_{edge}.txt").read_text().splitlines():
+            if not line.strip():
+                continue
+            words = [float(word) for word in line.split()]
+            assert len(words) == 6 and words[0] == words[2] == words[4], f"unexpected wrdata line {line!r}"
+            rows.append((words[0], words[1], words[3], words[5]))
+        samples[edge] = rows
+
+    # Take each swing window from the deck's own charge measures
     windows = [(float(start) * 1e-9, float(end) * 1e-9)
                for start, end in re.findall(r"integ i\(Vin\) from=([\d.e+-]+)n to=([\d.e+-]+)n", text)]
     assert len(windows) == 2
+    first, second = ("rise", "fall") if arc.states[0].sense == "positive_unate" else ("fall", "rise")
+    output_edges = {"rise": first, "fall": second}
+    thresholds = header.thresholds
+    return Waveform(samples, dict(zip(EDGES, windows)), product, vdd,
+                    thresholds["input_threshold_pct_rise"] / 100 * vdd,
+                    {edge: thresholds[f"output_threshold_pct_{output}"] / 100 * vdd
+                     for edge, output in output_edges.items()}, output_edges)
+
+
+def crossing(samples, column: int, level: float, direction: str, start: float) -> float:
+    """First time from start that a column crosses level in the given direction, linear between samples."""
+    for before, after in zip(samples, samples[1:]):
+        if after[0] < start:
+            continue
+        low, high = before[column], after[column]
+        if (direction == "rise" and low < level <= high) or (direction == "fall" and low > level >= high):
+            return before[0] + (after[0] - before[0]) * (level - low) / (high - low)
+    pytest.fail(f"column {column} never crosses {level} V going {direction}")
+
+
+def value_at(samples, column: int, time: float) -> float:
+    for before, after in zip(samples, samples[1:]):
+        if before[0] <= time <= after[0]:
+            return before[column] + (after[column] - before[column]) * (time - before[0]) / (after[0] - before[0])
+    pytest.fail(f"no sample around {time} s")
+
+
+def charge_between(samples, start: float, end: float) -> float:
+    """Trapezoid integral of the input current from start to end, the end interval cut at end."""
+    points = [(time, current) for time, current, _, _ in samples if start <= time < end]
+    points.append((end, value_at(samples, CURRENT, end)))
+    return sum((t2 - t1) * (i1 + i2) / 2 for (t1, i1), (t2, i2) in zip(points, points[1:]))
+
+
+def test_nor2_2_b_against_the_integrated_waveform(waveform):
+    print(f"capacitance: {WAVEFORM_CELL} pin {WAVEFORM_PIN}, product charge over swing against the input current "
+          "integrated by hand")
+    product = waveform.product
+
+    # Integrate each transient's current over its window by the trapezoid rule
     hand = {}
-    for edge, (start, end) in zip(("rise", "fall"), windows):
-        samples = [tuple(float(word) for word in line.split()[:2])
-                   for line in (folder / f"current_{edge}.txt").read_text().splitlines() if line.strip()]
-        inside = [(time, current) for time, current in samples if start <= time <= end]
+    for edge, (start, end) in waveform.windows.items():
+        inside = [(time, current) for time, current, _, _ in waveform.samples[edge] if start <= time <= end]
         charge = sum((t2 - t1) * (i1 + i2) / 2 for (t1, i1), (t2, i2) in zip(inside, inside[1:]))
-        hand[edge] = abs(charge) / vdd * 1e12
-        print(f"  {edge}: product {product[f'{edge}_capacitance'] * 1e3:.4f} fF, by hand over "
+        hand[edge] = abs(charge) / waveform.vdd * 1e12
+        print(f"  {edge}: product {product[f'{edge}_capacitance_swing'] * 1e3:.4f} fF, by hand over "
               f"{len(inside)} samples {hand[edge] * 1e3:.4f} fF")
-        assert product[f"{edge}_capacitance"] == pytest.approx(hand[edge], rel=HAND_PCT / 100)
+        assert product[f"{edge}_capacitance_swing"] == pytest.approx(hand[edge], rel=HAND_PCT / 100)
 
     # Both windows start and end in the same two static states, so rise and fall agree here and a
     # swapped pair would pass. The ideal edge cell above is the test of the edges.
-    assert product["rise_capacitance"] == pytest.approx(product["fall_capacitance"], rel=0.01)
+    assert product["rise_capacitance_swing"] == pytest.approx(product["fall_capacitance_swing"], rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["half", "switch"])
+def test_nor2_2_b_cut_windows_against_the_integrated_waveform(waveform, name):
+    print(f"capacitance: {WAVEFORM_CELL} pin {WAVEFORM_PIN}, product {name} figures against the input current "
+          "integrated by hand")
+    hand = {}
+    for edge in EDGES:
+        samples = waveform.samples[edge]
+        start = waveform.windows[edge][0]
+
+        # Cut the window at the input's 50 % crossing or at the output's
+        if name == "half":
+            end = crossing(samples, INPUT, waveform.input_mid, edge, start)
+        else:
+            end = crossing(samples, OUTPUT, waveform.output_mid[edge], waveform.output_edges[edge], start)
+
+        # Divide the charge by the input's step by then, whose sign follows the edge as the charge's does
+        charge = charge_between(samples, start, end)
+        step = value_at(samples, INPUT, end) - value_at(samples, INPUT, start)
+        hand[edge] = -charge / step * 1e12
+        figure = waveform.product[f"{edge}_capacitance_{name}"]
+        print(f"  {edge}: window {start * 1e9:.4f} to {end * 1e9:.4f} ns, charge {charge * 1e15:+.4f} fC over "
+              f"{step:+.4f} V, by hand {hand[edge] * 1e3:.4f} fF, product {figure * 1e3:.4f} fF "
+              f"({percent(figure, hand[edge]):+.3f} %)")
+        assert figure == pytest.approx(hand[edge], rel=HAND_PCT / 100)
+    print(f"  rise and fall by hand differ by {percent(hand['rise'], hand['fall']):+.2f} %")
+
+
+# Definitions worked by hand
+
+def test_definitions_on_hand_made_measures():
+    print("capacitance: every definition from hand-made measures at 1.2 V and a 40 % input threshold")
+    header = kit_header()
+    header.thresholds["input_threshold_pct_rise"] = 40
+    header.thresholds["input_threshold_pct_fall"] = 40
+    values = dict(HAND_MEASURES)
+    figures = capacitance.definitions(values, 1.2, header)
+
+    # Work each figure as the charge over the input's step in that window
+    # swing: 30 fC and 24 fC over 1.2 V
+    # half: 10.08 fC over 0.48 V, and 11.52 fC over 1.2 - 0.48 = 0.72 V
+    # switch: 19.2 fC over 0.8 V, and 12.75 fC over 1.2 - 0.45 = 0.75 V
+    # mean: half and swing averaged, (21 + 25) / 2 and (16 + 20) / 2 fF
+    expected = {"swing": (0.025, 0.020), "half": (0.021, 0.016), "switch": (0.024, 0.017), "mean": (0.023, 0.018)}
+    assert set(figures) == set(capacitance.DEFINITIONS)
+    for name, (rise, fall) in expected.items():
+        print(f"  {name}: rise {figures[name][0] * 1e3:.4f} fF, fall {figures[name][1] * 1e3:.4f} fF")
+        assert figures[name][0] == pytest.approx(rise, rel=1e-9)
+        assert figures[name][1] == pytest.approx(fall, rel=1e-9)
+
+
+@pytest.mark.parametrize("key, value", [("level_switch_first", 0.0), ("level_switch_first", -0.05),
+                                        ("level_switch_second", 1.2), ("level_switch_second", float("nan"))],
+                         ids=["rise unmoved", "rise backwards", "fall unmoved", "fall garbled"])
+def test_definitions_refuse_an_input_that_has_not_moved(key, value):
+    print(f"capacitance: {key} of {value} V raises")
+    values = {**HAND_MEASURES, key: value}
+    with pytest.raises(capacitance.CapacitanceError, match="switch"):
+        capacitance.definitions(values, 1.2, kit_header())
+
+
+@pytest.mark.parametrize("key", ["charge_half_second", "level_switch_first"])
+def test_definitions_refuse_a_missing_measure(key):
+    print(f"capacitance: measures without {key} raise")
+    values = {name: value for name, value in HAND_MEASURES.items() if name != key}
+    with pytest.raises(KeyError, match=key):
+        capacitance.definitions(values, 1.2, kit_header())
+
+
+@pytest.mark.parametrize("cell, rise, fall", [
+    ("capacitance_linear", 0.020, 0.020),
+    ("capacitance_edge", 0.024, 0.016),
+])
+def test_every_definition_reads_the_ideal_cells(bench, tmp_path, cell, rise, fall):
+    # A fixed capacitor draws the same charge per volt in every window, so each definition must read it
+    print(f"capacitance: every definition on {cell}, expecting {rise * 1e3:g} fF rising and {fall * 1e3:g} fF falling")
+    shipped, header, kit_cell = bench
+    config = bench_config(shipped, tmp_path, IDEAL)
+    values = product_point(config, header, dataclasses.replace(kit_cell, name=cell), centre_point(kit_cell))
+    for name in capacitance.DEFINITIONS:
+        found = values[f"rise_capacitance_{name}"], values[f"fall_capacitance_{name}"]
+        print(f"  {name}: rise {found[0] * 1e3:.4f} fF ({percent(found[0], rise):+.2f} %), "
+              f"fall {found[1] * 1e3:.4f} fF ({percent(found[1], fall):+.2f} %)")
+        assert found[0] == pytest.approx(rise, rel=HAND_PCT / 100), name
+        assert found[1] == pytest.approx(fall, rel=HAND_PCT / 100), name
 
 
 # Failures
@@ -278,7 +450,8 @@ def test_netlist_without_cell_raises(bench, tmp_path):
                       centre_point(kit_cell))
 
 
-@pytest.mark.parametrize("measure", ["charge_first", "charge_second"])
+@pytest.mark.parametrize("measure", ["charge_first", "charge_second", "charge_half_first", "charge_half_second",
+                                     "charge_switch_first", "charge_switch_second"])
 def test_failed_charge_measure_raises(bench, tmp_path, monkeypatch, measure):
     print(f"capacitance: a deck whose {measure} measure fails raises")
     shipped, header, kit_cell = bench

@@ -80,7 +80,24 @@ def raw_point() -> dict[str, float]:
         "level_second": 0.0,
         "charge_first": -5.4e-15,
         "charge_second": 3.24e-15,
+        "charge_half_first": -2.16e-15,
+        "charge_half_second": 1.296e-15,
+        "charge_switch_first": -3.78e-15,
+        "charge_switch_second": 2.2e-15,
+        "level_switch_first": 0.9,
+        "level_switch_second": 0.08,
     }
+
+
+# Capacitances of raw_point by hand, in pF: the whole swing over 1.08 V, the charge to the input's
+# 50 % point over 0.54 V, the charge to the output's 50 % point over the input's step then (0.9 V
+# rising, 1.0 V falling), and the mean of the half and the swing
+CAPACITANCES = {
+    "rise_capacitance_swing": 0.005, "fall_capacitance_swing": 0.003,
+    "rise_capacitance_half": 0.004, "fall_capacitance_half": 0.0024,
+    "rise_capacitance_switch": 0.0042, "fall_capacitance_switch": 0.0022,
+    "rise_capacitance_mean": 0.0045, "fall_capacitance_mean": 0.0027,
+}
 
 
 def test_point_tables_negative_unate():
@@ -92,8 +109,7 @@ def test_point_tables_negative_unate():
         "fall_transition": 0.2,
         "cell_rise": 0.053,
         "rise_transition": 0.3,
-        "rise_capacitance": 0.005,
-        "fall_capacitance": 0.003,
+        **CAPACITANCES,
     })
 
 
@@ -106,8 +122,7 @@ def test_point_tables_positive_unate():
         "rise_transition": 0.2,
         "cell_fall": 0.053,
         "fall_transition": 0.3,
-        "rise_capacitance": 0.005,
-        "fall_capacitance": 0.003,
+        **CAPACITANCES,
     })
 
 
@@ -122,7 +137,8 @@ def test_point_tables_refuses_non_positive_delay(key, value):
 
 
 @pytest.mark.parametrize("key, value", [("charge_first", 0.0), ("charge_first", 5.4e-15),
-                                        ("charge_second", 0.0), ("charge_second", -3.24e-15)])
+                                        ("charge_second", 0.0), ("charge_second", -3.24e-15),
+                                        ("charge_switch_first", 3.78e-15), ("charge_half_second", -1.296e-15)])
 def test_point_tables_refuses_zero_or_reversed_charge(key, value):
     print(f"{key} of {value} C must raise")
     values = raw_point()

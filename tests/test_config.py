@@ -140,7 +140,7 @@ def test_truncated_toml_raises(tmp_path):
 
 
 @pytest.mark.parametrize("section", ["kit", "bench", "measure", "refinement", "unseen", "resolution", "paths",
-                                     "corner"])
+                                     "corner", "capacitance", "pairs"])
 def test_missing_section_raises(tmp_path, section):
     print(f"config: a missing [{section}] raises")
     data = changed()
@@ -199,6 +199,16 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("paths", "path_count", 0, False),
     ("paths", "search_propagations", 1, True),
     ("paths", "search_propagations", 0, False),
+    ("capacitance", "definition", "mean", True),
+    ("capacitance", "definition", "matched", False),
+    ("capacitance", "check_pct", 0.001, True),
+    ("capacitance", "check_pct", 0.0, False),
+    ("pairs", "receiver_loads_pf", [0.0001], True),
+    ("pairs", "receiver_loads_pf", [0.0, 0.02], False),
+    ("pairs", "receiver_loads_pf", [0.02, 0.003], False),
+    ("pairs", "ci_drivers", [], False),
+    ("pairs", "ci_drivers", ["sg13g2_nor2_2"], False),
+    ("pairs", "ci_receivers", [{"cell": "sg13g2_inv_8"}], False),
 ])
 def test_setting_limits(tmp_path, section, key, value, passes):
     print(f"config: {section}.{key} = {value!r} {'loads' if passes else 'raises'}")

@@ -95,17 +95,21 @@ def test_pin_capacitance_takes_the_largest_state_by_edge(order):
     figures = {B_LOW.when: (0.0051, 0.0044), B_HIGH.when: (0.0046, 0.0049)}
     for table_set in sets:
         rise, fall = figures[table_set.state.when]
-        table_set.measured[CENTRE] = {"rise_capacitance": rise, "fall_capacitance": fall}
-    assert pin_capacitances(sets, CENTRE) == (0.0051, 0.0049)
+        table_set.measured[CENTRE] = {"rise_capacitance_switch": rise, "fall_capacitance_switch": fall,
+                                      "rise_capacitance_swing": 2 * fall, "fall_capacitance_swing": 2 * rise}
+    assert pin_capacitances(sets, CENTRE, "switch") == (0.0051, 0.0049)
+
+    # Take the named definition's figures, not another's
+    assert pin_capacitances(sets, CENTRE, "swing") == (0.0098, 0.0102)
 
 
 def test_pin_capacitance_without_states_raises():
     print("a pin with no side state raises")
     with pytest.raises(CharacterizationError, match="no capacitance"):
-        pin_capacitances([], CENTRE)
+        pin_capacitances([], CENTRE, "switch")
 
 
 def test_pin_capacitance_without_the_point_raises():
     print("a side state that never measured the point raises")
     with pytest.raises(KeyError):
-        pin_capacitances([state_set(B_LOW)], (0.5, 0.05))
+        pin_capacitances([state_set(B_LOW)], (0.5, 0.05), "switch")

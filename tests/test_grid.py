@@ -5,6 +5,7 @@ import pytest
 from hazewatch.grid import (
     anchors,
     bilinear,
+    bilinear_extended,
     cell_checks,
     check_points,
     error_bound,
@@ -543,3 +544,79 @@ def test_refining_leaves_anchor_values_unchanged():
             for load in before[name]["loads"]:
                 assert bilinear(refined, slew, load) == bilinear(table, slew, load)
     assert bilinear(refined, *before["centre"]) == bilinear(table, *before["centre"])
+
+
+# Interpolation extended beyond the axes
+
+def test_bilinear_extended_off_grid_in_both_axes():
+    # Centre of the first cell: mean of 1.0, 2.0, 1.5, 3.0
+    value = bilinear_extended(small_table(), 0.2, 0.03)
+    print(f"extended (0.2, 0.03) = {value}")
+    assert value == pytest.approx(1.875)
+
+
+def test_bilinear_extended_in_last_interval():
+    # Fractions 0.75 and 0.75 between 3.0, 7.0, 5.0 and 11.0, as in the plain interpolation
+    value = bilinear_extended(small_table(), 0.6, 0.2)
+    print(f"extended (0.6, 0.2) = {value}")
+    assert value == pytest.approx(8.625)
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    # Below the first slew: at load 0.03, 1.5 at 0.1 and 2.25 at 0.3, so 1.5 - 0.5 * 0.75 at 0.0
+    (0.0, 0.03, 1.125),
+    # Past the last slew: at load 0.2, 6.0 at 0.3 and 9.5 at 0.7, so 6.0 + 1.5 * 3.5 at 0.9
+    (0.9, 0.2, 11.25),
+    # Below the first load: at slew 0.2, 1.25 at 0.01 and 2.5 at 0.05, so 1.25 - 0.25 * 1.25 at 0.0
+    (0.2, 0.0, 0.9375),
+    # Past the last load: at slew 0.6, 4.5 at 0.05 and 10.0 at 0.25, so 4.5 + 1.5 * 5.5 at 0.35
+    (0.6, 0.35, 12.75),
+    # Below both: at slew 0.0, 0.75 at 0.01 and 1.5 at 0.05, so 0.75 - 0.25 * 0.75 at load 0.0
+    (0.0, 0.0, 0.5625),
+    # Past both: at slew 0.9, 6.0 at 0.05 and 13.0 at 0.25, so 6.0 + 1.5 * 7.0 at load 0.35
+    (0.9, 0.35, 16.5),
+], ids=["below slew", "past slew", "below load", "past load", "below both", "past both"])
+def test_bilinear_extended_beyond_each_end(slew, load, expected):
+    value = bilinear_extended(small_table(), slew, load)
+    print(f"extended ({slew}, {load}) = {value}, by hand {expected}")
+    assert value == pytest.approx(expected)
+
+
+def interpolated_by_hand(table: Table, slew: float, load: float) -> float:
+    """Linear in load on the two slew lines around the point, then linear in slew between them."""
+    i = max(index for index in range(len(table.slews) - 1) if table.slews[index] <= slew)
+    j = max(index for index in range(len(table.loads) - 1) if table.loads[index] <= load)
+
+    def along_load(row: int) -> float:
+        low, high = table.values[row][j], table.values[row][j + 1]
+        return low + (high - low) * (load - table.loads[j]) / (table.loads[j + 1] - table.loads[j])
+
+    low, high = along_load(i), along_load(i + 1)
+    return low + (high - low) * (slew - table.slews[i]) / (table.slews[i + 1] - table.slews[i])
+
+
+def test_bilinear_extended_equals_bilinear_inside():
+    # Since bilinear now calls bilinear_extended, compare both with a separate interpolation as well
+    table = small_table()
+    points = [(slew, load) for slew in (0.1, 0.15, 0.3, 0.45, 0.7) for load in (0.01, 0.02, 0.05, 0.2, 0.25)]
+    for slew, load in points:
+        plain, extended = bilinear(table, slew, load), bilinear_extended(table, slew, load)
+        by_hand = interpolated_by_hand(table, slew, load)
+        print(f"({slew}, {load}): plain {plain}, extended {extended}, by hand {by_hand}")
+        assert extended == pytest.approx(plain, rel=1e-12)
+        assert extended == pytest.approx(by_hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(float("nan"), 0.03), (0.2, float("nan")), (float("inf"), 0.03),
+                                        (0.2, float("-inf"))], ids=["nan slew", "nan load", "inf slew", "-inf load"])
+def test_bilinear_extended_rejects_a_non_finite_point(slew, load):
+    print(f"extended ({slew}, {load}) must raise")
+    with pytest.raises(ValueError, match="figures"):
+        bilinear_extended(small_table(), slew, load)
+
+
+def test_bilinear_extended_rejects_unsorted_axis():
+    table = small_table()
+    table.loads = [0.01, 0.25, 0.05]
+    with pytest.raises(ValueError, match="increasing"):
+        bilinear_extended(table, 0.9, 0.35)

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from hazewatch import bench as run_bench, characterize, cli, config as configuration, grid, gridfile, netlist
+from hazewatch.capacitance import DEFINITIONS
 from hazewatch.gridfile import GridEntry, GridFileError
 from hazewatch.kit import read_kit
 
@@ -22,7 +23,9 @@ def surface(slew: float, load: float) -> dict[str, float]:
     delay = 0.01 + 0.2 * slew + 2.0 * load
     transition = 0.005 + 0.1 * slew + 3.0 * load
     return {"cell_rise": delay, "cell_fall": 0.9 * delay, "rise_transition": transition,
-            "fall_transition": 0.8 * transition, "rise_capacitance": 0.004, "fall_capacitance": 0.0042}
+            "fall_transition": 0.8 * transition,
+            **{f"{edge}_capacitance_{name}": figure for name in DEFINITIONS
+               for edge, figure in (("rise", 0.004), ("fall", 0.0042))}}
 
 
 @pytest.fixture(scope="module")

@@ -604,7 +604,6 @@ def test_missing_extracted_netlist_raises(tmp_path):
 
 @pytest.mark.parametrize("case, reason", [
     ("paths_positional.v", "by name"),
-    ("paths_fanout.v", "single chain"),
     ("paths_controlling.v", "controlling"),
 ])
 def test_design_the_path_cannot_take_raises(library, case, reason):
@@ -1008,3 +1007,141 @@ def test_short_window_runs_again_and_then_fails(config, tmp_path, monkeypatch):
     with pytest.raises(DesignError, match="in 2 runs") as error:
         paths.spice_stages(once, once.corners[0], design, "seven_cells", INPUT_SLEW, LOAD, edges=("rise",))
     print(f"  retries 1: {error.value}")
+
+
+# Load instances on a chain
+
+LOADED_DESIGN = """module loaded (in, out);
+  input in;
+  output out;
+  wire net1, net2, load1_output, load2_output;
+
+  sg13g2_inv_8 stage1 (.A(in), .Y(net1));
+  sg13g2_inv_8 load1 (.A(net1), .Y(load1_output));
+  sg13g2_nand3_1 stage2 (.A(net1), .B(1'b1), .C(1'b1), .Y(net2));
+  sg13g2_nand3_1 load2 (.A(1'b1), .B(net1), .C(net2), .Y(load2_output));
+  sg13g2_inv_8 stage3 (.A(net2), .Y(out));
+endmodule
+"""
+INVERTER_PIN = {"rise": 0.024, "fall": 0.022}
+
+
+def chain_text(side: str = "1'b1", extra: str = "", ports: str = "") -> str:
+    """A three-stage chain whose nand3_1 C pin takes side, with extra instance lines and output ports."""
+    return f"""module chain (in, out{ports});
+  input in;
+  output out{ports};
+  wire net1, net2, net3, net4;
+
+  sg13g2_inv_8 stage1 (.A(in), .Y(net1));
+  sg13g2_nand3_1 stage2 (.A(net1), .B(1'b1), .C({side}), .Y(net2));
+  sg13g2_inv_8 stage3 (.A(net2), .Y(out));
+{extra}endmodule
+"""
+
+
+def walk_text(folder: Path, library, text: str, top: str = TOP) -> list[paths.Step]:
+    design_path = folder / f"{top}.v"
+    design_path.write_text(text)
+    directions = paths.read_liberty_pins(library).directions
+    return paths.chain_path(verilog.read_design(design_path, top), directions).steps
+
+
+def test_chain_with_load_instances_walks_the_path(tmp_path, library):
+    print("inv_8 load1 on net1 and nand3_1 load2 on net1 and net2: the path skips both, and OpenSTA and the "
+          "hand walk count their pins")
+    steps = walk_text(tmp_path, library, LOADED_DESIGN, "loaded")
+    walked = [(step.instance.name, step.input_pin, step.input_net, step.output_net) for step in steps]
+    print(f"  steps {walked}")
+    assert walked == [("stage1", "A", "in", "net1"), ("stage2", "A", "net1", "net2"), ("stage3", "A", "net2", "out")]
+
+    # Sum the pins on each stage's output net for the edge it takes
+    design = tmp_path / "loaded.v"
+    timed = paths.sta_stages(library, design, "loaded", INPUT_SLEW, LOAD)
+    hand = paths.hand_stages(library, design, "loaded", INPUT_SLEW, LOAD)
+    for edge in paths.EDGES:
+        first, second = timed[edge][0], timed[edge][1]
+        index = 1 if first.edge == "rise" else 2
+        expected = [INVERTER_PIN[first.edge] + NAND_PINS["A"][index] + NAND_PINS["B"][index],
+                    NAND_PINS["C"][3 - index] + INVERTER_PIN[second.edge]]
+        print(f"  input {edge}: OpenSTA loads {first.load:.6f} and {second.load:.6f} pF, "
+              f"hand {hand[edge][0].load:.6f} and {hand[edge][1].load:.6f} pF, expected {expected}")
+        assert [first.load, second.load] == pytest.approx(expected, rel=1e-6)
+        assert [hand[edge][0].load, hand[edge][1].load] == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, side, extra, reason", [
+    ("load feeds an instance", "1'b1",
+     "  sg13g2_inv_8 load1 (.A(net1), .Y(net3));\n  sg13g2_inv_8 tail (.A(net3), .Y(net4));\n",
+     r"net net1 drives 2 pins that lead on \(stage2.A, load1.A\)"),
+    ("load feeds a side pin", "net3", "  sg13g2_inv_8 load1 (.A(net1), .Y(net3));\n",
+     r"net net1 drives 2 pins that lead on \(stage2.A, load1.A\)"),
+    ("tied instance feeds a side pin", "net3", "  sg13g2_inv_8 tied (.A(1'b0), .Y(net3));\n",
+     r"instances \['tied'\] are off the path"),
+    ("load takes no path net", "1'b1", "  sg13g2_inv_8 idle (.A(1'b1), .Y(net3));\n",
+     r"instances \['idle'\] are off the path"),
+    ("load on the output port", "1'b1", "  sg13g2_inv_8 load1 (.A(out), .Y(net3));\n",
+     "output out also drives instance pins"),
+])
+def test_instance_that_is_no_load_is_refused(tmp_path, library, name, side, extra, reason):
+    with pytest.raises(DesignError, match=reason) as error:
+        walk_text(tmp_path, library, chain_text(side, extra))
+    print(f"{name}: {error.value}")
+
+
+LOOP_DESIGN = """module chain (in, out);
+  input in;
+  output out;
+  wire net1, net2, net3;
+
+  sg13g2_inv_8 stage1 (.A(in), .Y(net1));
+  sg13g2_nand3_1 stage2 (.A(net1), .B(1'b1), .C(net3), .Y(net2));
+  sg13g2_inv_8 stage3 (.A(net2), .Y(net3));
+  sg13g2_inv_8 tied (.A(1'b1), .Y(out));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("name, text, reason", [
+    ("branch to a second output", chain_text(extra="  sg13g2_inv_8 branch (.A(net1), .Y(tap));\n", ports=", tap"),
+     r"net net1 drives 2 pins that lead on \(stage2.A, branch.A\)"),
+    ("branch reconverges", chain_text("net3", "  sg13g2_inv_8 branch (.A(net1), .Y(net3));\n"),
+     r"net net1 drives 2 pins that lead on \(stage2.A, branch.A\)"),
+    ("loop", LOOP_DESIGN, "the path loops through stage2"),
+])
+def test_two_sinks_that_lead_on_are_refused(tmp_path, library, name, text, reason):
+    with pytest.raises(DesignError, match=reason) as error:
+        walk_text(tmp_path, library, text)
+    print(f"{name}: {error.value}")
+
+
+def test_big_receivers_deck_runs_with_its_loads(config, tmp_path):
+    print("big_receivers at fresh_1p20: the deck holds load2 on net1 and load6 on net5, each input edge gives "
+          "eight stage delays, and without the loads stage1 and stage5 run faster")
+    fresh = dataclasses.replace(config, build=tmp_path)
+    corner = fresh.corner("fresh_1p20")
+    design = ROOT / "designs" / "big_receivers.v"
+    deck, before = paths.path_deck(fresh, corner, design, "big_receivers", INPUT_SLEW, LOAD)
+    instances = [line for line in deck.text.splitlines() if line.startswith("X")]
+    print("\n".join(f"  {line}" for line in instances))
+    assert len(instances) == 10
+    assert "Xload2 load2_output net1 VDD VSS sg13g2_inv_8" in instances
+    assert "Xload6 load6_output net5 VDD VSS sg13g2_inv_8" in instances
+    assert before == {"rise": 0, "fall": 1}
+
+    # Run both edges in ngspice
+    totals, stages = paths.spice_stages(fresh, corner, design, "big_receivers", INPUT_SLEW, LOAD)
+    for edge in paths.EDGES:
+        print(f"  input {edge}: path {totals[edge]:.5f} ns, stages {[round(delay, 5) for delay in stages[edge]]}")
+        assert len(stages[edge]) == 8
+        assert all(delay > 0 for delay in stages[edge])
+        assert sum(stages[edge]) == pytest.approx(totals[edge], abs=1e-6 * 8)
+
+    # Drop the load instances and run the rising input again
+    bare = tmp_path / "big_receivers.v"
+    bare.write_text("".join(line for line in design.read_text().splitlines(keepends=True)
+                            if not line.lstrip().startswith("sg13g2_inv_8 load")))
+    _, unloaded = paths.spice_stages(fresh, corner, bare, "big_receivers", INPUT_SLEW, LOAD, edges=("rise",))
+    print(f"  input rise without loads: stages {[round(delay, 5) for delay in unloaded['rise']]}")
+    assert unloaded["rise"][0] < stages["rise"][0]
+    assert unloaded["rise"][4] < stages["rise"][4]

@@ -13,10 +13,18 @@ meas tran slew_first trig v(@output) val=@output_start_first @output_first=1 tar
 meas tran level_first find v(@output) at=@stop_first
 @inner_first
 meas tran charge_first integ i(Vin) from=@t1 to=@stop_first
+meas tran half_time_first when v(@pin)=@input_mid @input_first=1
+meas tran charge_half_first integ i(Vin) from=@t1 to=$&half_time_first
+meas tran switch_time_first when v(@output)=@output_mid @output_first=1
+meas tran charge_switch_first integ i(Vin) from=@t1 to=$&switch_time_first
+meas tran level_switch_first find v(@pin) at=$&switch_time_first
 set hw_delay_first = "$&delay_first"
 set hw_slew_first = "$&slew_first"
 set hw_level_first = "$&level_first"
 set hw_charge_first = "$&charge_first"
+set hw_charge_half_first = "$&charge_half_first"
+set hw_charge_switch_first = "$&charge_switch_first"
+set hw_level_switch_first = "$&level_switch_first"
 @inner_first_keep
 * point @id, second edge from the operating point with the related pin at @level_after
 destroy all
@@ -29,4 +37,9 @@ meas tran slew_second trig v(@output) val=@output_start_second @output_second=1 
 meas tran level_second find v(@output) at=@stop_second
 @inner_second
 meas tran charge_second integ i(Vin) from=@t1 to=@stop_second
-echo "hazewatch @id delay_first=$hw_delay_first slew_first=$hw_slew_first delay_second=$&delay_second slew_second=$&slew_second level_first=$hw_level_first level_second=$&level_second charge_first=$hw_charge_first charge_second=$&charge_second@inner_echo"
+meas tran half_time_second when v(@pin)=@input_mid @input_second=1
+meas tran charge_half_second integ i(Vin) from=@t1 to=$&half_time_second
+meas tran switch_time_second when v(@output)=@output_mid @output_second=1
+meas tran charge_switch_second integ i(Vin) from=@t1 to=$&switch_time_second
+meas tran level_switch_second find v(@pin) at=$&switch_time_second
+echo "hazewatch @id delay_first=$hw_delay_first slew_first=$hw_slew_first delay_second=$&delay_second slew_second=$&slew_second level_first=$hw_level_first level_second=$&level_second charge_first=$hw_charge_first charge_second=$&charge_second charge_half_first=$hw_charge_half_first charge_half_second=$&charge_half_second charge_switch_first=$hw_charge_switch_first charge_switch_second=$&charge_switch_second level_switch_first=$hw_level_switch_first level_switch_second=$&level_switch_second@inner_echo"

@@ -1,0 +1,13 @@
+* point @id, input @edge from the operating point before it
+destroy all
+alterparam before=@before
+alterparam after=@after
+alterparam ramp=@ramp
+@lumped
+reset
+tran @step @stop 0 @max_step
+meas tran driver_delay_@edge trig v(drive_in) val=@input_mid @edge=1 targ v(middle) val=@middle_mid @middle_edge=1
+meas tran driver_slew_@edge trig v(middle) val=@middle_start @middle_edge=1 targ v(middle) val=@middle_end @middle_edge=1
+meas tran middle_level_@edge find v(middle) at=@end
+@receiver_measures
+@keep

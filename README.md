@@ -252,9 +252,11 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
 | `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
-| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates, the susceptibility study and the sweep check |
+| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates, the capacitance check, the mapping, the pair study of every pair with the designs, the susceptibility study and the sweep check |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
+| `.venv/bin/hazewatch check capacitance` | Simulates every written `rise_capacitance` and `fall_capacitance` again in a deck of its own and fails past `[capacitance] check_pct` |
+| `.venv/bin/hazewatch pairs --scope ci` | The pair study on the pairs of `[pairs]`, which fails when the configured definition is not the candidate of the least worst error. `--scope all` takes every pair, and `--designs` also times every design on each candidate's libraries, after the mapping |
 | `.venv/bin/hazewatch check union` | Reports the worst difference between each aged side state's netlist and its cell's union netlist, from the last `hazewatch run` |
 | `.venv/bin/hazewatch check ageing` | The ageing cross-check against the `delvto` copy of the kit's PMOS |
 | `.venv/bin/hazewatch check susceptibility` | Makes the repeatability floor, marks every stressed PMOS and bounds the controls, from the last `hazewatch run` |
@@ -296,6 +298,9 @@ step.
 | `build/checks/left_out` | Cells left out of a library because a table missed an unseen point or a grid failed past the bound, with the measured error |
 | `build/reports/stages.txt` | Points, transients, simulated points, wall time and ngspice CPU of each characterisation stage, and the points a side state and corner |
 | `build/reports/grid_stages.txt` | The same for the last grid generation or regeneration |
+| `build/reports/capacitance.csv` | Every definition's rise and fall capacitance of each side state at each corner |
+| `build/checks/capacitance.csv` | Each written capacitance beside its second simulation |
+| `build/reports/pairs.csv`, `build/reports/pairs.txt` | Each pair's real figures and each candidate's, and each candidate's worst and median error |
 | `build/reports/paths.txt` | Each timed path's error and each stage's OpenSTA delay beside its ngspice delay |
 | `build/reports/mapping.txt` | The cells each mapping used and its proof, design by design and corner by corner |
 | `build/mapped/<corner>/<design>.v` | The mapped netlists, beside the Yosys logs `<design>_map.log` and `<design>_equiv.log` |
@@ -350,11 +355,15 @@ wrong type stops the run.
 | `[ageing]` | `device_cell`, `device_related_pin`, `device_output`, `device_when` | sg13g2_nand3_1, A, Y, B&C | The cell, arc and side state of the device check; an empty `device_when` names an arc without side pins |
 | `[ageing]` | `device` | X2 | The PMOS of the device check as the extracted netlist names it. A name that is not in the netlist, or names an NMOS, stops the check with ERROR, and a device outside the arc's stressed set fails it |
 | `[ageing]` | `device_shift_mv`, `device_shift_pct` | 20.0, 2.0 | The device check's shift, and its bound on the series run's rising delay shift against the copy's |
-| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v` | Structural netlists of the timed paths, each a module named after its file |
+| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
 | `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
+| `[capacitance]` | `definition` | switch | The definition of every written `rise_capacitance` and `fall_capacitance`: swing, half, switch or mean (section Input capacitance) |
+| `[capacitance]` | `check_pct` | 1.0 | Bound of the capacitance check, each written figure against its second simulation |
+| `[pairs]` | `receiver_load_pf` | 0.02 | The load on each receiver's output in the pair study |
+| `[pairs]` | `ci_drivers`, `ci_receivers` | sg13g2_a21oi_1, sg13g2_nand3_1, sg13g2_nor2_2 into sg13g2_inv_8 A and sg13g2_a21oi_1 B1 | The pairs that `make test` measures. `make library` measures every cell into every input pin |
 | `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20, fresh_1p08, aged50_1p20, aged50_1p08 | Corners to characterise |
