@@ -808,3 +808,87 @@ issue's wording only where a side pin is steady through reconvergence inside the
 the reviewer's case, a nor2_2 side pin fed by the xor of a and a buffered a, that pin glitched in a
 transient. The reviewer did not have the held-out benchmark, did not read the README and ran no
 ``make test``.
+
+Review of the input capacitance
+-------------------------------
+
+The change measures every table point's input charge in three windows and turns them into four
+definitions, checks every written ``rise_capacitance`` and ``fall_capacitance`` against a second
+simulation, and studies drivers into real receiver pins against lumped capacitors. At review it wrote
+the charge until the receiver's own output crosses 50 %; the study of every pair then chose the mean
+of the charge to the driver's 50 % point and the charge over the swing. One reviewer saw only issue 21, the plan's section Verification and row DR23, and
+the uncommitted change that became commit d63459c. It read the code, ran the unit tests of the
+touched modules and probes of its own on two workers, and ran no ``make``, no full check or study and
+no tests of the written libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CA21-1
+     - The switch figure follows the measuring point more than the pin. sg13g2_inv_8 A at fresh_1p20
+       reads 20.27 and 20.17 fF at 0.3294 ns and the fourth kit load, 0.5184 pF, but 22.29 and
+       22.26 fF at 0.02 pF and 20.27 to 23.22 fF over slews of 0.08 to 1.0 ns. Taken at the pair's own
+       0.02 pF load, switch scored 7.83 % on one driver, and mean won.
+     - high
+     - Taken in part. The study scores exactly the figure that Liberty gets, measured at the cell's
+       capacitance point, over two receiver loads and every driver arc, and the README states the
+       dependence. The point is not moved, and no figure is measured over several loads.
+     - ``tests/test_pairs.py`` (scopes); the README's section Input capacitance. No written test of
+       one pin at two loads.
+   * - CA21-2
+     - The winner turned with the receiver's load on one driver: mean at 0.003 pF (3.32 against
+       3.95 %), switch at 0.02 and 0.2 pF. Inside the designs sg13g2_inv_8 drives 3 to 6 fF.
+     - high
+     - Taken. Each pair runs with 0.003 and 0.02 pF on the receiver's output, and the study scores the
+       worst over both. Only the study of every pair in ``make library`` judges the configured
+       definition, and it chose ``mean`` (9.90 % worst over the pairs against ``switch``'s 10.70 %).
+       The CI subset, four driver arcs into sg13g2_inv_8 A, ranks ``switch`` first, so CI measures and
+       reports it but does not judge the definition.
+     - ``tests/test_config.py`` (the loads' limits), ``tests/test_pairs.py`` (``choose`` in both orders).
+   * - CA21-3
+     - The delay-matched candidate matches the driver's delay alone but is scored on the stage pair,
+       and ``[capacitance] definition`` refuses it, so CI could never pass if it came out least worst.
+     - medium
+     - Taken in part. The choice is made among the definitions the bench can write, the delay-matched
+       candidate stays a reference as the issue names it, and the study prints each candidate's error
+       of the driver's delay alone beside the pair's. Matching on the pair's sum was not built.
+     - ``tests/test_pairs.py`` (``choose``), the study's report.
+   * - CA21-4
+     - The CI cost was not budgeted. The reviewer measured about 0.46 s of CPU a pair point, about
+       900 s for the CI subset, and 0.8 to 2.7 s a deck for the capacitance check.
+     - medium
+     - Taken. The CI subset is four driver arcs into sg13g2_inv_8 A, the pair step is at most 5 ps and
+       the check's step a hundredth of the ramp or 2 ps with ``reltol`` 1e-5. The README's performance
+       section gives the measured cost of both stages, and ``make test`` prints their times.
+     - ``scripts/stages.sh`` stage times.
+   * - CA21-5
+     - The README, the pending row and the ``differs`` decision were missing.
+     - medium
+     - Taken. The README names the study's run, each candidate's errors and the ``ccs_ceff`` finding.
+       Swing over the written mean is at most 1.18 (sg13g2_buf_1 A), inside sign-off's factor of
+       1.35, so no ``differs`` is set and sign-off's own rough comparison stays in force. A ratio check of our
+       own was not written, since that comparison is sign-off's.
+     - ``signoff run`` in CI.
+   * - CA21-6
+     - A swap of rise and fall on sg13g2_inv_8 A, whose figures lie 0.48 % apart, passes the 1 %
+       bound. The bench and the check agreed within 0.35 % on swing and 0.05 % on switch.
+     - low
+     - Taken in part. The bound is 0.5 %, where the written mean's worst figure reads 0.417 % from
+       its second simulation, and the swap on sg13g2_inv_8 A, 0.38 % apart under the mean, is a
+       written case kept as a listed miss. The check shares ``capacitance.definitions`` with the bench, so a fault in the
+       formula of a definition itself passes it; the hand calculations of ``tests/test_capacitance.py``
+       stand for that.
+     - ``tests/written/test_capacitance_faults.py``.
+   * - CA21-7
+     - Only the first arc of each driver was measured, so sg13g2_a21oi_1 B1, which drives the last
+       sg13g2_inv_8 of ``designs/big_receivers.v``, never drove a pair.
+     - low
+     - Taken. ``make library`` takes every arc of every cell as a driver, and the CI subset names
+       sg13g2_a21oi_1 A1 and B1, sg13g2_nand3_1 A and sg13g2_nor2_2 A.
+     - ``tests/test_pairs.py`` (scopes).

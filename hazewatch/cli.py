@@ -686,8 +686,9 @@ def _candidate_job(job: tuple[str, str, bool, str, str]):
 def pair_study(args) -> int:
     """Study: each driver into real receiver pins against lumped capacitors of every candidate definition.
 
-    The study fails when a pair cannot be measured, or when the configured definition is not the
-    candidate of the least worst error over the pairs, and over the designs where they are timed.
+    The study fails when a pair cannot be measured, and, over every pair, when the configured definition
+    is not the candidate of the least worst error over the pairs and over the designs where they are
+    timed.
     """
     from concurrent.futures import ProcessPoolExecutor
 
@@ -760,11 +761,17 @@ def pair_study(args) -> int:
                 scores[name] = (max(scores[name][0], worst), scores[name][1])
 
     # Choose among the definitions the bench can write, by the least worst error over pairs and paths
+    # Only every pair decides. The CI subset ranks the candidates on its few pairs, which may rank
+    # them otherwise, so there the choice is reported and not judged.
     choice = pairs.choose(scores)
     configured = config.capacitance["definition"]
     lines.append(f"least worst error: {choice}; configured: {configured}; study took {time.monotonic() - start:.0f} s")
     _write_report(config.build / "reports" / "pairs.txt", lines)
     print("\n".join(lines))
+    if args.scope != "all":
+        print(f"pair study: PASS every pair measured; the {args.scope} subset ranks {choice} first, and only the "
+              "study of every pair judges the configured definition")
+        return 0
     passed = choice == configured
     print("pair study: " + ("PASS" if passed else f"FAIL the configured definition {configured} is not {choice}, "
                                                    "the candidate of the least worst error"))

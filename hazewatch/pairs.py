@@ -21,6 +21,9 @@ POINTS_PER_DECK = 40
 # delay-matched capacitor of every pair lies inside them.
 SWEEP_SHARES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
 
+# Capacitors closer than this in pF are one point of a sweep
+SAME_CAPACITOR = 1e-6
+
 # Each transient runs the input ramp and this much more, times the try's window
 SETTLE_NS = 2.0
 
@@ -267,9 +270,13 @@ def matched_value(points: list[tuple[float, float]], target: float) -> float:
     points are (capacitance, delay) pairs; a target outside the delays they span raises, since the
     sweep must bracket every pair.
     """
-    ordered = sorted(points)
-    if len(ordered) < 2 or len({value for value, _ in ordered}) != len(ordered):
-        raise PairError(f"a sweep needs two or more distinct capacitors, not {ordered}")
+    # Keep one of capacitors closer than the same-capacitor limit, which two pins' values may be
+    ordered = []
+    for value, delay in sorted(points):
+        if not ordered or value - ordered[-1][0] >= SAME_CAPACITOR:
+            ordered.append((value, delay))
+    if len(ordered) < 2:
+        raise PairError(f"a sweep needs two or more distinct capacitors, not {sorted(points)}")
 
     # Require the delay to grow over the whole sweep, so that one capacitor matches
     for (low, low_delay), (high, high_delay) in zip(ordered, ordered[1:]):

@@ -460,3 +460,17 @@ def test_scopes_list_every_driver_arc():
     # Refuse a scope that is neither
     with pytest.raises(PairError, match="scope"):
         pairs.scope_stages(shipped, cells, "some")
+
+
+def test_matched_value_keeps_one_of_two_capacitors_closer_than_the_limit():
+    # Two pins' values 13 aF apart gave one delay in the study, which is one point, not a flat sweep
+    points = [(0.002902425, 0.0152399), (0.002902438, 0.0152399), (0.0035, 0.0172)]
+    value = pairs.matched_value(points, 0.0162399)
+    expected = 0.002902425 + (0.0035 - 0.002902425) * 0.001 / (0.0172 - 0.0152399)
+    print(f"near twins: matched {value} pF, by hand {expected} pF")
+    assert value == pytest.approx(expected, rel=1e-9)
+
+    # Keep both just at the limit, where a flat delay still raises
+    apart = [(0.002, 0.0152399), (0.002 + pairs.SAME_CAPACITOR, 0.0152399), (0.0035, 0.0172)]
+    with pytest.raises(PairError, match="does not grow"):
+        pairs.matched_value(apart, 0.0162399)

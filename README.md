@@ -18,9 +18,11 @@ LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed b
 | Arcs | Derives every input to output arc from the cell's `function`, each sensitising side state with its `when` and `sdf_cond`, the timing sense of each state and of the arc, and both edges. | `hazewatch/logic.py` |
 | Decks and engine | Renders SPICE deck templates, runs them one worker a run folder and one thread a run, and caches results under `build/cache/` by the SHA-256 of the deck, every file it loads and the ngspice version. | `hazewatch/decks/`, `hazewatch/spice.py`, `hazewatch/pool.py` |
 | Grid generation | `make grids` runs the pilot, the kit grid and at most three rounds of refinement by axis for every side state, simulates the check points of the cells that no round checked, and writes `grids/<corner>.toml` with each side state's axes and the SHA-256 of its inputs. | `hazewatch/refine.py`, `hazewatch/gridfile.py`, `hazewatch/grid.py` |
-| Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures input capacitance as the charge from each input edge to the end of its window, each edge in its own transient from its operating point. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
+| Characterisation | Reads the committed grids, runs a pilot at fixed points, measures `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` on the committed grid on the netlist that `signoff extract` wrote, then the unseen points and the resolution references, and measures the input charge of each edge in three windows, each edge in its own transient from its operating point. A side state whose inputs differ from its grid's hash is refined first, as `make grids` would. | `hazewatch/bench.py`, `hazewatch/characterize.py` |
 | Liberty writer | Writes one library a corner, named `hazewatch_sg13g2_<corner>`, with the kit's thresholds, units and derate, and one `lu_table_template` for each table shape. | `hazewatch/liberty.py` |
 | Own checks | Unseen points, the measurement's resolution, timed paths with a stage by stage breakdown, and the pending list. | `hazewatch/checks.py`, `hazewatch/paths.py`, `sta/paths.tcl`, `designs/` |
+| Input capacitance | Turns each point's charges into the four definitions, writes their report, and checks every written `rise_capacitance` and `fall_capacitance` against a second simulation. | `hazewatch/capacitance.py`, `hazewatch/capacitance_check.py` |
+| Pair study | Drives real receiver pins from every driver arc and the same drivers into lumped capacitors of each candidate, and scores the candidates. | `hazewatch/pairs.py` |
 | Path search | Ranks the chains of pins of OpenSTA's timing graph longest first for each input edge, and finds the side levels that open each by a satisfiability search, passing over false paths. | `hazewatch/ranking.py`, `hazewatch/sensitize.py` |
 | Structural Verilog | Reads and writes the flat netlists of the designs, and simulates their logic with levels that may be unknown. | `hazewatch/verilog.py` |
 | OpenSTA runs | Runs a Tcl script of `sta/` in batch and reads its marked report sections and paths, for the path and SDF checks. | `hazewatch/sta.py` |
@@ -88,13 +90,34 @@ to X, is positive in one state and negative in the other, and its default group 
 
 ### Input capacitance
 
-`rise_capacitance` is the charge that the input source gives from its rising edge to its falling
-edge, over the supply, and `fall_capacitance` the same from the falling edge to the end of the run,
-both at the middle slew 0.3294 ns and the cell's fourth kit load. `capacitance` is their mean. Each
-window takes in the Miller charge that flows while the output swings. Both windows run between the
-same two input levels, so the two edges agree closely. A pin that drives several side states
-takes, for each edge, the largest figure over them, since sg13g2_mux2_1 S, for one, draws a sixth
-more charge in one state than in the other.
+Every table point also measures the charge that the input source gives over three windows of each
+edge, and the bench turns them into four definitions of an input pin's capacitance. Liberty gets the
+one that `[capacitance] definition` names, as `rise_capacitance` for the rising input edge and
+`fall_capacitance` for the falling one, each taken at the middle slew 0.3294 ns and the cell's fourth
+kit load, and `capacitance` is their mean. A pin that drives several side states takes, for each
+edge, the largest figure over them, since sg13g2_mux2_1 S, for one, draws a sixth more charge in one
+state than in the other.
+
+| Definition | Charge window | Divided by |
+|---|---|---|
+| `swing` | the edge to the end of its window | the supply |
+| `half` | the edge to the input's 50 % point | the input's step to that point |
+| `switch` | the edge to the moment the cell's own output crosses 50 % | the input's step by then |
+| `mean`, written | the mean of `half` and `swing` | |
+
+The written definition is `mean`. A large inverter's gate draws most of its Miller charge after its
+own output has switched, which is after the driver's 50 % point, so the charge over the whole swing
+overstates the load that sets the driver's delay. The charge to the driver's 50 % point gives that
+delay but makes the slew the driver passes on too fast, and the receiver after it then reads fast.
+Their mean splits the two errors of the one capacitance that NLDM gives a pin. The pair study in the
+section Input capacitance of the receiver pins chose it over the other three and a delay-matched
+capacitor, and
+`build/reports/capacitance.csv` keeps every definition of every side state for the study to read.
+
+`hazewatch check capacitance` simulates every pin's side states again in a deck of its own, with
+the input driven through a series probe, gear integration and a step of at most a hundredth of the
+ramp, and fails when a written figure lies more than `[capacitance] check_pct` (0.5 %) from it. A
+doubled pin or a swap of the two edges on a pin whose figures lie more than the bound apart fails it.
 
 ### Committed grids
 
@@ -256,7 +279,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check capacitance` | Simulates every written `rise_capacitance` and `fall_capacitance` again in a deck of its own and fails past `[capacitance] check_pct` |
-| `.venv/bin/hazewatch pairs --scope ci` | The pair study on the pairs of `[pairs]`, which fails when the configured definition is not the candidate of the least worst error. `--scope all` takes every pair, and `--designs` also times every design on each candidate's libraries, after the mapping |
+| `.venv/bin/hazewatch pairs --scope ci` | The pair study on the pairs of `[pairs]`, which fails when a pair cannot be measured and prints each candidate's errors. `--scope all` takes every pair and also fails when the configured definition is not the candidate of the least worst error, and `--designs` times every design on each candidate's libraries too, after the mapping |
 | `.venv/bin/hazewatch check union` | Reports the worst difference between each aged side state's netlist and its cell's union netlist, from the last `hazewatch run` |
 | `.venv/bin/hazewatch check ageing` | The ageing cross-check against the `delvto` copy of the kit's PMOS |
 | `.venv/bin/hazewatch check susceptibility` | Makes the repeatability floor, marks every stressed PMOS and bounds the controls, from the last `hazewatch run` |
@@ -360,7 +383,7 @@ wrong type stops the run.
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
 | `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
-| `[capacitance]` | `definition` | switch | The definition of every written `rise_capacitance` and `fall_capacitance`: swing, half, switch or mean (section Input capacitance) |
+| `[capacitance]` | `definition` | mean | The definition of every written `rise_capacitance` and `fall_capacitance`: swing, half, switch or mean (section Input capacitance) |
 | `[capacitance]` | `check_pct` | 1.0 | Bound of the capacitance check, each written figure against its second simulation |
 | `[pairs]` | `receiver_load_pf` | 0.02 | The load on each receiver's output in the pair study |
 | `[pairs]` | `ci_drivers`, `ci_receivers` | sg13g2_a21oi_1, sg13g2_nand3_1, sg13g2_nor2_2 into sg13g2_inv_8 A and sg13g2_a21oi_1 B1 | The pairs that `make test` measures. `make library` measures every cell into every input pin |
@@ -425,10 +448,13 @@ midpoint is no longer simulated in every run.
 
 ### Timed paths
 
-Two designs under `designs/` hold the timed paths. `seven_cells.v` passes through all seven cells,
+Three designs under `designs/` hold the timed paths. `seven_cells.v` passes through all seven cells,
 13 stages with each side input tied to sensitise its stage, and holds both states of the non-unate
 sg13g2_xor2_1 and one of sg13g2_mux2_1 S. `inverter_loads.v` is the six-stage path of the first
-slice, where sg13g2_nand3_1 drives the large pin of sg13g2_inv_8 twice. With its side pins tied,
+slice, where sg13g2_nand3_1 drives the large pin of sg13g2_inv_8 twice. `big_receivers.v` is the
+eight-stage path where sg13g2_a21oi_1 (from A1 and from B1), sg13g2_nand3_1 and sg13g2_nor2_2 each
+drive sg13g2_inv_8, two of them into two inv_8 inputs. A chain may carry such load instances, cells
+whose inputs hang on path nets and whose outputs drive nothing. With its side pins tied,
 OpenSTA takes the `when` group whose condition holds, not the default group. The check prints each
 stage's OpenSTA delay beside its 50 % to 50 % delay in the ngspice run, and writes the breakdown to
 `build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
@@ -592,7 +618,9 @@ s3 through 8 stages, which OpenSTA ranks above the first edge sequence into cout
 `build/reports/paths.txt` holds every false chain and edge sequence with its reason, and each path
 before the other inputs are tied.
 
-The error of every timed path in run AJ, OpenSTA against ngspice:
+The error of every timed path in run AJ, OpenSTA against ngspice, with pin capacitance then written as
+the charge over the swing. The section Input capacitance of the receiver pins gives every design on
+the written `mean` definition, run AN.
 
 | Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
 |---|---|---|---|---|---|
@@ -920,34 +948,170 @@ control's slowdown within the floor, at most +0.0004 %, and speed-ups of up to 0
 | one default delay of a parity8 sg13g2_xor2_1 moved onto its other input edge's delay | the kept input edge | the SDF keeps input fall on that instance, `_06_`, and input rise on the six others |
 | one `when` group of sg13g2_a21oi_1 without `sdf_cond` | the conditions | the group has no `sdf_cond`, and OpenSTA writes a second unconditional IOPATH whose value the other COND groups of B1 take on read-back |
 
+### Input capacitance of the receiver pins
+
+The pair study chose the written definition. Each driver arc, in its first side state, drives a real
+input pin of a receiver cell, whose other inputs sit at one of its side states and whose output
+carries 0.003 pF, a small pin as sg13g2_inv_8 drives inside the designs, or 0.02 pF, the designs'
+output load. The driver's input ramp takes the four slews of the sweep anchors, 0.0186, 0.3294,
+1.263 and 2.5074 ns, and both edges, at all four corners. The same driver then drives a lumped
+capacitor of each candidate's value in place of the receiver. A candidate's error on a pair is the
+driver's delay into its capacitor plus the receiver's `cell_rise` or `cell_fall` read off the written
+table at the slew that the capacitor gives and at the receiver's load, against the driver's delay
+plus the receiver's delay in the real pair. That is the sum OpenSTA makes for the two stages.
+
+| Candidate | Value of each pin and edge |
+|---|---|
+| `swing` | the charge over the whole swing, written until this change |
+| `half` | the charge to the driver's 50 % point |
+| `switch` | the charge until the receiver's own output crosses 50 % |
+| `mean` | the mean of `half` and `swing` |
+| `matched` | for each pair, the capacitor whose driver delay equals the real one, found on a sweep of nine capacitors from 0.5 to 1.3 times `swing`, and then the median over the pin's pairs. It is a reference, since the bench cannot measure it on one cell |
+
+`make library` runs `hazewatch pairs --scope all --designs`, which measures every arc of every cell
+into every side state of every input pin, and also times every design of `[paths]` at every corner on
+libraries whose pin capacitances are each candidate's. It fails when a pair cannot be measured, or
+when the configured definition is not the one of the least worst error over the pairs and the paths.
+`make test` runs `--scope ci` on the pairs of `[pairs]`, four driver arcs into sg13g2_inv_8 A at
+every corner. It fails when a pair cannot be measured and prints its own ranking, but it does not
+judge the definition, since a few pairs can rank the candidates otherwise than every pair does.
+
+Run AN is `hazewatch pairs --scope all --designs -j 8` on commit d63459c with run AM's libraries
+(its first pass stopped on two capacitors 13 aF apart, which the sweep now takes as one point, and
+its second took the measured points from the cache). It measured 15 driver arcs into 22 receiver
+side states at two loads, four slews and four corners, 21,120 pair edges, and timed the nine designs
+of `[paths]` at four corners on each candidate's libraries. The delay-matched candidate is scored
+like the others but cannot be written.
+
+| Candidate | Pairs, worst | Pairs, median | Driver's delay alone, worst | Paths, worst | Paths, median |
+|---|---|---|---|---|---|
+| `swing`, written until this change | 14.41 % | 2.06 % | 30.73 % | 9.51 % | 3.84 % |
+| `half` | 12.49 % | 1.09 % | 10.21 % | 18.31 % | 5.01 % |
+| `switch` | 10.70 % | 1.46 % | 20.82 % | 7.93 % | 1.57 % |
+| `mean`, written | 9.90 % | 1.34 % | 16.24 % | 7.41 % | 1.62 % |
+| `matched`, a reference | 11.46 % | 1.22 % | 8.97 % | 17.78 % | 6.16 % |
+
+`mean` has the least worst error over the pairs and over the paths, and `[capacitance] definition`
+names it. Into sg13g2_inv_8 A alone `switch` reads 5.02 % worst against `mean`'s 5.33 %, and the CI
+subset, which holds only that pin, ranks `switch` first, 4.70 % against 5.04 % on run AM's libraries. Into the small pins of two-stage
+cells `switch` equals `swing`, since their output switches only after the first stage has taken all
+its charge, and there `mean` reads better: into sg13g2_buf_1 A 5.61 % against 7.60 %, into
+sg13g2_mux2_1 S 5.67 % against 8.23 %. The charge to the driver's 50 % point and the delay-matched
+capacitor give the driver's own delay best, 10.21 % and 8.97 % worst, but the slew they pass on is too
+fast, and every path turns optimistic by up to 18 %. The worst pair errors of every candidate lie on
+sg13g2_nand3_1 A, whose own table, read at the driver's real waveform's slew, differs from its delay
+in the pair by more than any capacitance can make up.
+
+The written figure depends on its measuring point. A development probe of sg13g2_inv_8 A at
+fresh_1p20 read `mean` at 20.41 fF on the fourth kit load (0.5184 pF) and 20.75 fF on 0.02 pF, and
+19.6 to 22.5 fF over the slews 0.0186 to 2.5074 ns and loads 0.001 to 0.5184 pF; `switch` ran from
+20.1 to 23.6 fF over the same points. The study scores exactly the written figure, at the cell's
+capacitance point, so its ranking holds for that point only.
+
+Each design's path error at every corner, in per cent for a rising / falling input, on the libraries of
+run AM with each candidate's pin capacitances (run AN). The first column is the charge over the swing,
+the definition before this change.
+
+| Design | Corner | Charge over the swing, before | `mean`, written | `switch` |
+|---|---|---|---|---|
+| seven_cells | fresh_1p20 | +3.9 / +1.3 | -0.5 / -3.1 | +0.3 / -1.3 |
+| seven_cells | fresh_1p08 | +3.5 / +0.9 | -1.1 / -3.8 | -0.3 / -1.7 |
+| seven_cells | aged50_1p20 | +3.8 / +1.3 | -0.6 / -3.1 | +0.2 / -1.2 |
+| seven_cells | aged50_1p08 | +3.5 / +0.9 | -1.1 / -3.9 | -0.3 / -1.7 |
+| inverter_loads | fresh_1p20 | +8.2 / +5.2 | -0.7 / -3.2 | -1.3 / -3.8 |
+| inverter_loads | fresh_1p08 | +8.4 / +5.4 | -0.9 / -3.4 | -1.4 / -3.9 |
+| inverter_loads | aged50_1p20 | +8.4 / +5.8 | -0.5 / -2.7 | -1.1 / -3.3 |
+| inverter_loads | aged50_1p08 | +8.7 / +6.1 | -0.8 / -2.8 | -1.2 / -3.3 |
+| big_receivers | fresh_1p20 | +4.8 / +4.0 | -5.5 / -6.9 | -6.5 / -7.4 |
+| big_receivers | fresh_1p08 | +5.4 / +4.6 | -5.3 / -6.6 | -6.2 / -7.1 |
+| big_receivers | aged50_1p20 | +6.0 / +3.5 | -4.7 / -7.4 | -5.5 / -7.9 |
+| big_receivers | aged50_1p08 | +6.6 / +4.2 | -4.5 / -7.1 | -5.3 / -7.6 |
+| adder4 | fresh_1p20 | +7.4 / +9.2 | +1.1 / +2.5 | +3.0 / +4.6 |
+| adder4 | fresh_1p08 | +7.2 / +9.0 | +0.1 / +1.9 | +2.6 / +4.2 |
+| adder4 | aged50_1p20 | +4.9 / +9.5 | +1.0 / +2.7 | +3.0 / +4.8 |
+| adder4 | aged50_1p08 | +7.2 / +9.5 | +0.1 / +2.1 | +2.6 / +4.5 |
+| mux4 | fresh_1p20 | +0.8 / +1.0 | +0.0 / +0.1 | +0.8 / +1.0 |
+| mux4 | fresh_1p08 | +0.8 / +0.9 | -0.1 / +0.0 | +0.7 / +0.9 |
+| mux4 | aged50_1p20 | +0.8 / +1.0 | +0.0 / +0.1 | +0.8 / +1.0 |
+| mux4 | aged50_1p08 | +0.8 / +0.9 | -0.0 / +0.0 | +0.7 / +0.9 |
+| parity8 | fresh_1p20 | -0.7 / -0.3 | -1.7 / -1.4 | -0.5 / -0.1 |
+| parity8 | fresh_1p08 | -1.1 / -0.8 | -2.5 / -2.3 | -1.7 / -1.6 |
+| parity8 | aged50_1p20 | -0.3 / -0.0 | -1.3 / -1.1 | -1.0 / -0.8 |
+| parity8 | aged50_1p08 | -0.6 / -0.3 | -3.0 / -2.9 | -1.3 / -1.1 |
+| decoder3 | fresh_1p20 | +0.1 / +1.2 | +0.1 / +0.5 | +0.1 / +0.7 |
+| decoder3 | fresh_1p08 | +0.1 / +1.0 | +0.1 / +0.3 | +0.1 / +0.5 |
+| decoder3 | aged50_1p20 | +0.1 / +1.2 | +0.1 / +0.6 | +0.1 / +0.7 |
+| decoder3 | aged50_1p08 | +0.1 / +1.0 | +0.1 / +0.3 | +0.1 / +0.5 |
+| satadd8 | fresh_1p20 | -1.8 / +4.9 | -5.2 / +0.5 | -4.4 / +2.1 |
+| satadd8 | fresh_1p08 | -2.3 / +4.6 | -6.3 / -0.4 | -4.9 / +1.6 |
+| satadd8 | aged50_1p20 | -1.8 / +5.1 | -5.7 / +0.6 | -4.5 / +2.2 |
+| satadd8 | aged50_1p08 | -2.4 / +4.8 | -6.7 / -0.1 | -5.1 / +1.8 |
+| compare12 | fresh_1p20 | +5.3 / +5.0 | -1.6 / -1.9 | -1.7 / -2.0 |
+| compare12 | fresh_1p08 | +5.6 / +5.4 | -1.9 / -2.2 | -1.6 / -1.8 |
+| compare12 | aged50_1p20 | +5.5 / +5.2 | -1.7 / -2.0 | -1.5 / -1.7 |
+
+Every path of every design lies within 7.4 % of ngspice on the written definition, where the charge
+over the swing read up to +9.51 % (adder4 falling at the aged corners). The aim of 5 % is still
+missed on big_receivers (−4.5 to −7.4 %) and on satadd8's rising input (−5.2 to −6.7 %), where the
+sg13g2_inv_8 stages after a driver now read fast: a large inverter driven by a real driver's
+waveform, whose tail the Miller charge slows, is slower than its table gives for a straight ramp of
+the same 20 to 80 % time. One NLDM capacitance can't move that, so the row `hazewatch:target:paths`
+of `signoff/pending` stays with these figures.
+
+OpenSTA 3.1.0 was also asked whether it would carry the big pin's load in CCS receiver groups
+(`receiver_capacitance1_rise` and its kin) without CCS driver tables. `tests/written/test_receiver_capacitance.py`
+adds such groups with 5 and 60 fF to sg13g2_inv_8 A in a copy of a written library and times
+inverter_loads under `dmp_ceff_elmore`, `ccs_ceff`, `prima` and `arnoldi`. Every stage's delay and slew
+is equal to the unchanged library's to the printed digit, while a control change of the pin's
+`rise_capacitance` moves the driving stage. OpenSTA reads the groups only inside timing groups, and
+its `ccs_ceff` calculator hands a stage without `output_current` tables to `dmp_ceff_elmore` (read in
+its source, not in the exact 3.1.0 commit). The receiver route therefore gives nothing here, and the
+bench writes one NLDM capacitance an edge.
+
+The first, uncached pass of run AN took about 58 minutes of wall time on seven workers for the
+12,000 decks of real pairs and lumped capacitors, and the second pass 412 s on eight workers for the
+matched capacitors and the 180 design timings, with 51 minutes of CPU in that second pass.
+
 ### Input pin capacitance
 
-Run M's pin capacitances at fresh_1p20, in fF, beside the kit's. Rise and fall agree within 2.5 %,
-as both windows run between the same two input levels. Nodes inside series stacks float, so the two
-are not exactly equal.
+Run AM's pin capacitances at fresh_1p20, in fF, by each definition, beside the kit's. Run AM is a
+development `hazewatch run -j 7` whose characterisation code is that of commit d63459c, written
+again from its cached points once `mean` was chosen. In a cell whose output follows a first inner
+stage, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, the output crosses 50 % only after that
+stage has taken all its charge, so `switch` equals `swing` there within 3 %. Over all four corners
+`swing` is at most 1.18 times `mean` (sg13g2_buf_1 A falling at aged50_1p08), inside sign-off's rough
+factor of 1.35, so the sign-off configurations set no `differs` and sign-off's own comparison stands.
+`half` alone would have gone past that factor, at 1.44 times, and needed `differs`.
 
-| Cell | Pin | rise | fall | capacitance | Kit rise / fall |
-|---|---|---|---|---|---|
-| sg13g2_inv_8 | A | 23.805 | 23.786 | 23.796 | 22.852 / 22.049 |
-| sg13g2_nand3_1 | A | 3.284 | 3.279 | 3.282 | 2.916 / 2.844 |
-| sg13g2_nand3_1 | B | 3.206 | 3.143 | 3.175 | 3.115 / 2.904 |
-| sg13g2_nand3_1 | C | 3.006 | 2.935 | 2.971 | 3.100 / 2.858 |
-| sg13g2_a21oi_1 | A1 | 3.099 | 3.099 | 3.099 | 2.986 / 3.042 |
-| sg13g2_a21oi_1 | A2 | 3.002 | 2.943 | 2.972 | 3.096 / 3.003 |
-| sg13g2_a21oi_1 | B1 | 3.247 | 3.244 | 3.245 | 2.949 / 2.808 |
-| sg13g2_mux2_1 | A0 | 3.116 | 3.114 | 3.115 | 2.823 / 2.738 |
-| sg13g2_mux2_1 | A1 | 4.149 | 4.142 | 4.146 | 2.927 / 2.842 |
-| sg13g2_mux2_1 | S | 5.228 | 5.169 | 5.198 | 5.097 / 5.004 |
-| sg13g2_xor2_1 | A | 4.941 | 4.890 | 4.916 | 5.814 / 5.677 |
-| sg13g2_xor2_1 | B | 4.654 | 4.645 | 4.649 | 5.217 / 5.054 |
-| sg13g2_nor2_2 | A | 5.662 | 5.662 | 5.662 | 5.758 / 5.849 |
-| sg13g2_nor2_2 | B | 5.997 | 5.995 | 5.996 | 5.751 / 5.458 |
-| sg13g2_buf_1 | A | 2.639 | 2.636 | 2.638 | 2.293 / 2.234 |
+| Cell | Pin | mean rise | mean fall | swing rise | swing fall | half rise | half fall | switch rise | switch fall | Kit rise / fall |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13g2_inv_8 | A | 20.406 | 20.483 | 23.809 | 23.814 | 17.004 | 17.151 | 20.270 | 20.173 | 22.852 / 22.049 |
+| sg13g2_nand3_1 | A | 2.789 | 2.807 | 3.284 | 3.284 | 2.294 | 2.330 | 2.658 | 2.772 | 2.916 / 2.844 |
+| sg13g2_nand3_1 | B | 2.847 | 2.751 | 3.207 | 3.147 | 2.487 | 2.354 | 2.812 | 2.758 | 3.115 / 2.904 |
+| sg13g2_nand3_1 | C | 2.733 | 2.617 | 3.006 | 2.940 | 2.461 | 2.295 | 2.788 | 2.620 | 3.100 / 2.858 |
+| sg13g2_a21oi_1 | A1 | 2.702 | 2.806 | 3.098 | 3.159 | 2.305 | 2.452 | 2.651 | 2.854 | 2.986 / 3.042 |
+| sg13g2_a21oi_1 | A2 | 2.762 | 2.745 | 3.005 | 3.015 | 2.519 | 2.474 | 2.846 | 2.844 | 3.096 / 3.003 |
+| sg13g2_a21oi_1 | B1 | 2.778 | 2.780 | 3.247 | 3.247 | 2.308 | 2.313 | 2.763 | 2.685 | 2.949 / 2.808 |
+| sg13g2_mux2_1 | A0 | 2.735 | 2.750 | 3.117 | 3.117 | 2.354 | 2.383 | 3.111 | 3.102 | 2.823 / 2.738 |
+| sg13g2_mux2_1 | A1 | 3.557 | 3.565 | 4.150 | 4.145 | 2.964 | 2.995 | 4.143 | 4.124 | 2.927 / 2.842 |
+| sg13g2_mux2_1 | S | 4.632 | 4.651 | 5.226 | 5.220 | 4.038 | 4.082 | 5.204 | 5.193 | 5.097 / 5.004 |
+| sg13g2_xor2_1 | A | 4.696 | 4.731 | 4.942 | 4.950 | 4.498 | 4.528 | 4.988 | 4.928 | 5.814 / 5.677 |
+| sg13g2_xor2_1 | B | 4.400 | 4.406 | 4.654 | 4.623 | 4.355 | 4.189 | 4.793 | 4.711 | 5.217 / 5.054 |
+| sg13g2_nor2_2 | A | 4.965 | 5.206 | 5.662 | 5.805 | 4.267 | 4.606 | 5.076 | 5.262 | 5.758 / 5.849 |
+| sg13g2_nor2_2 | B | 5.148 | 5.143 | 5.998 | 5.998 | 4.298 | 4.288 | 5.200 | 4.876 | 5.751 / 5.458 |
+| sg13g2_buf_1 | A | 2.263 | 2.278 | 2.638 | 2.639 | 1.889 | 1.916 | 2.636 | 2.631 | 2.293 / 2.234 |
 
-Two tests check the figure a second way. The product reads 20 fF and 24 / 16 fF on ideal cells of
-known capacitance, and on sg13g2_nor2_2 pin B it agrees with the input current integrated by hand
-from the same run's waveform. Sign-off compares capacitance only roughly, and no gate bounds it
-against the kit.
+`hazewatch check capacitance` on run AM's written libraries compared the 120 figures of the four
+corners with their second simulation. The worst was sg13g2_nor2_2 A rising at aged50_1p08, 4.8632 fF
+written against 4.8836 fF, −0.417 %, inside the bound of 0.5 %. sg13g2_inv_8 A's two figures lie
+0.38 % apart, inside that bound, so a swap of the two on that pin alone passes the check.
+`tests/written/test_capacitance_faults.py` keeps that case as a listed miss beside the doubled pin
+and the swap on the pin of the cells it checks whose figures lie furthest apart, which the check
+catches.
+
+The tests check the figures a second way. The product reads 20 fF and 24 / 16 fF on ideal cells of
+known capacitance under every definition, and on sg13g2_nor2_2 pin B the swing, half and switch
+figures agree with the input current integrated by hand from the same run's waveform.
 
 A cell whose table misses an unseen point is left out of the written library and listed by name with
 its measured error in `build/checks/left_out`, and the unseen-point gate then fails until the cell
@@ -1034,8 +1198,8 @@ then comes first, and the cost of the second transient a point is the figure to 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
 yet (Monte Carlo and LVF, the surrogate, the baseline and diff), the two planted faults of those
-steps, the four open cases of the plan's second review and two of its fourth round, the cost a point, which CI meets in some
-runs and not in others, the fourteen side states whose grid is marked failed inside the bound, and the
+steps, the four open cases of the plan's second review and one of its fourth round, the cost a point, which CI meets in
+some runs and not in others, the fourteen side states whose grid is marked failed inside the bound, and the
 aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the findings of
 each review and what covers each.
 
