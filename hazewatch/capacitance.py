@@ -4,6 +4,7 @@ import csv
 import math
 from pathlib import Path
 
+from . import checks
 from .kit import KitHeader
 
 # Every definition measured at a cell's capacitance point, by the window of input charge it takes
@@ -49,12 +50,8 @@ def definitions(values: dict[str, float], vdd: float, header: KitHeader) -> dict
 
 
 def write_report(path: Path, rows: list[dict]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{row[key]:.6g}" if key in DEFINITIONS else row[key] for key in COLUMNS})
+    checks.write_rows(path, [{key: f"{row[key]:.6g}" if key in DEFINITIONS else row[key] for key in COLUMNS}
+                             for row in rows], COLUMNS)
 
 
 def read_report(path: Path) -> list[dict]:

@@ -1,10 +1,9 @@
 """Own check of every written input capacitance against a second simulation"""
 
-import csv
 import math
 from pathlib import Path
 
-from . import capacitance, characterize, grid, liberty, spice
+from . import capacitance, characterize, checks, grid, liberty, spice
 from .config import Config
 from .kit import KitCell, KitHeader
 from .library import Corner
@@ -174,9 +173,5 @@ def compare(found: dict[tuple[str, str, str], dict[str, float]],
 
 
 def write_rows(path: Path, rows: list[dict]) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{row[key]:.6g}" if isinstance(row[key], float) else row[key] for key in COLUMNS})
+    checks.write_rows(path, [{key: f"{row[key]:.6g}" if isinstance(row[key], float) else row[key] for key in COLUMNS}
+                             for row in rows], COLUMNS)

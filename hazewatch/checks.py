@@ -22,7 +22,7 @@ class CheckError(Exception):
     pass
 
 
-def _write_rows(path: Path, rows: list[dict], columns: list[str]) -> None:
+def write_rows(path: Path, rows: list[dict], columns: list[str]) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=columns)
@@ -56,7 +56,7 @@ def _read_rows(path: Path, columns: list[str], numbers: tuple[str, ...]) -> list
 
 
 def write_unseen(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, UNSEEN_COLUMNS)
+    write_rows(path, rows, UNSEEN_COLUMNS)
 
 
 def read_unseen(path: Path) -> list[dict]:
@@ -65,7 +65,7 @@ def read_unseen(path: Path) -> list[dict]:
 
 
 def write_resolution(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, RESOLUTION_COLUMNS)
+    write_rows(path, rows, RESOLUTION_COLUMNS)
 
 
 def read_resolution(path: Path) -> list[dict]:
@@ -74,7 +74,7 @@ def read_resolution(path: Path) -> list[dict]:
 
 
 def write_union(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, UNION_COLUMNS)
+    write_rows(path, rows, UNION_COLUMNS)
 
 
 def read_union(path: Path) -> list[dict]:

@@ -64,26 +64,21 @@ def _stages(cell: KitCell) -> list[Stage]:
             for arc in derive_arcs(cell) for state in arc.states]
 
 
+def _pin_stages(cells: dict[str, KitCell], cell: str, pin: str) -> list[Stage]:
+    stages = [stage for stage in _stages(cells[cell]) if stage.pin == pin]
+    if not stages:
+        raise PairError(f"{cell} has no arc from input pin {pin}")
+    return stages
+
+
 def drivers(cells: dict[str, KitCell], pins: list[tuple[str, str]]) -> list[Stage]:
     """The first side state of the arc from each named input pin."""
-    found = []
-    for cell, pin in pins:
-        stages = [stage for stage in _stages(cells[cell]) if stage.pin == pin]
-        if not stages:
-            raise PairError(f"{cell} has no arc from input pin {pin}")
-        found.append(stages[0])
-    return found
+    return [_pin_stages(cells, cell, pin)[0] for cell, pin in pins]
 
 
 def receivers(cells: dict[str, KitCell], pins: list[tuple[str, str]]) -> list[Stage]:
     """Every side state of every arc from each named input pin."""
-    found = []
-    for cell, pin in pins:
-        stages = [stage for stage in _stages(cells[cell]) if stage.pin == pin]
-        if not stages:
-            raise PairError(f"{cell} has no arc from input pin {pin}")
-        found += stages
-    return found
+    return [stage for cell, pin in pins for stage in _pin_stages(cells, cell, pin)]
 
 
 @dataclass(frozen=True, eq=False)

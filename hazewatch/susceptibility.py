@@ -5,7 +5,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .checks import CheckError, _read_rows, _write_rows
+from .checks import CheckError, _read_rows, write_rows
 from .sweep import DELAYS
 
 SWEEP_COLUMNS = ["corner", "vdd", "cell", "related_pin", "output", "when", "slew", "load", "shift_mv", "cell_rise",
@@ -26,15 +26,15 @@ class StudyError(Exception):
 
 
 def write_sweep(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, SWEEP_COLUMNS)
+    write_rows(path, rows, SWEEP_COLUMNS)
 
 
 def write_susceptibility(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, SUSCEPTIBILITY_COLUMNS)
+    write_rows(path, rows, SUSCEPTIBILITY_COLUMNS)
 
 
 def write_floor(path: Path, rows: list[dict]) -> None:
-    _write_rows(path, rows, FLOOR_COLUMNS)
+    write_rows(path, rows, FLOOR_COLUMNS)
 
 
 def _shifts(rows: list[dict], path: Path) -> list[dict]:

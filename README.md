@@ -495,8 +495,9 @@ with a 0.1 ns input and 5 fF on the inv_8 output, and found the ideal capacitor 
 driver figure. The driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its
 rising one, and its 20 to 80 % slew at 28.2 and 30.0 fF. The bench's figure, the charge over the whole swing, is 23.8 fF, and the kit's own Liberty
 gives 22.85 and 22.05 fF. A lumped capacitance that gives the driver's delay makes the slew it passes
-on too fast, and the reverse, so the aim of every path within 5 % is not met on inverter_loads and
-stands in `signoff/pending`.
+on too fast, and the reverse. The run M tables of this section come from that charge over the swing,
+the definition until the pair study of the section Input capacitance of the receiver pins, which
+gives every design on today's written `mean`.
 
 A development build tried the charge over the input ramp alone, each edge on its own, measured at
 0.3294 ns and the fourth kit load. It read inv_8 A at 19.7 and 19.2 fF. The table below gives its
@@ -505,8 +506,9 @@ the ramp figures written in from a probe deck. The driving stages lost most of t
 inv_8 stages after them read faster still, and every path turned optimistic. The review of that
 change also found that the ramp figure follows the measuring point more than the pin. On inv_8 at
 1.20 V it ran from 16.8 to 23.8 fF over slew and load, and at the slews and loads inv_8 sees in these
-paths it equals the whole swing. The bench therefore keeps the whole swing (see the design review,
-finding CA1).
+paths it equals the whole swing. The bench then kept the whole swing (see the design review, finding
+CA1), until the pair study chose `mean` on measured pairs. That section also states how far `mean`
+follows its measuring point.
 
 | Design | Corner | Input edge | Whole swing (run M) | Input ramp alone |
 |---|---|---|---|---|
