@@ -1175,6 +1175,13 @@ idle machine and the 45-minute figure of the plan was not judged on it. The time
 eight designs and both new designs' decks, and took 144 s where run AB's mapping, timed paths and SDF
 took 85 s together.
 
+Run AO, `.ci/run` on a clean clone of commit 99358a8 on all eight cores with an empty HOME, passed in
+about 28 minutes. It adds two stages: the capacitance check took 11 s and the pair study's CI subset
+60 s of wall time, the study about 430 s of CPU in a development run of the same subset, about 3.5
+minutes on two cores. Its bench read 0.130 s of ngspice CPU a point on eight busy cores, where each
+point now also measures two more charge windows an edge. That is no measure of a two-core machine,
+and the cost of those windows on one was not measured apart.
+
 The plan's budget for the CI profile, corrected with run AB's figures. Stages that run one after
 another are not divided by the cores.
 
