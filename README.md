@@ -1176,7 +1176,7 @@ eight designs and both new designs' decks, and took 144 s where run AB's mapping
 took 85 s together.
 
 Run AO, `.ci/run` on a clean clone of commit 99358a8 on all eight cores with an empty HOME, passed in
-about 28 minutes. It adds two stages: the capacitance check took 11 s and the pair study's CI subset
+about 21 minutes. It adds two stages: the capacitance check took 11 s and the pair study's CI subset
 60 s of wall time, the study about 430 s of CPU in a development run of the same subset, about 3.5
 minutes on two cores. Its bench read 0.130 s of ngspice CPU a point on eight busy cores, where each
 point now also measures two more charge windows an edge. That is no measure of a two-core machine,
