@@ -1,4 +1,4 @@
-"""Tests of the resolution gate as the command line runs it"""
+"""Tests of the resolution gate and the pair study's judgement as the command line runs them"""
 
 import shutil
 from pathlib import Path
@@ -115,3 +115,54 @@ def test_unseen_gate_without_the_pending_list_fails(tmp_path, capsys):
     status = cli.main(["--config", str(config), "--pending", str(tmp_path / "pending"), "check", "unseen"])
     out = capsys.readouterr().out
     assert status == 1 and "FAIL unseen" in out
+
+
+# Judgement of the pair study
+
+def stand_in_study(monkeypatch, worst: dict[str, float]) -> None:
+    """Put a study whose candidates have these worst errors in place of the measurement, with one pair row."""
+    from hazewatch import pairs
+    from hazewatch.logic import SideState
+
+    scores = {name: (worst.get(name, 50.0), 1.0) for name in pairs.CANDIDATES}
+    stage = pairs.Stage("sg13g2_inv_8", "A", "Y", SideState((), "negative_unate", "", ""), False)
+    row = pairs.PairRow("fresh_1p20", stage, stage, 0.02, 0.3294, "rise", 0.1, 0.1, 0.1,
+                        {name: {"capacitance": 0.02, "driver_delay": 0.1, "driver_slew": 0.1, "driver_error_pct": 1.0,
+                                "error_pct": scores[name][0]} for name in pairs.CANDIDATES})
+
+    def study(config, header, cells, scope, jobs, libraries):
+        print(f"stand-in study, scope {scope}: worst errors {worst}")
+        return pairs.Study([row], scores, pairs.choose({name: scores[name] for name in ("swing", "half", "switch",
+                                                                                        "mean")}), {})
+
+    monkeypatch.setattr(pairs, "study", study)
+    monkeypatch.setattr(pairs, "write_rows", lambda path, rows: None)
+    monkeypatch.setattr(cli, "_write_report", lambda path, lines: None)
+
+
+@pytest.mark.parametrize("worst, scope, expected", [
+    ({"mean": 9.90, "switch": 9.91}, "all", 0),
+    ({"mean": 9.91, "switch": 9.90}, "all", 1),
+    ({"mean": 9.91, "switch": 9.90}, "ci", 0),
+    ({"mean": 9.90, "matched": 1.0}, "all", 0),
+], ids=["configured-least", "other-least", "subset-not-judged", "reference-not-chosen"])
+def test_pair_study_judges_the_configured_definition_on_every_pair(tmp_path, monkeypatch, capsys, worst, scope,
+                                                                     expected):
+    config = project(tmp_path)
+    text = config.read_text()
+    text = text.replace('definition = "', 'definition = "mean" #', 1)
+    config.write_text(text)
+    stand_in_study(monkeypatch, worst)
+    status = cli.main(["--config", str(config), "pairs", "--scope", scope, "-j", "1"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == expected
+    assert "pair study: " + ("PASS" if expected == 0 else "FAIL") in output
+
+
+def test_pair_study_times_designs_only_over_every_pair(tmp_path, monkeypatch, capsys):
+    stand_in_study(monkeypatch, {"mean": 1.0})
+    status = cli.main(["--config", str(project(tmp_path)), "pairs", "--scope", "ci", "--designs", "-j", "1"])
+    output = capsys.readouterr().out
+    print(output)
+    assert status == 1 and "--designs needs --scope all" in output
