@@ -105,7 +105,7 @@ def test_swapped_edges_fail_the_check(written_libraries, simulated, tmp_path):
         assert any(f"{key[1]} {key[2]} {edge}_capacitance" in failure for failure in failures), edge
 
 
-@pytest.mark.xfail(strict=True, reason="sg13g2_inv_8 A's rise and fall figures lie about 0.5 % apart, inside the "
+@pytest.mark.xfail(strict=True, reason="sg13g2_inv_8 A's rise and fall figures lie 0.38 % apart, inside the "
                                         "check's bound, so a swap of the two on that pin alone passes")
 def test_swapped_edges_of_the_large_pin_fail_the_check(written_libraries, simulated, tmp_path):
     # Deliberate test fault: a copy of the written library with rise and fall swapped on sg13g2_inv_8 A

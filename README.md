@@ -949,6 +949,9 @@ control's slowdown within the floor, at most +0.0004 %, and speed-ups of up to 0
 | one COND delay of the mux4 SDF 5 ps longer | the read-back compare | the annotated value matches no arc before the SDF |
 | one default delay of a parity8 sg13g2_xor2_1 moved onto its other input edge's delay | the kept input edge | the SDF keeps input fall on that instance, `_06_`, and input rise on the six others |
 | one `when` group of sg13g2_a21oi_1 without `sdf_cond` | the conditions | the group has no `sdf_cond`, and OpenSTA writes a second unconditional IOPATH whose value the other COND groups of B1 take on read-back |
+| sg13g2_nand3_1 B's capacitances doubled | the capacitance check | rise +99.84 % and fall +99.46 % against the second simulation |
+| rise and fall swapped on the checked pin whose figures lie furthest apart, sg13g2_nor2_2 A | the capacitance check | rise +4.46 % and fall −4.67 %, past the 0.5 % bound |
+| rise and fall swapped on sg13g2_inv_8 A | the capacitance check, a listed miss | nothing, since the two figures lie inside the bound of each other |
 
 ### Input capacitance of the receiver pins
 
