@@ -541,8 +541,9 @@ def _mapped_netlist(config, design_name: str, corner: str) -> Path:
     return mapped_netlist(config.build / "mapped", corner, Path(design_name).stem)
 
 
-def _time_job(job: tuple[str, str, bool, str]):
-    """Time one design at one corner in a worker; a design that cannot be timed gives its reason."""
+def _time_job(job: tuple[str, str, bool, str], library: str | None = None):
+    """Time one design at one corner in a worker, on the written library or the given one; a design that
+    cannot be timed gives its reason."""
     from . import paths
 
     config_path, design_name, mapped, corner_name = job
@@ -550,8 +551,9 @@ def _time_job(job: tuple[str, str, bool, str]):
     corner = config.corner(corner_name)
     top = Path(design_name).stem
     design = _mapped_netlist(config, design_name, corner_name) if mapped else config.root / design_name
+    liberty_path = Path(library) if library else _liberty_path(config, corner_name)
     try:
-        return paths.time_design(config, corner, _liberty_path(config, corner_name), design, top, mapped), None
+        return paths.time_design(config, corner, liberty_path, design, top, mapped), None
     except (DesignError, OSError) as error:
         return None, str(error)
 
@@ -667,18 +669,13 @@ def check_capacitance(args) -> int:
     return 1 if failures else 0
 
 
-def _candidate_job(job: tuple[str, str, bool, str, str]):
-    """Time one design at one corner on a candidate's library in a worker."""
+def _candidate_job(job: tuple[str, str, bool, str], library: str):
+    """Each input edge's path error in per cent of one design at one corner on a candidate's library."""
     from . import paths
 
-    config_path, design_name, mapped, corner_name, library = job
-    config = configuration.load(config_path)
-    design = _mapped_netlist(config, design_name, corner_name) if mapped else config.root / design_name
-    try:
-        timing = paths.time_design(config, config.corner(corner_name), Path(library), design, Path(design_name).stem,
-                                   mapped)
-    except (DesignError, OSError) as error:
-        return None, str(error)
+    timing, reason = _time_job(job, library)
+    if timing is None:
+        return None, reason
     return {edge: 100 * (sum(stage.delay for stage in timing.edges[edge].sta) - timing.edges[edge].spice)
             / timing.edges[edge].spice for edge in paths.EDGES}, None
 
@@ -743,7 +740,7 @@ def pair_study(args) -> int:
                          for design, mapped in designs]
         errors: dict[str, list[float]] = {name: [] for name in pairs.CANDIDATES}
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(_candidate_job, job[:5]) for job in jobs]
+            futures = [pool.submit(_candidate_job, job[:4], job[4]) for job in jobs]
             for number, (job, future) in enumerate(zip(jobs, futures), 1):
                 found, reason = future.result()
                 where = f"{job[5]} {Path(job[1]).stem}{' mapped' if job[2] else ''} {job[3]}"
