@@ -27,16 +27,16 @@ grids: extract
 	$(BIN)/hazewatch grid -j $(JOBS)
 
 # Build the release libraries, checking the resolution of every side state and every driver and
-# receiver pair
+# receiver pair, and the susceptibility study at every shifted corner
 library: extract
-	$(BIN)/hazewatch run -j $(JOBS) --resolution all
+	$(BIN)/hazewatch run -j $(JOBS) --resolution all --profile library
 	$(BIN)/hazewatch check unseen
 	$(BIN)/hazewatch check resolution --scope all
 	$(BIN)/hazewatch check capacitance -j $(JOBS)
 	$(BIN)/hazewatch check mapping
 	$(BIN)/hazewatch pairs --scope all --designs -j $(JOBS)
-	$(BIN)/hazewatch check susceptibility -j $(JOBS)
-	$(BIN)/hazewatch check sweep
+	$(BIN)/hazewatch check susceptibility -j $(JOBS) --profile library
+	$(BIN)/hazewatch check sweep --profile library
 
 # Cut the committed sample Liberty out of a finished run
 sample:

@@ -892,3 +892,74 @@ no tests of the written libraries.
      - Taken. ``make library`` takes every arc of every cell as a driver, and the CI subset names
        sg13g2_a21oi_1 A1 and B1, sg13g2_nand3_1 A and sg13g2_nor2_2 A.
      - ``tests/test_pairs.py`` (scopes).
+
+Review of the Monte Carlo first half
+------------------------------------
+
+The change sets every point's values with ``alter`` in place of ``alterparam`` and ``reset``, adds
+the Monte Carlo deck and module for sigma at the centre anchors, the die-to-die samples of the
+report, the ``hazewatch moves`` comparison, the CI profile's first narrowing and unit tests on every
+core. One reviewer saw only issue 22 with the plan's sections Engine, Monte Carlo and LVF and
+Continuous integration and rows DR21 and DR24, and the uncommitted change as a diff. It read the
+diff, ran three small ngspice decks of its own (an ``alter`` of a missing device, a PWL shortened by
+``alter``, and the statistical section's ``muew`` draws), and ran no bench, check or unit test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MC22-1
+     - The aged Monte Carlo point sets its series sources with ``alter @v.xdut.v<device>[dc]``, and
+       nothing tied that name to the netlist writer. ngspice answers an ``alter`` of a missing device
+       with an ``Error:`` line, keeps the old value and exits 0, so every aged sigma would have equalled
+       the fresh one with every test passing. No test showed that fresh and aged share a draw.
+     - high
+     - Taken. ``netlist.series_source`` names the source for the writer and the deck, the deck
+       refuses a union netlist without a source on a shifted device, and every run of a deck fails on
+       ngspice's ``no such device or model name`` or ``no such parameter``.
+     - ``tests/test_montecarlo.py``: one sample measures A fresh, A at 50 mV, another side state and A
+       fresh again on the union netlist; the two fresh points are equal and match the extracted
+       netlist, the aged point matches its arc netlist under ``.options seed`` within the floor and
+       its rise is slower. A renamed source and a misnamed ``alter`` fail.
+   * - MC22-2
+     - The budget, the move against commit 37804d6 and the target rows were not in the change.
+     - high
+     - Taken. The README's budget table and performance section hold the measured stages of the
+       clean-clone runs, the LVF grid and the 200-sample check costed from this change's samples, and
+       the moves against 37804d6 and against the last commit. ``signoff/pending`` holds the two
+       targets with their figures.
+     - The runs named in the README.
+   * - MC22-3
+     - Every result line's seed is written into the deck text, so it checks the template and not the
+       draw. A ``setseed`` or ``mc_source`` that did nothing would give every sample the same circuit.
+     - medium
+     - Taken. A deck whose two following samples give every point the same delays fails, and so does
+       a side state whose sigma is 0.
+     - ``tests/test_montecarlo.py``: a stand-in whose samples all print one delay fails, and a sigma
+       of 0 fails.
+   * - MC22-4
+     - The die-to-die sigma leaves out the PMOS mobility, which the kit's statistical file never
+       draws, and ``sigma.csv`` does not say so.
+     - low
+     - Taken. The pending row of the die-to-die case and the run's printed summary name it. The kit's
+       file is not copied or corrected here.
+     - ``tests/test_montecarlo.py`` records the kit's draw of ``sg13g2_lv_pmos_muew``.
+   * - MC22-5
+     - ``pytest -n`` spreads one file's tests over the workers, so each builds that file's module
+       fixtures (the Monte Carlo pilot, the pair bench) again.
+     - low
+     - Taken. ``make test`` runs the unit tests with ``--dist loadfile``, one file a worker, and the
+       README gives the stage's measured time.
+     - ``scripts/stages.sh`` stage times.
+   * - MC22-6
+     - ``hazewatch moves`` compares delays, transitions and input capacitances and no other written
+       figure, such as ``max_transition`` or ``max_capacitance``.
+     - low
+     - Not taken. The other figures are read from the kit's Liberty and LEF, not simulated, so no deck
+       change can move them. The README says which figures the command compares.
+     - None.

@@ -3,7 +3,7 @@
 import sys
 from dataclasses import dataclass, field
 
-from . import capacitance, characterize, grid, gridfile, refine, sweep
+from . import capacitance, characterize, grid, gridfile, montecarlo, refine, sweep
 from .characterize import TableSet, Stats
 from .config import Config, signoff_name
 from .kit import KitCell, KitHeader
@@ -26,6 +26,8 @@ class Outcome:
     union_rows: list[dict] = field(default_factory=list)
     ageing: sweep.AgeingRows = field(default_factory=sweep.AgeingRows)
     capacitance_rows: list[dict] = field(default_factory=list)
+    sample_rows: list[dict] = field(default_factory=list)
+    sigma_rows: list[dict] = field(default_factory=list)
 
 
 def table_sets(config: Config, cells: dict[str, KitCell]) -> list[TableSet]:
@@ -87,8 +89,12 @@ def arc_unseen_points(state_sets: list[TableSet], draws: int, seed: str) -> list
 
 
 def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], jobs: int, stats: Stats,
-               resolution_scope: str | None = None, stresses: list[Stress] | None = None) -> Outcome:
-    """Measure every table on its committed grid, refining only side states whose inputs changed."""
+               resolution_scope: str | None = None, stresses: list[Stress] | None = None,
+               profile: str = "ci") -> Outcome:
+    """Measure every table on its committed grid, refining only side states whose inputs changed.
+
+    The profile picks the shifted corners of the susceptibility study and its floor.
+    """
     sets = table_sets(config, cells)
     entries, stale = read_grids(config, header, sets)
     print(f"characterising {len(sets)} side states over {len(config.corners)} corners, {len(stale)} with inputs "
@@ -164,9 +170,10 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
     scope = resolution_scope or config.resolution["side_states"]
     resolution = resolution_rows(sets, config, header, jobs, stats, scope)
     union = union_rows(sets, stresses or [], config, header, jobs, stats)
-    ageing = sweep.run(sets, stresses or [], config, header, jobs, stats)
+    ageing = sweep.run(sets, stresses or [], config, header, jobs, stats, profile)
+    samples, sigma = montecarlo.run(sets, stresses or [], config, header, jobs, stats)
     return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union, ageing,
-                   capacitance_rows(sets))
+                   capacitance_rows(sets), samples, sigma)
 
 
 def capacitance_rows(sets: list[TableSet]) -> list[dict]:

@@ -52,6 +52,7 @@ def deck(config: Config, header: KitHeader, corner: Corner, cell: KitCell, arc: 
     t1 = 0.05
     stop = t1 + ramp + window * (SETTLE_NS + SETTLE_NS_PER_SHARE * load / cell.max_capacitance)
     max_step = min(ramp / STEPS_PER_RAMP, LARGEST_STEP_NS)
+    start, end = spice.ramp_times(t1, ramp)
     edges, echo = [], []
     for edge, name in zip(EDGES, ("first", "second")):
         output_edge = edge if state.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
@@ -59,8 +60,8 @@ def deck(config: Config, header: KitHeader, corner: Corner, cell: KitCell, arc: 
         levels_before_after = (0, vdd) if edge == "rise" else (vdd, 0)
         edges.append(spice.render(
             "capacitance_edge.sp", id="p0", edge=edge, name=name, before=f"{levels_before_after[0]:.6g}",
-            after=f"{levels_before_after[1]:.6g}", ramp=f"{ramp:.6g}n", step=f"{stop / 4000:.6g}n",
-            stop=f"{stop * (1 + 1 / 4000):.6g}n", max_step=f"{max_step:.6g}n", t1=f"{t1}n", end=f"{stop:.6g}n",
+            after=f"{levels_before_after[1]:.6g}", ramp_end=end, step=f"{stop / 4000:.6g}n",
+            stop=f"{stop * (1 + 1 / 4000):.6g}n", max_step=f"{max_step:.6g}n", t1=start, end=f"{stop:.6g}n",
             input_mid=f"{thresholds['input_threshold_pct_rise'] / 100 * vdd:.6g}", output=arc.output,
             output_mid=f"{thresholds[f'output_threshold_pct_{output_edge}'] / 100 * vdd:.6g}",
             output_edge=output_edge,
@@ -69,7 +70,7 @@ def deck(config: Config, header: KitHeader, corner: Corner, cell: KitCell, arc: 
 
     text = spice.render(
         "capacitance.sp", cell=cell.name, pin=arc.related_pin, output=arc.output, state=state.when or "none",
-        corner=corner.name, vdd=f"{vdd:.6g}", t1=f"{t1}n", models=config.models.resolve(), process=corner.process,
+        corner=corner.name, vdd=f"{vdd:.6g}", models=config.models.resolve(), process=corner.process,
         netlist=netlist.resolve(), temp=corner.temp, instance="\n".join(instance), load=f"{load!r}p",
         edges="\n".join(edges), echo="".join(echo))
     keys = [f"{key}_{name}" for name in ("first", "second")

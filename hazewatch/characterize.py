@@ -250,6 +250,7 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
     first, second = _edges(table_set.state.sense)
     ramp_ns = ramp(slew, header)
     t1 = 0.05
+    start, end = spice.ramp_times(t1, ramp_ns)
     stops = {"first": t1 + timing.window_first * scale, "second": t1 + timing.window_second * scale}
 
     def levels(edge: str) -> tuple[float, float]:
@@ -273,7 +274,8 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
     start_second, end_second = levels(second)
     return spice.render(
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
-        slew=f"{slew}n", load=f"{load}p", ramp=f"{ramp_ns:.6g}n", t1=f"{t1}n", level_before=0, level_after=vdd,
+        load=f"{load}p", t1=start, ramp_end=end, level_before=0,
+        level_after=vdd,
         step_first=f"{stops['first'] / 4000:.6g}n", stop_first=f"{stops['first']:.6g}n",
         end_first=f"{stops['first'] * (1 + 1 / 4000):.6g}n",
         step_second=f"{stops['second'] / 4000:.6g}n", stop_second=f"{stops['second']:.6g}n",

@@ -7,10 +7,11 @@ import time
 from pathlib import Path
 
 from . import (bench, capacitance, characterize, checks, config as configuration, crosscheck, grid, gridfile, kit,
-               liberty, netlist, plot, refine, stress, susceptibility, sweep)
+               liberty, montecarlo, netlist, plot, refine, stress, susceptibility, sweep)
+from . import moves
 from .bench import UNION_STAGE
 from .characterize import REFERENCE_STAGE, Stats, resolution_points, resolution_states
-from .config import SIDE_STATE_CHOICES, signoff_name
+from .config import PROFILES, SIDE_STATE_CHOICES, signoff_name
 from .library import TABLE_NAMES
 from .logic import derive_arcs
 from .pool import default_jobs
@@ -48,7 +49,7 @@ def _report_stages(stats: Stats, path: Path, targets: bool = True) -> None:
         lines.append(f"{stage:36} {points:7d} {transients:10d} {simulated:10d} {seconds:8.1f} {cpu:13.1f}")
 
     # Sum the bench, the reference runs, the union runs and each sweep stage apart
-    apart = (REFERENCE_STAGE, UNION_STAGE, *sweep.STAGES)
+    apart = (REFERENCE_STAGE, UNION_STAGE, *sweep.STAGES, *montecarlo.STAGES.values())
     for label, rows in (("bench", [row for row in stats.stages if row[0] not in apart]),
                         *((stage, [row for row in stats.stages if row[0] == stage]) for stage in apart)):
         transients = sum(row[2] for row in rows)
@@ -77,11 +78,12 @@ def run(args) -> int:
     for path in (config.build / "checks" / "unseen.csv", config.build / "checks" / "resolution.csv",
                  config.build / "checks" / "union.csv", config.build / "reports" / "sweep.csv",
                  config.build / "checks" / "susceptibility.csv", config.build / "checks" / "floor.csv",
-                 config.build / "reports" / "capacitance.csv"):
+                 config.build / "reports" / "capacitance.csv", config.build / "reports" / "sigma.csv",
+                 config.build / "montecarlo" / "samples.csv"):
         path.unlink(missing_ok=True)
 
     stresses = netlist.prepare(config, cells, args.jobs)
-    outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution, stresses)
+    outcome = bench.run_tables(config, header, cells, args.jobs, stats, args.resolution, stresses, args.profile)
     rows = outcome.unseen_rows
     checks.write_unseen(config.build / "checks" / "unseen.csv", rows)
     checks.write_resolution(config.build / "checks" / "resolution.csv", outcome.resolution_rows)
@@ -92,6 +94,11 @@ def run(args) -> int:
                                             outcome.ageing.susceptibility)
         susceptibility.write_floor(config.build / "checks" / "floor.csv", outcome.ageing.floor)
     capacitance.write_report(config.build / "reports" / "capacitance.csv", outcome.capacitance_rows)
+    montecarlo.write_samples(config.build / "montecarlo" / "samples.csv", outcome.sample_rows)
+    montecarlo.write_sigma(config.build / "reports" / "sigma.csv", outcome.sigma_rows)
+    print("Monte Carlo sigma at the centre anchors, the largest of each cell, corner, section and edge "
+          f"(every side state in {config.build / 'reports' / 'sigma.csv'}):")
+    print("\n".join(montecarlo.summary_lines(outcome.sigma_rows)))
 
     # Write each corner, leaving out a cell whose tables miss an unseen point
     left_out = list(outcome.left_out)
@@ -383,10 +390,19 @@ def check_union(args) -> int:
     return 1 if missing else 0
 
 
-def _floor(config, measurements: tuple[str, ...], name: str) -> susceptibility.Floor:
-    """A floor from the named repeats of the run's measurements, printed with its reason."""
-    floor = susceptibility.repeatability_floor(susceptibility.read_floor(config.build / "checks" / "floor.csv"),
-                                               config.ageing["floor_margin"], measurements)
+def _floor(config, measurements: tuple[str, ...], name: str, profile: str | None = None) -> susceptibility.Floor:
+    """A floor from the named repeats of the run's measurements, printed with its reason.
+
+    Given a profile, each named repeat must hold the fresh twins of the profile's corners and no other corner.
+    """
+    rows = susceptibility.read_floor(config.build / "checks" / "floor.csv")
+    floor = susceptibility.repeatability_floor(rows, config.ageing["floor_margin"], measurements)
+    if profile:
+        twins = {config.fresh_twin(corner).name for corner in config.susceptibility_corners(profile)}
+        for measurement in measurements:
+            susceptibility.require_corners([row for row in rows if row["measurement"] == measurement], twins,
+                                           f"the floor's {measurement} repeat", profile)
+        print(f"{name}: profile {profile}, repeats at {', '.join(sorted(twins))}")
     worst = floor.largest
     print(f"{name}: {floor.pct:.4f} %, {floor.margin:g} x the largest difference {floor.largest_pct:.4f} % of the "
           f"repeats {', '.join(measurements)} ({worst['measurement']}, {worst['table']} {worst['cell']} "
@@ -398,14 +414,20 @@ def _floor(config, measurements: tuple[str, ...], name: str) -> susceptibility.F
 
 
 def check_susceptibility(args) -> int:
-    """Mark each stressed PMOS susceptible past the repeatability floor and bound the unstressed controls by it."""
+    """Mark each stressed PMOS susceptible past the repeatability floor and bound the unstressed controls by it.
+
+    The check expects the runs at the profile's shifted corners alone, as the run of the same profile measured them.
+    """
     config = configuration.load(args.config)
     _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     stresses = netlist.prepare(config, cells, args.jobs)
+    corners = {corner.name for corner in config.susceptibility_corners(args.profile)}
 
     # Expect each stressed device at every step and summary anchor, and each other PMOS once
     expected = {}
     for entry in stresses:
+        if entry.corner not in corners:
+            continue
         cell = cells[entry.cell]
         corner = config.corner(entry.corner)
         steps = config.sweep_steps(corner)
@@ -423,8 +445,9 @@ def check_susceptibility(args) -> int:
 
     # Mark every pair
     try:
-        floor = _floor(config, sweep.SUSCEPTIBILITY_FLOOR, "repeatability floor")
+        floor = _floor(config, sweep.SUSCEPTIBILITY_FLOOR, "repeatability floor", args.profile)
         rows = susceptibility.read_susceptibility(config.build / "checks" / "susceptibility.csv")
+        susceptibility.require_corners(rows, corners, "susceptibility.csv", args.profile)
         marks = susceptibility.study(rows, expected, names, floor.pct)
     except (checks.CheckError, susceptibility.StudyError) as error:
         print(f"FAIL susceptibility: {error}")
@@ -451,21 +474,24 @@ def check_susceptibility(args) -> int:
         print(f"FAIL susceptibility: {len(past)} controls pass the floor, and the pending row {CONTROL_ROW} "
               f"{'is missing' if past else 'should go'}")
 
-    # Require the device check's transistor to be susceptible at every shifted corner
+    # Require the device check's transistor to be susceptible at every corner of the profile
     device = config.device_check
     chosen = [entry for entry in marks if entry.key[1:] == (device["cell"], device["related_pin"], device["output"],
                                                              device["when"], device["device"])]
-    unmarked = [entry.key[0] for entry in chosen if not entry.susceptible]
-    if not chosen or unmarked:
+    unmarked = sorted(corners - {entry.key[0] for entry in chosen if entry.susceptible})
+    if unmarked:
         print(f"FAIL susceptibility: the device check's {device['device']} of {device['cell']} is not susceptible "
-              f"at {', '.join(unmarked) or 'any shifted corner'}")
-    failed = pending_wrong or not chosen or bool(unmarked)
+              f"at {', '.join(unmarked)}")
+    failed = pending_wrong or bool(unmarked)
     print("susceptibility: " + ("FAIL" if failed else "PASS"))
     return 1 if failed else 0
 
 
 def check_sweep(args) -> int:
-    """Check the sweep's rows, report arcs whose shift is not monotonic and the largest shift at the full step."""
+    """Check the sweep's rows, report arcs whose shift is not monotonic and the largest shift at the full step.
+
+    The sweep holds every shifted corner in every profile, and its floor the fresh twins of the profile's corners.
+    """
     config = configuration.load(args.config)
     _, cells = kit.read_kit(config.liberty, config.lef, config.cells)
     shifted = [corner for corner in config.corners if corner.shift_mv]
@@ -479,7 +505,7 @@ def check_sweep(args) -> int:
                                      config.sweep_steps(corner)
                                      for slew in sweep_anchors["slews"] for load in sweep_anchors["loads"]})
     try:
-        floor = _floor(config, sweep.SWEEP_FLOOR, "floor of the sweep")
+        floor = _floor(config, sweep.SWEEP_FLOOR, "floor of the sweep", args.profile)
         rows = susceptibility.read_sweep(config.build / "reports" / "sweep.csv")
         groups = susceptibility.check_sweep(rows, expected)
     except (checks.CheckError, susceptibility.StudyError) as error:
@@ -826,6 +852,62 @@ def pending(args) -> int:
     return 1 if accuracy else 0
 
 
+def _kinds(text: str) -> list[str]:
+    """The kinds a comma-separated list names, each once."""
+    kinds = list(dict.fromkeys(kind.strip() for kind in text.split(",") if kind.strip()))
+    if not kinds or any(kind not in moves.KINDS for kind in kinds):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of {', '.join(moves.KINDS)}")
+    return kinds
+
+
+def compare_moves(args) -> int:
+    """Report the largest move of each kind of written value between two folders of libraries.
+
+    The comparison fails when a library is missing or garbled, when the two libraries of a corner differ
+    in a cell, group, table or index, and when a move passes the repeatability floor of the last run.
+    """
+    config = configuration.load(args.config)
+    try:
+        floor = _floor(config, sweep.SUSCEPTIBILITY_FLOOR, "repeatability floor")
+    except (checks.CheckError, susceptibility.StudyError) as error:
+        print(f"FAIL moves: {error}")
+        print("moves: FAIL")
+        return 1
+
+    # Compare each corner's libraries
+    failed, overall = False, None
+    for corner in config.corners:
+        old, new = (Path(folder) / f"{corner.name}.lib" for folder in (args.old, args.new))
+        try:
+            found = moves.compare(old, new)
+        except moves.MoveError as error:
+            print(f"FAIL moves {corner.name}: {error}")
+            failed = True
+            continue
+        largest = moves.largest(found)
+
+        # Report each kind's largest move and the moves past the floor
+        for kind in args.kinds:
+            if kind not in largest:
+                print(f"FAIL moves {corner.name} {kind}: no {kind} value in both libraries")
+                failed = True
+                continue
+            move = largest[kind]
+            count = sum(entry.kind == kind for entry in found)
+            print(f"moves {corner.name} {kind}: {count} values, largest {move.describe()}")
+            past = moves.past_floor([entry for entry in found if entry.kind == kind], floor.pct)
+            if past:
+                print(f"FAIL moves {corner.name} {kind}: {len(past)} of {count} values past the repeatability "
+                      f"floor {floor.pct:.4f} %")
+                failed = True
+            if overall is None or abs(move.pct) > abs(overall[1].pct):
+                overall = (corner.name, move)
+    if overall is not None:
+        print(f"moves overall: largest {overall[1].kind} at {overall[0]}, {overall[1].describe()}")
+    print("moves: " + ("FAIL" if failed else "PASS"))
+    return 1 if failed else 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="hazewatch", description=__doc__)
     parser.add_argument("--config", default="hazewatch.toml")
@@ -835,12 +917,18 @@ def main(argv=None) -> int:
     run_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     run_parser.add_argument("--resolution", choices=SIDE_STATE_CHOICES,
                             help="side states the resolution check covers (default: the configuration's)")
+    run_parser.add_argument("--profile", choices=PROFILES, default="ci",
+                            help="ci runs the susceptibility study and its floor at the corners of [profile.ci], "
+                                 "library at every shifted corner (default: ci)")
     check_parser = commands.add_parser("check", help="run an own check")
     check_parser.add_argument("name", choices=["grids", "unseen", "resolution", "union", "ageing", "sweep",
                                                "susceptibility", "paths", "mapping", "sdf", "capacitance"])
     check_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     check_parser.add_argument("--scope", choices=SIDE_STATE_CHOICES,
                               help="side states the resolution check must cover (default: the configuration's)")
+    check_parser.add_argument("--profile", choices=PROFILES, default="ci",
+                              help="the profile of the run that the susceptibility and sweep checks judge "
+                                   "(default: ci)")
     grid_parser = commands.add_parser("grid", help="refine every side state and write grids/")
     grid_parser.add_argument("-j", "--jobs", type=int, default=default_jobs())
     grid_parser.add_argument("--regenerate", action="store_true",
@@ -860,9 +948,15 @@ def main(argv=None) -> int:
                               help="the configured subset of drivers and receivers, or every cell and pin")
     pairs_parser.add_argument("--designs", action="store_true",
                               help="also time every design on each candidate's libraries")
+    moves_parser = commands.add_parser("moves", help="report the largest move of the written values against "
+                                                     "another folder of libraries")
+    moves_parser.add_argument("old", metavar="OLD_FOLDER", help="folder of the libraries to compare against")
+    moves_parser.add_argument("new", metavar="NEW_FOLDER", help="folder of the libraries compared")
+    moves_parser.add_argument("--kinds", type=_kinds, default=list(moves.KINDS),
+                              help="comma-separated kinds of value to compare (default: delay,slew,capacitance)")
     args = parser.parse_args(argv)
     commands_by_name = {"run": run, "grid": make_grids, "sample": sample, "pending": pending, "netlists": netlists,
-                        "pairs": pair_study}
+                        "pairs": pair_study, "moves": compare_moves}
     checks_by_name = {"grids": check_grids, "unseen": check_unseen, "resolution": check_resolution,
                       "union": check_union, "ageing": check_ageing, "sweep": check_sweep,
                       "susceptibility": check_susceptibility, "paths": check_paths, "mapping": check_mapping,

@@ -13,6 +13,12 @@ from .library import Corner
 # Side states that the resolution check covers: the first of each cell, or every one
 SIDE_STATE_CHOICES = ("first", "all")
 
+# Profiles of a run and its checks: make test narrows to ci, make library keeps the whole scope
+PROFILES = ("ci", "library")
+
+# Keys of [profile.ci]
+CI_PROFILE_KEYS = ("susceptibility_corners",)
+
 # Integration methods that a deck may ask ngspice for
 METHODS = ("gear", "trap")
 
@@ -66,6 +72,8 @@ class Config:
     device_check: dict
     capacitance: dict
     pairs: dict
+    montecarlo: dict
+    profiles: dict
 
     def netlist_path(self, cell: str) -> Path:
         return self.root / self.netlist.format(cell=cell)
@@ -97,6 +105,17 @@ class Config:
     def sweep_steps(self, corner: Corner) -> list[float]:
         """The threshold steps of a shifted corner in mV: the configured steps below its shift, then the shift."""
         return [step for step in self.ageing["steps_mv"] if step < corner.shift_mv] + [corner.shift_mv]
+
+    def susceptibility_corners(self, profile: str) -> list[Corner]:
+        """The shifted corners at which a profile measures the susceptibility study and its repeatability floor.
+
+        The library profile takes every shifted corner, the ci profile those of [profile.ci].
+        """
+        if profile not in PROFILES:
+            raise ConfigError(f"no profile named {profile!r}; choose one of {', '.join(PROFILES)}")
+        if profile == "library":
+            return [corner for corner in self.corners if corner.shift_mv]
+        return [self.corner(name) for name in self.profiles["ci"]["susceptibility_corners"]]
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
@@ -169,6 +188,7 @@ def load(path: str | Path) -> Config:
     ageing = _section(data, "ageing")
     capacitance = _section(data, "capacitance")
     pairs = _section(data, "pairs")
+    montecarlo = _section(data, "montecarlo")
     cells = _key(bench, "cells", list)
     if not cells or not all(isinstance(cell, str) for cell in cells):
         raise ConfigError("bench.cells must list cell names")
@@ -324,6 +344,36 @@ def load(path: str | Path) -> Config:
             raise ConfigError(f"pairs.{key} must give the cell and input pin of each, not {entries!r}")
         named[key] = [(entry["cell"], entry["pin"]) for entry in entries]
 
+    # Read the Monte Carlo samples and seeds
+    samples = _key(montecarlo, "samples", int)
+    seed_step = _key(montecarlo, "seed_step", int)
+    if not 2 <= samples <= seed_step:
+        raise ConfigError(f"montecarlo.samples must lie between 2 and montecarlo.seed_step, so that no two cells share "
+                          f"a seed, not {samples} with a step of {seed_step}")
+    die_to_die = _key(montecarlo, "die_to_die_corner", str)
+    if die_to_die not in names or next(corner for corner in corners if corner.name == die_to_die).shift_mv:
+        raise ConfigError(f"montecarlo.die_to_die_corner must name a fresh corner, not {die_to_die!r}")
+
+    # Read the narrowings of the CI profile
+    profile = _section(data, "profile")
+    others = sorted(set(profile) - {"ci"})
+    if others:
+        raise ConfigError(f"[profile] holds {', '.join(others)}; only [profile.ci] narrows, and the library profile "
+                          "keeps the whole scope")
+    ci = _key(profile, "ci", dict)
+    unknown = sorted(set(ci) - set(CI_PROFILE_KEYS))
+    if unknown:
+        raise ConfigError(f"profile.ci: unknown keys {unknown}")
+    studied = _key(ci, "susceptibility_corners", list)
+    if not studied or not all(isinstance(name, str) for name in studied) or len(set(studied)) != len(studied):
+        raise ConfigError(f"profile.ci.susceptibility_corners must name shifted corners, each once, not {studied!r}")
+    for name in studied:
+        if name not in names:
+            raise ConfigError(f"profile.ci.susceptibility_corners names {name}, which is no [[corner]]")
+        if not next(corner for corner in corners if corner.name == name).shift_mv:
+            raise ConfigError(f"profile.ci.susceptibility_corners names {name}, which is not shifted; the study "
+                              "runs at shifted corners only")
+
     return Config(
         root=root,
         kit_root=kit_root,
@@ -374,4 +424,6 @@ def load(path: str | Path) -> Config:
         device_check=device_check,
         capacitance={"definition": definition, "check_pct": check_pct},
         pairs={"receiver_loads_pf": receiver_loads, **named},
+        montecarlo={"samples": samples, "seed_step": seed_step, "die_to_die_corner": die_to_die},
+        profiles={"ci": {"susceptibility_corners": studied}},
     )

@@ -17,6 +17,11 @@ def gate_node(device: str) -> str:
     return f"{device}_gate"
 
 
+def series_source(device: str) -> str:
+    """The DC source in series with a shifted device's gate."""
+    return f"V{device}"
+
+
 def shifted_netlist(text: str, cell: str, devices: tuple[str, ...], shift_mv: float, title: str) -> str:
     """The cell's netlist with each named device's gate moved to a new node behind a DC source.
 
@@ -34,7 +39,7 @@ def shifted_netlist(text: str, cell: str, devices: tuple[str, ...], shift_mv: fl
     nets = {word.lower() for words in body for word in words[1:] if "=" not in word}
     elements = {words[0].lower() for words in body}
     clashes = [gate_node(device) for device in devices if gate_node(device).lower() in nets]
-    clashes += [f"V{device}" for device in devices if f"v{device}".lower() in elements]
+    clashes += [series_source(device) for device in devices if series_source(device).lower() in elements]
     if clashes:
         raise NetlistError(f"{cell}: the netlist already has the names {', '.join(clashes)}")
 
@@ -56,7 +61,7 @@ def shifted_netlist(text: str, cell: str, devices: tuple[str, ...], shift_mv: fl
             gate = words[2]
             words[2] = gate_node(words[0])
             lines.append(" ".join(words))
-            waiting = f"V{words[0]} {gate_node(words[0])} {gate} DC {shift_mv / 1000:g}"
+            waiting = f"{series_source(words[0])} {gate_node(words[0])} {gate} DC {shift_mv / 1000:g}"
             moved.add(words[0])
             continue
         lines.append(line)

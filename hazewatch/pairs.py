@@ -145,13 +145,14 @@ def deck(config: Config, header: KitHeader, run: Run, window: float = 1.0) -> sp
             includes.append(netlist)
         receiver_lines.append(f"Cload receive_out 0 {run.load!r}p")
     else:
-        receiver_lines = ["Clumped receive_in 0 {lumped}"]
+        receiver_lines = ["Clumped receive_in 0 1f"]
 
     # Measure each point's two edges
     t1 = 0.05
     ramp = characterize.ramp(run.slew, header)
     stop = t1 + ramp + window * SETTLE_NS
     max_step = max(0.0005, min(ramp / 40, 0.005))
+    ramp_start, ramp_end = spice.ramp_times(t1, ramp)
     points = [None] if receiver is not None else list(run.lumped)
     blocks, ids = [], []
     for index, value in enumerate(points):
@@ -175,7 +176,8 @@ def deck(config: Config, header: KitHeader, run: Run, window: float = 1.0) -> sp
             levels = (0, vdd) if edge == "rise" else (vdd, 0)
             blocks.append(spice.render(
                 "pair_edge.sp", id=point, edge=edge, before=f"{levels[0]:.6g}", after=f"{levels[1]:.6g}",
-                ramp=f"{ramp:.6g}n", lumped="" if value is None else f"alterparam lumped={value!r}p",
+                t1=ramp_start, ramp_end=ramp_end,
+                lumped="" if value is None else f"alter clumped = {value!r}p",
                 step=f"{stop / 4000:.6g}n", stop=f"{stop * (1 + 1 / 4000):.6g}n", max_step=f"{max_step:.6g}n",
                 input_mid=f"{thresholds[f'input_threshold_pct_{edge}'] / 100 * vdd:.6g}",
                 middle_mid=f"{thresholds[f'output_threshold_pct_{middle_edge}'] / 100 * vdd:.6g}",
@@ -190,7 +192,7 @@ def deck(config: Config, header: KitHeader, run: Run, window: float = 1.0) -> sp
         receiver_label=receiver.label if receiver is not None else f"{len(points)} lumped capacitors", vdd=f"{vdd:.6g}",
         models=config.models.resolve(), process=corner.process,
         includes="\n".join(f".include '{path}'" for path in includes), temp=corner.temp, method=config.method,
-        reltol=f"{config.reltol:g}", t1=f"{t1}n", driver="\n".join(driver_lines),
+        reltol=f"{config.reltol:g}", driver="\n".join(driver_lines),
         receiver="\n".join(receiver_lines), points="\n".join(blocks))
     into = f"{receiver.label} loaded by {run.load} pF" if receiver else "lumped"
     label = f"pair {driver.label} into {into} {corner.name} {run.slew} ns"

@@ -646,9 +646,9 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
     runs, echo, keys = [], [], []
     for number, input_edge in enumerate(edges):
         levels = {"rise": (0, vdd), "fall": (vdd, 0)}[input_edge]
+        start, end = spice.ramp_times(first, ramps[input_edge])
         restart = "" if number == 0 else "\n".join([
-            "destroy all", f"alterparam before={levels[0]:.6g}", f"alterparam after={levels[1]:.6g}",
-            f"alterparam ramp={ramps[input_edge]:.6g}n", "reset"])
+            "destroy all", f"alter @vin[pwl] = [ 0 {levels[0]:.6g} {start} {levels[0]:.6g} {end} {levels[1]:.6g} ]"])
         names = [f"delay_{input_edge}", f"level_{input_edge}"]
         measures = []
         for stage, step in enumerate(path.steps, 1):
@@ -673,9 +673,10 @@ def path_deck(config: Config, corner: Corner, design_path, top: str, input_slew_
         keys += names
 
     levels = {"rise": (0, vdd), "fall": (vdd, 0)}[edges[0]]
+    start, end = spice.ramp_times(first, ramps[edges[0]])
     text = spice.render(
         "path.sp", top=top, corner=corner.name, input=path.start, output=path.end, vdd=f"{vdd:.6g}",
-        before=f"{levels[0]:.6g}", after=f"{levels[1]:.6g}", ramp=f"{ramps[edges[0]]:.6g}n",
+        before=f"{levels[0]:.6g}", after=f"{levels[1]:.6g}", start=start, ramp_end=end,
         models=config.models.resolve(), process=corner.process, temp=corner.temp,
         includes="\n".join(f".include '{netlist}'" for netlist, _ in netlists.values()),
         instances="\n".join(lines), sources="\n".join(sources), loads="\n".join(loads),

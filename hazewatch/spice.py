@@ -34,6 +34,19 @@ def render(template: str, **values) -> str:
         raise SpiceError(f"deck template {template}: no value for {error}") from error
 
 
+def ramp_times(start_ns: float, ramp_ns: float) -> tuple[str, str]:
+    """Start and end of an input ramp in seconds, each with every digit, for a PWL vector set by alter.
+
+    ngspice's control language reads '0.05n' one unit in the last place away from what its netlist
+    parser reads, and a breakpoint moved that far moved input charges by up to 4e-5 against a
+    parameter's ramp. The times are therefore given as the netlist parser computes '<start>n' and
+    '<start>n' plus '<ramp>n', each figure first cut to six digits.
+    """
+    start = float(f"{start_ns:.6g}") * 1e-9
+    end = start + float(f"{ramp_ns:.6g}") * 1e-9
+    return repr(start), repr(end)
+
+
 def spiceinit_text(osdi_folder: Path) -> str:
     """Start-up file with one thread and the kit's OSDI files by absolute path.
 
@@ -58,6 +71,10 @@ def ngspice_version() -> str:
         raise SpiceError(f"ngspice --version failed: {result.stderr.strip()}")
     return result.stdout
 
+
+# ngspice prints these for an alter of a device or parameter that the circuit lacks, and goes on
+# with the old value and a zero exit status.
+ALTER_ERRORS = ("Error: no such device or model name", "Error: no such parameter")
 
 _LOAD = re.compile(r"^\s*\.(lib|include|inc)\s+(?:'([^']+)'|\"([^\"]+)\"|(\S+))(?:\s+(\S+))?", re.IGNORECASE)
 _OSDI = re.compile(r"^\s*osdi\s+'([^']+)'", re.IGNORECASE)
@@ -234,6 +251,11 @@ def run_deck(deck: Deck) -> tuple[dict[str, dict[str, float] | None], bool, floa
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout + result.stderr
     (run_folder / "ngspice.log").write_text(log)
+
+    # Refuse a deck whose alter set nothing
+    for line in log.splitlines():
+        if line.startswith(ALTER_ERRORS):
+            raise SpiceError(f"{deck.label}: {line.strip()}; see {run_folder / 'ngspice.log'}")
     results = parse_log(log, deck.ids, deck.keys)
     if result.returncode != 0:
         return results, False, cpu

@@ -71,6 +71,18 @@ def read_floor(path: Path) -> list[dict]:
     return rows
 
 
+def require_corners(rows: list[dict], wanted: set[str], what: str, profile: str) -> None:
+    """Require rows at every corner of the profile and at no other, so that the run and its check agree."""
+    held = {row["corner"] for row in rows}
+    extra = sorted(held - wanted)
+    if extra:
+        raise StudyError(f"{what} holds rows at {', '.join(extra)}, outside the profile {profile}; the run and the "
+                         "check took different profiles")
+    missing = sorted(wanted - held)
+    if missing:
+        raise StudyError(f"{what} holds no rows at {', '.join(missing)} of the profile {profile}")
+
+
 # Repeatability floor
 
 @dataclass

@@ -93,16 +93,29 @@ def stressed_set(stresses: list[Stress], table_set: TableSet) -> Stress:
     raise CharacterizationError(f"{table_set.label}: no stressed set; run hazewatch netlists")
 
 
+def studied(twins, config: Config, profile: str) -> list[tuple[TableSet, TableSet]]:
+    """The twins whose shifted corner the profile runs the susceptibility study and its floor at."""
+    corners = [corner.name for corner in config.susceptibility_corners(profile)]
+    chosen = [(aged, fresh) for aged, fresh in twins if aged.corner.name in corners]
+    print(f"{SUSCEPTIBILITY_STAGE} and repeatability floor, profile {profile}: {len(chosen)} of {len(twins)} shifted "
+          f"side states, at {', '.join(corners)}", file=sys.stderr)
+    return chosen
+
+
 def run(sets: list[TableSet], stresses: list[Stress], config: Config, header: KitHeader, jobs: int,
-        stats: Stats) -> AgeingRows:
-    """Measure the sweep, the susceptibility runs, the unstressed controls and the floor of every shifted side state."""
+        stats: Stats, profile: str = "ci") -> AgeingRows:
+    """Measure the sweep, the susceptibility runs, the unstressed controls and the floor of the shifted side states.
+
+    The sweep takes every shifted side state, and the rest those at the profile's corners.
+    """
     twins = pairs(sets, config)
     if not twins:
         return AgeingRows()
+    chosen = studied(twins, config, profile)
     rows = AgeingRows()
     rows.sweep = sweep_rows(twins, stresses, config, header, jobs, stats)
-    rows.susceptibility = susceptibility_rows(twins, stresses, config, header, jobs, stats)
-    rows.floor = floor_rows(twins, stresses, config, header, jobs, stats)
+    rows.susceptibility = susceptibility_rows(chosen, stresses, config, header, jobs, stats)
+    rows.floor = floor_rows(chosen, stresses, config, header, jobs, stats)
     return rows
 
 

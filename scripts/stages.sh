@@ -43,7 +43,8 @@ if [ ${#failed[@]} -gt 0 ]; then
     echo "make test FAILED in: ${failed[*]}; run make grids and commit grids/"
     exit 1
 fi
-stage "unit tests" "$bin/python" -m pytest -q tests --ignore=tests/written
+# Spread the unit tests over every core, as the plan's budget counts them
+stage "unit tests" "$bin/python" -m pytest -q -n "$jobs" --dist loadfile tests --ignore=tests/written
 stage "grid regeneration" "$bin/hazewatch" grid --regenerate -j "$jobs"
 stage "characterisation" "$bin/hazewatch" run -j "$jobs"
 stage "unseen points" "$bin/hazewatch" check unseen

@@ -19,8 +19,10 @@ def kit_root(monkeypatch):
 
 
 def with_shift(shift) -> dict:
+    """The shipped configuration with its first corner shifted, the die-to-die samples moved to the second."""
     data = changed()
     data["corner"][0]["shift_mv"] = shift
+    data["montecarlo"]["die_to_die_corner"] = data["corner"][1]["name"]
     return data
 
 

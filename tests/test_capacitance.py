@@ -288,8 +288,8 @@ def waveform(bench, tmp_path_factory) -> Waveform:
         samples[edge] = rows
 
     # Take each swing window from the deck's own charge measures
-    windows = [(float(start) * 1e-9, float(end) * 1e-9)
-               for start, end in re.findall(r"integ i\(Vin\) from=([\d.e+-]+)n to=([\d.e+-]+)n", text)]
+    windows = [(float(start.rstrip("n")) * 1e-9, float(end) * 1e-9)
+               for start, end in re.findall(r"integ i\(Vin\) from=([\d.e+-]+n?) to=([\d.e+-]+)n", text)]
     assert len(windows) == 2
     first, second = ("rise", "fall") if arc.states[0].sense == "positive_unate" else ("fall", "rise")
     output_edges = {"rise": first, "fall": second}

@@ -140,7 +140,7 @@ def test_truncated_toml_raises(tmp_path):
 
 
 @pytest.mark.parametrize("section", ["kit", "bench", "measure", "refinement", "unseen", "resolution", "paths",
-                                     "corner", "capacitance", "pairs"])
+                                     "corner", "capacitance", "pairs", "profile"])
 def test_missing_section_raises(tmp_path, section):
     print(f"config: a missing [{section}] raises")
     data = changed()
@@ -359,3 +359,50 @@ def test_sdf_slews_must_differ(tmp_path, rise, fall, passes):
     else:
         with pytest.raises(ConfigError, match="sdf"):
             load(write(tmp_path, data))
+
+
+# CI profile
+
+def test_shipped_profiles():
+    print("config: the ci profile studies aged50_1p08 alone, the library profile every shifted corner")
+    config = load(SHIPPED)
+    assert [corner.name for corner in config.susceptibility_corners("ci")] == ["aged50_1p08"]
+    assert [corner.name for corner in config.susceptibility_corners("library")] == ["aged50_1p20", "aged50_1p08"]
+    with pytest.raises(ConfigError, match="no profile named 'nightly'"):
+        config.susceptibility_corners("nightly")
+
+
+def test_profile_may_take_every_shifted_corner(tmp_path):
+    print("config: profile.ci.susceptibility_corners with both shifted corners loads in the given order")
+    data = changed()
+    data["profile"]["ci"]["susceptibility_corners"] = ["aged50_1p08", "aged50_1p20"]
+    config = load(write(tmp_path, data))
+    assert [corner.name for corner in config.susceptibility_corners("ci")] == ["aged50_1p08", "aged50_1p20"]
+
+
+@pytest.mark.parametrize("corners, message", [
+    (["aged70_0p90"], "names aged70_0p90, which is no"),
+    (["aged50_1p08", "fresh_0p95"], "names fresh_0p95, which is no"),
+    (["fresh_1p08"], "names fresh_1p08, which is not shifted"),
+    ([], "each once"),
+    (["aged50_1p08", "aged50_1p08"], "each once"),
+    (["aged50_1p08", 8], "each once"),
+], ids=["unknown", "one unknown", "fresh", "empty", "twice", "number"])
+def test_profile_corners_must_be_shifted_corners(tmp_path, corners, message):
+    print(f"config: profile.ci.susceptibility_corners = {toml_value(corners)} raises")
+    data = changed()
+    data["profile"]["ci"]["susceptibility_corners"] = corners
+    with pytest.raises(ConfigError, match=message):
+        load(write(tmp_path, data))
+
+
+def test_profile_unknown_key_or_profile_raises(tmp_path):
+    print("config: an unknown key of [profile.ci] and a [profile.nightly] raise")
+    data = changed()
+    data["profile"]["ci"]["lvf_corners"] = ["aged50_1p08"]
+    with pytest.raises(ConfigError, match="unknown keys"):
+        load(write(tmp_path, data))
+    data = changed()
+    data["profile"]["nightly"] = {"susceptibility_corners": ["aged50_1p08"]}
+    with pytest.raises(ConfigError, match="nightly"):
+        load(write(tmp_path, data))

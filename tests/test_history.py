@@ -248,33 +248,38 @@ def test_stress_reads_the_gates_that_the_transient_sees(shipped, case):
 # The product's deck
 
 PARAMETER = re.compile(r"^\s*(?:\.param|alterparam)\s+(.*)$", re.IGNORECASE)
+ALTER_PWL = re.compile(r"^\s*alter\s+@vin\[pwl\]\s*=\s*\[(.*)\]\s*$", re.IGNORECASE)
 MEASURE = re.compile(r"^meas tran (delay_\w+) trig v\((\w+)\) val=(\S+)(?: td=(\S+))? (rise|fall)=1 ", re.IGNORECASE)
 
 
-def number_in_ns(text: str) -> float:
+def number_in_ns(text: str, time: bool = False) -> float:
+    """A level in volts, or a time in ns, which a figure without the suffix n gives in seconds."""
     match = re.fullmatch(r"([-+0-9.eE]+)(n?)", text)
     if not match:
         raise ValueError(f"cannot read the time or level {text!r}")
+    if time and not match.group(2):
+        return float(match.group(1)) * 1e9
     return float(match.group(1))
 
 
-def evaluate(expression: str, parameters: dict[str, str]) -> float:
+def evaluate(expression: str, parameters: dict[str, str], time: bool = False) -> float:
     """A PWL entry: a number or a brace expression that sums parameters, in ns or volts."""
     if not expression.startswith("{"):
-        return number_in_ns(expression)
+        return number_in_ns(expression, time)
     total = 0.0
     for term in expression.strip("{}").split("+"):
         if term not in parameters:
             raise ValueError(f"cannot read the PWL term {term!r} of {expression!r}")
-        total += number_in_ns(parameters[term])
+        total += number_in_ns(parameters[term], time)
     return total
 
 
 def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
     """For each delay measure of the first point, how many input transitions its transient makes before its edge.
 
-    Each measure belongs to the transient above it and reads the PWL with the parameters set up to
-    that transient. An edge that starts from the DC operating point of its static state has none.
+    Each measure belongs to the transient above it and reads the PWL with the parameters and the
+    alter of the source's vector set up to that transient. An edge that starts from the DC operating
+    point of its static state has none.
     """
     lines = deck_text.splitlines()
     sources = [line for line in lines if line.split()[:1] == ["Vin"]]
@@ -284,7 +289,7 @@ def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
     if len(words) % 2 or len(words) < 4:
         raise ValueError(f"garbled PWL {words}")
 
-    # Read the parameters of each transient of the first point and the delay measures after it
+    # Read the parameters and vector of each transient of the first point and the delay measures after it
     parameters: dict[str, str] = {}
     measures = []
     snapshot = None
@@ -295,12 +300,17 @@ def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
             for assignment in match.group(1).split():
                 name, _, value = assignment.partition("=")
                 parameters[name] = value
+        altered = ALTER_PWL.match(line)
+        if altered:
+            words = altered.group(1).split()
+            if len(words) % 2 or len(words) < 4:
+                raise ValueError(f"garbled altered PWL {words}")
         if line.startswith("* point "):
             if point is not None and line.split()[2].rstrip(",") != point:
                 break
             point = line.split()[2].rstrip(",")
         if line.split()[:1] == ["tran"]:
-            snapshot = dict(parameters)
+            snapshot = (dict(parameters), list(words))
         found = MEASURE.match(line)
         if found and point is not None:
             if snapshot is None:
@@ -311,13 +321,13 @@ def prior_edges(deck_text: str, pin: str) -> dict[str, int]:
 
     # Find each measured edge's segment and count the transitions before it
     counts = {}
-    for name, trigger_pin, value, delay, direction, values in measures:
+    for name, trigger_pin, value, delay, direction, (values, words) in measures:
         if trigger_pin != pin:
             raise ValueError(f"{name} triggers on {trigger_pin}, not {pin}")
-        points = [(evaluate(words[index], values), evaluate(words[index + 1], values))
+        points = [(evaluate(words[index], values, time=True), evaluate(words[index + 1], values))
                   for index in range(0, len(words), 2)]
         level = float(value)
-        after = number_in_ns(delay) if delay else 0.0
+        after = number_in_ns(delay, time=True) if delay else 0.0
         for index, ((start, low), (end, high)) in enumerate(zip(points, points[1:])):
             rising = low < level <= high
             falling = low > level >= high
@@ -369,6 +379,28 @@ def test_prior_edges_of_a_deck_of_one_transient_an_edge():
 def test_prior_edges_of_a_two_edge_deck():
     print("the falling edge of a two-edge input follows the rising one")
     assert prior_edges(TWO_EDGE_DECK, "B1") == {"delay_first": 0, "delay_second": 1}
+
+
+ALTERED_DECK = """Vin B1 0 PWL(0 0 1n 0)
+* point p0
+alter @vin[pwl] = [ 0 0 0.05n 0 4.229n 1.2 ]
+tran 0.002n 12n 0 0.01n
+meas tran delay_first trig v(B1) val=0.6 rise=1 targ v(Y) val=0.6 fall=1
+alter @vin[pwl] = [ 0 0 0.05n 0 4.229n 1.2 6.05n 1.2 10.229n 0 ]
+tran 0.002n 14n 0 0.01n
+meas tran delay_second trig v(B1) val=0.6 td=6.05n fall=1 targ v(Y) val=0.6 td=6.05n rise=1
+"""
+
+
+def test_prior_edges_follow_an_altered_vector():
+    print("each transient reads the vector that the alter above it set, so the two-edge vector counts its rise")
+    assert prior_edges(ALTERED_DECK, "B1") == {"delay_first": 0, "delay_second": 1}
+
+
+def test_prior_edges_of_a_garbled_altered_vector_fail():
+    print("an altered vector of an odd count fails")
+    with pytest.raises(ValueError):
+        prior_edges(ALTERED_DECK.replace("4.229n 1.2 ]", "4.229n ]", 1), "B1")
 
 
 @pytest.mark.parametrize("change", [("{t1+ramp} 1.2)", "{t1+ramp})"), ("{t1+ramp}", "{t1+slope}"),

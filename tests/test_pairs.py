@@ -325,7 +325,7 @@ def lumped_points(deck) -> dict[str, float]:
     found = {}
     for block in deck.text.split("* point ")[1:]:
         point = block.split(",")[0]
-        value = float(re.search(r"alterparam lumped=([\d.e+-]+)p", block).group(1))
+        value = float(re.search(r"alter clumped = ([\d.e+-]+)p", block).group(1))
         assert found.setdefault(point, value) == value
     assert list(found) == deck.ids
     return found
@@ -368,8 +368,8 @@ def test_measure_fails_on_one_missing_lumped_point(bench, monkeypatch):
 
     # Retry only the missing capacitor
     assert [deck.ids for deck in pool.tries[1][1]] == [["p0"]]
-    assert f"alterparam lumped={LUMPED[1]!r}p" in pool.tries[1][1][0].text
-    assert f"alterparam lumped={LUMPED[0]!r}p" not in pool.tries[1][1][0].text
+    assert f"alter clumped = {LUMPED[1]!r}p" in pool.tries[1][1][0].text
+    assert f"alter clumped = {LUMPED[0]!r}p" not in pool.tries[1][1][0].text
 
 
 def test_measure_fails_on_an_unsettled_point(bench, monkeypatch):

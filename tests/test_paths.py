@@ -1,7 +1,9 @@
 """Timed-path gate tests"""
 
 import dataclasses
+import fcntl
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -621,17 +623,23 @@ def test_wrong_top_raises(library):
 # ngspice on the extracted netlists
 
 @pytest.fixture(scope="module")
-def config():
-    """The bench configuration, with the extracted netlists in place."""
+def config(tmp_path_factory):
+    """The bench configuration, with the extracted netlists in place.
+
+    Hold a lock in the folder that every xdist worker of the session shares while looking for the
+    netlists and extracting them. Without it two workers could write the same files in build/extracted.
+    """
     config = configuration.load(ROOT / "hazewatch.toml")
-    missing = [cell for cell in config.cells if not config.netlist_path(cell).is_file()]
-    if missing:
-        print(f"extracting {missing}")
-        if shutil.which("signoff") is None:
-            pytest.fail("signoff is not on PATH and the extracted netlists are missing")
-        result = subprocess.run(["signoff", "extract", "signoff/fresh.toml", *missing], cwd=ROOT,
-                                capture_output=True, text=True, check=False)
-        assert result.returncode == 0, result.stdout + result.stderr
+    with open(tmp_path_factory.getbasetemp().parent / "extraction.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        missing = [cell for cell in config.cells if not config.netlist_path(cell).is_file()]
+        if missing:
+            print(f"extracting {missing}")
+            if shutil.which("signoff") is None:
+                pytest.fail("signoff is not on PATH and the extracted netlists are missing")
+            result = subprocess.run(["signoff", "extract", "signoff/fresh.toml", *missing], cwd=ROOT,
+                                    capture_output=True, text=True, check=False)
+            assert result.returncode == 0, result.stdout + result.stderr
     return config
 
 
@@ -968,10 +976,10 @@ def test_deck_of_one_input_edge(config):
     print("a deck of the falling input alone runs one transient from the input high")
     deck, before = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD, edges=("fall",))
     lines = deck.text.splitlines()
-    print("\n".join(line for line in lines if line.startswith(("tran", ".param", "alterparam", "echo"))))
+    print("\n".join(line for line in lines if line.startswith(("tran", "Vin", "alter", "echo"))))
     assert sum(line.startswith("tran ") for line in lines) == 1
-    assert not any(line.startswith(("alterparam", "reset", "destroy")) for line in lines)
-    assert ".param before=1.2 after=0 first=0.05n ramp=" in deck.text
+    assert not any(line.startswith(("alter", "reset", "destroy")) for line in lines)
+    assert re.search(r"^Vin \S+ 0 PWL\(0 1.2 5.000000000000001e-11 1.2 [0-9.e-]+ 0\)$", deck.text, re.MULTILINE)
     assert all(key.endswith("_fall") for key in deck.keys)
     both, _ = paths.path_deck(config, config.corners[0], DESIGN, DESIGN_TOP, INPUT_SLEW, LOAD)
     assert sum(line.startswith("tran ") for line in both.text.splitlines()) == 2

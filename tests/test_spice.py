@@ -29,7 +29,7 @@ def point_line(point: str, **overrides) -> str:
 def inverter_deck(models: Path) -> str:
     """One point of the two-device inverter at 1.2 V, 0.1 ns and 10 fF, with the given model folder."""
     point = render(
-        "delay_point.sp", id="p0", pin="A", output="Y", slew="0.1n", load="0.01p", ramp="0.166667n",
+        "delay_point.sp", id="p0", pin="A", output="Y", load="0.01p", ramp_end="0.216667n",
         t1="0.05n", level_before=0, level_after=1.2, step_first="0.0002n", stop_first="0.9n",
         end_first="0.900225n", step_second="0.0002n", stop_second="0.9n", end_second="0.900225n",
         max_step="0.004n", input_mid="0.6",
@@ -174,9 +174,9 @@ def test_render_missing_value():
 
 
 def test_render_fills_every_value():
-    print("render: a full set of values leaves no @ name")
+    print("render: a full set of values leaves no template name, only ngspice's own @ device references")
     text = inverter_deck(MODELS)
-    assert "@" not in text
+    assert re.findall(r"@\S+", text) == ["@vin[pwl]", "@vin[pwl]"]
     assert f".lib '{MODELS.resolve()}/cornerMOSlv.lib' mos_tt" in text
 
 

@@ -27,23 +27,26 @@ def nand3(tmp_path):
     return config, header, cells
 
 
-def stresses() -> list[Stress]:
-    return [Stress("aged50_1p20", CELL, "A", "Y", "B&C", ("X2",), dict(GATES)),
-            Stress("aged50_1p20", CELL, "B", "Y", "A&C", ("X1",), {"X0": (1.2, 1.2), "X1": (0.0, 1.2),
-                                                                    "X2": (1.2, 1.2)}),
-            Stress("aged50_1p20", CELL, "C", "Y", "A&B", ("X0",), {"X0": (0.0, 1.2), "X1": (1.2, 1.2),
-                                                                    "X2": (1.2, 1.2)})]
+def stresses(corner: str = "aged50_1p20") -> list[Stress]:
+    return [Stress(corner, CELL, "A", "Y", "B&C", ("X2",), dict(GATES)),
+            Stress(corner, CELL, "B", "Y", "A&C", ("X1",), {"X0": (1.2, 1.2), "X1": (0.0, 1.2), "X2": (1.2, 1.2)}),
+            Stress(corner, CELL, "C", "Y", "A&B", ("X0",), {"X0": (0.0, 1.2), "X1": (1.2, 1.2), "X2": (1.2, 1.2)})]
 
 
-def measured_twins(config, cells):
-    """Each aged side state beside its fresh twin, every kit point 1 ns fresh and 1.5 ns aged."""
+def measured_sets(config, cells):
+    """Every side state at every corner, every kit point 1 ns fresh and 1.5 ns aged."""
     sets = bench.table_sets(config, cells)
     for table_set in sets:
         value = 1.5 if table_set.corner.shift_mv else 1.0
         table_set.measured = {(slew, load): {name: value for name in characterize.TABLE_NAMES}
                               for slew in table_set.slews for load in table_set.loads}
         table_set.expected = {"from": table_set.corner.name}
-    return sweep.pairs(sets, config)
+    return sets
+
+
+def measured_twins(config, cells):
+    """Each aged side state beside its fresh twin, every kit point 1 ns fresh and 1.5 ns aged."""
+    return sweep.pairs(measured_sets(config, cells), config)
 
 
 class StandIn:
@@ -161,3 +164,48 @@ def test_a_side_state_without_a_stressed_set_fails(nand3, monkeypatch):
     monkeypatch.setattr(characterize, "measure", StandIn())
     with pytest.raises(characterize.CharacterizationError, match="no stressed set"):
         sweep.sweep_rows(twins, stresses()[1:], config, header, 1, characterize.Stats())
+
+
+# Profiles
+
+@pytest.fixture
+def both_supplies(nand3):
+    """The nand3 configuration with all four shipped corners, and its stressed sets at both shifted corners."""
+    config, header, cells = nand3
+    shipped = configuration.load(ROOT / "hazewatch.toml")
+    config = dataclasses.replace(config, corners=list(shipped.corners))
+    return config, header, cells, stresses("aged50_1p20") + stresses("aged50_1p08")
+
+
+@pytest.mark.parametrize("profile, studied", [("ci", ["aged50_1p08"]), ("library", ["aged50_1p20", "aged50_1p08"])])
+def test_profile_picks_the_twins_of_its_corners(both_supplies, profile, studied):
+    print(f"studied: profile {profile} keeps the three side states at {', '.join(studied)}")
+    config, _, cells, _ = both_supplies
+    twins = measured_twins(config, cells)
+    chosen = sweep.studied(twins, config, profile)
+    assert len(twins) == 6
+    assert [aged.corner.name for aged, _ in chosen] == [name for name in studied for _ in range(3)]
+    assert all(fresh.corner == config.fresh_twin(aged.corner) for aged, fresh in chosen)
+
+
+@pytest.mark.parametrize("profile, studied", [("ci", {"aged50_1p08"}), ("library", {"aged50_1p20", "aged50_1p08"})])
+def test_run_narrows_susceptibility_and_floor_and_keeps_the_whole_sweep(both_supplies, monkeypatch, profile, studied):
+    print(f"sweep.run, profile {profile}: the sweep at both shifted corners, susceptibility and the floor at "
+          f"{', '.join(sorted(studied))}")
+    config, header, cells, entries = both_supplies
+    stand_in = StandIn()
+    monkeypatch.setattr(characterize, "measure", stand_in)
+    rows = sweep.run(measured_sets(config, cells), entries, config, header, 1, characterize.Stats(), profile)
+    fresh = {config.fresh_twin(config.corner(name)).name for name in studied}
+    assert {row["corner"] for row in rows.sweep} == {"aged50_1p20", "aged50_1p08"}
+    assert {row["corner"] for row in rows.susceptibility} == studied
+    assert {row["corner"] for row in rows.floor} == fresh
+
+    # Expect the study's and the floor's simulations at the profile's corners alone
+    for stage, _, runs in stand_in.calls:
+        corners = {run.corner.name for run in runs.values()}
+        print(f"  {stage}: {len(runs)} runs at {', '.join(sorted(corners))}")
+        if stage == sweep.SWEEP_STAGE:
+            assert corners == {"aged50_1p20", "aged50_1p08"}
+        else:
+            assert corners == (studied if stage == sweep.SUSCEPTIBILITY_STAGE else fresh)

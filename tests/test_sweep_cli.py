@@ -5,17 +5,20 @@ from pathlib import Path
 
 import pytest
 
-from hazewatch import cli, config as configuration, grid, netlist, susceptibility, sweep
+from hazewatch import bench, cli, config as configuration, grid, netlist, susceptibility, sweep
 from hazewatch.kit import read_kit
 from hazewatch.logic import derive_arcs
 
 ROOT = Path(__file__).resolve().parent.parent
-FLOOR_ROW = {"corner": "fresh_1p20", "vdd": 1.2, "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y",
+FLOOR_ROW = {"corner": "fresh_1p08", "vdd": 1.08, "cell": "sg13g2_inv_8", "related_pin": "A", "output": "Y",
              "when": "", "measurement": "zero sources", "slew": 0.0186, "load": 0.001, "table": "cell_rise",
              "tables": 0.1, "repeat": 0.10001}
 
-# Each repeat 0.01 % off the table, so that both floors are 0.02 %
+# Each repeat 0.01 % off the table, so that both floors are 0.02 %, at the fresh twin of the ci profile's corner
 FLOOR_ROWS = [{**FLOOR_ROW, "measurement": name} for name in sweep.SWEEP_FLOOR]
+
+# The same at both fresh corners, as the library profile measures it
+LIBRARY_FLOOR_ROWS = FLOOR_ROWS + [{**row, "corner": "fresh_1p20", "vdd": 1.2} for row in FLOOR_ROWS]
 
 
 @pytest.fixture(scope="module")
@@ -60,9 +63,10 @@ def sweep_rows(shipped) -> list[dict]:
     return rows
 
 
-def check(config: Path, name: str, capsys, pending: Path | None = None) -> tuple[int, str]:
+def check(config: Path, name: str, capsys, pending: Path | None = None, profile: str | None = None) -> tuple[int, str]:
     listed = ["--pending", str(pending)] if pending else []
-    status = cli.main(["--config", str(config), *listed, "check", name, "-j", "2"])
+    chosen = ["--profile", profile] if profile else []
+    status = cli.main(["--config", str(config), *listed, "check", name, "-j", "2", *chosen])
     return status, capsys.readouterr().out
 
 
@@ -76,12 +80,15 @@ def pending_list(tmp_path: Path, with_control_row: bool) -> Path:
     return path
 
 
-def test_check_sweep_passes_on_a_whole_sweep_and_plots(tmp_path, capsys, shipped):
-    print("check sweep: every side state and anchor at six shifts passes and writes the report and the plot")
+@pytest.mark.parametrize("profile, floor", [(None, FLOOR_ROWS), ("library", LIBRARY_FLOOR_ROWS)],
+                         ids=["ci", "library"])
+def test_check_sweep_passes_on_a_whole_sweep_and_plots(tmp_path, capsys, shipped, profile, floor):
+    print(f"check sweep, profile {profile or 'ci'}: every side state and anchor at six shifts passes and writes the "
+          "report and the plot")
     config = project(tmp_path)
-    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", FLOOR_ROWS)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", floor)
     susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
-    status, out = check(config, "sweep", capsys)
+    status, out = check(config, "sweep", capsys, profile=profile)
     print(out[-400:])
     assert status == 0 and out.rstrip().endswith("ageing sweep: PASS")
     assert "floor of the sweep: 0.0200 %" in out
@@ -117,6 +124,20 @@ def test_check_sweep_without_one_repeat_fails(tmp_path, capsys, shipped):
     assert status == 1 and "no floor measurement of aged pilot" in out
 
 
+@pytest.mark.parametrize("profile, floor, message", [
+    (None, LIBRARY_FLOOR_ROWS, "rows at fresh_1p20, outside the profile ci"),
+    ("library", FLOOR_ROWS, "holds no rows at fresh_1p20 of the profile library"),
+], ids=["ci with both supplies", "library with 1.08 V alone"])
+def test_check_sweep_with_the_floor_of_another_profile_fails(tmp_path, capsys, shipped, profile, floor, message):
+    print(f"check sweep, profile {profile or 'ci'}: a floor of the other profile fails")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", floor)
+    susceptibility.write_sweep(tmp_path / "build" / "reports" / "sweep.csv", sweep_rows(shipped))
+    status, out = check(config, "sweep", capsys, profile=profile)
+    print(out[-300:])
+    assert status == 1 and message in out and not (tmp_path / "build" / "plots").exists()
+
+
 @pytest.fixture(scope="module")
 def stresses(tmp_path_factory, shipped):
     """The stress analysis of the shipped cells, run once in a project copy."""
@@ -125,11 +146,16 @@ def stresses(tmp_path_factory, shipped):
     return netlist.prepare(config, shipped[1], 2)
 
 
-def susceptibility_rows(shipped, stresses, moved=1.0) -> list[dict]:
-    """Every stressed device at every step and summary anchor 1 % slower, and every control moved by the factor."""
+def susceptibility_rows(shipped, stresses, moved=1.0, corners=("aged50_1p08",)) -> list[dict]:
+    """Every stressed device at every step and summary anchor 1 % slower, and every control moved by the factor.
+
+    The rows cover the given shifted corners, by default the ci profile's.
+    """
     config, cells = shipped
     rows = []
     for entry in stresses:
+        if entry.corner not in corners:
+            continue
         corner = config.corner(entry.corner)
         anchors = grid.anchors(cells[entry.cell].slews, cells[entry.cell].loads)
         base = {"corner": entry.corner, "vdd": corner.vdd, "cell": entry.cell, "related_pin": entry.related_pin,
@@ -162,7 +188,7 @@ def test_check_susceptibility_lists_the_controls_past_the_floor(tmp_path, capsys
     print(out[-300:])
     assert status == expected
     assert ("listed miss: unstressed" in out) is (moved > 1.0002)
-    assert "sg13g2_nand3_1 at aged50_1p20 (1.20 V): 3 of 3 stressed transistors susceptible" in out
+    assert "sg13g2_nand3_1 at aged50_1p08 (1.08 V): 3 of 3 stressed transistors susceptible" in out
     assert (tmp_path / "build" / "reports" / "susceptibility.txt").is_file()
 
 
@@ -198,6 +224,55 @@ def test_check_susceptibility_without_one_run_fails_and_marks_nothing(tmp_path, 
     assert not (tmp_path / "build" / "reports" / "susceptibility.txt").exists()
 
 
+def test_check_susceptibility_of_the_library_profile_marks_both_supplies(tmp_path, capsys, shipped, stresses):
+    print("check susceptibility --profile library: runs and floor at both supplies pass with a table a supply")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", LIBRARY_FLOOR_ROWS)
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
+                                        susceptibility_rows(shipped, stresses, corners=("aged50_1p20", "aged50_1p08")))
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False), "library")
+    print(out[-300:])
+    assert status == 0
+    assert "sg13g2_nand3_1 at aged50_1p20 (1.20 V): 3 of 3 stressed transistors susceptible" in out
+    assert "sg13g2_nand3_1 at aged50_1p08 (1.08 V): 3 of 3 stressed transistors susceptible" in out
+
+
+@pytest.mark.parametrize("profile, corners, floor, message", [
+    (None, ("aged50_1p20", "aged50_1p08"), FLOOR_ROWS,
+     "susceptibility.csv holds rows at aged50_1p20, outside the profile ci"),
+    (None, ("aged50_1p08",), LIBRARY_FLOOR_ROWS, "repeat holds rows at fresh_1p20, outside the profile ci"),
+    ("library", ("aged50_1p08",), LIBRARY_FLOOR_ROWS,
+     "susceptibility.csv holds no rows at aged50_1p20 of the profile library"),
+    ("library", ("aged50_1p20", "aged50_1p08"), FLOOR_ROWS, "holds no rows at fresh_1p20 of the profile library"),
+], ids=["ci with extra runs", "ci with an extra floor", "library without 1.20 V runs",
+        "library without a 1.20 V floor"])
+def test_check_susceptibility_with_the_rows_of_another_profile_fails(tmp_path, capsys, shipped, stresses, profile,
+                                                                     corners, floor, message):
+    print(f"check susceptibility, profile {profile or 'ci'}: runs at {', '.join(corners)} fail on '{message}'")
+    config = project(tmp_path)
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", floor)
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv",
+                                        susceptibility_rows(shipped, stresses, corners=corners))
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False), profile)
+    assert status == 1 and message in out
+    assert not (tmp_path / "build" / "reports" / "susceptibility.txt").exists()
+
+
+def test_check_susceptibility_needs_the_device_check_transistor_at_every_profile_corner(tmp_path, capsys, shipped,
+                                                                                        stresses):
+    print("check susceptibility --profile library: X2 of sg13g2_nand3_1 A->Y no slower at 1.20 V alone fails")
+    config = project(tmp_path)
+    rows = susceptibility_rows(shipped, stresses, corners=("aged50_1p20", "aged50_1p08"))
+    for row in rows:
+        if (row["corner"], row["cell"], row["related_pin"], row["device"]) == ("aged50_1p20", "sg13g2_nand3_1", "A",
+                                                                               "X2"):
+            row["cell_rise"] = 1.0
+    susceptibility.write_floor(tmp_path / "build" / "checks" / "floor.csv", LIBRARY_FLOOR_ROWS)
+    susceptibility.write_susceptibility(tmp_path / "build" / "checks" / "susceptibility.csv", rows)
+    status, out = check(config, "susceptibility", capsys, pending_list(tmp_path, False), "library")
+    assert status == 1 and "device check's X2 of sg13g2_nand3_1 is not susceptible at aged50_1p20\n" in out
+
+
 def test_run_removes_the_last_rows_before_it_measures(tmp_path, monkeypatch):
     print("hazewatch run: rows of the last run are gone when the new run stops early")
     config = project(tmp_path)
@@ -214,3 +289,21 @@ def test_run_removes_the_last_rows_before_it_measures(tmp_path, monkeypatch):
     with pytest.raises(RuntimeError):
         cli.main(["--config", str(config), "run", "-j", "1"])
     assert not any(path.exists() for path in stale)
+
+
+@pytest.mark.parametrize("given, profile", [([], "ci"), (["--profile", "library"], "library")],
+                         ids=["default", "library"])
+def test_run_hands_its_profile_to_the_bench(tmp_path, monkeypatch, given, profile):
+    print(f"hazewatch run {' '.join(given) or '(no profile)'}: the bench measures under the {profile} profile")
+    config = project(tmp_path)
+    taken = []
+
+    def stop(*arguments, **keywords):
+        taken.append(arguments[-1])
+        raise RuntimeError("stopped before any measurement")
+
+    monkeypatch.setattr(netlist, "prepare", lambda *arguments: [])
+    monkeypatch.setattr(bench, "run_tables", stop)
+    with pytest.raises(RuntimeError):
+        cli.main(["--config", str(config), "run", "-j", "1", *given])
+    assert taken == [profile]

@@ -1,6 +1,5 @@
 * hazewatch capacitance deck: @cell @pin to @output, side state @state, at @corner, the input charge through a series probe
 .param vdd=@vdd
-.param before=0 after=@vdd ramp=1n t1=@t1
 .lib '@models/cornerMOSlv.lib' @process
 .include '@netlist'
 .temp @temp
@@ -8,7 +7,7 @@
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin drive 0 PWL(0 {before} {t1} {before} {t1+ramp} {after})
+Vin drive 0 PWL(0 0 1n 0)
 * The probe's nodes run against the current, so its integral takes the sign of i(Vin) in the bench's deck
 Vprobe probe_out drive 0
 @instance

@@ -1,6 +1,5 @@
 * hazewatch delay deck: @cell @pin to @output, side state @state
 .param vdd=@vdd
-.param slew=1n load=1f ramp=1n t1=0.1n before=@level_before after=@level_after
 .lib '@models/cornerMOSlv.lib' @process
 .include '@netlist'
 .temp @temp
@@ -9,8 +8,8 @@
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
 @side
-Vin @pin 0 PWL(0 {before} {t1} {before} {t1+ramp} {after})
-Cload @output 0 {load}
+Vin @pin 0 PWL(0 @level_before 1n @level_before)
+Cload @output 0 1f
 Xdut @ports @cell
 
 .control

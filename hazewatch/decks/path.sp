@@ -1,6 +1,5 @@
 * hazewatch path deck: @top from @input to @output at @corner
 .param vdd=@vdd
-.param before=@before after=@after first=@first ramp=@ramp
 .lib '@models/cornerMOSlv.lib' @process
 @includes
 .temp @temp
@@ -8,7 +7,7 @@
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
-Vin @input 0 PWL(0 {before} {first} {before} {first+ramp} {after})
+Vin @input 0 PWL(0 @before @start @before @ramp_end @after)
 @sources
 @loads
 @instances

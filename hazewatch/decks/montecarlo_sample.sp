@@ -1,0 +1,4 @@
+* sample @sample: draw every device again with seed @seed
+setseed @seed
+mc_source
+@points

@@ -29,6 +29,7 @@ LVF `ocv_sigma` tables, an aged-delay surrogate and a diff against a committed b
 | Mapping | Maps each design of `[mapping]` with Yosys on every written library and proves the netlist equal to its source. | `hazewatch/yosys.py`, `yosys/` |
 | SDF | Writes SDF from every mapped design with OpenSTA, reads it back on a fresh start, and compares each arc's delay. | `hazewatch/sdf.py`, `sta/sdf_*.tcl` |
 | Ageing sweep and susceptibility | Measures the 10 to 40 mV sweep, each stressed PMOS alone and the repeats of the floor after the tables, then marks each transistor, reports the sweep's figures and plots the shifts. | `hazewatch/sweep.py`, `hazewatch/susceptibility.py`, `hazewatch/plot.py` |
+| Monte Carlo | Measures 100 samples of the kit's local mismatch at the centre anchor of every side state, fresh and aged, one deck a cell and supply, and the die-to-die spread at fresh_1p20, and writes the mean and sigma of each delay. | `hazewatch/montecarlo.py`, `hazewatch/decks/montecarlo*.sp` |
 
 ### Measurement
 
@@ -61,6 +62,26 @@ on the job count or on what was measured first.
 | Largest step | A fortieth of the shorter expected full output transition of the two edges, at most 50 ps. A full transition is the 20 to 80 % slew over 0.6. The input ramp takes no step of its own, since ngspice puts a time point on each corner of the PWL source. |
 | Window after each edge | The time to the later of the ramp's end and the expected 50 % crossing, plus two expected full output transitions, all taken 1.25 times |
 | Integration | Trapezoidal, `reltol=1e-5` |
+
+A deck loads the model library once and sets each point's values with `alter`: the input source's
+PWL vector (`alter @vin[pwl] = [ ... ]`), the load (`alter cload = ...`) and, in the decks that
+need them, the series gate sources and the lumped capacitor. The decks of the pilot, the grid, the
+unseen points, the resolution references, the union, sweep, susceptibility and floor runs, the
+capacitance check, the pair study and the timed paths all work this way. The decks once ran
+`alterparam` and `reset` before every transient, which parses the deck and the model library again.
+`tests/test_alter.py` runs one point of each deck template both ways and requires every delay, slew
+and charge to agree within the repeatability floor.
+
+Three things differ from a deck of parameters, and the decks handle each.
+
+| Hazard | What the decks do |
+|---|---|
+| ngspice's control language reads `0.05n` one unit in the last place away from its netlist parser. A ramp corner moved that far shifted input charges by up to 4e-5 of their value (sg13g2_xor2_1 A falling at fresh_1p08) | The vector gives each ramp corner in seconds with every digit, as the netlist parser computes `0.05n` and `0.05n` plus the ramp |
+| An integral that starts on the ramp's first corner reads either side of the current step there | Every charge integral starts at 0, before the ramp, where only the gate's DC current flows |
+| An `alter` of a device or parameter that the circuit lacks prints an `Error:` line, keeps the old value and exits 0 | A run whose log holds `no such device or model name` or `no such parameter` fails |
+
+A B source that uses `ddt()` also keeps its previous transient's history under `alter`, so the ideal
+test cell of `tests/cases/capacitance_ideal.spice` takes the slope of its input from a capacitor.
 
 `hazewatch.toml` gives the reason for the step rule and the integration method. Both were chosen on
 the six resolution points of all 44 side states, where gear integration read up to 0.18 of the bound
@@ -232,14 +253,74 @@ the same size as the largest seen from being read as a mark. A transistor is sus
 state when any step slows either output edge's delay at any anchor by more than the floor. A control
 that moves its arc either way by more than the floor fails the check, since the stress rule says
 such a PMOS does not move the arc. The transistor of the device check below must be susceptible at
-both supplies. A missing, repeated or garbled run, or a transistor name that the extracted netlist
-lacks, fails the study and gives no mark.
+every shifted corner of the profile. A missing, repeated or garbled run, or a transistor name that
+the extracted netlist lacks, fails the study and gives no mark.
+
+The susceptibility runs, the controls and the floor's repeats take the run's profile, which you give
+as `--profile` to `hazewatch run`, `hazewatch check susceptibility` and `hazewatch check sweep`. The
+sweep covers both supplies in every profile.
+
+| Profile | Taken by | Shifted corners of the susceptibility study and its floor |
+|---|---|---|
+| `ci`, the default | `make test` | those of `[profile.ci] susceptibility_corners`, aged50_1p08 |
+| `library` | `make library` | every shifted corner, aged50_1p20 and aged50_1p08 |
+
+CI runs the study at 1.08 V alone to fit its 45 minutes on two cores. That saves about 460 s of
+ngspice CPU, and 1.08 V is the supply where a low-voltage team's margin is thinnest. Both checks
+expect the rows of their profile's corners and no other, and the floor's repeats at the fresh twins
+of those corners. Rows missing or extra mean that the run and the check took different profiles, so
+the check fails.
 
 `hazewatch check sweep` requires every side state and anchor at fresh and at every step, reports
 the largest shift of each cell and delay at 50 mV and every delay whose shift does not move one way
 over the steps, and plots the shift at the centre anchor into `build/plots/ageing_shift.png`, one
 panel a cell, each arc's default group (the slowest side state at each step), solid at 1.20 V and
 dashed at 1.08 V.
+
+### Monte Carlo sigma
+
+Every `hazewatch run` ends with the Monte Carlo samples. A deck holds one cell at one supply and
+loops over its samples. Each sample sets its seed with `setseed`, draws every device again with
+`mc_source` and then measures the centre anchor (0.3294 ns on the cell's fourth kit load) of every
+side state, fresh and at each shifted corner of that supply, both input edges, each edge from its
+operating point. The deck holds the cell's union netlist with a series gate source at 0 V on every
+PMOS that any arc stresses, and `alter` sets those sources for each point: 50 mV on the side state's
+own stressed set for the aged figure, 0 V on all for the fresh one. The fresh and aged delays of a
+sample therefore share one draw. Each point's step and windows come from its side state's pilot, as
+in the tables.
+
+| Samples | Section of `cornerMOSlv.lib` | Corners | Where the figures go |
+|---|---|---|---|
+| Local mismatch, 100 | `mos_tt_mismatch` | every corner, each side state fresh and aged | `build/reports/sigma.csv` |
+| Die-to-die, 100 | `mos_tt_stat` | fresh_1p20, each side state fresh | the same file, in the report only |
+
+Sample k of the cell with index c in `[bench] cells` uses the seed 1000 × (c + 1) + k. With one seed
+range for every cell, the kit's `agauss` calls draw in instance order and hand the same numbers to the
+same positions in every cell, so the delays of different cells correlated by up to 0.57 (design
+review finding DR24). A cell keeps its seeds at both supplies and fresh and aged. The deck never sets
+`.options seed`, which would draw that seed again at every reload and make every sample equal.
+
+A point that fails to measure or settle runs again with twice the window in a deck of the failing
+samples alone, each with its own seed again, so the retry sees the same draw. After two retries the
+run fails, naming the side state, the sample and its seed. No sample is ever dropped. Every result
+line carries its sample's seed, and a line with a wrong seed, a missing value or a garbled number
+counts as a failure. A deck in which two following samples give every point the same delays fails,
+since the second would have drawn nothing new, and so does a side state whose sigma is 0. The deck
+refuses a union netlist that lacks the series source of a device it shifts.
+
+Sigma is the sample standard deviation, with n − 1. `build/reports/sigma.csv` holds, for every side
+state, corner, output edge and section, the sample count, the mean delay, sigma and sigma over the
+mean, and `build/montecarlo/samples.csv` every sample's delay with its seed. The run prints the
+largest sigma of each cell, corner, section and edge. Die-to-die variation moves every cell of a die
+together, and a timing tool that read it as `ocv_sigma` would add it up along a path as if it were
+independent, so it stays out of every Liberty.
+
+The kit's statistical file `sg13g2_moslv_stat.lib` lacks the comma between the last two arguments of
+the PMOS `muew` line, `gauss(sg13g2_lv_pmos_muew_norm, 0.0235  num_sigmas)`. Under `mos_tt_stat`
+that parameter stayed at its nominal 1.052 for seeds 1 to 5 while the NMOS `muew` and the PMOS
+`themuo` varied, so the die-to-die sigma leaves out the PMOS mobility's spread. The local mismatch
+section does not use this line. `tests/test_montecarlo.py` records what the kit does, so a change of
+the kit shows.
 
 ## Running the bench
 
@@ -261,7 +342,7 @@ extras.
 | Command | What it does |
 |---|---|
 | `make bench` | Extracts the cells with `signoff extract signoff/fresh.toml`, writes the aged netlists, characterises every corner on the committed grids of the default configuration `hazewatch.toml`, and writes `build/liberty/<corner>.lib` for fresh_1p20, fresh_1p08, aged50_1p20 and aged50_1p08 |
-| `make test` | Extracts the cells, writes the aged netlists and stops at once when a committed grid's hash differs from the project's inputs, then runs the unit tests, regenerates the grids of the three side states of `[grids] regenerate` and compares them with the committed files, runs the same characterisation, the own checks, the tests of the written libraries, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
+| `make test` | Extracts the cells, writes the aged netlists and stops at once when a committed grid's hash differs from the project's inputs, then runs the unit tests on one pytest-xdist worker a job, each test file on one worker so that its fixtures are built once, regenerates the grids of the three side states of `[grids] regenerate` and compares them with the committed files, runs the same characterisation, the own checks, the tests of the written libraries, `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml`, prints the time of each stage, the points a side state and corner and the mean ngspice cost of a point, and prints `signoff/pending` last |
 
 `make bench JOBS=2` limits the worker count. It defaults to the number of cores. Once the virtual
 environment exists, you can run each part on its own.
@@ -275,7 +356,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
 | `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
-| `make library` | The release build, `hazewatch run --resolution all` followed by the unseen-point and resolution gates, the capacitance check, the mapping, the pair study of every pair with the designs, the susceptibility study and the sweep check |
+| `make library` | The release build, `hazewatch run --resolution all --profile library` followed by the unseen-point and resolution gates, the capacitance check, the mapping, the pair study of every pair with the designs, the susceptibility study and the sweep check |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check capacitance` | Simulates every written `rise_capacitance` and `fall_capacitance` again in a deck of its own and fails past `[capacitance] check_pct` |
@@ -288,6 +369,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries, the mapped designs of `[paths] mapped` included, so it runs after the mapping |
 | `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
 | `.venv/bin/python -m pytest tests/written` | The tests that need the written libraries and mapped designs, the planted cases of the mapping and SDF checks among them |
+| `.venv/bin/hazewatch moves OLD NEW` | Compares every written delay, slew and capacitance of the libraries in folder NEW with those in folder OLD, corner by corner, prints the largest move of each kind and fails when one passes the repeatability floor of the last run or when the two differ in a cell, group or index |
 | `.venv/bin/hazewatch pending` | Prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `make sample` | Cuts the three committed samples under `liberty/` out of a finished run |
 
@@ -339,7 +421,9 @@ step.
 | `build/reports/sweep.txt` | The largest shift of each cell, corner and delay at 50 mV and the shifts that are not monotonic over the steps |
 | `build/plots/ageing_shift.png` | The delay shift against the threshold shift at each cell's centre anchor |
 | `build/checks/susceptibility.csv`, `build/reports/susceptibility.txt` | Each stressed PMOS and each control beside the fresh tables, and the table of marks a cell and corner |
-| `build/checks/floor.csv` | The two repeats of the fresh tables that make the repeatability floor |
+| `build/checks/floor.csv` | The three repeats of the fresh tables that make the repeatability floor |
+| `build/reports/sigma.csv` | Mean, sigma and sigma over mean of every side state's delays at its centre anchor, by corner, output edge and section |
+| `build/montecarlo/samples.csv` | Every sample's delays with its seed |
 | `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
 | `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
 | `liberty/sg13g2_inv_8_aged50_1p20.lib` | A committed sample of the aged corner at 1.20 V, cut from run X's library |
@@ -378,16 +462,20 @@ wrong type stops the run.
 | `[ageing]` | `device_cell`, `device_related_pin`, `device_output`, `device_when` | sg13g2_nand3_1, A, Y, B&C | The cell, arc and side state of the device check; an empty `device_when` names an arc without side pins |
 | `[ageing]` | `device` | X2 | The PMOS of the device check as the extracted netlist names it. A name that is not in the netlist, or names an NMOS, stops the check with ERROR, and a device outside the arc's stressed set fails it |
 | `[ageing]` | `device_shift_mv`, `device_shift_pct` | 20.0, 2.0 | The device check's shift, and its bound on the series run's rising delay shift against the copy's |
+| `[profile.ci]` | `susceptibility_corners` | aged50_1p08 | Shifted corners of the susceptibility study and its floor under the `ci` profile, which `make test` takes. Each must name a shifted `[[corner]]` |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
 | `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
 | `[capacitance]` | `definition` | mean | The definition of every written `rise_capacitance` and `fall_capacitance`: swing, half, switch or mean (section Input capacitance) |
-| `[capacitance]` | `check_pct` | 1.0 | Bound of the capacitance check, each written figure against its second simulation |
-| `[pairs]` | `receiver_load_pf` | 0.02 | The load on each receiver's output in the pair study |
-| `[pairs]` | `ci_drivers`, `ci_receivers` | sg13g2_a21oi_1, sg13g2_nand3_1, sg13g2_nor2_2 into sg13g2_inv_8 A and sg13g2_a21oi_1 B1 | The pairs that `make test` measures. `make library` measures every cell into every input pin |
-| `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v` | Behavioural designs that Yosys maps, each a module named after its file |
+| `[capacitance]` | `check_pct` | 0.5 | Bound of the capacitance check, each written figure against its second simulation |
+| `[pairs]` | `receiver_loads_pf` | 0.003, 0.02 | The loads on each receiver's output in the pair study, taken in turn |
+| `[pairs]` | `ci_drivers`, `ci_receivers` | sg13g2_a21oi_1 A1 and B1, sg13g2_nand3_1 A and sg13g2_nor2_2 A into sg13g2_inv_8 A | The pairs that `make test` measures. `make library` measures every cell into every input pin |
+| `[montecarlo]` | `samples` | 100 | Samples of the local mismatch and of the die-to-die draw, at most `seed_step` |
+| `[montecarlo]` | `seed_step` | 1000 | Sample k of the cell with index c uses the seed `seed_step` × (c + 1) + k |
+| `[montecarlo]` | `die_to_die_corner` | fresh_1p20 | The fresh corner of the die-to-die samples |
+| `[mapping]` | `designs` | `designs/adder4.v`, `mux4.v`, `parity8.v`, `decoder3.v`, `satadd8.v`, `compare12.v` | Behavioural designs that Yosys maps, each a module named after its file |
 | `[sdf]` | `input_slew_rise_ns`, `input_slew_fall_ns`, `load_pf` | 0.08, 0.06, 0.02 | Input ramps of the SDF designs, which must differ, and the load on every output |
 | `[[corner]]` | `name`, `process`, `vdd`, `temp` | fresh_1p20, fresh_1p08, aged50_1p20, aged50_1p08 | Corners to characterise |
 | `[[corner]]` | `shift_mv` | 0, and 50 at the aged corners | The PMOS threshold shift of a shifted corner, at least 0 |
@@ -1217,9 +1305,9 @@ each review and what covers each.
 
 ## Packages
 
-The package needs liberty-parser, NumPy, Matplotlib and pycosat, and its tests need pytest. All five
-come from PyPI. pycosat builds from source, so `.ci/run` installs gcc and the Python headers when they
-are missing.
+The package needs liberty-parser, NumPy, Matplotlib and pycosat, and its tests need pytest and
+pytest-xdist, which spreads them over the cores. All six come from PyPI. pycosat builds from
+source, so `.ci/run` installs gcc and the Python headers when they are missing.
 
 The path search was asked for with python-sat, whose conflict budget would bound it by conflicts.
 PyPI here does not serve python-sat, so the bench uses pycosat, the picosat solver, which is the
