@@ -31,7 +31,7 @@ grids: extract
 library: extract
 	$(BIN)/hazewatch run -j $(JOBS) --resolution all --profile library
 	$(BIN)/hazewatch check unseen
-	$(BIN)/hazewatch check resolution --scope all
+	$(BIN)/hazewatch check resolution --scope all --profile library
 	$(BIN)/hazewatch check capacitance -j $(JOBS)
 	$(BIN)/hazewatch check mapping
 	$(BIN)/hazewatch pairs --scope all --designs -j $(JOBS)

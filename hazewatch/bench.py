@@ -168,10 +168,10 @@ def run_tables(config: Config, header: KitHeader, cells: dict[str, KitCell], job
                         rows.append({**base, "when": sets[key].state.when, "measured": value[name]})
 
     scope = resolution_scope or config.resolution["side_states"]
-    resolution = resolution_rows(sets, config, header, jobs, stats, scope)
+    resolution = resolution_rows(sets, config, header, jobs, stats, scope, profile)
     union = union_rows(sets, stresses or [], config, header, jobs, stats)
     ageing = sweep.run(sets, stresses or [], config, header, jobs, stats, profile)
-    samples, sigma = montecarlo.run(sets, stresses or [], config, header, jobs, stats)
+    samples, sigma = montecarlo.run(sets, stresses or [], config, header, jobs, stats, profile)
     return Outcome(assemble(sets, arcs, config, cells, dropped), rows, resolution, left_out, refined, union, ageing,
                    capacitance_rows(sets), samples, sigma)
 
@@ -233,11 +233,11 @@ def union_rows(sets: list[TableSet], stresses: list[Stress], config: Config, hea
 
 
 def resolution_rows(sets: list[TableSet], config: Config, header: KitHeader, jobs: int, stats: Stats,
-                scope: str) -> list[dict]:
+                    scope: str, profile: str = "ci") -> list[dict]:
     """Run the reference points of the resolution check beside the bench's own values."""
     chosen = []
     for key, table_set in enumerate(sets):
-        if not characterize.resolution_covers(config, table_set.corner, table_set.cell.name, scope):
+        if not characterize.resolution_covers(config, table_set.corner, table_set.cell.name, scope, profile):
             continue
         covered = [(arc.related_pin, arc.output, state.when) for arc, state in characterize.resolution_states(table_set.cell, scope)]
         if (table_set.arc.related_pin, table_set.arc.output, table_set.state.when) in covered:

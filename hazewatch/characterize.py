@@ -471,12 +471,14 @@ def resolution_states(cell: KitCell, scope: str) -> list[tuple[Arc, SideState]]:
     return states if scope == "all" else states[:1]
 
 
-def resolution_covers(config: Config, corner: Corner, cell: str, scope: str) -> bool:
+def resolution_covers(config: Config, corner: Corner, cell: str, scope: str, profile: str = "ci") -> bool:
     """Whether the resolution check covers a cell at a corner.
 
-    Under the first scope a shifted corner checks only the cells of resolution.aged_cells, since its
-    netlists differ from the fresh ones only by DC sources at PMOS gates.
+    The profile names the corners. Under the first scope a shifted corner checks only the cells of
+    resolution.aged_cells, since its netlists differ from the fresh ones only by DC sources at PMOS gates.
     """
+    if corner.name not in [entry.name for entry in config.resolution_corners(profile)]:
+        return False
     return scope == "all" or not corner.shift_mv or cell in config.resolution["aged_cells"]
 
 

@@ -313,8 +313,8 @@ def check_resolution(args) -> int:
     for corner in config.corners:
         for name in config.cells:
             cell_rows = [row for row in rows if row["corner"] == corner.name and row["cell"] == name]
-            if not characterize.resolution_covers(config, corner, name, scope):
-                print(f"resolution {corner.name} {name}: not in the scope {scope} at a shifted corner, "
+            if not characterize.resolution_covers(config, corner, name, scope, args.profile):
+                print(f"resolution {corner.name} {name}: not in the scope {scope} of profile {args.profile}, "
                       f"{len(cell_rows)} comparisons")
                 continue
 

@@ -17,7 +17,7 @@ SIDE_STATE_CHOICES = ("first", "all")
 PROFILES = ("ci", "library")
 
 # Keys of [profile.ci]
-CI_PROFILE_KEYS = ("susceptibility_corners",)
+CI_PROFILE_KEYS = ("susceptibility_corners", "die_to_die_side_states", "resolution_corners")
 
 # Integration methods that a deck may ask ngspice for
 METHODS = ("gear", "trap")
@@ -116,6 +116,20 @@ class Config:
         if profile == "library":
             return [corner for corner in self.corners if corner.shift_mv]
         return [self.corner(name) for name in self.profiles["ci"]["susceptibility_corners"]]
+
+    def resolution_corners(self, profile: str) -> list[Corner]:
+        """The corners at which a profile runs the resolution check: every corner, or those of [profile.ci]."""
+        if profile not in PROFILES:
+            raise ConfigError(f"no profile named {profile!r}; choose one of {', '.join(PROFILES)}")
+        if profile == "library":
+            return list(self.corners)
+        return [corner for corner in self.corners if corner.name in self.profiles["ci"]["resolution_corners"]]
+
+    def die_to_die_side_states(self, profile: str) -> str:
+        """The side states of each cell in the die-to-die samples: the first, or every one."""
+        if profile not in PROFILES:
+            raise ConfigError(f"no profile named {profile!r}; choose one of {', '.join(PROFILES)}")
+        return "all" if profile == "library" else self.profiles["ci"]["die_to_die_side_states"]
 
     def corner(self, name: str) -> Corner:
         for corner in self.corners:
@@ -373,6 +387,14 @@ def load(path: str | Path) -> Config:
         if not next(corner for corner in corners if corner.name == name).shift_mv:
             raise ConfigError(f"profile.ci.susceptibility_corners names {name}, which is not shifted; the study "
                               "runs at shifted corners only")
+    die_to_die_states = _key(ci, "die_to_die_side_states", str)
+    if die_to_die_states not in SIDE_STATE_CHOICES:
+        raise ConfigError(f"profile.ci.die_to_die_side_states must be one of {SIDE_STATE_CHOICES}, not "
+                          f"{die_to_die_states!r}")
+    checked = _key(ci, "resolution_corners", list)
+    if (not checked or not all(isinstance(name, str) and name in names for name in checked)
+            or len(set(checked)) != len(checked)):
+        raise ConfigError(f"profile.ci.resolution_corners must name corners of [[corner]], each once, not {checked!r}")
 
     return Config(
         root=root,
@@ -425,5 +447,6 @@ def load(path: str | Path) -> Config:
         capacitance={"definition": definition, "check_pct": check_pct},
         pairs={"receiver_loads_pf": receiver_loads, **named},
         montecarlo={"samples": samples, "seed_step": seed_step, "die_to_die_corner": die_to_die},
-        profiles={"ci": {"susceptibility_corners": studied}},
+        profiles={"ci": {"susceptibility_corners": studied, "die_to_die_side_states": die_to_die_states,
+                         "resolution_corners": checked}},
     )

@@ -121,11 +121,12 @@ def union_netlist(config: Config, corner: Corner, cell: str, devices: tuple[str,
     return path
 
 
-def plans(sets: list[TableSet], stresses: list[Stress], config: Config) -> list[Plan]:
+def plans(sets: list[TableSet], stresses: list[Stress], config: Config, profile: str = "ci") -> list[Plan]:
     """The mismatch deck of each cell at each fresh corner's supply, and the die-to-die deck at its own corner.
 
     A mismatch deck measures every side state fresh and at each shifted corner of the same process,
-    supply and temperature, so the fresh and aged figures of a sample share one draw.
+    supply and temperature, so the fresh and aged figures of a sample share one draw. The die-to-die
+    deck takes the first side state of each cell or every one, as the profile says.
     """
     result = []
     for fresh in [corner for corner in config.corners if not corner.shift_mv]:
@@ -142,6 +143,8 @@ def plans(sets: list[TableSet], stresses: list[Stress], config: Config) -> list[
             for kind in kinds:
                 plan = Plan(fresh_sets[0].cell, index, fresh, section(fresh, kind), kind, netlist, devices)
                 plan.conditions = [Condition(table_set, ()) for table_set in fresh_sets]
+                if kind == DIE_TO_DIE and config.die_to_die_side_states(profile) == "first":
+                    plan.conditions = plan.conditions[:1]
                 if kind == MISMATCH:
                     plan.conditions += [Condition(table_set, _stressed(stresses, table_set)) for table_set in aged_sets]
                 result.append(plan)
@@ -373,10 +376,10 @@ def sigma_rows(rows: list[dict]) -> list[dict]:
 
 
 def run(sets: list[TableSet], stresses: list[Stress], config: Config, header: KitHeader, jobs: int,
-        stats: Stats) -> tuple[list[dict], list[dict]]:
+        stats: Stats, profile: str = "ci") -> tuple[list[dict], list[dict]]:
     """Measure the mismatch and die-to-die samples and return their sample rows and sigma rows."""
     samples = config.montecarlo["samples"]
-    every = plans(sets, stresses, config)
+    every = plans(sets, stresses, config, profile)
     rows = []
     for kind in (MISMATCH, DIE_TO_DIE):
         chosen = [plan for plan in every if plan.kind == kind]

@@ -21,7 +21,7 @@ def project(tmp_path: Path) -> Path:
     return config
 
 
-def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first") -> list[dict]:
+def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first", profile: str = "ci") -> list[dict]:
     """Every resolution row the scope asks for, the bench at 1 ns plus the difference and the reference at 1 ns.
 
     At 1 ns the bound is 50 ps, so the limit of 0.1 of it is 5 ps. The first row takes the difference and
@@ -33,7 +33,7 @@ def rows(difference_ps: float = 0.5, skip: tuple = (), scope: str = "first") -> 
     for corner_record in shipped.corners:
         corner = corner_record.name
         for cell in shipped.cells:
-            if (cell, corner) in skip or not resolution_covers(shipped, corner_record, cell, scope):
+            if (cell, corner) in skip or not resolution_covers(shipped, corner_record, cell, scope, profile):
                 continue
             for arc, state in resolution_states(cells[cell], scope):
                 for slew, load in resolution_points(cells[cell]):
@@ -84,7 +84,7 @@ def test_resolution_gate_at_a_shifted_corner_needs_its_cells_alone(tmp_path, cap
     status, out = gate(config, capsys)
     assert status == 1
     assert "FAIL resolution aged50_1p08 sg13g2_inv_8: 24 reference values missing" in out
-    assert "resolution aged50_1p08 sg13g2_xor2_1: not in the scope first at a shifted corner" in out
+    assert "resolution aged50_1p08 sg13g2_xor2_1: not in the scope first of profile ci" in out
     write_resolution(path, rows())
     assert gate(config, capsys)[0] == 0
 
@@ -104,9 +104,23 @@ def test_resolution_gate_for_every_side_state_needs_them_all(tmp_path, capsys):
     write_resolution(path, rows())
     status = cli.main(["--config", str(config), "check", "resolution", "--scope", "all"])
     out = capsys.readouterr().out
-    assert status == 1 and "FAIL resolution fresh_1p20 sg13g2_nand3_1" in out
+    assert status == 1 and "FAIL resolution fresh_1p08 sg13g2_nand3_1" in out
     write_resolution(path, rows(scope="all"))
     assert cli.main(["--config", str(config), "check", "resolution", "--scope", "all"]) == 0
+
+
+def test_resolution_gate_of_the_library_profile_needs_every_corner(tmp_path, capsys):
+    print("check resolution: the ci profile's rows at the 1.08 V corners pass under ci and fail under library")
+    config = project(tmp_path)
+    path = tmp_path / "build" / "checks" / "resolution.csv"
+    write_resolution(path, rows())
+    assert {row["corner"] for row in rows()} == {"fresh_1p08", "aged50_1p08"}
+    assert gate(config, capsys)[0] == 0
+    status = cli.main(["--config", str(config), "check", "resolution", "--profile", "library"])
+    out = capsys.readouterr().out
+    assert status == 1 and "FAIL resolution fresh_1p20 sg13g2_inv_8: 24 reference values missing" in out
+    write_resolution(path, rows(profile="library"))
+    assert cli.main(["--config", str(config), "check", "resolution", "--profile", "library"]) == 0
 
 
 def test_unseen_gate_without_the_pending_list_fails(tmp_path, capsys):

@@ -396,6 +396,33 @@ def test_profile_corners_must_be_shifted_corners(tmp_path, corners, message):
         load(write(tmp_path, data))
 
 
+def test_shipped_narrowings_of_die_to_die_and_resolution():
+    print("config: ci takes each cell's first side state into die-to-die and checks resolution at 1.08 V alone")
+    config = load(SHIPPED)
+    assert config.die_to_die_side_states("ci") == "first"
+    assert config.die_to_die_side_states("library") == "all"
+    assert [corner.name for corner in config.resolution_corners("ci")] == ["fresh_1p08", "aged50_1p08"]
+    assert [corner.name for corner in config.resolution_corners("library")] == [corner.name for corner in config.corners]
+    for method in (config.die_to_die_side_states, config.resolution_corners):
+        with pytest.raises(ConfigError, match="no profile named 'nightly'"):
+            method("nightly")
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("die_to_die_side_states", "second", "die_to_die_side_states must be one of"),
+    ("die_to_die_side_states", 1, "die_to_die_side_states should be str"),
+    ("resolution_corners", ["nokit_corner"], "resolution_corners must name corners"),
+    ("resolution_corners", [], "resolution_corners must name corners"),
+    ("resolution_corners", ["fresh_1p08", "fresh_1p08"], "resolution_corners must name corners"),
+], ids=["unknown scope", "number", "unknown corner", "empty", "twice"])
+def test_profile_narrowings_refuse_wrong_values(tmp_path, key, value, message):
+    print(f"config: profile.ci.{key} = {toml_value(value)} raises")
+    data = changed()
+    data["profile"]["ci"][key] = value
+    with pytest.raises(ConfigError, match=message):
+        load(write(tmp_path, data))
+
+
 def test_profile_unknown_key_or_profile_raises(tmp_path):
     print("config: an unknown key of [profile.ci] and a [profile.nightly] raise")
     data = changed()

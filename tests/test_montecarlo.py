@@ -6,6 +6,7 @@ import re
 from pathlib import Path
 from types import SimpleNamespace
 
+import numpy
 import pytest
 
 from hazewatch import config as configuration
@@ -371,6 +372,43 @@ def test_cells_draw_independently(bench):
         f"the control on shared seeds correlates by only {shared:+.3f}, within the bound {bound:.3f}")
 
 
+def test_sigma_against_one_deck_a_seed(bench):
+    print(f"montecarlo: the product's mean and sigma of {NAND} {PIN} at {CORNER} over {SAMPLES} samples against "
+          f"{SAMPLES} decks of one sample each under .options seed, summed here with numpy")
+    config, header = bench.config, bench.header
+    first = bench.states[NAND][0]
+    plan = Plan(first.cell, bench.index[NAND], first.corner, montecarlo.section(first.corner, MISMATCH), MISMATCH,
+                config.netlist_path(NAND), (), [Condition(first, ())])
+
+    # Take the product's sigma rows
+    found = montecarlo.measure([plan], SAMPLES, config, header, 2, Stats(), "product sigma")
+    rows = {row["edge"]: row for row in montecarlo.sigma_rows(montecarlo.sample_rows([plan], SAMPLES, found, config))}
+
+    # Run each seed in a deck of its own and sum by hand
+    # NAND's A edge inverts, so the rising input gives the falling output.
+    decks = [options_deck(montecarlo.deck(plan, {sample: [0]}, 1.0, config, header), seed_of(bench, NAND, sample))
+             for sample in range(SAMPLES)]
+    outcomes, cpu, _ = montecarlo.run_all(decks, 2, "one deck a seed")
+    print(f"  {len(decks)} decks, {cpu:.1f} s of ngspice CPU")
+    delays = {"fall": [], "rise": []}
+    for sample, outcome in enumerate(outcomes):
+        values = outcome[montecarlo.point_id(sample, 0)]
+        assert values is not None, f"seed {seed_of(bench, NAND, sample)} did not measure"
+        delays["fall"].append(values["delay_first"] * 1e9)
+        delays["rise"].append(values["delay_second"] * 1e9)
+    for edge, values in delays.items():
+        mean, sigma = float(numpy.mean(values)), float(numpy.std(values, ddof=1))
+        row = rows[edge]
+        print(f"  {edge}: product mean {row['mean_ns'] * 1000:.4f} ps sigma {row['sigma_ns'] * 1000:.4f} ps, "
+              f"by hand mean {mean * 1000:.4f} ps sigma {sigma * 1000:.4f} ps")
+        assert row["samples"] == SAMPLES
+        assert row["mean_ns"] == pytest.approx(mean, rel=1e-9)
+        assert row["sigma_ns"] == pytest.approx(sigma, rel=1e-9)
+
+    # Require the two edges apart, so that a swap would show
+    assert abs(rows["rise"]["sigma_ns"] / rows["fall"]["sigma_ns"] - 1) > 0.2
+
+
 def test_deck_of_one_side_state_holds_its_side_pins(bench):
     plan = plan_of(bench, NAND, bench.index[NAND])
     plan.conditions = plan.conditions[:1]
@@ -387,6 +425,19 @@ def test_deck_of_one_side_state_holds_its_side_pins(bench):
 
 
 # Sigma
+
+def test_die_to_die_takes_the_profiles_side_states(bench):
+    print("montecarlo: the ci profile's die-to-die deck holds each cell's first side state, the library's every one")
+    config = dataclasses.replace(bench.config, corners=[bench.shipped.corner("fresh_1p20")], cells=[NAND])
+    sets = table_sets(config, bench.cells)
+    counts = {}
+    for profile in ("ci", "library"):
+        chosen = [plan for plan in montecarlo.plans(sets, [], config, profile) if plan.kind == montecarlo.DIE_TO_DIE]
+        counts[profile] = [len(plan.conditions) for plan in chosen]
+        print(f"  {profile}: {counts[profile]} side states")
+    assert counts == {"ci": [1], "library": [len(sets)]}
+    assert len(sets) == 3
+
 
 def test_sigma_by_hand():
     values = [1.0, 2.0, 4.0, 7.0]

@@ -256,20 +256,11 @@ such a PMOS does not move the arc. The transistor of the device check below must
 every shifted corner of the profile. A missing, repeated or garbled run, or a transistor name that
 the extracted netlist lacks, fails the study and gives no mark.
 
-The susceptibility runs, the controls and the floor's repeats take the run's profile, which you give
-as `--profile` to `hazewatch run`, `hazewatch check susceptibility` and `hazewatch check sweep`. The
-sweep covers both supplies in every profile.
-
-| Profile | Taken by | Shifted corners of the susceptibility study and its floor |
-|---|---|---|
-| `ci`, the default | `make test` | those of `[profile.ci] susceptibility_corners`, aged50_1p08 |
-| `library` | `make library` | every shifted corner, aged50_1p20 and aged50_1p08 |
-
-CI runs the study at 1.08 V alone to fit its 45 minutes on two cores. That saves about 460 s of
-ngspice CPU, and 1.08 V is the supply where a low-voltage team's margin is thinnest. Both checks
-expect the rows of their profile's corners and no other, and the floor's repeats at the fresh twins
-of those corners. Rows missing or extra mean that the run and the check took different profiles, so
-the check fails.
+The susceptibility runs, the controls and the floor's repeats take the run's profile (section CI
+profile below), which runs them at 1.08 V alone in `make test`. The sweep covers both supplies in every
+profile. Both checks expect the rows of their profile's corners and no other, and the floor's repeats
+at the fresh twins of those corners. Rows missing or extra mean that the run and the check took
+different profiles, so the check fails.
 
 `hazewatch check sweep` requires every side state and anchor at fresh and at every step, reports
 the largest shift of each cell and delay at 50 mV and every delay whose shift does not move one way
@@ -315,12 +306,49 @@ largest sigma of each cell, corner, section and edge. Die-to-die variation moves
 together, and a timing tool that read it as `ocv_sigma` would add it up along a path as if it were
 independent, so it stays out of every Liberty.
 
+Run AS gave these sigmas at the centre anchors, in ps with sigma over the mean, each the largest over
+the cell's side states. The die-to-die figures lack the PMOS mobility, as the next paragraph explains.
+
+| Cell | Rise, fresh_1p08 | Rise, aged50_1p08 | Fall, fresh_1p08 | Fall, aged50_1p08 | Rise, die-to-die at fresh_1p20 | Fall, die-to-die at fresh_1p20 |
+|---|---|---|---|---|---|---|
+| sg13g2_inv_8 | 2.45 (0.6 %) | 2.88 (0.7 %) | 3.32 (1.0 %) | 3.33 (1.0 %) | 12.36 (3.7 %) | 22.94 (7.7 %) |
+| sg13g2_nand3_1 | 7.71 (2.0 %) | 9.01 (2.1 %) | 17.90 (2.7 %) | 17.93 (2.7 %) | 11.50 (3.4 %) | 60.32 (11.1 %) |
+| sg13g2_a21oi_1 | 10.41 (1.7 %) | 12.19 (1.7 %) | 13.28 (2.6 %) | 13.28 (2.6 %) | 25.52 (4.9 %) | 44.65 (10.5 %) |
+| sg13g2_mux2_1 | 10.15 (2.4 %) | 11.37 (2.4 %) | 11.32 (2.3 %) | 11.63 (2.3 %) | 20.74 (5.9 %) | 32.33 (8.2 %) |
+| sg13g2_xor2_1 | 11.78 (1.8 %) | 13.23 (1.8 %) | 14.07 (2.8 %) | 14.07 (2.8 %) | 31.65 (6.0 %) | 48.19 (11.6 %) |
+| sg13g2_nor2_2 | 4.42 (1.2 %) | 5.06 (1.2 %) | 4.92 (1.9 %) | 4.93 (1.9 %) | 14.97 (4.7 %) | 17.07 (7.4 %) |
+| sg13g2_buf_1 | 11.16 (2.9 %) | 12.28 (2.9 %) | 8.56 (2.5 %) | 8.60 (2.3 %) | 20.21 (6.4 %) | 17.27 (6.0 %) |
+
+Ageing widens the rising edges, which the stressed PMOS drive, by 10 to 18 % and leaves the falling
+edges within 3 %. A second simulation stands beside the product's figure at one point:
+`tests/test_montecarlo.py` runs sg13g2_nand3_1 A at fresh_1p08 in 100 decks of one sample each under
+`.options seed`, sums them with NumPy, and requires the product's mean and sigma of both edges, 664.85
+and 17.900 ps falling and 388.90 and 7.714 ps rising, to agree within 1e-9 of their value.
+
 The kit's statistical file `sg13g2_moslv_stat.lib` lacks the comma between the last two arguments of
 the PMOS `muew` line, `gauss(sg13g2_lv_pmos_muew_norm, 0.0235  num_sigmas)`. Under `mos_tt_stat`
 that parameter stayed at its nominal 1.052 for seeds 1 to 5 while the NMOS `muew` and the PMOS
 `themuo` varied, so the die-to-die sigma leaves out the PMOS mobility's spread. The local mismatch
 section does not use this line. `tests/test_montecarlo.py` records what the kit does, so a change of
 the kit shows.
+
+### CI profile
+
+`make test` runs the CI profile and `make library` the library profile, which keeps the whole scope.
+You give the profile as `--profile ci` or `--profile library` to `hazewatch run` and to the checks
+that judge its rows. The plan lists five narrowings in order, to be taken until CI fits 45 minutes on
+two cores. Each that applies today is a fixed list in `[profile.ci]` of `hazewatch.toml`.
+
+| Order | Narrowing of the CI profile | Setting | Saving, plan's estimate | Reason |
+|---|---|---|---|---|
+| 1 | Susceptibility study, its controls and the floor's repeats at aged50_1p08 alone | `susceptibility_corners` | 460 s of CPU | 1.08 V is the supply where a low-voltage team's margin is thinnest |
+| 2 | LVF sigma grid at the two 1.08 V corners alone | none yet | 540 s | the same supply; the LVF grid is not built yet, and the narrowing comes with it |
+| 3 | Die-to-die samples of each cell's first side state alone | `die_to_die_side_states` | 120 s, as the reloads stay | the figure stands in the report only, and no gate reads it |
+| 4 | The 200-sample check's centre anchors at the 1.08 V corners alone | none yet | 290 s | the check is not built yet, and the narrowing comes with it |
+| 5 | Resolution check at fresh_1p08 and aged50_1p08 alone | `resolution_corners` | 200 s | both supplies share one extraction and one step rule, and the reference runs cost 5 s a point |
+
+No gate's scope narrows with them: every written table is still checked at its unseen points, and
+every written capacitance by its second simulation. The section Performance gives the measured cost.
 
 ## Running the bench
 
@@ -356,7 +384,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch grid --regenerate` | Regenerates the side states of `[grids] regenerate` and fails when one differs from its committed grid |
 | `.venv/bin/hazewatch run -j N` | Characterises on the committed grids and writes Liberty with N workers |
 | `.venv/bin/hazewatch run --resolution all` | The same, with reference runs for every side state in place of the first of each cell |
-| `make library` | The release build, `hazewatch run --resolution all --profile library` followed by the unseen-point and resolution gates, the capacitance check, the mapping, the pair study of every pair with the designs, the susceptibility study and the sweep check |
+| `make library` | The release build, `hazewatch run --resolution all --profile library` followed by the unseen-point and resolution gates at every corner, the capacitance check, the mapping, the pair study of every pair with the designs, the susceptibility study and the sweep check |
 | `.venv/bin/hazewatch check unseen` | The unseen-point gate on the written libraries |
 | `.venv/bin/hazewatch check resolution` | The resolution gate on the reference runs of the last `hazewatch run` |
 | `.venv/bin/hazewatch check capacitance` | Simulates every written `rise_capacitance` and `fall_capacitance` again in a deck of its own and fails past `[capacitance] check_pct` |
@@ -463,6 +491,8 @@ wrong type stops the run.
 | `[ageing]` | `device` | X2 | The PMOS of the device check as the extracted netlist names it. A name that is not in the netlist, or names an NMOS, stops the check with ERROR, and a device outside the arc's stressed set fails it |
 | `[ageing]` | `device_shift_mv`, `device_shift_pct` | 20.0, 2.0 | The device check's shift, and its bound on the series run's rising delay shift against the copy's |
 | `[profile.ci]` | `susceptibility_corners` | aged50_1p08 | Shifted corners of the susceptibility study and its floor under the `ci` profile, which `make test` takes. Each must name a shifted `[[corner]]` |
+| `[profile.ci]` | `die_to_die_side_states` | first | `first` takes each cell's first side state into the die-to-die samples under the `ci` profile, `all` every one |
+| `[profile.ci]` | `resolution_corners` | fresh_1p08, aged50_1p08 | Corners of the resolution check under the `ci` profile |
 | `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v` | Structural netlists of the timed paths, each a module named after its file |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
@@ -905,6 +935,31 @@ In a probe under the reference timing of the resolution check the same three run
 −0.387 %, so the bench's step is not what sets the difference. With either planted fault the arc's
 stressed set no longer holds X2 (X5 under `nmos_shift`, none under `dropped_device`), and the device
 check fails too.
+
+### Decks set by alter
+
+The decks moved from `alterparam` and `reset` to `alter` in commit 9cccece, and `make grids` regenerated
+the committed grids on it, which changed only their hashes. You compare two sets of libraries with
+`hazewatch moves OLD NEW`, which reads every delay and slew table entry and every input capacitance
+of both, fails when a cell, group or index differs, and fails when a value moves past the
+repeatability floor of the last run, 0.0006 %. It compares no figure that the bench copies from the
+kit, such as `max_transition`, `max_capacitance` or the area.
+
+| New libraries | Old libraries | Delay entries | Slew entries | Largest capacitance move |
+|---|---|---|---|---|
+| run AS, pin capacitance by the mean | commit 4453b5d, the last with `alterparam`, from the cache of its own runs | 25,048, none moved | 25,048, none moved | −0.0005 %, sg13g2_inv_8 A `rise_capacitance` at fresh_1p20, 0.0204063 to 0.0204062 pF |
+| run AS written again with `definition = "swing"`, as commit 37804d6 wrote | commit 37804d6, run again today by that commit's own code in a worktree of its own | 25,048, none moved | 25,048, none moved | −0.0004 %, sg13g2_buf_1 A `fall_capacitance` at fresh_1p08, 0.00261975 to 0.00261974 pF |
+
+Run AS is a development `hazewatch run -j 7` on eight busy cores whose decks are those of commit
+9cccece. Both comparisons print `moves: PASS`, and every capacitance that moved moved by one or two
+units of its last written digit, 23 against commit 4453b5d and 12 against commit 37804d6 of the 180
+of each. Two earlier forms of the `alter` decks did not pass. With each charge integral
+starting on the ramp's first corner, `tests/test_alter.py` read charges up to 0.15 % apart from the
+`alterparam` deck, so every integral now starts at 0. Run AR, a development run with the ramp corners
+still written as `0.05n`, gave the same delays and slews, but 7 to 21 capacitances a corner moved past
+the floor, by up to 0.0039 % against commit 37804d6, since the control language reads `0.05n` one unit
+in the last place away from the netlist parser. The decks now give those times in seconds with every
+digit.
 
 ### Each edge from its operating point
 
