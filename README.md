@@ -283,7 +283,7 @@ in the tables.
 | Samples | Section of `cornerMOSlv.lib` | Corners | Where the figures go |
 |---|---|---|---|
 | Local mismatch, 100 | `mos_tt_mismatch` | every corner, each side state fresh and aged | `build/reports/sigma.csv` |
-| Die-to-die, 100 | `mos_tt_stat` | fresh_1p20, each side state fresh | the same file, in the report only |
+| Die-to-die, 100 | `mos_tt_stat` | fresh_1p20, fresh, each cell's first side state in `make test` and every side state in `make library` | the same file, in the report only |
 
 Sample k of the cell with index c in `[bench] cells` uses the seed 1000 × (c + 1) + k. With one seed
 range for every cell, the kit's `agauss` calls draw in instance order and hand the same numbers to the
@@ -306,8 +306,8 @@ largest sigma of each cell, corner, section and edge. Die-to-die variation moves
 together, and a timing tool that read it as `ocv_sigma` would add it up along a path as if it were
 independent, so it stays out of every Liberty.
 
-Run AS gave these sigmas at the centre anchors, in ps with sigma over the mean, each the largest over
-the cell's side states. The die-to-die figures lack the PMOS mobility, as the next paragraph explains.
+Run AS, a development run that took every side state into the die-to-die samples, gave these sigmas
+at the centre anchors, in ps with sigma over the mean, each the largest over the cell's side states. The die-to-die figures lack the PMOS mobility, as the next paragraph explains.
 
 | Cell | Rise, fresh_1p08 | Rise, aged50_1p08 | Fall, fresh_1p08 | Fall, aged50_1p08 | Rise, die-to-die at fresh_1p20 | Fall, die-to-die at fresh_1p20 |
 |---|---|---|---|---|---|---|
@@ -1269,94 +1269,92 @@ holds.
 ## Performance
 
 `make test` prints the time of each stage, `build/reports/grid_stages.txt` and
-`build/reports/stages.txt`. Run AB (commit 5e38f15, see the section Each edge from its operating
-point) took 43 min 36 s in all on two cores, from clone to its last line. Run X, the CI run before
-the sweep and before each edge got its own transient, took about 25 minutes.
+`build/reports/stages.txt`. Run AV is `.ci/run` on a clean clone of commit b6c9ae8 on two cores
+(`taskset -c 0,1`) of an otherwise idle eight-core machine with an empty HOME. It passed in 48 min 20
+s from clone to its last line, SIGNOFF PASS fresh and aged. Run AB is the same on commit 5e38f15,
+before the pair study, the capacitance check, `alter` and Monte Carlo.
 
-| Stage | Run X | Run AB |
+| Stage | Run AB | Run AV |
 |---|---|---|
-| Set-up of the virtual environment, the rest of the run | about 20 s | about 20 s |
-| `signoff extract` | 2 s | 2 s |
-| Grid hashes, with the stress analysis and the aged netlists | 2 s | 3 s |
-| Unit tests | 102 s | 161 s |
-| Grid regeneration, three side states | 41 s | 50 s |
-| Characterisation, four corners, with the sweep, susceptibility and floor runs in run AB | 1189 s | 2170 s |
-| Own checks: unseen points, resolution, union, susceptibility, sweep | 6 s | 10 s |
-| Ageing cross-check, with the device check in run AB | 4 s | 10 s |
-| Mapping, timed paths, SDF | 84 s | 85 s |
-| Tests of the written libraries | 20 s | 21 s |
-| `signoff run signoff/fresh.toml` | 10 s | 10 s |
-| `signoff run signoff/aged.toml`, with its faults | 49 s | 75 s |
+| Set-up of the virtual environment | about 20 s | about 40 s |
+| `signoff extract`, grid hashes with the stress analysis | 5 s | 7 s |
+| Unit tests, on one core in run AB and two pytest-xdist workers in run AV | 161 s | 261 s |
+| Grid regeneration, three side states | 50 s | 51 s |
+| Characterisation, four corners | 2170 s | 1980 s |
+| Own checks: unseen points, resolution, union, susceptibility, sweep | 10 s | 14 s |
+| Capacitance check | not built | 29 s |
+| Pair study, CI subset | not built | 184 s |
+| Ageing cross-check with the device check | 10 s | 11 s |
+| Mapping, timed paths, SDF | 85 s | 172 s |
+| Tests of the written libraries | 21 s | 67 s |
+| `signoff run signoff/fresh.toml` and `signoff run signoff/aged.toml` with its faults | 85 s | 87 s |
 
-Characterisation by step in run AB, over 88 side states and corners on the committed grids:
+Characterisation by step in run AV, over 88 side states and corners on the committed grids:
 
-| Step | Points | Simulated | Wall s | ngspice CPU s | CPU a point (s) |
-|---|---|---|---|---|---|
-| Pilot | 792 | 675 | 74.1 | 146.5 | 0.217 |
-| Committed grid | 9958 | 9958 | 570.0 | 1132.1 | 0.114 |
-| Unseen points | 9230 | 9230 | 496.4 | 985.4 | 0.107 |
-| Resolution reference runs | 108 | 108 | 208.3 | 414.2 | 3.835 |
-| Union netlists | 270 | 270 | 18.8 | 36.5 | 0.135 |
-| Ageing sweep, 10 to 40 mV at the 16 sweep anchors | 2816 | 2816 | 185.9 | 369.0 | 0.131 |
-| Susceptibility, 74 pairs a supply over 5 steps at 9 anchors, and 48 controls | 6708 | 6708 | 513.3 | 1018.6 | 0.152 |
-| Repeatability floor, three repeats | 1496 | 1496 | 99.3 | 195.2 | 0.130 |
+| Step | Points | Wall s | ngspice CPU s | CPU a point (s) |
+|---|---|---|---|---|
+| Pilot | 792, 675 simulated | 78.0 | 154.3 | 0.229 |
+| Committed grid | 9958 | 519.9 | 1029.3 | 0.103 |
+| Unseen points | 9230 | 453.1 | 896.9 | 0.097 |
+| Resolution reference runs at the 1.08 V corners | 54 | 135.2 | 262.5 | 4.862 |
+| Union netlists | 270 | 16.8 | 32.3 | 0.120 |
+| Ageing sweep, 10 to 40 mV at the 16 sweep anchors | 2816 | 174.2 | 344.1 | 0.122 |
+| Susceptibility at aged50_1p08 | 3354 | 232.1 | 458.4 | 0.137 |
+| Repeatability floor, three repeats at fresh_1p08 | 748 | 45.0 | 87.5 | 0.117 |
+| Monte Carlo mismatch, 100 samples of 88 centre anchors | 8800, with 1400 reloads | 290.5 | 573.6 | 0.065 |
+| Monte Carlo die-to-die, 100 samples of 7 centre anchors | 700, with 700 reloads | 30.8 | 57.4 | 0.082 |
 
-The sweep and susceptibility stages took 699 s of wall time on two cores, 798 s with the floor.
-Over the pilot, the grid and the unseen points the run spent 227 points a side state and corner and
-0.114 s of ngspice CPU a point, against 0.097 s in run X. A point now runs two transients, each with
-its own operating point, which a probe in the design review of this step measured at 18 to 21 % more
-CPU a point on the same 16 points. The CPU target of 0.1 s a point therefore stays in `signoff/pending`.
+A Monte Carlo point is two transients, so a transient with its share of the reloads cost 0.033 s,
+against the plan's 0.04 s and 0.05 s a reload. Over the pilot, the grid and the unseen points run AV
+spent 227 points a side state and corner and 0.105 s of ngspice CPU a point, against run AB's 0.114 s.
+The target of 0.1 s stays in `signoff/pending`.
 
-| Target | Run X | Run AB |
-|---|---|---|
-| Points a side state and corner in a run on committed grids, at most 230 | 225 | 227 |
-| ngspice CPU a point, at most 0.1 s | 0.097 s | 0.114 s |
+`alter` alone saves more than that. A probe on one idle core ran one committed-grid deck of 40 points
+of each cell at fresh_1p08 both ways, with the measures of today's deck: `alter` took 0.60 to 0.74 of
+the CPU of `alterparam` and `reset`, median 0.70. Between run AB and run AV each point also gained the
+five charge measures of each edge that the capacitance definitions need, whose cost was not measured
+apart.
 
-Run AK, `.ci/run` on a clean clone of commit 3e020a5 on two cores with an empty HOME, passed in
-about 58 minutes: unit tests 268 s, grid regeneration 76 s, characterisation 2836 s, mapping 7 s,
-timed paths 144 s on two workers, SDF 4 s, tests of the written libraries 49 s and the two sign-off
-runs 90 s. Its bench read 0.160 s of ngspice CPU a point against run AB's 0.114 s, since other runs of
-this session shared the machine on other cores, as in run AG, so its stage times are no measure of an
-idle machine and the 45-minute figure of the plan was not judged on it. The timed paths now hold
-eight designs and both new designs' decks, and took 144 s where run AB's mapping, timed paths and SDF
-took 85 s together.
+Runs AT and AU are `.ci/run` on clean clones of commit 9cccece, before the die-to-die and resolution
+narrowings, started together on cores 0 and 1 and on cores 2 to 7. Both passed with SIGNOFF PASS fresh
+and aged. Run AT took 55 minutes, and run AU on six cores about 26. With eight busy cores their bench
+read 0.115 and 0.124 s of CPU a point, so neither is a measure of an idle machine.
 
-Run AO, `.ci/run` on a clean clone of commit 99358a8 on all eight cores with an empty HOME, passed in
-about 21 minutes. It adds two stages: the capacitance check took 11 s and the pair study's CI subset
-60 s of wall time, the study about 430 s of CPU in a development run of the same subset, about 3.5
-minutes on two cores. Its bench read 0.130 s of ngspice CPU a point on eight busy cores, where each
-point now also measures two more charge windows an edge. That is no measure of a two-core machine,
-and the cost of those windows on one was not measured apart.
+The plan's budget for the CI profile, corrected with run AV's stages. Stages that run one after
+another are not divided by the cores. The two stages not built yet are costed at run AV's 0.065 s a
+Monte Carlo point, a grid point taken 1.25 times a centre anchor as in the plan.
 
-The plan's budget for the CI profile, corrected with run AB's figures. Stages that run one after
-another are not divided by the cores.
-
-| Stage of the CI profile | Transients | CPU | Cost taken from |
+| Stage of the CI profile | Points | CPU | Cost taken from |
 |---|---|---|---|
-| Fresh and aged 50 mV tables with pilot and unseen points, and the union runs | 20,250 | 2,300 s | run AB |
-| Grid regeneration, two fresh side states and one aged | 1,300 | 89 s | run AB |
-| Resolution check | 108 | 414 s | run AB |
-| Sweep, susceptibility and the floor's repeats | 11,020 | 1,583 s | run AB |
-| Surrogate playback | about 360 | 41 s | table points, 0.114 s |
-| Monte Carlo, 100 samples, as the plan counts them | 19,000 | about 1,860 s | the plan's count at run AB's cost a point, 1.2 times run X's |
-| 200-sample check | 6,400 | about 650 s | the same |
-| Total in parallel | about 58,400 | about 6,940 s | 64 min at 1.8 cores, 58 min at run AB's 1.99 |
-| Timed paths, mapping, SDF, the cross-checks, two sign-off runs with their faults, the `--quick` fault run, unit tests and set-up, one after another | | about 480 s | the stages built so far took about 400 s in run AB |
+| Pilot, committed grids and unseen points at 4 corners | 19,980 | 2,081 s | run AV |
+| Resolution check at the 1.08 V corners | 54 | 263 s | run AV |
+| Union netlists | 270 | 32 s | run AV |
+| Sweep 10 to 40 mV at 16 anchors | 2,816 | 344 s | run AV |
+| Susceptibility and its floor at 1.08 V | 4,102 | 546 s | run AV |
+| Mismatch sigma at the centre anchors, 100 samples, 14 decks | 8,800 and 1,400 reloads | 574 s | run AV |
+| Die-to-die sigma, first side state of each cell | 700 and 700 reloads | 57 s | run AV |
+| Characterisation as run AV measured it | | 3,896 s, 1,980 s of wall time at 1.97 cores | run AV |
+| LVF grid of sg13g2_nand3_1 A to Y, about 20 points at the two 1.08 V corners | 4,000 | about 330 s | run AV's Monte Carlo point |
+| 200-sample check, its centre anchors at 1.08 V, and 8 LVF midpoints | about 4,400 | about 320 s | the same, with the plan's share of the narrowing |
+| Surrogate playback and the doubled-length fault's `--quick` run | about 970 | about 100 s | run AV's bench point |
+| Stages after the characterisation, unit tests and set-up, one after another | | about 920 s | run AV |
 
-The stages built so far took 43.6 minutes in run AB, inside 50, so the CI profile is not narrowed
-yet. With Monte Carlo and LVF the budget passes 60 minutes on two cores. The plan's narrowing,
-susceptibility at 1.08 V only (about 510 s of CPU less) and the LVF grid at the fresh corners only,
-then comes first, and the cost of the second transient a point is the figure to win back.
+Run AV took 48 minutes, past the 45 of the plan, with the first, third and fifth narrowings taken.
+The second and fourth narrow the LVF grid and the 200-sample check, which are not built. With those
+two stages the CI profile comes to about 55 minutes on two cores. The stages that grew most since run
+AB are the unit tests (161 to 261 s, with the new tests that run ngspice), the pair study (184 s) and
+the timed paths of eight designs (161 s). The target stays in `signoff/pending` with these figures.
 
 ## Pending work
 
 `signoff/pending` lists what is not met or not built yet, a row each, with its reason. `make test`
 prints it last and fails if an accuracy gate stands on it. It holds the parts of the plan not built
-yet (Monte Carlo and LVF, the surrogate, the baseline and diff), the two planted faults of those
-steps, the four open cases of the plan's second review and one of its fourth round, the cost a point, which CI meets in
-some runs and not in others, the fourteen side states whose grid is marked failed inside the bound, and the
-aim of every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the findings of
-each review and what covers each.
+yet (LVF tables with the 200-sample check, the surrogate, the baseline and diff), the two planted
+faults of those steps, the open cases of the plan's reviews, two of them half built with the Monte
+Carlo samples, the unstressed controls that move their arc past the floor, the fourteen side states
+whose grid is marked failed inside the bound, and three targets: the cost a point, CI within 45 minutes
+on two cores, and every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
+findings of each review and what covers each.
 
 ## Packages
 
