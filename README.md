@@ -1315,6 +1315,13 @@ the CPU of `alterparam` and `reset`, median 0.70. Between run AB and run AV each
 five charge measures of each edge that the capacitance definitions need, whose cost was not measured
 apart.
 
+Run AW is the same as run AV on commit a09c51a, whose change from b6c9ae8 is in the README and
+`signoff/pending` alone, on the same two idle cores. It passed in 43 min 10 s, SIGNOFF PASS fresh and
+aged: unit tests 232 s, characterisation 1737 s, pair study 176 s, timed paths 152 s. Its bench read
+0.091 s of CPU a point (0.092 s on the grid, 0.082 s on the unseen points) and its Monte Carlo
+mismatch 0.060 s a point. The same code on the same cores therefore spread by about 12 % in wall time
+and 14 % in CPU a point between two runs, so one run under a target does not meet it.
+
 Runs AT and AU are `.ci/run` on clean clones of commit 9cccece, before the die-to-die and resolution
 narrowings, started together on cores 0 and 1 and on cores 2 to 7. Both passed with SIGNOFF PASS fresh
 and aged. Run AT took 55 minutes, and run AU on six cores about 26. With eight busy cores their bench
@@ -1339,9 +1346,10 @@ Monte Carlo point, a grid point taken 1.25 times a centre anchor as in the plan.
 | Surrogate playback and the doubled-length fault's `--quick` run | about 970 | about 100 s | run AV's bench point |
 | Stages after the characterisation, unit tests and set-up, one after another | | about 920 s | run AV |
 
-Run AV took 48 minutes, past the 45 of the plan, with the first, third and fifth narrowings taken.
-The second and fourth narrow the LVF grid and the 200-sample check, which are not built. With those
-two stages the CI profile comes to about 55 minutes on two cores. The stages that grew most since run
+Run AV took 48 minutes, past the 45 of the plan, and run AW 43, with the first, third and fifth
+narrowings taken. The second and fourth narrow the LVF grid and the 200-sample check, which are not
+built. With those two stages the CI profile comes to about 55 minutes on two cores at run AV's cost,
+and about 50 at run AW's. The stages that grew most since run
 AB are the unit tests (161 to 261 s, with the new tests that run ngspice), the pair study (184 s) and
 the timed paths of eight designs (161 s). The target stays in `signoff/pending` with these figures.
 
