@@ -233,6 +233,13 @@ def _edges(sense: str) -> tuple[str, str]:
     return ("rise", "fall") if sense == "positive_unate" else ("fall", "rise")
 
 
+def slew_levels(edge: str, vdd: float, header: KitHeader) -> tuple[float, float]:
+    """The output levels in volts where an edge's slew measure starts and ends."""
+    lower = header.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
+    upper = header.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
+    return (lower, upper) if edge == "rise" else (upper, lower)
+
+
 def inner_keys(nodes: list[str]) -> list[str]:
     return [f"inner_{edge}_{number}" for number in range(len(nodes)) for edge in ("first", "second")]
 
@@ -253,11 +260,6 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
     start, end = spice.ramp_times(t1, ramp_ns)
     stops = {"first": t1 + timing.window_first * scale, "second": t1 + timing.window_second * scale}
 
-    def levels(edge: str) -> tuple[float, float]:
-        lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
-        upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
-        return (lower, upper) if edge == "rise" else (upper, lower)
-
     # Read each inner node at the end of each window
     # The first transient's values are kept in variables, since destroy all drops its vectors.
     inner = {"first": [], "second": []}
@@ -270,12 +272,11 @@ def _point_block(index: int, slew: float, load: float, timing: Timing, scale: fl
         echo.append(f" inner_first_{number}=$hw_inner_first_{number} inner_second_{number}=$&inner_second_{number}")
 
     # Run each transient one print step past its window, since a find at its very last time fails
-    start_first, end_first = levels(first)
-    start_second, end_second = levels(second)
+    start_first, end_first = slew_levels(first, vdd, header)
+    start_second, end_second = slew_levels(second, vdd, header)
     return spice.render(
         "delay_point.sp", id=f"p{index}", pin=table_set.arc.related_pin, output=table_set.arc.output,
-        load=f"{load}p", t1=start, ramp_end=end, level_before=0,
-        level_after=vdd,
+        load=f"{load}p", t1=start, ramp_end=end, level_before=0, level_after=vdd,
         step_first=f"{stops['first'] / 4000:.6g}n", stop_first=f"{stops['first']:.6g}n",
         end_first=f"{stops['first'] * (1 + 1 / 4000):.6g}n",
         step_second=f"{stops['second'] / 4000:.6g}n", stop_second=f"{stops['second']:.6g}n",

@@ -14,6 +14,7 @@ from .library import Corner
 from .netlist import series_source, shifted_netlist
 from .pool import run_all
 from .stress import Stress, union
+from .sweep import stressed_set
 
 MISMATCH = "mismatch"
 DIE_TO_DIE = "die-to-die"
@@ -95,15 +96,6 @@ def input_pins(cell: KitCell) -> list[str]:
     return pins
 
 
-def _stressed(stresses: list[Stress], table_set: TableSet) -> tuple[str, ...]:
-    key = (table_set.corner.name, table_set.cell.name, table_set.arc.related_pin, table_set.arc.output,
-           table_set.state.when or "")
-    for entry in stresses:
-        if (entry.corner, entry.cell, entry.related_pin, entry.output, entry.when) == key:
-            return tuple(entry.devices)
-    raise MonteCarloError(f"{table_set.label}: no stressed set; run hazewatch netlists")
-
-
 def union_netlist(config: Config, corner: Corner, cell: str, devices: tuple[str, ...]) -> Path:
     """The cell's netlist with a series gate source at 0 V on every device that any arc at the supply stresses."""
     fresh = config.netlist_path(cell)
@@ -146,7 +138,7 @@ def plans(sets: list[TableSet], stresses: list[Stress], config: Config, profile:
                 if kind == DIE_TO_DIE and config.die_to_die_side_states(profile) == "first":
                     plan.conditions = plan.conditions[:1]
                 if kind == MISMATCH:
-                    plan.conditions += [Condition(table_set, _stressed(stresses, table_set)) for table_set in aged_sets]
+                    plan.conditions += [Condition(table_set, tuple(stressed_set(stresses, table_set).devices)) for table_set in aged_sets]
                 result.append(plan)
     return result
 
@@ -188,13 +180,8 @@ def _point(plan: Plan, number: int, sample: int, scale: float, pins: list[str], 
         keep.append(f'set hw_inner_first_{index} = "$&inner_first_{index}"')
         echo.append(f" inner_first_{index}=$hw_inner_first_{index} inner_second_{index}=$&inner_second_{index}")
 
-    def slew_levels(edge: str) -> tuple[float, float]:
-        lower = thresholds[f"slew_lower_threshold_pct_{edge}"] / 100 * vdd
-        upper = thresholds[f"slew_upper_threshold_pct_{edge}"] / 100 * vdd
-        return (lower, upper) if edge == "rise" else (upper, lower)
-
-    start_first, end_first = slew_levels(first)
-    start_second, end_second = slew_levels(second)
+    start_first, end_first = characterize.slew_levels(first, vdd, header)
+    start_second, end_second = characterize.slew_levels(second, vdd, header)
     return spice.render(
         "montecarlo_point.sp", id=point_id(sample, number), label=table_set.label, levels="\n".join(lines),
         pin=table_set.arc.related_pin, output=table_set.arc.output, vdd=f"{vdd:.6g}",
