@@ -567,21 +567,36 @@ def _mapped_netlist(config, design_name: str, corner: str) -> Path:
     return mapped_netlist(config.build / "mapped", corner, Path(design_name).stem)
 
 
-def _time_job(job: tuple[str, str, bool, str], library: str | None = None):
-    """Time one design at one corner in a worker, on the written library or the given one; a design that
-    cannot be timed gives its reason."""
+def _time_job(job: tuple[str, str, bool, str, float], library: str | None = None):
+    """Time one design at one corner and input slew in a worker, on the written library or the given one;
+    a design that cannot be timed gives its reason."""
     from . import paths
 
-    config_path, design_name, mapped, corner_name = job
+    config_path, design_name, mapped, corner_name, slew = job
     config = configuration.load(config_path)
     corner = config.corner(corner_name)
     top = Path(design_name).stem
     design = _mapped_netlist(config, design_name, corner_name) if mapped else config.root / design_name
     liberty_path = Path(library) if library else _liberty_path(config, corner_name)
     try:
-        return paths.time_design(config, corner, liberty_path, design, top, mapped), None
+        return paths.time_design(config, corner, liberty_path, design, top, mapped, slew), None
     except (DesignError, OSError) as error:
         return None, str(error)
+
+
+def _timed_designs(config) -> list[tuple[str, bool, float]]:
+    """Each design of the timed-path gate with its input slew: every design at [paths] input_slew_ns, and
+    the designs of extra_slew_designs again at extra_input_slew_ns."""
+    settings = config.paths
+    slew = settings["input_slew_ns"]
+    return ([(name, False, slew) for name in settings["designs"]]
+            + [(name, False, settings["extra_input_slew_ns"]) for name in settings["extra_slew_designs"]]
+            + [(name, True, slew) for name in settings["mapped"]])
+
+
+def _timed_where(config, design_name: str, mapped: bool, corner_name: str, slew: float) -> str:
+    at = "" if slew == config.paths["input_slew_ns"] else f" at {slew:g} ns"
+    return f"{Path(design_name).stem}{' mapped' if mapped else ''} {corner_name}{at}"
 
 
 def _path_lines(where: str, timing, error_pct: float) -> tuple[list[str], list[str]]:
@@ -635,17 +650,15 @@ def check_paths(args) -> int:
 
     config = configuration.load(args.config)
     settings = config.paths
-    designs = [(name, False) for name in settings["designs"]] + [(name, True) for name in settings["mapped"]]
-    jobs = [(str(Path(args.config).resolve()), name, mapped, corner.name)
-            for name, mapped in designs for corner in config.corners]
+    jobs = [(str(Path(args.config).resolve()), name, mapped, corner.name, slew)
+            for name, mapped, slew in _timed_designs(config) for corner in config.corners]
 
-    # Time every design at every corner, printing each as it finishes
+    # Time every design at every corner and slew, printing each as it finishes
     failures, lines = [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [pool.submit(_time_job, job) for job in jobs]
         for number, (job, future) in enumerate(zip(jobs, futures), 1):
-            _, design_name, mapped, corner_name = job
-            where = f"paths {Path(design_name).stem}{' mapped' if mapped else ''} {corner_name}"
+            where = f"paths {_timed_where(config, *job[1:])}"
             timing, reason = future.result()
             print(f"timed {number}/{len(jobs)} {where}", flush=True)
             if timing is None:
@@ -695,7 +708,7 @@ def check_capacitance(args) -> int:
     return 1 if failures else 0
 
 
-def _candidate_job(job: tuple[str, str, bool, str], library: str):
+def _candidate_job(job: tuple[str, str, bool, str, float], library: str):
     """Each input edge's path error in per cent of one design at one corner on a candidate's library."""
     from . import paths
 
@@ -750,8 +763,6 @@ def pair_study(args) -> int:
     # Time the designs on each candidate's libraries
     if args.designs:
         report = capacitance.read_report(config.build / "reports" / "capacitance.csv")
-        settings = config.paths
-        designs = [(name, False) for name in settings["designs"]] + [(name, True) for name in settings["mapped"]]
         jobs = []
         for name in pairs.CANDIDATES:
             figures = result.matched if name == "matched" else capacitance.pin_figures(report, name)
@@ -762,18 +773,18 @@ def pair_study(args) -> int:
                     libraries[corner.name].read_text(),
                     {(cell, pin): entry for (corner_name, cell, pin), entry in figures.items()
                      if corner_name == corner.name}))
-                jobs += [(str(Path(args.config).resolve()), design, mapped, corner.name, str(library), name)
-                         for design, mapped in designs]
+                jobs += [(str(Path(args.config).resolve()), design, mapped, corner.name, slew, str(library), name)
+                         for design, mapped, slew in _timed_designs(config)]
         errors: dict[str, list[float]] = {name: [] for name in pairs.CANDIDATES}
         with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(_candidate_job, job[:4], job[4]) for job in jobs]
+            futures = [pool.submit(_candidate_job, job[:5], job[5]) for job in jobs]
             for number, (job, future) in enumerate(zip(jobs, futures), 1):
                 found, reason = future.result()
-                where = f"{job[5]} {Path(job[1]).stem}{' mapped' if job[2] else ''} {job[3]}"
+                where = f"{job[6]} {_timed_where(config, *job[1:5])}"
                 if found is None:
                     print(f"pair study: FAIL {where}: {reason}")
                     return 1
-                errors[job[5]] += list(found.values())
+                errors[job[6]] += list(found.values())
                 lines.append(f"  paths {where}: rise {found['rise']:+.2f} %, fall {found['fall']:+.2f} %")
                 print(f"timed {number}/{len(jobs)} {where}", flush=True)
         for name in pairs.CANDIDATES:

@@ -218,6 +218,14 @@ def load(path: str | Path) -> Config:
     timed_mapped = _key(paths, "mapped", list)
     if not all(isinstance(design, str) for design in timed_mapped) or not set(timed_mapped) <= set(mapped_designs):
         raise ConfigError(f"paths.mapped must list designs of mapping.designs, not {timed_mapped!r}")
+    extra_slew_designs = _key(paths, "extra_slew_designs", list)
+    if not all(isinstance(design, str) for design in extra_slew_designs) or not set(extra_slew_designs) <= set(designs):
+        raise ConfigError(f"paths.extra_slew_designs must list designs of paths.designs, not {extra_slew_designs!r}")
+    input_slew = _key(paths, "input_slew_ns", float)
+    extra_input_slew = _key(paths, "extra_input_slew_ns", float)
+    if not (input_slew > 0 and extra_input_slew > 0) or extra_input_slew == input_slew:
+        raise ConfigError(f"paths.input_slew_ns and paths.extra_input_slew_ns must be positive and differ, not "
+                          f"{input_slew} and {extra_input_slew}")
     path_count = _key(paths, "path_count", int)
     search_propagations = _key(paths, "search_propagations", int)
     if path_count < 1 or search_propagations < 1:
@@ -432,7 +440,9 @@ def load(path: str | Path) -> Config:
         paths={
             "designs": designs,
             "mapped": timed_mapped,
-            "input_slew_ns": _key(paths, "input_slew_ns", float),
+            "input_slew_ns": input_slew,
+            "extra_slew_designs": extra_slew_designs,
+            "extra_input_slew_ns": extra_input_slew,
             "load_pf": _key(paths, "load_pf", float),
             "error_pct": _key(paths, "error_pct", float),
             "path_count": path_count,

@@ -54,8 +54,8 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
     """Follow the chain from the input port to the output port through every instance once.
 
     An instance off the path may only load it: its inputs take path nets or constants, and none of
-    its outputs drives a pin or a port. On each net the path goes on through the one sink that drives
-    something.
+    its outputs drives a pin or a port. Such loads may hang on the output port's net too. On each net
+    the path goes on through the one sink that drives something.
     """
     if INPUT_PORT not in design.inputs or OUTPUT_PORT not in design.outputs:
         raise PathError(f"{design.top}: the chain needs input {INPUT_PORT} and output {OUTPUT_PORT}")
@@ -100,8 +100,6 @@ def walk(design: Design, directions: dict[str, dict[str, str]]) -> list[Step]:
     if off_path:
         raise PathError(f"instances {sorted(off_path)} are off the path from {INPUT_PORT} to {OUTPUT_PORT}; "
                         "a load instance takes only path nets and constants and drives nothing")
-    if sinks.get(OUTPUT_PORT):
-        raise PathError(f"output {OUTPUT_PORT} also drives instance pins")
     return steps
 
 
@@ -764,13 +762,16 @@ class DesignTiming:
     false: dict[str, list[FalsePath]]
 
 
-def time_design(config: Config, corner: Corner, liberty_path, design_path, top: str, mapped: bool) -> DesignTiming:
+def time_design(config: Config, corner: Corner, liberty_path, design_path, top: str, mapped: bool,
+                input_slew_ns: float | None = None) -> DesignTiming:
     """Time a chain design's one path, or each input edge's longest open path of a mapped design.
 
-    A path that both input edges chose is run once, in OpenSTA and in ngspice.
+    The input ramp is [paths] input_slew_ns unless another is given. A path that both input edges
+    chose is run once, in OpenSTA and in ngspice.
     """
     settings = config.paths
-    slew, load = settings["input_slew_ns"], settings["load_pf"]
+    slew = settings["input_slew_ns"] if input_slew_ns is None else input_slew_ns
+    load = settings["load_pf"]
     if mapped:
         found = longest_paths(liberty_path, design_path, top, slew, load, settings["path_count"],
                               settings["search_propagations"])

@@ -1078,6 +1078,22 @@ def test_chain_with_load_instances_walks_the_path(tmp_path, library):
         assert [hand[edge][0].load, hand[edge][1].load] == pytest.approx(expected, rel=1e-6)
 
 
+def test_load_on_the_output_port_is_walked_and_counted(tmp_path, library):
+    print("inv_8 load1 on the output port: the path ends on out, and OpenSTA and the hand walk add its pin to "
+          "the last stage's load")
+    steps = walk_text(tmp_path, library, chain_text(extra="  sg13g2_inv_8 load1 (.A(out), .Y(net3));\n"))
+    assert [step.instance.name for step in steps] == ["stage1", "stage2", "stage3"]
+    design = tmp_path / f"{TOP}.v"
+    timed = paths.sta_stages(library, design, TOP, INPUT_SLEW, LOAD)
+    hand = paths.hand_stages(library, design, TOP, INPUT_SLEW, LOAD)
+    for edge in paths.EDGES:
+        last = timed[edge][-1]
+        expected = LOAD + INVERTER_PIN[last.edge]
+        print(f"  input {edge}: OpenSTA {last.load:.6f} pF, hand {hand[edge][-1].load:.6f} pF, expected {expected}")
+        assert last.load == pytest.approx(expected, rel=1e-6)
+        assert hand[edge][-1].load == pytest.approx(expected, rel=1e-6)
+
+
 @pytest.mark.parametrize("name, side, extra, reason", [
     ("load feeds an instance", "1'b1",
      "  sg13g2_inv_8 load1 (.A(net1), .Y(net3));\n  sg13g2_inv_8 tail (.A(net3), .Y(net4));\n",
@@ -1088,8 +1104,9 @@ def test_chain_with_load_instances_walks_the_path(tmp_path, library):
      r"instances \['tied'\] are off the path"),
     ("load takes no path net", "1'b1", "  sg13g2_inv_8 idle (.A(1'b1), .Y(net3));\n",
      r"instances \['idle'\] are off the path"),
-    ("load on the output port", "1'b1", "  sg13g2_inv_8 load1 (.A(out), .Y(net3));\n",
-     "output out also drives instance pins"),
+    ("load on the output port feeds an instance", "1'b1",
+     "  sg13g2_inv_8 load1 (.A(out), .Y(net3));\n  sg13g2_inv_8 tail (.A(net3), .Y(net4));\n",
+     r"instances \['load1', 'tail'\] are off the path"),
 ])
 def test_instance_that_is_no_load_is_refused(tmp_path, library, name, side, extra, reason):
     with pytest.raises(DesignError, match=reason) as error:

@@ -60,6 +60,11 @@ def test_check_fails_when_a_mapped_netlist_is_missing(tmp_path, capsys):
     assert status == 1
     assert "timed paths: FAIL" in output
     settings = configuration.load(config)
-    jobs = (len(settings.paths["designs"]) + len(settings.paths["mapped"])) * len(settings.corners)
+    jobs = (len(settings.paths["designs"]) + len(settings.paths["extra_slew_designs"])
+            + len(settings.paths["mapped"])) * len(settings.corners)
+    assert len(cli._timed_designs(settings)) * len(settings.corners) == jobs
     assert output.count("FAIL paths ") == jobs
+    slew = settings.paths["extra_input_slew_ns"]
+    for name in settings.paths["extra_slew_designs"]:
+        assert f"FAIL paths {Path(name).stem} fresh_1p20 at {slew:g} ns:" in output
     assert "FAIL paths satadd8 mapped fresh_1p20: cannot read design" in output
