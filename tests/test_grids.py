@@ -382,7 +382,7 @@ def project(tmp_path: Path, designs: str | None = None) -> Path:
     text = swap(text, r"^device_when = .*?$", 'device_when = ""')
     text = swap(text, r"^device = .*?$", 'device = "X1"')
     if designs is not None:
-        text = swap(text, r'^designs = \["designs/seven_cells.v".*?$', f"designs = {designs}")
+        text = swap(text, r'^designs = \["designs/seven_cells.v".*?\]$', f"designs = {designs}")
     path = tmp_path / "hazewatch.toml"
     path.write_text(text)
     (tmp_path / "netlists").mkdir()
