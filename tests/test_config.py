@@ -205,6 +205,7 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("paths", "extra_slew_designs", [], True),
     ("paths", "extra_slew_designs", ["designs/adder4.v"], False),
     ("paths", "extra_slew_designs", [3], False),
+    ("paths", "extra_slew_designs", ["designs/inv8_fanout.v"] * 2, False),
     ("capacitance", "definition", "mean", True),
     ("capacitance", "definition", "matched", False),
     ("capacitance", "check_pct", 0.001, True),
