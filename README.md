@@ -132,8 +132,10 @@ overstates the load that sets the driver's delay. The charge to the driver's 50 
 delay but makes the slew the driver passes on too fast, and the receiver after it then reads fast.
 Their mean splits the two errors of the one capacitance that NLDM gives a pin. The pair study in the
 section Input capacitance of the receiver pins chose it over the other three and a delay-matched
-capacitor, and
-`build/reports/capacitance.csv` keeps every definition of every side state for the study to read.
+capacitor, and `build/reports/capacitance.csv` keeps every definition of every side state for the
+study to read. A path that ends on the receivers' net has no stage after the driver to offset its
+slow delay, and the section Timed paths shows two such designs that ask opposite figures of the one
+capacitance an edge, so that no written figure meets the gate on both.
 
 `hazewatch check capacitance` simulates every pin's side states again in a deck of its own, with
 the input driven through a series probe, gear integration and a step of at most a hundredth of the
@@ -452,9 +454,9 @@ step.
 | `build/checks/floor.csv` | The three repeats of the fresh tables that make the repeatability floor |
 | `build/reports/sigma.csv` | Mean, sigma and sigma over mean of every side state's delays at its centre anchor, by corner, output edge and section |
 | `build/montecarlo/samples.csv` | Every sample's delays with its seed |
-| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run T's library with the one template its tables name |
-| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run T's library |
-| `liberty/sg13g2_inv_8_aged50_1p20.lib` | A committed sample of the aged corner at 1.20 V, cut from run X's library |
+| `liberty/sg13g2_inv_8_fresh_1p20.lib` | A committed sample, cut by `hazewatch sample` from run BA's library with the one template its tables name |
+| `liberty/sg13g2_xor2_1_fresh_1p20.lib` | A committed sample with `when` groups and a `non_unate` default group, cut from run BA's library |
+| `liberty/sg13g2_inv_8_aged50_1p20.lib` | A committed sample of the aged corner at 1.20 V, cut from run BA's library |
 
 ## Settings
 
@@ -493,7 +495,8 @@ wrong type stops the run.
 | `[profile.ci]` | `susceptibility_corners` | aged50_1p08 | Shifted corners of the susceptibility study and its floor under the `ci` profile, which `make test` takes. Each must name a shifted `[[corner]]` |
 | `[profile.ci]` | `die_to_die_side_states` | first | `first` takes each cell's first side state into the die-to-die samples under the `ci` profile, `all` every one |
 | `[profile.ci]` | `resolution_corners` | fresh_1p08, aged50_1p08 | Corners of the resolution check under the `ci` profile |
-| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v` | Structural netlists of the timed paths, each a module named after its file |
+| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v`, `designs/inv8_fanout.v`, `designs/xor2_fanout.v` | Structural netlists of the timed paths, each a module named after its file |
+| `[paths]` | `extra_slew_designs`, `extra_input_slew_ns` | `designs/inv8_fanout.v`, `designs/xor2_fanout.v`; 0.05 | Designs of `designs` that are timed again at this second input ramp |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
 | `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
 | `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
@@ -518,7 +521,7 @@ Six gates guard every written library, and CI fails when one misses.
 |---|---|---|
 | Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that the run measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid and at its second slew on the heaviest load, against a reference run whose largest step is a four-hundredth of the shorter of the full input ramp and the expected full output transition, at most 5 ps, with gear integration and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on each design of `[paths] designs`, and on the longest open path of each mapped design of `[paths] mapped` for each input edge with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs`, those of `extra_slew_designs` also at the second input ramp, and on the longest open path of each mapped design of `[paths] mapped` for each input edge with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 10 % |
 | Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
@@ -566,81 +569,92 @@ midpoint is no longer simulated in every run.
 
 ### Timed paths
 
-Three designs under `designs/` hold the timed paths. `seven_cells.v` passes through all seven cells,
-13 stages with each side input tied to sensitise its stage, and holds both states of the non-unate
-sg13g2_xor2_1 and one of sg13g2_mux2_1 S. `inverter_loads.v` is the six-stage path of the first
-slice, where sg13g2_nand3_1 drives the large pin of sg13g2_inv_8 twice. `big_receivers.v` is the
-eight-stage path where sg13g2_a21oi_1 (from A1 and from B1), sg13g2_nand3_1 and sg13g2_nor2_2 each
-drive sg13g2_inv_8, two of them into two inv_8 inputs. A chain may carry such load instances, cells
-whose inputs hang on path nets and whose outputs drive nothing. With its side pins tied,
-OpenSTA takes the `when` group whose condition holds, not the default group. The check prints each
-stage's OpenSTA delay beside its 50 % to 50 % delay in the ngspice run, and writes the breakdown to
-`build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
+Five designs under `designs/` hold the timed paths.
 
-OpenSTA reads every path slower than ngspice. Run M's paths, in ns, which run P gave again to the
-last digit. Run T, on the committed grids and the new step rule, read every path of this section and
-the next within 0.07 % of these errors, the most on decoder3 at 1.08 V:
+| Design | Path |
+|---|---|
+| `seven_cells.v` | All seven cells, 13 stages with each side input tied to sensitise its stage, both states of the non-unate sg13g2_xor2_1 and one of sg13g2_mux2_1 S |
+| `inverter_loads.v` | The six-stage path of the first slice, where sg13g2_nand3_1 drives the large pin of sg13g2_inv_8 twice |
+| `big_receivers.v` | Eight stages where sg13g2_a21oi_1 (from A1 and from B1), sg13g2_nand3_1 and sg13g2_nor2_2 each drive sg13g2_inv_8, two of them into two inv_8 inputs |
+| `inv8_fanout.v` | One sg13g2_inv_8 stage whose output port also drives eight inv_8 inputs |
+| `xor2_fanout.v` | One sg13g2_xor2_1 stage with B low, whose output port also drives four inv_8 inputs |
 
-| Design | Corner | Input edge | OpenSTA | ngspice | Error |
+A chain may carry load instances, cells whose inputs hang on path nets, the output port's net among
+them, and whose outputs drive nothing. The two fanout designs end on their receivers' net, so no
+stage after the driver offsets its error, and `[paths] extra_input_slew_ns` times them again at
+0.05 ns. With its side pins tied, OpenSTA takes the `when` group whose condition holds, not the
+default group. The check prints each stage's OpenSTA delay beside its 50 % to 50 % delay in the
+ngspice run and writes the breakdown to `build/reports/paths.txt`. The stages of a path add up to
+its ngspice delay.
+
+The error of every timed path, OpenSTA against ngspice, in run BA. Run BA is `make run` on the
+characterisation code of commit 4353d7c in a fresh build on eight cores, then `hazewatch check
+mapping` and `hazewatch check paths` with the designs of commit 2f24771. The chains are timed at
+0.1 ns unless the row says 0.05 ns, and the mapped designs are described in the next section.
+
+| Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
 |---|---|---|---|---|---|
-| seven_cells | fresh_1p20 | rise | 0.86655 | 0.84288 | +2.81 % |
-| seven_cells | fresh_1p20 | fall | 0.89265 | 0.88022 | +1.41 % |
-| seven_cells | fresh_1p08 | rise | 1.09579 | 1.07080 | +2.33 % |
-| seven_cells | fresh_1p08 | fall | 1.13699 | 1.12429 | +1.13 % |
-| inverter_loads | fresh_1p20 | rise | 0.44765 | 0.41398 | +8.13 % |
-| inverter_loads | fresh_1p20 | fall | 0.48188 | 0.45671 | +5.51 % |
-| inverter_loads | fresh_1p08 | rise | 0.57626 | 0.53162 | +8.40 % |
-| inverter_loads | fresh_1p08 | fall | 0.62302 | 0.58923 | +5.74 % |
+| seven_cells | rise | −0.48 % | −1.07 % | −0.64 % | −1.14 % |
+| seven_cells | fall | −3.07 % | −3.75 % | −3.14 % | −3.88 % |
+| inverter_loads | rise | −0.70 % | −0.88 % | −0.54 % | −0.79 % |
+| inverter_loads | fall | −3.23 % | −3.37 % | −2.73 % | −2.79 % |
+| big_receivers | rise | −5.55 % | −5.35 % | −4.65 % | −4.47 % |
+| big_receivers | fall | −6.94 % | −6.62 % | −7.41 % | −7.07 % |
+| inv8_fanout | rise | +7.57 % | +8.96 % | +8.40 % | +9.71 % |
+| inv8_fanout | fall | +8.48 % | +9.94 % | +8.28 % | **+10.10 %** |
+| inv8_fanout, 0.05 ns | rise | **+10.03 %** | **+11.49 %** | **+11.10 %** | **+12.49 %** |
+| inv8_fanout, 0.05 ns | fall | **+10.71 %** | **+12.27 %** | **+10.38 %** | **+12.33 %** |
+| xor2_fanout | rise | +1.32 % | +4.68 % | **−11.70 %** | −8.46 % |
+| xor2_fanout | fall | +3.77 % | +5.10 % | +6.80 % | +7.77 % |
+| xor2_fanout, 0.05 ns | rise | +1.36 % | +4.85 % | **−11.98 %** | −8.64 % |
+| xor2_fanout, 0.05 ns | fall | +3.91 % | +5.29 % | +7.15 % | +8.13 % |
+| adder4, mapped | rise | +1.07 % | +0.14 % | +1.03 % | +0.09 % |
+| adder4, mapped | fall | +2.54 % | +1.87 % | +2.68 % | +2.14 % |
+| mux4, mapped | rise | +0.02 % | −0.06 % | +0.02 % | −0.04 % |
+| mux4, mapped | fall | +0.09 % | +0.01 % | +0.10 % | +0.02 % |
+| parity8, mapped | rise | −1.68 % | −2.47 % | −1.32 % | −2.95 % |
+| parity8, mapped | fall | −1.44 % | −2.31 % | −1.11 % | −2.89 % |
+| decoder3, mapped | rise | +0.09 % | +0.09 % | +0.11 % | +0.10 % |
+| decoder3, mapped | fall | +0.53 % | +0.28 % | +0.57 % | +0.31 % |
+| satadd8, mapped | rise | −5.23 % | −6.28 % | −5.65 % | −6.67 % |
+| satadd8, mapped | fall | +0.46 % | −0.39 % | +0.58 % | −0.15 % |
+| compare12, mapped | rise | −1.57 % | −1.91 % | −1.74 % | −2.01 % |
+| compare12, mapped | fall | −1.86 % | −2.20 % | −2.00 % | −2.30 % |
 
-The stage breakdown puts the error in the stages that drive the 0.024 pF pin of sg13g2_inv_8. In
-inverter_loads each of them reads slow by 11 to 46 ps, and the inv_8 stage after it reads fast by 5
-to 14 ps. In seven_cells with a rising input, the sg13g2_nor2_2 stage that drives inv_8 reads
-+17.5 ps of the path's +23.7 ps at 1.20 V and +22.4 of +25.0 ps at 1.08 V. Every other stage of
-seven_cells lies within 10 ps.
+The eleven figures in bold miss the 10 % gate, and `make test` fails on them. No one capacitance an
+edge meets both fanout designs, since they ask opposite figures of one number, the
+`rise_capacitance` of sg13g2_inv_8 A. In inv8_fanout the strong driver's output crosses 50 % before
+the receivers draw most of their Miller charge, so the figure must fall towards the charge to the
+driver's 50 % point. In xor2_fanout the aged sg13g2_xor2_1 pulls its output up so weakly that it
+stalls at 0.57 to 0.63 V, at the receivers' own threshold, while their outputs fall, and its 50 %
+point waits for their Miller charge, so the figure must rise. (The stall was read from the waveform
+of the gate's own deck at aged50_1p20 and 0.05 ns.) The bounds below are where each row meets the
+gate, interpolated between timings of run BA's tables with every pin's `rise_capacitance` moved in
+twentieths of the way from `half` to `swing`. Only inv_8 A's figure enters these two rows.
 
-| Stage of inverter_loads, fresh_1p20, input rise | Load (pF) | OpenSTA (ps) | ngspice (ps) | Difference (ps) |
-|---|---|---|---|---|
-| stage1 sg13g2_inv_8, Y falls | 0.00328 | 32.29 | 31.55 | +0.75 |
-| stage2 sg13g2_nand3_1, Y rises into inv_8 A | 0.02380 | 90.04 | 71.69 | +18.34 |
-| stage3 sg13g2_inv_8, Y falls | 0.00314 | 33.23 | 38.43 | −5.19 |
-| stage4 sg13g2_nand3_1, Y rises | 0.00301 | 35.12 | 38.97 | −3.84 |
-| stage5 sg13g2_nand3_1, Y falls into inv_8 A | 0.02379 | 192.56 | 159.11 | +33.45 |
-| stage6 sg13g2_inv_8, Y rises | 0.02000 | 64.40 | 74.23 | −9.83 |
+| Corner | inv8_fanout, input fall, 0.05 ns, within +10 % | xor2_fanout, input rise, 0.05 ns, within −10 % | Written `mean` |
+|---|---|---|---|
+| aged50_1p20 | at most 20.21 fF | at least 20.97 fF | 20.32 fF |
+| aged50_1p08 | at most 19.46 fF | at least 19.70 fF | 20.12 fF |
 
-The driver's delay and the slew it passes on see different capacitances, and the library holds one.
-A one-off probe on the extracted netlists drove the real inv_8 pin from sg13g2_nand3_1 at 1.20 V,
-with a 0.1 ns input and 5 fF on the inv_8 output, and found the ideal capacitor that gives the same
-driver figure. The driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its
-rising one, and its 20 to 80 % slew at 28.2 and 30.0 fF. The bench's figure, the charge over the whole swing, is 23.8 fF, and the kit's own Liberty
-gives 22.85 and 22.05 fF. A lumped capacitance that gives the driver's delay makes the slew it passes
-on too fast, and the reverse. The run M tables of this section come from that charge over the swing,
-the definition until the pair study of the section Input capacitance of the receiver pins, which
-gives every design on today's written `mean`.
+The least worst error that any capacitance tried reached over every row of the gate is 12.33 %,
+against 12.49 % for the written `mean`. It kept `mean` for `rise_capacitance` and took
+`fall_capacitance` 0.3 to 0.4 of the way from `half` to `swing`. Each of the bench's other
+definitions reads worse, `switch` 12.50 %, `half` 22.33 % and `swing` 24.21 % (run BB, section Input
+capacitance of the receiver pins). Both designs need a receiver capacitance that follows the input's
+slew and the receiver's own load. OpenSTA 3.1.0 takes one only from CCS receiver groups beside CCS
+driver tables, which the bench does not write, so the gate stays unmet on these rows.
 
-A development build tried the charge over the input ramp alone, each edge on its own, measured at
-0.3294 ns and the fourth kit load. It read inv_8 A at 19.7 and 19.2 fF. The table below gives its
-effect on every path, from the tables of a development run with the same delay values as run M and
-the ramp figures written in from a probe deck. The driving stages lost most of their error, but the
-inv_8 stages after them read faster still, and every path turned optimistic. The review of that
-change also found that the ramp figure follows the measuring point more than the pin. On inv_8 at
-1.20 V it ran from 16.8 to 23.8 fF over slew and load, and at the slews and loads inv_8 sees in these
-paths it equals the whole swing. The bench then kept the whole swing (see the design review, finding
-CA1), until the pair study chose `mean` on measured pairs. That section also states how far `mean`
-follows its measuring point.
-
-| Design | Corner | Input edge | Whole swing (run M) | Input ramp alone |
-|---|---|---|---|---|
-| seven_cells | fresh_1p20 | rise | +2.81 % | −1.22 % |
-| seven_cells | fresh_1p20 | fall | +1.41 % | −1.26 % |
-| seven_cells | fresh_1p08 | rise | +2.33 % | −2.55 % |
-| seven_cells | fresh_1p08 | fall | +1.13 % | −2.05 % |
-| inverter_loads | fresh_1p20 | rise | +8.13 % | −3.58 % |
-| inverter_loads | fresh_1p20 | fall | +5.51 % | −5.79 % |
-| inverter_loads | fresh_1p08 | rise | +8.40 % | −5.37 % |
-| inverter_loads | fresh_1p08 | fall | +5.74 % | −7.47 % |
-
-The seven_cells figures in the last column came from a build that took each pin's first side state,
-where run M takes the largest, so they are not exactly comparable with the run M column.
+On every other design a driver into sg13g2_inv_8 reads slow and the inv_8 stage after it reads
+fast, and the two nearly cancel. In inverter_loads at fresh_1p20 with a rising input, sg13g2_nand3_1
+into inv_8 A reads +8.77 ps and +13.32 ps, and the inv_8 stages after them −7.16 ps and −12.68 ps. A
+large inverter driven by a real driver's waveform, whose tail the Miller charge slows, is slower
+than its table gives for a straight ramp of the same 20 to 80 % time. A one-off probe on the
+extracted netlists drove the real inv_8 pin from sg13g2_nand3_1 at 1.20 V, with a 0.1 ns input and
+5 fF on the inv_8 output, and found the ideal capacitor that gives the same driver figure. The
+driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its rising one, and its
+20 to 80 % slew at 28.2 and 30.0 fF. A lumped capacitance that gives the driver's delay makes the
+slew it passes on too fast, and the reverse.
 
 ### Timed paths of the mapped designs
 
@@ -701,26 +715,26 @@ with OpenSTA's within 0.5 %. The same test compares the ranking of compare12 at 
 OpenSTA's listing of every edge variant of every path, which OpenSTA's own unique-path listing
 could not give, since with a path count it leaves out longer chains.
 
-Run AJ's mapped paths, a development `hazewatch check mapping` and `hazewatch check paths` on commit
-1add155 with the libraries of a development `hazewatch run -j 7` of commit 37804d6. A false chain is
-one that no levels open on any edges. A false edge sequence belongs to a chain that opens, but not
-on the edges of that OpenSTA path.
+The mapped paths of run BA. A false chain is one that no levels open on any edges. A false edge
+sequence belongs to a chain that opens, but not on the edges of that OpenSTA path.
 
 | Design | Input edge | Corners | Path | Stages | False chains | False edge sequences | Other inputs held at |
 |---|---|---|---|---|---|---|---|
-| adder4 | rise | fresh_1p20 | cin to cout | 9 | 0 | 52 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| adder4 | rise | fresh_1p08 | cin to cout | 9 | 0 | 46 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
-| adder4 | rise | aged50_1p20 | cin to s3 | 8 | 6 | 68 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
-| adder4 | rise | aged50_1p08 | cin to cout | 9 | 6 | 68 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 |
+| adder4 | rise | fresh_1p20 | cin to s3 | 8 | 0 | 52 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
+| adder4 | rise | fresh_1p08 | cin to s3 | 8 | 0 | 53 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
+| adder4 | rise | aged50_1p20 | cin to s3 | 8 | 3 | 67 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
+| adder4 | rise | aged50_1p08 | cin to s3 | 8 | 6 | 68 | a0=0 a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=0 |
 | adder4 | fall | all four | a0 to cout | 9 | 0 | 0 | a1=0 a2=0 a3=0 b0=1 b1=1 b2=1 b3=1 cin=0 |
 | mux4 | rise | all four | s0 to y | 2 | 0 | 0 | d0=1 d1=1 d2=1 d3=0 s1=1 |
 | mux4 | fall | all four | s0 to y | 2 | 0 | 0 | d0=1 d1=1 d2=0 d3=1 s1=1 |
-| parity8 | rise | all four | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=0 d4=0 d5=0 d6=0 d7=0 |
-| parity8 | fall | all four | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=1 d4=0 d5=0 d6=0 d7=0 |
+| parity8 | rise | all but aged50_1p08 | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=0 d4=0 d5=0 d6=0 d7=0 |
+| parity8 | rise | aged50_1p08 | d5 to p | 3 | 0 | 0 | d0=0 d1=0 d2=0 d3=0 d4=0 d6=0 d7=0 |
+| parity8 | fall | all but aged50_1p08 | d3 to p | 3 | 0 | 0 | d0=0 d1=0 d2=1 d4=0 d5=0 d6=0 d7=0 |
+| parity8 | fall | aged50_1p08 | d5 to p | 3 | 0 | 0 | d0=0 d1=0 d2=0 d3=0 d4=1 d6=0 d7=0 |
 | decoder3 | rise | all four | a0 to y1 | 1 | 0 | 0 | a1=0 a2=0 |
 | decoder3 | fall | all four | a0 to y0 | 2 | 0 | 0 | a1=0 a2=0 |
-| satadd8 | rise | fresh_1p20, aged50_1p20, aged50_1p08 | b0 to y6 | 13 | 67 | 10 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
-| satadd8 | rise | fresh_1p08 | b0 to y6 | 13 | 67 | 8 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
+| satadd8 | rise | fresh_1p20, fresh_1p08 | b0 to y6 | 13 | 67 | 8 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
+| satadd8 | rise | aged50_1p20, aged50_1p08 | b0 to y6 | 13 | 67 | 10 | a0=0 a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
 | satadd8 | fall | all four | a0 to y7 | 13 | 49 | 0 | a1=1 a2=1 a3=1 a4=1 a5=0 a6=1 a7=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=1 b6=0 b7=0 cin=1 |
 | compare12 | rise | all four | a9 to gt | 8 | 2 | 0 | a0=0 a1=0 a2=1 a3=0 a4=0 a5=0 a6=1 a7=0 a8=0 a10=0 a11=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b9=1 b10=0 b11=0 |
 | compare12 | fall | all four | b9 to gt | 9 | 1 | 0 | a0=0 a1=0 a2=1 a3=0 a4=0 a5=0 a6=1 a7=0 a8=0 a9=0 a10=0 a11=0 b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0 b8=0 b10=0 b11=0 |
@@ -731,42 +745,13 @@ false chains run from a0, b0, cin, a1 and b1, and the path timed is a0 to y7 thr
 with a7 and b7 low so that the carry out holds low. With a rising input the search also passes over
 the slower edge sequences of chains that do open, and times b0 to y6. On compare12 the longest
 chains start at b11 or a11 and are false, as those bits also reach side pins of the path's
-sg13g2_nand3_1 and of its last sg13g2_a21oi_1. On parity8 the falling input now takes d2 high, so
-that every xor2_1 on the path rises, which is OpenSTA's longest edge sequence of that chain. An edge
-sequence is tried only after every longer path, so the adder's rising path at aged50_1p20 is cin to
-s3 through 8 stages, which OpenSTA ranks above the first edge sequence into cout that levels open.
-`build/reports/paths.txt` holds every false chain and edge sequence with its reason, and each path
-before the other inputs are tied.
-
-The error of every timed path in run AJ, OpenSTA against ngspice, with pin capacitance then written as
-the charge over the swing. The section Input capacitance of the receiver pins gives every design on
-the written `mean` definition, run AN.
-
-| Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
-|---|---|---|---|---|---|
-| seven_cells | rise | +3.89 % | +3.50 % | +3.80 % | +3.48 % |
-| seven_cells | fall | +1.26 % | +0.92 % | +1.33 % | +0.90 % |
-| inverter_loads | rise | +8.16 % | +8.43 % | +8.45 % | +8.70 % |
-| inverter_loads | fall | +5.22 % | +5.41 % | +5.79 % | +6.12 % |
-| adder4, mapped | rise | +7.36 % | +7.16 % | +4.88 % | +7.20 % |
-| adder4, mapped | fall | +9.15 % | +8.97 % | +9.51 % | +9.46 % |
-| mux4, mapped | rise | +0.81 % | +0.75 % | +0.81 % | +0.75 % |
-| mux4, mapped | fall | +0.99 % | +0.94 % | +0.99 % | +0.91 % |
-| parity8, mapped | rise | −0.65 % | −1.11 % | −0.31 % | −0.58 % |
-| parity8, mapped | fall | −0.33 % | −0.84 % | −0.03 % | −0.34 % |
-| decoder3, mapped | rise | +0.09 % | +0.09 % | +0.11 % | +0.10 % |
-| decoder3, mapped | fall | +1.17 % | +0.97 % | +1.19 % | +0.97 % |
-| satadd8, mapped | rise | −1.77 % | −2.33 % | −1.83 % | −2.44 % |
-| satadd8, mapped | fall | +4.93 % | +4.62 % | +5.11 % | +4.85 % |
-| compare12, mapped | rise | +5.28 % | +5.64 % | +5.45 % | +5.73 % |
-| compare12, mapped | fall | +5.04 % | +5.38 % | +5.16 % | +5.41 % |
-
-Every path is within the 10 % gate. Every stage of adder4 reads slow with a falling input. The most
-comes from sg13g2_a21oi_1 with a rising output, 14 to 25 ps a stage at fresh_1p20, and from the last
-a21oi_1, which drives the 0.024 pF pin of sg13g2_inv_8 and reads +31.7 ps. The inv_8 stage after it
-reads 12.1 ps fast. compare12 shows the same pattern at its sg13g2_nand3_1 that drives an inv_8
-input, +33.1 ps, with the inv_8 after it 10.2 ps fast. That is the pattern of inverter_loads, and the
-aim of 5 % stays in `signoff/pending`.
+sg13g2_nand3_1 and of its last sg13g2_a21oi_1. On parity8 the falling input takes the data bit below
+the start high, d2 or d4, so that every xor2_1 on the path rises, which is OpenSTA's longest edge
+sequence of that chain. An edge sequence is tried only after every longer path, so the adder's
+rising path is cin to s3 through 8 stages, which OpenSTA ranks above the first edge sequence into
+cout that levels open. `build/reports/paths.txt` holds every false chain and edge sequence with its
+reason, and each path before the other inputs are tied. The section Timed paths gives each mapped
+path's error.
 
 ### Mapping
 
@@ -1110,7 +1095,7 @@ plus the receiver's delay in the real pair. That is the sum OpenSTA makes for th
 
 | Candidate | Value of each pin and edge |
 |---|---|
-| `swing` | the charge over the whole swing, written until this change |
+| `swing` | the charge over the whole swing |
 | `half` | the charge to the driver's 50 % point |
 | `switch` | the charge until the receiver's own output crosses 50 % |
 | `mean` | the mean of `half` and `swing` |
@@ -1124,31 +1109,34 @@ when the configured definition is not the one of the least worst error over the 
 every corner. It fails when a pair cannot be measured and prints its own ranking, but it does not
 judge the definition, since a few pairs can rank the candidates otherwise than every pair does.
 
-Run AN is `hazewatch pairs --scope all --designs -j 8` on commit d63459c with run AM's libraries
-(its first pass stopped on two capacitors 13 aF apart, which the sweep now takes as one point, and
-its second took the measured points from the cache). It measured 15 driver arcs into 22 receiver
-side states at two loads, four slews and four corners, 21,120 pair edges, and timed the nine designs
-of `[paths]` at four corners on each candidate's libraries. The delay-matched candidate is scored
-like the others but cannot be written.
+Run BB is `hazewatch pairs --scope all --designs -j 7` on run BA's libraries with the code of commit
+2f24771, none of its pair decks cached. It measured 15 driver arcs into 22 receiver side states at
+two loads, four slews and four corners, 21,120 pair edges, and timed the designs of `[paths]`, the
+fanout designs at both input ramps, at four corners on each candidate's libraries. The delay-matched
+candidate is scored like the others but cannot be written.
 
 | Candidate | Pairs, worst | Pairs, median | Driver's delay alone, worst | Paths, worst | Paths, median |
 |---|---|---|---|---|---|
-| `swing`, written until this change | 14.41 % | 2.06 % | 30.73 % | 9.51 % | 3.84 % |
-| `half` | 12.49 % | 1.09 % | 10.21 % | 18.31 % | 5.01 % |
-| `switch` | 10.70 % | 1.46 % | 20.82 % | 7.93 % | 1.57 % |
-| `mean`, written | 9.90 % | 1.34 % | 16.24 % | 7.41 % | 1.62 % |
-| `matched`, a reference | 11.46 % | 1.22 % | 8.97 % | 17.78 % | 6.16 % |
+| `swing` | 14.41 % | 2.06 % | 30.73 % | 24.21 % | 5.19 % |
+| `half` | 12.49 % | 1.09 % | 10.21 % | 22.33 % | 4.19 % |
+| `switch` | 10.70 % | 1.46 % | 20.82 % | 12.50 % | 2.79 % |
+| `mean`, written | 9.90 % | 1.34 % | 16.24 % | 12.49 % | 2.71 % |
+| `matched`, a reference | 11.46 % | 1.22 % | 8.97 % | 20.74 % | 5.42 % |
 
 `mean` has the least worst error over the pairs and over the paths, and `[capacitance] definition`
-names it. Into sg13g2_inv_8 A alone `switch` reads 5.02 % worst against `mean`'s 5.33 %, and the CI
-subset, which holds only that pin, ranks `switch` first, 4.70 % against 5.04 % on run AM's libraries. Into the small pins of two-stage
-cells `switch` equals `swing`, since their output switches only after the first stage has taken all
-its charge, and there `mean` reads better: into sg13g2_buf_1 A 5.61 % against 7.60 %, into
-sg13g2_mux2_1 S 5.67 % against 8.23 %. The charge to the driver's 50 % point and the delay-matched
-capacitor give the driver's own delay best, 10.21 % and 8.97 % worst, but the slew they pass on is too
-fast, and every path turns optimistic by up to 18 %. The worst pair errors of every candidate lie on
-sg13g2_nand3_1 A, whose own table, read at the driver's real waveform's slew, differs from its delay
-in the pair by more than any capacitance can make up.
+names it, though over the paths it leads `switch` by 0.01 of a point. Both worst figures come from
+the fanout designs, and no candidate brings both of them within the gate (section Timed paths). Into
+sg13g2_inv_8 A alone `switch` reads 5.02 % worst against `mean`'s 5.33 %, and the CI subset, which
+holds only that pin, ranks `switch` first, 4.70 % against 5.04 % in run BC, `.ci/run` on a clean
+clone of commit 53ec2a8. Into the small pins of two-stage cells `switch` equals `swing`, since their
+output switches only after the first stage has taken all its charge, and there `mean` reads better:
+into sg13g2_buf_1 A 5.61 % against 7.60 %, into sg13g2_mux2_1 S 5.67 % against 8.23 %. The charge to
+the driver's 50 % point and the delay-matched capacitor give the driver's own delay best, 10.21 %
+and 8.97 % worst, and they bring inv8_fanout within 1.5 %, but the slew they pass on is too fast,
+every path with an inv_8 stage after its driver turns optimistic by up to 18.3 %, and xor2_fanout
+reads up to −22.3 %. The worst pair errors of `mean` lie on sg13g2_nand3_1 A, whose own table, read
+at the driver's real waveform's slew, differs from its delay in the pair by more than any
+capacitance can make up.
 
 The written figure depends on its measuring point. A development probe of sg13g2_inv_8 A at
 fresh_1p20 read `mean` at 20.41 fF on the fourth kit load (0.5184 pF) and 20.75 fF on 0.02 pF, and
@@ -1156,55 +1144,68 @@ fresh_1p20 read `mean` at 20.41 fF on the fourth kit load (0.5184 pF) and 20.75 
 20.1 to 23.6 fF over the same points. The study scores exactly the written figure, at the cell's
 capacitance point, so its ranking holds for that point only.
 
-Each design's path error at every corner, in per cent for a rising / falling input, on the libraries of
-run AM with each candidate's pin capacitances (run AN). The first column is the charge over the swing,
-the definition before this change.
+Each design's path error at every corner in run BB, in per cent for a rising / falling input, on run
+BA's libraries with each candidate's pin capacitances. The mapped designs are timed at 0.1 ns.
 
-| Design | Corner | Charge over the swing, before | `mean`, written | `switch` |
+| Design | Corner | `swing` | `mean`, written | `switch` |
 |---|---|---|---|---|
-| seven_cells | fresh_1p20 | +3.9 / +1.3 | -0.5 / -3.1 | +0.3 / -1.3 |
-| seven_cells | fresh_1p08 | +3.5 / +0.9 | -1.1 / -3.8 | -0.3 / -1.7 |
-| seven_cells | aged50_1p20 | +3.8 / +1.3 | -0.6 / -3.1 | +0.2 / -1.2 |
-| seven_cells | aged50_1p08 | +3.5 / +0.9 | -1.1 / -3.9 | -0.3 / -1.7 |
-| inverter_loads | fresh_1p20 | +8.2 / +5.2 | -0.7 / -3.2 | -1.3 / -3.8 |
-| inverter_loads | fresh_1p08 | +8.4 / +5.4 | -0.9 / -3.4 | -1.4 / -3.9 |
-| inverter_loads | aged50_1p20 | +8.4 / +5.8 | -0.5 / -2.7 | -1.1 / -3.3 |
-| inverter_loads | aged50_1p08 | +8.7 / +6.1 | -0.8 / -2.8 | -1.2 / -3.3 |
-| big_receivers | fresh_1p20 | +4.8 / +4.0 | -5.5 / -6.9 | -6.5 / -7.4 |
-| big_receivers | fresh_1p08 | +5.4 / +4.6 | -5.3 / -6.6 | -6.2 / -7.1 |
-| big_receivers | aged50_1p20 | +6.0 / +3.5 | -4.7 / -7.4 | -5.5 / -7.9 |
-| big_receivers | aged50_1p08 | +6.6 / +4.2 | -4.5 / -7.1 | -5.3 / -7.6 |
+| seven_cells | fresh_1p20 | +3.9 / +1.3 | −0.5 / −3.1 | +0.3 / −1.3 |
+| seven_cells | fresh_1p08 | +3.5 / +0.9 | −1.1 / −3.8 | −0.3 / −1.7 |
+| seven_cells | aged50_1p20 | +3.8 / +1.3 | −0.6 / −3.1 | +0.2 / −1.2 |
+| seven_cells | aged50_1p08 | +3.5 / +0.9 | −1.1 / −3.9 | −0.3 / −1.7 |
+| inverter_loads | fresh_1p20 | +8.2 / +5.2 | −0.7 / −3.2 | −1.3 / −3.8 |
+| inverter_loads | fresh_1p08 | +8.4 / +5.4 | −0.9 / −3.4 | −1.4 / −3.9 |
+| inverter_loads | aged50_1p20 | +8.4 / +5.8 | −0.5 / −2.7 | −1.1 / −3.3 |
+| inverter_loads | aged50_1p08 | +8.7 / +6.1 | −0.8 / −2.8 | −1.2 / −3.3 |
+| big_receivers | fresh_1p20 | +4.8 / +4.0 | −5.5 / −6.9 | −6.5 / −7.4 |
+| big_receivers | fresh_1p08 | +5.4 / +4.6 | −5.3 / −6.6 | −6.2 / −7.1 |
+| big_receivers | aged50_1p20 | +6.0 / +3.5 | −4.7 / −7.4 | −5.5 / −7.9 |
+| big_receivers | aged50_1p08 | +6.6 / +4.2 | −4.5 / −7.1 | −5.3 / −7.6 |
+| inv8_fanout | fresh_1p20 | +15.2 / +17.4 | +7.6 / +8.5 | +6.8 / +8.1 |
+| inv8_fanout | fresh_1p08 | +17.3 / +19.5 | +9.0 / +9.9 | +8.3 / +9.5 |
+| inv8_fanout | aged50_1p20 | +16.2 / +17.3 | +8.4 / +8.3 | +7.8 / +7.8 |
+| inv8_fanout | aged50_1p08 | +18.2 / +19.8 | +9.7 / +10.1 | +9.1 / +9.6 |
+| inv8_fanout, 0.05 ns | fresh_1p20 | +20.1 / +21.9 | +10.0 / +10.7 | +9.1 / +10.2 |
+| inv8_fanout, 0.05 ns | fresh_1p08 | +22.2 / +24.0 | +11.5 / +12.3 | +10.6 / +11.8 |
+| inv8_fanout, 0.05 ns | aged50_1p20 | +21.4 / +21.6 | +11.1 / +10.4 | +10.3 / +9.8 |
+| inv8_fanout, 0.05 ns | aged50_1p08 | +23.4 / +24.2 | +12.5 / +12.3 | +11.7 / +11.7 |
+| xor2_fanout | fresh_1p20 | +12.9 / +12.6 | +1.3 / +3.8 | +0.8 / +2.9 |
+| xor2_fanout | fresh_1p08 | +16.8 / +14.2 | +4.7 / +5.1 | +4.2 / +4.4 |
+| xor2_fanout | aged50_1p20 | −1.6 / +15.7 | −11.7 / +6.8 | −12.2 / +6.1 |
+| xor2_fanout | aged50_1p08 | +2.2 / +16.8 | −8.5 / +7.8 | −9.0 / +7.1 |
+| xor2_fanout, 0.05 ns | fresh_1p20 | +13.3 / +13.2 | +1.4 / +3.9 | +0.9 / +3.0 |
+| xor2_fanout, 0.05 ns | fresh_1p08 | +17.3 / +14.8 | +4.8 / +5.3 | +4.3 / +4.5 |
+| xor2_fanout, 0.05 ns | aged50_1p20 | −1.6 / +16.6 | −12.0 / +7.2 | −12.5 / +6.4 |
+| xor2_fanout, 0.05 ns | aged50_1p08 | +2.2 / +17.7 | −8.6 / +8.1 | −9.2 / +7.4 |
 | adder4 | fresh_1p20 | +7.4 / +9.2 | +1.1 / +2.5 | +3.0 / +4.6 |
 | adder4 | fresh_1p08 | +7.2 / +9.0 | +0.1 / +1.9 | +2.6 / +4.2 |
 | adder4 | aged50_1p20 | +4.9 / +9.5 | +1.0 / +2.7 | +3.0 / +4.8 |
 | adder4 | aged50_1p08 | +7.2 / +9.5 | +0.1 / +2.1 | +2.6 / +4.5 |
 | mux4 | fresh_1p20 | +0.8 / +1.0 | +0.0 / +0.1 | +0.8 / +1.0 |
-| mux4 | fresh_1p08 | +0.8 / +0.9 | -0.1 / +0.0 | +0.7 / +0.9 |
+| mux4 | fresh_1p08 | +0.8 / +0.9 | −0.1 / +0.0 | +0.7 / +0.9 |
 | mux4 | aged50_1p20 | +0.8 / +1.0 | +0.0 / +0.1 | +0.8 / +1.0 |
-| mux4 | aged50_1p08 | +0.8 / +0.9 | -0.0 / +0.0 | +0.7 / +0.9 |
-| parity8 | fresh_1p20 | -0.7 / -0.3 | -1.7 / -1.4 | -0.5 / -0.1 |
-| parity8 | fresh_1p08 | -1.1 / -0.8 | -2.5 / -2.3 | -1.7 / -1.6 |
-| parity8 | aged50_1p20 | -0.3 / -0.0 | -1.3 / -1.1 | -1.0 / -0.8 |
-| parity8 | aged50_1p08 | -0.6 / -0.3 | -3.0 / -2.9 | -1.3 / -1.1 |
+| mux4 | aged50_1p08 | +0.8 / +0.9 | −0.0 / +0.0 | +0.7 / +0.9 |
+| parity8 | fresh_1p20 | −0.7 / −0.3 | −1.7 / −1.4 | −0.5 / −0.1 |
+| parity8 | fresh_1p08 | −1.1 / −0.8 | −2.5 / −2.3 | −1.7 / −1.6 |
+| parity8 | aged50_1p20 | −0.3 / −0.0 | −1.3 / −1.1 | −1.0 / −0.8 |
+| parity8 | aged50_1p08 | −0.6 / −0.3 | −3.0 / −2.9 | −1.3 / −1.1 |
 | decoder3 | fresh_1p20 | +0.1 / +1.2 | +0.1 / +0.5 | +0.1 / +0.7 |
 | decoder3 | fresh_1p08 | +0.1 / +1.0 | +0.1 / +0.3 | +0.1 / +0.5 |
 | decoder3 | aged50_1p20 | +0.1 / +1.2 | +0.1 / +0.6 | +0.1 / +0.7 |
 | decoder3 | aged50_1p08 | +0.1 / +1.0 | +0.1 / +0.3 | +0.1 / +0.5 |
-| satadd8 | fresh_1p20 | -1.8 / +4.9 | -5.2 / +0.5 | -4.4 / +2.1 |
-| satadd8 | fresh_1p08 | -2.3 / +4.6 | -6.3 / -0.4 | -4.9 / +1.6 |
-| satadd8 | aged50_1p20 | -1.8 / +5.1 | -5.7 / +0.6 | -4.5 / +2.2 |
-| satadd8 | aged50_1p08 | -2.4 / +4.8 | -6.7 / -0.1 | -5.1 / +1.8 |
-| compare12 | fresh_1p20 | +5.3 / +5.0 | -1.6 / -1.9 | -1.7 / -2.0 |
-| compare12 | fresh_1p08 | +5.6 / +5.4 | -1.9 / -2.2 | -1.6 / -1.8 |
-| compare12 | aged50_1p20 | +5.5 / +5.2 | -1.7 / -2.0 | -1.5 / -1.7 |
+| satadd8 | fresh_1p20 | −1.8 / +4.9 | −5.2 / +0.5 | −4.4 / +2.1 |
+| satadd8 | fresh_1p08 | −2.3 / +4.6 | −6.3 / −0.4 | −4.9 / +1.6 |
+| satadd8 | aged50_1p20 | −1.8 / +5.1 | −5.7 / +0.6 | −4.5 / +2.2 |
+| satadd8 | aged50_1p08 | −2.4 / +4.8 | −6.7 / −0.1 | −5.1 / +1.8 |
+| compare12 | fresh_1p20 | +5.3 / +5.0 | −1.6 / −1.9 | −1.7 / −2.0 |
+| compare12 | fresh_1p08 | +5.6 / +5.4 | −1.9 / −2.2 | −1.6 / −1.8 |
+| compare12 | aged50_1p20 | +5.5 / +5.2 | −1.7 / −2.0 | −1.5 / −1.7 |
+| compare12 | aged50_1p08 | +5.7 / +5.4 | −2.0 / −2.3 | −1.4 / −1.7 |
 
-Every path of every design lies within 7.4 % of ngspice on the written definition, where the charge
-over the swing read up to +9.51 % (adder4 falling at the aged corners). The aim of 5 % is still
-missed on big_receivers (−4.5 to −7.4 %) and on satadd8's rising input (−5.2 to −6.7 %), where the
-sg13g2_inv_8 stages after a driver now read fast: a large inverter driven by a real driver's
-waveform, whose tail the Miller charge slows, is slower than its table gives for a straight ramp of
-the same 20 to 80 % time. One NLDM capacitance can't move that, so the row `hazewatch:target:paths`
-of `signoff/pending` stays with these figures.
+On `mean` every design but the two fanout designs lies within 7.4 % of ngspice. The aim of 5 % is
+also missed on big_receivers (−4.5 to −7.4 %) and on satadd8's rising input (−5.2 to −6.7 %), where
+the sg13g2_inv_8 stages after a driver read fast, so the row `hazewatch:target:paths` of
+`signoff/pending` stays with these figures.
 
 OpenSTA 3.1.0 was also asked whether it would carry the big pin's load in CCS receiver groups
 (`receiver_capacitance1_rise` and its kin) without CCS driver tables. `tests/written/test_receiver_capacitance.py`
@@ -1216,20 +1217,19 @@ its `ccs_ceff` calculator hands a stage without `output_current` tables to `dmp_
 its source, not in the exact 3.1.0 commit). The receiver route therefore gives nothing here, and the
 bench writes one NLDM capacitance an edge.
 
-The first, uncached pass of run AN took about 58 minutes of wall time on seven workers for the
-12,000 decks of real pairs and lumped capacitors, and the second pass 412 s on eight workers for the
-matched capacitors and the 180 design timings, with 51 minutes of CPU in that second pass.
+Run BB took 8627 s of wall time on seven workers: 7337 s for the 12,000 decks of real pairs and
+lumped capacitors, with the capacitance check on two more workers for part of that time, then 949 s
+for the matched capacitors and the rest for the 260 design timings.
 
 ### Input pin capacitance
 
-Run AM's pin capacitances at fresh_1p20, in fF, by each definition, beside the kit's. Run AM is a
-development `hazewatch run -j 7` whose characterisation code is that of commit d63459c, written
-again from its cached points once `mean` was chosen. In a cell whose output follows a first inner
-stage, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, the output crosses 50 % only after that
-stage has taken all its charge, so `switch` equals `swing` there within 3 %. Over all four corners
-`swing` is at most 1.18 times `mean` (sg13g2_buf_1 A falling at aged50_1p08), inside sign-off's rough
-factor of 1.35, so the sign-off configurations set no `differs` and sign-off's own comparison stands.
-`half` alone would have gone past that factor, at 1.44 times, and needed `differs`.
+Run BA's pin capacitances at fresh_1p20, in fF, by each definition, beside the kit's. In a cell
+whose output follows a first inner stage, such as sg13g2_buf_1, sg13g2_mux2_1 and sg13g2_xor2_1, the
+output crosses 50 % only after that stage has taken all its charge, so `switch` equals `swing` there
+within 3 %. Over all four corners `swing` is at most 1.18 times `mean` (sg13g2_buf_1 A falling at
+aged50_1p08), inside sign-off's rough factor of 1.35, so the sign-off configurations set no
+`differs` and sign-off's own comparison stands. `half` alone would have gone past that factor, at
+1.44 times, and needed `differs`.
 
 | Cell | Pin | mean rise | mean fall | swing rise | swing fall | half rise | half fall | switch rise | switch fall | Kit rise / fall |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -1249,7 +1249,7 @@ factor of 1.35, so the sign-off configurations set no `differs` and sign-off's o
 | sg13g2_nor2_2 | B | 5.148 | 5.143 | 5.998 | 5.998 | 4.298 | 4.288 | 5.200 | 4.876 | 5.751 / 5.458 |
 | sg13g2_buf_1 | A | 2.263 | 2.278 | 2.638 | 2.639 | 1.889 | 1.916 | 2.636 | 2.631 | 2.293 / 2.234 |
 
-`hazewatch check capacitance` on run AM's written libraries compared the 120 figures of the four
+`hazewatch check capacitance` on run BA's written libraries compared the 120 figures of the four
 corners with their second simulation. The worst was sg13g2_nor2_2 A rising at aged50_1p08, 4.8632 fF
 written against 4.8836 fF, −0.417 %, inside the bound of 0.5 %. sg13g2_inv_8 A's two figures lie
 0.38 % apart, inside that bound, so a swap of the two on that pin alone passes the check.
