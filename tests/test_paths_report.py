@@ -68,3 +68,19 @@ def test_check_fails_when_a_mapped_netlist_is_missing(tmp_path, capsys):
     for name in settings.paths["extra_slew_designs"]:
         assert f"FAIL paths {Path(name).stem} fresh_1p20 at {slew:g} ns:" in output
     assert "FAIL paths satadd8 mapped fresh_1p20: cannot read design" in output
+
+
+def test_each_job_times_its_design_at_its_own_slew(monkeypatch):
+    print("check paths: each design runs at [paths] input_slew_ns, and the designs of extra_slew_designs "
+          "once more at extra_input_slew_ns")
+    settings = configuration.load(ROOT / "hazewatch.toml")
+    seen = []
+    monkeypatch.setattr(paths, "time_design", lambda *arguments: seen.append((arguments[4], arguments[6])))
+    for name, mapped, slew in cli._timed_designs(settings):
+        if not mapped:
+            cli._time_job((str(ROOT / "hazewatch.toml"), name, mapped, "fresh_1p20", slew))
+    print(f"  timed {seen}")
+    chains = [Path(name).stem for name in settings.paths["designs"]]
+    extra = [Path(name).stem for name in settings.paths["extra_slew_designs"]]
+    assert seen == ([(top, settings.paths["input_slew_ns"]) for top in chains]
+                    + [(top, settings.paths["extra_input_slew_ns"]) for top in extra])
