@@ -219,10 +219,10 @@ def load(path: str | Path) -> Config:
     if not all(isinstance(design, str) for design in timed_mapped) or not set(timed_mapped) <= set(mapped_designs):
         raise ConfigError(f"paths.mapped must list designs of mapping.designs, not {timed_mapped!r}")
     extra_slew_designs = _key(paths, "extra_slew_designs", list)
-    if (not all(isinstance(design, str) for design in extra_slew_designs) or not set(extra_slew_designs) <= set(designs)
-            or len(set(extra_slew_designs)) != len(extra_slew_designs)):
-        raise ConfigError(f"paths.extra_slew_designs must list designs of paths.designs once each, not "
-                          f"{extra_slew_designs!r}")
+    if extra_slew_designs:
+        _design_list(extra_slew_designs, "paths.extra_slew_designs")
+    if not set(extra_slew_designs) <= set(designs):
+        raise ConfigError(f"paths.extra_slew_designs must list designs of paths.designs, not {extra_slew_designs!r}")
     input_slew = _key(paths, "input_slew_ns", float)
     extra_input_slew = _key(paths, "extra_input_slew_ns", float)
     if not (input_slew > 0 and extra_input_slew > 0) or extra_input_slew == input_slew:
