@@ -630,7 +630,9 @@ stalls at 0.57 to 0.63 V, at the receivers' own threshold, while their outputs f
 point waits for their Miller charge, so the figure must rise. (The stall was read from the waveform
 of the gate's own deck at aged50_1p20 and 0.05 ns.) The bounds below are where each row meets the
 gate, interpolated between timings of run BA's tables with every pin's `rise_capacitance` moved in
-twentieths of the way from `half` to `swing`. Only inv_8 A's figure enters these two rows.
+twentieths of the way from `half` to `swing`. Only inv_8 A's figure enters these two rows. A second
+timing of each row on run BA's library with that figure alone set to its bound read +10.01 % and
+−9.99 % at aged50_1p20 and +10.01 % and −10.00 % at aged50_1p08.
 
 | Corner | inv8_fanout, input fall, 0.05 ns, within +10 % | xor2_fanout, input rise, 0.05 ns, within −10 % | Written `mean` |
 |---|---|---|---|
