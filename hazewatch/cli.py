@@ -599,14 +599,40 @@ def _timed_where(config, design_name: str, mapped: bool, corner_name: str, slew:
     return f"{Path(design_name).stem}{' mapped' if mapped else ''} {corner_name}{at}"
 
 
-def _path_lines(where: str, timing, error_pct: float) -> tuple[list[str], list[str]]:
-    """Report lines and failures of one timed design at one corner."""
+def _listed_edges(config, job: tuple[str, str, bool, str, float]) -> frozenset[str]:
+    """The input edges of one timed-path job that [paths] listed_misses lists."""
+    _, name, mapped, corner_name, slew = job
+    return frozenset(edge for design, corner, listed_slew, edge in config.paths["listed_misses"]
+                     if not mapped and (design, corner, listed_slew) == (name, corner_name, slew))
+
+
+def _path_lines(where: str, timing, error_pct: float,
+                listed: frozenset[str] = frozenset()) -> tuple[list[str], list[str], list[str]]:
+    """Report lines, failures and listed misses of one timed design at one corner and slew, whose input
+    edges in listed are listed misses of the gate."""
     from . import paths
 
-    lines, failures = [], []
+    lines, failures, misses = [], [], []
     totals = {edge: sum(stage.delay for stage in timing.edges[edge].sta) for edge in paths.EDGES}
     spice = {edge: timing.edges[edge].spice for edge in paths.EDGES}
-    failures += [f"{where}: {miss}" for miss in paths.check_paths(totals, spice, error_pct)]
+
+    # Judge the unlisted edges against the bound
+    unlisted = [edge for edge in paths.EDGES if edge not in listed]
+    if unlisted:
+        failures += [f"{where}: {miss}" for miss in paths.check_paths({edge: totals[edge] for edge in unlisted},
+                                                                      {edge: spice[edge] for edge in unlisted},
+                                                                      error_pct)]
+
+    # Require each listed edge to miss still
+    for edge in [edge for edge in paths.EDGES if edge in listed]:
+        found = paths.check_paths({edge: totals[edge]}, {edge: spice[edge]}, error_pct)
+        if found:
+            misses += [f"{where}: {miss}" for miss in found]
+        else:
+            failures.append(f"{where} input {edge}: a listed miss is now within {error_pct} %; take it off "
+                            "[paths] listed_misses")
+
+    # Write each edge's lines
     for edge in paths.EDGES:
         result = timing.edges[edge]
 
@@ -637,7 +663,7 @@ def _path_lines(where: str, timing, error_pct: float) -> tuple[list[str], list[s
                          f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
                          f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
                          f"{(stage.delay - measured) * 1000:+6.2f} ps")
-    return lines, failures
+    return lines, failures, misses
 
 
 def check_paths(args) -> int:
@@ -654,7 +680,7 @@ def check_paths(args) -> int:
             for name, mapped, slew in _timed_designs(config) for corner in config.corners]
 
     # Time every design at every corner and slew, printing each as it finishes
-    failures, lines = [], []
+    failures, lines, misses = [], [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [pool.submit(_time_job, job) for job in jobs]
         for number, (job, future) in enumerate(zip(jobs, futures), 1):
@@ -664,16 +690,21 @@ def check_paths(args) -> int:
             if timing is None:
                 failures.append(f"{where}: {reason}")
                 continue
-            design_lines, design_failures = _path_lines(where, timing, settings["error_pct"])
+            design_lines, design_failures, design_misses = _path_lines(where, timing, settings["error_pct"],
+                                                                       _listed_edges(config, job))
             lines += design_lines
             failures += design_failures
+            misses += design_misses
     for failure in failures:
         print(f"FAIL {failure}")
+    for miss in misses:
+        print(f"listed miss {miss}")
     print("\n".join(lines))
 
     # Keep the breakdown beside the other reports
-    _write_report(config.build / "reports" / "paths.txt", lines)
-    print("timed paths: " + ("FAIL" if failures else "PASS"))
+    _write_report(config.build / "reports" / "paths.txt", lines + [f"listed miss {miss}" for miss in misses])
+    print("timed paths: " + ("FAIL" if failures else "PASS")
+          + (f", {len(misses)} listed misses past {settings['error_pct']} %" if misses else ""))
     return 1 if failures else 0
 
 

@@ -25,6 +25,9 @@ METHODS = ("gear", "trap")
 # Keys that name one side state at one corner
 REGENERATE_KEYS = ("corner", "cell", "related_pin", "output", "when")
 
+# Keys that name one row of the timed-path gate
+LISTED_MISS_KEYS = ("design", "corner", "input_slew_ns", "input_edge")
+
 # Keys of a [[corner]]
 CORNER_KEYS = ("name", "process", "vdd", "temp", "shift_mv")
 
@@ -172,6 +175,27 @@ def _design_list(designs: list, name: str) -> None:
         raise ConfigError(f"{name} must hold file names, not {designs!r}")
     if len(set(designs)) != len(designs):
         raise ConfigError(f"{name} names a design file twice: {designs!r}")
+
+
+def _listed_misses(entries: list, designs: list, extra_slew_designs: list, input_slew: float,
+                   extra_input_slew: float, corner_names: list[str]) -> list[tuple[str, str, float, str]]:
+    """The rows of the timed-path gate listed as misses, each a design, corner, input slew and input edge
+    that the gate times."""
+    rows = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != set(LISTED_MISS_KEYS):
+            raise ConfigError(f"paths.listed_misses entries must give {', '.join(LISTED_MISS_KEYS)}, not {entry!r}")
+        design, corner, slew, edge = (entry[key] for key in LISTED_MISS_KEYS)
+        if isinstance(slew, int) and not isinstance(slew, bool):
+            slew = float(slew)
+        slews = [input_slew] + ([extra_input_slew] if design in extra_slew_designs else [])
+        if (design not in designs or corner not in corner_names or not isinstance(slew, float) or slew not in slews
+                or edge not in ("rise", "fall")):
+            raise ConfigError(f"paths.listed_misses names a row the gate does not time: {entry!r}")
+        rows.append((design, corner, slew, edge))
+    if len(set(rows)) != len(rows):
+        raise ConfigError(f"paths.listed_misses names a row twice: {entries!r}")
+    return rows
 
 
 def load(path: str | Path) -> Config:
@@ -343,6 +367,8 @@ def load(path: str | Path) -> Config:
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise ConfigError(f"corner names must differ, not {names}")
+    listed_misses = _listed_misses(_key(paths, "listed_misses", list), designs, extra_slew_designs, input_slew,
+                                   extra_input_slew, names)
     for entry in regenerate:
         if entry["corner"] not in names or entry["cell"] not in cells:
             raise ConfigError(f"grids.regenerate names {entry['cell']} at {entry['corner']}, which the bench does "
@@ -447,6 +473,7 @@ def load(path: str | Path) -> Config:
             "extra_input_slew_ns": extra_input_slew,
             "load_pf": _key(paths, "load_pf", float),
             "error_pct": _key(paths, "error_pct", float),
+            "listed_misses": listed_misses,
             "path_count": path_count,
             "search_propagations": search_propagations,
         },

@@ -221,10 +221,45 @@ def test_setting_limits(tmp_path, section, key, value, passes):
     print(f"config: {section}.{key} = {value!r} {'loads' if passes else 'raises'}")
     data = changed()
     data[section][key] = value
+
+    # Clear the listed misses, which name the shipped designs and slews
+    if section == "paths":
+        data["paths"]["listed_misses"] = []
     if passes:
         load(write(tmp_path, data))
     else:
         with pytest.raises(ConfigError, match=key):
+            load(write(tmp_path, data))
+
+
+LISTED = {"design": "designs/inv8_fanout.v", "corner": "fresh_1p08", "input_slew_ns": 0.05, "input_edge": "rise"}
+
+
+@pytest.mark.parametrize("entries, passes", [
+    ([], True),
+    ([LISTED], True),
+    ([{**LISTED, "input_slew_ns": 0.1}, {**LISTED, "input_edge": "fall"}], True),
+    ([LISTED, LISTED], False),
+    ([{**LISTED, "design": "designs/adder4.v"}], False),
+    ([{**LISTED, "design": "designs/seven_cells.v"}], False),
+    ([{**LISTED, "corner": "nokit_corner"}], False),
+    ([{**LISTED, "input_slew_ns": 0.2}], False),
+    ([{**LISTED, "input_slew_ns": "0.05"}], False),
+    ([{**LISTED, "input_edge": "both"}], False),
+    ([{key: value for key, value in LISTED.items() if key != "corner"}], False),
+    ([{**LISTED, "error_pct": 12.0}], False),
+    (["designs/inv8_fanout.v fresh_1p08"], False),
+], ids=["none", "one", "two", "twice", "mapped-design", "design-without-extra-slew", "no-corner", "no-slew",
+        "slew-as-text", "no-edge", "missing-key", "extra-key", "not-a-table"])
+def test_listed_misses_name_rows_the_gate_times(tmp_path, entries, passes):
+    print(f"config: paths.listed_misses = {toml_value(entries)} {'loads' if passes else 'raises'}")
+    data = changed()
+    data["paths"]["listed_misses"] = entries
+    if passes:
+        config = load(write(tmp_path, data))
+        assert len(config.paths["listed_misses"]) == len(entries)
+    else:
+        with pytest.raises(ConfigError, match="listed_misses"):
             load(write(tmp_path, data))
 
 

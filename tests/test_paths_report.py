@@ -1,7 +1,10 @@
 """Tests of the timed-path gate's report lines as the command line writes them"""
 
+import dataclasses
 import shutil
 from pathlib import Path
+
+import pytest
 
 from hazewatch import cli, config as configuration, paths
 from hazewatch.sta import Stage
@@ -26,8 +29,8 @@ def timing(error_pct: float, false_reason: str | None) -> paths.DesignTiming:
 
 
 def test_report_names_the_path_its_levels_and_the_false_paths():
-    lines, failures = cli._path_lines("paths nokit mapped fresh_1p20", timing(3.0, "side pins s1.A lie in the "
-                                                                              "fan-out of b"), 10.0)
+    lines, failures, _ = cli._path_lines("paths nokit mapped fresh_1p20", timing(3.0, "side pins s1.A lie in the "
+                                                                                 "fan-out of b"), 10.0)
     print("\n".join(lines))
     assert not failures
     assert any("path in to out through 1 stages (s1/Y), other inputs held at b=1 c=1" in line for line in lines)
@@ -36,16 +39,60 @@ def test_report_names_the_path_its_levels_and_the_false_paths():
 
 
 def test_report_fails_past_the_bound_and_on_unequal_stage_counts():
-    _, failures = cli._path_lines("paths nokit mapped fresh_1p20", timing(10.01, None), 10.0)
+    _, failures, _ = cli._path_lines("paths nokit mapped fresh_1p20", timing(10.01, None), 10.0)
     print(failures)
     assert len(failures) == 2 and all("+10.01 %" in failure for failure in failures)
-    _, failures = cli._path_lines("paths nokit mapped fresh_1p20", timing(-9.99, None), 10.0)
+    _, failures, _ = cli._path_lines("paths nokit mapped fresh_1p20", timing(-9.99, None), 10.0)
     assert not failures
     broken = timing(1.0, None)
     broken.edges["rise"].spice_stages.append(0.01)
-    _, failures = cli._path_lines("paths nokit mapped fresh_1p20", broken, 10.0)
+    _, failures, _ = cli._path_lines("paths nokit mapped fresh_1p20", broken, 10.0)
     print(failures)
     assert any("OpenSTA has 1 stages, ngspice 2" in failure for failure in failures)
+
+
+@pytest.mark.parametrize("error_pct", [10.01, -10.01])
+def test_listed_edge_past_the_bound_is_a_listed_miss(error_pct):
+    print(f"report: both edges listed, both {error_pct:+.2f} % off ngspice: two listed misses, no failure")
+    _, failures, misses = cli._path_lines("paths nokit fresh_1p20", timing(error_pct, None), 10.0,
+                                          frozenset({"rise", "fall"}))
+    print(misses)
+    assert not failures
+    assert len(misses) == 2 and all(f"{error_pct:+.2f} %" in miss for miss in misses)
+
+
+@pytest.mark.parametrize("listed", ["rise", "fall"])
+def test_unlisted_edge_past_the_bound_fails_beside_a_listed_one(listed):
+    other = "fall" if listed == "rise" else "rise"
+    print(f"report: {listed} listed, both 10.01 % off: {other} fails, {listed} is a listed miss")
+    _, failures, misses = cli._path_lines("paths nokit fresh_1p20", timing(10.01, None), 10.0, frozenset({listed}))
+    print(failures, misses)
+    assert [failure.split(": ")[1] for failure in failures] == [f"input {other}"]
+    assert [miss.split(": ")[1] for miss in misses] == [f"input {listed}"]
+
+
+@pytest.mark.parametrize("error_pct", [9.99, -9.99])
+def test_listed_edge_within_the_bound_fails(error_pct):
+    print(f"report: rise listed but {error_pct:+.2f} % off: the listed miss must come off the list")
+    _, failures, misses = cli._path_lines("paths nokit fresh_1p20", timing(error_pct, None), 10.0, frozenset({"rise"}))
+    print(failures)
+    assert not misses
+    assert failures == ["paths nokit fresh_1p20 input rise: a listed miss is now within 10.0 %; take it off "
+                        "[paths] listed_misses"]
+
+
+def test_listed_edges_match_design_corner_and_slew():
+    print("check paths: a listed row names one edge of one job, never of a mapped run or another design, corner "
+          "or slew")
+    shipped = configuration.load(ROOT / "hazewatch.toml")
+    row = ("designs/inv8_fanout.v", "fresh_1p08", 0.05, "rise")
+    config = dataclasses.replace(shipped, paths={**shipped.paths, "listed_misses": [row]})
+    job = ("hazewatch.toml", "designs/inv8_fanout.v", False, "fresh_1p08", 0.05)
+    assert cli._listed_edges(config, job) == {"rise"}
+    for changed in ((1, "designs/xor2_fanout.v"), (2, True), (3, "fresh_1p20"), (4, 0.1)):
+        other = job[:changed[0]] + (changed[1],) + job[changed[0] + 1:]
+        print(f"  {other}: {sorted(cli._listed_edges(config, other))}")
+        assert cli._listed_edges(config, other) == frozenset()
 
 
 def test_check_fails_when_a_mapped_netlist_is_missing(tmp_path, capsys):
