@@ -648,9 +648,9 @@ against 12.49 % for the written `mean`. It kept `mean` for `rise_capacitance` an
 `fall_capacitance` 0.3 to 0.4 of the way from `half` to `swing`. Each of the bench's other
 definitions reads worse, `switch` 12.50 %, `half` 22.33 % and `swing` 24.21 % (run BB, section Input
 capacitance of the receiver pins). Both designs need a receiver capacitance that follows the input's
-slew and the receiver's own load. In the OpenSTA source read here every delay calculator, the CCS
-ones included, holds a receiver pin's capacitance constant through an edge, so CCS driver tables
-would meet the same conflict, and the gate stays unmet on these rows.
+slew and the receiver's own load. In the OpenSTA source read here its two CCS calculators,
+`ccs_ceff` and `prima`, hold a receiver pin's capacitance constant through an edge as the NLDM ones
+do, so CCS driver tables would meet the same conflict, and the gate stays unmet on these rows.
 
 On every other design a driver into sg13g2_inv_8 reads slow and the inv_8 stage after it reads
 fast, and the two nearly cancel. In inverter_loads at fresh_1p20 with a rising input, sg13g2_nand3_1
