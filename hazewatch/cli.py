@@ -616,18 +616,14 @@ def _path_lines(where: str, timing, error_pct: float,
     totals = {edge: sum(stage.delay for stage in timing.edges[edge].sta) for edge in paths.EDGES}
     spice = {edge: timing.edges[edge].spice for edge in paths.EDGES}
 
-    # Judge the unlisted edges against the bound
-    unlisted = [edge for edge in paths.EDGES if edge not in listed]
-    if unlisted:
-        failures += [f"{where}: {miss}" for miss in paths.check_paths({edge: totals[edge] for edge in unlisted},
-                                                                      {edge: spice[edge] for edge in unlisted},
-                                                                      error_pct)]
-
-    # Require each listed edge to miss still
-    for edge in [edge for edge in paths.EDGES if edge in listed]:
-        found = paths.check_paths({edge: totals[edge]}, {edge: spice[edge]}, error_pct)
-        if found:
-            misses += [f"{where}: {miss}" for miss in found]
+    # Judge each edge against the bound, a listed edge having to miss still
+    for edge in paths.EDGES:
+        found = [f"{where}: {miss}" for miss in paths.check_paths({edge: totals[edge]}, {edge: spice[edge]},
+                                                                  error_pct)]
+        if edge not in listed:
+            failures += found
+        elif found:
+            misses += found
         else:
             failures.append(f"{where} input {edge}: a listed miss is now within {error_pct} %; take it off "
                             "[paths] listed_misses")
