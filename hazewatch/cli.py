@@ -599,36 +599,21 @@ def _timed_where(config, design_name: str, mapped: bool, corner_name: str, slew:
     return f"{Path(design_name).stem}{' mapped' if mapped else ''} {corner_name}{at}"
 
 
-def _listed_edges(config, job: tuple[str, str, bool, str, float]) -> frozenset[str]:
-    """The input edges of one timed-path job that [paths] listed_misses lists."""
-    _, name, mapped, corner_name, slew = job
-    return frozenset(edge for design, corner, listed_slew, edge in config.paths["listed_misses"]
-                     if not mapped and (design, corner, listed_slew) == (name, corner_name, slew))
-
-
-def _path_lines(where: str, timing, error_pct: float,
-                listed: frozenset[str] = frozenset()) -> tuple[list[str], list[str], list[str]]:
-    """Report lines, failures and listed misses of one timed design at one corner and slew, whose input
-    edges in listed are listed misses of the gate."""
+def _path_lines(where: str, timing, error_pct: float, receiver_class: dict) -> tuple[list[str], list[str]]:
+    """Report lines and failures of one timed design at one corner, each input edge judged against
+    error_pct or the receiver class's bound."""
     from . import paths
 
-    lines, failures, misses = [], [], []
+    lines, failures = [], []
     totals = {edge: sum(stage.delay for stage in timing.edges[edge].sta) for edge in paths.EDGES}
     spice = {edge: timing.edges[edge].spice for edge in paths.EDGES}
-
-    # Judge each edge against the bound, a listed edge having to miss still
-    for edge in paths.EDGES:
-        found = [f"{where}: {miss}" for miss in paths.check_paths({edge: totals[edge]}, {edge: spice[edge]},
-                                                                  error_pct)]
-        if edge not in listed:
-            failures += found
-        elif found:
-            misses += found
-        else:
-            failures.append(f"{where} input {edge}: a listed miss is now within {error_pct} %; take it off "
-                            "[paths] listed_misses")
-
-    # Write each edge's lines
+    try:
+        bounds = {edge: paths.edge_bound(timing.edges[edge].receivers, error_pct, receiver_class)
+                  for edge in paths.EDGES}
+    except paths.PathError as error:
+        return lines, [f"{where}: {error}"]
+    failures += [f"{where}: {miss}" for miss in paths.check_paths(totals, spice,
+                                                                  {edge: bounds[edge][0] for edge in paths.EDGES})]
     for edge in paths.EDGES:
         result = timing.edges[edge]
 
@@ -640,8 +625,9 @@ def _path_lines(where: str, timing, error_pct: float,
             lines.append(f"  false for input {edge}: {paths.describe(passed.path)}; {passed.reason}")
 
         error = 100 * (totals[edge] - spice[edge]) / spice[edge]
+        bound, reason = bounds[edge]
         lines.append(f"{where} input {edge}: OpenSTA {totals[edge]:.5f} ns, ngspice {spice[edge]:.5f} ns, "
-                     f"{error:+.2f} %")
+                     f"{error:+.2f} %, bound {bound} % ({reason})")
 
         # Give the figure before the other inputs are held, which the gate does not judge
         if result.open is not None:
@@ -659,7 +645,7 @@ def _path_lines(where: str, timing, error_pct: float,
                          f"load {stage.load:.5f} pF  slew {stage.slew:.5f} ns  "
                          f"OpenSTA {stage.delay * 1000:7.2f} ps  ngspice {measured * 1000:7.2f} ps  "
                          f"{(stage.delay - measured) * 1000:+6.2f} ps")
-    return lines, failures, misses
+    return lines, failures
 
 
 def check_paths(args) -> int:
@@ -676,7 +662,7 @@ def check_paths(args) -> int:
             for name, mapped, slew in _timed_designs(config) for corner in config.corners]
 
     # Time every design at every corner and slew, printing each as it finishes
-    failures, lines, misses = [], [], []
+    failures, lines = [], []
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [pool.submit(_time_job, job) for job in jobs]
         for number, (job, future) in enumerate(zip(jobs, futures), 1):
@@ -686,21 +672,17 @@ def check_paths(args) -> int:
             if timing is None:
                 failures.append(f"{where}: {reason}")
                 continue
-            design_lines, design_failures, design_misses = _path_lines(where, timing, settings["error_pct"],
-                                                                       _listed_edges(config, job))
+            design_lines, design_failures = _path_lines(where, timing, settings["error_pct"],
+                                                        settings["receiver_class"])
             lines += design_lines
             failures += design_failures
-            misses += design_misses
     for failure in failures:
         print(f"FAIL {failure}")
-    for miss in misses:
-        print(f"listed miss {miss}")
     print("\n".join(lines))
 
     # Keep the breakdown beside the other reports
-    _write_report(config.build / "reports" / "paths.txt", lines + [f"listed miss {miss}" for miss in misses])
-    print("timed paths: " + ("FAIL" if failures else "PASS")
-          + (f", {len(misses)} listed misses past {settings['error_pct']} %" if misses else ""))
+    _write_report(config.build / "reports" / "paths.txt", lines)
+    print("timed paths: " + ("FAIL" if failures else "PASS"))
     return 1 if failures else 0
 
 
@@ -735,15 +717,60 @@ def check_capacitance(args) -> int:
     return 1 if failures else 0
 
 
-def _candidate_job(job: tuple[str, str, bool, str, float], library: str):
-    """Each input edge's path error in per cent of one design at one corner on a candidate's library."""
+def _candidate_job(job: tuple[str, str, bool, str, float], library: str, error_pct: float, receiver_class: dict):
+    """Each input edge's path error and bound in per cent, of one design at one corner on a candidate's
+    library."""
     from . import paths
 
     timing, reason = _time_job(job, library)
     if timing is None:
         return None, reason
-    return {edge: 100 * (sum(stage.delay for stage in timing.edges[edge].sta) - timing.edges[edge].spice)
-            / timing.edges[edge].spice for edge in paths.EDGES}, None
+    found = {}
+    try:
+        for edge in paths.EDGES:
+            result = timing.edges[edge]
+            bound, _ = paths.edge_bound(result.receivers, error_pct, receiver_class)
+            found[edge] = (100 * (sum(stage.delay for stage in result.sta) - result.spice) / result.spice, bound)
+    except paths.PathError as error:
+        return None, str(error)
+    return found, None
+
+
+def time_candidates(config, config_path: str, figures: dict[str, dict], jobs: int):
+    """Time every design of the timed-path gate at every corner on libraries whose pin capacitances are
+    each candidate's figures, written under build/pairs.
+
+    Gives each candidate, its row and each input edge's error and bound in per cent, in order, and the
+    first row that could not be timed, or None.
+    """
+    from concurrent.futures import ProcessPoolExecutor
+
+    from . import pairs
+
+    libraries = {corner.name: _liberty_path(config, corner.name) for corner in config.corners}
+    timed_jobs = []
+    for name, candidate in figures.items():
+        for corner in config.corners:
+            library = config.build / "pairs" / name / f"{corner.name}.lib"
+            library.parent.mkdir(parents=True, exist_ok=True)
+            library.write_text(pairs.candidate_library(
+                libraries[corner.name].read_text(),
+                {(cell, pin): entry for (corner_name, cell, pin), entry in candidate.items()
+                 if corner_name == corner.name}))
+            timed_jobs += [((config_path, design, mapped, corner.name, slew), str(library), name)
+                           for design, mapped, slew in _timed_designs(config)]
+    rows = []
+    with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [pool.submit(_candidate_job, job, library, config.paths["error_pct"], config.paths["receiver_class"])
+                   for job, library, _ in timed_jobs]
+        for number, ((job, _, name), future) in enumerate(zip(timed_jobs, futures), 1):
+            found, reason = future.result()
+            where = f"{name} {_timed_where(config, *job[1:])}"
+            if found is None:
+                return rows, f"{where}: {reason}"
+            rows.append((name, where, found))
+            print(f"timed {number}/{len(timed_jobs)} {where}", flush=True)
+    return rows, None
 
 
 def pair_study(args) -> int:
@@ -753,8 +780,6 @@ def pair_study(args) -> int:
     is not the candidate of the least worst error over the pairs and over the designs where they are
     timed.
     """
-    from concurrent.futures import ProcessPoolExecutor
-
     from . import pairs
 
     start = time.monotonic()
@@ -790,30 +815,16 @@ def pair_study(args) -> int:
     # Time the designs on each candidate's libraries
     if args.designs:
         report = capacitance.read_report(config.build / "reports" / "capacitance.csv")
-        jobs = []
-        for name in pairs.CANDIDATES:
-            figures = result.matched if name == "matched" else capacitance.pin_figures(report, name)
-            for corner in config.corners:
-                library = config.build / "pairs" / name / f"{corner.name}.lib"
-                library.parent.mkdir(parents=True, exist_ok=True)
-                library.write_text(pairs.candidate_library(
-                    libraries[corner.name].read_text(),
-                    {(cell, pin): entry for (corner_name, cell, pin), entry in figures.items()
-                     if corner_name == corner.name}))
-                jobs += [(str(Path(args.config).resolve()), design, mapped, corner.name, slew, str(library), name)
-                         for design, mapped, slew in _timed_designs(config)]
+        figures = {name: result.matched if name == "matched" else capacitance.pin_figures(report, name)
+                   for name in pairs.CANDIDATES}
+        timed, failure = time_candidates(config, str(Path(args.config).resolve()), figures, args.jobs)
+        if failure:
+            print(f"pair study: FAIL {failure}")
+            return 1
         errors: dict[str, list[float]] = {name: [] for name in pairs.CANDIDATES}
-        with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-            futures = [pool.submit(_candidate_job, job[:5], job[5]) for job in jobs]
-            for number, (job, future) in enumerate(zip(jobs, futures), 1):
-                found, reason = future.result()
-                where = f"{job[6]} {_timed_where(config, *job[1:5])}"
-                if found is None:
-                    print(f"pair study: FAIL {where}: {reason}")
-                    return 1
-                errors[job[6]] += list(found.values())
-                lines.append(f"  paths {where}: rise {found['rise']:+.2f} %, fall {found['fall']:+.2f} %")
-                print(f"timed {number}/{len(jobs)} {where}", flush=True)
+        for name, where, found in timed:
+            errors[name] += [error for error, _ in found.values()]
+            lines.append(f"  paths {where}: rise {found['rise'][0]:+.2f} %, fall {found['fall'][0]:+.2f} %")
         for name in pairs.CANDIDATES:
             worst = max(abs(error) for error in errors[name])
             median = statistics.median(abs(error) for error in errors[name])

@@ -25,8 +25,11 @@ METHODS = ("gear", "trap")
 # Keys that name one side state at one corner
 REGENERATE_KEYS = ("corner", "cell", "related_pin", "output", "when")
 
-# Keys that name one row of the timed-path gate
-LISTED_MISS_KEYS = ("design", "corner", "input_slew_ns", "input_edge")
+# Bound of the specification over whole timed paths, in per cent
+PATH_ERROR_PCT = 10.0
+
+# Keys of [paths] receiver_class
+RECEIVER_CLASS_KEYS = ("cell", "pin", "inputs", "error_pct")
 
 # Keys of a [[corner]]
 CORNER_KEYS = ("name", "process", "vdd", "temp", "shift_mv")
@@ -177,25 +180,25 @@ def _design_list(designs: list, name: str) -> None:
         raise ConfigError(f"{name} names a design file twice: {designs!r}")
 
 
-def _listed_misses(entries: list, designs: list, extra_slew_designs: list, input_slew: float,
-                   extra_input_slew: float, corner_names: list[str]) -> list[tuple[str, str, float, str]]:
-    """The rows of the timed-path gate listed as misses, each a design, corner, input slew and input edge
-    that the gate times."""
-    rows = []
-    for entry in entries:
-        if not isinstance(entry, dict) or set(entry) != set(LISTED_MISS_KEYS):
-            raise ConfigError(f"paths.listed_misses entries must give {', '.join(LISTED_MISS_KEYS)}, not {entry!r}")
-        design, corner, slew, edge = (entry[key] for key in LISTED_MISS_KEYS)
-        if isinstance(slew, int) and not isinstance(slew, bool):
-            slew = float(slew)
-        slews = [input_slew] + ([extra_input_slew] if design in extra_slew_designs else [])
-        if (design not in designs or corner not in corner_names or not isinstance(slew, float) or slew not in slews
-                or edge not in ("rise", "fall")):
-            raise ConfigError(f"paths.listed_misses names a row the gate does not time: {entry!r}")
-        rows.append((design, corner, slew, edge))
-    if len(set(rows)) != len(rows):
-        raise ConfigError(f"paths.listed_misses names a row twice: {entries!r}")
-    return rows
+def _receiver_class(entry, cells: list[str], error_pct: float) -> dict:
+    """The timed paths judged against the wider bound: those with a net that drives at least inputs pins
+    of cell's pin. That bound lies above error_pct and is at most twice it."""
+    if not isinstance(entry, dict) or set(entry) != set(RECEIVER_CLASS_KEYS):
+        raise ConfigError(f"paths.receiver_class must give {', '.join(RECEIVER_CLASS_KEYS)}, not {entry!r}")
+    try:
+        found = {key: _key(entry, key, kind) for key, kind in zip(RECEIVER_CLASS_KEYS, (str, str, int, float))}
+    except ConfigError as error:
+        raise ConfigError(f"paths.receiver_class: {error}") from error
+    if found["cell"] not in cells:
+        raise ConfigError(f"paths.receiver_class names {found['cell']}, which is not in bench.cells")
+    if not found["pin"] or not set(found["pin"]) <= NAME_CHARACTERS:
+        raise ConfigError(f"paths.receiver_class pin must be a pin name, not {found['pin']!r}")
+    if found["inputs"] < 1:
+        raise ConfigError(f"paths.receiver_class inputs must be a positive count, not {found['inputs']}")
+    if not error_pct < found["error_pct"] <= 2 * error_pct:
+        raise ConfigError(f"paths.receiver_class error_pct must lie above paths.error_pct, {error_pct} %, and be "
+                          f"at most twice it, not {found['error_pct']}")
+    return found
 
 
 def load(path: str | Path) -> Config:
@@ -252,6 +255,11 @@ def load(path: str | Path) -> Config:
     if not (input_slew > 0 and extra_input_slew > 0) or extra_input_slew == input_slew:
         raise ConfigError(f"paths.input_slew_ns and paths.extra_input_slew_ns must be positive and differ, not "
                           f"{input_slew} and {extra_input_slew}")
+    error_pct = _key(paths, "error_pct", float)
+    if not 0 < error_pct <= PATH_ERROR_PCT:
+        raise ConfigError(f"paths.error_pct must lie above 0 and be at most {PATH_ERROR_PCT} %, the specification's "
+                          f"bound over whole timed paths, not {error_pct}")
+    receiver_class = _receiver_class(_key(paths, "receiver_class", dict), cells, error_pct)
     path_count = _key(paths, "path_count", int)
     search_propagations = _key(paths, "search_propagations", int)
     if path_count < 1 or search_propagations < 1:
@@ -367,8 +375,6 @@ def load(path: str | Path) -> Config:
     names = [corner.name for corner in corners]
     if len(set(names)) != len(names):
         raise ConfigError(f"corner names must differ, not {names}")
-    listed_misses = _listed_misses(_key(paths, "listed_misses", list), designs, extra_slew_designs, input_slew,
-                                   extra_input_slew, names)
     for entry in regenerate:
         if entry["corner"] not in names or entry["cell"] not in cells:
             raise ConfigError(f"grids.regenerate names {entry['cell']} at {entry['corner']}, which the bench does "
@@ -472,8 +478,8 @@ def load(path: str | Path) -> Config:
             "extra_slew_designs": extra_slew_designs,
             "extra_input_slew_ns": extra_input_slew,
             "load_pf": _key(paths, "load_pf", float),
-            "error_pct": _key(paths, "error_pct", float),
-            "listed_misses": listed_misses,
+            "error_pct": error_pct,
+            "receiver_class": receiver_class,
             "path_count": path_count,
             "search_propagations": search_propagations,
         },

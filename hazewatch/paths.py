@@ -745,13 +745,26 @@ def spice_stages(config: Config, corner: Corner, design_path, top: str, input_sl
 @dataclass
 class EdgeTiming:
     """One input edge of a timed design: its path, OpenSTA's stages with the other inputs held and
-    before they are, and ngspice's path delay and stage delays in ns."""
+    before they are, ngspice's path delay and stage delays in ns, and the count of the receiver
+    class's input pins on each net that a stage of the path drives."""
 
     path: TimedPath
     sta: list[Stage]
     open: list[Stage] | None
     spice: float
     spice_stages: list[float]
+    receivers: dict[str, int]
+
+
+def receiver_inputs(design: Design, directions: dict[str, dict[str, str]], path: TimedPath, cell: str,
+                    pin: str) -> dict[str, int]:
+    """The count of cell's input pin on each net that a stage of the path drives."""
+    if directions.get(cell, {}).get(pin) != "input":
+        raise PathError(f"the receiver class names {cell} {pin}, which the library does not give as an input pin")
+    sinks = net_sinks(design, directions)
+    return {step.output_net: sum(1 for instance, sink in sinks.get(step.output_net, [])
+                                 if instance.cell == cell and sink == pin)
+            for step in path.steps}
 
 
 @dataclass
@@ -772,13 +785,20 @@ def time_design(config: Config, corner: Corner, liberty_path, design_path, top: 
     settings = config.paths
     slew = settings["input_slew_ns"] if input_slew_ns is None else input_slew_ns
     load = settings["load_pf"]
+    design = read_design(design_path, top)
+    directions = read_liberty_pins(liberty_path).directions
     if mapped:
         found = longest_paths(liberty_path, design_path, top, slew, load, settings["path_count"],
                               settings["search_propagations"])
         chosen, false = found.chosen, found.false
     else:
-        path = chain_path(read_design(design_path, top), read_liberty_pins(liberty_path).directions)
+        path = chain_path(design, directions)
         chosen, false = {edge: path for edge in EDGES}, {edge: [] for edge in EDGES}
+
+    # Count the class's inputs on each path's nets before timing, so that a wrong pin fails at once
+    receiver_class = settings["receiver_class"]
+    receivers = {edge: receiver_inputs(design, directions, chosen[edge], receiver_class["cell"], receiver_class["pin"])
+                 for edge in EDGES}
 
     # Time each distinct path once, ngspice running only the input edges that chose it
     edges: dict[str, EdgeTiming] = {}
@@ -791,18 +811,31 @@ def time_design(config: Config, corner: Corner, liberty_path, design_path, top: 
         delays, stages = spice_stages(config, corner, design_path, top, slew, load, path, sharing)
         for other in sharing:
             edges[other] = EdgeTiming(path, timed[other], timed.get(f"open {other}"), delays[other],
-                                      stages[other])
+                                      stages[other], receivers[other])
     return DesignTiming(edges, false)
 
 
 # Gate
 
-def check_paths(sta: dict[str, float], spice_delays: dict[str, float], error_pct: float) -> list[str]:
-    """One message per edge past the bound, the worst first; differing or empty edge sets fail."""
+def edge_bound(receivers: dict[str, int], error_pct: float, receiver_class: dict) -> tuple[float, str]:
+    """The bound of one timed edge and its reason: the receiver class's bound when a net that a stage of
+    the path drives carries at least the class's count of its input pin, and error_pct otherwise."""
+    if not receivers:
+        raise PathError("the path drives no net, so its receiver class cannot be told")
+    net = max(receivers, key=lambda name: (receivers[name], name))
+    count = receivers[net]
+    named = f"{receiver_class['cell']} {receiver_class['pin']}"
+    if count >= receiver_class["inputs"]:
+        return receiver_class["error_pct"], f"net {net} drives {count} {named} inputs"
+    return error_pct, f"net {net} drives {count} {named} inputs, fewer than {receiver_class['inputs']}"
+
+
+def check_paths(sta: dict[str, float], spice_delays: dict[str, float], bounds: dict[str, float]) -> list[str]:
+    """One message per edge past its bound in per cent, the worst first; differing or empty edge sets fail."""
     if not sta or not spice_delays:
         return [f"no edges to compare: OpenSTA {sorted(sta)}, ngspice {sorted(spice_delays)}"]
-    if set(sta) != set(spice_delays):
-        return [f"edges differ: OpenSTA {sorted(sta)}, ngspice {sorted(spice_delays)}"]
+    if set(sta) != set(spice_delays) or set(sta) != set(bounds):
+        return [f"edges differ: OpenSTA {sorted(sta)}, ngspice {sorted(spice_delays)}, bounds {sorted(bounds)}"]
     misses: list[tuple[float, str]] = []
     for edge in sta:
         reference, timed = spice_delays[edge], sta[edge]
@@ -810,8 +843,8 @@ def check_paths(sta: dict[str, float], spice_delays: dict[str, float], error_pct
             misses.append((math.inf, f"input {edge}: OpenSTA {timed} ns, ngspice {reference} ns cannot be compared"))
             continue
         error = 100 * (timed - reference) / reference
-        if abs(error) > error_pct:
+        if abs(error) > bounds[edge]:
             misses.append((abs(error), f"input {edge}: OpenSTA {timed:.5f} ns, ngspice {reference:.5f} ns, "
-                                       f"{error:+.2f} % against a bound of {error_pct} %"))
+                                       f"{error:+.2f} % against a bound of {bounds[edge]} %"))
     misses.sort(key=lambda miss: miss[0], reverse=True)
     return [message for _, message in misses]

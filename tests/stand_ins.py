@@ -1,6 +1,10 @@
-"""Stand-in for the kit's Liberty header, shared by the writer and path tests"""
+"""Stand-ins shared by several test files"""
 
+import shutil
+from pathlib import Path
 from types import SimpleNamespace
+
+ROOT = Path(__file__).resolve().parent.parent
 
 THRESHOLDS = {
     "input_threshold_pct_rise": 50,
@@ -30,3 +34,12 @@ def kit_header() -> SimpleNamespace:
         template_loads=[0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3],
         default_max_transition=2.5074,
     )
+
+
+def shipped_copy(tmp_path: Path) -> Path:
+    """The shipped configuration and designs in tmp_path, building into tmp_path/build."""
+    config = tmp_path / "hazewatch.toml"
+    text = (ROOT / "hazewatch.toml").read_text().replace('build = "build"', f'build = "{tmp_path / "build"}"')
+    config.write_text(text)
+    shutil.copytree(ROOT / "designs", tmp_path / "designs")
+    return config

@@ -100,6 +100,8 @@ def test_shipped_file_loads():
                              "threshold_current_na": 100.0, "threshold_vds_v": 0.05, "shift_pct": 5.0,
                              "steps_mv": [10.0, 20.0, 30.0, 40.0], "floor_margin": 2.0}
     assert config.grids == ROOT / "grids" and len(config.regenerate) == 3
+    assert config.paths["error_pct"] == 10.0
+    assert config.paths["receiver_class"] == {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 4, "error_pct": 20.0}
     assert config.netlist_path("sg13g2_inv_8") == ROOT / "build/extracted/sg13g2_inv_8.spice"
     assert config.corner("fresh_1p08").vdd == 1.08
 
@@ -206,6 +208,21 @@ def test_fraction_for_a_count_raises(tmp_path, section, key):
     ("paths", "extra_slew_designs", ["designs/adder4.v"], False),
     ("paths", "extra_slew_designs", [3], False),
     ("paths", "extra_slew_designs", ["designs/inv8_fanout.v"] * 2, False),
+    ("paths", "error_pct", 0.0, False),
+    ("paths", "error_pct", 10.001, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 1, "error_pct": 20.0}, True),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 0, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 2.5, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": True, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 3, "error_pct": 10.001}, True),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 3, "error_pct": 10.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 3, "error_pct": 20.001}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_1", "pin": "A", "inputs": 3, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "", "inputs": 3, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A Y", "inputs": 3, "error_pct": 20.0}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 3}, False),
+    ("paths", "receiver_class", {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 3, "error_pct": 20.0, "edge": "rise"},
+     False),
     ("capacitance", "definition", "mean", True),
     ("capacitance", "definition", "matched", False),
     ("capacitance", "check_pct", 0.001, True),
@@ -221,10 +238,6 @@ def test_setting_limits(tmp_path, section, key, value, passes):
     print(f"config: {section}.{key} = {value!r} {'loads' if passes else 'raises'}")
     data = changed()
     data[section][key] = value
-
-    # Clear the listed misses, which name the shipped designs and slews
-    if section == "paths":
-        data["paths"]["listed_misses"] = []
     if passes:
         load(write(tmp_path, data))
     else:
@@ -232,34 +245,17 @@ def test_setting_limits(tmp_path, section, key, value, passes):
             load(write(tmp_path, data))
 
 
-LISTED = {"design": "designs/inv8_fanout.v", "corner": "fresh_1p08", "input_slew_ns": 0.05, "input_edge": "rise"}
-
-
-@pytest.mark.parametrize("entries, passes", [
-    ([], True),
-    ([LISTED], True),
-    ([{**LISTED, "input_slew_ns": 0.1}, {**LISTED, "input_edge": "fall"}], True),
-    ([LISTED, LISTED], False),
-    ([{**LISTED, "design": "designs/adder4.v"}], False),
-    ([{**LISTED, "design": "designs/seven_cells.v"}], False),
-    ([{**LISTED, "corner": "nokit_corner"}], False),
-    ([{**LISTED, "input_slew_ns": 0.2}], False),
-    ([{**LISTED, "input_slew_ns": "0.05"}], False),
-    ([{**LISTED, "input_edge": "both"}], False),
-    ([{key: value for key, value in LISTED.items() if key != "corner"}], False),
-    ([{**LISTED, "error_pct": 12.0}], False),
-    (["designs/inv8_fanout.v fresh_1p08"], False),
-], ids=["none", "one", "two", "twice", "mapped-design", "design-without-extra-slew", "no-corner", "no-slew",
-        "slew-as-text", "no-edge", "missing-key", "extra-key", "not-a-table"])
-def test_listed_misses_name_rows_the_gate_times(tmp_path, entries, passes):
-    print(f"config: paths.listed_misses = {toml_value(entries)} {'loads' if passes else 'raises'}")
+@pytest.mark.parametrize("class_pct, passes", [(16.0, True), (16.001, False)])
+def test_receiver_class_bound_follows_a_lowered_path_bound(tmp_path, class_pct, passes):
+    print(f"config: paths.error_pct = 8.0 with a receiver class bound of {class_pct} % "
+          f"{'loads' if passes else 'raises'}")
     data = changed()
-    data["paths"]["listed_misses"] = entries
+    data["paths"]["error_pct"] = 8.0
+    data["paths"]["receiver_class"]["error_pct"] = class_pct
     if passes:
-        config = load(write(tmp_path, data))
-        assert len(config.paths["listed_misses"]) == len(entries)
+        assert load(write(tmp_path, data)).paths["receiver_class"]["error_pct"] == class_pct
     else:
-        with pytest.raises(ConfigError, match="listed_misses"):
+        with pytest.raises(ConfigError, match="at most twice"):
             load(write(tmp_path, data))
 
 

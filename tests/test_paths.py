@@ -451,16 +451,75 @@ def test_doubled_load_moves_hand_figure(sta_figure, library):
     assert min(errors.values()) > HAND_PCT
 
 
-# Gate on the 10 % bound
+# Gate on the 10 % bound and the receiver class's bound
+
+BOUNDS = {"rise": 10.0, "fall": 10.0}
+RECEIVER_CLASS = {"cell": "sg13g2_inv_8", "pin": "A", "inputs": 4, "error_pct": 20.0}
+
 
 def test_check_paths_just_past_and_just_inside():
     spice = {"rise": 0.5, "fall": 0.6}
     inside = {"rise": 0.5 * 1.0999, "fall": 0.6 * 0.9001}
     past = {"rise": 0.5 * 1.1001, "fall": 0.6 * 0.8999}
-    assert paths.check_paths(inside, spice, 10.0) == []
-    misses = paths.check_paths(past, spice, 10.0)
+    assert paths.check_paths(inside, spice, BOUNDS) == []
+    misses = paths.check_paths(past, spice, BOUNDS)
     print("\n".join(misses))
     assert len(misses) == 2
+
+
+def test_check_paths_takes_each_edge_bound():
+    print("check paths: rise judged at 20 %, fall at 10 %, each just inside and just past its own bound")
+    spice = {"rise": 0.5, "fall": 0.6}
+    bounds = {"rise": 20.0, "fall": 10.0}
+    assert paths.check_paths({"rise": 0.5 * 1.1999, "fall": 0.6 * 0.9001}, spice, bounds) == []
+    misses = paths.check_paths({"rise": 0.5 * 1.2001, "fall": 0.6 * 0.8999}, spice, bounds)
+    print("\n".join(misses))
+    assert [message.split(":")[0] for message in misses] == ["input rise", "input fall"]
+    assert "against a bound of 20.0 %" in misses[0] and "against a bound of 10.0 %" in misses[1]
+    assert paths.check_paths({"rise": 0.5, "fall": 0.6}, spice, {"rise": 10.0}), "a missing bound must fail"
+
+
+@pytest.mark.parametrize("count, bound", [(3, 10.0), (4, 20.0), (12, 20.0)])
+def test_edge_bound_from_the_count_of_class_inputs(count, bound):
+    found, reason = paths.edge_bound({"net1": 1, "out": count}, 10.0, RECEIVER_CLASS)
+    print(f"{count} sg13g2_inv_8 A inputs on one net: bound {found} % ({reason})")
+    assert found == bound
+    if bound == 20.0:
+        assert reason == f"net out drives {count} sg13g2_inv_8 A inputs"
+    else:
+        assert reason == f"net out drives {count} sg13g2_inv_8 A inputs, fewer than 4"
+
+
+@pytest.mark.parametrize("order", [("net1", "net2"), ("net2", "net1")])
+def test_edge_bound_names_the_net_of_most_class_inputs(order):
+    receivers = {name: {"net1": 5, "net2": 9}[name] for name in order}
+    found, reason = paths.edge_bound(receivers, 10.0, RECEIVER_CLASS)
+    print(f"nets in order {order}: {reason}")
+    assert found == 20.0 and reason == "net net2 drives 9 sg13g2_inv_8 A inputs"
+
+
+def test_edge_bound_refuses_a_path_without_nets():
+    with pytest.raises(paths.PathError, match="no net"):
+        paths.edge_bound({}, 10.0, RECEIVER_CLASS)
+
+
+def test_receiver_inputs_counts_the_class_pin_on_each_driven_net():
+    print("receiver inputs: inv8_chain has eight sg13g2_inv_8 A inputs on each net its stages drive, xor2_chain "
+          "twelve on the sg13g2_xor2_1 output and one on each other")
+    directions = {"sg13g2_inv_8": {"A": "input", "Y": "output"},
+                  "sg13g2_xor2_1": {"A": "input", "B": "input", "X": "output"}}
+    design = verilog.read_design(ROOT / "designs" / "inv8_chain.v", "inv8_chain")
+    found = paths.receiver_inputs(design, directions, paths.chain_path(design, directions), "sg13g2_inv_8", "A")
+    print(f"  inv8_chain {found}")
+    assert found == {"net1": 8, "net2": 8, "net3": 8, "out": 8}
+    design = verilog.read_design(ROOT / "designs" / "xor2_chain.v", "xor2_chain")
+    found = paths.receiver_inputs(design, directions, paths.chain_path(design, directions), "sg13g2_inv_8", "A")
+    print(f"  xor2_chain {found}")
+    assert found == {"net1": 0, "net2": 12, "net3": 1, "out": 0}
+    with pytest.raises(paths.PathError, match="not give as an input pin"):
+        paths.receiver_inputs(design, directions, paths.chain_path(design, directions), "sg13g2_inv_8", "Y")
+    with pytest.raises(paths.PathError, match="not give as an input pin"):
+        paths.receiver_inputs(design, directions, paths.chain_path(design, directions), "sg13g2_inv_1", "A")
 
 
 @pytest.mark.parametrize("order", [("rise", "fall"), ("fall", "rise")])
@@ -471,13 +530,13 @@ def test_check_paths_lists_the_worse_edge(order, worse):
 
     # Put one edge just past the bound and the other just inside
     sta = {edge: 0.5 * (1.1001 if edge == worse else 1.0999) for edge in order}
-    misses = paths.check_paths(sta, spice, 10.0)
+    misses = paths.check_paths(sta, spice, BOUNDS)
     print(f"order {order}, {worse} past: {misses}")
     assert len(misses) == 1 and misses[0].startswith(f"input {worse}:")
 
     # Put both past the bound, the worse one further
     sta = {edge: 0.5 * (1.3 if edge == worse else 0.85) for edge in order}
-    misses = paths.check_paths(sta, spice, 10.0)
+    misses = paths.check_paths(sta, spice, BOUNDS)
     print(f"order {order}, both past: {misses}")
     assert [message.split(":")[0] for message in misses] == [f"input {worse}", f"input {better}"]
 
@@ -485,13 +544,13 @@ def test_check_paths_lists_the_worse_edge(order, worse):
 def test_check_paths_refuses_differing_or_empty_edges():
     for sta, spice in (({}, {}), ({"rise": 0.5}, {}), ({"rise": 0.5, "fall": 0.6}, {"rise": 0.5}),
                        ({"rise": 0.5}, {"fall": 0.5})):
-        misses = paths.check_paths(sta, spice, 10.0)
+        misses = paths.check_paths(sta, spice, BOUNDS)
         print(f"OpenSTA {sta}, ngspice {spice}: {misses}")
         assert misses
 
 
 def test_check_paths_refuses_a_non_positive_reference():
-    misses = paths.check_paths({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.0}, 10.0)
+    misses = paths.check_paths({"rise": 0.5, "fall": 0.5}, {"rise": 0.5, "fall": 0.0}, BOUNDS)
     print(misses)
     assert misses and misses[0].startswith("input fall:")
 
