@@ -963,3 +963,25 @@ diff, ran three small ngspice decks of its own (an ``alter`` of a missing device
      - Not taken. The other figures are read from the kit's Liberty and LEF, not simulated, so no deck
        change can move them. The README says which figures the command compares.
      - None.
+
+Review of the receiver-class bound
+----------------------------------
+
+One reviewer saw only issue 37 and the uncommitted change as a diff, read the touched code and ran
+its unit tests, with no bench, check or study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC37-1
+     - No run measured a net of three inv_8 inputs, and ``[paths] error_pct`` had no cap.
+     - medium
+     - Taken. The class starts at four, the least count measured past 10 %, and ``error_pct`` stops
+       at 10 %.
+     - ``tests/test_config.py``

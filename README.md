@@ -397,6 +397,7 @@ environment exists, you can run each part on its own.
 | `.venv/bin/hazewatch check sweep` | Checks the sweep's rows, reports the largest shifts and the shifts that turn back, and writes the plot |
 | `.venv/bin/hazewatch check mapping` | Maps the designs of `[mapping]` on every written library, proves each equal and writes `build/mapped/<corner>/<design>.v` |
 | `.venv/bin/hazewatch check paths` | The timed-path gate on the written libraries, the mapped designs of `[paths] mapped` included, so it runs after the mapping |
+| `.venv/bin/python scripts/definition_paths.py -j N` | Times every row of the timed-path gate on libraries whose pin capacitances are each definition's, prints each row and each definition's worst on the receiver class and off it, and writes `build/reports/definition_paths.txt`. It runs after the mapping and judges nothing |
 | `.venv/bin/hazewatch check sdf` | Writes and reads back the SDF of every mapped design, so it runs after the mapping |
 | `.venv/bin/python -m pytest tests/written` | The tests that need the written libraries and mapped designs, the planted cases of the mapping and SDF checks among them |
 | `.venv/bin/hazewatch moves OLD NEW` | Compares every written delay, slew and capacitance of the libraries in folder NEW with those in folder OLD, corner by corner, prints the largest move of each kind and fails when one passes the repeatability floor of the last run or when the two differ in a cell, group or index |
@@ -495,11 +496,11 @@ wrong type stops the run.
 | `[profile.ci]` | `susceptibility_corners` | aged50_1p08 | Shifted corners of the susceptibility study and its floor under the `ci` profile, which `make test` takes. Each must name a shifted `[[corner]]` |
 | `[profile.ci]` | `die_to_die_side_states` | first | `first` takes each cell's first side state into the die-to-die samples under the `ci` profile, `all` every one |
 | `[profile.ci]` | `resolution_corners` | fresh_1p08, aged50_1p08 | Corners of the resolution check under the `ci` profile |
-| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v`, `designs/inv8_fanout.v`, `designs/xor2_fanout.v` | Structural netlists of the timed paths, each a module named after its file |
-| `[paths]` | `extra_slew_designs`, `extra_input_slew_ns` | `designs/inv8_fanout.v`, `designs/xor2_fanout.v`; 0.05 | Designs of `designs` that are timed again at this second input ramp |
+| `[paths]` | `designs` | `designs/seven_cells.v`, `designs/inverter_loads.v`, `designs/big_receivers.v`, `designs/inv8_fanout.v`, `designs/xor2_fanout.v`, `designs/inv8_chain.v`, `designs/xor2_chain.v` | Structural netlists of the timed paths, each a module named after its file |
+| `[paths]` | `extra_slew_designs`, `extra_input_slew_ns` | `designs/inv8_fanout.v`, `designs/xor2_fanout.v`, `designs/inv8_chain.v`, `designs/xor2_chain.v`; 0.05 | Designs of `designs` that are timed again at this second input ramp |
 | `[paths]` | `mapped` | the six mapping designs | Designs whose longest open path is timed on the netlist Yosys mapped at each corner |
-| `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and bound |
-| `[paths]` | `listed_misses` | eleven rows of the two fanout designs | Rows of the gate, each a design of `designs`, a corner, an input slew the design is timed at and an input edge, that miss `error_pct` and do not fail the check (section Timed paths) |
+| `[paths]` | `input_slew_ns`, `load_pf`, `error_pct` | 0.1, 0.02, 10.0 | Path input ramp, the load on every output, and the bound of every path outside the receiver class |
+| `[paths]` | `receiver_class` | `cell` sg13g2_inv_8, `pin` A, `inputs` 3, `error_pct` 20.0 | The receiver class and its bound. A path on which a stage drives a net with at least `inputs` pins `pin` of `cell` is judged against `error_pct`, which must lie above the bound of the other paths and be at most twice it (section Timed paths) |
 | `[paths]` | `path_count` | 200 | Paths tried for each input edge of a mapped design, longest first, before the check fails, each edge sequence of a chain of pins a path |
 | `[paths]` | `search_propagations` | 1000000 | Solver propagations that one search for side levels may take before the check fails |
 | `[capacitance]` | `definition` | mean | The definition of every written `rise_capacitance` and `fall_capacitance`: swing, half, switch or mean (section Input capacitance) |
@@ -516,14 +517,15 @@ wrong type stops the run.
 
 ## Accuracy
 
-Six gates guard every written library, and CI fails when one misses on a row that is not a listed
-miss (section Timed paths).
+Six gates guard every written library, and CI fails when one misses on any row. The timed-path gate
+has two bounds, one for the receiver class and one for every other path, and CI fails on a row past
+its own (section Timed paths).
 
 | Gate | Compares | Bound |
 |---|---|---|
 | Unseen points | The written table's bilinear value at one point in every final grid cell, a third along its slew interval and two thirds along its load interval, and at 12 fixed-seed draws of each arc, against a direct ngspice run. None of these points is a grid point or a point that the run measured. Each `when` group and the default group are compared. | 5 % or 2 ps, the larger |
 | Resolution | The bench's delay and slew at the four corners and the centre anchor of the kit grid and at its second slew on the heaviest load, against a reference run whose largest step is a four-hundredth of the shorter of the full input ramp and the expected full output transition, at most 5 ps, with gear integration and `reltol=1e-5` | 0.1 of the unseen bound |
-| Timed paths | OpenSTA on each design of `[paths] designs`, those of `extra_slew_designs` also at the second input ramp, and on the longest open path of each mapped design of `[paths] mapped` for each input edge with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input. The rows of `[paths] listed_misses` are printed as listed misses and must stay past the bound | 10 % |
+| Timed paths | OpenSTA on each design of `[paths] designs`, those of `extra_slew_designs` also at the second input ramp, and on the longest open path of each mapped design of `[paths] mapped` for each input edge with its other inputs held, with each written library, against ngspice on the same extracted netlists with the same input ramp and load, for a rising and a falling input | 20 % on the receiver class, a path on which a stage drives a net with at least four sg13g2_inv_8 A inputs, and 10 % on every other path |
 | Mapping | Yosys maps each design of `[mapping]` with each written library, with no error and no warning about the library, onto written cells only, and the netlist proves equal to its source | pass or fail |
 | SDF | The SDF that OpenSTA writes from each mapped design reads back, on a fresh start and with no warning, to each arc's delay before the SDF, and every `when` group reads back from its own COND entry | the SDF's rounding |
 | Kit median | `signoff run signoff/fresh.toml`, its reference check at fresh_1p20 | the locked limit |
@@ -571,7 +573,7 @@ midpoint is no longer simulated in every run.
 
 ### Timed paths
 
-Five designs under `designs/` hold the timed paths.
+Seven designs under `designs/` hold the timed paths.
 
 | Design | Path |
 |---|---|
@@ -580,19 +582,36 @@ Five designs under `designs/` hold the timed paths.
 | `big_receivers.v` | Eight stages where sg13g2_a21oi_1 (from A1 and from B1), sg13g2_nand3_1 and sg13g2_nor2_2 each drive sg13g2_inv_8, two of them into two inv_8 inputs |
 | `inv8_fanout.v` | One sg13g2_inv_8 stage whose output port also drives eight inv_8 inputs |
 | `xor2_fanout.v` | One sg13g2_xor2_1 stage with B low, whose output port also drives four inv_8 inputs |
+| `inv8_chain.v` | Four sg13g2_inv_8 stages, each output net driving the next stage and seven more inv_8 inputs, and the output port eight |
+| `xor2_chain.v` | sg13g2_inv_8, then sg13g2_xor2_1 A with B low, whose net drives the next stage and eleven more inv_8 inputs, then two inv_8 stages |
 
 A chain may carry load instances, cells whose inputs hang on path nets, the output port's net among
 them, and whose outputs drive nothing. The two fanout designs end on their receivers' net, so no
-stage after the driver offsets its error, and `[paths] extra_input_slew_ns` times them again at
-0.05 ns. With its side pins tied, OpenSTA takes the `when` group whose condition holds, not the
-default group. The check prints each stage's OpenSTA delay beside its 50 % to 50 % delay in the
-ngspice run and writes the breakdown to `build/reports/paths.txt`. The stages of a path add up to
-its ngspice delay.
+stage after the driver offsets its error. The two chains put inv_8 stages behind such nets. `[paths]
+extra_input_slew_ns` times these four designs again at 0.05 ns. With its side pins tied, OpenSTA
+takes the `when` group whose condition holds, not the default group. The check prints each stage's
+OpenSTA delay beside its 50 % to 50 % delay in the ngspice run and writes the breakdown to
+`build/reports/paths.txt`. The stages of a path add up to its ngspice delay.
 
-The error of every timed path, OpenSTA against ngspice, in run BA. Run BA is `make run` on the
-characterisation code of commit 4353d7c in a fresh build on eight cores, then `hazewatch check
-mapping` and `hazewatch check paths` with the designs of commit 2f24771. The chains are timed at
-0.1 ns unless the row says 0.05 ns, and the mapped designs are described in the next section.
+The check judges each input edge against the bound of its path's class and fails on any edge past
+it.
+
+| Class | Paths | Bound |
+|---|---|---|
+| Receiver class, `[paths] receiver_class` | A stage of the path drives a net with at least four sg13g2_inv_8 A inputs | 20 % |
+| Every other path | | 10 % |
+
+Each line of the report gives its edge's bound and the net of the path with the most inv_8 A inputs.
+The input port's net does not count, since an ideal ramp drives it in OpenSTA and in ngspice. The
+two input edges of a mapped design may take different paths and so fall in different classes.
+
+The error of every timed path, OpenSTA against ngspice, in run BQ. Run BQ is `hazewatch check
+mapping` and `hazewatch check paths -j 8` with the code of commit 45baf24 on the libraries of run BP,
+`make bench` on the characterisation code of commit 8a6320e in a fresh build on eight cores. Every
+figure equals run BJ's, `make bench` on commit 8a6320e, to the printed digit. The designs are timed
+at 0.1 ns unless the row says 0.05 ns, and the mapped designs are described in the next section.
+inv8_fanout, xor2_fanout, inv8_chain and xor2_chain are in the receiver class. No other path of run
+BQ is, and no path of it has a net with three inv_8 A inputs.
 
 | Design | Input edge | fresh_1p20 | fresh_1p08 | aged50_1p20 | aged50_1p08 |
 |---|---|---|---|---|---|
@@ -603,13 +622,21 @@ mapping` and `hazewatch check paths` with the designs of commit 2f24771. The cha
 | big_receivers | rise | −5.55 % | −5.35 % | −4.65 % | −4.47 % |
 | big_receivers | fall | −6.94 % | −6.62 % | −7.41 % | −7.07 % |
 | inv8_fanout | rise | +7.57 % | +8.96 % | +8.40 % | +9.71 % |
-| inv8_fanout | fall | +8.48 % | +9.94 % | +8.28 % | **+10.10 %** |
-| inv8_fanout, 0.05 ns | rise | **+10.03 %** | **+11.49 %** | **+11.10 %** | **+12.49 %** |
-| inv8_fanout, 0.05 ns | fall | **+10.71 %** | **+12.27 %** | **+10.38 %** | **+12.33 %** |
-| xor2_fanout | rise | +1.32 % | +4.68 % | **−11.70 %** | −8.46 % |
+| inv8_fanout | fall | +8.48 % | +9.94 % | +8.28 % | +10.10 % |
+| inv8_fanout, 0.05 ns | rise | +10.03 % | +11.49 % | +11.10 % | +12.49 % |
+| inv8_fanout, 0.05 ns | fall | +10.71 % | +12.27 % | +10.38 % | +12.33 % |
+| xor2_fanout | rise | +1.32 % | +4.68 % | −11.70 % | −8.46 % |
 | xor2_fanout | fall | +3.77 % | +5.10 % | +6.80 % | +7.77 % |
-| xor2_fanout, 0.05 ns | rise | +1.36 % | +4.85 % | **−11.98 %** | −8.64 % |
+| xor2_fanout, 0.05 ns | rise | +1.36 % | +4.85 % | −11.98 % | −8.64 % |
 | xor2_fanout, 0.05 ns | fall | +3.91 % | +5.29 % | +7.15 % | +8.13 % |
+| inv8_chain | rise | −13.78 % | −14.72 % | −13.70 % | −14.44 % |
+| inv8_chain | fall | −16.11 % | −17.03 % | −15.93 % | −16.73 % |
+| inv8_chain, 0.05 ns | rise | −14.90 % | −15.53 % | −14.77 % | −15.19 % |
+| inv8_chain, 0.05 ns | fall | −17.17 % | −17.82 % | −16.84 % | −17.44 % |
+| xor2_chain | rise | −12.00 % | −11.85 % | −8.88 % | −8.18 % |
+| xor2_chain | fall | −16.26 % | −16.29 % | −17.71 % | −17.87 % |
+| xor2_chain, 0.05 ns | rise | −12.19 % | −12.05 % | −9.03 % | −8.34 % |
+| xor2_chain, 0.05 ns | fall | −16.38 % | −16.40 % | −17.85 % | −18.00 % |
 | adder4, mapped | rise | +1.07 % | +0.14 % | +1.03 % | +0.09 % |
 | adder4, mapped | fall | +2.54 % | +1.87 % | +2.68 % | +2.14 % |
 | mux4, mapped | rise | +0.02 % | −0.06 % | +0.02 % | −0.04 % |
@@ -623,45 +650,56 @@ mapping` and `hazewatch check paths` with the designs of commit 2f24771. The cha
 | compare12, mapped | rise | −1.57 % | −1.91 % | −1.74 % | −2.01 % |
 | compare12, mapped | fall | −1.86 % | −2.20 % | −2.00 % | −2.30 % |
 
-The eleven figures in bold miss the 10 % gate. They are the listed misses of `[paths]
-listed_misses`. The check prints each one with its error as `listed miss` and does not fail on it.
-It fails on any other row past 10 %, and on a listed row that comes within 10 % until that row is
-taken off the list. No one capacitance an edge meets both fanout designs, since they ask opposite figures of one number, the
-`rise_capacitance` of sg13g2_inv_8 A. In inv8_fanout the strong driver's output crosses 50 % before
-the receivers draw most of their Miller charge, so the figure must fall towards the charge to the
-driver's 50 % point. In xor2_fanout the aged sg13g2_xor2_1 pulls its output up so weakly that it
-stalls at 0.57 to 0.63 V, at the receivers' own threshold, while their outputs fall, and its 50 %
-point waits for their Miller charge, so the figure must rise. (The stall was read from the waveform
-of the gate's own deck at aged50_1p20 and 0.05 ns.) The bounds below are where each row meets the
-gate, interpolated between timings of run BA's tables with every pin's `rise_capacitance` moved in
-twentieths of the way from `half` to `swing`. Only inv_8 A's figure enters these two rows. A second
-timing of each row on run BA's library with that figure alone set to its bound read +10.01 % and
-−9.99 % at aged50_1p20 and +10.01 % and −10.00 % at aged50_1p08.
+Every row lies within its bound. The receiver class reads from −18.00 % (xor2_chain at aged50_1p08
+and 0.05 ns) to +12.49 % (inv8_fanout at aged50_1p08 and 0.05 ns), and every other path within
+7.41 % (big_receivers at aged50_1p20).
 
-| Corner | inv8_fanout, input fall, 0.05 ns, within +10 % | xor2_fanout, input rise, 0.05 ns, within −10 % | Written `mean` |
-|---|---|---|---|
-| aged50_1p20 | at most 20.21 fF | at least 20.97 fF | 20.32 fF |
-| aged50_1p08 | at most 19.46 fF | at least 19.70 fF | 20.12 fF |
+#### Why the receiver class has a bound of its own
 
-The least worst error that any capacitance tried reached over every row of the gate is 12.33 %,
-against 12.49 % for the written `mean`. It kept `mean` for `rise_capacitance` and took
-`fall_capacitance` 0.3 to 0.4 of the way from `half` to `swing`. Each of the bench's other
-definitions reads worse, `switch` 12.50 %, `half` 22.33 % and `swing` 24.21 % (run BB, section Input
-capacitance of the receiver pins). Both designs need a receiver capacitance that follows the input's
-slew and the receiver's own load. In the OpenSTA source read here its two CCS calculators,
-`ccs_ceff` and `prima`, hold a receiver pin's capacitance constant through an edge as the NLDM ones
-do, so CCS driver tables would meet the same conflict, and the gate stays unmet on these rows.
+A path of the class misses 10 % whichever definition writes the pin capacitances. Run BR is
+`scripts/definition_paths.py -j 8` with the code of commit 45baf24 on run BP's libraries. It timed
+every row of the gate at the four corners with every pin's `rise_capacitance` and `fall_capacitance`
+set to each definition's figures (section Input capacitance), written by the pair study's own
+candidate-library code. Its `mean` rows equal run BQ's to the printed digit.
 
-On every other design a driver into sg13g2_inv_8 reads slow and the inv_8 stage after it reads
-fast, and the two nearly cancel. In inverter_loads at fresh_1p20 with a rising input, sg13g2_nand3_1
-into inv_8 A reads +8.77 ps and +13.32 ps, and the inv_8 stages after them −7.16 ps and −12.68 ps. A
-large inverter driven by a real driver's waveform, whose tail the Miller charge slows, is slower
-than its table gives for a straight ramp of the same 20 to 80 % time. A one-off probe on the
-extracted netlists drove the real inv_8 pin from sg13g2_nand3_1 at 1.20 V, with a 0.1 ns input and
-5 fF on the inv_8 output, and found the ideal capacitor that gives the same driver figure. The
-driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its rising one, and its
-20 to 80 % slew at 28.2 and 30.0 fF. A lumped capacitance that gives the driver's delay makes the
-slew it passes on too fast, and the reverse.
+| Definition | Worst on the receiver class | Worst on every other path |
+|---|---|---|
+| `swing` | 24.21 %, inv8_fanout at aged50_1p08 and 0.05 ns | 9.51 %, adder4 mapped at aged50_1p20 |
+| `half` | 30.40 %, xor2_chain at aged50_1p08 and 0.05 ns | 18.31 %, big_receivers at aged50_1p20 |
+| `switch` | 18.63 %, xor2_chain at aged50_1p08 and 0.05 ns | 7.93 %, big_receivers at aged50_1p20 |
+| `mean`, written | 18.00 %, xor2_chain at aged50_1p08 and 0.05 ns | 7.41 %, big_receivers at aged50_1p20 |
+
+One NLDM capacitance for each pin and edge has to give both the driver's 50 % delay into the inv_8
+inputs and the slew that the net passes on, and on these nets the two ask for different figures. In
+inv8_fanout the strong driver's output crosses 50 % before the receivers draw most of their Miller
+charge, so the figure must fall towards the charge to the driver's 50 % point. In xor2_fanout the
+aged sg13g2_xor2_1 pulls its output up so weakly that it stalls near the receivers' own threshold
+while their outputs fall, and its 50 % point waits for their Miller charge, so the figure must rise.
+In the chains the Miller charge, drawn late in the edge, drags the tail of the net, so the slew the
+driver passes on is slower than its table gives. The inv_8 stage after it reads its table at too
+fast a slew, and a straight ramp also switches it sooner than a tailed waveform of the same 20 to
+80 % time. In run BQ's inv8_chain at fresh_1p20 with a falling 0.05 ns input the first stage reads
++9.44 ps and the three after it −31.49, −20.63 and −33.70 ps. With `swing` the chains read −6.34 to
++3.72 % while inv8_fanout reads up to +24.21 %. In the OpenSTA source read here its two CCS
+calculators, `ccs_ceff` and `prima`, hold a receiver pin's capacitance constant through an edge as
+the NLDM ones do, so CCS driver tables would meet the same conflict.
+
+The class takes twice the 10 % bound, the widest the specification allows, and `mean` keeps every
+row of it within that by 2.00 points at the least. Four inputs is the least count that run BQ
+measures past 10 %, xor2_fanout's four inv_8 inputs at −11.98 %. The two-input nets of
+big_receivers read within 7.41 %, so a path whose nets carry at most three inv_8 inputs keeps 10 %.
+10 % over the class stays an unmet figure in `signoff/pending`.
+
+On nets that carry one or two inv_8 inputs, a driver into sg13g2_inv_8 reads slow and the inv_8
+stage after it reads fast, and the two nearly cancel. In inverter_loads at fresh_1p20 with a rising
+input, sg13g2_nand3_1 into inv_8 A reads +8.77 ps and +13.32 ps, and the inv_8 stages after them
+−7.16 ps and −12.68 ps. A large inverter driven by a real driver's waveform, whose tail the Miller
+charge slows, is slower than its table gives for a straight ramp of the same 20 to 80 % time. A
+one-off probe on the extracted netlists drove the real inv_8 pin from sg13g2_nand3_1 at 1.20 V, with
+a 0.1 ns input and 5 fF on the inv_8 output, and found the ideal capacitor that gives the same
+driver figure. The driver's 50 % delay matched at 17.9 fF on its falling output and 17.0 fF on its
+rising one, and its 20 to 80 % slew at 28.2 and 30.0 fF. A lumped capacitance that gives the
+driver's delay makes the slew it passes on too fast, and the reverse.
 
 ### Timed paths of the mapped designs
 
@@ -1132,7 +1170,12 @@ candidate is scored like the others but cannot be written.
 
 `mean` has the least worst error over the pairs and over the paths, and `[capacitance] definition`
 names it, though over the paths it leads `switch` by 0.01 of a point. Both worst figures come from
-the fanout designs, and no candidate brings both of them within the gate (section Timed paths). Into
+the fanout designs, and no candidate brings both of them within 10 % (section Timed paths). Run BB
+predates the two chains and the receiver class. Over every row of today's gate, run BR (section
+Timed paths) also puts `mean` first, at 18.00 % worst against `switch`'s 18.63 %, `swing`'s 24.21 %
+and `half`'s 30.40 %, and these worst rows all lie in the receiver class. The study still scores each
+candidate by its worst error over every path, whatever the path's bound. The study of every pair
+has not been run with the chains in the gate. Into
 sg13g2_inv_8 A alone `switch` reads 5.02 % worst against `mean`'s 5.33 %, and the CI subset, which
 holds only that pin, ranks `switch` first, 4.70 % against 5.04 % in run BC, `.ci/run` on a clean
 clone of commit 53ec2a8. Into the small pins of two-stage cells `switch` equals `swing`, since their
@@ -1209,10 +1252,32 @@ BA's libraries with each candidate's pin capacitances. The mapped designs are ti
 | compare12 | aged50_1p20 | +5.5 / +5.2 | −1.7 / −2.0 | −1.5 / −1.7 |
 | compare12 | aged50_1p08 | +5.7 / +5.4 | −2.0 / −2.3 | −1.4 / −1.7 |
 
-On `mean` every design but the two fanout designs lies within 7.4 % of ngspice. The aim of 5 % is
-also missed on big_receivers (−4.5 to −7.4 %) and on satadd8's rising input (−5.2 to −6.7 %), where
-the sg13g2_inv_8 stages after a driver read fast, so the row `hazewatch:target:paths` of
-`signoff/pending` stays with these figures.
+The two chains in run BR, on run BP's libraries with each candidate's pin capacitances, in the same
+form.
+
+| Design | Corner | `swing` | `mean`, written | `switch` |
+|---|---|---|---|---|
+| inv8_chain | fresh_1p20 | −3.0 / −5.4 | −13.8 / −16.1 | −14.5 / −16.8 |
+| inv8_chain | fresh_1p08 | −3.6 / −6.1 | −14.7 / −17.0 | −15.4 / −17.7 |
+| inv8_chain | aged50_1p20 | −2.8 / −5.1 | −13.7 / −15.9 | −14.4 / −16.6 |
+| inv8_chain | aged50_1p08 | −3.2 / −5.6 | −14.4 / −16.7 | −15.1 / −17.4 |
+| inv8_chain, 0.05 ns | fresh_1p20 | −3.5 / −5.9 | −14.9 / −17.2 | −15.6 / −17.8 |
+| inv8_chain, 0.05 ns | fresh_1p08 | −3.9 / −6.3 | −15.5 / −17.8 | −16.2 / −18.5 |
+| inv8_chain, 0.05 ns | aged50_1p20 | −3.2 / −5.4 | −14.8 / −16.8 | −15.5 / −17.5 |
+| inv8_chain, 0.05 ns | aged50_1p08 | −3.5 / −5.9 | −15.2 / −17.4 | −15.9 / −18.1 |
+| xor2_chain | fresh_1p20 | −1.0 / −3.8 | −12.0 / −16.3 | −12.9 / −16.8 |
+| xor2_chain | fresh_1p08 | −0.6 / −3.6 | −11.8 / −16.3 | −12.7 / −16.8 |
+| xor2_chain | aged50_1p20 | +2.6 / −5.5 | −8.9 / −17.7 | −9.7 / −18.3 |
+| xor2_chain | aged50_1p08 | +3.7 / −5.5 | −8.2 / −17.9 | −9.0 / −18.5 |
+| xor2_chain, 0.05 ns | fresh_1p20 | −1.1 / −3.8 | −12.2 / −16.4 | −13.2 / −16.9 |
+| xor2_chain, 0.05 ns | fresh_1p08 | −0.6 / −3.6 | −12.1 / −16.4 | −12.9 / −17.0 |
+| xor2_chain, 0.05 ns | aged50_1p20 | +2.6 / −5.6 | −9.0 / −17.9 | −9.9 / −18.5 |
+| xor2_chain, 0.05 ns | aged50_1p08 | +3.7 / −5.5 | −8.3 / −18.0 | −9.2 / −18.6 |
+
+On `mean` every path outside the receiver class lies within 7.41 % of ngspice. The aim of 5 % is
+also missed on big_receivers (−4.47 to −7.41 %), where the sg13g2_inv_8 stages after a driver read
+fast, and on satadd8's rising input (−5.23 to −6.67 %), whose path passes no inv_8 stage. The row
+`hazewatch:target:paths` of `signoff/pending` stays with these figures.
 
 OpenSTA 3.1.0 was also asked whether it would carry the big pin's load in CCS receiver groups
 (`receiver_capacitance1_rise` and its kin) without CCS driver tables. `tests/written/test_receiver_capacitance.py`
@@ -1369,9 +1434,11 @@ prints it last and fails if an accuracy gate stands on it. It holds the parts of
 yet (LVF tables with the 200-sample check, the surrogate, the baseline and diff), the two planted
 faults of those steps, the open cases of the plan's reviews, two of them half built with the Monte
 Carlo samples, the unstressed controls that move their arc past the floor, the fourteen side states
-whose grid is marked failed inside the bound, and three targets: the cost a point, CI within 45 minutes
-on two cores, and every timed path within 5 %. The design review of hazewatch, in `doc/`, keeps the
-findings of each review and what covers each.
+whose grid is marked failed inside the bound, and three targets: the cost a point, CI within 45
+minutes on two cores, and every timed path within 5 %. The last row also gives 10 % on the receiver
+class as unmet, with the class's best figure. The gate itself judges that class at 20 % and fails
+CI past it. The design review of hazewatch, in `doc/`, keeps the findings of each review and what
+covers each.
 
 ## Packages
 
