@@ -181,8 +181,8 @@ def _design_list(designs: list, name: str) -> None:
 
 
 def _receiver_class(entry, cells: list[str], error_pct: float) -> dict:
-    """The timed paths judged against the wider bound: those with a net that drives at least inputs pins
-    of cell's pin. That bound lies above error_pct and is at most twice it."""
+    """The timed paths judged against the wider bound, those on which a stage drives a net with at least
+    inputs pins of cell's pin. That bound lies above error_pct and is at most twice it."""
     if not isinstance(entry, dict) or set(entry) != set(RECEIVER_CLASS_KEYS):
         raise ConfigError(f"paths.receiver_class must give {', '.join(RECEIVER_CLASS_KEYS)}, not {entry!r}")
     try:

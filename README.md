@@ -607,9 +607,9 @@ two input edges of a mapped design may take different paths and so fall in diffe
 
 The error of every timed path, OpenSTA against ngspice, in run BQ. Run BQ is `hazewatch check
 mapping` and `hazewatch check paths -j 8` with the code of commit 45baf24 on the libraries of run BP,
-`make bench` on the characterisation code of commit 8a6320e in a fresh build on eight cores. Every
-figure equals run BJ's, `make bench` on commit 8a6320e, to the printed digit. The designs are timed
-at 0.1 ns unless the row says 0.05 ns, and the mapped designs are described in the next section.
+`make bench` on the characterisation code of commit 8a6320e in a fresh build on eight cores. The
+designs are timed at 0.1 ns unless the row says 0.05 ns, and the mapped designs are described in the
+next section.
 inv8_fanout, xor2_fanout, inv8_chain and xor2_chain are in the receiver class. No other path of run
 BQ is, and no path of it has a net with three inv_8 A inputs.
 
@@ -673,8 +673,10 @@ One NLDM capacitance for each pin and edge has to give both the driver's 50 % de
 inputs and the slew that the net passes on, and on these nets the two ask for different figures. In
 inv8_fanout the strong driver's output crosses 50 % before the receivers draw most of their Miller
 charge, so the figure must fall towards the charge to the driver's 50 % point. In xor2_fanout the
-aged sg13g2_xor2_1 pulls its output up so weakly that it stalls near the receivers' own threshold
-while their outputs fall, and its 50 % point waits for their Miller charge, so the figure must rise.
+aged sg13g2_xor2_1 pulls its output up so weakly that it stalls at 0.57 to 0.63 V, at the receivers'
+own threshold, while their outputs fall, and its 50 % point waits for their Miller charge, so the
+figure must rise. (The stall was read from the waveform of the gate's own deck at aged50_1p20 and
+0.05 ns.)
 In the chains the Miller charge, drawn late in the edge, drags the tail of the net, so the slew the
 driver passes on is slower than its table gives. The inv_8 stage after it reads its table at too
 fast a slew, and a straight ramp also switches it sooner than a tailed waveform of the same 20 to
